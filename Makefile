@@ -1,0 +1,81 @@
+# Ennea-Strobe: build and test. Needs PDK_ROOT (the kit's root, holding ihp-sg13g2) in the environment.
+#   make netlists   xschem leaf cells -> build/xschem/*.spice; blocks -> build/netlist/BLOCK.sp
+#   make logic      the logic as a Verilator library for ngspice's d_cosim -> build/logic/strobe_cosim.so
+#   make loop       the main job: the closed loop at the typical corner, printing its figures
+#   make behav      the loop bench's script on behavioural stand-ins of the blocks (a check of the glue)
+#   make test       everything CI runs: unit tests of the project's measurements, the logic smoke test,
+#                   `signoff run` on every configuration in signoff/, then signoff/pending
+SHELL := /bin/bash
+.ONESHELL:
+.SHELLFLAGS := -eu -o pipefail -c
+
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set: point it at the folder that holds ihp-sg13g2)
+endif
+export PDK := ihp-sg13g2
+export TMPDIR := /tmp
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+# xschem wants a writable ~/.xschem; give it one inside build/ so that an empty or read-only HOME serves.
+XHOME := $(CURDIR)/build/home
+
+BLOCKS := rx master slave pd div4 obuf
+LEAVES := $(patsubst xschem/%.sch,build/xschem/%.spice,$(wildcard xschem/*.sch))
+BLOCK_NETLISTS := $(patsubst %,build/netlist/%.sp,$(BLOCKS))
+RTL := $(wildcard rtl/*.sv)
+
+.PHONY: all netlists logic loop test unit smoke signoff pending clean behav
+include benches/behav/Makefile.inc
+all: netlists logic
+
+netlists: $(LEAVES) $(BLOCK_NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch
+	mkdir -p build/xschem $(XHOME)/.xschem
+	rm -f $@
+	HOME=$(XHOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $< >build/xschem/$*.log 2>&1 \
+	  || { cat build/xschem/$*.log; exit 1; }
+	grep -qi '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit for $*"; exit 1; }
+
+build/netlist/%.sp: $(LEAVES) $(wildcard netlist/*.sp) netlist/assemble.py
+	$(PYTHON) netlist/assemble.py $* $@
+
+logic: build/logic/strobe_cosim.so
+
+build/logic/strobe_cosim.so: $(RTL)
+	rm -rf build/logic && mkdir -p build/logic
+	# `--` keeps ngspice from reading Verilator's options as its own. vlnggen names the library after the
+	# first *.v argument; with only .sv sources it writes a library with an empty or default stem.
+	(cd build/logic && ngspice vlnggen -- --top-module strobe_cosim $(addprefix ../../,$(RTL)) \
+	  >vlnggen.log 2>&1) || { cat build/logic/vlnggen.log; exit 1; }
+	so=$$(ls -A build/logic | grep '\.so$$' | head -1)
+	[ -n "$$so" ] || { cat build/logic/vlnggen.log; echo "vlnggen built no library"; exit 1; }
+	mv "build/logic/$$so" $@
+
+# The main job: the closed loop on transistors at the typical corner.
+loop: netlists logic
+	signoff sim signoff/strobe.toml loop --corner tt
+
+unit:
+	$(PYTHON) -m unittest discover -s tests -v
+
+smoke:
+	$(MAKE) -C rtl smoke
+
+signoff: netlists logic
+	status=0
+	for c in signoff/*.toml; do
+	  case $$c in *.limits.toml) continue;; esac
+	  signoff run $$c || status=1
+	done
+	exit $$status
+
+pending:
+	echo "---- signoff/pending: every row, cell and fault not yet met or built ----"
+	cat signoff/pending
+
+test: unit smoke behav signoff pending
+
+clean:
+	rm -rf build

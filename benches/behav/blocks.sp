@@ -1,0 +1,105 @@
+* Behavioural stand-ins for the six blocks, same names and ports as the transistor blocks. Used only by
+* benches/behav/ to close the loop around the logic before the transistor blocks exist; never part of the
+* product netlist. Ideal sources and XSPICE gates are allowed here and only here.
+*
+* Each node has 1 Gohm to ground so that the operating point has a path at every node.
+* Each starved stage: a node of CB charged by Iu*N while its input is low, discharged through RDN while it is
+* high (so the stage inverts, and the rising output is the slow one, as in the real stage).
+.param CB=100f IU=0.55u RDN=300 VTH=0.6
+
+.subckt behav_stage in out vdd vss n=200
+b1 vdd out i = 0.5*(1-tanh((v(in,vss)-VTH)/0.03)) * IU*n * tanh(max(v(vdd,out),0)/0.05)
++ - 0.5*(1+tanh((v(in,vss)-VTH)/0.03)) * v(out,vss)/RDN
+c1 out vss {CB}
+rdc out vss 1g
+.ends
+
+* a behavioural code register on ck4 and the switches' weight sum as a voltage (1 mV a unit)
+.subckt behav_code ck4 c0 c1 c2 c3 c4 c5 c6 c7 c8 nsum vss
+aadc [ck4 c0 c1 c2 c3 c4 c5 c6 c7 c8] [dck d0 d1 d2 d3 d4 d5 d6 d7 d8] bh_adc
+.model bh_adc adc_bridge(in_low=0.59 in_high=0.61 rise_delay=1p fall_delay=1p)
+aff0 d0 dck NULL NULL q0 nq0 bh_dff
+aff1 d1 dck NULL NULL q1 nq1 bh_dff
+aff2 d2 dck NULL NULL q2 nq2 bh_dff
+aff3 d3 dck NULL NULL q3 nq3 bh_dff
+aff4 d4 dck NULL NULL q4 nq4 bh_dff
+aff5 d5 dck NULL NULL q5 nq5 bh_dff
+aff6 d6 dck NULL NULL q6 nq6 bh_dff
+aff7 d7 dck NULL NULL q7 nq7 bh_dff
+aff8 d8 dck NULL NULL q8 nq8 bh_dff
+.model bh_dff d_dff(clk_delay=10p set_delay=10p reset_delay=10p ic=0)
+adac [q0 q1 q2 q3 q4 q5 q6 q7 q8] [a0 a1 a2 a3 a4 a5 a6 a7 a8] bh_dac
+.model bh_dac dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=20p t_fall=20p)
+bsum nsum vss v = 1m*(v(a0)+2*v(a1)+4*v(a2)+8*v(a3)+16*v(a4)+32*v(a5)+48*v(a6)+96*v(a7)+192*v(a8))
+.ends
+
+.subckt behav_cell in out nsum vdd vss
+b1 vdd m i = 0.5*(1-tanh((v(in,vss)-VTH)/0.03)) * IU*max(v(nsum,vss)*1000,1) * tanh(max(v(vdd,m),0)/0.05)
++ - 0.5*(1+tanh((v(in,vss)-VTH)/0.03)) * v(m,vss)/RDN
+c1 m vss {CB}
+rdc1 m vss 1g
+b2 vdd out i = 0.5*(1-tanh((v(m,vss)-VTH)/0.03)) * IU*max(v(nsum,vss)*1000,1) * tanh(max(v(vdd,out),0)/0.05)
++ - 0.5*(1+tanh((v(m,vss)-VTH)/0.03)) * v(out,vss)/RDN
+c2 out vss {CB}
+rdc2 out vss 1g
+.ends
+
+.subckt behav_buf in out vdd vss
+b1 out vss v = v(vdd,vss)*0.5*(1+tanh((v(in,vss)-VTH)/0.02))
+.ends
+
+.subckt rx in out vdd vss
+x1 in out vdd vss behav_buf
+.ends
+
+.subckt master in tap0 tap4 ck4 c0 c1 c2 c3 c4 c5 c6 c7 c8 vdd vss
+xcode ck4 c0 c1 c2 c3 c4 c5 c6 c7 c8 nsum vss behav_code
+xp in t0 nsum vdd vss behav_cell
+xc1 t0 t1 nsum vdd vss behav_cell
+xc2 t1 t2 nsum vdd vss behav_cell
+xc3 t2 t3 nsum vdd vss behav_cell
+xc4 t3 t4 nsum vdd vss behav_cell
+xl t4 t5 nsum vdd vss behav_cell
+xs0 t0 tap0 vdd vss behav_buf
+xs4 t4 tap4 vdd vss behav_buf
+.ends
+
+.subckt slave in sin sout ck4 c0 c1 c2 c3 c4 c5 c6 c7 c8 vdd vss
+xcode ck4 c0 c1 c2 c3 c4 c5 c6 c7 c8 nsum vss behav_code
+xp in sin nsum vdd vss behav_cell
+xs sin sout nsum vdd vss behav_cell
+xl sout sl nsum vdd vss behav_cell
+.ends
+
+* detector: sample dat on ref's rising edge (1 = dat high = early), late = not sampled, retime and shift on
+* ck, hold on ck4
+.subckt pd ref dat ck ck4 w0 w1 w2 w3 vdd vss
+aadc [ref dat ck ck4] [dref ddat dck dck4] bh_adc
+.model bh_adc adc_bridge(in_low=0.59 in_high=0.61 rise_delay=1p fall_delay=1p)
+asa ddat dref NULL NULL samp nsamp bh_dff
+art nsamp dck NULL NULL r0 nr0 bh_dff
+as1 r0 dck NULL NULL s1 ns1 bh_dff
+as2 s1 dck NULL NULL s2 ns2 bh_dff
+as3 s2 dck NULL NULL s3 ns3 bh_dff
+ah0 r0 dck4 NULL NULL h0 nh0 bh_dff
+ah1 s1 dck4 NULL NULL h1 nh1 bh_dff
+ah2 s2 dck4 NULL NULL h2 nh2 bh_dff
+ah3 s3 dck4 NULL NULL h3 nh3 bh_dff
+.model bh_dff d_dff(clk_delay=20p set_delay=20p reset_delay=20p ic=0)
+adac [h0 h1 h2 h3] [w0 w1 w2 w3] bh_dac
+.model bh_dac dac_bridge(out_low=0 out_high=1.2 out_undef=0.6 t_rise=30p t_fall=30p)
+.ends
+
+.subckt div4 in out vdd vss
+aadc [in] [din] bh_adc
+.model bh_adc adc_bridge(in_low=0.59 in_high=0.61 rise_delay=1p fall_delay=1p)
+af1 nq1 din NULL NULL q1 nq1 bh_dff
+af2 nq2 q1 NULL NULL q2 nq2 bh_dff
+.model bh_dff d_dff(clk_delay=30p set_delay=30p reset_delay=30p ic=0)
+adac [q2] [out] bh_dac
+.model bh_dac dac_bridge(out_low=0 out_high=1.2 out_undef=0.6 t_rise=40p t_fall=40p)
+.ends
+
+.subckt obuf in out vdd vss
+x1 in out vdd vss behav_buf
+.ends

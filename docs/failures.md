@@ -1,0 +1,3 @@
+# Design failures
+
+Each design failure met while building Ennea-Strobe: what failed, its cause, and the fix.
