@@ -22,7 +22,6 @@ XHOME := $(CURDIR)/build/home
 BLOCKS := rx master slave pd div4 obuf
 LEAVES := $(patsubst xschem/%.sch,build/xschem/%.spice,$(wildcard xschem/*.sch))
 BLOCK_NETLISTS := $(patsubst %,build/netlist/%.sp,$(BLOCKS))
-RTL := $(wildcard rtl/*.sv)
 
 .PHONY: all netlists logic loop test unit smoke signoff pending clean behav
 include benches/behav/Makefile.inc
@@ -41,17 +40,9 @@ build/xschem/%.spice: xschem/%.sch
 build/netlist/%.sp: $(LEAVES) $(wildcard netlist/*.sp) netlist/assemble.py
 	$(PYTHON) netlist/assemble.py $* $@
 
-logic: build/logic/strobe_cosim.so
-
-build/logic/strobe_cosim.so: $(RTL)
-	rm -rf build/logic && mkdir -p build/logic
-	# `--` keeps ngspice from reading Verilator's options as its own. vlnggen names the library after the
-	# first *.v argument; with only .sv sources it writes a library with an empty or default stem.
-	(cd build/logic && ngspice vlnggen -- --top-module strobe_cosim $(addprefix ../../,$(RTL)) \
-	  >vlnggen.log 2>&1) || { cat build/logic/vlnggen.log; exit 1; }
-	so=$$(ls -A build/logic | grep '\.so$$' | head -1)
-	[ -n "$$so" ] || { cat build/logic/vlnggen.log; echo "vlnggen built no library"; exit 1; }
-	mv "build/logic/$$so" $@
+# the logic as a library for d_cosim (rtl/Makefile builds it through ngspice's vlnggen)
+logic:
+	$(MAKE) -C rtl cosim
 
 # The main job: the closed loop on transistors at the typical corner.
 loop: netlists logic
@@ -60,8 +51,9 @@ loop: netlists logic
 unit:
 	$(PYTHON) -m unittest discover -s tests -v
 
+# Verilator lint, the Icarus closed-loop smoke test and the d_cosim smoke deck
 smoke:
-	$(MAKE) -C rtl smoke
+	$(MAKE) -C rtl all
 
 signoff: netlists logic
 	status=0

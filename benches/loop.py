@@ -163,7 +163,7 @@ DIN = 18    # d_cosim input vector: ck4, rst_n, pdw[3:0], wreq, waddr[2:0], wdat
 DOUT = 16   # d_cosim output vector: code[8:0], lock, lol, fail, wack, state[2:0]
 T_RESET = 8e-9         # rst_n released here (asynchronous assert, released through the logic's synchroniser)
 T_WRITE0 = 30e-9       # first register write; the reset synchroniser has let go by then
-T_WRITE_GAP = 32e-9    # three ck4 cycles and a little: the request crosses two flops, the acknowledge returns
+T_WRITE_GAP = 42e-9    # four ck4 cycles: the request crosses two flops and is taken by the third edge at the latest
 REG_CONTROL, REG_PRESET_FINE, REG_PRESET_COARSE = 0, 4, 5
 CTRL_ENABLE, CTRL_PRESET_GO = 1, 4
 
@@ -243,7 +243,7 @@ RISE_FALL_SAVE = " ".join(f"v({n})" for n in RISE_FALL_NODES)
 def COSIM_INSTANCE(din, dout, lib):
     """din, dout: bit 0 first. d_cosim takes each vector most significant bit first."""
     return (f"alogic [{' '.join(reversed(din))}] [{' '.join(reversed(dout))}] logic_cosim\n"
-            f".model logic_cosim d_cosim(simulation=\"{lib}\")")
+            f".model logic_cosim d_cosim(simulation=\"{lib}\" delay=20p)")
 
 
 def measure_loop(d, preset):
