@@ -93,13 +93,19 @@ def clock_pwl(name, node, edges, start_high=False):
 
 
 def line_delay(n):
-    """Four-cell delay tap0 -> tap4 of the transistor master at code n: four clock cycles at 400 MHz load the
-    code register (through div4), the clock rests low, then one rising edge is timed through the line."""
+    """Four-cell delay tap0 -> tap4 of the transistor master at code n, at 400 MHz in steady state.
+
+    Twelve clock cycles at 400 MHz (the first ones load the code register through div4); the phase of tap4's
+    rising edges against tap0's over the last four gives the delay modulo T. The clock then rests low and one
+    rising edge is timed through the quiet line, which gives the whole number of periods (a quiet line runs
+    some 15 % faster than one in steady state, well inside half a period near one period)."""
     tag = f"line_n{n}"
+    n_run = 12
     edges = []
-    for k in range(6):
+    for k in range(n_run):
         edges += [(1e-9 + k * T, VDD), (1e-9 + k * T + T / 2, 0.0)]
-    t_edge = 1e-9 + 6 * T + 14e-9
+    t_run_end = 1e-9 + n_run * T
+    t_edge = t_run_end + 14e-9
     edges.append((t_edge, VDD))
     t_end = t_edge + 4 * T + 4e-9
     b = bits_of(n)
@@ -124,13 +130,21 @@ wrdata {tag}.wrdata v(tap0) v(tap4)
     d = m.read_wrdata(os.path.join(RUN, tag + ".wrdata"), ["tap0", "tap4"])
     t0 = m.crossings(d["time"], d["tap0"], VDD / 2, True)
     t4 = m.crossings(d["time"], d["tap4"], VDD / 2, True)
-    t0 = t0[t0 > t_edge]
-    t4 = t4[t4 > t_edge]
-    if t0.size != 1 or t4.size != 1:
+    # steady state: the last four tap0 edges of the run, each against the next tap4 edge
+    run0 = t0[(t0 > t_run_end - 4.5 * T) & (t0 < t_run_end - 0.5 * T)]
+    if run0.size != 4:
+        raise SystemExit(f"loop: line search at N={n}: {run0.size} tap0 edges in the last cycles of the run")
+    phase = float(np.mean(m.paired_delays(run0, t4, max_delay=T)))
+    # quiet line: one edge after the rest
+    q0 = t0[t0 > t_edge]
+    q4 = t4[t4 > t_edge]
+    if q0.size != 1 or q4.size != 1:
         raise SystemExit(f"loop: line search at N={n}: expected one tap0 and one tap4 edge after the timed edge,"
-                         f" found {t0.size} and {t4.size}")
-    delay = float(t4[0] - t0[0])
-    log(f"line N={n}: four-cell delay {delay * 1e12:.1f} ps")
+                         f" found {q0.size} and {q4.size}")
+    quiet = float(q4[0] - q0[0])
+    delay = phase + round((quiet - phase) / T) * T
+    log(f"line N={n}: four-cell delay {delay * 1e12:.1f} ps at 400 MHz (phase {phase * 1e12:.1f} ps, quiet line "
+        f"{quiet * 1e12:.1f} ps)")
     return delay
 
 
@@ -139,7 +153,7 @@ def find_lock_code():
     # the first two codes run side by side (one thread each)
     from concurrent.futures import ThreadPoolExecutor
     with ThreadPoolExecutor(max_workers=2) as pool:
-        pts = dict(zip((130, 260), pool.map(line_delay, (130, 260))))
+        pts = dict(zip((160, 300), pool.map(line_delay, (160, 300))))
     for _ in range(4):
         (n1, d1), (n2, d2) = sorted(pts.items(), key=lambda kv: abs(kv[1] - T))[:2]
         b = (d1 - d2) / (1 / n1 - 1 / n2)

@@ -8,8 +8,9 @@ T {strongarm: bang-bang sampler of dat on ref's rising edge; en / ln precharged 
 T {en falls when dat was high at ref's rising edge (early); ln falls when dat was low (late).} -400 -220 0 0 0.2 0.2 {}
 T {dat is compared against its own inverse (dp vs dn): full differential swing, no reference} -400 -200 0 0 0.2 0.2 {}
 T {generator or static current, kickback into low-impedance inverters, and a decision whose} -400 -180 0 0 0.2 0.2 {}
-T {offset is a delay difference that tracks process, voltage and temperature.} -400 -160 0 0 0.2 0.2 {}
-T {junction areas: kit model pre-layout estimate (as=0 default). L = 0.13u throughout.} -400 -140 0 0 0.2 0.2 {}
+T {offset is a delay difference that tracks process, voltage and temperature: measured +0.8 ps tt,} -400 -160 0 0 0.2 0.2 {}
+T {-0.4 ps slow, +1.4 ps fast at 400 MHz (benches/pd_check.sp).} -400 -140 0 0 0.2 0.2 {}
+T {junction areas: kit model pre-layout estimate (as=0 default). L = 0.13u throughout.} -400 -120 0 0 0.2 0.2 {}
 C {ipin.sym} -400 0 0 0 {name=p100 lab=ref}
 C {ipin.sym} -400 40 0 0 {name=p101 lab=dat}
 C {opin.sym} -400 80 0 0 {name=p102 lab=en}
@@ -38,129 +39,157 @@ C {lab_pin.sym} 320 -30 0 1 {name=l12 lab=vdd}
 C {lab_pin.sym} 280 0 0 0 {name=l13 lab=ckb}
 C {lab_pin.sym} 320 30 0 1 {name=l14 lab=clk}
 C {lab_pin.sym} 320 0 0 1 {name=l15 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 120 0 0 {name=MCD1N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 90 0 1 {name=l16 lab=clkdb}
+C {lab_pin.sym} 2380 120 0 0 {name=l17 lab=clk}
+C {lab_pin.sym} 2420 150 0 1 {name=l18 lab=vss}
+C {lab_pin.sym} 2420 120 0 1 {name=l19 lab=vss}
+T {with one side's input off would leave that side no path down and} 2460 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=MCD1P l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 -30 0 1 {name=l20 lab=vdd}
+C {lab_pin.sym} 2380 0 0 0 {name=l21 lab=clk}
+C {lab_pin.sym} 2420 30 0 1 {name=l22 lab=clkdb}
+C {lab_pin.sym} 2420 0 0 1 {name=l23 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 120 0 0 {name=MCD2N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 90 0 1 {name=l24 lab=clkd}
+C {lab_pin.sym} 2680 120 0 0 {name=l25 lab=clkdb}
+C {lab_pin.sym} 2720 150 0 1 {name=l26 lab=vss}
+C {lab_pin.sym} 2720 120 0 1 {name=l27 lab=vss}
+T {hang the latch mid-rail; joined, the cross pair always regenerates} 2760 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 0 0 0 {name=MCD2P l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 -30 0 1 {name=l28 lab=vdd}
+C {lab_pin.sym} 2680 0 0 0 {name=l29 lab=clkdb}
+C {lab_pin.sym} 2720 30 0 1 {name=l30 lab=clkd}
+C {lab_pin.sym} 2720 0 0 1 {name=l31 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 120 0 0 {name=MDAN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 90 0 1 {name=l16 lab=d1}
-C {lab_pin.sym} 580 120 0 0 {name=l17 lab=dat}
-C {lab_pin.sym} 620 150 0 1 {name=l18 lab=vss}
-C {lab_pin.sym} 620 120 0 1 {name=l19 lab=vss}
+C {lab_pin.sym} 620 90 0 1 {name=l32 lab=d1}
+C {lab_pin.sym} 580 120 0 0 {name=l33 lab=dat}
+C {lab_pin.sym} 620 150 0 1 {name=l34 lab=vss}
+C {lab_pin.sym} 620 120 0 1 {name=l35 lab=vss}
 T {dat chain: 6 inverters delay dat by the clock path plus} 660 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MDAP l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 1 {name=l20 lab=vdd}
-C {lab_pin.sym} 580 0 0 0 {name=l21 lab=dat}
-C {lab_pin.sym} 620 30 0 1 {name=l22 lab=d1}
-C {lab_pin.sym} 620 0 0 1 {name=l23 lab=vdd}
+C {lab_pin.sym} 620 -30 0 1 {name=l36 lab=vdd}
+C {lab_pin.sym} 580 0 0 0 {name=l37 lab=dat}
+C {lab_pin.sym} 620 30 0 1 {name=l38 lab=d1}
+C {lab_pin.sym} 620 0 0 1 {name=l39 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 120 0 0 {name=MDBN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 90 0 1 {name=l24 lab=d2}
-C {lab_pin.sym} 880 120 0 0 {name=l25 lab=d1}
-C {lab_pin.sym} 920 150 0 1 {name=l26 lab=vss}
-C {lab_pin.sym} 920 120 0 1 {name=l27 lab=vss}
-T {the latch's aperture (~60 ps after clk at tt), so the decision} 960 110 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 90 0 1 {name=l40 lab=d2}
+C {lab_pin.sym} 880 120 0 0 {name=l41 lab=d1}
+C {lab_pin.sym} 920 150 0 1 {name=l42 lab=vss}
+C {lab_pin.sym} 920 120 0 1 {name=l43 lab=vss}
+T {the latch aperture (set by clkd, two small inverters after clk), so the decision} 960 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MDBP l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 -30 0 1 {name=l28 lab=vdd}
-C {lab_pin.sym} 880 0 0 0 {name=l29 lab=d1}
-C {lab_pin.sym} 920 30 0 1 {name=l30 lab=d2}
-C {lab_pin.sym} 920 0 0 1 {name=l31 lab=vdd}
+C {lab_pin.sym} 920 -30 0 1 {name=l44 lab=vdd}
+C {lab_pin.sym} 880 0 0 0 {name=l45 lab=d1}
+C {lab_pin.sym} 920 30 0 1 {name=l46 lab=d2}
+C {lab_pin.sym} 920 0 0 1 {name=l47 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 120 0 0 {name=MDCN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 90 0 1 {name=l32 lab=d3}
-C {lab_pin.sym} 1180 120 0 0 {name=l33 lab=d2}
-C {lab_pin.sym} 1220 150 0 1 {name=l34 lab=vss}
-C {lab_pin.sym} 1220 120 0 1 {name=l35 lab=vss}
-T {flips within 2 ps of tap4 = tap0 + T at tt, slow and fast} 1260 110 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 90 0 1 {name=l48 lab=d3}
+C {lab_pin.sym} 1180 120 0 0 {name=l49 lab=d2}
+C {lab_pin.sym} 1220 150 0 1 {name=l50 lab=vss}
+C {lab_pin.sym} 1220 120 0 1 {name=l51 lab=vss}
+T {flips within 1.5 ps of tap4 = tap0 + T at tt, slow and fast} 1260 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MDCP l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 1 {name=l36 lab=vdd}
-C {lab_pin.sym} 1180 0 0 0 {name=l37 lab=d2}
-C {lab_pin.sym} 1220 30 0 1 {name=l38 lab=d3}
-C {lab_pin.sym} 1220 0 0 1 {name=l39 lab=vdd}
+C {lab_pin.sym} 1220 -30 0 1 {name=l52 lab=vdd}
+C {lab_pin.sym} 1180 0 0 0 {name=l53 lab=d2}
+C {lab_pin.sym} 1220 30 0 1 {name=l54 lab=d3}
+C {lab_pin.sym} 1220 0 0 1 {name=l55 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 120 0 0 {name=MDXN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 90 0 1 {name=l40 lab=d4}
-C {lab_pin.sym} 1480 120 0 0 {name=l41 lab=d3}
-C {lab_pin.sym} 1520 150 0 1 {name=l42 lab=vss}
-C {lab_pin.sym} 1520 120 0 1 {name=l43 lab=vss}
+C {lab_pin.sym} 1520 90 0 1 {name=l56 lab=d4}
+C {lab_pin.sym} 1480 120 0 0 {name=l57 lab=d3}
+C {lab_pin.sym} 1520 150 0 1 {name=l58 lab=vss}
+C {lab_pin.sym} 1520 120 0 1 {name=l59 lab=vss}
 T {(inverter delays track the aperture across corners)} 1560 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=MDXP l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 -30 0 1 {name=l44 lab=vdd}
-C {lab_pin.sym} 1480 0 0 0 {name=l45 lab=d3}
-C {lab_pin.sym} 1520 30 0 1 {name=l46 lab=d4}
-C {lab_pin.sym} 1520 0 0 1 {name=l47 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 120 0 0 {name=MDYN l=0.13u w=0.26u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 90 0 1 {name=l48 lab=dn}
-C {lab_pin.sym} 1780 120 0 0 {name=l49 lab=d4}
-C {lab_pin.sym} 1820 150 0 1 {name=l50 lab=vss}
-C {lab_pin.sym} 1820 120 0 1 {name=l51 lab=vss}
+C {lab_pin.sym} 1520 -30 0 1 {name=l60 lab=vdd}
+C {lab_pin.sym} 1480 0 0 0 {name=l61 lab=d3}
+C {lab_pin.sym} 1520 30 0 1 {name=l62 lab=d4}
+C {lab_pin.sym} 1520 0 0 1 {name=l63 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 120 0 0 {name=MDYN l=0.13u w=0.16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 90 0 1 {name=l64 lab=dn}
+C {lab_pin.sym} 1780 120 0 0 {name=l65 lab=d4}
+C {lab_pin.sym} 1820 150 0 1 {name=l66 lab=vss}
+C {lab_pin.sym} 1820 120 0 1 {name=l67 lab=vss}
 T {dn = inverse of dat; narrow: trims the offset to ~0 at tt} 1860 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=MDYP l=0.13u w=0.36u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 -30 0 1 {name=l52 lab=vdd}
-C {lab_pin.sym} 1780 0 0 0 {name=l53 lab=d4}
-C {lab_pin.sym} 1820 30 0 1 {name=l54 lab=dn}
-C {lab_pin.sym} 1820 0 0 1 {name=l55 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=MDYP l=0.13u w=0.22u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 -30 0 1 {name=l68 lab=vdd}
+C {lab_pin.sym} 1780 0 0 0 {name=l69 lab=d4}
+C {lab_pin.sym} 1820 30 0 1 {name=l70 lab=dn}
+C {lab_pin.sym} 1820 0 0 1 {name=l71 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 120 0 0 {name=MDDN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 90 0 1 {name=l56 lab=dp}
-C {lab_pin.sym} 2080 120 0 0 {name=l57 lab=dn}
-C {lab_pin.sym} 2120 150 0 1 {name=l58 lab=vss}
-C {lab_pin.sym} 2120 120 0 1 {name=l59 lab=vss}
+C {lab_pin.sym} 2120 90 0 1 {name=l72 lab=dp}
+C {lab_pin.sym} 2080 120 0 0 {name=l73 lab=dn}
+C {lab_pin.sym} 2120 150 0 1 {name=l74 lab=vss}
+C {lab_pin.sym} 2120 120 0 1 {name=l75 lab=vss}
 T {dp = dat; the pair (dp, dn) crosses between the two edges} 2160 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=MDDP l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 -30 0 1 {name=l60 lab=vdd}
-C {lab_pin.sym} 2080 0 0 0 {name=l61 lab=dn}
-C {lab_pin.sym} 2120 30 0 1 {name=l62 lab=dp}
-C {lab_pin.sym} 2120 0 0 1 {name=l63 lab=vdd}
+C {lab_pin.sym} 2120 -30 0 1 {name=l76 lab=vdd}
+C {lab_pin.sym} 2080 0 0 0 {name=l77 lab=dn}
+C {lab_pin.sym} 2120 30 0 1 {name=l78 lab=dp}
+C {lab_pin.sym} 2120 0 0 1 {name=l79 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 800 0 0 {name=MT l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 770 0 1 {name=l64 lab=tail}
-C {lab_pin.sym} 280 800 0 0 {name=l65 lab=clk}
-C {lab_pin.sym} 320 830 0 1 {name=l66 lab=vss}
-C {lab_pin.sym} 320 800 0 1 {name=l67 lab=vss}
+C {lab_pin.sym} 320 770 0 1 {name=l80 lab=tail}
+C {lab_pin.sym} 280 800 0 0 {name=l81 lab=clk}
+C {lab_pin.sym} 320 830 0 1 {name=l82 lab=vss}
+C {lab_pin.sym} 320 800 0 1 {name=l83 lab=vss}
 T {tail: on at ref's rising edge; the latch fires then} 360 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 700 0 0 {name=MI1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 670 0 1 {name=l68 lab=xp}
-C {lab_pin.sym} 80 700 0 0 {name=l69 lab=dp}
-C {lab_pin.sym} 120 730 0 1 {name=l70 lab=tail}
-C {lab_pin.sym} 120 700 0 1 {name=l71 lab=vss}
+C {lab_pin.sym} 120 670 0 1 {name=l84 lab=xp}
+C {lab_pin.sym} 80 700 0 0 {name=l85 lab=dp}
+C {lab_pin.sym} 120 730 0 1 {name=l86 lab=tail}
+C {lab_pin.sym} 120 700 0 1 {name=l87 lab=vss}
 T {input pair 1u: full-swing inputs, so offset voltage is moot; small load on the chain} 160 690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 700 0 0 {name=MI2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 670 0 1 {name=l72 lab=xn}
-C {lab_pin.sym} 480 700 0 0 {name=l73 lab=dn}
-C {lab_pin.sym} 520 730 0 1 {name=l74 lab=tail}
-C {lab_pin.sym} 520 700 0 1 {name=l75 lab=vss}
+C {lab_pin.sym} 520 670 0 1 {name=l88 lab=xn}
+C {lab_pin.sym} 480 700 0 0 {name=l89 lab=dn}
+C {lab_pin.sym} 520 730 0 1 {name=l90 lab=tail}
+C {lab_pin.sym} 520 700 0 1 {name=l91 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 580 0 0 {name=MN1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 550 0 1 {name=l76 lab=en}
-C {lab_pin.sym} 80 580 0 0 {name=l77 lab=ln}
-C {lab_pin.sym} 120 610 0 1 {name=l78 lab=xp}
-C {lab_pin.sym} 120 580 0 1 {name=l79 lab=vss}
+C {lab_pin.sym} 120 550 0 1 {name=l92 lab=en}
+C {lab_pin.sym} 80 580 0 0 {name=l93 lab=ln}
+C {lab_pin.sym} 120 610 0 1 {name=l94 lab=xp}
+C {lab_pin.sym} 120 580 0 1 {name=l95 lab=vss}
 T {cross-coupled NMOS} 160 570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 580 0 0 {name=MN2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 550 0 1 {name=l80 lab=ln}
-C {lab_pin.sym} 480 580 0 0 {name=l81 lab=en}
-C {lab_pin.sym} 520 610 0 1 {name=l82 lab=xn}
-C {lab_pin.sym} 520 580 0 1 {name=l83 lab=vss}
+C {lab_pin.sym} 520 550 0 1 {name=l96 lab=ln}
+C {lab_pin.sym} 480 580 0 0 {name=l97 lab=en}
+C {lab_pin.sym} 520 610 0 1 {name=l98 lab=xn}
+C {lab_pin.sym} 520 580 0 1 {name=l99 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 460 0 0 {name=MP1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 430 0 1 {name=l84 lab=vdd}
-C {lab_pin.sym} 80 460 0 0 {name=l85 lab=ln}
-C {lab_pin.sym} 120 490 0 1 {name=l86 lab=en}
-C {lab_pin.sym} 120 460 0 1 {name=l87 lab=vdd}
+C {lab_pin.sym} 120 430 0 1 {name=l100 lab=vdd}
+C {lab_pin.sym} 80 460 0 0 {name=l101 lab=ln}
+C {lab_pin.sym} 120 490 0 1 {name=l102 lab=en}
+C {lab_pin.sym} 120 460 0 1 {name=l103 lab=vdd}
 T {cross-coupled PMOS: restore the winning side to vdd} 160 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 460 0 0 {name=MP2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 430 0 1 {name=l88 lab=vdd}
-C {lab_pin.sym} 480 460 0 0 {name=l89 lab=en}
-C {lab_pin.sym} 520 490 0 1 {name=l90 lab=ln}
-C {lab_pin.sym} 520 460 0 1 {name=l91 lab=vdd}
+C {lab_pin.sym} 520 430 0 1 {name=l104 lab=vdd}
+C {lab_pin.sym} 480 460 0 0 {name=l105 lab=en}
+C {lab_pin.sym} 520 490 0 1 {name=l106 lab=ln}
+C {lab_pin.sym} 520 460 0 1 {name=l107 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 640 0 0 {name=MSH l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 610 0 1 {name=l108 lab=xp}
+C {lab_pin.sym} 280 640 0 0 {name=l109 lab=clkd}
+C {lab_pin.sym} 320 670 0 1 {name=l110 lab=xn}
+C {lab_pin.sym} 320 640 0 1 {name=l111 lab=vss}
+T {joins xp and xn two inverter delays after the clock: dat may still flip during regeneration, and a pair} 360 630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 460 0 0 {name=MR1 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 430 0 1 {name=l92 lab=vdd}
-C {lab_pin.sym} 780 460 0 0 {name=l93 lab=clk}
-C {lab_pin.sym} 820 490 0 1 {name=l94 lab=en}
-C {lab_pin.sym} 820 460 0 1 {name=l95 lab=vdd}
+C {lab_pin.sym} 820 430 0 1 {name=l112 lab=vdd}
+C {lab_pin.sym} 780 460 0 0 {name=l113 lab=clk}
+C {lab_pin.sym} 820 490 0 1 {name=l114 lab=en}
+C {lab_pin.sym} 820 460 0 1 {name=l115 lab=vdd}
 T {precharge: outputs and the pair's drains high while ref is low} 860 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 460 0 0 {name=MR2 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 430 0 1 {name=l96 lab=vdd}
-C {lab_pin.sym} 980 460 0 0 {name=l97 lab=clk}
-C {lab_pin.sym} 1020 490 0 1 {name=l98 lab=ln}
-C {lab_pin.sym} 1020 460 0 1 {name=l99 lab=vdd}
+C {lab_pin.sym} 1020 430 0 1 {name=l116 lab=vdd}
+C {lab_pin.sym} 980 460 0 0 {name=l117 lab=clk}
+C {lab_pin.sym} 1020 490 0 1 {name=l118 lab=ln}
+C {lab_pin.sym} 1020 460 0 1 {name=l119 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 460 0 0 {name=MR3 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 430 0 1 {name=l100 lab=vdd}
-C {lab_pin.sym} 1180 460 0 0 {name=l101 lab=clk}
-C {lab_pin.sym} 1220 490 0 1 {name=l102 lab=xp}
-C {lab_pin.sym} 1220 460 0 1 {name=l103 lab=vdd}
+C {lab_pin.sym} 1220 430 0 1 {name=l120 lab=vdd}
+C {lab_pin.sym} 1180 460 0 0 {name=l121 lab=clk}
+C {lab_pin.sym} 1220 490 0 1 {name=l122 lab=xp}
+C {lab_pin.sym} 1220 460 0 1 {name=l123 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 460 0 0 {name=MR4 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 430 0 1 {name=l104 lab=vdd}
-C {lab_pin.sym} 1380 460 0 0 {name=l105 lab=clk}
-C {lab_pin.sym} 1420 490 0 1 {name=l106 lab=xn}
-C {lab_pin.sym} 1420 460 0 1 {name=l107 lab=vdd}
+C {lab_pin.sym} 1420 430 0 1 {name=l124 lab=vdd}
+C {lab_pin.sym} 1380 460 0 0 {name=l125 lab=clk}
+C {lab_pin.sym} 1420 490 0 1 {name=l126 lab=xn}
+C {lab_pin.sym} 1420 460 0 1 {name=l127 lab=vdd}

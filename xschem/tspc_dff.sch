@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {tspc_dff: true single-phase clock flip-flop, rising edge, qb = not d} -400 -260 0 0 0.3 0.3 {}
-T {Nine devices, dynamic: used at 200..400 MHz only (the longest hold is 2.5 ns).} -400 -220 0 0 0.2 0.2 {}
+T {Nine devices, dynamic: clocked at 100..400 MHz only (longest hold 5 ns, div4 second stage at 200 MHz in).} -400 -220 0 0 0.2 0.2 {}
 T {junction areas: kit model pre-layout estimate (as=0 default). L = 0.13u throughout.} -400 -200 0 0 0.2 0.2 {}
 C {ipin.sym} -400 0 0 0 {name=p100 lab=d}
 C {ipin.sym} -400 40 0 0 {name=p101 lab=ck}

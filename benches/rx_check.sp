@@ -1,0 +1,59 @@
+* rx_check: the clock receiver with clk_r's load (ngspice, plain). Run from benches/ after `make netlists`,
+* beside a copy of the kit's .spiceinit:  PDK=ihp-sg13g2 ngspice -b rx_check.sp
+* Corner: the three lines below (tt). Slow: mos_ss, 125, 1.14. Fast: mos_ff, -40, 1.26.
+.lib cornerMOSlv.lib mos_tt
+.temp 25
+.param vsup=1.2
+.param per=2.5n
+* Load on clk_r: div4, the detector's retiming flop and its shift-register clock inverter (kit cells), the
+* top level's 12 fF wire, and 5 fF standing for the master's entry cell input until that cell is in.
+* Figures:
+*   rx_duty_pct          duty at clk_r for a 50 % 400 MHz input (150 ps edges, 200 ohm)
+*   rx_tplh_ps, rx_tphl_ps   input 50 % to clk_r 50 %
+*   rx_rise_ps, rx_fall_ps   clk_r 20-80 %
+*   rx_power_uw          the receiver's supply power at 400 MHz, its load's charge included
+.include ../build/netlist/rx.sp
+.include ../build/netlist/div4.sp
+.include sg13g2_stdcell.spice
+vrx vrx 0 {vsup}
+vdd vdd 0 {vsup}
+vhalf vh 0 {vsup/2}
+vlo  vl 0 {vsup*0.2}
+vhi  vhh 0 {vsup*0.8}
+vs src 0 pulse(0 {vsup} 0.5n 150p 150p {per/2-150p} {per})
+rs src in 200
+xrx in clk_r vrx 0 rx
+xdiv clk_r ck4 vdd 0 div4
+cw_ck4 ck4 0 68f
+xrt r clk_r 0 vdd vdd 0 sg13g2_dfrbpq_1
+xckn ckn clk_r vdd 0 sg13g2_inv_1
+cw_clk_r clk_r 0 12f
+cw_entry clk_r 0 5f
+.option method=trap
+.control
+set num_threads=1
+tran 2p 16n
+let v50=v(vh)[0]
+let v20=v(vl)[0]
+let v80=v(vhh)[0]
+let per=2.5e-9
+meas tran hi trig v(clk_r) val=$&v50 rise=3 targ v(clk_r) val=$&v50 fall=3
+meas tran tplh trig v(in) val=$&v50 rise=3 targ v(clk_r) val=$&v50 rise=3
+meas tran tphl trig v(in) val=$&v50 fall=3 targ v(clk_r) val=$&v50 fall=3
+meas tran trr trig v(clk_r) val=$&v20 rise=3 targ v(clk_r) val=$&v80 rise=3
+meas tran tff trig v(clk_r) val=$&v80 fall=3 targ v(clk_r) val=$&v20 fall=3
+meas tran irx avg i(vrx) from=5.5n to=15.5n
+let rx_duty_pct=hi/per*100
+let rx_tplh_ps=tplh*1e12
+let rx_tphl_ps=tphl*1e12
+let rx_rise_ps=trr*1e12
+let rx_fall_ps=tff*1e12
+let rx_power_uw=-irx*v50*2*1e6
+echo "rx_duty_pct = $&rx_duty_pct"
+echo "rx_tplh_ps = $&rx_tplh_ps"
+echo "rx_tphl_ps = $&rx_tphl_ps"
+echo "rx_rise_ps = $&rx_rise_ps"
+echo "rx_fall_ps = $&rx_fall_ps"
+echo "rx_power_uw = $&rx_power_uw"
+.endc
+.end

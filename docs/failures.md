@@ -1,3 +1,71 @@
 # Design failures
 
-Each design failure met while building Ennea-Strobe: what failed, its cause, and the fix.
+Each design failure met while building Ennea-Strobe: what failed, its cause, and the fix. Figures name their
+run; "schematic" means the transistor netlists with estimated wire loads.
+
+## Tuned delay stage
+
+- **Power: the specified stage cannot meet 1.5 mW (open).** A stage's node of capacitance C needs about
+  C x 0.5 V / 600 ps of charging current at T/4 a cell; near a lock code of N = 200 units that is 0.3 uA a
+  unit for C = 80 fF, i.e. a PMOS of W = 0.15 um and L ~ 30 um, whose own channel charge (tens of fF a unit)
+  and channel RC (tens of ns) defeat the stage. Measured (schematic, tt, unit W = 0.15 um): 5.2 uA a unit at
+  L = 1 um, 2.7 uA at 2 um, 0.55 uA at 10 um; long units (L = 8 um) with a 30 fF node gave 25 to 30 ps at every
+  N (switches at vdd: the channel charge feeds the node) or an inverted tuning curve (MP1 above the switches).
+  With practical units (L = 1.4 um) the node needs 0.4 to 0.8 pF and the master alone draws 3 to 5 mW at
+  400 MHz (line bench runs, tt). No fix inside the specified stage was found; a replica bank mirrored into the
+  stages (about 70 fF a node, roughly 0.5 mW) would depart from "pull-up through nine switches" and is left
+  for a decision. The row `power` stays open.
+- **First sizing had too little range.** Unit L = 1 um, MN1 20u/0.2u, MP1 40u and a 14x14 um MIM gave a range
+  ratio of 1.74 across corners (about 4 at tt): MN1 fought the bank while MP1 was still on, so the next stage
+  tripped near 0.7 V at N = 368. Fix then: MN1 100u, MP1 80u, a smaller MIM (ratio 5.5 at tt, 100 MHz).
+- **Pulses lost near lock at 400 MHz.** With MP1 and MN1 driven straight by the previous stage's slow ramp,
+  the two fought through the ramp, each ramp ended short of the rail once a cell passed about 0.2 T (mid node
+  peaking at 0.8 to 1.06 V), the next "sharp" edge started early, and rise and fall parted by 40 to 100 ps a
+  cell with positive feedback until the pulse died (line bench, tt, N = 184: no edge at tap4). A keeper on
+  the node (8u and 16u, self-sensed or conditional on the input) did not cure it. Fix: a two-inverter front
+  end in every stage (F1 2u/2u, F2 6u/12u), so MP1 and MN1 switch sharply together and each node swings rail
+  to rail; MP1 and MN1 shrink to 20u. Rise and fall then agree within 1 to 2 ps at 400 MHz (tt, N = 399: cell
+  rise 530 ps, fall 531 ps).
+- **The front end costs range (open).** Its five fixed transitions take about 350 ps of a cell (tt), so the
+  four-cell delay spans 2.16 ns (N = 368) to 6.13 ns (N = 48) at tt (100 MHz line runs), but 3.19 ns at N = 368
+  on the slow corner and 4.09 ns at N = 48 on the fast corner (400 MHz line runs): the rows `search_start`,
+  `range_400` (slow) and `range_200` (fast) are not met, and the loop cannot lock at 400 MHz on the slow
+  corner. Next: a faster front end (or one inverter shared across the cell) and a larger ramp share.
+- **Code bits skewed by 50 ps at the switches (R11 asks 30 ps, open).** The flip-flop outputs see different
+  loads per bit and the driver chains' rise and fall differ. The first driver sizing gave 264 ps, the second
+  81 ps, the third 50 ps. Next: an identical first stage on every bit, then a tuned middle stage.
+
+## Receiver, detector, divider, output buffer
+
+- **The StrongARM hung mid-rail for about 700 ps near its flip point.** A full-swing input flipping during
+  regeneration switched off one side's input device, leaving the winning side no path to ground. Fix: an NMOS
+  joining the two internal nodes from a clock delayed by two small inverters.
+- **The detector's offset was 94 ps.** The clock buffer and the latch's aperture. Fix: a six-inverter data
+  chain matching the clock path; the offset is +0.8, -0.4 and +1.4 ps at tt, slow and fast (pd check bench).
+- **Shifting on clk_r's rising edge raced the ck4 hold register** (ck4 lags clk_r by 0.28 to 0.54 ns). Fix:
+  the shift register moves on clk_r's falling edge.
+- **The detector drew 109 uW** with kit flip-flops in the shift register. Fix: TSPC shift register; 78 uW.
+- **The output buffer's weak-PMOS first stage stretched the high time by 4.6 %.** Fix: a minimum-length PMOS
+  of modest strength and a small stage-2 PMOS to balance rise and fall.
+
+## Logic
+
+- **Icarus hung with simulated time standing still.** The state machine's combinational block and the code
+  stepper's combinational block woke each other through short-lived intermediate values. Fix: `code_step`
+  forms both the +1 and the -1 code from the code alone, with no select input (`rtl/code_step.sv`).
+- **Lock came late after a preset.** The first lock detector restarted its 16-cycle count whenever the code's
+  span widened. Fix: a sliding window of the latest 16 cycles (`rtl/lock_det.sv`); in the behavioural loop
+  run (`make behav`, typical) lock after the preset moved from 564 ns to 503 ns.
+- **A write raced a ck4 edge in the d_cosim smoke deck.** The request toggled on a clock edge. Fix: every
+  stimulus changes mid-cycle (`benches/behav/cosim_smoke.sp`).
+
+## Benches and build
+
+- **The logic saw its reset as unknown for the whole run.** With behavioural stand-ins whose nodes had no DC
+  path, the operating point fell back to gmin and source stepping, and the digital sources stayed unknown
+  afterwards. Fix: every behavioural node has 1 Gohm to ground (`benches/behav/blocks.sp`); the loop bench
+  fails when the preset code never reaches the line, so a stuck logic cannot pass unseen.
+- **vlnggen wrote a library named `.so`.** It names its output after the first `*.v` argument and the
+  sources are `.sv`. Fix: `rtl/Makefile` renames it to `strobe_cosim.so`.
+- **The d_cosim instance added 1 ns to the logic.** Its `delay` defaults to 1 ns. Fix: `delay=20p` in the
+  loop deck, like every bridge.
