@@ -97,8 +97,9 @@ def line_delay(n):
 
     Twelve clock cycles at 400 MHz (the first ones load the code register through div4); the phase of tap4's
     rising edges against tap0's over the last four gives the delay modulo T. The clock then rests low and one
-    rising edge is timed through the quiet line, which gives the whole number of periods (a quiet line runs
-    some 15 % faster than one in steady state, well inside half a period near one period)."""
+    rising edge is timed through the quiet line, which gives the whole number of periods (the quiet line's
+    delay need only lie within half a period of the steady state's; on the transistor line at tt they agreed
+    within 15 ps)."""
     tag = f"line_n{n}"
     n_run = 12
     edges = []
@@ -134,7 +135,10 @@ wrdata {tag}.wrdata v(tap0) v(tap4)
     run0 = t0[(t0 > t_run_end - 4.5 * T) & (t0 < t_run_end - 0.5 * T)]
     if run0.size != 4:
         raise SystemExit(f"loop: line search at N={n}: {run0.size} tap0 edges in the last cycles of the run")
-    phase = float(np.mean(m.paired_delays(run0, t4, max_delay=T)))
+    # (edges a few ps either side of one period: allow a little over T; the quiet edge fixes the count)
+    ph = m.paired_delays(run0, t4, max_delay=1.5 * T)
+    ph = np.where(ph < np.max(ph) - T / 2, ph + T, ph)   # a delay right at one period may pair either side
+    phase = float(np.mean(ph))
     # quiet line: one edge after the rest
     q0 = t0[t0 > t_edge]
     q4 = t4[t4 > t_edge]
