@@ -253,7 +253,7 @@ wrdata loop.wrdata v(xdut.sin) v(xdut.sout) i(vdd) v(ck4) {' '.join('v(%s)' % a 
 # The strobe arrives a quarter period after the clock: any fixed phase serves, the slave does not use it.
 DQS_OFFSET = T / 4
 # One master cell's input and output (C2: driven by C1, loading C3), for its rise and fall delays (R2).
-RISE_FALL_NODES = ["xdut.xm.t1", "xdut.xm.t2"]
+RISE_FALL_NODES = ["xdut.xm.n1", "xdut.xm.n2"]
 RISE_FALL_NAMES = ["c2in", "c2out"]
 RISE_FALL_SAVE = " ".join(f"v({n})" for n in RISE_FALL_NODES)
 

@@ -1,4 +1,5 @@
-* Behavioural stand-ins for the six blocks, same names and ports as the transistor blocks. Used only by
+* Behavioural stand-ins for the six blocks, same names and ports as the transistor blocks, and the same
+* names for the master's cell outputs (n0 after P, n1..n4 after C1..C4), which the loop bench probes. Used only by
 * benches/behav/ to close the loop around the logic before the transistor blocks exist; never part of the
 * product netlist. Ideal sources and XSPICE gates are allowed here and only here.
 *
@@ -54,14 +55,14 @@ x1 in out vdd vss behav_buf
 
 .subckt master in tap0 tap4 ck4 c0 c1 c2 c3 c4 c5 c6 c7 c8 vdd vss
 xcode ck4 c0 c1 c2 c3 c4 c5 c6 c7 c8 nsum vss behav_code
-xp in t0 nsum vdd vss behav_cell
-xc1 t0 t1 nsum vdd vss behav_cell
-xc2 t1 t2 nsum vdd vss behav_cell
-xc3 t2 t3 nsum vdd vss behav_cell
-xc4 t3 t4 nsum vdd vss behav_cell
-xl t4 t5 nsum vdd vss behav_cell
-xs0 t0 tap0 vdd vss behav_buf
-xs4 t4 tap4 vdd vss behav_buf
+xp in n0 nsum vdd vss behav_cell
+xc1 n0 n1 nsum vdd vss behav_cell
+xc2 n1 n2 nsum vdd vss behav_cell
+xc3 n2 n3 nsum vdd vss behav_cell
+xc4 n3 n4 nsum vdd vss behav_cell
+xl n4 n5 nsum vdd vss behav_cell
+xs0 n0 tap0 vdd vss behav_buf
+xs4 n4 tap4 vdd vss behav_buf
 .ends
 
 .subckt slave in sin sout ck4 c0 c1 c2 c3 c4 c5 c6 c7 c8 vdd vss
