@@ -135,10 +135,6 @@ wrdata {tag}.wrdata v(tap0) v(tap4)
     run0 = t0[(t0 > t_run_end - 4.5 * T) & (t0 < t_run_end - 0.5 * T)]
     if run0.size != 4:
         raise SystemExit(f"loop: line search at N={n}: {run0.size} tap0 edges in the last cycles of the run")
-    # (edges a few ps either side of one period: allow a little over T; the quiet edge fixes the count)
-    ph = m.paired_delays(run0, t4, max_delay=1.5 * T)
-    ph = np.where(ph < np.max(ph) - T / 2, ph + T, ph)   # a delay right at one period may pair either side
-    phase = float(np.mean(ph))
     # quiet line: one edge after the rest
     q0 = t0[t0 > t_edge]
     q4 = t4[t4 > t_edge]
@@ -146,7 +142,7 @@ wrdata {tag}.wrdata v(tap0) v(tap4)
         raise SystemExit(f"loop: line search at N={n}: expected one tap0 and one tap4 edge after the timed edge,"
                          f" found {q0.size} and {q4.size}")
     quiet = float(q4[0] - q0[0])
-    delay = phase + round((quiet - phase) / T) * T
+    delay, phase = m.line_delay(run0, t4, T, quiet)
     log(f"line N={n}: four-cell delay {delay * 1e12:.1f} ps at 400 MHz (phase {phase * 1e12:.1f} ps, quiet line "
         f"{quiet * 1e12:.1f} ps)")
     return delay

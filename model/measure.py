@@ -68,6 +68,18 @@ def paired_delays(t_in, t_out, max_delay):
     return d
 
 
+def line_delay(t_ref, t_out, period, quiet_delay):
+    """A line's delay from the phase of its output edges against its input edges in steady state (t_ref:
+    the input edges to use, each paired with the next output edge) and, for the whole number of periods,
+    its delay measured once on a quiet line (within half a period of the steady state's)."""
+    ph = paired_delays(t_ref, t_out, max_delay=1.5 * period)
+    ph = np.where(ph < np.max(ph) - period / 2, ph + period, ph)  # a delay right at one period pairs either side
+    if np.max(ph) - np.min(ph) > period / 4:
+        raise MeasureError("line_delay: the output's phase wanders by more than a quarter period")
+    phase = float(np.mean(ph))
+    return phase + round((quiet_delay - phase) / period) * period, phase
+
+
 def last_window(edges, t_end, period, cycles):
     """The edges that lie in the last `cycles` periods before t_end; exactly `cycles` of them expected."""
     edges = np.asarray(edges, float)

@@ -69,6 +69,30 @@ class Quarter(unittest.TestCase):
             m.quarter_error(t_in[:10], t_out, T, t_end=t_in[-1] + T)
 
 
+class LineDelay(unittest.TestCase):
+    def check(self, d, jitter):
+        t0 = np.arange(12) * T + 1e-9 + jitter
+        t4 = t0 + d - jitter + np.array([0, 1e-12, -1e-12] * 4)
+        got, _ = m.line_delay(t0[6:10], t4, T, quiet_delay=d * 1.1)
+        self.assertAlmostEqual(got, d, delta=2e-12)
+
+    def test_known_delays(self):
+        jitter = np.array([0, 2e-12, -2e-12] * 4)
+        for d in (2.0e-9, 2.5e-9 - 1e-12, 2.5e-9 + 1e-12, 3.3e-9, 5.1e-9):
+            self.check(d, jitter)
+
+    def test_quiet_delay_sets_the_count(self):
+        t0 = np.arange(12) * T + 1e-9
+        got, phase = m.line_delay(t0[6:10], t0 + 3.0e-9, T, quiet_delay=2.9e-9)
+        self.assertAlmostEqual(got, 3.0e-9, delta=1e-15)
+        self.assertAlmostEqual(phase, 0.5e-9, delta=1e-15)
+
+    def test_missing_output_fails(self):
+        t0 = np.arange(12) * T + 1e-9
+        with self.assertRaises(m.MeasureError):
+            m.line_delay(t0[6:10], (t0 + 1e-9)[:7], T, quiet_delay=1e-9)
+
+
 class Dither(unittest.TestCase):
     def test_pp_both_orders(self):
         t_ref = np.arange(40) * T

@@ -47,11 +47,27 @@ driven sharply by it, and a pull-up through nine PMOS switches of 1, 2, 4, 8, 16
 devices (W = 0.15 µm, L = 1.4 µm; weights over 16 split into 16-unit instances), into a node of about 0.4 pF
 set by a 13 × 13 µm MIM capacitor.
 
-LINE_TABLE
+Four-cell delay of the master line, tap0 to tap4 on rising edges, 400 MHz clock in steady state (the
+`loop` bench's own lock-code search, schematic, run of 2026-12-21 by `.ci/run`):
+
+| code N | tt (1.2 V, 25 °C) | slow (ss, 1.14 V, 125 °C) | fast (ff, 1.26 V, -40 °C) |
+|---|---|---|---|
+| 399 | | 2749 ps | |
+| 300 | 1999 ps | 3053 ps | 1341 ps |
+| 173 | 2502 ps (lock) | | |
+| 160 | 2597 ps | 4063 ps | 1712 ps |
+| 80 | | | 2469 ps |
+| 78 | | | 2507 ps (lock) |
+
+The slow corner does not reach one 400 MHz period at any code (row `range_400`); the full sweep of every
+code at every corner (line bench) is not built yet.
 
 ## Closed loop
 
-LOOP_TABLE
+See the README's results table (`loop` bench, schematic, 400 MHz, three corners). At tt: locked at code
+173/174 from a preset of 161, lock 507 ns into the run, quarter error +0.5 ps (rising) and +0.9 ps
+(falling), dither 3.1 ps peak to peak, power 4.6 mW. At fast: locked at code 78/79, quarter error +2.8 ps, power 4.9 mW. At slow the line cannot
+reach one period: the code runs into the 399 clamp, `fail` rises and the code parks at 368.
 
 ## Known shortfalls of this cut
 

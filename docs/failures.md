@@ -37,6 +37,10 @@ run; "schematic" means the transistor netlists with estimated wire loads.
 
 ## Receiver, detector, divider, output buffer
 
+- **The output buffer's first stage no longer matches the tuned stage's input (open, R7).** obuf_in was set
+  to the first stage design's trip (0.47 V at tt); the stage's new receiving pair (2u/2u) trips at 0.58 V
+  (DC sweep, tt). Next: obuf_in takes the receiving pair's sizes, then the duty bench.
+
 - **The StrongARM hung mid-rail for about 700 ps near its flip point.** A full-swing input flipping during
   regeneration switched off one side's input device, leaving the winning side no path to ground. Fix: an NMOS
   joining the two internal nodes from a clock delayed by two small inverters.
@@ -69,3 +73,17 @@ run; "schematic" means the transistor netlists with estimated wire loads.
   sources are `.sv`. Fix: `rtl/Makefile` renames it to `strobe_cosim.so`.
 - **The d_cosim instance added 1 ns to the logic.** Its `delay` defaults to 1 ns. Fix: `delay=20p` in the
   loop deck, like every bridge.
+- **The loop bench first chose a preset 87 units off.** It timed one edge through a quiet line, which was
+  taken to equal the 400 MHz delay; the first measurements of the steady state had been misread modulo one
+  period. Fix: the bench measures the steady-state phase at 400 MHz and uses the quiet edge only for the
+  whole number of periods (`model/measure.py`, `line_delay`, with tests).
+- **A delay right at one period averaged to half a period.** Edges a picosecond either side of one period
+  paired with different output edges. Fix: `line_delay` unwraps such pairs and fails when the phase wanders
+  by more than a quarter period.
+- **A 48-minute loop run was lost at its last step.** The bench saved a node name of the behavioural master
+  (`t1`) that the transistor master calls `n1`; ngspice stopped at `wrdata`. Fix: the behavioural master uses
+  the transistor master's node names, so `make behav` (in CI) catches a wrong probe in seconds.
+- **A corner's loop run overran its 40-minute limit.** The whole transistor deck (about 1,600 PSP devices,
+  0.65 us at 12.5 ps steps at most) takes about 48 minutes at tt. Fix for now: 75 minutes a run (corners run
+  side by side). The specification's two-run substitute (behavioural line and divider for the settling run,
+  ten transistor reference cycles) applies next.
