@@ -68,6 +68,7 @@ and `PDK_ROOT` pointing at the folder that holds the `ihp-sg13g2` kit. On a fres
 all set-up and work:
 
     make loop    # the main job: builds netlists and the logic, runs the closed loop at the typical corner
+                 # (about 55 minutes on one core: the whole transistor deck, 0.65 us simulated)
     make test    # what CI runs: unit tests, the logic smoke test, signoff run on every configuration,
                  # then signoff/pending
 
