@@ -18,20 +18,10 @@ from concurrent.futures import ThreadPoolExecutor
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
+sys.path.insert(0, os.path.join(ROOT, "model"))
+from codes import bits as bits_of  # noqa: E402
 CORNERS = {"tt": ("mos_tt", 25, 1.2), "slow": ("mos_ss", 125, 1.14), "fast": ("mos_ff", -40, 1.26)}
 WEIGHTS = [1, 2, 4, 8, 16, 32, 48, 96, 192]
-
-
-def bits_of(n):
-    """N -> c0..c8 with N = 48*coarse + fine, fine 0..63; the lowest coarse band that holds N."""
-    if not 48 <= n <= 399:
-        raise ValueError(f"code {n} outside 48..399")
-    coarse = max(1, (n - 63 + 47) // 48)
-    fine = n - 48 * coarse
-    assert 0 <= fine <= 63 and 1 <= coarse <= 7, n
-    b = [(fine >> i) & 1 for i in range(6)] + [(coarse >> i) & 1 for i in range(3)]
-    assert sum(w * x for w, x in zip(WEIGHTS, b)) == n
-    return b
 
 
 def deck(corner, bits, per_ns, ncyc):

@@ -22,6 +22,7 @@ import numpy as np
 ROOT = os.getcwd()
 sys.path.insert(0, os.path.join(ROOT, "model"))
 import measure as m  # noqa: E402
+from codes import bits as bits_of, split as split_code  # noqa: E402
 
 FREQ = 400e6
 T = 1 / FREQ
@@ -36,27 +37,6 @@ CODE_BITS = ["c%d" % k for k in range(9)]
 def log(msg):
     with open(os.path.join(RUN, "loop.log"), "a") as f:
         f.write(time.strftime("%H:%M:%S ") + msg + "\n")
-
-
-def split_code(n):
-    """N = 48*coarse + fine with fine in 0..63; the lowest coarse band that holds N (fine >= 16 where it can)."""
-    if not 48 <= n <= 399:
-        raise ValueError(f"code {n} outside 48..399")
-    coarse = max(1, (n - 16) // 48) if n >= 64 else 1
-    coarse = min(coarse, 7)
-    fine = n - 48 * coarse
-    while fine > 63:
-        coarse += 1
-        fine = n - 48 * coarse
-    while fine < 0:
-        coarse -= 1
-        fine = n - 48 * coarse
-    return coarse, fine
-
-
-def bits_of(n):
-    coarse, fine = split_code(n)
-    return [(fine >> k) & 1 for k in range(6)] + [(coarse >> k) & 1 for k in range(3)]
 
 
 def run_ngspice(deck_path, tag):

@@ -137,7 +137,7 @@ def code_at(t, bits, times, vth):
     return n
 
 
-WEIGHTS = (1, 2, 4, 8, 16, 32, 48, 96, 192)
+from codes import WEIGHTS  # noqa: E402,F401  (the code's unit weights, c0..c8)
 
 
 def settle_cycles(codes, band=1):

@@ -9,6 +9,7 @@ import numpy as np
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(os.path.dirname(HERE), "model"))
 import measure as m  # noqa: E402
+import codes  # noqa: E402
 
 T = 2.5e-9
 
@@ -128,6 +129,22 @@ class Codes(unittest.TestCase):
         self.assertEqual(m.settle_cycles([200] * 5 + [190] + [200] * 20), 6)
         with self.assertRaises(m.MeasureError):
             m.settle_cycles([200] * 10)
+
+
+class CodeSplit(unittest.TestCase):
+    def test_every_code(self):
+        for n in range(48, 400):
+            c, f = codes.split(n)
+            self.assertEqual(48 * c + f, n)
+            self.assertTrue(1 <= c <= 7 and 0 <= f <= 63)
+            self.assertEqual(sum(w * b for w, b in zip(codes.WEIGHTS, codes.bits(n))), n)
+        self.assertEqual(codes.split(64), (1, 16))
+        self.assertEqual(codes.split(399), (7, 63))
+
+    def test_outside_fails(self):
+        for n in (47, 400):
+            with self.assertRaises(ValueError):
+                codes.split(n)
 
 
 class Files(unittest.TestCase):
