@@ -8,30 +8,34 @@ run; "schematic" means the transistor netlists with estimated wire loads.
 - **Power: the specified stage cannot meet 1.5 mW (open).** A stage's node of capacitance C needs about
   C x 0.5 V / 600 ps of charging current at T/4 a cell; near a lock code of N = 200 units that is 0.3 uA a
   unit for C = 80 fF, i.e. a PMOS of W = 0.15 um and L ~ 30 um, whose own channel charge (tens of fF a unit)
-  and channel RC (tens of ns) defeat the stage. Measured (schematic, tt, unit W = 0.15 um): 5.2 uA a unit at
-  L = 1 um, 2.7 uA at 2 um, 0.55 uA at 10 um; long units (L = 8 um) with a 30 fF node gave 25 to 30 ps at every
-  N (switches at vdd: the channel charge feeds the node) or an inverted tuning curve (MP1 above the switches).
-  With practical units (L = 1.4 um) the node needs 0.4 to 0.8 pF and the master alone draws 3 to 5 mW at
-  400 MHz (line bench runs, tt). No fix inside the specified stage was found; a replica bank mirrored into the
-  stages (about 70 fF a node, roughly 0.5 mW) would depart from "pull-up through nine switches" and is left
-  for a decision. The row `power` stays open.
+  and channel RC (tens of ns) defeat the stage. Hand runs of single-stage decks in a scratch folder (not
+  committed; tt, unit W = 0.15 um) gave 5.2 uA a unit at L = 1 um, 2.7 uA at 2 um, 0.55 uA at 10 um; long
+  units (L = 8 um) with a 30 fF node gave 25 to 30 ps at every N (switches at vdd: the channel charge feeds
+  the node) or an inverted tuning curve (MP1 above the switches). With practical units (L = 1.4 um) the
+  node needs about 0.4 pF, and the whole IP draws 4.6 mW at 400 MHz in lock (`loop` run, tt, schematic). No
+  fix inside the specified stage was found; a replica bank mirrored into the stages (about 70 fF a node,
+  roughly 0.5 mW, a hand estimate) would depart from "pull-up through nine switches" and is left for a
+  decision. The row `power` stays open.
 - **First sizing had too little range.** Unit L = 1 um, MN1 20u/0.2u, MP1 40u and a 14x14 um MIM gave a range
-  ratio of 1.74 across corners (about 4 at tt): MN1 fought the bank while MP1 was still on, so the next stage
+  ratio of 1.74 across corners (about 4 at tt; hand runs of `benches/line_char.sp` at 100 MHz): MN1 fought the bank while MP1 was still on, so the next stage
   tripped near 0.7 V at N = 368. Fix then: MN1 100u, MP1 80u, a smaller MIM (ratio 5.5 at tt, 100 MHz).
 - **Pulses lost near lock at 400 MHz.** With MP1 and MN1 driven straight by the previous stage's slow ramp,
   the two fought through the ramp, each ramp ended short of the rail once a cell passed about 0.2 T (mid node
   peaking at 0.8 to 1.06 V), the next "sharp" edge started early, and rise and fall parted by 40 to 100 ps a
-  cell with positive feedback until the pulse died (line bench, tt, N = 184: no edge at tap4). A keeper on
+  cell with positive feedback until the pulse died (hand runs of `benches/line_char.sp`, tt, 400 MHz,
+  N = 184: no edge at tap4). A keeper on
   the node (8u and 16u, self-sensed or conditional on the input) did not cure it. Fix: a two-inverter front
   end in every stage (F1 2u/2u, F2 6u/12u), so MP1 and MN1 switch sharply together and each node swings rail
-  to rail; MP1 and MN1 shrink to 20u. Rise and fall then agree within 1 to 2 ps at 400 MHz (tt, N = 399: cell
-  rise 530 ps, fall 531 ps).
-- **The front end costs range (open).** Its five fixed transitions take about 350 ps of a cell (tt), so the
-  four-cell delay spans 2.16 ns (N = 368) to 6.13 ns (N = 48) at tt (100 MHz line runs), but 3.19 ns at N = 368
-  on the slow corner and 4.09 ns at N = 48 on the fast corner (400 MHz line runs): the rows `search_start`,
-  `range_400` (slow) and `range_200` (fast) are not met, and the loop cannot lock at 400 MHz on the slow
-  corner. Next: a faster front end (or one inverter shared across the cell) and a larger ramp share.
-- **Code bits skewed by 50 ps at the switches (R11 asks 30 ps, open).** The flip-flop outputs see different
+  to rail; MP1 and MN1 shrink to 20u. In the `loop` run (schematic) the master's cell C2 then shows rise
+  minus fall of -2.8, -1.5 and -2.5 ps at tt, slow and fast (budget 2 ps: close, still open).
+- **The front end costs range (open).** Its five fixed transitions take about 350 ps of a cell (a hand
+  waveform run of `benches/line_char.sp`, tt, N = 399, 400 MHz: 530 ps a cell, 176 ps of it the starved
+  ramp). In the `loop` run's own line search (schematic, 400 MHz, steady state) the four-cell delay is
+  2749 ps at N = 399 on the slow corner, longer than one period, so the rows `search_start` and `range_400`
+  cannot be met there and the loop cannot lock at slow; at fast it is 1341 ps at N = 300 and 2507 ps at
+  N = 78. Next: a faster front end (or one shared across the cell) and a larger ramp share.
+- **Code bits skewed by 50 ps at the switches (R11 asks 30 ps, open; hand runs, not a committed bench).**
+  The flip-flop outputs see different
   loads per bit and the driver chains' rise and fall differ. The first driver sizing gave 264 ps, the second
   81 ps, the third 50 ps. Next: an identical first stage on every bit, then a tuned middle stage.
 
@@ -64,6 +68,11 @@ run; "schematic" means the transistor netlists with estimated wire loads.
   stimulus changes mid-cycle (`benches/behav/cosim_smoke.sp`).
 
 ## Benches and build
+
+- **`benches/line_char.sp` misreads delays (open).** It pairs the k-th rising edge of tap0 with the k-th of
+  tap4, and a spurious edge at start-up shifts the count: several runs printed negative four-cell delays.
+  Its figures are not used in the README or the datasheet. Next: the line bench takes `line_delay` from
+  `model/measure.py`, as the loop bench does.
 
 - **The logic saw its reset as unknown for the whole run.** With behavioural stand-ins whose nodes had no DC
   path, the operating point fell back to gmin and source stepping, and the digital sources stayed unknown
