@@ -11,7 +11,7 @@ that run's latest result. "Not yet covered" says what will cover it.
 | R4 mismatch per instance | wide switches split into instances; `match` bench, 30 samples | switches of more than 16 units split into 16-unit instances in `xschem/stage.sch`; the match bench not yet covered | not run |
 | R5 loop latency and dither | full rate until the first reversal, then one step per word under the current code; lock on span <= 2 | `rtl/loop_fsm.sv`, `rtl/lock_det.sv`; `loop` run figures `locked`, `dither_pp_ps`, `quarter_error_ps` | loop, schematic, tt: locked, dither 3.1 ps, two codes (173/174), quarter error +0.5 ps; fast: locked, 8.7 ps, +2.8 ps |
 | R6 lock at a clamp, hang, false fail | lock only while tracking away from clamps; fail rules | `rtl/lock_det.sv`, `rtl/loop_fsm.sv`; `make smoke`: 100 MHz fail, clamp fail at 48 and 399, no false fail at N = 48.5; the cocotb logic bench not yet covered | smoke: pass |
-| R7 duty: P and obuf first stage | obuf first stage at a tuned cell's input trip point | `xschem/obuf_in.sch` trips at 0.47 V (tt), matched to the first stage design; the stage's new receiving pair trips at 0.58 V (DC sweep, tt), so the match is open; `benches/obuf_check.sp`: rx + obuf alone 50.41 % at tt; the duty bench through the slave not yet covered | open |
+| R7 duty: P and obuf first stage | obuf first stage at a tuned cell's input trip point | `xschem/obuf_in.sch` trips at 0.47 V (tt), matched to the first stage design; the stage's new receiving pair trips at 0.58 V (a hand DC sweep, tt, not a committed bench), so the match is open; `benches/obuf_check.sp`: rx + obuf alone 50.41 % at tt; the duty bench through the slave not yet covered | open |
 | R8 restart as a level | code parks while restart is set | `rtl/loop_fsm.sv`; `make smoke` relocks 400 to 200 and 200 to 400 MHz with restart before and after the switch; model-bench relock not yet covered | smoke: pass |
 | R9 reset released at any divider phase | two-flop reset synchroniser; unused state to search | `rtl/reset_sync.sv`; `make smoke` releases reset at 8 phases of ck4 and forces states 6 and 7; the Icarus reset test (`reset_x`) not yet covered | smoke: pass |
 | R10 register write lost | two-phase request/acknowledge | `rtl/regs.sv`; `make smoke` writes with a fast and a slow writer; the `loop` run writes its preset through it | smoke: pass; loop: the preset reached the line at all three corners |
