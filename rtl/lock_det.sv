@@ -1,45 +1,42 @@
+// ----------------------------------------------------------------------------------------------------
+// lock_det.sv  Lock and sticky loss of lock
+// ----------------------------------------------------------------------------------------------------
 `timescale 1ns / 1ps
-// lock_det: lock and loss of lock. Clock ck4.
-//
-// Lock is set when the loop is tracking (trk: a direction known, so not in search, park,
-// idle or fail), away from both clamps, and the code's span over the latest 16 cycles is at
-// most 2 units (R5, R6): a sliding window. While tracking, the code moves at most one unit a
-// cycle, so the window is kept as ages rather than 16 stored codes: up[j] counts the cycles
-// since the code was last >= N+j, dn[j] since it was last <= N-j (j = 1..3, N the present
-// code, saturating at 16). The window's highest code is N + (largest j with up[j] < 16), its
-// lowest N - (largest j with dn[j] < 16). When N moves up one, up[j] takes up[j+1] and dn[j]
-// takes dn[j-1] (dn[1] = the cycle just left); up[3] keeps its own count, which can only make
-// the span look wider (lock later), never narrower.
-// Once set, lock holds until:
-//   - 8 majorities of one sign in a row while locked (2-2 words neither count nor break the
-//     run): loss of lock, lol set;
-//   - the code at a clamp while locked: loss of lock, lol set;
-//   - tracking ends (restart, fail, enable cleared, preset loaded): lock drops; lol is set by
-//     the restart (a level: lol is 1 all the while it is set) and not by the others.
-// lol is sticky: cleared only by reset or by writing 1 to status bit 1 (lol_clr).
+
 module lock_det (
     input  logic       clk,        // ck4
-    input  logic       rst_n,      // synchronised reset, active low
-    input  logic [8:0] code,       // {coarse, fine}
+    input  logic       rst_n,
+    input  logic [8:0] code,
     input  logic       trk,
-    input  logic       act_late,   // majority of the word acted on this cycle
+    input  logic       act_late,
     input  logic       act_early,
+    input  logic       fresh,
     input  logic       restart,
     input  logic       lol_clr,    // one-cycle pulse
     output logic       lock,
     output logic       lol
 );
-  logic [8:0] n;  // N = 48*coarse + fine
+  // A run of LOSE_RUN fresh words of one sign drops lock. At the slow corner near N = 335 one
+  // unit is about 0.25 % of the line delay, and the delay moves about 1 % for 10 mV of supply:
+  // a 60 mV supply step inside 1.14 to 1.26 V needs about 24 steps of one sign in lock, each on
+  // its own fresh word. Temperature moves far slower than the 25 units/us the loop tracks at
+  // 400 MHz and builds no run. 32 clears the supply step with margin.
+  localparam logic [5:0] LOSE_RUN = 6'd32;
+
+  logic [8:0] n;
   assign n = ({6'd0, code[8:6]} << 5) + ({6'd0, code[8:6]} << 4) + {3'd0, code[5:0]};
 
   logic at_clamp;
   assign at_clamp = (n == 9'd48) || (n == 9'd399);
 
-  // ---- span of the code over the latest 16 cycles
-  localparam logic [4:0] OLD = 5'd16;  // saturated age: outside the window
+  // ---- span over the latest 16 cycles
+  // Tracking moves the code one unit at most, so ages replace 16 stored codes: up[j] counts the
+  // cycles since the code was last >= N+j, dn[j] since it was last <= N-j. up3 and dn3 keep
+  // their own count on a move away, which can only widen the span.
+  localparam logic [4:0] OLD = 5'd16;
   logic [8:0] n_prev;
   logic [4:0] up1, up2, up3, dn1, dn2, dn3;
-  logic [4:0] valid;  // consecutive qualifying cycles, saturating at 16
+  logic [4:0] valid;
   logic       qual, mv_up, mv_dn;
   logic [1:0] hi_off, lo_off;
 
@@ -62,7 +59,6 @@ module lock_det (
         valid <= '0;
         {up1, up2, up3, dn1, dn2, dn3} <= {6{OLD}};
       end else if (valid == 5'd0 || !(mv_up || mv_dn || n == n_prev)) begin
-        // first qualifying cycle (or a jump, which tracking never makes): a new window
         valid <= 5'd1;
         {up1, up2, up3, dn1, dn2, dn3} <= {6{OLD}};
       end else begin
@@ -93,19 +89,20 @@ module lock_det (
     end
   end
 
-  // ages below 16 lie inside the window of the present and 15 earlier cycles
   assign hi_off = (up3 < OLD) ? 2'd3 : (up2 < OLD) ? 2'd2 : (up1 < OLD) ? 2'd1 : 2'd0;
   assign lo_off = (dn3 < OLD) ? 2'd3 : (dn2 < OLD) ? 2'd2 : (dn1 < OLD) ? 2'd1 : 2'd0;
 
-  logic narrow;  // span over the window <= 2, with 16 qualifying cycles in it
+  logic narrow;
   assign narrow = (valid >= OLD) && ({1'b0, hi_off} + {1'b0, lo_off} <= 3'd2);
 
-  // ---- same-sign majorities while locked
-  logic [3:0] same;  // length of the present run of one sign
-  logic       sign;  // 1 = late
-  logic       lose;
+  // ---- same-sign run, one count a fresh word
+  logic [5:0] same;
+  logic       sign;
+  logic       word_late, word_early, lose;
+  assign word_late  = act_late && fresh;
+  assign word_early = act_early && fresh;
   assign lose = lock && (at_clamp ||
-                         (same == 4'd7 && ((act_late && sign) || (act_early && !sign))));
+                         (same == LOSE_RUN - 6'd1 && ((word_late && sign) || (word_early && !sign))));
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -114,19 +111,21 @@ module lock_det (
     end else if (!lock || lose) begin
       same <= '0;
       sign <= 1'b0;
-    end else if (act_late || act_early) begin
-      if (same != 4'd0 && sign == act_late) same <= same + 4'd1;
-      else same <= 4'd1;
-      sign <= act_late;
+    end else if (word_late || word_early) begin
+      if (same != 6'd0 && sign == word_late) same <= same + 6'd1;
+      else same <= 6'd1;
+      sign <= word_late;
     end
   end
 
+  // ---- lock, lol
+  // lol clears only by a write of 1 while restart is clear; restart holds it at 1.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       lock <= 1'b0;
       lol  <= 1'b0;
     end else begin
-      if (!trk || lose) lock <= 1'b0;
+      if (!trk || restart || lose) lock <= 1'b0;
       else if (narrow && qual) lock <= 1'b1;
 
       if (restart || lose) lol <= 1'b1;

@@ -1,11 +1,12 @@
+// ----------------------------------------------------------------------------------------------------
+// reset_sync.sv  Reset synchroniser, asynchronous assert, two-flop release
+// ----------------------------------------------------------------------------------------------------
 `timescale 1ns / 1ps
-// reset_sync: reset asserted asynchronously, released on the second ck4 edge after rst_n rises
-// (two flops), so every flop of the logic leaves reset on one clock edge and no recovery
-// window is met by the state machine (R9).
+
 module reset_sync (
-    input  logic clk,     // ck4
-    input  logic arst_n,  // pin reset, active low, asynchronous
-    output logic rst_n    // to the logic: asserted at once, released synchronously
+    input  logic clk,
+    input  logic arst_n,
+    output logic rst_n
 );
   logic meta;
 

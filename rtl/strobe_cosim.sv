@@ -1,13 +1,12 @@
+// ----------------------------------------------------------------------------------------------------
+// strobe_cosim.sv  d_cosim wrapper with one input and one output vector
+// ----------------------------------------------------------------------------------------------------
 `timescale 1ns / 1ps
-// strobe_cosim: d_cosim wrapper of strobe_ctrl, one input and one output vector (vlnggen
-// reorders separate ports).
-//   din[0] ck4, din[1] rst_n, din[5:2] pdw[3:0] (1 = late), din[6] wreq (every toggle one
-//   write), din[9:7] waddr, din[17:10] wdata
-//   dout[8:0] code (c0..c8), dout[9] lock, dout[10] lol, dout[11] fail, dout[12] wack,
-//   dout[15:13] state: 0 search, 1 slew, 2 track, 3 idle, 4 park, 5 fail
-// d_cosim takes a vector most significant bit first: the instance lists
-//   [din17 din16 ... din1 din0] [dout15 dout14 ... dout1 dout0].
-// Reads are not brought out (raddr follows waddr; rdata unused).
+
+// vlnggen reorders separate ports, so the wrapper has one vector each way. d_cosim lists a vector
+// most significant bit first.
+//   din  = {wdata[7:0], waddr[2:0], wreq, pdw[3:0], rst_n, ck4}
+//   dout = {state[2:0], wack, fail, lol, lock, code[8:0]}
 module strobe_cosim (
     input  logic [17:0] din,
     output logic [15:0] dout

@@ -1,5 +1,8 @@
+// ----------------------------------------------------------------------------------------------------
+// sync2.sv  Two-flop level synchroniser
+// ----------------------------------------------------------------------------------------------------
 `timescale 1ns / 1ps
-// sync2: two-flop synchroniser for one level from another clock domain (R10).
+
 module sync2 (
     input  logic clk,
     input  logic rst_n,
