@@ -19,7 +19,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 # xschem wants a writable ~/.xschem; give it one inside build/ so that an empty or read-only HOME serves.
 XHOME := $(CURDIR)/build/home
 
-BLOCKS := rx master slave pd div4 obuf
+BLOCKS := rx master slave pd div4 obuf dqe
 LEAVES := $(patsubst xschem/%.sch,build/xschem/%.spice,$(wildcard xschem/*.sch))
 BLOCK_NETLISTS := $(patsubst %,build/netlist/%.sp,$(BLOCKS))
 

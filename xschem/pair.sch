@@ -1,0 +1,35 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {------------------------------------------------------------------------------------------------} -400 -1000 0 0 0.25 0.25 {}
+T {pair.sch  Restoring pair: two plain inverters} -400 -980 0 0 0.25 0.25 {}
+T {------------------------------------------------------------------------------------------------} -400 -960 0 0 0.25 0.25 {}
+C {ipin.sym} -400 -900 0 0 {name=p1 lab=in}
+C {opin.sym} -400 -860 0 0 {name=p2 lab=mid}
+C {opin.sym} -400 -820 0 0 {name=p3 lab=out}
+C {iopin.sym} -400 -780 0 0 {name=p4 lab=vdd}
+C {iopin.sym} -400 -740 0 0 {name=p5 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1 l=0.13u w=10u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
+C {lab_pin.sym} 20 30 0 1 {name=l2 lab=mid}
+C {lab_pin.sym} -20 0 0 0 {name=l3 lab=in}
+C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
+T {first input about as large as a stage input} 60 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MN1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 170 0 1 {name=l5 lab=mid}
+C {lab_pin.sym} 20 230 0 1 {name=l6 lab=vss}
+C {lab_pin.sym} -20 200 0 0 {name=l7 lab=in}
+C {lab_pin.sym} 20 200 0 1 {name=l8 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 0 0 0 {name=MP2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 -30 0 1 {name=l9 lab=vdd}
+C {lab_pin.sym} 520 30 0 1 {name=l10 lab=out}
+C {lab_pin.sym} 480 0 0 0 {name=l11 lab=mid}
+C {lab_pin.sym} 520 0 0 1 {name=l12 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 200 0 0 {name=MN2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 170 0 1 {name=l13 lab=out}
+C {lab_pin.sym} 520 230 0 1 {name=l14 lab=vss}
+C {lab_pin.sym} 480 200 0 0 {name=l15 lab=mid}
+C {lab_pin.sym} 520 200 0 1 {name=l16 lab=vss}
