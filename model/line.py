@@ -91,11 +91,13 @@ class Line:
         return self.delay_ns(*codes.split(n))
 
     def late(self, delay_ns, period_ns, window_ps=None):
-        window = self.window_ps if window_ps is None else window_ps
-        x = math.fmod(delay_ns - period_ns, period_ns)
+        """(D - T) mod T in (offset, window), the modulus taken from the offset up."""
+        offset = self.offset_ps * 1e-3
+        window = (self.window_ps if window_ps is None else window_ps) * 1e-3
+        x = math.fmod(delay_ns - period_ns - offset, period_ns)
         if x < 0:
             x += period_ns
-        return self.offset_ps * 1e-3 < x < window * 1e-3
+        return 0.0 < x < window - offset
 
     def lock_code(self, period_ns):
         """The code whose delay lies nearest one period plus the offset."""

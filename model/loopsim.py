@@ -320,6 +320,9 @@ def run_job(job, args, build_dir=None):
 
 
 def _run_job(job, args, build_dir):
+    # the runner hands its own sys.path to the simulator's Python
+    if str(ROOT) not in sys.path:
+        sys.path.insert(0, str(ROOT))
     runner = build(build_dir)
     out = build_dir / f"{job}.json"
     if out.exists():

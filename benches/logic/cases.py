@@ -1,0 +1,610 @@
+# ----------------------------------------------------------------------------------------------------
+# cases.py  Logic bench cases around the line model
+# ----------------------------------------------------------------------------------------------------
+import json
+import os
+import pathlib
+
+import cocotb
+from cocotb.triggers import Timer
+
+from model import codes
+from model.line import Line, load_table
+from model.loopsim import (CODE_COARSE, CODE_FINE, CONTROL, ENABLE, FAIL, IDLE, LOL_BIT, PARK,
+                           PRESET_COARSE, PRESET_FINE, PRESET_GO, RESTART, SEARCH, SLEW, STATUS,
+                           TRACK, Loop, lock_from_reset)
+
+OUT = pathlib.Path(os.environ.get("LOGIC_OUT", "."))
+TABLES = json.loads(os.environ.get("LOGIC_TABLES", "{}"))
+
+
+def line(corner="tt"):
+    return Line(load_table(TABLES[corner]))
+
+
+class Checks:
+    def __init__(self, dut):
+        self.log = dut._log
+        self.failed = []
+
+    def __call__(self, ok, what):
+        if not ok:
+            self.failed.append(what)
+            self.log.error(f"check failed: {what}")
+
+    def note(self, text):
+        self.log.info(text)
+
+    def done(self):
+        assert not self.failed, "; ".join(self.failed)
+
+
+async def watch(loop, k, check=None):
+    """k cycles; returns (lo N, hi N, lock ever, fail ever, lol ever)."""
+    lo, hi, locked, failed, lol = 999, 0, False, False, False
+    for _ in range(k):
+        await loop.cycles(1)
+        n = loop.n()
+        lo, hi = min(lo, n), max(hi, n)
+        locked |= bool(loop.lock)
+        failed |= bool(loop.fail)
+        lol |= bool(loop.lol)
+        if check is not None:
+            check(loop)
+    return lo, hi, locked, failed, lol
+
+
+async def locked_at_one_period(loop, c, mhz, what):
+    us, one = await lock_from_reset(loop, mhz)
+    c(us is not None, f"{what}: lock from reset")
+    c(one, f"{what}: lock at one period (N = {loop.n()}, table {loop.line.lock_code(loop.period_ns)})")
+    c.note(f"{what}: {mhz:.0f} MHz, lock after {us} us at N = {loop.n()}")
+    return us
+
+
+async def hold_lock(loop, c, k, what, lol0=0):
+    lo, hi, _, failed, _ = await watch(loop, k)
+    c(hi - lo <= 1, f"{what}: dither of two codes (N {lo}..{hi})")
+    c(loop.lock == 1 and not failed, f"{what}: lock held, no fail")
+    c(loop.lol == lol0, f"{what}: lol {lol0}")
+
+
+# ---- reset
+def unknown_bits(dut):
+    bits = 0
+    for sig in (dut.code, dut.lock, dut.lol, dut.fail, dut.state, dut.wack, dut.rdata):
+        bits += sum(ch in "xXzZ" for ch in str(sig.value))
+    return bits
+
+
+@cocotb.test()
+async def reset_x(dut):
+    """Icarus reset test: no unknown output bit after reset."""
+    c = Checks(dut)
+    loop = Loop(dut, line("tt"), 400.0)
+    count = 0
+    await loop.reset(settle=1)
+    for _ in range(16):
+        for addr in range(8):
+            dut.raddr.value = addr
+            await Timer(1, unit="ps")
+            count += unknown_bits(dut)
+        await loop.cycles(1)
+    dut.raddr.value = STATUS
+    (OUT / "x_after_reset.json").write_text(json.dumps({"x_after_reset": count}))
+    c(count == 0, f"{count} unknown output bits after reset")
+    loop.stop()
+    c.done()
+
+
+@cocotb.test()
+async def reset_every_phase(dut):
+    """R9: release at eight phases of ck4 and on both sides of its edge."""
+    c = Checks(dut)
+    loop = Loop(dut, line("tt"), 400.0)
+    ck4_ps = round(4e3 * loop.period_ns)
+    phases = [1, ck4_ps // 2 - 1, ck4_ps // 2 + 1, ck4_ps - 1] + [ck4_ps * k // 8 + 3 for k in range(8)]
+    firsts = set()
+    for ph in phases:
+        await loop.reset(phase_ps=ph, settle=0)
+        start, first = loop.cycle, None
+        for _ in range(12):
+            await loop.cycles(1)
+            c(unknown_bits(dut) == 0, f"phase {ph} ps: no unknown output")
+            if first is None and loop.n() != 368:
+                first = loop.cycle - start
+        c(loop.state == SEARCH, f"phase {ph} ps: searching")
+        firsts.add(first)
+    c.note(f"first ladder step {sorted(firsts)} edges after release")
+    c(len(firsts) == 1 and None not in firsts, "one ladder timing at every phase")
+    loop.stop()
+    c.done()
+
+
+@cocotb.test()
+async def unused_state_to_search(dut):
+    """R9: an unused state goes to search from the first code."""
+    c = Checks(dut)
+    loop = Loop(dut, line("tt"), 400.0)
+    await locked_at_one_period(loop, c, 400.0, "first lock")
+    for s in (6, 7):
+        await Timer(round(1e3 * loop.period_ns), unit="ps")
+        dut.u_fsm.st.value = s
+        await loop.cycles(1)
+        c(loop.state == SEARCH and loop.n() == 368, f"state {s}: search from 368")
+        took = await loop.until_lock()
+        c(took is not None and loop.at_one_period(), f"state {s}: lock again at one period")
+    loop.stop()
+    c.done()
+
+
+# ---- search and tracking
+async def search_case(dut, corner, mhz, window_frac=None, extra=0):
+    c = Checks(dut)
+    loop = Loop(dut, line(corner), mhz, extra=extra)
+    loop.window_frac = window_frac
+    await locked_at_one_period(loop, c, mhz, f"{corner}")
+    await hold_lock(loop, c, 64, "after lock")
+    loop.stop()
+    c.done()
+
+
+@cocotb.test()
+async def search_200_tt(dut):
+    await search_case(dut, "tt", 200.0)
+
+
+@cocotb.test()
+async def search_400_tt(dut):
+    await search_case(dut, "tt", 400.0)
+
+
+@cocotb.test()
+async def search_400_slow(dut):
+    await search_case(dut, "slow", 400.0)
+
+
+@cocotb.test()
+async def search_200_fast(dut):
+    await search_case(dut, "fast", 200.0)
+
+
+@cocotb.test()
+async def window_03T_400(dut):
+    """R3: a late window of 0.3 T."""
+    await search_case(dut, "slow", 400.0, window_frac=0.3)
+
+
+@cocotb.test()
+async def window_03T_200(dut):
+    """R3: a late window of 0.3 T."""
+    await search_case(dut, "fast", 200.0, window_frac=0.3)
+
+
+@cocotb.test()
+async def latency_plus_one_input_cycle(dut):
+    """R5: one input cycle more than the detector's latency still locks with two codes."""
+    await search_case(dut, "tt", 400.0, extra=1)
+
+
+@cocotb.test()
+async def latency_dither(dut):
+    """R5: at the hardware's latency a step waits for a word wholly under the code."""
+    c = Checks(dut)
+    loop = Loop(dut, line("slow"), 400.0)
+    await locked_at_one_period(loop, c, 400.0, "slow")
+    last, gaps = loop.n(), []
+    since = None
+    for _ in range(200):
+        await loop.cycles(1)
+        if since is not None:
+            since += 1
+        if loop.n() != last:
+            if since is not None:
+                gaps.append(since)
+            since, last = 0, loop.n()
+    c.note(f"cycles between steps in lock: {sorted(set(gaps))}")
+    c(bool(gaps) and min(gaps) >= 4, "steps in lock at least 4 ck4 cycles apart")
+    c(loop.lock == 1, "lock held")
+    loop.stop()
+    c.done()
+
+
+async def sweep(dut, corner, window_frac=None):
+    c = Checks(dut)
+    loop = Loop(dut, line(corner), 200.0)
+    loop.window_frac = window_frac
+    misses = []
+    for k in range(21):
+        mhz = 200.0 + 10.0 * k
+        us, one = await lock_from_reset(loop, mhz)
+        if us is None or not one:
+            misses.append(f"{mhz:.0f} MHz N = {loop.n()}")
+    c.note(f"{corner}: {len(misses)} of 21 inputs miss one period {misses}")
+    c(not misses, f"{corner}: one period at every input ({misses})")
+    loop.stop()
+    c.done()
+
+
+@cocotb.test()
+async def one_period_sweep_tt(dut):
+    await sweep(dut, "tt")
+
+
+@cocotb.test()
+async def one_period_sweep_slow(dut):
+    await sweep(dut, "slow")
+
+
+@cocotb.test()
+async def one_period_sweep_fast(dut):
+    await sweep(dut, "fast")
+
+
+@cocotb.test()
+async def one_period_sweep_slow_03T(dut):
+    """R3: the sweep with a late window of 0.3 T."""
+    await sweep(dut, "slow", window_frac=0.3)
+
+
+async def preset_case(dut, offset):
+    c = Checks(dut)
+    loop = Loop(dut, line("tt"), 400.0)
+    target = loop.line.lock_code(2.5)
+    await loop.reset()
+    await loop.preset(target + offset)
+    c(loop.n() == target + offset and loop.state == SLEW, "preset taken, tracking at once")
+    states = set()
+    for _ in range(400):
+        if loop.lock:
+            break
+        await loop.cycles(1)
+        states.add(loop.state)
+    c(loop.lock == 1 and loop.at_one_period(), f"lock at one period from {offset:+d} units")
+    c(SEARCH not in states, "no search")
+    await hold_lock(loop, c, 32, "after preset lock")
+    loop.stop()
+    c.done()
+
+
+@cocotb.test()
+async def preset_12_below(dut):
+    await preset_case(dut, -12)
+
+
+@cocotb.test()
+async def preset_12_above(dut):
+    await preset_case(dut, 12)
+
+
+# ---- fail and clamps
+@cocotb.test()
+async def fail_100MHz_fast(dut):
+    """100 MHz at the fast corner: no code reaches one period, the search ends in fail."""
+    c = Checks(dut)
+    loop = Loop(dut, line("fast"), 100.0)
+    await loop.reset(settle=1)
+    _, _, locked, _, _ = await watch(loop, 120)
+    c(loop.fail == 1 and loop.state == FAIL and loop.n() == 368, "fail, code parked at (7,32)")
+    c(not locked, "lock never set")
+    await loop.write(CONTROL, ENABLE | RESTART)
+    c(loop.fail == 0 and loop.state == PARK and loop.lol == 1, "restart clears fail, parks, lol 1")
+    await loop.write(CONTROL, ENABLE)
+    await loop.cycles(2)
+    c(loop.state == SEARCH, "search after restart cleared")
+    loop.stop()
+    c.done()
+
+
+@cocotb.test()
+async def stuck_detector(dut):
+    """A detector stuck late or stuck early ends in fail."""
+    c = Checks(dut)
+    loop = Loop(dut, line("tt"), 400.0)
+    for word, name in ((0xF, "late"), (0x0, "early")):
+        loop.stuck = word
+        await loop.reset(settle=1)
+        _, _, locked, failed, _ = await watch(loop, 150)
+        c(failed and loop.state == FAIL and loop.n() == 368, f"stuck {name}: fail, parked")
+        c(not locked, f"stuck {name}: lock never set")
+    loop.stuck = None
+    loop.stop()
+    c.done()
+
+
+async def clamp_case(dut, corner, mhz, preset, clamp):
+    c = Checks(dut)
+    loop = Loop(dut, line(corner), mhz)
+    await loop.reset()
+    await loop.preset(preset)
+    reached = set()
+    locked = False
+    for _ in range(600):
+        await loop.cycles(1)
+        locked |= bool(loop.lock)
+        if loop.fail:
+            break
+        reached.add(loop.n())
+    c(clamp in reached, f"code reached the clamp {clamp}")
+    c(loop.fail == 1 and loop.n() == 368, "fail at the clamp, code parked")
+    c(not locked, "no lock at a clamp")
+    loop.stop()
+    c.done()
+
+
+@cocotb.test()
+async def clamp_48(dut):
+    """R6: a line under one period at 48 pushes into the lower clamp."""
+    await clamp_case(dut, "fast", 100.0, 60, 48)
+
+
+@cocotb.test()
+async def clamp_399(dut):
+    """R6: a line over one period at 399 pushes into the upper clamp."""
+    await clamp_case(dut, "slow", 600.0, 380, 399)
+
+
+@cocotb.test()
+async def no_lock_at_clamp(dut):
+    """R6: one period at N = 48.5, the dither touches 48: no lock, no false fail."""
+    c = Checks(dut)
+    ln = line("fast")
+    d = 0.5 * (ln.delay_ns(1, 0) + ln.delay_ns(1, 1))
+    mhz = 1e3 / (d - ln.offset_ps * 1e-3)
+    loop = Loop(dut, ln, mhz)
+    await loop.reset()
+    await loop.preset(56)
+    lo, hi, locked, failed, _ = await watch(loop, 300)
+    c.note(f"{mhz:.1f} MHz: N {lo}..{hi} over 300 cycles")
+    c(not failed, "no fail while the dither touches 48")
+    c(not locked, "no lock at a clamp")
+    c(loop.n() <= 49, "code at 48 or 49")
+    loop.stop()
+    c.done()
+
+
+# ---- relock and lol
+async def relock_case(dut, mhz_from, mhz_to, restart_first):
+    c = Checks(dut)
+    loop = Loop(dut, line("tt"), mhz_from)
+    await locked_at_one_period(loop, c, mhz_from, "first lock")
+    await loop.cycles(20)
+    await loop.write(STATUS, LOL_BIT)
+    c(not await loop.read(STATUS) & LOL_BIT, "lol read 0 before the switch")
+    if not restart_first:
+        loop.set_mhz(mhz_to)
+        await loop.cycles(10)
+    await loop.write(CONTROL, ENABLE | RESTART)
+    status = await loop.read(STATUS)
+    c(status & LOL_BIT and not status & 1, "restart: lol 1, lock 0 when acknowledged")
+    await loop.cycles(2)
+    c(loop.state == PARK and loop.n() == 368, "parked at 368")
+    if restart_first:
+        loop.set_mhz(mhz_to)
+    _, _, locked, _, _ = await watch(loop, 10)
+    c(loop.state == PARK and not locked and loop.lol, "parked while restart is set")
+    await loop.write(CONTROL, ENABLE)
+    took = await loop.until_lock()
+    c(took is not None and loop.at_one_period(), f"relock at one period (N = {loop.n()})")
+    c.note(f"{mhz_from:.0f} -> {mhz_to:.0f} MHz: relock {took} ck4 cycles after restart cleared")
+    c(loop.lol == 1, "lol still 1 after relock")
+    await loop.write(STATUS, LOL_BIT)
+    c(loop.lol == 0 and loop.lock == 1, "lol cleared by writing 1, lock kept")
+    loop.stop()
+    c.done()
+
+
+@cocotb.test()
+async def relock_400_200_restart_first(dut):
+    await relock_case(dut, 400.0, 200.0, True)
+
+
+@cocotb.test()
+async def relock_400_200_switch_first(dut):
+    await relock_case(dut, 400.0, 200.0, False)
+
+
+@cocotb.test()
+async def relock_200_400_restart_first(dut):
+    await relock_case(dut, 200.0, 400.0, True)
+
+
+@cocotb.test()
+async def relock_200_400_switch_first(dut):
+    await relock_case(dut, 200.0, 400.0, False)
+
+
+async def switch_in_search(dut, mhz_from, mhz_to):
+    c = Checks(dut)
+    loop = Loop(dut, line("tt"), mhz_from)
+    await locked_at_one_period(loop, c, mhz_from, "first lock")
+    await loop.write(CONTROL, ENABLE | RESTART)
+    await loop.write(CONTROL, ENABLE)
+    await loop.cycles(14)
+    c(loop.state == SEARCH, "searching when the clock switches")
+    loop.set_mhz(mhz_to)
+    took = await loop.until_lock()
+    c(took is not None and loop.at_one_period() and not loop.fail,
+      f"lock at one period of the new clock (N = {loop.n()})")
+    loop.stop()
+    c.done()
+
+
+@cocotb.test()
+async def switch_during_search_400_200(dut):
+    """R8: the clock switched while the search runs."""
+    await switch_in_search(dut, 400.0, 200.0)
+
+
+@cocotb.test()
+async def switch_during_search_200_400(dut):
+    """R8: the clock switched while the search runs."""
+    await switch_in_search(dut, 200.0, 400.0)
+
+
+@cocotb.test()
+async def lol_clear_rule(dut):
+    """R16: lol clears only by writing 1 while restart is clear; restart clears fail."""
+    c = Checks(dut)
+    loop = Loop(dut, line("tt"), 400.0)
+    await locked_at_one_period(loop, c, 400.0, "first lock")
+    c(loop.lol == 0, "lol 0 after reset and lock")
+    await loop.write(CONTROL, ENABLE | RESTART)
+    c(loop.lol == 1, "restart sets lol")
+    await loop.write(STATUS, LOL_BIT)
+    c(await loop.read(STATUS) & LOL_BIT, "a clear while restart is set is ignored (read at once)")
+    await watch(loop, 4, lambda lp: c(lp.lol == 1, "lol 1 while restart is set"))
+    await loop.write(CONTROL, ENABLE)
+    took = await loop.until_lock()
+    c(took is not None, "relock")
+    await loop.write(STATUS, 0x00)
+    await loop.write(STATUS, 0xFD)
+    await loop.cycles(2)
+    c(loop.lol == 1, "writes without bit 1 leave lol set")
+    await hold_lock(loop, c, 40, "locked with lol set", lol0=1)
+    await loop.write(STATUS, LOL_BIT)
+    c(loop.lol == 0, "write 1 clears lol")
+    await hold_lock(loop, c, 40, "locked after the clear", lol0=0)
+    loop.stop()
+    c.done()
+
+
+# ---- drift in lock (R15)
+async def drift(loop, to_scale, cycles):
+    start = loop.line.scale
+    for k in range(1, cycles + 1):
+        loop.line.scale = start + (to_scale - start) * k / cycles
+        await loop.cycles(1)
+
+
+@cocotb.test()
+async def drift_in_lock_keeps_lol_clear(dut):
+    """R15: a 60 mV supply step (6 % of the line delay) and a temperature ramp, slow corner."""
+    c = Checks(dut)
+    loop = Loop(dut, line("slow"), 400.0)
+    await locked_at_one_period(loop, c, 400.0, "slow")
+    await loop.cycles(40)
+    n0 = loop.n()
+    seen = {"lol": False, "unlock": False}
+
+    def mon(lp):
+        seen["lol"] |= bool(lp.lol)
+        seen["unlock"] |= not lp.lock
+
+    # supply steps, then temperature ramps far faster than real ones
+    for scale, ramp in ((1.06, 1), (1.0, 1), (0.94, 1), (1.0, 1), (1.10, 400), (0.92, 800)):
+        t = loop.cycle
+        await drift(loop, scale, ramp)
+        await watch(loop, 200, mon)
+        c.note(f"scale {scale:.2f} over {ramp} cycles: N {n0} -> {loop.n()} after {loop.cycle - t} cycles")
+        c(loop.at_one_period(), f"scale {scale:.2f}: back at one period")
+    c(not seen["lol"], "lol clear through the drifts")
+    c(not seen["unlock"], "lock held through the drifts")
+    loop.stop()
+    c.done()
+
+
+@cocotb.test()
+async def loss_of_lock_on_large_step(dut):
+    """R15: a step of the line beyond any drift in the ranges sets lol, and the loop recovers."""
+    c = Checks(dut)
+    loop = Loop(dut, line("slow"), 400.0)
+    await locked_at_one_period(loop, c, 400.0, "slow")
+    await loop.cycles(40)
+    loop.line.scale = 0.80
+    _, _, _, _, lol = await watch(loop, 400)
+    c(lol, "lol set by a 20 % step of the line")
+    took = await loop.until_lock()
+    c(took is not None and loop.at_one_period(), "lock regained at one period")
+    loop.line.scale = 1.0
+    loop.stop()
+    c.done()
+
+
+# ---- registers
+async def writes_case(dut, wclk_ns):
+    c = Checks(dut)
+    loop = Loop(dut, line("tt"), 400.0)
+    loop.wclk_ns = wclk_ns
+    await loop.reset()
+    for addr, data, back in ((PRESET_FINE, 0x2A, 0x2A), (PRESET_COARSE, 0x03, 0x03),
+                             (CONTROL, 0x00, 0x00)):
+        await loop.write(addr, data)
+        c(await loop.read(addr) == back, f"register {addr} reads {back:#x}")
+    await loop.cycles(1)
+    c(loop.state == IDLE, "enable cleared: idle")
+    await loop.write(CONTROL, PRESET_GO)
+    await loop.cycles(1)
+    c(loop.code() == (3, 42) and loop.state == IDLE, "manual code (3,42) held in idle")
+    c(await loop.read(CODE_FINE) == 42 and await loop.read(CODE_COARSE) == 3, "code read back")
+    await loop.write(CONTROL, ENABLE)
+    await loop.cycles(1)
+    c(loop.state == SEARCH, "enable set: search")
+    await loop.write(CONTROL, ENABLE | RESTART)
+    c(loop.state == PARK, "restart taken")
+    await loop.write(CONTROL, ENABLE)
+    c.note(f"writer clock {wclk_ns} ns, ck4 {4 * loop.period_ns} ns: writes taken")
+    loop.wclk_ns = 2.5
+    loop.stop()
+    c.done()
+
+
+@cocotb.test()
+async def writes_fast_writer(dut):
+    """R10: a writer clock faster than ck4."""
+    await writes_case(dut, 1.3)
+
+
+@cocotb.test()
+async def writes_slow_writer(dut):
+    """R10: a writer clock slower than ck4."""
+    await writes_case(dut, 37.0)
+
+
+@cocotb.test()
+async def enable_with_preset_from_idle(dut):
+    """R23: one write of enable and preset-go from the disabled state tracks from the preset."""
+    c = Checks(dut)
+    loop = Loop(dut, line("tt"), 400.0)
+    await loop.reset()
+    await loop.write(CONTROL, 0)
+    await loop.cycles(2)
+    c(loop.state == IDLE, "disabled: idle")
+    target = loop.line.lock_code(2.5)
+    coarse, fine = codes.split(target - 10)
+    await loop.write(PRESET_FINE, fine)
+    await loop.write(PRESET_COARSE, coarse)
+    await loop.write(CONTROL, ENABLE | PRESET_GO)
+    c(loop.code() == (coarse, fine) and loop.state == SLEW, "preset taken, tracking")
+    states = set()
+    for _ in range(200):
+        await loop.cycles(1)
+        states.add(loop.state)
+        if loop.lock:
+            break
+    c(SEARCH not in states and IDLE not in states, f"no search, no idle (states {sorted(states)})")
+    c(loop.lock == 1 and loop.at_one_period(), "lock at one period from the preset")
+    loop.stop()
+    c.done()
+
+
+@cocotb.test()
+async def reset_with_request_high(dut):
+    """R26: a reset of the logic alone with the request left at 1 takes no write."""
+    c = Checks(dut)
+    loop = Loop(dut, line("tt"), 400.0)
+    await loop.reset()
+    await loop.write(CONTROL, ENABLE | RESTART)
+    c(int(dut.wreq.value) == 1 and loop.state == PARK, "last write: restart, request left at 1")
+    dut.rst_n.value = 0
+    await loop.cycles(3)
+    await Timer(round(1.3e3 * loop.period_ns), unit="ps")
+    dut.rst_n.value = 1
+    await loop.cycles(12)
+    c(await loop.read(CONTROL) == ENABLE, "control after reset: enable 1, restart 0")
+    c(loop.state == SEARCH and loop.lol == 0, "searching, lol 0: no spurious restart")
+    c(int(dut.wack.value) == 1, "wack loaded from the request")
+    await loop.write(PRESET_FINE, 0x11)
+    c(await loop.read(PRESET_FINE) == 0x11, "the next write is taken")
+    loop.stop()
+    c.done()
