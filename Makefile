@@ -23,7 +23,7 @@ BLOCKS := rx master slave pd div4 obuf dqe
 LEAVES := $(patsubst xschem/%.sch,build/xschem/%.spice,$(wildcard xschem/*.sch))
 BLOCK_NETLISTS := $(patsubst %,build/netlist/%.sp,$(BLOCKS))
 
-.PHONY: all netlists logic loop test unit smoke signoff pending clean behav
+.PHONY: all netlists logic loop test unit smoke signoff pending clean behav logic-bench
 include benches/behav/Makefile.inc
 all: netlists logic
 
@@ -51,7 +51,11 @@ loop: netlists logic
 unit:
 	$(PYTHON) -m unittest discover -s tests -v
 
-# Verilator lint, the Icarus closed-loop smoke test and the d_cosim smoke deck
+# the logic bench alone: cocotb cases around the line model and the Icarus reset test
+logic-bench:
+	$(PYTHON) benches/logic/run.py
+
+# Verilator lint and the d_cosim smoke deck
 smoke:
 	$(MAKE) -C rtl all
 

@@ -1,5 +1,6 @@
-# make behav: the loop bench's script on the behavioural stand-ins of benches/behav/blocks.sp, at the
-# typical corner, with the transistor-free blocks, to check the logic, the bridges and the measurements.
+# ----------------------------------------------------------------------------------------------------
+# Makefile.inc  make behav: the loop script on behavioural blocks
+# ----------------------------------------------------------------------------------------------------
 BEHAV := build/behav
 behav: logic
 	rm -rf $(BEHAV) && mkdir -p $(BEHAV)
@@ -7,4 +8,5 @@ behav: logic
 	printf '* typical corner for the behavioural loop\n.lib %s/cornerMOSlv.lib mos_tt\n.lib %s/cornerCAP.lib cap_typ\n.temp 25\n.param vdd=1.2\n' $$M $$M > $(BEHAV)/header.spice
 	printf '* behavioural blocks\n.include "%s"\n' $(CURDIR)/benches/behav/blocks.sp > $(BEHAV)/cells.spice
 	SIGNOFF_HEADER=$(CURDIR)/$(BEHAV)/header.spice SIGNOFF_NETLIST=$(CURDIR)/$(BEHAV)/cells.spice \
-	SIGNOFF_VDD=1.2 SIGNOFF_DIR=$(CURDIR)/$(BEHAV) $(PYTHON) benches/loop.py
+	SIGNOFF_VDD=1.2 SIGNOFF_DIR=$(CURDIR)/$(BEHAV) $(PYTHON) benches/loop.py | tee $(BEHAV)/figures.txt
+	$(PYTHON) benches/behav/check.py $(BEHAV)/figures.txt

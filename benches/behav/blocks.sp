@@ -1,11 +1,9 @@
-* Behavioural stand-ins for the six blocks, same names and ports as the transistor blocks, and the same
-* names for the master's cell outputs (n0 after P, n1..n4 after C1..C4), which the loop bench probes. Used only by
-* benches/behav/ to close the loop around the logic before the transistor blocks exist; never part of the
-* product netlist. Ideal sources and XSPICE gates are allowed here and only here.
-*
-* Each node has 1 Gohm to ground so that the operating point has a path at every node.
-* Each starved stage: a node of CB charged by Iu*N while its input is low, discharged through RDN while it is
-* high (so the stage inverts, and the rising output is the slow one, as in the real stage).
+* ----------------------------------------------------------------------------------------------------
+* blocks.sp  Behavioural stand-ins of the blocks for make behav
+* ----------------------------------------------------------------------------------------------------
+* Same names, ports and probed nodes as the transistor blocks (n0 after E, n1..n4 after C1..C4, n5 after
+* L). Ideal sources and XSPICE gates stand here only, never in the product netlist.
+* Every node has 1 Gohm to ground so that the operating point has a path.
 .param CB=100f IU=0.55u RDN=300 VTH=0.6
 
 .subckt behav_stage in out vdd vss n=200
@@ -53,9 +51,9 @@ b1 out vss v = v(vdd,vss)*0.5*(1+tanh((v(in,vss)-VTH)/0.02))
 x1 in out vdd vss behav_buf
 .ends
 
-.subckt master in tap0 tap4 ck4 c0 c1 c2 c3 c4 c5 c6 c7 c8 vdd vss
+.subckt master in tap0 tap4 ck4 vbp c0 c1 c2 c3 c4 c5 c6 c7 c8 vdd vss
 xcode ck4 c0 c1 c2 c3 c4 c5 c6 c7 c8 nsum vss behav_code
-xp in n0 nsum vdd vss behav_cell
+xe in n0 vdd vss behav_buf
 xc1 n0 n1 nsum vdd vss behav_cell
 xc2 n1 n2 nsum vdd vss behav_cell
 xc3 n2 n3 nsum vdd vss behav_cell
@@ -63,17 +61,18 @@ xc4 n3 n4 nsum vdd vss behav_cell
 xl n4 n5 nsum vdd vss behav_cell
 xs0 n0 tap0 vdd vss behav_buf
 xs4 n4 tap4 vdd vss behav_buf
+* bias
+bvbp vbp vss v = 0.5*v(vdd,vss)
 .ends
 
-.subckt slave in sin sout ck4 c0 c1 c2 c3 c4 c5 c6 c7 c8 vdd vss
+.subckt slave in sin sout ck4 vbp c0 c1 c2 c3 c4 c5 c6 c7 c8 vdd vss
 xcode ck4 c0 c1 c2 c3 c4 c5 c6 c7 c8 nsum vss behav_code
-xp in sin nsum vdd vss behav_cell
+xe in sin vdd vss behav_buf
 xs sin sout nsum vdd vss behav_cell
 xl sout sl nsum vdd vss behav_cell
+rvbp vbp vss 1g
 .ends
 
-* detector: sample dat on ref's rising edge (1 = dat high = early), late = not sampled, retime and shift on
-* ck, hold on ck4
 .subckt pd ref dat ck ck4 w0 w1 w2 w3 vdd vss
 aadc [ref dat ck ck4] [dref ddat dck dck4] bh_adc
 .model bh_adc adc_bridge(in_low=0.59 in_high=0.61 rise_delay=1p fall_delay=1p)
@@ -103,4 +102,9 @@ adac [q2] [out] bh_dac
 
 .subckt obuf in out vdd vss
 x1 in out vdd vss behav_buf
+.ends
+
+.subckt dqe in out vdd vss
+x1 in m vdd vss behav_buf
+x2 m out vdd vss behav_buf
 .ends

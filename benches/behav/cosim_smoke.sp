@@ -1,16 +1,11 @@
-* cosim_smoke: strobe_ctrl built by vlnggen, loaded by d_cosim, clocked at 100 MHz.
-* Run in the build folder that holds strobe_cosim.so (see rtl/Makefile, target cosim-smoke):
-*   cd build/logic && ngspice -b ../../benches/behav/cosim_smoke.sp
-* Stimulus: ck4 100 MHz; reset released at 25 ns; detector word 0000 (early) until 205 ns,
-* then 1111 (late); waddr = 0 and wdata = 0x03 held, wreq toggled once at 2.305 us (a write
-* of enable + restart). Every input changes mid-cycle, away from the ck4 edges at 10 ns * k.
-* Expected: search from N = 368 down the ladder while early, one step every 4 cycles (368 320
-* 272 248 224); at 240 ns the first late word after an early stops the search at 224 and
-* tracking steps at once to 225, then one unit up per cycle through the carries at 256 and
-* 304 to the 399 clamp (1.98 us); fail after 16 cycles pushing into it (2.14 us: code parks at
-* 368, state 5); then the write: wack toggles on the third edge (2.33 us), state 4 (park),
-* lol 1, fail 0.
-* Bridges and the cosim output: 20 ps delays, 0.6 V threshold (no 1 ns defaults).
+* ----------------------------------------------------------------------------------------------------
+* cosim_smoke.sp  Controller through d_cosim at 100 MHz ck4
+* ----------------------------------------------------------------------------------------------------
+* Run beside strobe_cosim.so. Inputs change mid-cycle, away from the ck4 edges at 10 ns * k.
+* Expected: ladder 368 320 272 248 224 while early; the first late word after an early stops the search
+* at 224 (240 ns) and tracking climbs one unit a cycle through the carries to the 399 clamp (1.98 us);
+* fail after 16 cycles pushing into it (2.14 us, parked at 368); the restart write is acknowledged on
+* its third edge (2.33 us): park, lol 1, fail 0.
 
 .option method=trap
 
