@@ -15,6 +15,11 @@ import sys
 import tempfile
 import time
 
+import cocotb
+from cocotb.triggers import Event, Timer
+from cocotb.utils import get_sim_time
+from cocotb_tools.runner import get_runner
+
 from model import codes
 from model.line import Line, load_table
 
@@ -45,9 +50,6 @@ class Loop:
     """
 
     def __init__(self, dut, line, mhz, extra=0, window_ps=None):
-        import cocotb
-        from cocotb.triggers import Event
-        self._event = Event
         self.dut = dut
         self.line = line
         self.period_ns = 1e3 / mhz
@@ -58,7 +60,6 @@ class Loop:
         self.cycle = 0
         self.line_code = (7, 32)
         self.decision = {}
-        self.history = []
         self.tick = Event()
         self.wclk_ns = 2.5
         dut.ck4.value = 0
@@ -126,7 +127,6 @@ class Loop:
 
     # ---- clock
     async def _run(self):
-        from cocotb.triggers import Timer
         await Timer(1, unit="ps")
         while True:
             v = self.dut.code.value
@@ -140,8 +140,7 @@ class Loop:
                 self.decision[i + 1] = self._late(self.line_code)
             self.decision.pop(4 * n - 40, None)
             self.dut.pdw.value = self._word(n)
-            self.history.append(self.n())
-            tick, self.tick = self.tick, self._event()
+            tick, self.tick = self.tick, Event()
             tick.set()
             half = round(2e3 * self.period_ns)
             await Timer(half - 1, unit="ps")
@@ -154,7 +153,6 @@ class Loop:
 
     # ---- reset, released `phase` ps after a ck4 rising edge; writes may start 6 cycles later
     async def reset(self, phase_ps=None, settle=6):
-        from cocotb.triggers import Timer
         self.dut.rst_n.value = 0
         await self.cycles(4)
         if phase_ps is None:
@@ -165,7 +163,6 @@ class Loop:
 
     # ---- two-phase write from the writer's clock, wack through two flops there
     async def write(self, addr, data):
-        from cocotb.triggers import Timer
         step = round(1e3 * self.wclk_ns)
         await Timer(step, unit="ps")
         self.dut.waddr.value = addr
@@ -182,7 +179,6 @@ class Loop:
         raise RuntimeError(f"write {addr}:{data:#x} not acknowledged")
 
     async def read(self, addr):
-        from cocotb.triggers import Timer
         self.dut.raddr.value = addr
         await Timer(1, unit="ps")
         v = int(self.dut.rdata.value)
@@ -240,7 +236,6 @@ async def relock(loop, mhz_from, mhz_to):
 
 
 def _now_ns():
-    from cocotb.utils import get_sim_time
     return get_sim_time(unit="ns")
 
 
@@ -299,7 +294,6 @@ async def figures(dut, line):
 
 # ---- runner (outside cocotb)
 def build(build_dir):
-    from cocotb_tools.runner import get_runner
     runner = get_runner("icarus")
     runner.build(sources=RTL, hdl_toplevel="strobe_ctrl", build_dir=build_dir, always=True,
                  timescale=("1ns", "1ps"), log_file=pathlib.Path(build_dir) / "build.log")

@@ -312,9 +312,15 @@ async def stuck_detector(dut):
     c.done()
 
 
-async def clamp_case(dut, corner, mhz, preset, clamp):
+async def clamp_case(dut, corner, clamp, preset):
     c = Checks(dut)
-    loop = Loop(dut, line(corner), mhz)
+    ln = line(corner)
+    # input period past the clamp's reach: late at 399 by 0.3 ns, early at 48 by 1.5 ns
+    if clamp == 399:
+        period = ln.delay_ns(7, 63) - 0.3
+    else:
+        period = ln.delay_ns(1, 0) + 1.5
+    loop = Loop(dut, ln, 1e3 / period)
     await loop.reset()
     await loop.preset(preset)
     reached = set()
@@ -325,6 +331,7 @@ async def clamp_case(dut, corner, mhz, preset, clamp):
         if loop.fail:
             break
         reached.add(loop.n())
+    c.note(f"{corner}, {loop.mhz:.1f} MHz from N = {preset}: N {min(reached)}..{max(reached)}")
     c(clamp in reached, f"code reached the clamp {clamp}")
     c(loop.fail == 1 and loop.n() == 368, "fail at the clamp, code parked")
     c(not locked, "no lock at a clamp")
@@ -335,13 +342,13 @@ async def clamp_case(dut, corner, mhz, preset, clamp):
 @cocotb.test()
 async def clamp_48(dut):
     """R6: a line under one period at 48 pushes into the lower clamp."""
-    await clamp_case(dut, "fast", 100.0, 60, 48)
+    await clamp_case(dut, "fast", 48, 60)
 
 
 @cocotb.test()
 async def clamp_399(dut):
     """R6: a line over one period at 399 pushes into the upper clamp."""
-    await clamp_case(dut, "slow", 600.0, 380, 399)
+    await clamp_case(dut, "slow", 399, 380)
 
 
 @cocotb.test()
