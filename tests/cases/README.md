@@ -1,2 +1,5 @@
 # Test inputs written by the project
 - `garbled.wrdata`: an ngspice `wrdata` file with a short row and a non-number; every reader must refuse it.
+- `standin_tt.json`, `standin_slow.json`, `standin_fast.json`: hand-set stand-in corner tables for the line
+  model (4 (a + b/N) per band), written by `standin_tables.py`; the logic bench reads them until the model
+  bench's fitted tables stand in `model/tables/`.
