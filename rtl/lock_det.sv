@@ -16,12 +16,12 @@ module lock_det (
     output logic       lock,
     output logic       lol
 );
-  // A run of LOSE_RUN fresh words of one sign drops lock. At the slow corner near N = 335 one
-  // unit is about 0.25 % of the line delay, and the delay moves about 1 % for 10 mV of supply:
-  // a 60 mV supply step inside 1.14 to 1.26 V needs about 24 steps of one sign in lock, each on
-  // its own fresh word. Temperature moves far slower than the 25 units/us the loop tracks at
-  // 400 MHz and builds no run. 32 clears the supply step with margin.
-  localparam logic [5:0] LOSE_RUN = 6'd32;
+  // A run of LOSE_RUN fresh words of one sign drops lock. The longest correction in lock is a
+  // 60 mV supply step at the slow corner's highest lock code: the master at N = 335 (ss, 125 C)
+  // is 11.6 % slower at 1.14 V than at 1.20 V (schematic, scratch run), about 41 steps of one
+  // sign, each on its own fresh word. Temperature moves far slower than the 25 units/us the
+  // loop tracks at 400 MHz and builds no run. 64 clears the supply step with margin.
+  localparam logic [6:0] LOSE_RUN = 7'd64;
 
   logic [8:0] n;
   assign n = ({6'd0, code[8:6]} << 5) + ({6'd0, code[8:6]} << 4) + {3'd0, code[5:0]};
@@ -96,13 +96,13 @@ module lock_det (
   assign narrow = (valid >= OLD) && ({1'b0, hi_off} + {1'b0, lo_off} <= 3'd2);
 
   // ---- same-sign run, one count a fresh word
-  logic [5:0] same;
+  logic [6:0] same;
   logic       sign;
   logic       word_late, word_early, lose;
   assign word_late  = act_late && fresh;
   assign word_early = act_early && fresh;
   assign lose = lock && (at_clamp ||
-                         (same == LOSE_RUN - 6'd1 && ((word_late && sign) || (word_early && !sign))));
+                         (same == LOSE_RUN - 7'd1 && ((word_late && sign) || (word_early && !sign))));
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -112,8 +112,8 @@ module lock_det (
       same <= '0;
       sign <= 1'b0;
     end else if (word_late || word_early) begin
-      if (same != 6'd0 && sign == word_late) same <= same + 6'd1;
-      else same <= 6'd1;
+      if (same != 7'd0 && sign == word_late) same <= same + 7'd1;
+      else same <= 7'd1;
       sign <= word_late;
     end
   end

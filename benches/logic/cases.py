@@ -486,7 +486,7 @@ async def drift(loop, to_scale, cycles):
 
 @cocotb.test()
 async def drift_in_lock_keeps_lol_clear(dut):
-    """R15: a 60 mV supply step (6 % of the line delay) and a temperature ramp, slow corner."""
+    """R15: 60 mV supply steps (12 % of the line delay) and temperature ramps, slow corner."""
     c = Checks(dut)
     loop = Loop(dut, line("slow"), 400.0)
     await locked_at_one_period(loop, c, 400.0, "slow")
@@ -495,14 +495,17 @@ async def drift_in_lock_keeps_lol_clear(dut):
     seen = {"lol": False, "unlock": False}
 
     def mon(lp):
+        if lp.lol and not seen["lol"]:
+            c.note(f"lol set at N = {lp.n()}, scale {lp.line.scale:.3f}")
         seen["lol"] |= bool(lp.lol)
         seen["unlock"] |= not lp.lock
 
     # supply steps, then temperature ramps far faster than real ones
-    for scale, ramp in ((1.06, 1), (1.0, 1), (0.94, 1), (1.0, 1), (1.10, 400), (0.92, 800)):
+    for scale, ramp in ((1.12, 1), (1.0, 1), (0.89, 1), (1.0, 1), (1.10, 400), (0.92, 800)):
         t = loop.cycle
         await drift(loop, scale, ramp)
-        await watch(loop, 200, mon)
+        mon(loop)
+        await watch(loop, 320, mon)
         c.note(f"scale {scale:.2f} over {ramp} cycles: N {n0} -> {loop.n()} after {loop.cycle - t} cycles")
         c(loop.at_one_period(), f"scale {scale:.2f}: back at one period")
     c(not seen["lol"], "lol clear through the drifts")
@@ -518,9 +521,9 @@ async def loss_of_lock_on_large_step(dut):
     loop = Loop(dut, line("slow"), 400.0)
     await locked_at_one_period(loop, c, 400.0, "slow")
     await loop.cycles(40)
-    loop.line.scale = 0.80
-    _, _, _, _, lol = await watch(loop, 400)
-    c(lol, "lol set by a 20 % step of the line")
+    loop.line.scale = 0.75
+    _, _, _, _, lol = await watch(loop, 600)
+    c(lol, "lol set by a 25 % step of the line")
     took = await loop.until_lock()
     c(took is not None and loop.at_one_period(), "lock regained at one period")
     loop.line.scale = 1.0
