@@ -18,7 +18,7 @@ module lock_det (
 );
   // A run of LOSE_RUN fresh words of one sign drops lock. The longest correction in lock is a
   // 60 mV supply step at the slow corner's highest lock code: the master at N = 335 (ss, 125 C)
-  // is 11.6 % slower at 1.14 V than at 1.20 V (schematic, scratch run), about 41 steps of one
+  // is 11.3 % slower at 1.14 V than at 1.20 V (schematic, scratch run), about 40 steps of one
   // sign, each on its own fresh word. Temperature moves far slower than the 25 units/us the
   // loop tracks at 400 MHz and builds no run. 64 clears the supply step with margin.
   localparam logic [6:0] LOSE_RUN = 7'd64;
