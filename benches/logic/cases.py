@@ -254,12 +254,17 @@ async def preset_case(dut, offset):
     await loop.reset()
     await loop.preset(target + offset)
     c(loop.n() == target + offset and loop.state == SLEW, "preset taken, tracking at once")
-    states = set()
+    states, trace = set(), [loop.n()]
     for _ in range(400):
         if loop.lock:
             break
         await loop.cycles(1)
         states.add(loop.state)
+        trace.append(loop.n())
+    moves = [b - a for a, b in zip(trace, trace[1:])]
+    first = next(k for k, m in enumerate(moves) if m)
+    c(all(m == moves[first] for m in moves[first:first + 8]), "full rate until the first reversal (R5)")
+    c(moves[first] == (1 if offset < 0 else -1), "first step toward lock")
     c(loop.lock == 1 and loop.at_one_period(), f"lock at one period from {offset:+d} units")
     c(SEARCH not in states, "no search")
     await hold_lock(loop, c, 32, "after preset lock")
