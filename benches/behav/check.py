@@ -22,14 +22,14 @@ def figures(text):
 
 def verdict(fig):
     """List of reasons the behavioural loop fails; empty when it passes."""
-    missing = [k for k in ("locked", "lock_code", "lock_code_found") if k not in fig]
+    missing = [k for k in ("locked", "settled_code", "lock_code_found") if k not in fig]
     if missing:
         return [f"the loop script printed no {', '.join(missing)}"]
     bad = []
     if fig["locked"] != 1:
         bad.append(f"locked = {fig['locked']:g} (lock held with fail low is 1)")
-    if abs(fig["lock_code"] - fig["lock_code_found"]) > UNITS:
-        bad.append(f"lock code {fig['lock_code']:g} is more than {UNITS} units from the line's "
+    if abs(fig["settled_code"] - fig["lock_code_found"]) > UNITS:
+        bad.append(f"lock code {fig['settled_code']:g} is more than {UNITS} units from the line's "
                    f"one-period code {fig['lock_code_found']:g}")
     return bad
 
