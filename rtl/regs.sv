@@ -45,7 +45,8 @@ module regs (
 
   // After reset the synchroniser holds 0 for two edges, then wack is loaded from the request
   // without a write, so a request left at 1 before a reset of the logic alone is not taken
-  // again. A toggle before the first ck4 edge after release is acknowledged and not written.
+  // again. A write may start four ck4 cycles after rst_n rises; an earlier toggle is
+  // acknowledged and not written.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       warm <= 2'b00;

@@ -623,3 +623,17 @@ async def reset_with_request_high(dut):
     c(await loop.read(PRESET_FINE) == 0x11, "the next write is taken")
     loop.stop()
     c.done()
+
+
+@cocotb.test()
+async def write_soon_after_reset(dut):
+    """R26: a write started four ck4 cycles after reset is released is taken."""
+    c = Checks(dut)
+    loop = Loop(dut, line("tt"), 400.0)
+    for wclk_ns in (1.3, 37.0):
+        loop.wclk_ns = wclk_ns
+        await loop.reset(settle=4)
+        await loop.write(PRESET_FINE, 0x15)
+        c(await loop.read(PRESET_FINE) == 0x15, f"writer clock {wclk_ns} ns: first write taken")
+    loop.stop()
+    c.done()
