@@ -62,6 +62,7 @@ class Loop:
         self.decision = {}
         self.tick = Event()
         self.wclk_ns = 2.5
+        self.released_ns = 0.0
         dut.ck4.value = 0
         dut.rst_n.value = 0
         dut.pdw.value = 0
@@ -151,7 +152,7 @@ class Loop:
         for _ in range(k):
             await self.tick.wait()
 
-    # ---- reset, released `phase` ps after a ck4 rising edge; writes may start 6 cycles later
+    # ---- reset, released `phase` ps after a ck4 rising edge; writes may start 4 cycles later
     async def reset(self, phase_ps=None, settle=6):
         self.dut.rst_n.value = 0
         await self.cycles(4)
@@ -159,6 +160,7 @@ class Loop:
             phase_ps = round(1e3 * self.period_ns)
         await Timer(phase_ps, unit="ps")
         self.dut.rst_n.value = 1
+        self.released_ns = _now_ns()
         await self.cycles(settle)
 
     # ---- two-phase write from the writer's clock, wack through two flops there
@@ -206,11 +208,10 @@ async def lock_from_reset(loop, mhz):
     """(us from reset release to lock, lock at one period)"""
     loop.set_mhz(mhz)
     await loop.reset(settle=1)
-    t_release = _now_ns() - 4 * loop.period_ns
     took = await loop.until_lock()
     if took is None:
         return None, False
-    return (_now_ns() - t_release) * 1e-3, loop.at_one_period() and not loop.fail
+    return (_now_ns() - loop.released_ns) * 1e-3, loop.at_one_period() and not loop.fail
 
 
 async def relock(loop, mhz_from, mhz_to):
