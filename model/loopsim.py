@@ -289,6 +289,7 @@ async def figures(dut, line):
         if us is None or not one:
             misses.append(f"{mhz:.0f} MHz: N = {loop.n()}, lock {loop.lock}, fail {loop.fail}")
     fig["one_period_misses"] = len(misses)
+    fig["fit_residual_ps"] = max(line.residual_ps.values())
     loop.stop()
     return fig, misses
 
