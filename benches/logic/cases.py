@@ -288,6 +288,9 @@ async def fail_100MHz_fast(dut):
     """100 MHz at the fast corner: no code reaches one period, the search ends in fail."""
     c = Checks(dut)
     loop = Loop(dut, line("fast"), 100.0)
+    slowest = loop.line.delay_ns(1, 0)
+    c.note(f"fast line at N = 48: {slowest:.2f} ns against a 10 ns period")
+    c(slowest < 10.0, f"the fast line stays under one 100 MHz period ({slowest:.2f} ns at N = 48)")
     await loop.reset(settle=1)
     _, _, locked, _, _ = await watch(loop, 120)
     c(loop.fail == 1 and loop.state == FAIL and loop.n() == 368, "fail, code parked at (7,32)")
