@@ -11,8 +11,8 @@ from cocotb.triggers import Timer
 from model import codes
 from model.line import Line, load_table
 from model.loopsim import (CODE_COARSE, CODE_FINE, CONTROL, ENABLE, FAIL, IDLE, LOL_BIT, PARK,
-                           PRESET_COARSE, PRESET_FINE, PRESET_GO, RESTART, SEARCH, SLEW, STATUS,
-                           TRACK, Loop, lock_from_reset)
+                           PRESET_COARSE, PRESET_FINE, PRESET_GO, RESTART, SEARCH, SLEW, STATUS, Loop,
+                           lock_from_reset)
 
 OUT = pathlib.Path(os.environ.get("LOGIC_OUT", "."))
 TABLES = json.loads(os.environ.get("LOGIC_TABLES", "{}"))
