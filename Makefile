@@ -23,7 +23,7 @@ BLOCKS := rx master slave pd div4 obuf dqe
 LEAVES := $(patsubst xschem/%.sch,build/xschem/%.spice,$(wildcard xschem/*.sch))
 BLOCK_NETLISTS := $(patsubst %,build/netlist/%.sp,$(BLOCKS))
 
-.PHONY: all netlists logic loop test unit smoke signoff pending clean behav logic-bench
+.PHONY: all netlists logic loop test unit smoke signoff pending clean behav logic-bench tables
 include benches/behav/Makefile.inc
 all: netlists logic
 
@@ -47,6 +47,13 @@ logic:
 # The main job: the closed loop on transistors at the typical corner.
 loop: netlists logic
 	signoff sim signoff/strobe.toml loop --corner tt
+
+# model tables at tt, slow and fast from the model bench, committed under model/tables/
+tables: netlists
+	for c in tt slow fast; do
+	  signoff sim signoff/strobe.toml model --corner $$c --out build/tables/$$c -j 2
+	  cp build/tables/$$c/spec/model/$$c/table.json model/tables/$$c.json
+	done
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -v

@@ -1,0 +1,455 @@
+# ----------------------------------------------------------------------------------------------------
+# linefit.py  Line and detector tables measured on transistors
+# ----------------------------------------------------------------------------------------------------
+import json
+import math
+import os
+import subprocess
+import sys
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402
+from codes import bits as code_bits, split as code_split  # noqa: E402
+
+
+class FitError(Exception):
+    """A line or detector measurement that could not be made."""
+
+
+# ---- edge extraction -------------------------------------------------------------------------------
+
+# Rising edges are followed tap0 -> n1 -> n2 -> n3 -> tap4, one cell a hop. A hop is far below one period
+# when the line is clocked near its own rate, so each hop pairs with the next edge and the whole number
+# of periods in the line comes out of the chain itself.
+CHAIN = ["tap0", "xm.n1", "xm.n2", "xm.n3", "tap4"]
+HOP_LIMIT = 0.75
+HOP_SPREAD = 0.25
+STEADY_SPREAD = 0.05
+
+
+def chain_delays(edges, period, t_from, t_to):
+    """Delay tap0 -> tap4 of every tap0 rising edge in [t_from, t_to), followed one hop at a time."""
+    if len(edges) != len(CHAIN):
+        raise FitError(f"chain_delays: {len(edges)} edge lists for {len(CHAIN)} nodes")
+    start = np.asarray(edges[0], float)
+    start = start[(start >= t_from) & (start < t_to)]
+    if start.size == 0:
+        raise FitError("chain_delays: no tap0 edge in the window")
+    t = start
+    hops = []
+    for nxt in edges[1:]:
+        try:
+            hops.append(measure.paired_delays(t, nxt, HOP_LIMIT * period))
+        except measure.MeasureError as e:
+            raise FitError(f"chain_delays: {e}") from e
+        t = t + hops[-1]
+    # The four cells are alike, so a hop far from the others is an edge of the wrong cycle or node.
+    hops = np.array(hops)
+    mean = np.mean(hops, axis=0)
+    if np.any(np.abs(hops - mean) > HOP_SPREAD * mean):
+        raise FitError(f"chain_delays: cell delays {np.round(hops[:, 0] * 1e12, 1)} ps differ by more "
+                       f"than {HOP_SPREAD * 100:.0f} %")
+    return t - start
+
+
+def steady_delay(edges, period, t_from, t_to):
+    """Mean tap0 -> tap4 delay over a window of the steady state, which must not drift."""
+    d = chain_delays(edges, period, t_from, t_to)
+    if d.size < 2:
+        raise FitError(f"steady_delay: {d.size} edges in the window, need at least 2")
+    mean = float(np.mean(d))
+    if np.ptp(d) > STEADY_SPREAD * mean:
+        raise FitError(f"steady_delay: delays spread {np.ptp(d) * 1e12:.1f} ps over the window "
+                       f"(mean {mean * 1e12:.1f} ps): not a steady state")
+    return mean
+
+
+def bracket_flip(runs):
+    """Skew where a decision flips, from (skew, decision) runs that hold both readings.
+
+    The flip lies between the closest pair of skews that read differently; the midpoint is returned with
+    the half-width of the bracket."""
+    late = sorted(s for s, d in runs if d == 1)
+    early = sorted(s for s, d in runs if d == 0)
+    if not late or not early:
+        raise FitError("bracket_flip: the runs did not read both late and early")
+    best = min(((abs(a - b), a, b) for a in late for b in early), key=lambda x: x[0])
+    return (best[1] + best[2]) / 2, best[0] / 2
+
+
+# ---- table -------------------------------------------------------------------------------------------
+
+def make_table(corner, netlist, points, pd, generator, note):
+    table = {"corner": corner, "netlist": netlist, "generated": generator, "freq_note": note,
+             "points": [{"n": int(n), "delay_ns": round(float(d) * 1e9, 5)} for n, d in sorted(points.items())],
+             "pd": {k: v if isinstance(v, int) else round(float(v), 3) for k, v in pd.items()}}
+    check_table(table)
+    return table
+
+
+def check_table(table):
+    for key in ("corner", "netlist", "points", "pd"):
+        if key not in table:
+            raise FitError(f"table: no '{key}'")
+    if table["netlist"] not in ("schematic", "extracted"):
+        raise FitError(f"table: netlist '{table['netlist']}' is neither schematic nor extracted")
+    pts = table["points"]
+    if not isinstance(pts, list) or len(pts) < 14:
+        raise FitError("table: fewer than 14 points")
+    try:
+        ns = [p["n"] for p in pts]
+        delays = [float(p["delay_ns"]) for p in pts]
+    except (KeyError, TypeError, ValueError) as e:
+        raise FitError(f"table: a point without a code or a delay ({e})") from e
+    if len(set(ns)) != len(ns) or ns != sorted(ns):
+        raise FitError("table: codes repeated or out of order")
+    for n, d in zip(ns, delays):
+        if not (isinstance(n, int) and 48 <= n <= 399):
+            raise FitError(f"table: code {n} outside 48..399")
+        if not (math.isfinite(d) and 0.1 < d < 100):
+            raise FitError(f"table: delay {d} ns at N={n}")
+    bands = {code_split(n)[0] for n in ns}
+    if bands != set(range(1, 8)):
+        raise FitError(f"table: coarse bands {sorted(bands)} measured, all of 1..7 needed")
+    pd = table["pd"]
+    for key in ("offset_ps", "late_window_ps"):
+        if not isinstance(pd, dict) or not isinstance(pd.get(key), (int, float)) or not math.isfinite(pd[key]):
+            raise FitError(f"table: pd has no finite '{key}'")
+    if not (pd["offset_ps"] < pd["late_window_ps"]):
+        raise FitError("table: the late window closes before the offset")
+
+
+def write_table(path, table):
+    check_table(table)
+    with open(path, "w") as f:
+        json.dump(table, f, indent=1)
+        f.write("\n")
+
+
+def read_table(path):
+    try:
+        with open(path) as f:
+            table = json.load(f)
+    except (OSError, ValueError) as e:
+        raise FitError(f"cannot read table {path}: {e}") from e
+    check_table(table)
+    return table
+
+
+# ---- codes -------------------------------------------------------------------------------------------
+
+def spread_codes(lo, hi, count):
+    """count codes spaced evenly in log N over lo..hi."""
+    grid = np.exp(np.linspace(math.log(lo), math.log(hi), count))
+    return sorted({int(round(x)) for x in grid})
+
+
+def coarse_codes():
+    """First pass: every band's ends and middle, and a log grid over the whole range."""
+    ends = []
+    for c in range(1, 8):
+        low = 48 if c == 1 else 48 * c + 16
+        high = min(48 * c + 63, 399)
+        ends += [low, (low + high) // 2, high]
+    return sorted(set(ends) | set(spread_codes(48, 399, 12)))
+
+
+def lock_range_codes(points, count, t_min=2.3e-9, t_max=5.4e-9):
+    """Second pass: codes spaced in log N where the measured line spans 200..400 MHz lock."""
+    n = np.array(sorted(points))
+    d = np.array([points[k] for k in n])
+    inside = n[(d >= t_min) & (d <= t_max)]
+    lo = int(inside.min()) if inside.size else int(n[np.argmin(abs(d - t_max))])
+    hi = int(inside.max()) if inside.size else int(n[np.argmin(abs(d - t_min))])
+    lo, hi = max(48, lo - 8), min(399, hi + 8)
+    return [k for k in spread_codes(lo, hi, count) if k not in points]
+
+
+def predict(points, n):
+    """Four-cell delay at code n from measured codes: D*N linear in N between neighbours."""
+    if len(points) < 2:
+        raise FitError(f"predict: {len(points)} measured codes, need two")
+    ks = np.array(sorted(points), float)
+    dn = np.array([points[int(k)] * k for k in ks])
+    j = int(np.clip(np.searchsorted(ks, n), 1, len(ks) - 1))
+    slope = (dn[j] - dn[j - 1]) / (ks[j] - ks[j - 1])
+    return float((dn[j - 1] + slope * (n - ks[j - 1])) / n)
+
+
+# ---- benches -----------------------------------------------------------------------------------------
+
+EDGE = 150e-12
+RSRC = 200
+SEGMENT_CYCLES = 4
+MEASURE_FIRST, MEASURE_LAST = 2, 3
+STEPS_PER_PERIOD = 100
+RATE_TOLERANCE = 0.05
+CHIRP_STEPS = 100
+CODE_NAMES = [f"c{k}" for k in range(9)]
+
+
+def pwl(name, node, points, rsrc=RSRC):
+    body = "\n+ ".join(f"{t:.6e} {v:.4f}" for t, v in points)
+    return f"v{name} {node}_src 0 PWL(\n+ {body})\nr{name} {node}_src {node} {rsrc}\n"
+
+
+def ramps(levels, start):
+    """PWL points of a waveform moving to each (time, level) by a ramp of EDGE."""
+    pts = [(0.0, start)]
+    for t, level in levels:
+        if level != pts[-1][1]:
+            pts += [(t, pts[-1][1]), (t + EDGE, level)]
+    return pts
+
+
+class LineBench:
+    """Transistor decks of the master line at one corner: rx, master, pd on the taps.
+
+    A deck runs a list of segments, one code each, clocked at the segment's period. The code bits change
+    at the segment's first clock edge and a ck4 pulse half a period later loads them into the master's
+    register; tap0 edges MEASURE_FIRST..MEASURE_LAST of the segment are measured, the later ones are
+    spare so that no measured edge meets the next code."""
+
+    def __init__(self, header, netlist, vdd, run_dir, jobs=2, log=None):
+        self.header, self.netlist, self.vdd, self.run_dir = header, netlist, vdd, run_dir
+        self.jobs = jobs
+        self.log_path = log or os.path.join(run_dir, "linefit.log")
+        self.lock = threading.Lock()
+        self.decks = 0
+
+    def log(self, msg):
+        with self.lock, open(self.log_path, "a") as f:
+            f.write(time.strftime("%H:%M:%S ") + msg + "\n")
+
+    def tag(self, prefix):
+        with self.lock:
+            self.decks += 1
+            return f"{prefix}{self.decks:02d}"
+
+    def text(self, title, sources, probes, step, t_stop):
+        return f"""* {title}
+.include "{self.header}"
+.include "{self.netlist}"
+.option method=trap klu
+vdd vdd 0 {self.vdd}
+{sources}
+xrx clk_in clk_r vdd 0 rx
+xm clk_r tap0 tap4 ck4 vbp {' '.join(CODE_NAMES)} vdd 0 master
+xpd tap0 tap4 clk_r ck4 w0 w1 w2 w3 vdd 0 pd
+cw_clk_r clk_r 0 12f
+cw_tap0 tap0 0 3f
+cw_tap4 tap4 0 3f
+cw_ck4 ck4 0 18f
+cw_vbp vbp 0 20f
+.control
+set num_threads=1
+save {' '.join(f'v({p})' for p in probes)}
+tran {step:.4e} {t_stop:.4e} 0 {step:.4e}
+wrdata run.wrdata {' '.join(f'v({p})' for p in probes)}
+.endc
+.end
+"""
+
+    def deck(self, title, segments, cycles, steps_per_period, probes):
+        """segments: [(n, period)]. Returns (deck text, segment start times)."""
+        clock, ck4, bits = [], [], [[] for _ in CODE_NAMES]
+        starts = []
+        t = 1e-9
+        for n, period in segments:
+            starts.append(t)
+            for k, b in enumerate(code_bits(n)):
+                bits[k].append((t, self.vdd * b))
+            ck4 += [(t + period / 2, self.vdd), (t + period / 2 + 0.4e-9, 0.0)]
+            for k in range(cycles):
+                clock += [(t + k * period, self.vdd), (t + k * period + period / 2, 0.0)]
+            t += cycles * period
+        sources = pwl("clk", "clk_in", ramps(clock, 0.0)) + pwl("ck4", "ck4", ramps(ck4, 0.0))
+        for k, c in enumerate(CODE_NAMES):
+            sources += pwl(c, c, ramps(bits[k][1:], bits[k][0][1]))
+        step = min(p for _, p in segments) / steps_per_period
+        return self.text(title, sources, probes, step, t + 2 * segments[-1][1]), starts
+
+    def run(self, tag, text, probes):
+        folder = os.path.join(self.run_dir, tag)
+        os.makedirs(folder, exist_ok=True)
+        with open(os.path.join(folder, "run.sp"), "w") as f:
+            f.write(text)
+        t0 = time.time()
+        r = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+        out = r.stdout + r.stderr
+        with open(os.path.join(folder, "ngspice.log"), "w") as f:
+            f.write(out)
+        self.log(f"{tag}: ngspice exit {r.returncode} in {time.time() - t0:.1f} s")
+        bad = [ln for ln in out.splitlines() if ln.lower().startswith("error")
+               or "simulation interrupted" in ln.lower() or "timestep too small" in ln.lower()]
+        if r.returncode != 0 or bad:
+            raise FitError(f"ngspice failed in {tag} (exit {r.returncode}): {bad[:3]}")
+        try:
+            return measure.read_wrdata(os.path.join(folder, "run.wrdata"), probes)
+        except measure.MeasureError as e:
+            raise FitError(f"{tag}: {e}") from e
+
+    def segments(self, segments):
+        """Four-cell delay of each (n, period) segment, in one deck: [(n, period, delay)]."""
+        tag = self.tag("line")
+        text, starts = self.deck(f"linefit {tag}: {len(segments)} codes, each clocked near one period",
+                                    segments, SEGMENT_CYCLES, STEPS_PER_PERIOD, CHAIN)
+        d = self.run(tag, text, CHAIN)
+        mid = self.vdd / 2
+        edges = [measure.crossings(d["time"], d[p], mid, True) for p in CHAIN]
+        out = []
+        for (n, period), s in zip(segments, starts):
+            t_from = s + (MEASURE_FIRST - 0.5) * period
+            t_to = s + (MEASURE_LAST + 0.5) * period
+            try:
+                delay = steady_delay(edges, period, t_from, t_to)
+            except FitError as e:
+                raise FitError(f"{tag}, N={n} at {period * 1e12:.1f} ps: {e}") from e
+            self.log(f"{tag}: N={n} {delay * 1e12:.1f} ps at period {period * 1e12:.1f} ps "
+                     f"({(delay / period - 1) * 100:+.1f} %)")
+            out.append((n, period, delay))
+        return out
+
+    def pool(self, groups):
+        """Run groups of segments as decks, self.jobs at a time."""
+        with ThreadPoolExecutor(max_workers=self.jobs) as pool:
+            return [r for part in pool.map(self.segments, groups) for r in part]
+
+    def sweep(self, codes, points, guess=None):
+        """Codes clocked near their own one-period rate, predicted from measured points (or guess);
+        those that land off by more than RATE_TOLERANCE run again at their measured delay."""
+        todo = [(n, guess(n) if guess else predict(points, n)) for n in codes]
+        for attempt in range(3):
+            if not todo:
+                return points
+            results = self.pool(split_groups(todo, self.jobs))
+            todo = []
+            for n, period, delay in results:
+                if abs(delay / period - 1) <= RATE_TOLERANCE:
+                    points[n] = delay
+                else:
+                    todo.append((n, delay))
+        raise FitError(f"no rate near one period after three decks for N = {[n for n, _ in todo]}")
+
+    # ---- detector on real taps --------------------------------------------------------------------
+
+    def chirp(self, n, p_from, p_to, cycles, name):
+        """Code n clocked with a period moving from p_from to p_to over `cycles` cycles; for each tap0 edge
+        the skew tap4 - next tap0 at the detector's inputs and the decision that edge's firing leaves in
+        the SR latch. Returns [(skew_s, late)]."""
+        tag = self.tag(name)
+        periods = np.linspace(p_from, p_to, cycles)
+        clock, t = [], 1e-9
+        for p in periods:
+            clock += [(t, self.vdd), (t + p / 2, 0.0)]
+            t += p
+        ck4 = [(1e-9 + periods[0] / 2, self.vdd), (1e-9 + periods[0] / 2 + 0.4e-9, 0.0)]
+        probes = CHAIN + ["xpd.late"]
+        bits = code_bits(n)
+        sources = pwl("clk", "clk_in", ramps(clock, 0.0)) + pwl("ck4", "ck4", ramps(ck4, 0.0))
+        sources += "".join(f"v{c} {c} 0 {self.vdd * bits[k]}\n" for k, c in enumerate(CODE_NAMES))
+        title = (f"linefit {tag}: detector on the taps, N = {n}, period {p_from * 1e12:.1f} to "
+                 f"{p_to * 1e12:.1f} ps")
+        d = self.run(tag, self.text(title, sources, probes, min(periods) / CHIRP_STEPS, t + 2 * p_to), probes)
+        mid = self.vdd / 2
+        edges = [measure.crossings(d["time"], d[p], mid, True) for p in CHAIN]
+        t0 = edges[0]
+        t0 = t0[t0 > 1e-9 + 3 * max(periods)]
+        runs = []
+        for k in range(t0.size - 2):
+            try:
+                t4 = t0[k] + chain_delays(edges, max(periods), t0[k] - 1e-15, t0[k] + 1e-15)[0]
+            except FitError:
+                break
+            fire = t0[k + 1]
+            skew = t4 - fire
+            late = int(np.interp(t0[k + 2] - 0.05 * max(periods), d["time"], d["xpd.late"]) > mid)
+            runs.append((skew, late))
+        if len(runs) < cycles // 2:
+            raise FitError(f"{tag}: {len(runs)} detector firings measured of {cycles}")
+        for s, l in runs:
+            self.log(f"{tag}: skew {s * 1e12:+8.2f} ps  {'late' if l else 'early'}")
+        return runs
+
+    def flip(self, n, p_from, p_to, cycles, name):
+        """The skew where the detector's reading flips over a chirp from p_from to p_to; a chirp that
+        holds no flip is run once more over twice the range."""
+        for attempt in range(2):
+            runs = self.chirp(n, p_from, p_to, cycles, name)
+            try:
+                return bracket_flip(runs)
+            except FitError:
+                mid, half = (p_from + p_to) / 2, (p_to - p_from) / 2
+                p_from, p_to = mid - 2 * half, mid + 2 * half
+                self.log(f"{name}: no flip, again over {p_from * 1e12:.1f} to {p_to * 1e12:.1f} ps")
+        raise FitError(f"{name}: the detector did not flip at N={n} over the chirp")
+
+    def detector(self, points, period=2.5e-9):
+        """Offset and late window of the transistor detector on the master's taps near period.
+
+        Offset: the code whose line is nearest one period, its clock swept slowly across that delay.
+        Window: the code whose line is nearest 1.55 periods, clocked about period, where the reading turns
+        back to early as tap4 rises one low time of tap4 after tap0."""
+        ks = sorted(points)
+        n_off = min(ks, key=lambda k: abs(points[k] - period))
+        n_win = min(ks, key=lambda k: abs(points[k] - 1.55 * period))
+        d_off, d_win = points[n_off], points[n_win]
+        with ThreadPoolExecutor(max_workers=min(2, self.jobs)) as pool:
+            f_off = pool.submit(self.flip, n_off, d_off - 50e-12, d_off + 50e-12, 40, "pdoff")
+            f_win = pool.submit(self.flip, n_win, d_win / 1.3, d_win / 1.85, 40, "pdwin")
+            (offset, half), (window, half_w) = f_off.result(), f_win.result()
+        self.log(f"detector: offset {offset * 1e12:+.2f} ps (+-{half * 1e12:.2f}) at N={n_off}, late window "
+                 f"{window * 1e12:.1f} ps (+-{half_w * 1e12:.1f}) at N={n_win}")
+        return {"offset_ps": offset * 1e12, "late_window_ps": window * 1e12, "period_ps": period * 1e12,
+                "offset_code": n_off, "window_code": n_win}
+
+
+def split_groups(todo, jobs, per_deck=8):
+    """Segments sorted by period, cut into decks of similar periods, at least `jobs` decks."""
+    todo = sorted(todo, key=lambda x: x[1])
+    count = max(jobs, math.ceil(len(todo) / per_deck))
+    size = math.ceil(len(todo) / count)
+    return [todo[k:k + size] for k in range(0, len(todo), size)]
+
+
+# ---- entry points ------------------------------------------------------------------------------------
+
+ANCHORS = (48, 100, 200, 300, 399)
+GUESS_NS_UNITS = 600.0
+
+
+def measure_line(header, netlist, vdd, run_dir, codes, jobs=2, log=None):
+    """Four-cell delay tap0 -> tap4 of each code, the line clocked near its own one-period rate: {n: s}."""
+    bench = LineBench(header, netlist, vdd, run_dir, jobs, log)
+    return bench_line(bench, codes)
+
+
+def bench_line(bench, codes):
+    points = bench.sweep([n for n in ANCHORS], {}, guess=lambda n: GUESS_NS_UNITS * 1e-9 / n)
+    return bench.sweep([n for n in sorted(set(codes)) if n not in points], points)
+
+
+def table_codes(points, count):
+    """Codes for the table's second pass: the 200..400 MHz lock range and the 400 MHz lock code's
+    neighbours, on top of the first pass."""
+    near = min(range(48, 400), key=lambda n: abs(predict(points, n) - 2.5e-9))
+    around = [n for n in range(near - 3, near + 4) if 48 <= n <= 399 and n not in points]
+    rest = lock_range_codes(points, count - len(points) - len(around))
+    return sorted(set(around) | set(rest))
+
+
+def measure_table(header, netlist, vdd, run_dir, corner, jobs=2, count=60, generator="", log=None):
+    """The model table of one corner: about count codes and the detector's offset and late window."""
+    bench = LineBench(header, netlist, vdd, run_dir, jobs, log)
+    points = bench_line(bench, coarse_codes())
+    points = bench.sweep(table_codes(points, count), points)
+    pd = bench.detector(points)
+    note = ("four-cell delay tap0 -> tap4 on rising edges, each code clocked within "
+            f"{RATE_TOLERANCE * 100:.0f} % of its own delay; detector offset and late window on the "
+            f"master's taps clocked near {pd['period_ps'] / 1e3:.2f} ns")
+    return make_table(corner, "schematic", points, pd, generator, note)
