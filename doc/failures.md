@@ -1,98 +1,127 @@
-# Design failures
+# Ennea-Strobe design failures
 
-Each design failure met while building Ennea-Strobe: what failed, its cause, and the fix. Figures name their
-run; "schematic" means the transistor netlists with estimated wire loads.
+This record holds each design failure met while building Ennea-Strobe, with its cause and its fix or the
+reason it is still open. Every figure names its run. "Schematic" means the transistor netlists with
+estimated wire loads (`cw_*`). A hand run is a scratch deck that is not committed, and its figures are
+marked as such.
 
-## Tuned delay stage
+## 1. Revision 1 of the cell
 
-- **Power: the specified stage cannot meet 1.5 mW (open).** A stage's node of capacitance C needs about
-  C x 0.5 V / 600 ps of charging current at T/4 a cell; near a lock code of N = 200 units that is 0.3 uA a
-  unit for C = 80 fF, i.e. a PMOS of W = 0.15 um and L ~ 30 um, whose own channel charge (tens of fF a unit)
-  and channel RC (tens of ns) defeat the stage. Hand runs of single-stage decks in a scratch folder (not
-  committed; tt, unit W = 0.15 um) gave 5.2 uA a unit at L = 1 um, 2.7 uA at 2 um, 0.55 uA at 10 um; long
-  units (L = 8 um) with a 30 fF node gave 25 to 30 ps at every N (switches at vdd: the channel charge feeds
-  the node) or an inverted tuning curve (MP1 above the switches). With practical units (L = 1.4 um) the
-  node needs about 0.4 pF, and the whole IP draws 4.6 mW at 400 MHz in lock (`loop` run, tt, schematic). No
-  fix inside the specified stage was found; a replica bank mirrored into the stages (about 70 fF a node,
-  roughly 0.5 mW, a hand estimate) would depart from "pull-up through nine switches" and is left for a
-  decision. The row `power` stays open.
-- **First sizing had too little range.** Unit L = 1 um, MN1 20u/0.2u, MP1 40u and a 14x14 um MIM gave a range
-  ratio of 1.74 across corners (about 4 at tt; hand runs of `benches/line_char.sp` at 100 MHz): MN1 fought the bank while MP1 was still on, so the next stage
-  tripped near 0.7 V at N = 368. Fix then: MN1 100u, MP1 80u, a smaller MIM (ratio 5.5 at tt, 100 MHz).
-- **Pulses lost near lock at 400 MHz.** With MP1 and MN1 driven straight by the previous stage's slow ramp,
-  the two fought through the ramp, each ramp ended short of the rail once a cell passed about 0.2 T (mid node
-  peaking at 0.8 to 1.06 V), the next "sharp" edge started early, and rise and fall parted by 40 to 100 ps a
-  cell with positive feedback until the pulse died (hand runs of `benches/line_char.sp`, tt, 400 MHz,
-  N = 184: no edge at tap4). A keeper on
-  the node (8u and 16u, self-sensed or conditional on the input) did not cure it. Fix: a two-inverter front
-  end in every stage (F1 2u/2u, F2 6u/12u), so MP1 and MN1 switch sharply together and each node swings rail
-  to rail; MP1 and MN1 shrink to 20u. In the `loop` run (schematic) the master's cell C2 then shows rise
-  minus fall of -2.8, -1.5 and -2.5 ps at tt, slow and fast (budget 2 ps: close, still open).
-- **The front end costs range (open).** Its five fixed transitions take about 350 ps of a cell (a hand
-  waveform run of `benches/line_char.sp`, tt, N = 399, 400 MHz: 530 ps a cell, 176 ps of it the starved
-  ramp). In the `loop` run's own line search (schematic, 400 MHz, steady state) the four-cell delay is
-  2749 ps at N = 399 on the slow corner, longer than one period, so the rows `search_start` and `range_400`
-  cannot be met there and the loop cannot lock at slow; at fast it is 1341 ps at N = 300 and 2507 ps at
-  N = 78. Next: a faster front end (or one shared across the cell) and a larger ramp share.
-- **Code bits skewed by 50 ps at the switches (R11 asks 30 ps, open; hand runs, not a committed bench).**
-  The flip-flop outputs see different
-  loads per bit and the driver chains' rise and fall differ. The first driver sizing gave 264 ps, the second
-  81 ps, the third 50 ps. Next: an identical first stage on every bit, then a tuned middle stage.
+Revision 1 used the specified stage with a triode switch bank in the charging path and a two-inverter
+front end in every stage.
 
-## Receiver, detector, divider, output buffer
+### 1.1 Tuned delay stage
 
-- **The output buffer's first stage no longer matches the tuned stage's input (open, R7).** obuf_in was set
-  to the first stage design's trip (0.47 V at tt); the stage's new receiving pair (2u/2u) trips at 0.58 V
-  (DC sweep, tt). Next: obuf_in takes the receiving pair's sizes, then the duty bench.
+**1.1.1 Power: the specified stage could not meet 1.5 mW.** A node of capacitance C needs about
+C x 0.5 V / 600 ps of charging current at T/4 a cell. Near a lock code of N = 200 units that is 0.3 µA a unit
+for C = 80 fF, which needs a PMOS of W = 0.15 µm and L of about 30 µm, whose own channel charge (tens of fF a
+unit) and channel RC (tens of ns) defeat the stage. Hand runs of single-stage decks (tt, unit W = 0.15 µm)
+gave 5.2 µA a unit at L = 1 µm, 2.7 µA at 2 µm and 0.55 µA at 10 µm. Long units (L = 8 µm) with a 30 fF node
+gave 25 to 30 ps at every N with the switches at `vdd`, because the channel charge feeds the node, and an
+inverted tuning curve with MP1 above the switches. With practical units (L = 1.4 µm) the node needs about
+0.4 pF, and the whole IP drew 4.6 mW at 400 MHz in lock (`loop`, tt, schematic). No fix inside that stage
+was found. Revision 2 replaced the triode bank by unit current sources in saturation (R13).
 
-- **The StrongARM hung mid-rail for about 700 ps near its flip point.** A full-swing input flipping during
-  regeneration switched off one side's input device, leaving the winning side no path to ground. Fix: an NMOS
-  joining the two internal nodes from a clock delayed by two small inverters.
-- **The detector's offset was 94 ps.** The clock buffer and the latch's aperture. Fix: a six-inverter data
-  chain matching the clock path; the offset is +0.8, -0.4 and +1.4 ps at tt, slow and fast (pd check bench).
-- **Shifting on clk_r's rising edge raced the ck4 hold register** (ck4 lags clk_r by 0.28 to 0.54 ns). Fix:
-  the shift register moves on clk_r's falling edge.
-- **The detector drew 109 uW** with kit flip-flops in the shift register. Fix: TSPC shift register; 78 uW.
-- **The output buffer's weak-PMOS first stage stretched the high time by 4.6 %.** Fix: a minimum-length PMOS
-  of modest strength and a small stage-2 PMOS to balance rise and fall.
+**1.1.2 The first sizing had too little range.** Unit L = 1 µm, MN1 20/0.2 µm, MP1 40 µm and a 14 x 14 µm
+MIM gave a range ratio of 1.74 across corners (about 4 at tt; hand runs of `benches/line_char.sp` at
+100 MHz). MN1 fought the bank while MP1 was still on, and the next stage tripped near 0.7 V at N = 368. The
+fix was MN1 100 µm, MP1 80 µm and a smaller MIM (ratio 5.5 at tt, 100 MHz).
 
-## Logic
+**1.1.3 Pulses were lost near lock at 400 MHz.** With MP1 and MN1 driven straight by the previous stage's
+slow ramp, the two fought through the ramp. Each ramp ended short of the rail once a cell passed about
+0.2 T (the node peaking at 0.8 to 1.06 V), the next edge started early, and rise and fall parted by 40 to
+100 ps a cell with positive feedback until the pulse died (hand runs of `benches/line_char.sp`, tt,
+400 MHz, N = 184: no edge at tap4). A keeper on the node (8 and 16 µm, self-sensed or conditional on the
+input) did not cure it. The fix was a two-inverter front end in every stage (F1 2/2 µm, F2 6/12 µm), so
+that MP1 and MN1 switch sharply together and each node swings rail to rail; MP1 and MN1 shrank to 20 µm. In
+the `loop` run (schematic) cell C2 then showed rise minus fall of −2.8, −1.5 and −2.5 ps at tt, slow and
+fast, against a budget of 2 ps.
 
-- **Icarus hung with simulated time standing still.** The state machine's combinational block and the code
-  stepper's combinational block woke each other through short-lived intermediate values. Fix: `code_step`
-  forms both the +1 and the -1 code from the code alone, with no select input (`rtl/code_step.sv`).
-- **Lock came late after a preset.** The first lock detector restarted its 16-cycle count whenever the code's
-  span widened. Fix: a sliding window of the latest 16 cycles (`rtl/lock_det.sv`); in the behavioural loop
-  run (`make behav`, typical) lock after the preset moved from 564 ns to 503 ns.
-- **A write raced a ck4 edge in the d_cosim smoke deck.** The request toggled on a clock edge. Fix: every
-  stimulus changes mid-cycle (`benches/behav/cosim_smoke.sp`).
+**1.1.4 The front end cost range.** Its five fixed transitions took about 350 ps of a cell (hand waveform
+run of `benches/line_char.sp`, tt, N = 399, 400 MHz: 530 ps a cell, 176 ps of it the starved ramp). In the
+`loop` run's own line search (schematic, 400 MHz, steady state) the four-cell delay was 2749 ps at N = 399
+on the slow corner, longer than one period. The rows `search_start` and `range_400` could not be met there
+and the loop could not lock at slow. At fast it was 1341 ps at N = 300 and 2507 ps at N = 78. Revision 2
+removed the front end (R13).
 
-## Benches and build
+**1.1.5 Code bits were skewed by 50 ps at the switches.** R11 asks for 30 ps. The flip-flop outputs saw
+different loads a bit, and the driver chains' rise and fall differed. Hand runs gave 264 ps for the first
+driver sizing, 81 ps for the second and 50 ps for the third. The next step was an identical first stage on
+every bit, then a tuned middle stage. This stays open for revision 2 (`loop`, `carry_glitch_ps`).
 
-- **`benches/line_char.sp` misreads delays (open).** It pairs the k-th rising edge of tap0 with the k-th of
-  tap4, and a spurious edge at start-up shifts the count: several runs printed negative four-cell delays.
-  Its figures are not used in the README or the datasheet. Next: the line bench takes `line_delay` from
-  `model/measure.py`, as the loop bench does.
+### 1.2 Receiver, detector, divider and output buffer
 
-- **The logic saw its reset as unknown for the whole run.** With behavioural stand-ins whose nodes had no DC
-  path, the operating point fell back to gmin and source stepping, and the digital sources stayed unknown
-  afterwards. Fix: every behavioural node has 1 Gohm to ground (`benches/behav/blocks.sp`); the loop bench
-  fails when the preset code never reaches the line, so a stuck logic cannot pass unseen.
-- **vlnggen wrote a library named `.so`.** It names its output after the first `*.v` argument and the
-  sources are `.sv`. Fix: `rtl/Makefile` renames it to `strobe_cosim.so`.
-- **The d_cosim instance added 1 ns to the logic.** Its `delay` defaults to 1 ns. Fix: `delay=20p` in the
-  loop deck, like every bridge.
-- **The loop bench first chose a preset 87 units off.** It timed one edge through a quiet line, which was
-  taken to equal the 400 MHz delay; the first measurements of the steady state had been misread modulo one
-  period. Fix: the bench measures the steady-state phase at 400 MHz and uses the quiet edge only for the
-  whole number of periods (`model/measure.py`, `line_delay`, with tests).
-- **A delay right at one period averaged to half a period.** Edges a picosecond either side of one period
-  paired with different output edges. Fix: `line_delay` unwraps such pairs and fails when the phase wanders
-  by more than a quarter period.
-- **A 48-minute loop run was lost at its last step.** The bench saved a node name of the behavioural master
-  (`t1`) that the transistor master calls `n1`; ngspice stopped at `wrdata`. Fix: the behavioural master uses
-  the transistor master's node names, so `make behav` (in CI) catches a wrong probe in seconds.
-- **A corner's loop run overran its 40-minute limit.** The whole transistor deck (about 1,600 PSP devices,
-  0.65 us at 12.5 ps steps at most) takes about 48 minutes at tt. Fix for now: 75 minutes a run (corners run
-  side by side). The specification's two-run substitute (behavioural line and divider for the settling run,
-  ten transistor reference cycles) applies next.
+**1.2.1 The output buffer's first stage no longer matched the tuned stage's input (R7).** `obuf_in` was set
+to the first stage design's trip point (0.47 V at tt), while the stage's later receiving pair (2/2 µm)
+tripped at 0.58 V (hand DC sweep, tt). The first stage was to take the receiving pair's sizes, then be
+checked in the duty bench.
+
+**1.2.2 The StrongARM hung mid-rail for about 700 ps near its flip point.** A full-swing input flipping
+during regeneration switched off one side's input device and left the winning side no path to ground. The
+fix was an NMOS joining the two internal nodes from a clock delayed by two small inverters.
+
+**1.2.3 The detector's offset was 94 ps.** The clock buffer and the latch's aperture delayed the sampling
+instant. A six-inverter data chain matching the clock path brought the offset to +0.8, −0.4 and +1.4 ps at
+tt, slow and fast (`benches/pd_check.sp` as it then was, squared taps).
+
+**1.2.4 Shifting on clk_r's rising edge raced the ck4 hold register.** ck4 lags clk_r by 0.28 to 0.54 ns.
+The shift register moves on clk_r's falling edge instead.
+
+**1.2.5 The detector drew 109 µW** with kit flip-flops in the shift register. A TSPC shift register brought
+it to 78 µW (`benches/pd_check.sp` as it then was, tt).
+
+**1.2.6 The output buffer's weak-PMOS first stage stretched the high time by 4.6 %.** A minimum-length
+PMOS of modest strength and a small stage-2 PMOS balanced rise and fall.
+
+### 1.3 Logic
+
+**1.3.1 Icarus hung with simulated time standing still.** The state machine's combinational block and the
+code stepper's combinational block woke each other through short-lived intermediate values. `code_step`
+now forms both the +1 and the −1 code from the code alone, with no select input (`rtl/code_step.sv`).
+
+**1.3.2 Lock came late after a preset.** The first lock detector restarted its 16-cycle count whenever the
+code's span widened. A sliding window of the latest 16 cycles replaced it (`rtl/lock_det.sv`). In the
+behavioural loop run (`make behav`, typical) lock after the preset moved from 564 ns to 503 ns.
+
+**1.3.3 A write raced a ck4 edge in the d_cosim smoke deck.** The request toggled on a clock edge. Every
+stimulus now changes mid-cycle (`benches/behav/cosim_smoke.sp`).
+
+### 1.4 Benches and build
+
+**1.4.1 `benches/line_char.sp` misread delays.** It paired the k-th rising edge of tap0 with the k-th of
+tap4, and a spurious edge at start-up shifted the count. Several runs printed negative four-cell delays.
+Its figures are not used in the README or the datasheet. The line bench takes `line_delay` from
+`model/measure.py`, as the loop bench does.
+
+**1.4.2 The logic saw its reset as unknown for the whole run.** Behavioural stand-ins had nodes with no DC
+path, the operating point fell back to gmin and source stepping, and the digital sources stayed unknown
+afterwards. Every behavioural node now has 1 GΩ to ground (`benches/behav/blocks.sp`), and the loop bench
+fails when the preset code never reaches the line.
+
+**1.4.3 vlnggen wrote a library named `.so`.** It names its output after the first `*.v` argument, and the
+sources are `.sv`. `rtl/Makefile` renames it to `strobe_cosim.so`.
+
+**1.4.4 The d_cosim instance added 1 ns to the logic.** Its `delay` defaults to 1 ns. The loop deck sets
+`delay=20p`, like every bridge.
+
+**1.4.5 The loop bench first chose a preset 87 units off.** It timed one edge through a quiet line and took
+that as the 400 MHz delay, and the first measurements of the steady state had been misread modulo one
+period. The bench now measures the steady-state phase at 400 MHz and uses the quiet edge only for the whole
+number of periods (`model/measure.py`, `line_delay`, with tests).
+
+**1.4.6 A delay right at one period averaged to half a period.** Edges a picosecond either side of one
+period paired with different output edges. `line_delay` unwraps such pairs and fails when the phase wanders
+by more than a quarter period.
+
+**1.4.7 A 48-minute loop run was lost at its last step.** The bench saved a node name of the behavioural
+master (`t1`) that the transistor master calls `n1`, and ngspice stopped at `wrdata`. The behavioural master
+now uses the transistor master's node names, so `make behav` catches a wrong probe in seconds.
+
+**1.4.8 A corner's loop run overran its 40-minute limit.** The whole transistor deck (about 1,600 PSP
+devices, 0.65 µs at steps of at most 12.5 ps) took about 48 minutes at tt. The limit was raised to 75
+minutes a run, and the two-run form of the loop bench replaces the single run in revision 2.
+
+## 2. Revision 2 of the cell
+
+Revision 2 uses unit current sources at `vdd`, a MOS node capacitor, a restoring pair at each cell end and
+the entry pair E. The detector takes `tap0` and `tap4` straight from the cells' restoring pairs.
