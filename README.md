@@ -85,7 +85,7 @@ all set-up and work:
 
 `xschem/` leaf cells · `netlist/` SPICE blocks and the top · `rtl/` logic · `benches/` ngspice decks and
 bench scripts · `model/` measurements (the fitted model comes later) · `tests/` (`cases/`, `fixtures/`,
-`faults/`) · `signoff/` configuration, limits copy, `pending` · `docs/` `failures.md`, `review.md`.
+`faults/`) · `signoff/` configuration, limits copy, `pending` · `doc/` `datasheet.md`, `failures.md`, `design_review.rst`.
 
 ## CI time
 
