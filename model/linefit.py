@@ -87,7 +87,7 @@ def bracket_flip(runs):
 def make_table(corner, netlist, points, pd, generator, note):
     table = {"corner": corner, "netlist": netlist, "generated": generator, "freq_note": note,
              "points": [{"n": int(n), "delay_ns": round(float(d) * 1e9, 5)} for n, d in sorted(points.items())],
-             "pd": {k: v if isinstance(v, int) else round(float(v), 3) for k, v in pd.items()}}
+             "pd": {k: v if isinstance(v, (int, str)) else round(float(v), 3) for k, v in pd.items()}}
     check_table(table)
     return table
 
@@ -190,6 +190,8 @@ MEASURE_FIRST, MEASURE_LAST = 2, 3
 STEPS_PER_PERIOD = 100
 RATE_TOLERANCE = 0.05
 CHIRP_STEPS = 100
+CHIRP_CYCLES = 32
+RUNT = 0.1
 CODE_NAMES = [f"c{k}" for k in range(9)]
 
 
@@ -360,11 +362,16 @@ wrdata run.wrdata {' '.join(f'v({p})' for p in probes)}
         edges = [measure.crossings(d["time"], d[p], mid, True) for p in CHAIN]
         t0 = edges[0]
         t0 = t0[t0 > 1e-9 + 3 * max(periods)]
+        fall4 = measure.crossings(d["time"], d["tap4"], mid, False)
         runs = []
         for k in range(t0.size - 2):
             try:
                 t4 = t0[k] + chain_delays(edges, max(periods), t0[k] - 1e-15, t0[k] + 1e-15)[0]
             except FitError:
+                break
+            # A line clocked too fast narrows tap4's pulse until it is lost: stop at a runt.
+            high = fall4[fall4 > t4]
+            if high.size == 0 or high[0] - t4 < RUNT * min(periods):
                 break
             fire = t0[k + 1]
             skew = t4 - fire
@@ -376,37 +383,49 @@ wrdata run.wrdata {' '.join(f'v({p})' for p in probes)}
             self.log(f"{tag}: skew {s * 1e12:+8.2f} ps  {'late' if l else 'early'}")
         return runs
 
-    def flip(self, n, p_from, p_to, cycles, name):
-        """The skew where the detector's reading flips over a chirp from p_from to p_to; a chirp that
-        holds no flip is run once more over twice the range."""
-        for attempt in range(2):
-            runs = self.chirp(n, p_from, p_to, cycles, name)
+    def offset(self, n, delay):
+        """Skew where the reading turns late, from a chirp across the code's delay; a chirp that holds no
+        flip runs once more over four times the range."""
+        for span in (40e-12, 160e-12):
+            runs = self.chirp(n, delay - span, delay + span, CHIRP_CYCLES, "pdoff")
             try:
                 return bracket_flip(runs)
             except FitError:
-                mid, half = (p_from + p_to) / 2, (p_to - p_from) / 2
-                p_from, p_to = mid - 2 * half, mid + 2 * half
-                self.log(f"{name}: no flip, again over {p_from * 1e12:.1f} to {p_to * 1e12:.1f} ps")
-        raise FitError(f"{name}: the detector did not flip at N={n} over the chirp")
+                self.log(f"pdoff: no flip within {span * 1e12:.0f} ps of {delay * 1e12:.1f} ps")
+        raise FitError(f"pdoff: the detector did not flip at N={n}")
+
+    def window(self, n, delay):
+        """Largest skew still read late, from a chirp that speeds the clock until the reading turns early.
+
+        A line clocked that fast may stop carrying edges before the reading turns: the largest skew read
+        late is then returned as a lower bound, with its half-width zero."""
+        runs = self.chirp(n, delay / 1.3, delay / 1.9, CHIRP_CYCLES, "pdwin")
+        try:
+            return bracket_flip(runs) + ("flip",)
+        except FitError:
+            late = [s for s, d in runs if d == 1]
+            if not late or len(late) != len(runs):
+                raise
+            self.log(f"pdwin: read late up to the last edge the line carried, {max(late) * 1e12:.1f} ps")
+            return max(late), 0.0, "lower bound"
 
     def detector(self, points, period=2.5e-9):
         """Offset and late window of the transistor detector on the master's taps near period.
 
         Offset: the code whose line is nearest one period, its clock swept slowly across that delay.
-        Window: the code whose line is nearest 1.55 periods, clocked about period, where the reading turns
-        back to early as tap4 rises one low time of tap4 after tap0."""
+        Window: the code whose line is nearest 1.55 periods, clocked from about 1.2 periods down, where the
+        reading turns back to early once tap4 rises a whole low time of tap4 after tap0."""
         ks = sorted(points)
         n_off = min(ks, key=lambda k: abs(points[k] - period))
         n_win = min(ks, key=lambda k: abs(points[k] - 1.55 * period))
-        d_off, d_win = points[n_off], points[n_win]
         with ThreadPoolExecutor(max_workers=min(2, self.jobs)) as pool:
-            f_off = pool.submit(self.flip, n_off, d_off - 50e-12, d_off + 50e-12, 40, "pdoff")
-            f_win = pool.submit(self.flip, n_win, d_win / 1.3, d_win / 1.85, 40, "pdwin")
-            (offset, half), (window, half_w) = f_off.result(), f_win.result()
+            f_off = pool.submit(self.offset, n_off, points[n_off])
+            f_win = pool.submit(self.window, n_win, points[n_win])
+            (offset, half), (window, half_w, kind) = f_off.result(), f_win.result()
         self.log(f"detector: offset {offset * 1e12:+.2f} ps (+-{half * 1e12:.2f}) at N={n_off}, late window "
-                 f"{window * 1e12:.1f} ps (+-{half_w * 1e12:.1f}) at N={n_win}")
-        return {"offset_ps": offset * 1e12, "late_window_ps": window * 1e12, "period_ps": period * 1e12,
-                "offset_code": n_off, "window_code": n_win}
+                 f"{window * 1e12:.1f} ps (+-{half_w * 1e12:.1f}, {kind}) at N={n_win}")
+        return {"offset_ps": offset * 1e12, "late_window_ps": window * 1e12, "window_is": kind,
+                "period_ps": period * 1e12, "offset_code": n_off, "window_code": n_win}
 
 
 def split_groups(todo, jobs, per_deck=8):
@@ -430,8 +449,11 @@ def measure_line(header, netlist, vdd, run_dir, codes, jobs=2, log=None):
 
 
 def bench_line(bench, codes):
-    points = bench.sweep([n for n in ANCHORS], {}, guess=lambda n: GUESS_NS_UNITS * 1e-9 / n)
-    return bench.sweep([n for n in sorted(set(codes)) if n not in points], points)
+    # The anchors run at a guessed rate and serve only to predict the others' rates; the line's delay moves
+    # little with the rate near one period, so the prediction lands within a few percent.
+    rough = bench.pool(split_groups([(n, GUESS_NS_UNITS * 1e-9 / n) for n in ANCHORS], bench.jobs))
+    rough = {n: delay for n, _, delay in rough}
+    return bench.sweep(sorted(set(codes) | set(ANCHORS)), {}, guess=lambda n: predict(rough, n))
 
 
 def table_codes(points, count):
