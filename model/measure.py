@@ -1,9 +1,6 @@
-"""Edge and figure extraction for Ennea-Strobe's transistor benches.
-
-Product code: every figure of the loop run that the project computes itself comes from here, and
-tests/test_measure.py holds it to signals with known answers. Every function raises MeasureError on an input
-it cannot read or a measurement it cannot make; none returns a silent zero.
-"""
+# ----------------------------------------------------------------------------------------------------
+# measure.py  Edge and figure extraction for the benches
+# ----------------------------------------------------------------------------------------------------
 import math
 
 import numpy as np
@@ -152,3 +149,145 @@ def settle_cycles(codes, band=1):
     final = np.mean(c[-16:])
     outside = np.nonzero(np.abs(c - final) > band + 1e-9)[0]
     return 0 if outside.size == 0 else int(outside[-1] + 1)
+
+
+# ----------------------------------------------------------------------------------------------------
+# Line, match and duty benches
+# ----------------------------------------------------------------------------------------------------
+
+def window_delays(t_in, t_out, bounds):
+    """Stepped sweep: window k (bounds[k] to bounds[k+1]) holds one input edge and one output edge after it;
+    returns the K delays."""
+    t_in = np.asarray(t_in, float)
+    t_out = np.asarray(t_out, float)
+    bounds = np.asarray(bounds, float)
+    if bounds.size < 2 or np.any(np.diff(bounds) <= 0):
+        raise MeasureError("window_delays: the window bounds must rise")
+    d = np.empty(bounds.size - 1)
+    for k in range(bounds.size - 1):
+        lo, hi = bounds[k], bounds[k + 1]
+        ins = t_in[(t_in >= lo) & (t_in < hi)]
+        outs = t_out[(t_out >= lo) & (t_out < hi)]
+        if ins.size != 1 or outs.size != 1:
+            raise MeasureError(f"window_delays: window {k} ({lo:.4g} s) holds {ins.size} input and "
+                               f"{outs.size} output edges, expected one of each")
+        if outs[0] <= ins[0]:
+            raise MeasureError(f"window_delays: window {k} ({lo:.4g} s): the output edge comes first")
+        d[k] = outs[0] - ins[0]
+    return d
+
+
+def reversals(delays):
+    """Indices k of a delay list, ordered by rising code, where delays[k+1] does not fall below delays[k]."""
+    d = np.asarray(delays, float)
+    if d.size < 2 or not np.all(np.isfinite(d)):
+        raise MeasureError("reversals: need two or more finite delays")
+    return [int(k) for k in np.nonzero(d[1:] >= d[:-1])[0]]
+
+
+def band_overlap(slower, faster):
+    """Overlap of two adjacent coarse bands (64 fine delays each, fine 0 first), in one-unit steps of the
+    slower band's top codes: (faster[0] - slower[63]) over the mean step of slower[48..63]. Ideal: 15."""
+    s = np.asarray(slower, float)
+    f = np.asarray(faster, float)
+    if s.size != 64 or f.size != 64 or not (np.all(np.isfinite(s)) and np.all(np.isfinite(f))):
+        raise MeasureError("band_overlap: need 64 finite delays a band")
+    step = (s[48] - s[63]) / 15
+    if step <= 0:
+        raise MeasureError("band_overlap: the slower band's top codes do not get faster")
+    return float((f[0] - s[63]) / step)
+
+
+def least_overlap(bands):
+    """The least overlap over adjacent bands (slowest band first) and the index of its slower band."""
+    if len(bands) < 2:
+        raise MeasureError("least_overlap: need two or more bands")
+    ov = [band_overlap(bands[k], bands[k + 1]) for k in range(len(bands) - 1)]
+    k = int(np.argmin(ov))
+    return ov[k], k
+
+
+def cell_delays(t_in, t_out, t0, t1, max_delay):
+    """Clocked line: each input edge in [t0, t1) paired with the next output edge (within max_delay), no
+    output edge taken twice, so a lost pulse cannot pass as a delay."""
+    t_in = np.asarray(t_in, float)
+    t_out = np.asarray(t_out, float)
+    ins = t_in[(t_in >= t0) & (t_in < t1)]
+    if ins.size == 0:
+        raise MeasureError(f"cell_delays: no input edge in {t0:.4g}..{t1:.4g} s")
+    d = paired_delays(ins, t_out, max_delay)
+    j = np.searchsorted(t_out, ins, side="right")
+    if np.unique(j).size != j.size:
+        raise MeasureError("cell_delays: two input edges pair with one output edge (a lost pulse)")
+    return d
+
+
+def largest_step(delays_by_code):
+    """Largest one-unit step magnitude |d(n) - d(n+1)|, over consecutive codes and every column (cells,
+    edges). delays_by_code: {n: [delay, ...]}. Returns (step, n, column)."""
+    ns = sorted(delays_by_code)
+    if len(ns) < 2 or any(b - a != 1 for a, b in zip(ns, ns[1:])):
+        raise MeasureError(f"largest_step: need two or more consecutive codes, got {ns}")
+    d = np.array([np.atleast_1d(np.asarray(delays_by_code[n], float)) for n in ns])
+    if d.ndim != 2 or not np.all(np.isfinite(d)):
+        raise MeasureError("largest_step: every code needs the same number of finite delays")
+    steps = np.abs(d[:-1] - d[1:])
+    k, c = np.unravel_index(int(np.argmax(steps)), steps.shape)
+    return float(steps[k, c]), ns[k], int(c)
+
+
+def worst(values):
+    """The value of largest magnitude (the first of equal ones), sign kept."""
+    v = [float(x) for x in values]
+    if not v or not all(math.isfinite(x) for x in v):
+        raise MeasureError("worst: need one or more finite values")
+    return max(v, key=abs)
+
+
+def duty_pct(t_rise, t_fall, t0, t1):
+    """Mean high share, in percent, of the whole periods between rising edges inside [t0, t1]."""
+    r = np.asarray(t_rise, float)
+    f = np.asarray(t_fall, float)
+    r = r[(r >= t0) & (r <= t1)]
+    if r.size < 2:
+        raise MeasureError("duty_pct: no whole period in the window")
+    share = []
+    for a, b in zip(r[:-1], r[1:]):
+        fk = f[(f > a) & (f < b)]
+        if fk.size != 1:
+            raise MeasureError(f"duty_pct: {fk.size} falling edges in the period from {a:.4g} s")
+        share.append((fk[0] - a) / (b - a))
+    return 100.0 * float(np.mean(share))
+
+
+def nearest_code(delays, target):
+    """The code whose delay lies nearest target ({n: delay}); of two equally near, the lower code."""
+    if not delays:
+        raise MeasureError("nearest_code: no codes")
+    for n, d in delays.items():
+        if not math.isfinite(d):
+            raise MeasureError(f"nearest_code: delay at {n} is not finite")
+    return min(delays, key=lambda n: (abs(delays[n] - target), n))
+
+
+def lock_guess(delays, target, low=48, high=399):
+    """The code where D = a + b/N, through the two measured codes nearest target in delay, reaches target."""
+    if len(delays) < 2:
+        raise MeasureError("lock_guess: need two or more codes")
+    (n1, d1), (n2, d2) = sorted(delays.items(), key=lambda kv: (abs(kv[1] - target), kv[0]))[:2]
+    b = (d1 - d2) / (1 / n1 - 1 / n2)
+    a = d1 - b / n1
+    if not (b > 0 and a < target):
+        raise MeasureError(f"lock_guess: the delay does not fall as the code rises (a={a:.4g}, b={b:.4g})")
+    return int(min(max(round(b / (target - a)), low), high))
+
+
+def quarter_shift(slave, cells):
+    """Slave cell delay less a quarter of the master's four cells (means over the cycles given)."""
+    if len(cells) != 4:
+        raise MeasureError("quarter_shift: need the master's four cells")
+    s = np.asarray(slave, float)
+    c = [np.asarray(x, float) for x in cells]
+    if s.size == 0 or any(x.size == 0 for x in c):
+        raise MeasureError("quarter_shift: a cell has no delays")
+    return float(np.mean(s) - sum(float(np.mean(x)) for x in c) / 4)

@@ -1,4 +1,6 @@
-"""Tests of model/measure.py on signals with known answers, swapped edges and garbled input."""
+# ----------------------------------------------------------------------------------------------------
+# test_measure.py  Known answers for the bench measurements
+# ----------------------------------------------------------------------------------------------------
 import os
 import sys
 import tempfile
@@ -164,6 +166,148 @@ class Files(unittest.TestCase):
         os.unlink(f.name)
         self.assertAlmostEqual(d["b"][2], 1.0)
         self.assertEqual(len(d["time"]), 5)
+
+
+# ----------------------------------------------------------------------------------------------------
+# Line, match and duty benches
+# ----------------------------------------------------------------------------------------------------
+
+class Windows(unittest.TestCase):
+    bounds = np.array([0.0, 4e-9, 9e-9, 15e-9])
+
+    def test_known_delays(self):
+        t_in = np.array([0.5e-9, 4.5e-9, 9.5e-9])
+        t_out = t_in + np.array([1.1e-9, 0.7e-9, 2.3e-9])
+        d = m.window_delays(t_in, t_out, self.bounds)
+        np.testing.assert_allclose(d, [1.1e-9, 0.7e-9, 2.3e-9], atol=1e-15)
+
+    def test_swapped_edges_fail(self):
+        t_in = np.array([0.5e-9, 4.5e-9, 9.5e-9])
+        with self.assertRaises(m.MeasureError):
+            m.window_delays(t_in + 1e-9, t_in, self.bounds)
+
+    def test_late_or_extra_edge_fails(self):
+        t_in = np.array([0.5e-9, 4.5e-9, 9.5e-9])
+        late = t_in + np.array([1e-9, 5e-9, 1e-9])        # second output spills into the third window
+        with self.assertRaises(m.MeasureError):
+            m.window_delays(t_in, late, self.bounds)
+        glitch = np.sort(np.append(t_in + 1e-9, 12e-9))   # a spurious output edge
+        with self.assertRaises(m.MeasureError):
+            m.window_delays(t_in, glitch, self.bounds)
+
+
+class Bands(unittest.TestCase):
+    @staticmethod
+    def band(c, scale=1.0):
+        return np.array([scale * 100e-9 / (48 * c + f) + 50e-12 for f in range(64)])
+
+    def test_ideal_overlap_is_fifteen(self):
+        self.assertAlmostEqual(m.band_overlap(self.band(2), self.band(3)), 15.0, delta=0.3)
+
+    def test_short_band_overlap(self):
+        # the faster band 8 % fast: its slowest code lands near the slower band's top
+        ov = m.band_overlap(self.band(1), self.band(2, scale=0.92))
+        self.assertLess(ov, 8)
+        self.assertGreater(ov, 0)
+
+    def test_least_both_orders(self):
+        bands = [self.band(c) for c in range(1, 8)]
+        bands[4] = self.band(5, scale=0.95)
+        ov, k = m.least_overlap(bands)
+        self.assertEqual(k, 3)
+        rev = [self.band(c) for c in range(1, 8)]
+        rev[2] = self.band(3, scale=0.95)
+        ov2, k2 = m.least_overlap(rev)
+        self.assertEqual(k2, 1)
+        self.assertLess(ov, 12)
+        self.assertLess(ov2, 12)
+
+    def test_reversals(self):
+        d = list(self.band(1))
+        self.assertEqual(m.reversals(d), [])
+        d[20] = d[19]               # a flat step counts
+        d[40] = d[39] + 1e-12       # and a rising one
+        self.assertEqual(m.reversals(d), [19, 39])
+
+    def test_garbled_band_fails(self):
+        with self.assertRaises(m.MeasureError):
+            m.band_overlap(self.band(1)[:60], self.band(2))
+        with self.assertRaises(m.MeasureError):
+            m.reversals([1e-9, float("nan"), 0.5e-9])
+
+
+class Clocked(unittest.TestCase):
+    def test_cell_delays_known(self):
+        t_in = np.arange(10) * T
+        d = m.cell_delays(t_in, t_in + 610e-12, 2 * T, 8 * T, T)
+        self.assertEqual(d.size, 6)
+        self.assertAlmostEqual(float(np.mean(d)), 610e-12, delta=1e-15)
+
+    def test_lost_pulse_fails(self):
+        t_in = np.arange(10) * T
+        t_out = np.delete(t_in + 610e-12, 5)
+        with self.assertRaises(m.MeasureError):
+            m.cell_delays(t_in, t_out, 2 * T, 8 * T, 2 * T)
+
+    def test_swapped_fails(self):
+        t_in = np.arange(10) * T
+        with self.assertRaises(m.MeasureError):
+            m.cell_delays(t_in + 610e-12, t_in, 2 * T, 8 * T, T / 2)
+
+    def test_largest_step_both_orders(self):
+        table = {150: [640e-12, 650e-12], 151: [636e-12, 646e-12], 152: [628e-12, 643e-12]}
+        step, n, col = m.largest_step(table)
+        self.assertAlmostEqual(step, 8e-12, delta=1e-16)
+        self.assertEqual((n, col), (151, 0))
+        table = {150: [650e-12, 640e-12], 151: [646e-12, 636e-12], 152: [643e-12, 628e-12]}
+        step, n, col = m.largest_step(table)
+        self.assertAlmostEqual(step, 8e-12, delta=1e-16)
+        self.assertEqual((n, col), (151, 1))
+        # a reversal is a step too
+        self.assertAlmostEqual(m.largest_step({60: [1e-9], 61: [1.02e-9]})[0], 20e-12, delta=1e-16)
+
+    def test_largest_step_gaps_fail(self):
+        with self.assertRaises(m.MeasureError):
+            m.largest_step({150: [1e-9], 152: [0.99e-9]})
+
+    def test_worst_both_orders(self):
+        self.assertEqual(m.worst([3.0, -7.0, 5.0]), -7.0)
+        self.assertEqual(m.worst([5.0, -7.0, 3.0][::-1]), -7.0)
+        self.assertEqual(m.worst([-2.0, 9.0]), 9.0)
+        with self.assertRaises(m.MeasureError):
+            m.worst([])
+
+    def test_nearest_and_guess(self):
+        table = {n: 4 * (30e-12 + 75e-9 / n) for n in (100, 150, 200)}
+        self.assertEqual(m.nearest_code(table, 2.5e-9), 150)
+        guess = m.lock_guess(table, 2.5e-9)
+        self.assertEqual(guess, round(75e-9 / (2.5e-9 / 4 - 30e-12)))
+        with self.assertRaises(m.MeasureError):
+            m.lock_guess({100: 1e-9, 200: 2e-9}, 2.5e-9)
+
+    def test_quarter_shift(self):
+        cells = [[600e-12] * 3, [610e-12] * 3, [620e-12] * 3, [630e-12] * 3]
+        self.assertAlmostEqual(m.quarter_shift([620e-12] * 3, cells), 620e-12 - 615e-12, delta=1e-16)
+        self.assertAlmostEqual(m.quarter_shift([600e-12], cells), -15e-12, delta=1e-16)
+        with self.assertRaises(m.MeasureError):
+            m.quarter_shift([600e-12], cells[:3])
+
+
+class Duty(unittest.TestCase):
+    def test_known_duty_and_swap(self):
+        t, v = ramp_clock([1e-9 + k * T for k in range(8)], [1e-9 + k * T + 0.46 * T for k in range(8)], 22e-9)
+        r = m.crossings(t, v, 0.6, True)
+        f = m.crossings(t, v, 0.6, False)
+        self.assertAlmostEqual(m.duty_pct(r, f, 0, 22e-9), 46.0, delta=0.1)
+        self.assertAlmostEqual(m.duty_pct(f, r, 0, 22e-9), 54.0, delta=0.1)
+
+    def test_missing_edge_fails(self):
+        r = np.arange(6) * T
+        f = np.delete(r + T / 2, 2)
+        with self.assertRaises(m.MeasureError):
+            m.duty_pct(r, f, 0, 6 * T)
+        with self.assertRaises(m.MeasureError):
+            m.duty_pct(r[:1], f, 0, 6 * T)
 
 
 if __name__ == "__main__":
