@@ -1,310 +1,821 @@
 #!/usr/bin/env python3
-"""The closed-loop bench `loop`: every analog block as transistors, the logic in d_cosim (Verilator).
-
-At the corner that signoff gives it ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_VDD, in $SIGNOFF_DIR):
- 1. finds the 400 MHz lock code on the transistor master line by a short search of its own (a single clock
-    edge through the receiver and the master, four-cell delay tap0 -> tap4 against one period);
- 2. writes a preset 12 units off that code through the logic's register block and runs the whole transistor
-    deck with the logic co-simulated, 0.45 us at most, 400 MHz clock and strobe with 150 ps edges through
-    200 ohm, the output buffer into 0.5 pF;
- 3. prints the figures: locked, quarter_error_ps, quarter_error_fall_ps, dither_pp_ps, power_mw,
-    settle_cycles, rise_fall_ps, and lock_code_found (the code of step 1).
-It exits non-zero when a simulation fails or a measurement finds nothing. Progress and the wall time go to
-loop.log in the run folder, never to standard output, where every `name = value` line is a figure.
-"""
+# ----------------------------------------------------------------------------------------------------
+# loop.py  Closed loop at 400 MHz: settling and transistor runs
+# ----------------------------------------------------------------------------------------------------
+import json
 import os
+import re
 import subprocess
 import sys
+import threading
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 ROOT = os.getcwd()
+sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "model"))
+import loopfig as lf  # noqa: E402
 import measure as m  # noqa: E402
-from codes import bits as bits_of, split as split_code  # noqa: E402
+from codes import WEIGHTS, bits as bits_of, split as split_code  # noqa: E402
 
+# ----------------------------------------------------------------------------------------------------
+# Settings
+# ----------------------------------------------------------------------------------------------------
 FREQ = 400e6
 T = 1 / FREQ
-EDGE = 150e-12          # source edges, 10-90 % is about 0.8 of this linear ramp
-RSRC = 200              # source impedance, ohm
-PRESET_OFFSET = -12     # units off the found lock code: a longer line, so the loop must walk up
-T_STOP = 650e-9         # simulated time of the loop run: preset writes ~0.12 us, approach and lock rule ~0.45 us, 16 cycles in lock
-TSTEP = T / 200         # at least 200 steps a cycle where edges are measured
-CODE_BITS = ["c%d" % k for k in range(9)]
+CK4 = 4 * T
+EDGE = 150e-12               # source ramps
+RSRC = 200                   # source impedance, ohm
+TSTEP = T / 200              # edges and delays
+TSTEP_LINE = T / 100         # line points: about 1 ps in a four-cell delay against TSTEP
+TSTEP_SEARCH = T / 50        # the search only brackets one period
+JOBS = 2
+
+HOLD = 8 * T                 # one code of a stepped line run (two ck4 cycles)
+PREAMBLE = 8 * T             # the first code reaches the line's register
+REST = 8e-9                  # quiet line before its timed edge
+# four-cell delays beyond about 1.6 T lose pulses at 400 MHz; a deck ends at its first such code
+SEARCH = [[368, 320, 280, 245], [215, 190, 168, 150], [132, 117, 104, 93], [83, 74, 66, 59]]
+REFINE = (-8, -1, 6, 13)     # refine codes about the estimate: the presets lie above lock, the overshoot below
+
+PRESET_SETTLE = 12           # settling run, units above the lock code
+PRESET_REF = 3               # transistor run, units above the lock code
+CYCLES_SETTLE = (40, 80)     # ck4 cycles after the preset takes: the model's lock cycle + 16, within these
+CYCLES_REF = (20, 40)        # the model's settling + 10, within these
+STROBE_CYCLES = 24           # strobe and data toggle for the last cycles of a run
+CARRY_CYCLES = 16            # code steps across the carry, one a ck4 cycle
+SUPPLIES = ["vrx", "vmaster", "vslave", "vpd", "vdiv", "vobuf", "vdqe"]
+
+# logic co-simulation
+T_RESET = 2e-9
+T_WRITE0 = 44e-9             # four ck4 cycles after reset is released, and 2 ns
+T_WRITE_GAP = 32e-9          # a write is taken by the third ck4 edge after its toggle
+REG_CONTROL, REG_PRESET_FINE, REG_PRESET_COARSE = 0, 4, 5
+CTRL_ENABLE, CTRL_PRESET_GO = 1, 4
+DIN = ["d_ck4", "d_rst_n", "d_w0", "d_w1", "d_w2", "d_w3", "d_wreq", "d_a0", "d_a1", "d_a2"] + \
+      [f"d_d{k}" for k in range(8)]
+DOUT = [f"d_c{k}" for k in range(9)] + ["d_lock", "d_lol", "d_fail", "d_wack", "d_s0", "d_s1", "d_s2"]
+AOUT = [f"c{k}" for k in range(9)] + ["lock", "lol", "fail", "wack", "s0", "s1", "s2"]
+CODE_BITS = [f"c{k}" for k in range(9)]
+OFFSET = [0.0]               # the detector's offset at this corner, from step 1
+
+
+# ----------------------------------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------------------------------
+_log_lock = threading.Lock()
 
 
 def log(msg):
-    with open(os.path.join(RUN, "loop.log"), "a") as f:
+    with _log_lock, open(os.path.join(RUN, "loop.log"), "a") as f:
         f.write(time.strftime("%H:%M:%S ") + msg + "\n")
 
 
-def run_ngspice(deck_path, tag):
-    t0 = time.time()
-    r = subprocess.run(["ngspice", "-b", deck_path], cwd=RUN, capture_output=True, text=True)
-    with open(os.path.join(RUN, tag + ".ngspice.log"), "w") as f:
-        f.write(r.stdout + r.stderr)
-    log(f"{tag}: ngspice exit {r.returncode} in {time.time() - t0:.1f} s")
-    bad = [l for l in (r.stdout + r.stderr).splitlines()
-           if l.lower().startswith("error") or "simulation interrupted" in l.lower()
-           or "timestep too small" in l.lower()]
-    if r.returncode != 0 or bad:
-        raise SystemExit(f"loop: ngspice failed in {tag} (exit {r.returncode}): {bad[:3]}")
-
-
-def common_head(title):
-    return f"""* {title}
-.include "{HEADER}"
-.include "{NETLIST}"
-.include "{os.path.join(ROOT, 'netlist', 'top.sp')}"
-.option method=trap
-vdd vdd 0 {VDD}
-"""
-
-
-def clock_pwl(name, node, edges, start_high=False):
-    """A clock source through RSRC ohm: linear ramps of EDGE at the given (time, level) list."""
-    pts = [(0.0, VDD if start_high else 0.0)]
-    for t, level in edges:
-        pts.append((t, pts[-1][1]))
-        pts.append((t + EDGE, level))
-    body = " ".join(f"{t:.6e} {v:.4f}" for t, v in pts)
-    return f"v{name} {node}_src 0 PWL({body})\nr{name} {node}_src {node} {RSRC}\n"
-
-
-def line_delay(n):
-    """Four-cell delay tap0 -> tap4 of the transistor master at code n, at 400 MHz in steady state.
-
-    Twelve clock cycles at 400 MHz (the first ones load the code register through div4); the phase of tap4's
-    rising edges against tap0's over the last four gives the delay modulo T. The clock then rests low and one
-    rising edge is timed through the quiet line, which gives the whole number of periods (the quiet line's
-    delay need only lie within half a period of the steady state's; on the transistor line at tt they agreed
-    within 15 ps)."""
-    tag = f"line_n{n}"
-    n_run = 12
-    edges = []
-    for k in range(n_run):
-        edges += [(1e-9 + k * T, VDD), (1e-9 + k * T + T / 2, 0.0)]
-    t_run_end = 1e-9 + n_run * T
-    t_edge = t_run_end + 14e-9
-    edges.append((t_edge, VDD))
-    t_end = t_edge + 4 * T + 4e-9
-    b = bits_of(n)
-    codes = "".join(f"v{c} {c} 0 {VDD * b[k]}\n" for k, c in enumerate(CODE_BITS))
-    deck = common_head(f"loop bench, lock-code search on the master line, N = {n}") + clock_pwl("clk", "clk_in", edges) + codes + f"""
-xrx clk_in clk_r vdd 0 rx
-xm clk_r tap0 tap4 ck4 {' '.join(CODE_BITS)} vdd 0 master
-xpd tap0 tap4 clk_r ck4 w0 w1 w2 w3 vdd 0 pd
-xdiv clk_r ck4 vdd 0 div4
-.control
-set num_threads=1
-save v(tap0) v(tap4)
-tran {TSTEP:.4e} {t_end:.4e} 0 {TSTEP:.4e}
-wrdata {tag}.wrdata v(tap0) v(tap4)
-.endc
-.end
-"""
+def run_ngspice(deck, tag):
     path = os.path.join(RUN, tag + ".sp")
     with open(path, "w") as f:
         f.write(deck)
-    run_ngspice(path, tag)
-    d = m.read_wrdata(os.path.join(RUN, tag + ".wrdata"), ["tap0", "tap4"])
-    t0 = m.crossings(d["time"], d["tap0"], VDD / 2, True)
-    t4 = m.crossings(d["time"], d["tap4"], VDD / 2, True)
-    # steady state: the last four tap0 edges of the run, each against the next tap4 edge
-    run0 = t0[(t0 > t_run_end - 4.5 * T) & (t0 < t_run_end - 0.5 * T)]
-    if run0.size != 4:
-        raise SystemExit(f"loop: line search at N={n}: {run0.size} tap0 edges in the last cycles of the run")
-    # quiet line: one edge after the rest
-    q0 = t0[t0 > t_edge]
-    q4 = t4[t4 > t_edge]
-    if q0.size != 1 or q4.size != 1:
-        raise SystemExit(f"loop: line search at N={n}: expected one tap0 and one tap4 edge after the timed edge,"
-                         f" found {q0.size} and {q4.size}")
-    quiet = float(q4[0] - q0[0])
-    delay, phase = m.line_delay(run0, t4, T, quiet)
-    log(f"line N={n}: four-cell delay {delay * 1e12:.1f} ps at 400 MHz (phase {phase * 1e12:.1f} ps, quiet line "
-        f"{quiet * 1e12:.1f} ps)")
-    return delay
+    t0 = time.time()
+    r = subprocess.run(["ngspice", "-b", path], cwd=RUN, capture_output=True, text=True)
+    with open(os.path.join(RUN, tag + ".ngspice.log"), "w") as f:
+        f.write(r.stdout + r.stderr)
+    seconds = time.time() - t0
+    log(f"{tag}: ngspice exit {r.returncode} in {seconds:.0f} s")
+    text = (r.stdout + r.stderr).lower()
+    bad = [line for line in text.splitlines() if line.startswith("error") or "simulation interrupted" in line
+           or "timestep too small" in line or "no such vector" in line]
+    if r.returncode != 0 or bad:
+        raise SystemExit(f"loop: ngspice failed in {tag} (exit {r.returncode}): {bad[:3]}")
+    return seconds
 
 
-def find_lock_code():
-    """Secant search on D = a + b/N: the code whose four-cell delay is closest to one period."""
-    # the first two codes run side by side (one thread each)
-    from concurrent.futures import ThreadPoolExecutor
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        pts = dict(zip((160, 300), pool.map(line_delay, (160, 300))))
-    for _ in range(4):
-        (n1, d1), (n2, d2) = sorted(pts.items(), key=lambda kv: abs(kv[1] - T))[:2]
-        b = (d1 - d2) / (1 / n1 - 1 / n2)
-        a = d1 - b / n1
-        if b <= 0 or T <= a:
-            raise SystemExit(f"loop: the master line does not slow as the code falls (a={a:g}, b={b:g})")
-        n = int(round(b / (T - a)))
-        n = min(max(n, 48), 399)
-        if n in pts:
-            break
-        pts[n] = line_delay(n)
-    best = min(pts, key=lambda k: abs(pts[k] - T))
-    log(f"lock code found: N={best}, four-cell delay {pts[best] * 1e12:.1f} ps against {T * 1e12:.0f} ps")
-    return best, pts
-
-
-# ---------------------------------------------------------------------------------------------------------
-# The closed loop
-# ---------------------------------------------------------------------------------------------------------
-DIN = 18    # d_cosim input vector: ck4, rst_n, pdw[3:0], wreq, waddr[2:0], wdata[7:0]
-DOUT = 16   # d_cosim output vector: code[8:0], lock, lol, fail, wack, state[2:0]
-T_RESET = 8e-9         # rst_n released here (asynchronous assert, released through the logic's synchroniser)
-T_WRITE0 = 30e-9       # first register write; the reset synchroniser has let go by then
-T_WRITE_GAP = 42e-9    # four ck4 cycles: the request crosses two flops and is taken by the third edge at the latest
-REG_CONTROL, REG_PRESET_FINE, REG_PRESET_COARSE = 0, 4, 5
-CTRL_ENABLE, CTRL_PRESET_GO = 1, 4
-
-
-def register_writes(preset):
-    """(time, addr, data) of the controller's writes: preset fine, preset coarse, then enable + preset_go."""
-    coarse, fine = split_code(preset)
-    return [(T_WRITE0, REG_PRESET_FINE, fine),
-            (T_WRITE0 + T_WRITE_GAP, REG_PRESET_COARSE, coarse),
-            (T_WRITE0 + 2 * T_WRITE_GAP, REG_CONTROL, CTRL_ENABLE | CTRL_PRESET_GO)]
-
-
-def bus_stimulus(writes):
-    """A d_source file for rst_n, wreq, waddr[2:0], wdata[7:0]: address and data are set 2 ns before each
-    toggle of the two-phase request and held until the next write."""
-    rows = [(0.0, 0, 0, 0, 0), (T_RESET, 1, 0, 0, 0)]
-    req = 0
-    for t, a, d in writes:
-        rows.append((t - 2e-9, 1, req, a, d))
-        req ^= 1
-        rows.append((t, 1, req, a, d))
-    rows.sort(key=lambda r: r[0])
-    out = []
-    for t, rst_n, rq, a, d in rows:
-        bits = [rst_n, rq] + [(a >> k) & 1 for k in range(3)] + [(d >> k) & 1 for k in range(8)]
-        out.append(f"{t:.6e} " + " ".join(f"{b}s" for b in bits))
-    return "\n".join(out) + "\n"
-
-
-def loop_deck(preset, cosim_lib):
-    writes = register_writes(preset)
-    with open(os.path.join(RUN, "bus.dsrc"), "w") as f:
-        f.write(bus_stimulus(writes))
-    clk = []
-    k = 0
-    while 1e-9 + k * T < T_STOP:
-        clk += [(1e-9 + k * T, VDD), (1e-9 + k * T + T / 2, 0.0)]
-        k += 1
-    dqs = [(t + DQS_OFFSET, v) for t, v in clk]
-    din = ["d_ck4", "d_rst_n", "d_w0", "d_w1", "d_w2", "d_w3", "d_wreq", "d_a0", "d_a1", "d_a2"] + \
-          [f"d_d{k}" for k in range(8)]
-    dout = [f"d_c{k}" for k in range(9)] + ["d_lock", "d_lol", "d_fail", "d_wack", "d_s0", "d_s1", "d_s2"]
-    aout = [f"c{k}" for k in range(9)] + ["lock", "lol", "fail", "wack", "s0", "s1", "s2"]
-    mid = VDD / 2
-    return common_head("loop bench: the closed loop at 400 MHz, every analog block as transistors") + \
-        clock_pwl("clk", "clk_in", clk) + clock_pwl("dqs", "dqs_in", dqs) + f"""
-* the IP
-xdut clk_in dqs_in dqs_out ck4 w0 w1 w2 w3 {' '.join(CODE_BITS)} vdd 0 strobe_analog
-* one lane's capture flops: 0.5 pF, a kit MIM capacitor (about 1.5 fF/um2)
-xload dqs_out 0 cap_cmim w=18.2u l=18.2u
-* the logic, co-simulated: bridges with stated thresholds and delays (never the 1 ns defaults)
-aadc [ck4 w0 w1 w2 w3] [d_ck4 d_w0 d_w1 d_w2 d_w3] adc_mid
-.model adc_mid adc_bridge(in_low={mid - 0.01:.4f} in_high={mid + 0.01:.4f} rise_delay=1p fall_delay=1p)
-abus [d_rst_n d_wreq d_a0 d_a1 d_a2 {' '.join(f'd_d{k}' for k in range(8))}] bus_src
-.model bus_src d_source(input_file="bus.dsrc")
-{COSIM_INSTANCE(din, dout, cosim_lib)}
-adac [{' '.join(dout)}] [{' '.join(aout)}] dac_rail
-.model dac_rail dac_bridge(out_low=0 out_high={VDD} out_undef={mid} input_load=1f t_rise=40p t_fall=40p)
-.control
-set num_threads=1
-save v(xdut.sin) v(xdut.sout) i(vdd) v(ck4) {' '.join('v(%s)' % a for a in aout)} {RISE_FALL_SAVE}
-tran {TSTEP:.4e} {T_STOP:.4e} 0 {TSTEP:.4e}
-wrdata loop.wrdata v(xdut.sin) v(xdut.sout) i(vdd) v(ck4) {' '.join('v(%s)' % a for a in aout)} {RISE_FALL_SAVE}
-.endc
-.end
+def head(title, top=False):
+    top = f'.include "{os.path.join(ROOT, "netlist", "top.sp")}"\n' if top else ""
+    return f"""* {title}
+.include "{HEADER}"
+.include "{NETLIST}"
+{top}.option method=trap klu
 """
 
 
-# The strobe arrives a quarter period after the clock: any fixed phase serves, the slave does not use it.
-DQS_OFFSET = T / 4
-# One master cell's input and output (C2: driven by C1, loading C3), for its rise and fall delays (R2).
-RISE_FALL_NODES = ["xdut.xm.n1", "xdut.xm.n2"]
-RISE_FALL_NAMES = ["c2in", "c2out"]
-RISE_FALL_SAVE = " ".join(f"v({n})" for n in RISE_FALL_NODES)
+def record(tag, names):
+    return m.read_wrdata(os.path.join(RUN, tag + ".wrdata"), names)
 
 
-def COSIM_INSTANCE(din, dout, lib):
-    """din, dout: bit 0 first. d_cosim takes each vector most significant bit first."""
-    return (f"alogic [{' '.join(reversed(din))}] [{' '.join(reversed(dout))}] logic_cosim\n"
-            f".model logic_cosim d_cosim(simulation=\"{lib}\" delay=20p)")
+# ----------------------------------------------------------------------------------------------------
+# Sources
+# ----------------------------------------------------------------------------------------------------
+def clock_edges(t_first, t_stop, period=T, skip=None):
+    """(time, level) of a 50 % clock from t_first; skip = (t0, t1) holds it low in between."""
+    edges = []
+    t = t_first
+    while t < t_stop:
+        if skip is None or not (skip[0] <= t < skip[1]):
+            edges += [(t, VDD), (t + period / 2, 0.0)]
+        t += period
+    return edges
 
 
-def measure_loop(d, preset):
+def source(name, node, edges, high_first=False):
+    """Edges as linear ramps of EDGE, driven through RSRC."""
+    pts = [(0.0, VDD if high_first else 0.0)]
+    for t, level in edges:
+        pts += [(t, pts[-1][1]), (t + EDGE, level)]
+    body = " ".join(f"{t:.6e} {v:.4f}" for t, v in pts)
+    return f"v{name} {node}_src 0 pwl({body})\nr{name} {node}_src {node} {RSRC}\n"
+
+
+def code_sources(schedule):
+    """c0..c8 from (time, code) changes with 40 ps ramps, like the logic's outputs."""
+    out = []
+    for k, c in enumerate(CODE_BITS):
+        level = VDD * bits_of(schedule[0][1])[k]
+        pts = [(0.0, level)]
+        for t, n in schedule[1:]:
+            new = VDD * bits_of(n)[k]
+            if new != pts[-1][1]:
+                pts += [(t, pts[-1][1]), (t + 40e-12, new)]
+        body = " ".join(f"{t:.6e} {v:.4f}" for t, v in pts)
+        out.append(f"v{c} {c} 0 pwl({body})")
+    return "\n".join(out) + "\n"
+
+
+def supplies(groups, shared=True):
+    if shared:
+        return "vdd vdd 0 {:.4f}\n".format(VDD) + "".join(f"v_{g} {g} vdd 0\n" for g in groups)
+    return "".join(f"v_{g} {g} 0 {VDD:.4f}\n" for g in groups)
+
+
+def nodes(ports):
+    return " ".join("0" if p == "vss" else p for p in ports)
+
+
+# ----------------------------------------------------------------------------------------------------
+# Parts of the analog top
+# ----------------------------------------------------------------------------------------------------
+def top_body():
+    text = open(os.path.join(ROOT, "netlist", "top.sp")).read()
+    text = re.sub(r"\n\+", " ", text)
+    mt = re.search(r"^\.subckt\s+strobe_analog\s+([^\n]*)\n(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not mt:
+        raise SystemExit("loop: netlist/top.sp holds no subcircuit strobe_analog")
+    ports = mt.group(1).split()
+    lines = [ln.strip() for ln in mt.group(2).splitlines() if ln.strip() and not ln.strip().startswith("*")]
+    return ports, lines
+
+
+def part_of_top(name, keep, rename=None, extra=()):
+    """strobe_analog cut down to the instances in keep (models renamed as asked), with the wire loads
+    between the nets they use; the ports are the top's ports that remain."""
+    ports, lines = top_body()
+    rename = rename or {}
+    body, nets = [], set()
+    for ln in lines:
+        tok = ln.split()
+        if tok[0].lower() in keep:
+            plain = [x for x in tok[1:] if "=" not in x]
+            model = plain[-1]
+            nets.update(plain[:-1])
+            if model in rename:
+                tok[tok.index(model)] = rename[model]
+            body.append(" ".join(tok))
+    for ln in extra:
+        body.append(ln)
+        nets.update(x for x in ln.split()[1:-1] if "=" not in x)
+    for ln in lines:
+        tok = ln.split()
+        if tok[0].lower().startswith("cw_") and tok[1] in nets and tok[2] in nets:
+            body.append(ln)
+    kept = [p for p in ports if p in nets]
+    return kept, f".subckt {name} {' '.join(kept)}\n" + "\n".join(body) + f"\n.ends {name}\n"
+
+
+def netlist_defines(sub):
+    """Whether the corner's netlist (or a file it includes) defines subcircuit sub."""
+    pat = re.compile(r"^\s*\.subckt\s+" + re.escape(sub) + r"\s", re.I | re.M)
+    seen, todo = set(), [NETLIST]
+    while todo:
+        path = todo.pop()
+        if path in seen or not os.path.isfile(path):
+            continue
+        seen.add(path)
+        text = open(path).read()
+        if pat.search(text):
+            return True
+        todo += [os.path.join(os.path.dirname(path), p)
+                 for p in re.findall(r'^\s*\.include\s+"?([^"\s]+)"?', text, re.I | re.M)]
+    return False
+
+
+# ----------------------------------------------------------------------------------------------------
+# Step 1: the transistor line at 400 MHz, codes stepped within one run
+# ----------------------------------------------------------------------------------------------------
+def line_run(tag, codes, quiet, tstep):
+    """rx, master, detector and divider of the top; one code every HOLD. With quiet, the clock rests
+    after the preamble and the first code is timed through a quiet line for the whole periods."""
+    names, sub = part_of_top("line_top", {"xrxc", "xm", "xpd", "xdiv"})
+    rest = min(REST * 368 / codes[0], 40e-9)
+    t_seg0 = 1e-9 + (PREAMBLE + rest if quiet else 5 * T)
+    t_end = t_seg0 + len(codes) * HOLD
+    skip = (1e-9 + PREAMBLE, t_seg0) if quiet else None
+    schedule = [(0.0, codes[0])] + [(t_seg0 + k * HOLD - T / 2, n) for k, n in enumerate(codes) if k]
+    groups = [g for g in SUPPLIES if g in names]
+    deck = head(f"loop bench, line at 400 MHz, codes {codes}") + sub + supplies(groups) + \
+        source("clk", "clk_in", clock_edges(1e-9, t_end, skip=skip)) + code_sources(schedule) + f"""
+xdut {nodes(names)} line_top
+.control
+set num_threads=1
+save v(xdut.clk_r) v(xdut.tap0) v(xdut.tap4) v(ck4)
+tran {tstep:.4e} {t_end:.4e} 0 {tstep:.4e}
+wrdata {tag}.wrdata v(xdut.clk_r) v(xdut.tap0) v(xdut.tap4) v(ck4)
+.endc
+.end
+"""
+    run_ngspice(deck, tag)
+    d = record(tag, ["clk_r", "tap0", "tap4", "ck4"])
+    return d, t_seg0, t_end, schedule
+
+
+def edge_time(t, v, low, high, rising):
+    """Mean 20-80 % time of the edges of one sense."""
+    a = m.crossings(t, v, low if rising else high, rising)
+    b = m.crossings(t, v, high if rising else low, rising)
+    d = m.paired_delays(a, b, 0.5e-9)
+    return float(np.mean(d))
+
+
+def line_points(tag, codes, quiet, estimate, tstep):
+    d, t_seg0, t_end, schedule = line_run(tag, codes, quiet, tstep)
+    t = d["time"]
+    mid = VDD / 2
+    t0 = m.crossings(t, d["tap0"], mid, True)
+    t4 = m.crossings(t, d["tap4"], mid, True)
+    ck4 = m.crossings(t, d["ck4"], mid, True)
+    # without the quiet edge the first code counts from the register's first ck4 edge
+    takes = [t_seg0 if quiet else max(t_seg0, float(ck4[0]))] + [float(ck4[ck4 > s][0]) for s, _ in schedule[1:]]
+    if quiet:
+        q0 = t0[t0 > t_seg0 - EDGE]
+        q4 = t4[t4 > q0[0]]
+        if q0.size == 0 or q4.size == 0 or np.any((t4 > t_seg0 - 1e-9) & (t4 < q0[0])):
+            raise m.MeasureError(f"{tag}: the line was not quiet when its timed edge entered")
+        first = float(q4[0] - q0[0])
+    else:
+        first = estimate
+    delays, spreads = lf.segment_delays(t0, t4, takes, t_end, T, first, settle=2 * T + min(first, 4 * T),
+                                        partial=quiet)
+    pts = dict(zip(codes, delays))
+    if len(delays) < len(codes):
+        log(f"{tag}: no steady output from N={codes[len(delays)]} on")
+    for n, dl, sp in zip(codes, delays, spreads):
+        log(f"{tag}: N={n} four-cell delay {dl * 1e12:.1f} ps (spread {sp * 1e12:.1f} ps)")
+    # entry, divider and tap edges for the fitted stand-ins
+    if quiet:
+        return pts, None
+    clk_r = m.crossings(t, d["clk_r"], mid, True)
+    late = clk_r[clk_r > t_end - 6 * T]
+    tail = t > t_end - 6 * T
+    shape = {
+        "entry": float(np.mean(m.paired_delays(late[:-1], t0, T / 2))),
+        "divider": float(np.mean(m.paired_delays(clk_r[np.searchsorted(clk_r, ck4[2:]) - 1], ck4[2:], T))),
+        "tap_edge": float(np.mean([edge_time(t[tail], d[x][tail], 0.2 * VDD, 0.8 * VDD, s)
+                                   for x in ("tap0", "tap4") for s in (True, False)])),
+        "ck4_edge": edge_time(t[tail], d["ck4"][tail], 0.2 * VDD, 0.8 * VDD, True),
+    }
+    return pts, shape
+
+
+def find_lock(pool):
+    """Bracket one period with the search ladder, then refine around it; returns the fit, the lock
+    code and the edge shapes."""
+    points = {}
+    shape = None
+    k = 0
+    while True:
+        batch = SEARCH[k:k + 2]
+        results = list(pool.map(lambda a: line_points(*a),
+                                [(f"search{k + j}", c, True, None, TSTEP_SEARCH) for j, c in enumerate(batch)]))
+        for pts, _ in results:
+            points.update(pts)
+        try:
+            n_est = lf.lock_estimate(points, T)
+            break
+        except m.MeasureError as e:
+            k += 2
+            if k >= len(SEARCH):
+                raise SystemExit(f"loop: no code of 48..399 reaches one 400 MHz period: {e}")
+    search_fit = lf.LineFit(points)
+    log(f"search: one period near N={n_est}")
+
+    lo, hi = max(48, n_est + REFINE[0]), min(399, n_est + REFINE[-1])
+    codes = {min(max(n_est + j, lo), hi) for j in REFINE}
+    for b in range(112, 400, 48):
+        if lo < b <= hi:
+            codes |= {b - 1, b}
+    for c in {split_code(n)[0] for n in codes}:
+        mine = [n for n in codes if split_code(n)[0] == c]
+        if len(mine) == 1:
+            alt = [n for n in range(lo, hi + 1) if split_code(n)[0] == c and abs(n - mine[0]) >= 4]
+            if alt:
+                codes.add(min(alt, key=lambda n: abs(abs(n - mine[0]) - 6)))
+    codes = sorted(codes)
+
+    # refine deck and the detector's offset on the master's taps, side by side
+    import linefit
+    bench = linefit.LineBench(HEADER, NETLIST, VDD, RUN, jobs=1, log=os.path.join(RUN, "loop.log"))
+    f_ref = pool.submit(line_points, "refine", codes, False, search_fit.delay_of_n(codes[0]), TSTEP_LINE)
+    f_off = pool.submit(bench.offset, n_est, search_fit.delay_of_n(n_est))
+    fine_points, shape = f_ref.result()
+    try:
+        offset, half = f_off.result()
+    except linefit.FitError as e:
+        raise SystemExit(f"loop: the detector's offset could not be measured: {e}")
+    fit = lf.LineFit(fine_points)
+    # the loop locks where the detector turns, one period plus its offset
+    n_lock = fit.lock_code(T + offset)
+    log(f"detector offset {offset * 1e12:+.2f} ps (+-{half * 1e12:.2f}) at N={n_est}")
+    for c in sorted(fit.bands):
+        a, b = fit.bands[c]
+        log(f"fit band {c}: D = {a * 1e9:.4f} ns + {b * 1e9:.2f} ns / N")
+    log(f"fit residual {fit.residual() * 1e12:.2f} ps; lock code N={n_lock}, fitted delay "
+        f"{fit.delay_of_n(n_lock) * 1e12:.1f} ps against one period and the offset, "
+        f"{(T + offset) * 1e12:.1f} ps")
+    log("edges: entry {entry:.3e} s, divider {divider:.3e} s, taps 20-80 % {tap_edge:.3e} s, "
+        "ck4 20-80 % {ck4_edge:.3e} s".format(**shape))
+    return fit, n_lock, shape, fine_points, points, offset
+
+
+# ----------------------------------------------------------------------------------------------------
+# Fitted stand-ins of the line and the divider (settling run only)
+# ----------------------------------------------------------------------------------------------------
+def fitted_master(fit, shape):
+    """master with E, C1..C4 as timers: an edge leaves a timer a set delay after it enters, with the
+    transistor taps' edges; a cell's delay is a quarter of the fitted D(coarse, fine) of the code in a ck4
+    register. The bias stays the transistor one."""
+    delay = ""
+    for c in range(7, 0, -1):
+        a, b = fit.coefficients(c)
+        term = f"({a * 1e9:.6f} + {b * 1e9:.5f} / (48 * {c} + v(nf)))"
+        delay = term if c == 7 else f"(v(nc) < {c + 0.5} ? {term} : {delay})"
+    edge = shape["tap_edge"] / 0.6 * 1e9
+    if netlist_defines("bias"):
+        bias = "xbias vbp vdd vss bias"
+    else:
+        bias = "xquiet vss qtap0 qtap4 ck4 vbp c0 c1 c2 c3 c4 c5 c6 c7 c8 vdd vss master"
+    return f"""
+* timer: ramps for each sense, reset while the input is in the other state, set an output latch whose
+* edge lasts te ns; the delay is 0.5 / rt + te / 2
+.subckt fit_timer in out rt vdd vss te={edge:.5f}
+bin s vss v = 0.5 * (1 + tanh((v(in) - 0.5 * v(vdd)) / 0.01))
+bxr vss xr i = 1f * (1e9 * v(rt) * v(s) * tanh(max(1 - v(xr), 0) / 0.02) - (1 - v(s)) * v(xr) / 5p)
+bxf vss xf i = 1f * (1e9 * v(rt) * (1 - v(s)) * tanh(max(1 - v(xf), 0) / 0.02) - v(s) * v(xf) / 5p)
+by vss y i = 1f * 1e9 / te * (0.5 * (1 + tanh((v(xr) - 0.5) / 0.01)) * tanh(max(1 - v(y), 0) / 0.02)
++ - 0.5 * (1 + tanh((v(xf) - 0.5) / 0.01)) * tanh(max(v(y), 0) / 0.02))
+cxr xr vss 1f
+cxf xf vss 1f
+cy y vss 1f
+rxr xr vss 1g
+rxf xf vss 1g
+ry y vss 1g
+bo out vss v = v(vdd) * v(y)
+.ends fit_timer
+
+.subckt master_fit in tap0 tap4 ck4 vbp c0 c1 c2 c3 c4 c5 c6 c7 c8 vdd vss
+{bias}
+aadc [ck4 c0 c1 c2 c3 c4 c5 c6 c7 c8] [dck d0 d1 d2 d3 d4 d5 d6 d7 d8] fitm_adc
+.model fitm_adc adc_bridge(in_low={VDD / 2 - 0.01:.4f} in_high={VDD / 2 + 0.01:.4f} rise_delay=1p fall_delay=1p)
+{chr(10).join(f"aff{k} d{k} dck NULL NULL q{k} nq{k} fitm_dff" for k in range(9))}
+* the transistor register and drivers take about 0.3 ns from ck4 to the switches
+.model fitm_dff d_dff(clk_delay=300p set_delay=300p reset_delay=300p ic=0)
+adac [q0 q1 q2 q3 q4 q5 q6 q7 q8] [b0 b1 b2 b3 b4 b5 b6 b7 b8] fitm_dac
+.model fitm_dac dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=20p t_fall=20p)
+bnf nf vss v = v(b0) + 2 * v(b1) + 4 * v(b2) + 8 * v(b3) + 16 * v(b4) + 32 * v(b5)
+bnc nc vss v = v(b6) + 2 * v(b7) + 4 * v(b8)
+* rates in 1/ns: a cell's delay is a quarter of the four-cell fit
+brc rc vss v = 0.5 / max({delay} / 4 - {edge / 2:.5f}, 0.01)
+vre re vss {0.5 / max(shape['entry'] * 1e9 - edge / 2, 0.01):.6f}
+xe in n0 re vdd vss fit_timer
+xc1 n0 n1 rc vdd vss fit_timer
+xc2 n1 n2 rc vdd vss fit_timer
+xc3 n2 n3 rc vdd vss fit_timer
+xc4 n3 n4 rc vdd vss fit_timer
+vt0 n0 tap0 0
+vt4 n4 tap4 0
+rnf nf vss 1g
+rnc nc vss 1g
+rrc rc vss 1g
+.ends master_fit
+"""
+
+
+def fitted_div4(shape):
+    rise = shape["ck4_edge"] / 0.6
+    second = max(shape["divider"] - 11e-12 - rise / 2, 1e-12)
+    return f"""
+.subckt div4_fit in out vdd vss
+aadc [in] [din] fitd_adc
+.model fitd_adc adc_bridge(in_low={VDD / 2 - 0.01:.4f} in_high={VDD / 2 + 0.01:.4f} rise_delay=1p fall_delay=1p)
+af1 nq1 din NULL NULL q1 nq1 fitd_dff1
+af2 nq2 q1 NULL NULL q2 nq2 fitd_dff2
+.model fitd_dff1 d_dff(clk_delay=10p set_delay=10p reset_delay=10p ic=0)
+.model fitd_dff2 d_dff(clk_delay={second:.4e} set_delay=10p reset_delay=10p ic=0)
+adac [q2] [out] fitd_dac
+.model fitd_dac dac_bridge(out_low=0 out_high={VDD:.4f} out_undef={VDD / 2:.4f} t_rise={rise:.4e} t_fall={rise:.4e})
+.ends div4_fit
+"""
+
+
+# ----------------------------------------------------------------------------------------------------
+# Logic co-simulation
+# ----------------------------------------------------------------------------------------------------
+def writes_for(preset):
+    coarse, fine = split_code(preset)
+    w = [(REG_PRESET_FINE, fine), (REG_PRESET_COARSE, coarse), (REG_CONTROL, CTRL_ENABLE | CTRL_PRESET_GO)]
+    return [(T_WRITE0 + k * T_WRITE_GAP, a, dat) for k, (a, dat) in enumerate(w)]
+
+
+def bus_file(tag, writes):
+    """d_source rows for rst_n, wreq, waddr, wdata: address and data 1 ns before each toggle."""
+    rows = [(0.0, 0, 0, 0, 0), (T_RESET, 1, 0, 0, 0)]
+    req = 0
+    for t, a, dat in writes:
+        rows.append((t - 1e-9, 1, req, a, dat))
+        req ^= 1
+        rows.append((t, 1, req, a, dat))
+    out = []
+    for t, rst_n, rq, a, dat in rows:
+        b = [rst_n, rq] + [(a >> k) & 1 for k in range(3)] + [(dat >> k) & 1 for k in range(8)]
+        out.append(f"{t:.6e} " + " ".join(f"{x}s" for x in b))
+    path = os.path.join(RUN, tag + ".dsrc")
+    with open(path, "w") as f:
+        f.write("\n".join(out) + "\n")
+    return os.path.basename(path)
+
+
+def logic(tag, writes):
+    mid = VDD / 2
+    lib = os.path.join(ROOT, "build", "logic", "strobe_cosim.so")
+    return f"""
+* logic in d_cosim; bridges with set thresholds and delays
+aadc [ck4 w0 w1 w2 w3] [d_ck4 d_w0 d_w1 d_w2 d_w3] lg_adc
+.model lg_adc adc_bridge(in_low={mid - 0.01:.4f} in_high={mid + 0.01:.4f} rise_delay=1p fall_delay=1p)
+abus [d_rst_n d_wreq d_a0 d_a1 d_a2 {' '.join(f'd_d{k}' for k in range(8))}] lg_bus
+.model lg_bus d_source(input_file="{bus_file(tag, writes)}")
+alogic [{' '.join(reversed(DIN))}] [{' '.join(reversed(DOUT))}] lg_cosim
+.model lg_cosim d_cosim(simulation="{lib}" delay=20p)
+adac [{' '.join(DOUT)}] [{' '.join(AOUT)}] lg_dac
+.model lg_dac dac_bridge(out_low=0 out_high={VDD:.4f} out_undef={mid:.4f} input_load=1f t_rise=40p t_fall=40p)
+"""
+
+
+def strobe_sources(t_start, t_stop, data=True):
+    """dqs_in a quarter period after the clock; dq_in 1010 at the data rate, edges with the strobe's."""
+    dqs = [(t + T / 4, v) for t, v in clock_edges(1e-9, t_stop) if t >= t_start]
+    out = source("dqs", "dqs_in", dqs)
+    if data:
+        out += source("dq", "dq_in", [(dqs[0][0] - T / 2, VDD)] + [(t, VDD - v) for t, v in dqs])
+    return out
+
+
+def codes_per_cycle(d):
+    """Code at the middle of each ck4 cycle (its falling edge), with the cycle's time."""
+    t = d["time"]
+    fall = m.crossings(t, d["ck4"], VDD / 2, False)
+    n = m.code_at(t, [(w, d[c]) for w, c in zip(WEIGHTS, CODE_BITS)], fall, VDD / 2)
+    return n, fall
+
+
+# ----------------------------------------------------------------------------------------------------
+# Step 2: settling run (fitted line and divider, the rest as transistors)
+# ----------------------------------------------------------------------------------------------------
+def settling_run(fit, shape, n_lock, cycles):
+    tag = "settle"
+    preset = min(n_lock + PRESET_SETTLE, 399)
+    writes = writes_for(preset)
+    t_stop = writes[-1][0] + 3 * CK4 + cycles * CK4
+    names, sub = part_of_top("settle_top", {"xrxc", "xm", "xpd", "xdiv", "xrxs", "xs", "xob"},
+                             {"master": "master_fit", "div4": "div4_fit"})
+    deck = head("loop bench, settling run: fitted line and divider, the rest as transistors") + \
+        fitted_master(fit, shape) + fitted_div4(shape) + sub + \
+        supplies([g for g in SUPPLIES if g in names]) + \
+        source("clk", "clk_in", clock_edges(1e-9, t_stop)) + \
+        strobe_sources(t_stop - STROBE_CYCLES * T, t_stop, data=False) + f"""
+xdut {nodes(names)} settle_top
+xload dqs_out 0 cap_cmim w=18.2u l=18.2u
+{logic(tag, writes)}
+.control
+set num_threads=1
+save v(ck4) v(lock) v(fail) v(xdut.tap0) v(xdut.tap4) {' '.join(f'v({c})' for c in CODE_BITS)}
+tran {TSTEP:.4e} {t_stop:.4e} 0 {TSTEP:.4e}
+wrdata {tag}.wrdata v(ck4) v(lock) v(fail) v(xdut.tap0) v(xdut.tap4) {' '.join(f'v({c})' for c in CODE_BITS)}
+.endc
+.end
+"""
+    run_ngspice(deck, tag)
+    d = record(tag, ["ck4", "lock", "fail", "tap0", "tap4"] + CODE_BITS)
+    t = d["time"]
+    mid = VDD / 2
+    codes, times = codes_per_cycle(d)
+    k0 = lf.preset_index(codes, times, preset, writes[-1][0])
+    log(f"{tag}: codes from the preset {preset}: " + " ".join(str(c) for c in codes[k0:]))
+    span = int(np.max(codes[-16:]) - np.min(codes[-16:]))
+    # lock rose and held for the last eight cycles at least
+    up = m.crossings(t, d["lock"], mid, True)
+    dn = m.crossings(t, d["lock"], mid, False)
+    held = up.size > 0 and up[-1] < t_stop - 8 * CK4 and d["lock"][-1] > mid and not np.any(dn > up[-1])
+    locked = int(held and span <= 2 and d["fail"][-1] < mid)
+    log(f"{tag}: lock " + (f"rose at {up[-1] * 1e9:.1f} ns" if up.size else "never rose") +
+        f"; code span over the last 16 cycles {span}; fail {int(d['fail'][-1] > mid)}")
+    # the stand-in against its fit, at the final code
+    t0 = m.crossings(t, d["tap0"], mid, True)
+    t4 = m.crossings(t, d["tap4"], mid, True)
+    ph, _ = lf.window_phase(t0, t4, t_stop - 2 * CK4, t_stop, T)
+    n_end = int(codes[-1])
+    log(f"{tag}: fitted line at N={n_end}: four-cell delay {lf.unwrap(ph, fit.delay_of_n(n_end), T) * 1e12:.1f} ps "
+        f"against the fit's {fit.delay_of_n(n_end) * 1e12:.1f} ps")
+    return {"locked": locked, "settled_code": float(np.mean(codes[-8:]))}
+
+
+# ----------------------------------------------------------------------------------------------------
+# Step 3: transistor run (the whole top)
+# ----------------------------------------------------------------------------------------------------
+def transistor_run(n_lock, cycles):
+    tag = "ref"
+    preset = max(min(n_lock + PRESET_REF, 399), 48)
+    writes = writes_for(preset)
+    t_stop = writes[-1][0] + 3 * CK4 + cycles * CK4
+    ports, _ = top_body()
+    probes = ["v(clk_in)", "v(xdut.clk_r)", "v(ck4)", "v(w0)", "v(w1)", "v(w2)", "v(w3)", "v(xdut.xpd.r)",
+              "v(lock)", "v(fail)", "v(dqs_in)", "v(xdut.sin)", "v(xdut.sout)"] + \
+        [f"v({c})" for c in CODE_BITS] + [f"i(v_{g})" for g in SUPPLIES]
+    deck = head("loop bench, transistor run: the whole top with the logic co-simulated", top=True) + \
+        supplies(SUPPLIES, shared=False) + source("clk", "clk_in", clock_edges(1e-9, t_stop)) + \
+        strobe_sources(t_stop - STROBE_CYCLES * T, t_stop) + f"""
+xdut {nodes(ports)} strobe_analog
+xload dqs_out 0 cap_cmim w=18.2u l=18.2u
+{logic(tag, writes)}
+.control
+set num_threads=1
+save {' '.join(probes)}
+tran {TSTEP:.4e} {t_stop:.4e} 0 {TSTEP:.4e}
+wrdata {tag}.wrdata {' '.join(probes)}
+.endc
+.end
+"""
+    run_ngspice(deck, tag)
+    names = ["clk_in", "clk_r", "ck4", "w0", "w1", "w2", "w3", "r", "lock", "fail", "dqs_in", "sin", "sout"] + \
+        CODE_BITS + SUPPLIES
+    d = record(tag, names)
+    errors = []
+    return measure_transistor(d, preset, n_lock, writes, t_stop, errors), errors
+
+
+def attempt(fig, errors, what, fn):
+    """Adds fn's figures; a measurement that fails is listed and its figures are not printed."""
+    try:
+        fig.update(fn())
+    except m.MeasureError as e:
+        errors.append(f"{what}: {e}")
+
+
+def measure_transistor(d, preset, n_lock, writes, t_stop, errors):
     t = d["time"]
     mid = VDD / 2
     fig = {}
-    # the code once a logic cycle, read from the bridged outputs in the middle of each ck4 cycle
-    ck4_fall = m.crossings(t, d["ck4"], mid, rising=False)
-    bits = [(w, d[f"c{k}"]) for k, w in enumerate(m.WEIGHTS)]
-    codes = m.code_at(t, bits, ck4_fall, mid)
-    start = np.nonzero(codes == preset)[0]
-    if start.size == 0:
-        raise m.MeasureError(f"the preset code {preset} never reached the line")
-    track = codes[start[0]:]
-    log("codes from the preset on: " + " ".join(str(c) for c in track))
-    fig["settle_cycles"] = m.settle_cycles(track)
-    span = int(np.max(codes[-16:]) - np.min(codes[-16:]))
-    # lock: rose, and held to the end, with the code's span over the last 16 logic cycles within 2 units
-    lock_up = m.crossings(t, d["lock"], mid, rising=True)
-    lock_dn = m.crossings(t, d["lock"], mid, rising=False)
-    held = lock_up.size > 0 and d["lock"][-1] > mid and not np.any(lock_dn > lock_up[-1])
-    # ... and lock held through the whole window the quarter error is measured on
-    in_window = lock_up.size > 0 and lock_up[-1] < T_STOP - 16.5 * T
-    fig["locked"] = int(bool(held) and in_window and span <= 2 and d["fail"][-1] < mid)
-    log(f"lock rose at {lock_up[-1] * 1e9:.1f} ns" if lock_up.size else "lock never rose")
-    log(f"code span over the last 16 logic cycles: {span}; final code {codes[-1]}")
-    # quarter error: slave input to slave cell output, mean over the last 16 strobe cycles, less T/4
-    for edge, name in ((True, "quarter_error_ps"), (False, "quarter_error_fall_ps")):
-        tin = m.crossings(t, d["sin"], mid, edge)
-        tout = m.crossings(t, d["sout"], mid, edge)
-        q, dl = m.quarter_error(tin, tout, T, T_STOP)
-        fig[name] = q * 1e12
-        log(f"{name}: delays (ps) " + " ".join(f"{x * 1e12:.1f}" for x in dl))
-    # dither: the slave output edge against the strobe source's own edges, peak to peak, last 16 cycles
-    ref = np.array([1e-9 + k * T + DQS_OFFSET for k in range(int(T_STOP / T) + 1)])
-    fig["dither_pp_ps"] = m.dither_pp(ref, m.crossings(t, d["sout"], mid, True), T, T_STOP) * 1e12
-    # power from the IP's one supply, over the last 16 cycles
-    fig["power_mw"] = m.mean_power(t, d["ivdd"], VDD, T_STOP - 16 * T, T_STOP) * 1e3
-    # one master cell's rise and fall delays (R2), mean over the last 16 cycles
-    rd = m.paired_delays(m.last_window(m.crossings(t, d["c2in"], mid, True), T_STOP - T, T, 16),
-                         m.crossings(t, d["c2out"], mid, True), T / 2)
-    fd = m.paired_delays(m.last_window(m.crossings(t, d["c2in"], mid, False), T_STOP - T, T, 16),
-                         m.crossings(t, d["c2out"], mid, False), T / 2)
-    fig["rise_fall_ps"] = float(np.mean(rd) - np.mean(fd)) * 1e12
+    codes, times = codes_per_cycle(d)
+
+    def sign():
+        k0 = lf.preset_index(codes, times, preset, writes[-1][0])
+        log(f"ref: codes from the preset {preset}: " + " ".join(str(c) for c in codes[k0:]))
+        flag, judged = lf.right_sign(codes, k0, n_lock)
+        log("ref: steps of the first ten cycles (cycle, from, to, right): " + str(judged))
+        return {"ref_right_sign": flag, "_after": codes[k0:]}
+
+    def count():
+        clk_r = m.crossings(t, d["clk_r"], mid, True)
+        ck4 = m.crossings(t, d["ck4"], mid, True)
+        ck4 = ck4[ck4 > writes[0][0]]
+        div_ok, counts = lf.divider_count(clk_r, ck4)
+        fall = m.crossings(t, d["clk_r"], mid, False)
+        fall = fall[fall > 10e-9]
+        decisions = (np.interp(fall, t, d["r"]) > mid).astype(int)
+        words, last, torn = [], [], 0
+        for a, b in zip(ck4[:-1], ck4[1:]):
+            w = [int(np.interp(0.5 * (a + b), t, d[f"w{k}"]) > mid) for k in range(4)]
+            taken = [int(np.interp(b - 30e-12, t, d[f"w{k}"]) > mid) for k in range(4)]
+            torn += int(w != taken)
+            words.append(w)
+            last.append(int(np.searchsorted(fall, a)) - 1)
+        words_ok, offsets, informative = lf.word_count(words, decisions, last)
+        log(f"ref: input cycles a ck4 cycle {sorted(set(counts.tolist()))}; words fit the decisions at "
+            f"offsets {offsets} (words {'with both signs' if informative else 'of one sign only'}); {torn} "
+            "words torn at the logic's edge")
+        return {"ref_count_right": int(div_ok and words_ok and torn == 0)}
+
+    def quarter():
+        out = {}
+        for rising, name in ((True, "quarter_error_ps"), (False, "quarter_error_fall_ps")):
+            tin = m.crossings(t, d["sin"], mid, rising)
+            tout = m.crossings(t, d["sout"], mid, rising)
+            q, dl = m.quarter_error(tin, tout, T, t_stop)
+            out[name] = q * 1e12
+            log(f"ref: {name} from delays (ps) " + " ".join(f"{x * 1e12:.1f}" for x in dl))
+        return out
+
+    def dither():
+        ref = m.crossings(t, d["dqs_in"], mid, True)
+        return {"dither_pp_ps": m.dither_pp(ref, m.crossings(t, d["sout"], mid, True), T, t_stop) * 1e12}
+
+    def power():
+        each, total = lf.block_power(t, {g: d[g] for g in SUPPLIES}, VDD, t[-1] - 16 * T, t[-1])
+        for g in SUPPLIES:
+            log(f"ref: supply {g}: {each[g] / VDD * 1e6:.1f} uA mean, {each[g] * 1e6:.1f} uW")
+        return {"power_mw": total * 1e3}
+
+    attempt(fig, errors, "ref_right_sign", sign)
+    attempt(fig, errors, "ref_count_right", count)
+    attempt(fig, errors, "quarter_error_ps", quarter)
+    attempt(fig, errors, "dither_pp_ps", dither)
+    attempt(fig, errors, "power_mw", power)
     return fig
 
 
+# ----------------------------------------------------------------------------------------------------
+# Carry run: the slave across a coarse boundary
+# ----------------------------------------------------------------------------------------------------
+def carry_run(n_lock):
+    tag = "carry"
+    b = min(range(112, 400, 48), key=lambda x: abs(x - n_lock))
+    low, high = b - 1, b
+    extra = ["xbias vbp vmaster vss bias"] if netlist_defines("bias") else \
+        ["xquiet vss qtap0 qtap4 ck4 vbp c0 c1 c2 c3 c4 c5 c6 c7 c8 vmaster vss master"]
+    names, sub = part_of_top("carry_top", {"xrxc", "xdiv", "xrxs", "xs", "xob"}, extra=extra)
+    t_first = 1e-9 + PREAMBLE
+    t_stop = t_first + (CARRY_CYCLES + 1) * CK4
+    schedule = [(0.0, low)] + [(t_first + k * CK4 - T / 2, high if k % 2 else low)
+                               for k in range(1, CARRY_CYCLES + 1)]
+    # the strobe's phase against ck4 walks one period over the run, so the carries meet every phase
+    period = T * (1 + 1 / (4 * CARRY_CYCLES))
+    dqs = [(t + T / 4, v) for t, v in clock_edges(1e-9, t_stop, period)]
+    deck = head(f"loop bench, carry run: the slave stepping {low} <-> {high}") + sub + \
+        supplies([g for g in SUPPLIES if g in names]) + source("clk", "clk_in", clock_edges(1e-9, t_stop)) + \
+        source("dqs", "dqs_in", dqs) + code_sources(schedule) + f"""
+xdut {nodes(names)} carry_top
+xload dqs_out 0 cap_cmim w=18.2u l=18.2u
+.control
+set num_threads=1
+save v(ck4) v(xdut.sin) v(xdut.sout)
+tran {TSTEP:.4e} {t_stop:.4e} 0 {TSTEP:.4e}
+wrdata {tag}.wrdata v(ck4) v(xdut.sin) v(xdut.sout)
+.endc
+.end
+"""
+    run_ngspice(deck, tag)
+    d = record(tag, ["ck4", "sin", "sout"])
+    t = d["time"]
+    mid = VDD / 2
+    ck4 = m.crossings(t, d["ck4"], mid, True)
+    takes = np.array([ck4[ck4 > s][0] for s, _ in schedule[1:]])
+    codes = np.array([n for _, n in schedule[1:]])
+    worst = 0.0
+    for rising in (True, False):
+        tin = m.crossings(t, d["sin"], mid, rising)
+        tout = m.crossings(t, d["sout"], mid, rising)
+        err, mean, spread = lf.carry_glitch(tin, tout, takes, codes, T / 2)
+        log(f"carry: {'rising' if rising else 'falling'} edges, steady delays " +
+            ", ".join(f"N={c}: {mean[c] * 1e12:.1f} ps (spread {spread[c] * 1e12:.1f})" for c in sorted(mean)) +
+            f"; worst error across the carry {err * 1e12:.1f} ps")
+        worst = max(worst, err)
+    return {"carry_glitch_ps": worst * 1e12}
+
+
+# ----------------------------------------------------------------------------------------------------
+# Model on the same preset
+# ----------------------------------------------------------------------------------------------------
+def model_table(points, search):
+    """The common table format from this run's refine points, and its search points in bands the refine
+    points do not hold twice. A band with fewer than two measured codes still gets two points of the
+    fit of all of them, marked so; the comparison checks that the model never reaches one."""
+    pts = [{"n": int(n), "delay_ns": d * 1e9} for n, d in sorted(points.items())]
+    have = {}
+    for n in points:
+        have.setdefault(split_code(n)[0], set()).add(n)
+    for n, d in sorted(search.items()):
+        c = split_code(n)[0]
+        if len(have.get(c, ())) < 2 and n not in points:
+            pts.append({"n": int(n), "delay_ns": d * 1e9, "search": True})
+            have.setdefault(c, set()).add(n)
+    measured = {**search, **points}
+    for c in range(1, 8):
+        for n in (48 * c + 20, 48 * c + 40, 48 * c + 30):
+            n = min(n, 399)
+            if len(have.get(c, ())) < 2 and n not in have.get(c, ()):
+                # D * N held from the nearest measured code
+                q = min(measured, key=lambda k: abs(k - n))
+                pts.append({"n": n, "delay_ns": measured[q] * q / n * 1e9, "fitted": True})
+                have.setdefault(c, set()).add(n)
+    table = {"corner": CORNER, "netlist": "schematic",
+             "freq_note": "loop bench: four-cell delays at 400 MHz, codes stepped in one run; points "
+                          "marked search have coarser time steps, points marked fitted are the fit of the "
+                          "measured ones, in bands the loop does not reach",
+             "points": pts,
+             # Near lock the decision depends on the offset alone; the late window is set to half a
+             # period, because the loop compared here never leaves a few units of one period.
+             "pd": {"offset_ps": OFFSET[0] * 1e12, "late_window_ps": T * 1e12 / 2}}
+    path = os.path.join(RUN, "loop_table.json")
+    with open(path, "w") as f:
+        json.dump(table, f, indent=1)
+    return path
+
+
+def model_codes(points, search, preset, cycles):
+    from model import loopsim
+    path = model_table(points, search)
+    try:
+        return loopsim.settle_codes(path, preset, cycles=cycles, mhz=FREQ / 1e6)
+    except (RuntimeError, ValueError) as e:
+        raise m.MeasureError(f"the model loop did not run: {e}") from e
+
+
+def plan(points, search, n_lock):
+    """Run lengths from the model on this corner's line: the settling run to the model's lock and 16
+    cycles more, the transistor run to the model's settling and 10 more."""
+    try:
+        settle = model_codes(points, search, min(n_lock + PRESET_SETTLE, 399), CYCLES_SETTLE[1])
+    except m.MeasureError as e:
+        log(f"plan: {e}; runs of {CYCLES_SETTLE[1]} and {CYCLES_REF[1]} ck4 cycles")
+        return CYCLES_SETTLE[1], CYCLES_REF[1]
+    lock = next((k for k in range(15, len(settle)) if max(settle[k - 15:k + 1]) - min(settle[k - 15:k + 1]) <= 2),
+                CYCLES_SETTLE[1])
+    ref = model_codes(points, search, min(n_lock + PRESET_REF, 399), CYCLES_REF[1])
+    try:
+        done = lf.settle_cycles(ref)
+    except m.MeasureError:
+        done = CYCLES_REF[1]
+    cycles = (min(max(lock + 16, CYCLES_SETTLE[0]), CYCLES_SETTLE[1]), min(max(done + 10, CYCLES_REF[0]), CYCLES_REF[1]))
+    log(f"plan: the model locks {lock} cycles after the settling preset and settles {done} cycles after the "
+        f"transistor run's; runs of {cycles[0]} and {cycles[1]} ck4 cycles")
+    return cycles
+
+
+def settle_figure(after, points, search, preset):
+    model = model_codes(points, search, preset, len(after))
+    log("model: codes from the preset: " + " ".join(str(c) for c in model))
+    lo, hi = min(points), max(points)
+    if min(model) < lo or max(model) > hi:
+        raise m.MeasureError(f"the model's codes leave the measured span {lo}..{hi}")
+    # cycles to enter and stay within one unit of the final code, on the same number of cycles
+    c_tr = lf.settle_cycles(after)
+    c_model = lf.settle_cycles(model)
+    log(f"settling: {c_tr} cycles on transistors, {c_model} in the model")
+    return lf.settle_error_pct(c_tr, c_model)
+
+
+# ----------------------------------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------------------------------
 def main():
     t_wall = time.time()
-    lib = os.path.join(ROOT, "build", "logic", "strobe_cosim.so")
-    if not os.path.isfile(lib):
+    if not os.path.isfile(os.path.join(ROOT, "build", "logic", "strobe_cosim.so")):
         raise SystemExit("loop: build/logic/strobe_cosim.so is missing (make logic)")
-    n_lock, pts = find_lock_code()
-    preset = n_lock + PRESET_OFFSET
-    deck = loop_deck(preset, lib)
-    path = os.path.join(RUN, "loop.sp")
-    with open(path, "w") as f:
-        f.write(deck)
-    run_ngspice(path, "loop")
-    names = ["sin", "sout", "ivdd", "ck4"] + [f"c{k}" for k in range(9)] + \
-        ["lock", "lol", "fail", "wack", "s0", "s1", "s2"] + RISE_FALL_NAMES
-    d = m.read_wrdata(os.path.join(RUN, "loop.wrdata"), names)
-    figures = measure_loop(d, preset)
-    figures["lock_code_found"] = n_lock
+    fig, errors = {}, []
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        fit, n_lock, shape, fine_points, search_points, offset = find_lock(pool)
+        OFFSET[0] = offset
+        fig["lock_code_found"] = n_lock
+        log(f"step 1 done at {time.time() - t_wall:.0f} s")
+        cycles_settle, cycles_ref = plan(fine_points, search_points, n_lock)
+
+        def settle_then_carry():
+            out = {}
+            attempt(out, errors, "locked", lambda: settling_run(fit, shape, n_lock, cycles_settle))
+            attempt(out, errors, "carry_glitch_ps", lambda: carry_run(n_lock))
+            return out
+
+        ref = pool.submit(transistor_run, n_lock, cycles_ref)
+        rest = pool.submit(settle_then_carry)
+        fig.update(rest.result())
+        fig_ref, ref_errors = ref.result()
+    errors += ref_errors
+    fig.update(fig_ref)
+    after = fig.pop("_after", None)
+    if after is not None:
+        preset = min(n_lock + PRESET_REF, 399)
+        attempt(fig, errors, "settle_error_pct",
+                lambda: {"settle_error_pct": settle_figure(after, fine_points, search_points, preset)})
     log(f"wall time {time.time() - t_wall:.0f} s")
-    for k, v in figures.items():
-        print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
+    order = ["locked", "ref_right_sign", "ref_count_right", "quarter_error_ps", "quarter_error_fall_ps",
+             "dither_pp_ps", "power_mw", "settle_error_pct", "carry_glitch_ps", "lock_code_found",
+             "settled_code"]
+    for k in order:
+        if k in fig:
+            v = fig[k]
+            print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
+    if errors:
+        for e in errors:
+            log("failed: " + e)
+        raise SystemExit("loop: measurements failed: " + "; ".join(errors))
 
 
 if __name__ == "__main__":
@@ -312,7 +823,8 @@ if __name__ == "__main__":
     NETLIST = os.environ["SIGNOFF_NETLIST"]
     VDD = float(os.environ["SIGNOFF_VDD"])
     RUN = os.environ["SIGNOFF_DIR"]
+    CORNER = os.environ.get("SIGNOFF_CORNER", "unknown")
     try:
         main()
     except m.MeasureError as e:
-        raise SystemExit(f"loop: a measurement found nothing: {e}")
+        raise SystemExit(f"loop: a measurement failed: {e}")

@@ -1,0 +1,344 @@
+# ----------------------------------------------------------------------------------------------------
+# test_loopfig.py  Known answers for the loop bench's figures
+# ----------------------------------------------------------------------------------------------------
+import os
+import sys
+import unittest
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(os.path.dirname(HERE), "model"))
+import loopfig as lf  # noqa: E402
+from measure import MeasureError, read_wrdata  # noqa: E402
+
+T = 2.5e-9
+
+
+def clock(n, t0=1e-9, period=T):
+    return t0 + period * np.arange(n)
+
+
+# ----------------------------------------------------------------------------------------------------
+# Line points
+# ----------------------------------------------------------------------------------------------------
+class Phase(unittest.TestCase):
+    def test_known_phase(self):
+        t_in = clock(20)
+        ph, spread = lf.window_phase(t_in, t_in + 0.7e-9, 5e-9, 40e-9, T)
+        self.assertAlmostEqual(ph, 0.7e-9, delta=1e-15)
+        self.assertLess(spread, 1e-15)
+
+    def test_delay_beyond_a_period(self):
+        t_in = clock(20)
+        ph, _ = lf.window_phase(t_in, t_in + 3.1e-9, 10e-9, 45e-9, T)
+        self.assertAlmostEqual(ph, 0.6e-9, delta=1e-15)
+        self.assertAlmostEqual(lf.unwrap(ph, 2.9e-9, T), 3.1e-9, delta=1e-15)
+        self.assertAlmostEqual(lf.unwrap(ph, 0.9e-9, T), 0.6e-9, delta=1e-15)
+
+    def test_right_at_one_period(self):
+        t_in = clock(20)
+        out = t_in + T + np.array([1e-12, -1e-12] * 10)
+        ph, _ = lf.window_phase(t_in, out, 10e-9, 45e-9, T)
+        self.assertAlmostEqual(lf.unwrap(ph, T, T), T, delta=1e-15)
+
+    def test_missing_input_edge_fails(self):
+        t_in = np.delete(clock(20), 8)
+        with self.assertRaises(MeasureError):
+            lf.window_phase(t_in, clock(20) + 0.7e-9, 5e-9, 40e-9, T)
+
+    def test_wandering_phase_fails(self):
+        t_in = clock(20)
+        with self.assertRaises(MeasureError):
+            lf.window_phase(t_in, t_in + np.linspace(0.2e-9, 1.2e-9, 20), 5e-9, 45e-9, T)
+
+    def test_too_few_edges_fails(self):
+        t_in = clock(20)
+        with self.assertRaises(MeasureError):
+            lf.window_phase(t_in, t_in + 0.7e-9, 5e-9, 6e-9, T)
+
+
+class Segments(unittest.TestCase):
+    def test_stepped_line(self):
+        # four codes, 20 ns each, delays rising through one period and beyond
+        delays = [1.3e-9, 2.2e-9, 2.9e-9, 3.6e-9]
+        t_in = clock(40, t0=0.25e-9)
+        takes = np.array([0.0, 20e-9, 40e-9, 60e-9]) + 0.4e-9
+        out = []
+        for ti in t_in:
+            k = np.searchsorted(takes, ti, side="right") - 1
+            out.append(ti + delays[max(k, 0)])
+        got, spread = lf.segment_delays(t_in, np.sort(out), takes, 80e-9, T, first_delay=1.25e-9,
+                                        settle=6e-9)
+        np.testing.assert_allclose(got, delays, atol=1e-15)
+
+    def test_lost_pulses_end_a_partial_run(self):
+        t_in = clock(40, t0=0.25e-9)
+        takes = np.array([0.4e-9, 20.4e-9, 40.4e-9])
+        out = np.concatenate([t_in[t_in < 20.4e-9] + 1.3e-9, t_in[(t_in > 20.4e-9) & (t_in < 40e-9)] + 1.5e-9])
+        got, _ = lf.segment_delays(t_in, out, takes, 60e-9, T, 1.25e-9, settle=6e-9, partial=True)
+        np.testing.assert_allclose(got, [1.3e-9, 1.5e-9], atol=1e-15)
+        with self.assertRaises(MeasureError):
+            lf.segment_delays(t_in, out, takes, 60e-9, T, 1.25e-9, settle=6e-9)
+
+    def test_wrong_first_delay_shifts_all(self):
+        t_in = clock(40, t0=0.25e-9)
+        takes = np.array([0.4e-9, 20.4e-9])
+        out = t_in + 1.3e-9
+        got, _ = lf.segment_delays(t_in, out, takes, 40e-9, T, first_delay=3.6e-9, settle=6e-9)
+        self.assertAlmostEqual(got[0], 3.8e-9, delta=1e-15)
+
+
+class Fit(unittest.TestCase):
+    def points(self, a=0.2e-9, b=480e-9, codes=(190, 200, 207, 214, 221)):
+        return {n: a + b / n for n in codes}
+
+    def test_known_coefficients(self):
+        fit = lf.LineFit(self.points())
+        a, b = fit.coefficients(4)
+        self.assertAlmostEqual(a, 0.2e-9, delta=1e-15)
+        self.assertAlmostEqual(b, 480e-9, delta=1e-13)
+        self.assertLess(fit.residual(), 1e-15)
+
+    def test_bands_fitted_apart(self):
+        pts = {n: 0.2e-9 + 480e-9 / n for n in (196, 200, 204)}          # band 3
+        pts.update({n: 0.25e-9 + 480e-9 / n for n in (208, 214, 220)})   # band 4, 50 ps slower
+        fit = lf.LineFit(pts)
+        self.assertAlmostEqual(fit.delay_of_n(200), 0.2e-9 + 480e-9 / 200, delta=1e-15)
+        self.assertAlmostEqual(fit.delay_of_n(214), 0.25e-9 + 480e-9 / 214, delta=1e-15)
+        self.assertAlmostEqual(fit.delay(4, 0), 0.25e-9 + 480e-9 / 192, delta=1e-15)
+
+    def test_lock_code(self):
+        fit = lf.LineFit(self.points())
+        # 0.2 + 480/N = 2.5 ns at N = 208.7
+        self.assertEqual(fit.lock_code(T), 209)
+        self.assertEqual(lf.lock_estimate(self.points(), T), 209)
+
+    def test_not_bracketed_fails(self):
+        fit = lf.LineFit(self.points(codes=(150, 160, 170)))
+        with self.assertRaises(MeasureError):
+            fit.lock_code(T)
+        with self.assertRaises(MeasureError):
+            lf.lock_estimate(self.points(codes=(150, 160, 170)), T)
+
+    def test_rising_delay_fails(self):
+        with self.assertRaises(MeasureError):
+            lf.LineFit({200: 2.0e-9, 210: 2.4e-9})
+        with self.assertRaises(MeasureError):
+            lf.lock_estimate({150: 3.0e-9, 200: 2.0e-9, 250: 2.6e-9}, T)
+
+    def test_garbled_points_fail(self):
+        with self.assertRaises(MeasureError):
+            lf.LineFit({200: float("nan"), 210: 2.4e-9})
+        with self.assertRaises(MeasureError):
+            lf.LineFit({20: 2.0e-9, 210: 2.4e-9})
+        with self.assertRaises(MeasureError):
+            lf.LineFit({210: 2.4e-9})
+
+
+# ----------------------------------------------------------------------------------------------------
+# Codes per logic cycle
+# ----------------------------------------------------------------------------------------------------
+class Sign(unittest.TestCase):
+    # preset 3 above lock 207: held while the first clean word comes, down with a latency overshoot,
+    # then back up one step a fresh word
+    settle = [368] * 3 + [210, 210, 210, 210, 209, 208, 207, 206, 205, 204, 205, 205, 205]
+
+    def test_settling_is_right(self):
+        flag, judged = lf.right_sign(self.settle, 3, 207)
+        self.assertEqual(flag, 1)
+        self.assertEqual([j[1] for j in judged], [210, 209, 208, 207, 206, 205, 204])
+
+    def test_inverted_detector_is_wrong(self):
+        up = [368] * 3 + [210, 210, 210, 210, 211, 212, 213, 214, 215, 216, 217]
+        flag, judged = lf.right_sign(up, 3, 207)
+        self.assertEqual(flag, 0)
+        self.assertFalse(judged[0][3])
+
+    def test_step_away_after_settling_is_wrong(self):
+        codes = [207] * 4 + [207, 207, 206, 205, 204, 203, 202, 201, 200, 199]
+        flag, _ = lf.right_sign(codes, 3, 207)
+        self.assertEqual(flag, 0)
+
+    def test_no_step_is_not_right(self):
+        self.assertEqual(lf.right_sign([210] * 14, 0, 207)[0], 0)
+
+    def test_from_below(self):
+        codes = [204, 204, 204, 204, 205, 206, 207, 208, 209, 210, 209, 209]
+        self.assertEqual(lf.right_sign(codes, 0, 207)[0], 1)
+
+    def test_short_record_fails(self):
+        with self.assertRaises(MeasureError):
+            lf.right_sign([210] * 8, 0, 207)
+
+    def test_preset_index(self):
+        times = np.arange(10) * 10e-9
+        codes = [368, 210, 368, 320, 320, 210, 210, 209, 208, 207]
+        self.assertEqual(lf.preset_index(codes, times, 210, 25e-9), 5)
+        with self.assertRaises(MeasureError):
+            lf.preset_index(codes, times, 211, 25e-9)
+
+
+class Settle(unittest.TestCase):
+    def test_known_cycles(self):
+        codes = [210, 210, 210, 210, 209, 208, 207, 206, 205, 204] + [205] * 4 + [206] * 4 + \
+                [207] * 4 + [208] * 4 + [207] * 4
+        # final 207.5 from the last eight; 206 is last outside 206.5..208.5 at cycle 17
+        self.assertEqual(lf.settle_cycles(codes), 18)
+
+    def test_settled_from_start(self):
+        self.assertEqual(lf.settle_cycles([207, 208] * 10), 0)
+
+    def test_unsettled_end_fails(self):
+        with self.assertRaises(MeasureError):
+            lf.settle_cycles([210] * 12 + [200, 210, 210, 210])
+        with self.assertRaises(MeasureError):
+            lf.settle_cycles([207] * 10)
+
+    def test_error_both_orders(self):
+        self.assertAlmostEqual(lf.settle_error_pct(24, 20), 20.0)
+        self.assertAlmostEqual(lf.settle_error_pct(20, 24), 100.0 * 4 / 24)
+        self.assertEqual(lf.settle_error_pct(20, 20), 0.0)
+        with self.assertRaises(MeasureError):
+            lf.settle_error_pct(3, 0)
+
+
+# ----------------------------------------------------------------------------------------------------
+# Count
+# ----------------------------------------------------------------------------------------------------
+class Count(unittest.TestCase):
+    def test_divider(self):
+        clk = clock(41)
+        ck4 = clk[2::4] + 0.4e-9
+        self.assertEqual(lf.divider_count(clk, ck4)[0], 1)
+
+    def test_divider_extra_edge(self):
+        clk = clock(41)
+        ck4 = np.sort(np.append(clk[2::4] + 0.4e-9, clk[13] + 0.4e-9))
+        flag, counts = lf.divider_count(clk, ck4)
+        self.assertEqual(flag, 0)
+        self.assertIn(1, list(counts))
+
+    def words(self, r, offset, cycles=8):
+        last = np.arange(cycles) * 4 + 7
+        return np.array([r[j - offset - 3:j - offset + 1] for j in last]), last
+
+    def test_words_aligned(self):
+        rng = np.random.default_rng(5)
+        r = rng.integers(0, 2, 60)
+        w, last = self.words(r, 2)
+        flag, fits, informative = lf.word_count(w, r, last)
+        self.assertEqual(flag, 1)
+        self.assertEqual(fits, [2])
+        self.assertTrue(informative)
+
+    def test_dropped_decision(self):
+        rng = np.random.default_rng(6)
+        r = rng.integers(0, 2, 60)
+        w, last = self.words(r, 1)
+        w[5] = np.roll(w[5], 1)      # one word shifted by a decision: one dropped, one taken twice
+        w[5][0] = 1 - w[5][1]
+        self.assertEqual(lf.word_count(w, r, last)[0], 0)
+
+    def test_garbled_words_fail(self):
+        r = np.zeros(60, int)
+        w, last = self.words(r, 0)
+        w[2][1] = 2
+        with self.assertRaises(MeasureError):
+            lf.word_count(w, r, last)
+        with self.assertRaises(MeasureError):
+            lf.word_count(w[:, :3], r, last)
+
+
+# ----------------------------------------------------------------------------------------------------
+# Carry glitch
+# ----------------------------------------------------------------------------------------------------
+class Carry(unittest.TestCase):
+    d_a, d_b = 620e-12, 608e-12
+
+    def run_edges(self, glitch_at, glitch):
+        period = T * (1 + 1 / 64)
+        t_in = clock(64, t0=0.3e-9, period=period)
+        takes = 5e-9 + 10e-9 * np.arange(16)
+        codes = np.array([207, 208] * 8)
+        d = []
+        for k, ti in enumerate(t_in):
+            c = codes[max(np.searchsorted(takes, ti, side="right") - 1, 0)]
+            x = self.d_a if c == 207 else self.d_b
+            d.append(x + (glitch if k == glitch_at else 0.0))
+        return t_in, t_in + np.array(d), takes, codes
+
+    def edge_across(self):
+        t_in, _, takes, _ = self.run_edges(-1, 0)
+        return [k for k, ti in enumerate(t_in) if np.any((takes > ti + 0.1e-9) & (takes < ti + 0.45e-9))]
+
+    def test_clean_carry(self):
+        t_in, t_out, takes, codes = self.run_edges(-1, 0.0)
+        err, mean, _ = lf.carry_glitch(t_in, t_out, takes, codes, T / 2)
+        self.assertLess(err, 1e-15)
+        self.assertAlmostEqual(mean[207], self.d_a, delta=1e-15)
+        self.assertAlmostEqual(mean[208], self.d_b, delta=1e-15)
+
+    def base(self, k):
+        t_in, t_out, _, _ = self.run_edges(-1, 0.0)
+        return t_out[k] - t_in[k]
+
+    def test_glitch_both_signs(self):
+        k = self.edge_across()[0]
+        for g in (+40e-12, -35e-12):
+            x = self.base(k) + g
+            want = max(x - self.d_a, self.d_b - x)
+            t_in, t_out, takes, codes = self.run_edges(k, g)
+            err, _, _ = lf.carry_glitch(t_in, t_out, takes, codes, T / 2)
+            self.assertAlmostEqual(err, want, delta=1e-15)
+            self.assertGreater(err, 20e-12)
+
+    def test_worst_in_either_order(self):
+        ks = self.edge_across()
+        want = max(self.base(ks[0]) + 30e-12, self.base(ks[1]) + 50e-12) - self.d_a
+        t_in, t_out, takes, codes = self.run_edges(ks[0], 30e-12)
+        t_out[ks[1]] += 50e-12
+        a = lf.carry_glitch(t_in, t_out, takes, codes, T / 2)[0]
+        want_b = max(self.base(ks[0]) + 50e-12, self.base(ks[1]) + 30e-12) - self.d_a
+        t_in, t_out, takes, codes = self.run_edges(ks[0], 50e-12)
+        t_out[ks[1]] += 30e-12
+        b = lf.carry_glitch(t_in, t_out, takes, codes, T / 2)[0]
+        self.assertAlmostEqual(a, want, delta=1e-15)
+        self.assertAlmostEqual(b, want_b, delta=1e-15)
+        self.assertGreater(min(a, b), 30e-12)
+
+    def test_swapped_edges_fail(self):
+        t_in, t_out, takes, codes = self.run_edges(-1, 0.0)
+        with self.assertRaises(MeasureError):
+            lf.carry_glitch(t_out, t_in, takes, codes, T / 2)
+
+    def test_one_code_fails(self):
+        t_in, t_out, takes, _ = self.run_edges(-1, 0.0)
+        with self.assertRaises(MeasureError):
+            lf.carry_glitch(t_in, t_out, takes, np.full(16, 207), T / 2)
+
+
+# ----------------------------------------------------------------------------------------------------
+# Power and files
+# ----------------------------------------------------------------------------------------------------
+class Power(unittest.TestCase):
+    def test_blocks_add_up(self):
+        t = np.linspace(0, 20e-9, 2001)
+        each, total = lf.block_power(t, {"master": -np.full_like(t, 0.5e-3), "slave": -np.full_like(t, 0.2e-3)},
+                                     1.2, 5e-9, 15e-9)
+        self.assertAlmostEqual(each["master"], 0.6e-3, delta=1e-12)
+        self.assertAlmostEqual(total, 0.84e-3, delta=1e-12)
+
+    def test_no_supply_fails(self):
+        with self.assertRaises(MeasureError):
+            lf.block_power(np.linspace(0, 1e-9, 3), {}, 1.2, 0, 1e-9)
+
+
+class Files(unittest.TestCase):
+    def test_garbled_record_fails(self):
+        with self.assertRaises(MeasureError):
+            read_wrdata(os.path.join(HERE, "cases", "garbled.wrdata"), ["tap0"])
+
+
+if __name__ == "__main__":
+    unittest.main()
