@@ -431,7 +431,7 @@ wrdata run.wrdata {' '.join(f'v({p})' for p in probes)}
 def split_groups(todo, jobs, per_deck=8):
     """Segments sorted by period, cut into decks of similar periods, at least `jobs` decks."""
     todo = sorted(todo, key=lambda x: x[1])
-    count = max(jobs, math.ceil(len(todo) / per_deck))
+    count = jobs * math.ceil(len(todo) / (per_deck * jobs))
     size = math.ceil(len(todo) / count)
     return [todo[k:k + size] for k in range(0, len(todo), size)]
 
