@@ -55,6 +55,43 @@ tables: netlists
 	  cp build/tables/$$c/spec/model/$$c/table.json model/tables/$$c.json
 	done
 
+# ---- block benches (CORNER = tt, slow or fast) ----
+# pd and pd_chain are signoff benches; rx, obuf and div4 are plain decks run under a corner header.
+.PHONY: blocks blocks-plain pd-check pd-chain rx-check obuf-check div4-check
+CORNER ?= tt
+CORNER_tt   := mos_tt res_typ cap_typ 25 1.2
+CORNER_slow := mos_ss res_wcs cap_wcs 125 1.14
+CORNER_fast := mos_ff res_bcs cap_bcs -40 1.26
+CELLS_rx    := rx div4
+CELLS_obuf  := rx obuf
+CELLS_div4  := rx div4
+
+blocks: pd-check pd-chain blocks-plain
+
+blocks-plain: rx-check obuf-check div4-check
+
+pd-check: netlists
+	signoff sim signoff/strobe.toml pd --corner $(CORNER) --out build/blocks/$@-$(CORNER)
+
+pd-chain: netlists
+	signoff sim signoff/strobe.toml pd_chain --corner $(CORNER) --out build/blocks/$@-$(CORNER)
+
+rx-check obuf-check div4-check: netlists
+	run=build/blocks/$@-$(CORNER)
+	mkdir -p $$run
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $$run/
+	set -- $(CORNER_$(CORNER))
+	{ echo "$@ at $(CORNER)"
+	  echo ".lib cornerMOSlv.lib $$1"; echo ".lib cornerRES.lib $$2"; echo ".lib cornerCAP.lib $$3"
+	  echo ".temp $$4"; echo ".param vdd=$$5"
+	  for c in $(CELLS_$(subst -check,,$@)); do echo ".include $(CURDIR)/build/netlist/$$c.sp"; done
+	  tail -n +2 benches/$(subst -check,_check,$@).sp; } > $$run/run.sp
+	start=$$(date +%s)
+	(cd $$run && ngspice -b run.sp > run.log 2>&1) || { tail -20 $$run/run.log; exit 1; }
+	echo "wall_s = $$(( $$(date +%s) - start ))" >> $$run/run.log
+	if grep -qiE '^error|failed' $$run/run.log; then grep -iE '^error|failed' $$run/run.log; exit 1; fi
+	grep -E '^[a-z0-9_]+ = ' $$run/run.log
+
 unit:
 	$(PYTHON) -m unittest discover -s tests -v
 
@@ -78,7 +115,7 @@ pending:
 	echo "---- signoff/pending: every row, cell and fault not yet met or built ----"
 	cat signoff/pending
 
-test: unit smoke behav signoff pending
+test: unit smoke behav blocks-plain signoff pending
 
 clean:
 	rm -rf build

@@ -1,69 +1,59 @@
-* div4_check: the TSPC divide-by-four (ngspice, plain). Run from benches/ after `make netlists`, beside a copy
-* of the kit's .spiceinit:  PDK=ihp-sg13g2 ngspice -b div4_check.sp
-* Corner: the three lines below (tt). Slow: mos_ss, 125, 1.14. Fast: mos_ff, -40, 1.26. per = 5n for 200 MHz.
-.lib cornerMOSlv.lib mos_tt
-.temp 25
-.param vsup=1.2
+div4_check
+* ----------------------------------------------------------------------------------------------------
+* div4_check.sp  Divide-by-four start-up, period and delay
+* ----------------------------------------------------------------------------------------------------
 .param per=2.5n
 * Six copies of rx + div4 run side by side from one 400 MHz source (150 ps edges, 200 ohm), each started
 * from a forced state of its dynamic nodes (.ic with uic): all low, all high, all mid-rail, two inconsistent
 * sets, and one near mid-rail everywhere. Each ck4 carries the top level's load: 18 fF of wire and about
 * 50 fF of flop clock pins (code registers, detector hold register) and the logic's bridge.
-* Figures:
-*   start_failures   copies whose 3rd and 4th ck4 periods are not 4 input periods (0 expected)
-*   first_rise_ns    latest first ck4 rising edge over the six copies
-*   ck4_period_ns, ck4_duty_pct, ck4_rise_ps, ck4_fall_ps   copy 0, after start
-*   ck4_delay_ps     clk_r rising edge to ck4 rising edge (the detector's hold register sees this)
-*   div4_power_uw    copy 0's divider supply, with its ck4 load
-.include ../build/netlist/rx.sp
-.include ../build/netlist/div4.sp
-vdd vdd 0 {vsup}
-vhalf vh 0 {vsup/2}
-vlo  vl 0 {vsup*0.2}
-vhi  vhh 0 {vsup*0.8}
-vs src 0 pulse(0 {vsup} 0.5n 150p 150p {per/2-150p} {per})
+vdd vdd 0 {vdd}
+vhalf vh 0 {vdd/2}
+vlo  vl 0 {vdd*0.2}
+vhi  vhh 0 {vdd*0.8}
+vs src 0 pulse(0 {vdd} 0.5n 150p 150p {per/2-150p} {per})
 rs src ckin 200
 * copy 0: all low
 xr0 ckin c0 vdd 0 rx
 cw_c0 c0 0 17f
 xd0 c0 k0 vd4_0 0 div4
 cw_k0 k0 0 68f
-vd4_0 vd4_0 0 {vsup}
+vd4_0 vd4_0 0 {vdd}
 * copy 1: all high
 xr1 ckin c1 vdd 0 rx
 cw_c1 c1 0 17f
 xd1 c1 k1 vd4_1 0 div4
 cw_k1 k1 0 68f
-vd4_1 vd4_1 0 {vsup}
+vd4_1 vd4_1 0 {vdd}
 * copy 2: all mid-rail
 xr2 ckin c2 vdd 0 rx
 cw_c2 c2 0 17f
 xd2 c2 k2 vd4_2 0 div4
 cw_k2 k2 0 68f
-vd4_2 vd4_2 0 {vsup}
+vd4_2 vd4_2 0 {vdd}
 * copy 3: inconsistent 1
 xr3 ckin c3 vdd 0 rx
 cw_c3 c3 0 17f
 xd3 c3 k3 vd4_3 0 div4
 cw_k3 k3 0 68f
-vd4_3 vd4_3 0 {vsup}
+vd4_3 vd4_3 0 {vdd}
 * copy 4: inconsistent 2
 xr4 ckin c4 vdd 0 rx
 cw_c4 c4 0 17f
 xd4 c4 k4 vd4_4 0 div4
 cw_k4 k4 0 68f
-vd4_4 vd4_4 0 {vsup}
+vd4_4 vd4_4 0 {vdd}
 * copy 5: near metastable
 xr5 ckin c5 vdd 0 rx
 cw_c5 c5 0 17f
 xd5 c5 k5 vd4_5 0 div4
 cw_k5 k5 0 68f
-vd4_5 vd4_5 0 {vsup}
-.ic v(xd1.qa)={1*vsup} v(xd1.cb)={1*vsup} v(xd1.qbb)={1*vsup} v(xd1.xa.x)={1*vsup} v(xd1.xa.y)={1*vsup} v(xd1.xb.x)={1*vsup} v(xd1.xb.y)={1*vsup}
-.ic v(xd2.qa)={0.5*vsup} v(xd2.cb)={0.5*vsup} v(xd2.qbb)={0.5*vsup} v(xd2.xa.x)={0.5*vsup} v(xd2.xa.y)={0.5*vsup} v(xd2.xb.x)={0.5*vsup} v(xd2.xb.y)={0.5*vsup} v(xd2.xo.a)={0.5*vsup}
-.ic v(xd3.qa)={1*vsup} v(xd3.cb)={1*vsup} v(xd3.qbb)={0*vsup} v(xd3.xa.x)={1*vsup} v(xd3.xa.y)={0*vsup} v(xd3.xb.x)={0*vsup} v(xd3.xb.y)={1*vsup}
-.ic v(xd4.qa)={0*vsup} v(xd4.cb)={0*vsup} v(xd4.qbb)={1*vsup} v(xd4.xa.x)={0*vsup} v(xd4.xa.y)={1*vsup} v(xd4.xb.x)={1*vsup} v(xd4.xb.y)={0*vsup} v(xd4.xo.a)={1*vsup}
-.ic v(xd5.qa)={0.45*vsup} v(xd5.cb)={0.55*vsup} v(xd5.qbb)={0.48*vsup} v(xd5.xa.x)={0.52*vsup} v(xd5.xa.y)={0.5*vsup} v(xd5.xb.x)={0.47*vsup} v(xd5.xb.y)={0.53*vsup} v(xd5.xo.a)={0.5*vsup}
+vd4_5 vd4_5 0 {vdd}
+.ic v(xd1.qa)={1*vdd} v(xd1.cb)={1*vdd} v(xd1.qbb)={1*vdd} v(xd1.xa.x)={1*vdd} v(xd1.xa.y)={1*vdd} v(xd1.xb.x)={1*vdd} v(xd1.xb.y)={1*vdd}
+.ic v(xd2.qa)={0.5*vdd} v(xd2.cb)={0.5*vdd} v(xd2.qbb)={0.5*vdd} v(xd2.xa.x)={0.5*vdd} v(xd2.xa.y)={0.5*vdd} v(xd2.xb.x)={0.5*vdd} v(xd2.xb.y)={0.5*vdd} v(xd2.xo.a)={0.5*vdd}
+.ic v(xd3.qa)={1*vdd} v(xd3.cb)={1*vdd} v(xd3.qbb)={0*vdd} v(xd3.xa.x)={1*vdd} v(xd3.xa.y)={0*vdd} v(xd3.xb.x)={0*vdd} v(xd3.xb.y)={1*vdd}
+.ic v(xd4.qa)={0*vdd} v(xd4.cb)={0*vdd} v(xd4.qbb)={1*vdd} v(xd4.xa.x)={0*vdd} v(xd4.xa.y)={1*vdd} v(xd4.xb.x)={1*vdd} v(xd4.xb.y)={0*vdd} v(xd4.xo.a)={1*vdd}
+.ic v(xd5.qa)={0.45*vdd} v(xd5.cb)={0.55*vdd} v(xd5.qbb)={0.48*vdd} v(xd5.xa.x)={0.52*vdd} v(xd5.xa.y)={0.5*vdd} v(xd5.xb.x)={0.47*vdd} v(xd5.xb.y)={0.53*vdd} v(xd5.xo.a)={0.5*vdd}
 .option method=trap
 .control
 set num_threads=1

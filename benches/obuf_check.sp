@@ -1,26 +1,14 @@
-* obuf_check: receiver + output buffer alone (ngspice, plain). Run from benches/ after `make netlists`, beside a
-* copy of the kit's .spiceinit:  PDK=ihp-sg13g2 ngspice -b obuf_check.sp
-* Corner: the three lines below (tt). Slow: mos_ss, 125, 1.14. Fast: mos_ff, -40, 1.26.
-.lib cornerMOSlv.lib mos_tt
-.temp 25
-.param vsup=1.2
-* Figures:
-*   obuf_trip_v        first stage's switching threshold (DC, input = output)
-*   rx_duty_pct        duty at the receiver's output, 50 % 400 MHz input (150 ps edges, 200 ohm)
-*   rxob_duty_pct      duty at dqs_out through rx + obuf into 0.5 pF
-*   obuf_rise_ps, obuf_fall_ps   dqs_out 20-80 % edges
-*   obuf_tplh_ps, obuf_tphl_ps   obuf delays, input 50 % to output 50 %
-*   obuf_power_uw, rx_power_uw   each block's supply power at 400 MHz (obuf's includes the 0.5 pF load)
-.lib cornerCAP.lib cap_typ
+obuf_check
+* ----------------------------------------------------------------------------------------------------
+* obuf_check.sp  Receiver and output buffer duty into 0.5 pF
+* ----------------------------------------------------------------------------------------------------
 .param per=2.5n
-.include ../build/netlist/rx.sp
-.include ../build/netlist/obuf.sp
-vrx  vrx 0 {vsup}
-vob  vob 0 {vsup}
-vhalf vh 0 {vsup/2}
-vlo  vl 0 {vsup*0.2}
-vhi  vhh 0 {vsup*0.8}
-vs src 0 pulse(0 {vsup} 0.5n 150p 150p {per/2-150p} {per})
+vrx  vrx 0 {vdd}
+vob  vob 0 {vdd}
+vhalf vh 0 {vdd/2}
+vlo  vl 0 {vdd*0.2}
+vhi  vhh 0 {vdd*0.8}
+vs src 0 pulse(0 {vdd} 0.5n 150p 150p {per/2-150p} {per})
 rs src in 200
 xrx in a vrx 0 rx
 * the slave's entry cell would load the receiver; here the buffer itself does

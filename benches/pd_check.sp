@@ -1,114 +1,97 @@
-* pd_check: the phase detector alone (ngspice, plain). Run from benches/ after `make netlists`, beside a copy
-* of the kit's .spiceinit:  PDK=ihp-sg13g2 ngspice -b pd_check.sp
-* Corner: the three lines below (tt). Slow: mos_ss, 125, 1.14. Fast: mos_ff, -40, 1.26.
-.lib cornerMOSlv.lib mos_tt
-.temp 25
-.param vsup=1.2
-* Figures:
-*   pd_offset_ps      tap4 - tap0 - T at which the decision turns from early to late (bisection, 0.05 ps)
-*   pd_window_ps      tap4 - tap0 - T at which it turns back to early (1.2 ps): late holds over (offset, window)
-*   sa_errors         StrongARM/SR-latch decisions that differ from a 40-bit pattern on dat (0 expected)
-*   chain_errors      w words that differ from the latch decisions, at the best latency (0 expected)
-*   chain_latency     that latency: a word's newest decision is taken at the tap0 edge of input cycle
-*                     m - latency, where cycle m's clk_r edge makes the ck4 edge (tap0 lags clk_r 0.3 T)
-*   pd_power_uw       the detector's supply power during the pattern run
-* per = 2.5n is 400 MHz; per = 5n runs it at 200 MHz.
-* Sources: 150 ps edges through 200 ohm. The taps come through the master's squaring buffer (sq); clk_r
-* comes from rx, ck4 from div4 loaded like the top level.
-.param per=2.5n mode=1 skew=0
-.include ../build/netlist/rx.sp
-.include ../build/netlist/div4.sp
-.include ../build/netlist/pd.sp
-* the master's squaring buffer (xschem/sq.sch) on each tap
-.include ../build/xschem/sq.spice
-vsup vdd 0 {vsup}
-vpd  vpd 0 {vsup}
-vhalf vh 0 {vsup/2}
-* the period, read by the control script
-vper vp 0 {per*1e9}
-* input clock and clk_r
-vck sck 0 pulse(0 {vsup} 0.5n 150p 150p {per/2-150p} {per})
+pd_check
+* ----------------------------------------------------------------------------------------------------
+* pd_check.sp  Phase detector offset, late window and retiming
+* ----------------------------------------------------------------------------------------------------
+.param per=2.5n duty=0.45 skew=0 pre=0 ramp=300p tb=1n
+
+* tap fixtures
+* The taps come from restoring pairs: tap0 from the entry pair on clk_r, tap4 from C4's pair on stage B's
+* ramp. Each tap also drives a cell input (stage A of C1, or L).
+.subckt tap_pair a y vdd vss
+xn1 m a vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xp1 m a vdd vdd sg13_lv_pmos w=10u l=0.13u ng=4
+xn2 y m vss vss sg13_lv_nmos w=2u l=0.13u
+xp2 y m vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+.ends
+.subckt cell_input a vdd vss
+xn1 z a vss vss sg13_lv_nmos w=6u l=0.13u ng=2
+xp1 z a vdd vdd sg13_lv_pmos w=8u l=0.13u ng=3
+.ends
+
+* supplies
+vdd  vdd 0 {vdd}
+vpd  vpd 0 {vdd}
+vhalf vh 0 {vdd/2}
+vper vp  0 {per*1e9}
+vdut vdt 0 {duty}
+vtb  vtb 0 {tb*1e9}
+
+* clock and clk_r
+* The hold register's clock is held low: nothing here reads the word, and the divider would only slow the run.
+vck sck 0 pulse(0 {vdd} {tb} 150p 150p {duty*per-150p} {per})
 rck sck ckin 200
 xrxc ckin clk_r vdd 0 rx
 cw_clk_r clk_r 0 12f
-* the master's entry cell input, until the cell exists: about 5 fF
-cw_entry clk_r 0 5f
-xdiv clk_r ck4 vdd 0 div4
-cw_ck4 ck4 0 18f
-* ck4 also clocks 18 code-register flops and the logic's bridge: about 50 fF
-cw_ck4load ck4 0 50f
-* tap0: clk_r delayed by the entry cell (0.3 T)
-vref sref 0 pulse(0 {vsup} {0.5n+0.3*per} 150p 150p {per/2-150p} {per})
-rref sref r1 200
-xsqr r1 ref vdd 0 sq
-cw_tap0 ref 0 3f
-* tap4: mode 1, a clock at tap0 + skew (one period + skew); mode 0, a 40-bit pattern of levels, each held
-* for one period about a tap0 rising edge (1 = high = early)
-vdat1 sd sdm pulse(0 {vsup*mode} {0.5n+0.3*per+skew} 150p 150p {per/2-150p} {per})
-vdat0 sdm 0 pwl(
-+ 0 {vsup*(1-mode)*1} {1*per} {vsup*(1-mode)*1} {1*per+150p} {vsup*(1-mode)*0} {2*per} {vsup*(1-mode)*0} 
-+ {2*per+150p} {vsup*(1-mode)*1} {3*per} {vsup*(1-mode)*1} {3*per+150p} {vsup*(1-mode)*0} 
-+ {4*per} {vsup*(1-mode)*0} {4*per+150p} {vsup*(1-mode)*0} {5*per} {vsup*(1-mode)*0} 
-+ {5*per+150p} {vsup*(1-mode)*0} {6*per} {vsup*(1-mode)*0} {6*per+150p} {vsup*(1-mode)*1} 
-+ {7*per} {vsup*(1-mode)*1} {7*per+150p} {vsup*(1-mode)*0} {8*per} {vsup*(1-mode)*0} 
-+ {8*per+150p} {vsup*(1-mode)*0} {9*per} {vsup*(1-mode)*0} {9*per+150p} {vsup*(1-mode)*0} 
-+ {10*per} {vsup*(1-mode)*0} {10*per+150p} {vsup*(1-mode)*0} {11*per} {vsup*(1-mode)*0} 
-+ {11*per+150p} {vsup*(1-mode)*1} {12*per} {vsup*(1-mode)*1} {12*per+150p} {vsup*(1-mode)*1} 
-+ {13*per} {vsup*(1-mode)*1} {13*per+150p} {vsup*(1-mode)*0} {14*per} {vsup*(1-mode)*0} 
-+ {14*per+150p} {vsup*(1-mode)*0} {15*per} {vsup*(1-mode)*0} {15*per+150p} {vsup*(1-mode)*0} 
-+ {16*per} {vsup*(1-mode)*0} {16*per+150p} {vsup*(1-mode)*1} {17*per} {vsup*(1-mode)*1} 
-+ {17*per+150p} {vsup*(1-mode)*0} {18*per} {vsup*(1-mode)*0} {18*per+150p} {vsup*(1-mode)*0} 
-+ {19*per} {vsup*(1-mode)*0} {19*per+150p} {vsup*(1-mode)*0} {20*per} {vsup*(1-mode)*0} 
-+ {20*per+150p} {vsup*(1-mode)*0} {21*per} {vsup*(1-mode)*0} {21*per+150p} {vsup*(1-mode)*1} 
-+ {22*per} {vsup*(1-mode)*1} {22*per+150p} {vsup*(1-mode)*0} {23*per} {vsup*(1-mode)*0} 
-+ {23*per+150p} {vsup*(1-mode)*0} {24*per} {vsup*(1-mode)*0} {24*per+150p} {vsup*(1-mode)*0} 
-+ {25*per} {vsup*(1-mode)*0} {25*per+150p} {vsup*(1-mode)*0} {26*per} {vsup*(1-mode)*0} 
-+ {26*per+150p} {vsup*(1-mode)*1} {27*per} {vsup*(1-mode)*1} {27*per+150p} {vsup*(1-mode)*1} 
-+ {28*per} {vsup*(1-mode)*1} {28*per+150p} {vsup*(1-mode)*0} {29*per} {vsup*(1-mode)*0} 
-+ {29*per+150p} {vsup*(1-mode)*0} {30*per} {vsup*(1-mode)*0} {30*per+150p} {vsup*(1-mode)*1} 
-+ {31*per} {vsup*(1-mode)*1} {31*per+150p} {vsup*(1-mode)*0} {32*per} {vsup*(1-mode)*0} 
-+ {32*per+150p} {vsup*(1-mode)*0} {33*per} {vsup*(1-mode)*0} {33*per+150p} {vsup*(1-mode)*0} 
-+ {34*per} {vsup*(1-mode)*0} {34*per+150p} {vsup*(1-mode)*1} {35*per} {vsup*(1-mode)*1} 
-+ {35*per+150p} {vsup*(1-mode)*0} {36*per} {vsup*(1-mode)*0} {36*per+150p} {vsup*(1-mode)*0} 
-+ {37*per} {vsup*(1-mode)*0} {37*per+150p} {vsup*(1-mode)*0} {38*per} {vsup*(1-mode)*0} 
-+ {38*per+150p} {vsup*(1-mode)*0} {39*per} {vsup*(1-mode)*0} {39*per+150p} {vsup*(1-mode)*1} 
-+ )
-rdat sd d1 200
-xsqd d1 dat vdd 0 sq
-cw_tap4 dat 0 3f
+vck4 ck4 0 0
+
+* tap0
+xe clk_r ref vdd 0 tap_pair
+xc1 ref vdd 0 cell_input
+cw_tap0 ref 0 5f
+
+* tap4
+* Stage B's ramp into C4's pair: three rising ramps one period apart, skew after clk_in's; pre moves the
+* first one alone, so the first firing can decide against the second.
+vdat sd 0 pwl(0 0
++ {tb+skew+pre} 0 {tb+skew+pre+ramp} {vdd} {tb+skew+pre+per/2} {vdd} {tb+skew+pre+per/2+ramp} 0
++ {tb+skew+per} 0 {tb+skew+per+ramp} {vdd} {tb+skew+1.5*per} {vdd} {tb+skew+1.5*per+ramp} 0
++ {tb+skew+2*per} 0 {tb+skew+2*per+ramp} {vdd} {tb+skew+2.5*per} {vdd} {tb+skew+2.5*per+ramp} 0)
+xe4 sd dat vdd 0 tap_pair
+xl4 dat vdd 0 cell_input
+cw_tap4 dat 0 5f
+
+* detector
 xpd ref dat clk_r ck4 w0 w1 w2 w3 vpd 0 pd
-* w0..w3 go to the logic's bridge
 cw_w0 w0 0 2f
 cw_w1 w1 0 2f
 cw_w2 w2 0 2f
 cw_w3 w3 0 2f
-.option method=trap
+
+.option method=trap reltol=1e-4
 .control
 set num_threads=1
-op
+tran 10p 20p
 setplot const
-let perv=op1.vp*1e-9
-let t1stop=0.5e-9+1.9*perv
-let t1meas=0.5e-9+1.8*perv
-let t2stop=0.5e-9+40.6*perv
-let tpa=0.5e-9+8*perv
-let tpb=0.5e-9+40*perv
-let wlo=0.25*perv
-let whi=0.75*perv
-setplot const
-* ---- offset: skew at which the decision turns late (late above it) ----
-let lo=-100e-12
-let hi=100e-12
+let vhh=tran1.v(vh)[0]
+let perv=tran1.v(vp)[0]*1e-9
+let dut=tran1.v(vdt)[0]
+let tbv=tran1.v(vtb)[0]*1e-9
+let tstop2=tbv+1.75*perv
+let tstop3=tbv+2.75*perv
+
+* ---- offset: skew at which the second firing turns late ----
+* The sampler's outputs are read just before precharge, so a held SR latch cannot mask the decision. The
+* second firing is used because the first follows the operating point rather than a period of the taps, and
+* the first firing is made early because a previous decision moves the flip by a few hundredths of a ps.
+let offset_ps=0
+let window_ps=0
+let pearly=-0.25*perv
+let lo=-150e-12
+let hi=250e-12
 let k=0
-while k lt 12
+while k lt 15
   setplot const
   let mid=(lo+hi)/2
   alterparam skew=$&mid
+  alterparam pre=$&const.pearly
   reset
-  tran 2p $&const.t1stop
-  let vhh=v(vh)[0]
-  meas tran dl find v(xpd.late) at=$&const.t1meas
-  if dl gt vhh
+  tran 5p $&const.tstop2
+  let t0=const.tbv+0.5*const.perv
+  meas tran tr when v(ref)=$&const.vhh rise=1 from=$&t0
+  let tq=tr+0.97*const.dut*const.perv
+  meas tran ve find v(xpd.en) at=$&tq
+  meas tran vl find v(xpd.ln) at=$&tq
+  if vl lt ve
     let const.hi=const.mid
   else
     let const.lo=const.mid
@@ -117,108 +100,167 @@ while k lt 12
   destroy
 end
 setplot const
-let pd_offset_ps=(lo+hi)/2*1e12
-let offflag=0
-if (hi gt 99e-12) | (lo lt -99e-12)
-  let offflag=1
+let bound=0
+if (hi gt 249e-12) | (lo lt -149e-12)
+  let bound=1
 end
-* ---- late window: skew at which it turns back to early, searched over (T/4, 3T/4) ----
-let lo=wlo
-let hi=whi
-let k=0
-while k lt 10
-  setplot const
-  let mid=(lo+hi)/2
-  alterparam skew=$&mid
-  reset
-  tran 2p $&const.t1stop
-  let vhh=v(vh)[0]
-  meas tran dl find v(xpd.late) at=$&const.t1meas
-  if dl gt vhh
-    let const.lo=const.mid
-  else
-    let const.hi=const.mid
-  end
-  let const.k=const.k+1
-  destroy
-end
-setplot const
-let pd_window_ps=(lo+hi)/2*1e12
-if (hi gt whi-1e-12) | (lo lt wlo+1e-12)
-  let offflag=1
-end
-* ---- pattern: decisions, chain order and latency, power ----
-compose bits values 1 0 1 0 0 0 1 0 0 0 0 1 1 0 0 0 1 0 0 0 0 1 0 0 0 0 1 1 0 0 1 0 0 0 1 0 0 0 0 1
-alterparam mode=0
-alterparam skew=0
+let flip=(lo+hi)/2
+let fliplo=lo
+let fliphi=hi
+alterparam skew=$&flip
+alterparam pre=0
 reset
-tran 10p $&const.t2stop
-let vhh=v(vh)[0]
-let perv=const.perv
-let dec=vector(40)
-let sa_errors=0
+tran 5p $&const.tstop2
+let t0=const.tbv+0.5*const.perv
+meas tran tr when v(ref)=$&const.vhh rise=1 from=$&t0
+let t1=tr-0.5*const.perv
+meas tran td when v(dat)=$&const.vhh rise=1 from=$&t1
+let const.offset_ps=(td-tr)*1e12
+destroy
+setplot const
+
+* ---- late window: where the second firing turns back to early ----
+let lo=flip+0.15*perv
+let hi=flip+0.85*perv
+let wlo=lo
+let whi=hi
 let k=0
-while k lt 40
-  let tk=0.5e-9+(k+0.7)*perv
-  meas tran dk find v(xpd.late) at=$&tk
-  let dec[k]=dk gt vhh
-  if dec[k] eq bits[k]
-    let sa_errors=sa_errors+1
+while k lt 5
+  setplot const
+  let mid=(lo+hi)/2
+  alterparam skew=$&mid
+  reset
+  tran 5p $&const.tstop2
+  let t0=const.tbv+0.5*const.perv
+  meas tran tr when v(ref)=$&const.vhh rise=1 from=$&t0
+  let tq=tr+0.97*const.dut*const.perv
+  meas tran ve find v(xpd.en) at=$&tq
+  meas tran vl find v(xpd.ln) at=$&tq
+  if vl lt ve
+    let const.lo=const.mid
+  else
+    let const.hi=const.mid
   end
-  let k=k+1
+  let const.k=const.k+1
+  destroy
 end
-* ck4 rising edges: words read half a period after each
-let best=99
-let bestlag=-1
-let lag=0
-while lag lt 6
-  let errs=0
-  let nw=0
-  let j=2
-  while j lt 10
-    meas tran tc when v(ck4)=$&vhh rise=$&j
-    let knew=floor(tc/perv)-lag
-    let tw=tc+0.5*perv
-    meas tran x0 find v(w0) at=$&tw
-    meas tran x1 find v(w1) at=$&tw
-    meas tran x2 find v(w2) at=$&tw
-    meas tran x3 find v(w3) at=$&tw
-    if knew gt 3
-      if knew lt 40
-        let nw=nw+1
-        if (x3 gt vhh) ne dec[knew]
-          let errs=errs+1
-        end
-        if (x2 gt vhh) ne dec[knew-1]
-          let errs=errs+1
-        end
-        if (x1 gt vhh) ne dec[knew-2]
-          let errs=errs+1
-        end
-        if (x0 gt vhh) ne dec[knew-3]
-          let errs=errs+1
-        end
-      end
+setplot const
+if (hi gt whi-1e-12) | (lo lt wlo+1e-12)
+  let bound=1
+end
+let wmid=(lo+hi)/2
+alterparam skew=$&wmid
+reset
+tran 5p $&const.tstop2
+let t0=const.tbv+0.5*const.perv
+meas tran tr when v(ref)=$&const.vhh rise=1 from=$&t0
+let t1=tr-0.1*const.perv
+meas tran td when v(dat)=$&const.vhh rise=1 from=$&t1
+let const.window_ps=(td-tr)*1e12
+destroy
+setplot const
+
+* ---- small skews: second firing after an early first one ----
+* Each skew lies outside the bisection's last bracket, so it is at least its nominal distance from the flip.
+* Cases 6 and 7 follow a late first firing, so the latch also turns from late to early; their sign is not
+* judged, since the previous decision moves the flip.
+compose dlist values 0.01e-12 0.03e-12 0.1e-12 0.01e-12 0.03e-12 0.1e-12 0.01e-12 0.01e-12
+compose slist values 1 1 1 0 0 0 1 0
+compose hlist values 1 1 1 1 1 1 0 0
+let retime_errors=0
+let sign_errors=0
+let unresolved=0
+let resolve_max_ps=0
+let tres=vector(8)
+let j=0
+while j lt 8
+  setplot const
+  let sgn=2*slist[j]-1
+  let s=fliphi+dlist[j]
+  if sgn lt 0
+    let s=fliplo-dlist[j]
+  end
+  let p=-(2*hlist[j]-1)*0.25*perv
+  alterparam skew=$&s
+  alterparam pre=$&p
+  reset
+  tran 5p $&const.tstop3
+  let t0=const.tbv+0.5*const.perv
+  meas tran tr when v(ref)=$&const.vhh rise=1 from=$&t0
+  let tf=tr+const.dut*const.perv
+  meas tran ve find v(xpd.en) at=$&tf
+  meas tran vl find v(xpd.ln) at=$&tf
+  let islate=vl lt ve
+  let vwin=ve
+  if islate
+    let vwin=vl
+  end
+  if vwin gt 0.25*const.vhh
+    let const.unresolved=const.unresolved+1
+    let const.tres[const.j]=const.dut*const.perv
+  else
+    if islate
+      meas tran tx when v(xpd.ln)=$&const.vhh fall=1 from=$&tr
+    else
+      meas tran tx when v(xpd.en)=$&const.vhh fall=1 from=$&tr
     end
-    let j=j+1
+    let const.tres[const.j]=tx-tr
   end
-  if errs lt best
-    let best=errs
-    let bestlag=lag
+  if const.tres[const.j]*1e12 gt const.resolve_max_ps
+    let const.resolve_max_ps=const.tres[const.j]*1e12
   end
-  let lag=lag+1
+  let t2=tr+0.2*const.perv
+  meas tran te when v(clk_r)=$&const.vhh rise=1 from=$&t2
+  let ta=te-50e-12
+  let tb2=te+20e-12
+  let tc=te+0.4*const.perv
+  meas tran la find v(xpd.late) at=$&ta
+  meas tran lb find v(xpd.late) at=$&tb2
+  meas tran rr find v(xpd.r) at=$&tc
+  let full=2*const.vhh
+  let ok=1
+  if (la gt 0.1*full) & (la lt 0.9*full)
+    let ok=0
+  end
+  if (lb gt 0.1*full) & (lb lt 0.9*full)
+    let ok=0
+  end
+  if (la gt const.vhh) ne (rr gt const.vhh)
+    let ok=0
+  end
+  if (lb gt const.vhh) ne (rr gt const.vhh)
+    let ok=0
+  end
+  if (rr gt const.vhh) ne islate
+    let ok=0
+  end
+  if ok eq 0
+    let const.retime_errors=const.retime_errors+1
+  end
+  if const.hlist[const.j] gt 0
+    if islate ne (const.sgn gt 0)
+      let const.sign_errors=const.sign_errors+1
+    end
+  end
+  let const.j=const.j+1
+  destroy
 end
-let chain_errors=best
-let chain_latency=bestlag
-meas tran ipd avg i(vpd) from=$&const.tpa to=$&const.tpb
-let pd_power_uw=-ipd*vhh*2*1e6
-echo "pd_offset_ps = $&pd_offset_ps"
-echo "pd_window_ps = $&pd_window_ps"
-echo "search_at_bound = $&offflag"
-echo "sa_errors = $&sa_errors"
-echo "chain_errors = $&chain_errors"
-echo "chain_latency = $&chain_latency"
-echo "words_checked = $&nw"
-echo "pd_power_uw = $&pd_power_uw"
+setplot const
+let resolve_001_ps=tres[0]*1e12
+if tres[3] gt tres[0]
+  let resolve_001_ps=tres[3]*1e12
+end
+
+* ---- figures ----
+setplot const
+echo "offset_ps = $&offset_ps"
+echo "late_window_ps = $&window_ps"
+echo "search_at_bound = $&bound"
+echo "retime_errors = $&retime_errors"
+echo "sign_errors = $&sign_errors"
+echo "unresolved = $&unresolved"
+echo "resolve_001_ps = $&resolve_001_ps"
+echo "resolve_max_ps = $&resolve_max_ps"
+rusage totaltime
 .endc
 .end

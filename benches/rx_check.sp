@@ -1,26 +1,17 @@
-* rx_check: the clock receiver with clk_r's load (ngspice, plain). Run from benches/ after `make netlists`,
-* beside a copy of the kit's .spiceinit:  PDK=ihp-sg13g2 ngspice -b rx_check.sp
-* Corner: the three lines below (tt). Slow: mos_ss, 125, 1.14. Fast: mos_ff, -40, 1.26.
-.lib cornerMOSlv.lib mos_tt
-.temp 25
-.param vsup=1.2
+rx_check
+* ----------------------------------------------------------------------------------------------------
+* rx_check.sp  Clock receiver duty, delay and edges
+* ----------------------------------------------------------------------------------------------------
 .param per=2.5n
 * Load on clk_r: div4, the detector's retiming flop and its shift-register clock inverter (kit cells), the
 * top level's 12 fF wire, and 5 fF standing for the master's entry cell input until that cell is in.
-* Figures:
-*   rx_duty_pct          duty at clk_r for a 50 % 400 MHz input (150 ps edges, 200 ohm)
-*   rx_tplh_ps, rx_tphl_ps   input 50 % to clk_r 50 %
-*   rx_rise_ps, rx_fall_ps   clk_r 20-80 %
-*   rx_power_uw          the receiver's supply power at 400 MHz, its load's charge included
-.include ../build/netlist/rx.sp
-.include ../build/netlist/div4.sp
 .include sg13g2_stdcell.spice
-vrx vrx 0 {vsup}
-vdd vdd 0 {vsup}
-vhalf vh 0 {vsup/2}
-vlo  vl 0 {vsup*0.2}
-vhi  vhh 0 {vsup*0.8}
-vs src 0 pulse(0 {vsup} 0.5n 150p 150p {per/2-150p} {per})
+vrx vrx 0 {vdd}
+vdd vdd 0 {vdd}
+vhalf vh 0 {vdd/2}
+vlo  vl 0 {vdd*0.2}
+vhi  vhh 0 {vdd*0.8}
+vs src 0 pulse(0 {vdd} 0.5n 150p 150p {per/2-150p} {per})
 rs src in 200
 xrx in clk_r vrx 0 rx
 xdiv clk_r ck4 vdd 0 div4

@@ -1,0 +1,156 @@
+pd_chain
+* ----------------------------------------------------------------------------------------------------
+* pd_chain.sp  Phase detector decisions through the word chain
+* ----------------------------------------------------------------------------------------------------
+.param per=2.5n duty=0.45
+* tap fixtures
+* The taps come from restoring pairs: tap0 from the entry pair on clk_r, tap4 from C4's pair on stage B's
+* ramp. Each tap also drives a cell input (stage A of C1, or L).
+.subckt tap_pair a y vdd vss
+xn1 m a vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xp1 m a vdd vdd sg13_lv_pmos w=10u l=0.13u ng=4
+xn2 y m vss vss sg13_lv_nmos w=2u l=0.13u
+xp2 y m vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+.ends
+.subckt cell_input a vdd vss
+xn1 z a vss vss sg13_lv_nmos w=6u l=0.13u ng=2
+xp1 z a vdd vdd sg13_lv_pmos w=8u l=0.13u ng=3
+.ends
+
+* supplies
+vdd  vdd 0 {vdd}
+vpd  vpd 0 {vdd}
+vhalf vh 0 {vdd/2}
+vper vp  0 {per*1e9}
+
+* clock, clk_r, ck4
+vck sck 0 pulse(0 {vdd} 0.5n 150p 150p {duty*per-150p} {per})
+rck sck ckin 200
+xrxc ckin clk_r vdd 0 rx
+cw_clk_r clk_r 0 12f
+xdiv clk_r ck4 vdd 0 div4
+cw_ck4 ck4 0 18f
+cw_ck4load ck4 0 50f
+
+* tap0
+xe clk_r ref vdd 0 tap_pair
+xc1 ref vdd 0 cell_input
+cw_tap0 ref 0 5f
+
+* tap4: a 40-bit pattern of levels, one a period (1 = high = early)
+vdat sd 0 pwl(0 {1*vdd} {1*per} {1*vdd} {1*per+150p} {0*vdd} {2*per} {0*vdd} {2*per+150p} {1*vdd}
++ {3*per} {1*vdd} {3*per+150p} {0*vdd} {4*per} {0*vdd} {4*per+150p} {0*vdd}
++ {5*per} {0*vdd} {5*per+150p} {0*vdd} {6*per} {0*vdd} {6*per+150p} {1*vdd}
++ {7*per} {1*vdd} {7*per+150p} {0*vdd} {8*per} {0*vdd} {8*per+150p} {0*vdd}
++ {9*per} {0*vdd} {9*per+150p} {0*vdd} {10*per} {0*vdd} {10*per+150p} {0*vdd}
++ {11*per} {0*vdd} {11*per+150p} {1*vdd} {12*per} {1*vdd} {12*per+150p} {1*vdd}
++ {13*per} {1*vdd} {13*per+150p} {0*vdd} {14*per} {0*vdd} {14*per+150p} {0*vdd}
++ {15*per} {0*vdd} {15*per+150p} {0*vdd} {16*per} {0*vdd} {16*per+150p} {1*vdd}
++ {17*per} {1*vdd} {17*per+150p} {0*vdd} {18*per} {0*vdd} {18*per+150p} {0*vdd}
++ {19*per} {0*vdd} {19*per+150p} {0*vdd} {20*per} {0*vdd} {20*per+150p} {0*vdd}
++ {21*per} {0*vdd} {21*per+150p} {1*vdd} {22*per} {1*vdd} {22*per+150p} {0*vdd}
++ {23*per} {0*vdd} {23*per+150p} {0*vdd} {24*per} {0*vdd} {24*per+150p} {0*vdd}
++ {25*per} {0*vdd} {25*per+150p} {0*vdd} {26*per} {0*vdd} {26*per+150p} {1*vdd}
++ {27*per} {1*vdd} {27*per+150p} {1*vdd} {28*per} {1*vdd} {28*per+150p} {0*vdd}
++ {29*per} {0*vdd} {29*per+150p} {0*vdd} {30*per} {0*vdd} {30*per+150p} {1*vdd}
++ {31*per} {1*vdd} {31*per+150p} {0*vdd} {32*per} {0*vdd} {32*per+150p} {0*vdd}
++ {33*per} {0*vdd} {33*per+150p} {0*vdd} {34*per} {0*vdd} {34*per+150p} {1*vdd}
++ {35*per} {1*vdd} {35*per+150p} {0*vdd} {36*per} {0*vdd} {36*per+150p} {0*vdd}
++ {37*per} {0*vdd} {37*per+150p} {0*vdd} {38*per} {0*vdd} {38*per+150p} {0*vdd}
++ {39*per} {0*vdd} {39*per+150p} {1*vdd})
+xe4 sd dat vdd 0 tap_pair
+xl4 dat vdd 0 cell_input
+cw_tap4 dat 0 5f
+
+* detector
+xpd ref dat clk_r ck4 w0 w1 w2 w3 vpd 0 pd
+cw_w0 w0 0 2f
+cw_w1 w1 0 2f
+cw_w2 w2 0 2f
+cw_w3 w3 0 2f
+
+.option method=trap
+.control
+set num_threads=1
+tran 5p 20p
+setplot const
+let perv=tran1.v(vp)[0]*1e-9
+let vhh=tran1.v(vh)[0]
+let tstop=0.5e-9+40.6*perv
+let tpa=0.5e-9+8*perv
+let tpb=0.5e-9+40*perv
+compose bits values 1 0 1 0 0 0 1 0 0 0 0 1 1 0 0 0 1 0 0 0 0 1 0 0 0 0 1 1 0 0 1 0 0 0 1 0 0 0 0 1
+tran 5p $&const.tstop
+let perv=const.perv
+let vhh=const.vhh
+let bits=const.bits
+let tpa=const.tpa
+let tpb=const.tpb
+
+* latch decisions, read after precharge
+let dec=vector(40)
+let sa_errors=0
+let k=0
+while k lt 40
+  let tk=0.5e-9+(k+0.8)*perv
+  meas tran dk find v(xpd.late) at=$&tk
+  let dec[k]=dk gt vhh
+  if dec[k] eq bits[k]
+    let sa_errors=sa_errors+1
+  end
+  let k=k+1
+end
+
+* words against decisions, at each latency
+let best=99
+let bestlag=-1
+let lag=0
+while lag lt 6
+  let errs=0
+  let nw=0
+  let j=2
+  while j lt 10
+    meas tran tc when v(ck4)=$&vhh rise=$&j
+    let knew=floor(tc/perv)-lag
+    let tw=tc+0.5*perv
+    meas tran x0 find v(w0) at=$&tw
+    meas tran x1 find v(w1) at=$&tw
+    meas tran x2 find v(w2) at=$&tw
+    meas tran x3 find v(w3) at=$&tw
+    if knew gt 3
+      if knew lt 40
+        let nw=nw+1
+        if (x3 gt vhh) ne dec[knew]
+          let errs=errs+1
+        end
+        if (x2 gt vhh) ne dec[knew-1]
+          let errs=errs+1
+        end
+        if (x1 gt vhh) ne dec[knew-2]
+          let errs=errs+1
+        end
+        if (x0 gt vhh) ne dec[knew-3]
+          let errs=errs+1
+        end
+      end
+    end
+    let j=j+1
+  end
+  if errs lt best
+    let best=errs
+    let bestlag=lag
+  end
+  let lag=lag+1
+end
+meas tran ipd avg i(vpd) from=$&tpa to=$&tpb
+let pd_power_uw=-ipd*vhh*2*1e6
+
+* ---- figures ----
+echo "sa_errors = $&sa_errors"
+echo "chain_errors = $&best"
+echo "chain_latency = $&bestlag"
+echo "words_checked = $&nw"
+echo "pd_power_uw = $&pd_power_uw"
+rusage totaltime
+.endc
+.end
