@@ -71,8 +71,8 @@ let tstop3=tbv+2.75*perv
 
 * ---- offset: skew at which the second firing turns late ----
 * The sampler's outputs are read just before precharge, so a held SR latch cannot mask the decision. The
-* second firing is used because the first follows the operating point rather than a period of the taps, and
-* the first firing is made early because a previous decision moves the flip by a few hundredths of a ps.
+* second firing is used because the first follows the operating point rather than a period of the taps. The
+* first firing is made early, and the sign of a small-skew case is judged only after the same history.
 let offset_ps=0
 let window_ps=0
 let pearly=-0.25*perv
@@ -162,8 +162,8 @@ setplot const
 
 * ---- small skews: second firing after an early first one ----
 * Each skew lies outside the bisection's last bracket, so it is at least its nominal distance from the flip.
-* Cases 6 and 7 follow a late first firing, so the latch also turns from late to early; their sign is not
-* judged, since the previous decision moves the flip.
+* Cases 6 and 7 follow a late first firing, so the latch also turns from late to early; only their level at
+* the retiming edge is judged.
 compose dlist values 0.01e-12 0.03e-12 0.1e-12 0.01e-12 0.03e-12 0.1e-12 0.01e-12 0.01e-12
 compose slist values 1 1 1 0 0 0 1 0
 compose hlist values 1 1 1 1 1 1 0 0

@@ -38,7 +38,7 @@ is recorded in the repository.
      - high
      - Ladder of 15 codes, no step over 1.2x; the model takes offset and window from the transistor PD.
      - Logic cases ``window_03T_*``, ``one_period_sweep_*``; ``pd`` ``offset_ps``, ``late_window_ps``.
-     - ``pd``: see R27 row for the runs. Logic bench not run yet.
+     - ``pd`` (schematic): offset 2.9, 3.0, 2.6 ps, window 1226, 1171, 1225 ps at tt, slow, fast. Logic bench not run yet.
    * - R4
      - One width error for a whole m = 96 switch: about 44 ps of 3σ quarter mismatch.
      - high
@@ -62,7 +62,7 @@ is recorded in the repository.
      - high
      - obuf's first stage at a cell input's trip point; E replaces P (R14).
      - ``duty`` ``duty_pct``; ``benches/obuf_check.sp`` (rx and obuf alone).
-     - rx and obuf: 50.41 % (``obuf_check``, tt, revision 1). ``duty`` not run yet.
+     - rx and obuf: 50.41, 50.67, 50.38 % at tt, slow, fast (``make obuf-check``, schematic). ``duty`` not run yet.
    * - R8
      - A restart before the clock switch, or a switch during the search, ended at two periods.
      - high
@@ -164,7 +164,7 @@ is recorded in the repository.
      - medium
      - ``make blocks``; the PD's figures as signoff benches ``pd`` and ``pd_chain``; crossings in ``signoff/pending``.
      - ``make blocks``; ``pd``, ``pd_chain`` in ``signoff run``.
-     - See R27 row.
+     - ``pd`` 2.6 min, ``pd_chain`` 1.3 min a corner (``signoff sim``, shared cores); crossings not run yet.
    * - R25
      - The pending reason for ``reset_x`` was false.
      - low
@@ -180,9 +180,9 @@ is recorded in the repository.
    * - R27
      - The StrongARM's regeneration was slow, so the decision at the retiming edge was not assured.
      - high
-     - Cross pair 2u and 1.5u; set outputs trip near 0.4 V into a NOR latch.
-     - ``benches/pd_check.sp`` (``pd``): ``retime_errors``, ``regen_tau_ps`` at ±0.01 to ±0.1 ps.
-     - See doc/failures.md, section 2.
+     - Cross pair 2u and 1.5u; set outputs trip near 0.4 V into a NOR latch (constant 56 to 37 ps, tt).
+     - ``benches/pd_check.sp`` (``pd``): ``retime_errors``, ``resolve_max_ps`` at ±0.01 to ±0.1 ps.
+     - 0 errors, slowest 348, 447, 332 ps at tt, slow, fast (``pd``, schematic); failures 2.1.1.
    * - R28
      - The restoring pair was in neither the study's delays nor its power.
      - high

@@ -1,78 +1,195 @@
-# Ennea-Strobe datasheet (first cut)
+# Ennea-Strobe datasheet
 
-Read-strobe delay-locked loop for a DDR controller: one master line locked to one clock period, one slave
-cell per byte lane delaying the strobe by a quarter period. IHP SG13G2, `sg13_lv` devices only.
+## 1. Description
 
-Status: first transistor-level cut. Every figure below names the run that made it; "schematic" means the
-transistor netlists of `xschem/` and `netlist/` with estimated wire loads (`cw_*`). Nothing is drawn or
-extracted yet. Rows of the specification that are not met stand in `signoff/pending` with their reasons.
+Ennea-Strobe is the read-strobe delay-locked loop of a DDR controller on IHP SG13G2 (`sg13_lv` devices).
+One master line of four digitally controlled tuned cells is locked to one clock period. A slave cell in
+each byte lane, on the master's code and bias, delays the incoming strobe by a quarter period. Each DQ bit
+of the lane passes a plain path of the same receiver, entry pair and driver delay, so the strobe reaches
+the capture flops a quarter period after its data.
 
-## Operating conditions
+A tuned cell is two inverting current-starved stages and a restoring pair. Each stage pulls up through
+nine branches of unit current sources in saturation (sources at `vdd`, gates on the bias `vbp`), each
+behind its code switch, then through MP1 into a node with a MOS capacitor. The branches are weighted 1, 2,
+4, 8, 16 and 32 units (fine) and 48, 96 and 192 units (coarse). The code is N = 48·coarse + fine, from 48 to
+399 units. The bias is a diode-connected array of the unit source fed through a kit rppd resistor inside
+`master`.
+
+The logic runs on `ck4`, a quarter of the input rate. It searches a ladder of codes from the fastest,
+tracks one unit at a time from the majority of four detector decisions, and reports lock, loss of lock
+and failure through a small register block.
+
+## 2. Operating conditions
+
+The table gives the conditions over which the rows of section 8 apply.
 
 | quantity | range |
 |---|---|
-| supply | 1.2 V ± 5 % (corners at 1.14 V and 1.26 V) |
-| junction temperature | -40 to 125 °C |
-| clock | 200 to 400 MHz (specified); locked on transistors at 400 MHz, typical corner, so far |
+| supply | 1.2 V ± 5 % (corners at 1.14 and 1.26 V) |
+| junction temperature | −40 to 125 °C |
+| input clock | 200 to 400 MHz |
 | strobe load | one lane's capture flops, 0.5 pF |
+| DQ load | one capture flop a bit |
 
-## Ports (analog top, `netlist/top.sp`)
+## 3. Blocks and ports
 
-| port | direction | meaning |
+Each block is a SPICE subcircuit whose leaf cells are xschem schematics. The table lists the blocks and
+their ports.
+
+| block | ports | content |
 |---|---|---|
-| `clk_in` | in | controller clock, 200 to 400 MHz |
+| `rx` | `in out vdd vss` | two-inverter receiver for clock, strobe and each DQ bit |
+| `master` | `in tap0 tap4 ck4 vbp c0..c8 vdd vss` | entry pair E, cells C1 to C4, load cell L, bias, code register and drivers |
+| `slave` | `in sin sout ck4 vbp c0..c8 vdd vss` | E, cell S, its load, `vbp` decoupling, code register and drivers |
+| `pd` | `ref dat ck ck4 w0 w1 w2 w3 vdd vss` | StrongARM on `tap0` and `tap4`, SR latch, retiming flop, 4-bit shift register on `ck`, hold register on `ck4` |
+| `div4` | `in out vdd vss` | TSPC divide-by-four, self-starting |
+| `obuf` | `in out vdd vss` | tapered inverters into 0.5 pF |
+| `dqe` | `in out vdd vss` | rx, E and a scaled obuf copy into one capture flop |
+
+The analog top (`netlist/top.sp`, subcircuit `strobe_analog`) has one supply pin a block group, so the
+current of each group can be read. Its ports are listed below.
+
+| port | direction | function |
+|---|---|---|
+| `clk_in` | in | controller clock |
 | `dqs_in` | in | read strobe of the lane |
-| `dqs_out` | out | strobe delayed by a quarter period, to the capture flops |
-| `ck4` | out | clk_r / 4, the logic's clock |
-| `w0..w3` | out | four detector decisions (1 = late: the line is longer than one period), w0 the oldest |
-| `c0..c8` | in | code: c0..c5 fine (1..32 units), c6..c8 coarse (48, 96, 192 units); N = 48·coarse + fine, 48..399; 1 turns a switch on |
-| `vdd`, `vss` | supply | |
+| `dqs_out` | out | strobe delayed by a quarter period |
+| `dq_in` | in | DQ input (the eight `dqe` share it in the top) |
+| `dq_out0` .. `dq_out7` | out | DQ outputs, one capture flop each |
+| `ck4` | out | `clk_r` divided by four, the logic's clock |
+| `w0` .. `w3` | out | detector word, 1 = late (line longer than one period), `w0` oldest |
+| `c0` .. `c8` | in | code, `c0..c5` fine, `c6..c8` coarse, 1 turns a switch on |
+| `vrx`, `vmaster`, `vslave`, `vpd`, `vdiv`, `vobuf`, `vdqe` | supply | 1.2 V, one a block group |
+| `vss` | supply | ground |
 
-The logic (`rtl/strobe_ctrl.sv`) closes the loop: search ladder from the fastest code, tracking one unit per
-`ck4` cycle, lock, loss of lock, fail, restart, and a register block written through a two-phase
-request/acknowledge handshake (address 0 control: enable, restart, preset_go; 1 status; 2, 3 code; 4, 5
-preset).
+The logic's top (`rtl/strobe_ctrl.sv`) takes `pdw[3:0]` from `w3..w0` and drives `code[8:0]` to `c8..c0`.
 
-## Insertion rule (R1)
+## 4. Timing
 
-dqs_in to dqs_out is rx + P + S + obuf, that is T/4 plus rx + P + obuf. Each DQ bit of the lane must pass an
-identical receiver, an entry cell on the lane's code and a buffer like obuf, so that the strobe lands T/4
-after its data at the capture flops. The DQ entry path is not built yet (`signoff/pending`: `dq-entry`).
+The StrongARM fires on the rising edge of `tap0` and compares it with the rising edge of `tap4`. Its SR
+latch holds the decision through precharge, and the retiming flop takes it on the next rising edge of
+`clk_r`. The shift register moves on the falling edge of `clk_r`, because `ck4` rises 0.28 to 0.54 ns after
+`clk_r` (`div4_check`, revision 1). The hold register, the code registers in each line and the logic run on
+`ck4`. A decision reaches the code within two `ck4` cycles. The divider and the logic never pass a tuned
+cell, so no code can stop the logic's clock.
 
-## Delay element
+## 5. Registers
 
-A tuned cell is two inverting current-starved stages, so each edge passes one starved (slow) pull-up and one
-sharp pull-down. Each stage: a two-inverter front end (the receiving pair, trip about 0.5 V), MP1 and MN1
-driven sharply by it, and a pull-up through nine PMOS switches of 1, 2, 4, 8, 16, 32, 48, 96 and 192 unit
-devices (W = 0.15 µm, L = 1.4 µm; weights over 16 split into 16-unit instances), into a node of about 0.4 pF
-set by a 13 × 13 µm MIM capacitor.
+Writes use a two-phase handshake. The writer holds `waddr` and `wdata`, toggles `wreq` and waits until
+`wack` equals `wreq`. A write may start four `ck4` cycles after reset is released; an earlier toggle is
+acknowledged and not written. Reads are a plain multiplexer on `raddr`. The table gives the register map.
 
-Four-cell delay of the master line, tap0 to tap4 on rising edges, 400 MHz clock in steady state (the
-`loop` bench's own lock-code search, schematic, run of 2026-12-21 by `.ci/run`):
+| address | name | write | read | reset |
+|---|---|---|---|---|
+| 0 | control | bit 0 enable, bit 1 restart (level), bit 2 preset-go (self-clearing) | `{6'b0, restart, enable}` | enable 1, restart 0 |
+| 1 | status | bit 1 = 1 clears lol (while restart is clear) | `{2'b0, state[2:0], fail, lol, lock}` | |
+| 2 | code fine | ignored | `{2'b0, code[5:0]}` | |
+| 3 | code coarse | ignored | `{5'b0, code[8:6]}` | |
+| 4 | preset fine | bits 5:0 | `{2'b0, preset fine}` | 32 |
+| 5 | preset coarse | bits 2:0 | `{5'b0, preset coarse}` | 7 |
+| 6, 7 | none | ignored | 0 | |
 
-| code N | tt (1.2 V, 25 °C) | slow (ss, 1.14 V, 125 °C) | fast (ff, 1.26 V, -40 °C) |
+A preset is clipped to 48..399 where it is used: coarse 0 becomes (1, fine − 48), or (1, 0) for fine
+below 48. Control writes act on the edge that takes them, so status read after the acknowledge already
+shows a restart (lock 0, lol 1), and a preset-go written with enable follows that enable.
+
+The status field `state` reads as follows.
+
+| state | meaning |
+|---|---|
+| 0 | search |
+| 1 | slew (full-rate tracking until the first reversal) |
+| 2 | track |
+| 3 | idle (disabled) |
+| 4 | park (restart set) |
+| 5 | fail |
+
+## 6. Operation
+
+After reset the search starts by itself from N = 368. It waits at each ladder code for a whole decision
+word and stops at the first late word after an early one has been seen, which is one period. With no turn
+by N = 48, `fail` is set and the code parks at (7, 32). Tracking then steps at full rate until the
+majority first reverses, and afterwards steps only on a word taken wholly under the current code. Lock is
+asserted while tracking, away from both clamps, with `fail` clear and the code's span over 16 cycles at
+most two units.
+
+Loss of lock sets the sticky `lol` and drops lock on a restart, on a clamp while locked, or on a run of 64
+same-sign majorities counted once a fresh word. `fail` is sticky and is set when a clamp is held 16 cycles
+with majorities pushing into it. A restart clears `fail`.
+
+### 6.1 Clock switch
+
+A change between 400 and 200 MHz must follow this sequence:
+
+1. Write control with restart set (enable kept at 1). The code parks at (7, 32), lock reads 0 and lol 1.
+2. Switch the input clock.
+3. Write control with restart clear. The search starts.
+4. Clear lol by writing 1 to bit 1 of status, and read it back as 0.
+5. Wait for lock.
+
+A write of 1 to the lol bit while restart is set has no effect.
+
+## 7. Strobe insertion
+
+The strobe passes rx, E, S and obuf, and each DQ bit passes rx, E and a scaled obuf copy of the same delay.
+The strobe therefore reaches the capture flops T/4 after its data. Every DQ bit of a lane must use `dqe`,
+and the eight `dqe` of a lane count in the power figure.
+
+## 8. Results
+
+Every figure names its run: the bench, the corner and the netlist (model, schematic or extracted). The
+corners are tt (1.2 V, 25 °C), slow (ss, 1.14 V, 125 °C, resistors and capacitors wcs) and fast (ff,
+1.26 V, −40 °C, bcs).
+
+### 8.1 Master line
+
+The table gives the line figures of the `line` bench.
+
+| figure | limit | tt | slow | fast |
+|---|---|---|---|---|
+| four-cell delay at N = 399, 400 MHz | ≤ 2.5 ns | not measured yet | not measured yet | not measured yet |
+| four-cell delay at N = 368 | ≤ 2.5 ns | not measured yet | not measured yet | not measured yet |
+| four-cell delay at N = 48, 200 MHz | ≥ 5.0 ns | not measured yet | not measured yet | not measured yet |
+| band overlap | ≥ 8 steps | not measured yet | not measured yet | not measured yet |
+| fine step at lock, 400 / 200 MHz | ≤ 12.5 / 25 ps | not measured yet | not measured yet | not measured yet |
+| cell rise minus fall at the 400 MHz lock code | ±15 ps | not measured yet | not measured yet | not measured yet |
+
+### 8.2 Slave, strobe and DQ
+
+The table gives the strobe figures of the `match`, `duty` and `loop` benches.
+
+| figure | limit | tt | slow | fast |
+|---|---|---|---|---|
+| quarter error, rising, 400 MHz | ±15 ps | not measured yet | not measured yet | not measured yet |
+| quarter error, falling, 400 MHz | ±15 ps | not measured yet | not measured yet | not measured yet |
+| quarter-shift mismatch, 3σ | ≤ 20 ps | not measured yet | | |
+| output duty cycle, 400 MHz | 50 ± 4 % | not measured yet | not measured yet | not measured yet |
+| strobe minus data at the capture flops | T/4 | not measured yet | not measured yet | not measured yet |
+| dither of the slave edge | ≤ 25 ps | not measured yet | not measured yet | not measured yet |
+
+### 8.3 Phase detector
+
+The table gives the detector figures of the `pd` and `pd_chain` benches (schematic, 400 MHz, taps from
+restoring pairs, reference high 45 % of the period). The late window was found to 55 ps.
+
+| figure | tt | slow | fast |
 |---|---|---|---|
-| 399 | | 2749 ps | |
-| 300 | 1999 ps | 3053 ps | 1341 ps |
-| 173 | 2502 ps (lock) | | |
-| 160 | 2597 ps | 4063 ps | 1712 ps |
-| 80 | | | 2469 ps |
-| 78 | | | 2507 ps (lock) |
+| offset (tap4 − tap0 − T at the turn to late) | 2.9 ps | 3.0 ps | 2.6 ps |
+| late window (turn back to early) | 1226 ps | 1171 ps | 1225 ps |
+| decisions invalid at the retiming edge, ±0.01 to ±0.1 ps | 0 of 8 | 0 of 8 | 0 of 8 |
+| slowest of those decisions, from the reference edge | 348 ps | 447 ps | 332 ps |
+| wrong decisions in a 40-decision pattern, wrong words | 0, 0 | 0, 0 | 0, 0 |
+| latency (newest decision of a word, input cycles before its ck4 edge) | 2 | 2 | 2 |
+| power during the pattern | 83 µW | 73 µW | 94 µW |
 
-The slow corner does not reach one 400 MHz period at any code (row `range_400`); the full sweep of every
-code at every corner (line bench) is not built yet.
+### 8.4 Loop and power
 
-## Closed loop
+The table gives the loop figures of the `model` and `loop` benches.
 
-See the README's results table (`loop` bench, schematic, 400 MHz, three corners). At tt: locked at code
-173/174 from a preset of 161, lock 507 ns into the run, quarter error +0.5 ps (rising) and +0.9 ps
-(falling), dither 3.1 ps peak to peak, power 4.6 mW. At fast: locked at code 78/79, quarter error +2.8 ps, power 4.9 mW. At slow the line cannot
-reach one period: the code runs into the 399 clamp, `fail` rises and the code parks at 368.
-
-## Known shortfalls of this cut
-
-- Power is several times the 1.5 mW row: the specified stage needs about 0.4 pF a node with units of
-  practical length (`docs/failures.md`, "Power").
-- The range across corners is short: the front end's fixed delay leaves the slow corner unable to reach one
-  400 MHz period and the fast corner unable to reach one 200 MHz period.
-- The code bits reach the switches up to 50 ps apart (R11 asks 30 ps).
+| figure | limit | tt | slow | fast |
+|---|---|---|---|---|
+| lock from reset, 200 MHz | ≤ 8 µs | not measured yet | not measured yet | not measured yet |
+| relock 400 to 200 MHz | ≤ 8 µs | not measured yet | not measured yet | not measured yet |
+| relock 200 to 400 MHz | ≤ 8 µs | not measured yet | not measured yet | not measured yet |
+| analog power, 400 MHz | ≤ 1.5 mW | not measured yet | | |
+| random jitter at the slave output, estimate | ≤ 2 ps rms | | not measured yet | |

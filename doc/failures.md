@@ -125,3 +125,43 @@ minutes a run, and the two-run form of the loop bench replaces the single run in
 
 Revision 2 uses unit current sources at `vdd`, a MOS node capacitor, a restoring pair at each cell end and
 the entry pair E. The detector takes `tap0` and `tap4` straight from the cells' restoring pairs.
+
+### 2.1 Phase detector
+
+**2.1.1 The StrongARM regenerated slowly near its flip point (R27).** The first cut's own figures (0.4 ns
+to settle at 1.5 ps of skew, 0.9 ns at 0.1 ps) were read as a regeneration constant near 185 ps. Hand runs
+of the sampler alone (first firing, taps from restoring pairs, NAND latch on its outputs) put the constant
+at about 56 ps at tt and 73 ps at slow: the resolution time grew from 400 to 675 ps at tt between 1 ps and
+0.01 ps from the flip. The rest of the first cut's figure is the input's own passage through the aperture,
+which is not regeneration. Near the flip `en` and `ln` hung together near 0.58 V for about 300 ps, where the
+1 µm and 0.6 µm cross pair carries a few tens of µA against fixed loads (the NAND latch's inputs, the
+precharge drains, its own gates). The NAND latch, tied straight to `en` and `ln`, half-set during the hang
+(`late` rose to 0.81 V and fell back) and fed that back through its input capacitance. The equalising
+device was not the cause: at 4 µm, or with 3 µm bypasses from each internal node to the tail, the constant
+stayed at 57 to 58 ps, and at 0.15 µm the sampler became slower. Without the latch on its outputs the
+constant was 39 ps.
+
+The cross pair is now 2 µm (NMOS) and 1.5 µm (PMOS), and each output drives a small inverter tripping near
+0.4 V into a NOR latch. A side sets the latch only once it has won, so the latch never sees a mid-rail
+level, and an unresolved sampler leaves the last decision in place at a full level. The constant fell to
+37 ps at tt (hand run, same fixture: 383 ps at 1 ps and 551 ps at 0.01 ps). In the `pd` bench (schematic,
+400 MHz, reference high 45 % of the period) the second firing at 0.01, 0.03 and 0.1 ps either side of the
+flip, after a first firing that decided early, decided the right way at tt, slow and fast. In these six
+firings and two more after a late first firing, the latch held a full level at the retiming edge and the
+retiming flop took it. The slowest firing resolved 348 ps (tt), 447 ps (slow) and 332 ps (fast) after
+the reference edge, against 1125 ps to precharge. The first cut's sampler
+in the same bench at slow also held its level there (476 ps at most), so the change removes the half-set
+latch and a third of the constant rather than a failure of those cases. A late decision near the flip
+resolves in a fixed time (299 ps at tt at every distance from 1 ps down to 0.0001 ps, hand run of the `pd`
+deck), because the rising data input ends the race, while an early one slows by about 65 ps a decade
+(283 to 496 ps).
+
+**2.1.2 The pd bench's first small-skew cases decided against their sign.** Its bisection used the first
+firing, which follows the operating point rather than a period of the taps, and its flip differed from
+the second firing's, where the cases were taken. The bisection and the cases now use the second firing
+after a first firing that decided early, and the sign is judged only for cases that follow the same
+history as the bisection.
+
+**2.1.3 An ngspice `compose` list with negative values came out short.** `compose v values 1 -1` reads
+`1 -1` as a subtraction, so the list of case signs had four entries, not eight. The bench lists signs as
+1 and 0.
