@@ -215,24 +215,27 @@ async def lock_from_reset(loop, mhz):
 
 
 async def relock(loop, mhz_from, mhz_to):
-    """Restart set, clock switched, restart cleared: (us from the switch to lock at one
-    period, lol flagged). lol is cleared and read 0 before the switch."""
+    """The datasheet's clock switch, with lol cleared and read 0 before it: (us from the switch
+    to lock at one period, lol flagged by the request)."""
     us, _ = await lock_from_reset(loop, mhz_from)
     if us is None:
         return None, 0
     await loop.cycles(20)
     await loop.write(STATUS, LOL_BIT)
     clear = not (await loop.read(STATUS)) & LOL_BIT
+
+    # restart, switch, restart cleared, lol cleared and read 0, lock
     await loop.write(CONTROL, ENABLE | RESTART)
     status = await loop.read(STATUS)
     flagged = clear and bool(status & LOL_BIT) and not status & 0x01
     t_switch = _now_ns()
     loop.set_mhz(mhz_to)
     await loop.write(CONTROL, ENABLE)
+    await loop.write(STATUS, LOL_BIT)
+    flagged = flagged and not await loop.read(STATUS) & LOL_BIT
     took = await loop.until_lock()
     if took is None or not loop.at_one_period():
         return None, int(flagged)
-    flagged = flagged and bool(await loop.read(STATUS) & LOL_BIT)
     return (_now_ns() - t_switch) * 1e-3, int(flagged)
 
 
