@@ -74,6 +74,7 @@ cw_w3 w3 0 2f
 set num_threads=1
 tran 5p 20p
 setplot const
+let wall0=`date +%s`
 let perv=tran1.v(vp)[0]*1e-9
 let vhh=tran1.v(vh)[0]
 let tstop=0.5e-9+40.6*perv
@@ -151,6 +152,8 @@ echo "chain_errors = $&best"
 echo "chain_latency = $&bestlag"
 echo "words_checked = $&nw"
 echo "pd_power_uw = $&pd_power_uw"
-rusage totaltime
+let wall1=`date +%s`
+let wall_s=wall1-const.wall0
+echo "wall_s = $&wall_s"
 .endc
 .end

@@ -62,6 +62,7 @@ cw_w3 w3 0 2f
 set num_threads=1
 tran 10p 20p
 setplot const
+let wall0=`date +%s`
 let vhh=tran1.v(vh)[0]
 let perv=tran1.v(vp)[0]*1e-9
 let dut=tran1.v(vdt)[0]
@@ -261,6 +262,8 @@ echo "sign_errors = $&sign_errors"
 echo "unresolved = $&unresolved"
 echo "resolve_001_ps = $&resolve_001_ps"
 echo "resolve_max_ps = $&resolve_max_ps"
-rusage totaltime
+let wall1=`date +%s`
+let wall_s=wall1-const.wall0
+echo "wall_s = $&wall_s"
 .endc
 .end
