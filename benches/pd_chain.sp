@@ -5,7 +5,8 @@ pd_chain
 .param per=2.5n duty=0.45
 * tap fixtures
 * The taps come from restoring pairs: tap0 from the entry pair on clk_r, tap4 from C4's pair on stage B's
-* ramp. Each tap also drives a cell input (stage A of C1, or L).
+* ramp. Each tap also drives a cell input (stage A of C1, or L). The sizes are copies of the pair and of
+* stage A's input pair in the cell's first revision-2 sizing and must follow the cell.
 .subckt tap_pair a y vdd vss
 xn1 m a vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 xp1 m a vdd vdd sg13_lv_pmos w=10u l=0.13u ng=4
