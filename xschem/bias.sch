@@ -16,7 +16,7 @@ C {lab_pin.sym} 20 30 0 1 {name=l2 lab=vbp}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=vbp}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
 T {24 units of the stage's unit source} 60 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=R1 w=0.5u l=135u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=R1 w=0.5u l=158u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 170 0 1 {name=l5 lab=vbp}
 C {lab_pin.sym} 0 230 0 1 {name=l6 lab=vss}
 T {rppd: spreads far less than rhigh over corners and temperature} 60 190 0 0 0.2 0.2 {}

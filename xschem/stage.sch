@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {------------------------------------------------------------------------------------------------} -400 -1000 0 0 0.25 0.25 {}
-T {stage.sch  Tuned stage: unit sources, switches, MP1, MN1} -400 -980 0 0 0.25 0.25 {}
+T {stage.sch  Tuned stage B: unit sources, switches, MP1, MN1} -400 -980 0 0 0.25 0.25 {}
 T {------------------------------------------------------------------------------------------------} -400 -960 0 0 0.25 0.25 {}
 C {ipin.sym} -400 -900 0 0 {name=p1 lab=in}
 C {opin.sym} -400 -860 0 0 {name=p2 lab=out}
@@ -24,9 +24,9 @@ C {iopin.sym} -400 -380 0 0 {name=p14 lab=vdd}
 C {iopin.sym} -400 -340 0 0 {name=p15 lab=vss}
 T {g0..g8 active low; vbp from the bias} -400 -460 0 0 0.2 0.2 {}
 T {unit sources: 0.15u/1.5u, at most 16 units an instance} 0 -260 0 0 0.25 0.25 {}
-T {Long L keeps the unit in saturation near 0.36 uA (tt) with little channel-length modulation;} 0 -230 0 0 0.2 0.2 {}
+T {Long L keeps the unit in saturation near 0.3 uA (tt) with little channel-length modulation;} 0 -230 0 0 0.2 0.2 {}
 T {the kit draws one W and L error an instance, so weights are split into instances (mismatch).} 0 -210 0 0 0.2 0.2 {}
-T {switches: 0.15u x weight, minimum L} 0 240 0 0 0.25 0.25 {}
+T {switches: 0.1u x weight, minimum L} 0 240 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MU0_0 l=1.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 20 30 0 1 {name=l2 lab=s0}
@@ -45,7 +45,7 @@ C {lab_pin.sym} 140 30 0 1 {name=l10 lab=s1}
 C {lab_pin.sym} 100 0 0 0 {name=l11 lab=vbp}
 C {lab_pin.sym} 140 0 0 1 {name=l12 lab=vdd}
 T {2} 100 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 120 150 0 0 {name=MS1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 120 150 0 0 {name=MS1 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 140 120 0 1 {name=l13 lab=s1}
 C {lab_pin.sym} 140 180 0 1 {name=l14 lab=y}
 C {lab_pin.sym} 100 150 0 0 {name=l15 lab=g1}
@@ -57,7 +57,7 @@ C {lab_pin.sym} 260 30 0 1 {name=l18 lab=s2}
 C {lab_pin.sym} 220 0 0 0 {name=l19 lab=vbp}
 C {lab_pin.sym} 260 0 0 1 {name=l20 lab=vdd}
 T {4} 220 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 150 0 0 {name=MS2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 150 0 0 {name=MS2 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 260 120 0 1 {name=l21 lab=s2}
 C {lab_pin.sym} 260 180 0 1 {name=l22 lab=y}
 C {lab_pin.sym} 220 150 0 0 {name=l23 lab=g2}
@@ -69,7 +69,7 @@ C {lab_pin.sym} 380 30 0 1 {name=l26 lab=s3}
 C {lab_pin.sym} 340 0 0 0 {name=l27 lab=vbp}
 C {lab_pin.sym} 380 0 0 1 {name=l28 lab=vdd}
 T {8} 340 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 150 0 0 {name=MS3 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 150 0 0 {name=MS3 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 120 0 1 {name=l29 lab=s3}
 C {lab_pin.sym} 380 180 0 1 {name=l30 lab=y}
 C {lab_pin.sym} 340 150 0 0 {name=l31 lab=g3}
@@ -81,7 +81,7 @@ C {lab_pin.sym} 500 30 0 1 {name=l34 lab=s4}
 C {lab_pin.sym} 460 0 0 0 {name=l35 lab=vbp}
 C {lab_pin.sym} 500 0 0 1 {name=l36 lab=vdd}
 T {16} 460 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 150 0 0 {name=MS4 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 150 0 0 {name=MS4 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 500 120 0 1 {name=l37 lab=s4}
 C {lab_pin.sym} 500 180 0 1 {name=l38 lab=y}
 C {lab_pin.sym} 460 150 0 0 {name=l39 lab=g4}
@@ -99,7 +99,7 @@ C {lab_pin.sym} 740 30 0 1 {name=l46 lab=s5}
 C {lab_pin.sym} 700 0 0 0 {name=l47 lab=vbp}
 C {lab_pin.sym} 740 0 0 1 {name=l48 lab=vdd}
 T {16} 700 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 660 150 0 0 {name=MS5 l=0.13u w=4.8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 150 0 0 {name=MS5 l=0.13u w=3.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 680 120 0 1 {name=l49 lab=s5}
 C {lab_pin.sym} 680 180 0 1 {name=l50 lab=y}
 C {lab_pin.sym} 640 150 0 0 {name=l51 lab=g5}
@@ -123,7 +123,7 @@ C {lab_pin.sym} 1100 30 0 1 {name=l62 lab=s6}
 C {lab_pin.sym} 1060 0 0 0 {name=l63 lab=vbp}
 C {lab_pin.sym} 1100 0 0 1 {name=l64 lab=vdd}
 T {16} 1060 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 150 0 0 {name=MS6 l=0.13u w=7.2u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 150 0 0 {name=MS6 l=0.13u w=4.8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 120 0 1 {name=l65 lab=s6}
 C {lab_pin.sym} 980 180 0 1 {name=l66 lab=y}
 C {lab_pin.sym} 940 150 0 0 {name=l67 lab=g6}
@@ -165,7 +165,7 @@ C {lab_pin.sym} 1820 30 0 1 {name=l90 lab=s7}
 C {lab_pin.sym} 1780 0 0 0 {name=l91 lab=vbp}
 C {lab_pin.sym} 1820 0 0 1 {name=l92 lab=vdd}
 T {16} 1780 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 150 0 0 {name=MS7 l=0.13u w=14.4u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 150 0 0 {name=MS7 l=0.13u w=9.6u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 120 0 1 {name=l93 lab=s7}
 C {lab_pin.sym} 1520 180 0 1 {name=l94 lab=y}
 C {lab_pin.sym} 1480 150 0 0 {name=l95 lab=g7}
@@ -243,36 +243,36 @@ C {lab_pin.sym} 3260 30 0 1 {name=l142 lab=s8}
 C {lab_pin.sym} 3220 0 0 0 {name=l143 lab=vbp}
 C {lab_pin.sym} 3260 0 0 1 {name=l144 lab=vdd}
 T {16} 3220 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2580 150 0 0 {name=MS8 l=0.13u w=28.8u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2580 150 0 0 {name=MS8 l=0.13u w=19.2u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2600 120 0 1 {name=l145 lab=s8}
 C {lab_pin.sym} 2600 180 0 1 {name=l146 lab=y}
 C {lab_pin.sym} 2560 150 0 0 {name=l147 lab=g8}
 C {lab_pin.sym} 2600 150 0 1 {name=l148 lab=vdd}
 T {weight 192} 1920 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MP1 l=0.13u w=8u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MP1 l=0.13u w=5.3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l149 lab=y}
 C {lab_pin.sym} 20 430 0 1 {name=l150 lab=out}
 C {lab_pin.sym} -20 400 0 0 {name=l151 lab=in}
 C {lab_pin.sym} 20 400 0 1 {name=l152 lab=vdd}
 T {MP1: passes N=399 (about 150 uA at ff) with a few mV drop} 60 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MN1 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MN1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l153 lab=out}
 C {lab_pin.sym} 20 630 0 1 {name=l154 lab=vss}
 C {lab_pin.sym} -20 600 0 0 {name=l155 lab=in}
 C {lab_pin.sym} 20 600 0 1 {name=l156 lab=vss}
-T {MN1: sharp fall, beats the starved current at a low trip point} 60 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 400 0 0 {name=MPC l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MN1: sharp fall once the ramp passes the trip point} 60 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 400 0 0 {name=MPC l=0.13u w=2.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 370 0 1 {name=l157 lab=vdd}
 C {lab_pin.sym} 720 430 0 1 {name=l158 lab=y}
 C {lab_pin.sym} 680 400 0 0 {name=l159 lab=nx}
 C {lab_pin.sym} 720 400 0 1 {name=l160 lab=vdd}
 T {completion: y and out to the rail once the next stage has switched} 760 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 600 0 0 {name=MC l=2u w=4.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 600 0 0 {name=MC l=2u w=2.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 570 0 1 {name=l161 lab=vdd}
 C {lab_pin.sym} 720 630 0 1 {name=l162 lab=vdd}
 C {lab_pin.sym} 680 600 0 0 {name=l163 lab=out}
 C {lab_pin.sym} 720 600 0 1 {name=l164 lab=vdd}
-T {node capacitor, tracks the devices; at least 3x y} 760 590 0 0 0.2 0.2 {}
+T {node capacitor: a MOS gate, tracks the devices over the corners} 760 590 0 0 0.2 0.2 {}
 C {capa.sym} 1400 400 0 0 {name=cw_y m=1 value=2f}
 C {lab_pin.sym} 1400 370 0 1 {name=l165 lab=y}
 C {lab_pin.sym} 1400 430 0 1 {name=l166 lab=vss}

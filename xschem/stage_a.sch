@@ -1,0 +1,283 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {------------------------------------------------------------------------------------------------} -400 -1000 0 0 0.25 0.25 {}
+T {stage_a.sch  Tuned stage A: stage B with a smaller MN1} -400 -980 0 0 0.25 0.25 {}
+T {------------------------------------------------------------------------------------------------} -400 -960 0 0 0.25 0.25 {}
+C {ipin.sym} -400 -900 0 0 {name=p1 lab=in}
+C {opin.sym} -400 -860 0 0 {name=p2 lab=out}
+C {ipin.sym} -400 -820 0 0 {name=p3 lab=nx}
+C {ipin.sym} -400 -780 0 0 {name=p4 lab=g0}
+C {ipin.sym} -400 -740 0 0 {name=p5 lab=g1}
+C {ipin.sym} -400 -700 0 0 {name=p6 lab=g2}
+C {ipin.sym} -400 -660 0 0 {name=p7 lab=g3}
+C {ipin.sym} -400 -620 0 0 {name=p8 lab=g4}
+C {ipin.sym} -400 -580 0 0 {name=p9 lab=g5}
+C {ipin.sym} -400 -540 0 0 {name=p10 lab=g6}
+C {ipin.sym} -400 -500 0 0 {name=p11 lab=g7}
+C {ipin.sym} -400 -460 0 0 {name=p12 lab=g8}
+C {ipin.sym} -400 -420 0 0 {name=p13 lab=vbp}
+C {iopin.sym} -400 -380 0 0 {name=p14 lab=vdd}
+C {iopin.sym} -400 -340 0 0 {name=p15 lab=vss}
+T {g0..g8 active low; vbp from the bias} -400 -460 0 0 0.2 0.2 {}
+T {unit sources: 0.15u/1.5u, at most 16 units an instance} 0 -260 0 0 0.25 0.25 {}
+T {Long L keeps the unit in saturation near 0.3 uA (tt) with little channel-length modulation;} 0 -230 0 0 0.2 0.2 {}
+T {the kit draws one W and L error an instance, so weights are split into instances (mismatch).} 0 -210 0 0 0.2 0.2 {}
+T {switches: 0.1u x weight, minimum L} 0 240 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MU0_0 l=1.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
+C {lab_pin.sym} 20 30 0 1 {name=l2 lab=s0}
+C {lab_pin.sym} -20 0 0 0 {name=l3 lab=vbp}
+C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
+T {1} -20 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 150 0 0 {name=MS0 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 120 0 1 {name=l5 lab=s0}
+C {lab_pin.sym} 20 180 0 1 {name=l6 lab=y}
+C {lab_pin.sym} -20 150 0 0 {name=l7 lab=g0}
+C {lab_pin.sym} 20 150 0 1 {name=l8 lab=vdd}
+T {weight 1} 0 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 120 0 0 0 {name=MU1_0 l=1.5u w=0.15u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 140 -30 0 1 {name=l9 lab=vdd}
+C {lab_pin.sym} 140 30 0 1 {name=l10 lab=s1}
+C {lab_pin.sym} 100 0 0 0 {name=l11 lab=vbp}
+C {lab_pin.sym} 140 0 0 1 {name=l12 lab=vdd}
+T {2} 100 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 120 150 0 0 {name=MS1 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 140 120 0 1 {name=l13 lab=s1}
+C {lab_pin.sym} 140 180 0 1 {name=l14 lab=y}
+C {lab_pin.sym} 100 150 0 0 {name=l15 lab=g1}
+C {lab_pin.sym} 140 150 0 1 {name=l16 lab=vdd}
+T {weight 2} 120 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 0 0 0 {name=MU2_0 l=1.5u w=0.15u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 260 -30 0 1 {name=l17 lab=vdd}
+C {lab_pin.sym} 260 30 0 1 {name=l18 lab=s2}
+C {lab_pin.sym} 220 0 0 0 {name=l19 lab=vbp}
+C {lab_pin.sym} 260 0 0 1 {name=l20 lab=vdd}
+T {4} 220 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 150 0 0 {name=MS2 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 260 120 0 1 {name=l21 lab=s2}
+C {lab_pin.sym} 260 180 0 1 {name=l22 lab=y}
+C {lab_pin.sym} 220 150 0 0 {name=l23 lab=g2}
+C {lab_pin.sym} 260 150 0 1 {name=l24 lab=vdd}
+T {weight 4} 240 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 0 0 0 {name=MU3_0 l=1.5u w=0.15u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 -30 0 1 {name=l25 lab=vdd}
+C {lab_pin.sym} 380 30 0 1 {name=l26 lab=s3}
+C {lab_pin.sym} 340 0 0 0 {name=l27 lab=vbp}
+C {lab_pin.sym} 380 0 0 1 {name=l28 lab=vdd}
+T {8} 340 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 150 0 0 {name=MS3 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 120 0 1 {name=l29 lab=s3}
+C {lab_pin.sym} 380 180 0 1 {name=l30 lab=y}
+C {lab_pin.sym} 340 150 0 0 {name=l31 lab=g3}
+C {lab_pin.sym} 380 150 0 1 {name=l32 lab=vdd}
+T {weight 8} 360 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 0 0 0 {name=MU4_0 l=1.5u w=0.15u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 500 -30 0 1 {name=l33 lab=vdd}
+C {lab_pin.sym} 500 30 0 1 {name=l34 lab=s4}
+C {lab_pin.sym} 460 0 0 0 {name=l35 lab=vbp}
+C {lab_pin.sym} 500 0 0 1 {name=l36 lab=vdd}
+T {16} 460 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 150 0 0 {name=MS4 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 500 120 0 1 {name=l37 lab=s4}
+C {lab_pin.sym} 500 180 0 1 {name=l38 lab=y}
+C {lab_pin.sym} 460 150 0 0 {name=l39 lab=g4}
+C {lab_pin.sym} 500 150 0 1 {name=l40 lab=vdd}
+T {weight 16} 480 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MU5_0 l=1.5u w=0.15u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 -30 0 1 {name=l41 lab=vdd}
+C {lab_pin.sym} 620 30 0 1 {name=l42 lab=s5}
+C {lab_pin.sym} 580 0 0 0 {name=l43 lab=vbp}
+C {lab_pin.sym} 620 0 0 1 {name=l44 lab=vdd}
+T {16} 580 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 0 0 0 {name=MU5_1 l=1.5u w=0.15u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 -30 0 1 {name=l45 lab=vdd}
+C {lab_pin.sym} 740 30 0 1 {name=l46 lab=s5}
+C {lab_pin.sym} 700 0 0 0 {name=l47 lab=vbp}
+C {lab_pin.sym} 740 0 0 1 {name=l48 lab=vdd}
+T {16} 700 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 150 0 0 {name=MS5 l=0.13u w=3.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 680 120 0 1 {name=l49 lab=s5}
+C {lab_pin.sym} 680 180 0 1 {name=l50 lab=y}
+C {lab_pin.sym} 640 150 0 0 {name=l51 lab=g5}
+C {lab_pin.sym} 680 150 0 1 {name=l52 lab=vdd}
+T {weight 32} 600 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 0 0 0 {name=MU6_0 l=1.5u w=0.15u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 -30 0 1 {name=l53 lab=vdd}
+C {lab_pin.sym} 860 30 0 1 {name=l54 lab=s6}
+C {lab_pin.sym} 820 0 0 0 {name=l55 lab=vbp}
+C {lab_pin.sym} 860 0 0 1 {name=l56 lab=vdd}
+T {16} 820 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 0 0 0 {name=MU6_1 l=1.5u w=0.15u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 -30 0 1 {name=l57 lab=vdd}
+C {lab_pin.sym} 980 30 0 1 {name=l58 lab=s6}
+C {lab_pin.sym} 940 0 0 0 {name=l59 lab=vbp}
+C {lab_pin.sym} 980 0 0 1 {name=l60 lab=vdd}
+T {16} 940 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 0 0 0 {name=MU6_2 l=1.5u w=0.15u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1100 -30 0 1 {name=l61 lab=vdd}
+C {lab_pin.sym} 1100 30 0 1 {name=l62 lab=s6}
+C {lab_pin.sym} 1060 0 0 0 {name=l63 lab=vbp}
+C {lab_pin.sym} 1100 0 0 1 {name=l64 lab=vdd}
+T {16} 1060 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 150 0 0 {name=MS6 l=0.13u w=4.8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 120 0 1 {name=l65 lab=s6}
+C {lab_pin.sym} 980 180 0 1 {name=l66 lab=y}
+C {lab_pin.sym} 940 150 0 0 {name=l67 lab=g6}
+C {lab_pin.sym} 980 150 0 1 {name=l68 lab=vdd}
+T {weight 48} 840 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MU7_0 l=1.5u w=0.15u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 1 {name=l69 lab=vdd}
+C {lab_pin.sym} 1220 30 0 1 {name=l70 lab=s7}
+C {lab_pin.sym} 1180 0 0 0 {name=l71 lab=vbp}
+C {lab_pin.sym} 1220 0 0 1 {name=l72 lab=vdd}
+T {16} 1180 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1320 0 0 0 {name=MU7_1 l=1.5u w=0.15u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1340 -30 0 1 {name=l73 lab=vdd}
+C {lab_pin.sym} 1340 30 0 1 {name=l74 lab=s7}
+C {lab_pin.sym} 1300 0 0 0 {name=l75 lab=vbp}
+C {lab_pin.sym} 1340 0 0 1 {name=l76 lab=vdd}
+T {16} 1300 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 0 0 0 {name=MU7_2 l=1.5u w=0.15u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1460 -30 0 1 {name=l77 lab=vdd}
+C {lab_pin.sym} 1460 30 0 1 {name=l78 lab=s7}
+C {lab_pin.sym} 1420 0 0 0 {name=l79 lab=vbp}
+C {lab_pin.sym} 1460 0 0 1 {name=l80 lab=vdd}
+T {16} 1420 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 0 0 0 {name=MU7_3 l=1.5u w=0.15u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 -30 0 1 {name=l81 lab=vdd}
+C {lab_pin.sym} 1580 30 0 1 {name=l82 lab=s7}
+C {lab_pin.sym} 1540 0 0 0 {name=l83 lab=vbp}
+C {lab_pin.sym} 1580 0 0 1 {name=l84 lab=vdd}
+T {16} 1540 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 0 0 0 {name=MU7_4 l=1.5u w=0.15u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 -30 0 1 {name=l85 lab=vdd}
+C {lab_pin.sym} 1700 30 0 1 {name=l86 lab=s7}
+C {lab_pin.sym} 1660 0 0 0 {name=l87 lab=vbp}
+C {lab_pin.sym} 1700 0 0 1 {name=l88 lab=vdd}
+T {16} 1660 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=MU7_5 l=1.5u w=0.15u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 -30 0 1 {name=l89 lab=vdd}
+C {lab_pin.sym} 1820 30 0 1 {name=l90 lab=s7}
+C {lab_pin.sym} 1780 0 0 0 {name=l91 lab=vbp}
+C {lab_pin.sym} 1820 0 0 1 {name=l92 lab=vdd}
+T {16} 1780 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 150 0 0 {name=MS7 l=0.13u w=9.6u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 120 0 1 {name=l93 lab=s7}
+C {lab_pin.sym} 1520 180 0 1 {name=l94 lab=y}
+C {lab_pin.sym} 1480 150 0 0 {name=l95 lab=g7}
+C {lab_pin.sym} 1520 150 0 1 {name=l96 lab=vdd}
+T {weight 96} 1200 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 0 0 0 {name=MU8_0 l=1.5u w=0.15u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1940 -30 0 1 {name=l97 lab=vdd}
+C {lab_pin.sym} 1940 30 0 1 {name=l98 lab=s8}
+C {lab_pin.sym} 1900 0 0 0 {name=l99 lab=vbp}
+C {lab_pin.sym} 1940 0 0 1 {name=l100 lab=vdd}
+T {16} 1900 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2040 0 0 0 {name=MU8_1 l=1.5u w=0.15u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2060 -30 0 1 {name=l101 lab=vdd}
+C {lab_pin.sym} 2060 30 0 1 {name=l102 lab=s8}
+C {lab_pin.sym} 2020 0 0 0 {name=l103 lab=vbp}
+C {lab_pin.sym} 2060 0 0 1 {name=l104 lab=vdd}
+T {16} 2020 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2160 0 0 0 {name=MU8_2 l=1.5u w=0.15u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2180 -30 0 1 {name=l105 lab=vdd}
+C {lab_pin.sym} 2180 30 0 1 {name=l106 lab=s8}
+C {lab_pin.sym} 2140 0 0 0 {name=l107 lab=vbp}
+C {lab_pin.sym} 2180 0 0 1 {name=l108 lab=vdd}
+T {16} 2140 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2280 0 0 0 {name=MU8_3 l=1.5u w=0.15u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2300 -30 0 1 {name=l109 lab=vdd}
+C {lab_pin.sym} 2300 30 0 1 {name=l110 lab=s8}
+C {lab_pin.sym} 2260 0 0 0 {name=l111 lab=vbp}
+C {lab_pin.sym} 2300 0 0 1 {name=l112 lab=vdd}
+T {16} 2260 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=MU8_4 l=1.5u w=0.15u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 -30 0 1 {name=l113 lab=vdd}
+C {lab_pin.sym} 2420 30 0 1 {name=l114 lab=s8}
+C {lab_pin.sym} 2380 0 0 0 {name=l115 lab=vbp}
+C {lab_pin.sym} 2420 0 0 1 {name=l116 lab=vdd}
+T {16} 2380 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2520 0 0 0 {name=MU8_5 l=1.5u w=0.15u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2540 -30 0 1 {name=l117 lab=vdd}
+C {lab_pin.sym} 2540 30 0 1 {name=l118 lab=s8}
+C {lab_pin.sym} 2500 0 0 0 {name=l119 lab=vbp}
+C {lab_pin.sym} 2540 0 0 1 {name=l120 lab=vdd}
+T {16} 2500 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2640 0 0 0 {name=MU8_6 l=1.5u w=0.15u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2660 -30 0 1 {name=l121 lab=vdd}
+C {lab_pin.sym} 2660 30 0 1 {name=l122 lab=s8}
+C {lab_pin.sym} 2620 0 0 0 {name=l123 lab=vbp}
+C {lab_pin.sym} 2660 0 0 1 {name=l124 lab=vdd}
+T {16} 2620 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2760 0 0 0 {name=MU8_7 l=1.5u w=0.15u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2780 -30 0 1 {name=l125 lab=vdd}
+C {lab_pin.sym} 2780 30 0 1 {name=l126 lab=s8}
+C {lab_pin.sym} 2740 0 0 0 {name=l127 lab=vbp}
+C {lab_pin.sym} 2780 0 0 1 {name=l128 lab=vdd}
+T {16} 2740 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2880 0 0 0 {name=MU8_8 l=1.5u w=0.15u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2900 -30 0 1 {name=l129 lab=vdd}
+C {lab_pin.sym} 2900 30 0 1 {name=l130 lab=s8}
+C {lab_pin.sym} 2860 0 0 0 {name=l131 lab=vbp}
+C {lab_pin.sym} 2900 0 0 1 {name=l132 lab=vdd}
+T {16} 2860 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 0 0 0 {name=MU8_9 l=1.5u w=0.15u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 -30 0 1 {name=l133 lab=vdd}
+C {lab_pin.sym} 3020 30 0 1 {name=l134 lab=s8}
+C {lab_pin.sym} 2980 0 0 0 {name=l135 lab=vbp}
+C {lab_pin.sym} 3020 0 0 1 {name=l136 lab=vdd}
+T {16} 2980 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3120 0 0 0 {name=MU8_10 l=1.5u w=0.15u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3140 -30 0 1 {name=l137 lab=vdd}
+C {lab_pin.sym} 3140 30 0 1 {name=l138 lab=s8}
+C {lab_pin.sym} 3100 0 0 0 {name=l139 lab=vbp}
+C {lab_pin.sym} 3140 0 0 1 {name=l140 lab=vdd}
+T {16} 3100 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3240 0 0 0 {name=MU8_11 l=1.5u w=0.15u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3260 -30 0 1 {name=l141 lab=vdd}
+C {lab_pin.sym} 3260 30 0 1 {name=l142 lab=s8}
+C {lab_pin.sym} 3220 0 0 0 {name=l143 lab=vbp}
+C {lab_pin.sym} 3260 0 0 1 {name=l144 lab=vdd}
+T {16} 3220 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2580 150 0 0 {name=MS8 l=0.13u w=19.2u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2600 120 0 1 {name=l145 lab=s8}
+C {lab_pin.sym} 2600 180 0 1 {name=l146 lab=y}
+C {lab_pin.sym} 2560 150 0 0 {name=l147 lab=g8}
+C {lab_pin.sym} 2600 150 0 1 {name=l148 lab=vdd}
+T {weight 192} 1920 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MP1 l=0.13u w=5.3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 370 0 1 {name=l149 lab=y}
+C {lab_pin.sym} 20 430 0 1 {name=l150 lab=out}
+C {lab_pin.sym} -20 400 0 0 {name=l151 lab=in}
+C {lab_pin.sym} 20 400 0 1 {name=l152 lab=vdd}
+T {MP1: passes N=399 (about 150 uA at ff) with a few mV drop} 60 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MN1 l=0.13u w=1.65u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 570 0 1 {name=l153 lab=out}
+C {lab_pin.sym} 20 630 0 1 {name=l154 lab=vss}
+C {lab_pin.sym} -20 600 0 0 {name=l155 lab=in}
+C {lab_pin.sym} 20 600 0 1 {name=l156 lab=vss}
+T {MN1 smaller than stage B's: its slower fall adds to the rising edge what B's lag adds to the falling one} 60 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 400 0 0 {name=MPC l=0.13u w=2.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 370 0 1 {name=l157 lab=vdd}
+C {lab_pin.sym} 720 430 0 1 {name=l158 lab=y}
+C {lab_pin.sym} 680 400 0 0 {name=l159 lab=nx}
+C {lab_pin.sym} 720 400 0 1 {name=l160 lab=vdd}
+T {completion: y and out to the rail once the next stage has switched} 760 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 600 0 0 {name=MC l=2u w=2.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 570 0 1 {name=l161 lab=vdd}
+C {lab_pin.sym} 720 630 0 1 {name=l162 lab=vdd}
+C {lab_pin.sym} 680 600 0 0 {name=l163 lab=out}
+C {lab_pin.sym} 720 600 0 1 {name=l164 lab=vdd}
+T {node capacitor: a MOS gate, tracks the devices over the corners} 760 590 0 0 0.2 0.2 {}
+C {capa.sym} 1400 400 0 0 {name=cw_y m=1 value=2f}
+C {lab_pin.sym} 1400 370 0 1 {name=l165 lab=y}
+C {lab_pin.sym} 1400 430 0 1 {name=l166 lab=vss}
+T {y rail} 1460 390 0 0 0.2 0.2 {}
+C {capa.sym} 1400 600 0 0 {name=cw_out m=1 value=5f}
+C {lab_pin.sym} 1400 570 0 1 {name=l167 lab=out}
+C {lab_pin.sym} 1400 630 0 1 {name=l168 lab=vss}
+T {out wire} 1460 590 0 0 0.2 0.2 {}
