@@ -213,8 +213,8 @@ class LineBench:
     """Transistor decks of the master line at one corner: rx, master, pd on the taps.
 
     A deck runs a list of segments, one code each, clocked at the segment's period. The code bits change
-    at the segment's first clock edge and a ck4 pulse half a period later loads them into the master's
-    register; tap0 edges MEASURE_FIRST..MEASURE_LAST of the segment are measured, the later ones are
+    at the segment's first clock edge and a ck4 pulse from the bench half a period later loads them into
+    the master's register (the divider is not simulated); tap0 edges MEASURE_FIRST..MEASURE_LAST of the segment are measured, the later ones are
     spare so that no measured edge meets the next code."""
 
     def __init__(self, header, netlist, vdd, run_dir, jobs=2, log=None):
@@ -311,7 +311,9 @@ wrdata run.wrdata {' '.join(f'v({p})' for p in probes)}
             try:
                 delay = steady_delay(edges, period, t_from, t_to)
             except FitError as e:
-                raise FitError(f"{tag}, N={n} at {period * 1e12:.1f} ps: {e}") from e
+                self.log(f"{tag}: N={n} at period {period * 1e12:.1f} ps: {e}")
+                out.append((n, period, None))
+                continue
             self.log(f"{tag}: N={n} {delay * 1e12:.1f} ps at period {period * 1e12:.1f} ps "
                      f"({(delay / period - 1) * 100:+.1f} %)")
             out.append((n, period, delay))
@@ -326,21 +328,29 @@ wrdata run.wrdata {' '.join(f'v({p})' for p in probes)}
         """Codes clocked near their own one-period rate, predicted from measured points (or guess);
         those that land off by more than RATE_TOLERANCE run again at their measured delay."""
         todo = [(n, guess(n) if guess else predict(points, n)) for n in codes]
-        for attempt in range(3):
+        for attempt in range(4):
             if not todo:
                 return points
-            results = self.pool(split_groups(todo, self.jobs))
-            todo = []
-            for n, period, delay in results:
-                if abs(delay / period - 1) <= RATE_TOLERANCE:
-                    points[n] = delay
-                else:
-                    todo.append((n, delay))
-        raise FitError(f"no rate near one period after three decks for N = {[n for n, _ in todo]}")
+            todo = self.settle(todo, points, RATE_TOLERANCE)
+        raise FitError(f"no rate near one period after four decks for N = {[n for n, _ in todo]}")
+
+    def settle(self, todo, points, tolerance):
+        """One round of decks: codes within tolerance of their rate go to points, the rest are returned
+        with the rate to try next. A code whose edges could not be followed (a line far longer than its
+        period) is tried at twice the period."""
+        again = []
+        for n, period, delay in self.pool(split_groups(todo, self.jobs)):
+            if delay is None:
+                again.append((n, 2 * period))
+            elif abs(delay / period - 1) <= tolerance:
+                points[n] = delay
+            else:
+                again.append((n, delay))
+        return again
 
     # ---- detector on real taps --------------------------------------------------------------------
 
-    def chirp(self, n, p_from, p_to, cycles, name):
+    def chirp(self, n, p_from, p_to, cycles, name, least=None):
         """Code n clocked with a period moving from p_from to p_to over `cycles` cycles; for each tap0 edge
         the skew tap4 - next tap0 at the detector's inputs and the decision that edge's firing leaves in
         the SR latch. Returns [(skew_s, late)]."""
@@ -377,7 +387,7 @@ wrdata run.wrdata {' '.join(f'v({p})' for p in probes)}
             skew = t4 - fire
             late = int(np.interp(t0[k + 2] - 0.05 * max(periods), d["time"], d["xpd.late"]) > mid)
             runs.append((skew, late))
-        if len(runs) < cycles // 2:
+        if len(runs) < (least or cycles // 2):
             raise FitError(f"{tag}: {len(runs)} detector firings measured of {cycles}")
         for s, l in runs:
             self.log(f"{tag}: skew {s * 1e12:+8.2f} ps  {'late' if l else 'early'}")
@@ -399,7 +409,7 @@ wrdata run.wrdata {' '.join(f'v({p})' for p in probes)}
 
         A line clocked that fast may stop carrying edges before the reading turns: the largest skew read
         late is then returned as a lower bound, with its half-width zero."""
-        runs = self.chirp(n, delay / 1.3, delay / 1.9, CHIRP_CYCLES, "pdwin")
+        runs = self.chirp(n, delay / 1.2, delay / 1.9, CHIRP_CYCLES, "pdwin", least=6)
         try:
             return bracket_flip(runs) + ("flip",)
         except FitError:
@@ -413,7 +423,7 @@ wrdata run.wrdata {' '.join(f'v({p})' for p in probes)}
         """Offset and late window of the transistor detector on the master's taps near period.
 
         Offset: the code whose line is nearest one period, its clock swept slowly across that delay.
-        Window: the code whose line is nearest 1.55 periods, clocked from about 1.2 periods down, where the
+        Window: the code whose line is nearest 1.55 periods, clocked from about 1.3 periods down, where the
         reading turns back to early once tap4 rises a whole low time of tap4 after tap0."""
         ks = sorted(points)
         n_off = min(ks, key=lambda k: abs(points[k] - period))
@@ -451,9 +461,13 @@ def measure_line(header, netlist, vdd, run_dir, codes, jobs=2, log=None):
 def bench_line(bench, codes):
     # The anchors run at a guessed rate and serve only to predict the others' rates; the line's delay moves
     # little with the rate near one period, so the prediction lands within a few percent.
-    rough = bench.pool(split_groups([(n, GUESS_NS_UNITS * 1e-9 / n) for n in ANCHORS], bench.jobs))
-    rough = {n: delay for n, _, delay in rough}
-    return bench.sweep(sorted(set(codes) | set(ANCHORS)), {}, guess=lambda n: predict(rough, n))
+    rough = {}
+    todo = [(n, GUESS_NS_UNITS * 1e-9 / n) for n in ANCHORS]
+    for attempt in range(3):
+        todo = bench.settle(todo, rough, math.inf)
+        if not todo:
+            return bench.sweep(sorted(set(codes) | set(ANCHORS)), {}, guess=lambda n: predict(rough, n))
+    raise FitError(f"the line's edges could not be followed at N = {[n for n, _ in todo]}")
 
 
 def table_codes(points, count):
