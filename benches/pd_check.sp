@@ -189,7 +189,7 @@ while j lt 8
   tran 5p $&const.tstop3
   let t0=const.tbv+0.5*const.perv
   meas tran tr when v(ref)=$&const.vhh rise=1 from=$&t0
-  let tf=tr+const.dut*const.perv
+  let tf=tr+0.97*const.dut*const.perv
   meas tran ve find v(xpd.en) at=$&tf
   meas tran vl find v(xpd.ln) at=$&tf
   let islate=vl lt ve
