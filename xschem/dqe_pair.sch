@@ -12,23 +12,29 @@ C {opin.sym} -400 -860 0 0 {name=p2 lab=mid}
 C {opin.sym} -400 -820 0 0 {name=p3 lab=out}
 C {iopin.sym} -400 -780 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -400 -740 0 0 {name=p5 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
-C {lab_pin.sym} 20 30 0 1 {name=l2 lab=mid}
-C {lab_pin.sym} -20 0 0 0 {name=l3 lab=in}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MN1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 170 0 1 {name=l5 lab=mid}
-C {lab_pin.sym} 20 230 0 1 {name=l6 lab=vss}
-C {lab_pin.sym} -20 200 0 0 {name=l7 lab=in}
-C {lab_pin.sym} 20 200 0 1 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MP2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 -30 0 1 {name=l9 lab=vdd}
-C {lab_pin.sym} 320 30 0 1 {name=l10 lab=out}
-C {lab_pin.sym} 280 0 0 0 {name=l11 lab=mid}
-C {lab_pin.sym} 320 0 0 1 {name=l12 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=MN2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 170 0 1 {name=l13 lab=out}
-C {lab_pin.sym} 320 230 0 1 {name=l14 lab=vss}
-C {lab_pin.sym} 280 200 0 0 {name=l15 lab=mid}
-C {lab_pin.sym} 320 200 0 1 {name=l16 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MPS l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -230 0 1 {name=l1 lab=vdd}
+C {lab_pin.sym} 20 -170 0 1 {name=l2 lab=t}
+C {lab_pin.sym} -20 -200 0 0 {name=l3 lab=vss}
+C {lab_pin.sym} 20 -200 0 1 {name=l4 lab=vdd}
+T {E's devices at about an eighth} 60 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1 l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=l5 lab=t}
+C {lab_pin.sym} 20 30 0 1 {name=l6 lab=mid}
+C {lab_pin.sym} -20 0 0 0 {name=l7 lab=in}
+C {lab_pin.sym} 20 0 0 1 {name=l8 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 170 0 1 {name=l9 lab=mid}
+C {lab_pin.sym} 20 230 0 1 {name=l10 lab=vss}
+C {lab_pin.sym} -20 200 0 0 {name=l11 lab=in}
+C {lab_pin.sym} 20 200 0 1 {name=l12 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 0 0 0 {name=MP2 l=0.13u w=0.33u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 -30 0 1 {name=l13 lab=vdd}
+C {lab_pin.sym} 520 30 0 1 {name=l14 lab=out}
+C {lab_pin.sym} 480 0 0 0 {name=l15 lab=mid}
+C {lab_pin.sym} 520 0 0 1 {name=l16 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 200 0 0 {name=MN2 l=0.13u w=0.16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 170 0 1 {name=l17 lab=out}
+C {lab_pin.sym} 520 230 0 1 {name=l18 lab=vss}
+C {lab_pin.sym} 480 200 0 0 {name=l19 lab=mid}
+C {lab_pin.sym} 520 200 0 1 {name=l20 lab=vss}

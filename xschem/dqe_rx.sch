@@ -16,6 +16,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 20 30 0 1 {name=l2 lab=a}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=in}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
+T {minimum devices: one data bit's load} 60 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MN1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l5 lab=a}
 C {lab_pin.sym} 20 230 0 1 {name=l6 lab=vss}
