@@ -165,3 +165,83 @@ history as the bisection.
 **2.1.3 An ngspice `compose` list with negative values came out short.** `compose v values 1 -1` reads
 `1 -1` as a subtraction, so the list of case signs had four entries, not eight. The bench lists signs as
 1 and 0.
+
+### 2.2 Tuned cell, revision 2
+
+This is attempt 2 on the rows `power`, `lock_all` and the range rows. All figures in this section are hand
+runs (scratch decks, not committed) on the schematic. The line deck holds rx, E, C1 to C4 and L built from
+the xschem leaves, with C2 on its own supply and the code applied straight to the switch gates. The corners
+are tt, ss at 1.14 V with res and cap wcs at 125 and −40 °C, and ff at 1.26 V with res and cap bcs at −40
+and 125 °C. The lock code is the code at which C1 to C4 take 2.5 ns with the line clocked at 400 MHz, and
+rise minus fall is that of C2 there.
+
+**2.2.1 The study's sizing parted rise and fall over the corners and lost edges at ff/125 °C.** The first
+landing of this revision carried the study's completed cell (node PMOS 4.2/2 µm, pair 4n/10p then 2n/4p).
+At the lock codes rise minus fall was −16 ps (tt, N = 198), −46 ps (ss/125 °C), −62 ps (ss/−40 °C) and
++31 ps (ff/−40 °C), at 211 µW a cell at tt. At ff/125 °C it reached +100 ps at N = 172 and +245 ps at
+N = 140, where the narrowing pulses vanished within the line, so the line could not reach 2.5 ns there.
+The two ramps are sensed by different circuits: a falling input's ramp by stage B's input (MP1 in series
+with the completion device against MN1), a rising input's ramp by the pair's plain first inverter. At
+0.2 to 0.5 V/ns a few tens of mV between their trip points is hundreds of ps, and the difference moves with
+the corner. A MIM node capacitor instead of the MOS gate did not help (slow clock, +219 ps at ff/125 °C
+and N = 80 against −69 ps at ss/−40 °C and N = 250), nor did a half-size copy of the stage with its own node
+capacitor as the pair's first inverter (−70 to −150 ps at the lock codes).
+
+The pair's first inverter is now a copy of stage B's input, with an always-on PMOS standing for the
+completion device, so both ramps are sensed alike (the spread over the corners fell to about 50 ps, around
+an offset of about −170 ps). The offset comes from stage B's output lagging its input on the falling edge.
+It is taken out by a smaller MN1 in stage A (1.65 µm against 4 µm), whose slower fall adds to the rising
+edge, and by a PMOS in the copy 2.2 times stage B's, which raises its trip slightly. Dummies on stage A's
+output bring its load close to stage B's, which cut the growth of rise minus fall at low codes. Result
+(product sizing) in the table below.
+
+| corner | lock code | rise − fall | C2 power |
+|---|---|---|---|
+| tt | 184 | −13 ps | 152 µW |
+| ss, 125 °C | 231 | +10 ps | 124 µW |
+| ss, −40 °C | 297 | −5 ps | 116 µW |
+| ff, −40 °C | 155 | +12 ps | 201 µW |
+| ff, 125 °C | 130 | +100 ps | 245 µW |
+
+No edge was lost at ff/125 °C at 400 MHz down to N = 127. The centring is sensitive: rounding the sizes to
+tidy values moved the three signoff corners by 12 to 15 ps.
+
+**2.2.2 Power.** The cell was scaled to 0.66 of the study's node and widths with the unit current lowered
+through the rppd (135 to 158 µm), which holds the lock codes near the study's: 152 µW a cell at tt. The
+master draws 797 µW and the slave 195 µW at tt and N = 184 (400 MHz, both on their own supplies, hand run
+of the block netlists with their code registers), against 670 and 180 µW. Five toggling cells (C1 to C4
+and L) take about 760 µW, so the master's budget cannot hold with L as a whole cell at 150 µW a cell. Still
+open.
+
+**2.2.3 N = 48 loses its edges at ff clocked at 200 MHz.** From a slow clock D(48) is 7.9 ns (ff/125 °C)
+and 9.3 ns (ff/−40 °C), a cell 2.0 to 2.3 ns with rise minus fall near +200 ps. At 200 MHz stage B's ramp
+has about half a period before stage A's next ramp, which starts with a step of about 0.4 V from y's
+stored charge, turns B's MN1 on. At 200 MHz the line passes edges at N = 64 at ff/−40 °C (7.6 ns) but not at
+ff/125 °C, where rise minus fall is +323 ps. The range itself holds with margin at the slow end (D(368) at
+400 MHz: 2.04 ns at ss/125 °C, 2.14 ns at ss/−40 °C), and the ratio of the slow-clock D(48) at ff/125 °C to
+D(368) at ss/−40 °C is 3.7. Still open: the low codes need rise and fall held together away from the lock
+codes, not only at them.
+
+**2.2.4 Mismatch is four times its budget.** Eight samples of the kit's mismatch models (tt, N = 155,
+400 MHz, four cells a sample) gave σ = 19 ps for one cell's rising delay against 4 ps. With the units'
+mismatch switched off it was 14.6 ps, with only the units' on 7.4 ps. The larger part is the trip-point
+mismatch of the minimum-length sensing devices (stage inputs and the pair's first inverter) read on ramps
+of about 0.4 V/ns. The units are 16 to an instance at W = 0.15 µm. Still open: larger sensing devices and
+smaller unit instances both add node capacitance and power.
+
+**2.2.5 The code bits reached the switches up to 101 ps apart.** The first drivers (fanout-6 chains whose
+small stages took a longer L) gave 53 to 69 ps at tt and up to 101 ps at ss/125 °C, with all nine bits
+toggling each way (master netlist). Every chain now has the same sizes relative to its load, and the
+lighter code lines carry a PMOS gate pad up to the c8 line's load: 14 ps (tt), 22 ps (ss/125 °C) and
+13 ps (ff/−40 °C).
+
+**2.2.6 The line deck's operating point was false.** After gmin stepping ngspice returned `vbp` = 0.625 V
+with 6.8 µA in the 69 kΩ rppd, which needs 9 µA, and the transient drifted toward the true 0.594 V with a
+time constant of about 150 ns. A `.nodeset` of `vbp` near vdd − 0.6 V gives the true point. Decks that
+contain the bias set it.
+
+**2.2.7 The first dqe was 180 ps faster than the strobe path.** Its copies at minimum size drove one flop
+much faster than obuf drives 0.5 pF. Three long-channel stages (L = 0.25 µm) now stand for obuf's taper.
+rx + E + obuf against dqe, rising and falling (hand run, 400 MHz): 449/438 against 449/467 ps at tt,
+611/599 against 643/665 ps at ss/125 °C and 334/328 against 317/338 ps at ff/−40 °C. The dqe draws 17 to
+22 µW against a budget of 15 µW.
