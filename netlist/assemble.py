@@ -1,14 +1,13 @@
 #!/usr/bin/env python3
-"""Put one block's netlist together: the block's own SPICE file (netlist/BLOCK.sp) or xschem leaf
-(build/xschem/BLOCK.spice), preceded by every subcircuit it needs.
+# ----------------------------------------------------------------------------------------------------
+# assemble.py  One block's netlist with every subcircuit it needs
+# ----------------------------------------------------------------------------------------------------
+"""usage: assemble.py BLOCK OUT
 
-A netlist file names what it uses in its first comment lines:
-    * needs: stage sq tuned        leaf cells (build/xschem/NAME.spice) or other netlist/NAME.sp files
+A netlist file names what it uses in its first comment lines, followed recursively, each written once:
+    * needs: cell pair bias        leaf cells (build/xschem/NAME.spice) or other netlist/NAME.sp files
     * needs-kit: sg13g2_dfrbpq_1   transistor-level standard cells of the kit, copied from the kit's SPICE
-Needs are followed recursively and each subcircuit is written once. The output is a generated file under
-build/ (never committed); it says so in its first line.
-
-usage: assemble.py BLOCK OUT
+The output goes under build/ and says in its first line that it is generated.
 """
 import os
 import re

@@ -23,6 +23,8 @@ C {ipin.sym} -400 -420 0 0 {name=p13 lab=vbp}
 C {iopin.sym} -400 -380 0 0 {name=p14 lab=vdd}
 C {iopin.sym} -400 -340 0 0 {name=p15 lab=vss}
 T {g0..g8 active low; vbp from the bias} -400 -460 0 0 0.2 0.2 {}
+T {Unit gates stay on vbp: an off branch is isolated by its switch, and gate lines moved} -400 -430 0 0 0.2 0.2 {}
+T {between vbp and vdd at a code change would kick vbp by tens of mV at every carry.} -400 -410 0 0 0.2 0.2 {}
 T {unit sources: 0.15u/1.5u, at most 16 units an instance} 0 -260 0 0 0.25 0.25 {}
 T {Long L keeps the unit in saturation near 0.3 uA (tt) with little channel-length modulation;} 0 -230 0 0 0.2 0.2 {}
 T {the kit draws one W and L error an instance, so weights are split into instances (mismatch).} 0 -210 0 0 0.2 0.2 {}
