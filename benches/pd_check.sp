@@ -6,17 +6,18 @@ pd_check
 
 * tap fixtures
 * The taps come from restoring pairs: tap0 from the entry pair on clk_r, tap4 from C4's pair on stage B's
-* ramp. Each tap also drives a cell input (stage A of C1, or L). The sizes are copies of the pair and of
-* stage A's input pair in the cell's first revision-2 sizing and must follow the cell.
+* ramp. Each tap also drives a cell input (stage A of C1, or L). The sizes are copies of xschem/pair.sch and
+* of stage A's MP1 and MN1 in xschem/stage.sch, and must follow them.
 .subckt tap_pair a y vdd vss
+xps t vss vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xp1 m a t vdd sg13_lv_pmos w=11.4u l=0.13u ng=5
 xn1 m a vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-xp1 m a vdd vdd sg13_lv_pmos w=10u l=0.13u ng=4
-xn2 y m vss vss sg13_lv_nmos w=2u l=0.13u
-xp2 y m vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xp2 y m vdd vdd sg13_lv_pmos w=2.6u l=0.13u
+xn2 y m vss vss sg13_lv_nmos w=1.3u l=0.13u
 .ends
 .subckt cell_input a vdd vss
-xn1 z a vss vss sg13_lv_nmos w=6u l=0.13u ng=2
-xp1 z a vdd vdd sg13_lv_pmos w=8u l=0.13u ng=3
+xn1 z a vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xp1 z a vdd vdd sg13_lv_pmos w=5.3u l=0.13u ng=2
 .ends
 
 * supplies

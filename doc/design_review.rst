@@ -38,7 +38,7 @@ is recorded in the repository.
      - high
      - Ladder of 15 codes, no step over 1.2x; the model takes offset and window from the transistor PD.
      - Logic cases ``window_03T_*``, ``one_period_sweep_*``; ``pd`` ``offset_ps``, ``late_window_ps``.
-     - ``pd`` (schematic): offset 2.9, 3.0, 2.6 ps, window 1226, 1171, 1225 ps at tt, slow, fast. Logic bench not run yet.
+     - ``pd`` (schematic): offset 3.6, 3.7, 3.1 ps, window 1171, 1117, 1226 ps at tt, slow, fast. Logic bench not run yet.
    * - R4
      - One width error for a whole m = 96 switch: about 44 ps of 3σ quarter mismatch.
      - high
@@ -164,7 +164,7 @@ is recorded in the repository.
      - medium
      - ``make blocks``; the PD's figures as signoff benches ``pd`` and ``pd_chain``; crossings in ``signoff/pending``.
      - ``make blocks``; ``pd``, ``pd_chain`` in ``signoff run``.
-     - ``pd`` 2.6 min, ``pd_chain`` 1.3 min a corner (``signoff sim``, shared cores); crossings not run yet.
+     - ``pd`` 2.7 to 3.6 min, ``pd_chain`` 1.1 to 1.4 min a corner (``make pd-check``, shared cores); crossings not run yet.
    * - R25
      - The pending reason for ``reset_x`` was false.
      - low
@@ -182,7 +182,7 @@ is recorded in the repository.
      - high
      - Cross pair 2u and 1.5u; set outputs trip near 0.4 V into a NOR latch (constant 56 to 37 ps, tt).
      - ``benches/pd_check.sp`` (``pd``): ``retime_errors``, ``resolve_max_ps`` at ±0.01 to ±0.1 ps.
-     - 0 errors, slowest 348, 447, 332 ps at tt, slow, fast (``pd``, schematic). The first cut's sampler: 0 errors, 476 ps (slow); constant 56 ps (tt, hand run).
+     - 0 errors, slowest 350, 451, 292 ps at tt, slow, fast (``pd``, schematic). The first cut's sampler: 0 errors, 476 ps (slow); constant 56 ps (tt, hand run).
    * - R28
      - The restoring pair was in neither the study's delays nor its power.
      - high

@@ -174,10 +174,10 @@ restoring pairs, reference high 45 % of the period). The late window was found t
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| offset (tap4 − tap0 − T at the turn to late) | 2.9 ps | 3.0 ps | 2.6 ps |
-| late window (turn back to early) | 1226 ps | 1171 ps | 1225 ps |
+| offset (tap4 − tap0 − T at the turn to late) | 3.6 ps | 3.7 ps | 3.1 ps |
+| late window (turn back to early) | 1171 ps | 1117 ps | 1226 ps |
 | decisions invalid at the retiming edge, ±0.01 to ±0.1 ps | 0 of 8 | 0 of 8 | 0 of 8 |
-| slowest of those decisions, from the reference edge | 348 ps | 447 ps | 332 ps |
+| slowest of those decisions, from the reference edge | 350 ps | 451 ps | 292 ps |
 | wrong decisions in a 40-decision pattern, wrong words | 0, 0 | 0, 0 | 0, 0 |
 | latency (newest decision of a word, input cycles before its ck4 edge) | 2 | 2 | 2 |
 | power during the pattern | 83 µW | 73 µW | 94 µW |

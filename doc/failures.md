@@ -148,12 +148,12 @@ level, and an unresolved sampler leaves the last decision in place at a full lev
 400 MHz, reference high 45 % of the period) the second firing at 0.01, 0.03 and 0.1 ps either side of the
 flip, after a first firing that decided early, decided the right way at tt, slow and fast. In these six
 firings and two more after a late first firing, the latch held a full level at the retiming edge and the
-retiming flop took it. The slowest firing resolved 348 ps (tt), 447 ps (slow) and 332 ps (fast) after
-the reference edge, against 1125 ps to precharge. The first cut's sampler
-in the same bench at slow also held its level there (476 ps at most), so the change removes the half-set
-latch and a third of the constant rather than a failure of those cases. A late decision near the flip
-resolves in a fixed time (299 ps at tt at every distance from 1 ps down to 0.0001 ps, hand run of the `pd`
-deck), because the rising data input ends the race, while an early one slows by about 65 ps a decade
+retiming flop took it. The slowest firing resolved 350 ps (tt), 451 ps (slow) and 292 ps (fast) after
+the reference edge, against 1125 ps to precharge. The first cut's sampler in the same bench at slow, with
+the taps of the first revision-2 pair, also held its level there (476 ps at most). The change therefore
+removes the half-set latch and a third of the constant rather than a failure of those cases. Near the flip
+a late decision resolved in a fixed time (299 ps at tt at every distance from 1 ps down to 0.0001 ps, hand
+run of the `pd` deck with the first revision-2 pair), while an early one slowed by about 65 ps a decade
 (283 to 496 ps).
 
 **2.1.2 The pd bench's first small-skew cases decided against their sign.** Its bisection used the first
