@@ -180,7 +180,7 @@ is recorded in the repository.
    * - R27
      - A regeneration constant near 185 ps, read from the first cut's figures, left skews under 0.015 ps unresolved at precharge.
      - high
-     - Cross pair 2u and 1.5u; set outputs trip near 0.4 V into a NOR latch (constant 56 to 37 ps, tt).
+     - Cross pair 2u and 1.5u; NMOS-heavy set inverters into a NOR latch (constant 56 to 37 ps, tt).
      - ``benches/pd_check.sp`` (``pd``): ``retime_errors``, ``resolve_max_ps`` at ±0.01 to ±0.1 ps.
      - 0 errors, slowest 350, 451, 292 ps at tt, slow, fast (``pd``, schematic). The first cut's sampler: 0 errors, 476 ps (slow); constant 56 ps (tt, hand run).
    * - R28

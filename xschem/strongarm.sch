@@ -193,7 +193,7 @@ C {lab_pin.sym} 1720 550 0 1 {name=l200 lab=se}
 C {lab_pin.sym} 1680 580 0 0 {name=l201 lab=en}
 C {lab_pin.sym} 1720 610 0 1 {name=l202 lab=vss}
 C {lab_pin.sym} 1720 580 0 1 {name=l203 lab=vss}
-T {set outputs: trip near 0.4 V, so a side sets the SR latch only once it has won; an unresolved latch leaves it holding} 1760 570 0 0 0.2 0.2 {}
+T {set outputs: NMOS-heavy, trip 0.50 to 0.58 V, below the 0.55 to 0.64 V where en and ln hang; a side sets the SR latch only once it has won} 1760 570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 460 0 0 {name=MSEP l=0.13u w=0.22u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 430 0 1 {name=l204 lab=vdd}
 C {lab_pin.sym} 1680 460 0 0 {name=l205 lab=en}

@@ -141,9 +141,11 @@ device was not the cause: at 4 µm, or with 3 µm bypasses from each internal no
 stayed at 57 to 58 ps, and at 0.15 µm the sampler became slower. Without the latch on its outputs the
 constant was 39 ps.
 
-The cross pair is now 2 µm (NMOS) and 1.5 µm (PMOS), and each output drives a small inverter tripping near
-0.4 V into a NOR latch. A side sets the latch only once it has won, so the latch never sees a mid-rail
-level, and an unresolved sampler leaves the last decision in place at a full level. The constant fell to
+The cross pair is now 2 µm (NMOS) and 1.5 µm (PMOS), and each output drives a small NMOS-heavy inverter
+(0.6 and 0.22 µm) into a NOR latch. While `en` and `ln` hang together (0.55 to 0.64 V over tt, slow, fast,
+ss/1.14 V/−40 °C and ff/1.14 V/125 °C, DC runs with the outputs tied) both inverters stay below 64 mV, so a
+side sets the latch only once it has won, the latch never sees a mid-rail level, and an unresolved sampler
+leaves the last decision in place at a full level. The constant fell to
 37 ps at tt (hand run, same fixture: 383 ps at 1 ps and 551 ps at 0.01 ps). In the `pd` bench (schematic,
 400 MHz, reference high 45 % of the period) the second firing at 0.01, 0.03 and 0.1 ps either side of the
 flip, after a first firing that decided early, decided the right way at tt, slow and fast. In these six
