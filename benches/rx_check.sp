@@ -3,8 +3,7 @@ rx_check
 * rx_check.sp  Clock receiver duty, delay and edges
 * ----------------------------------------------------------------------------------------------------
 .param per=2.5n
-* Load on clk_r: div4, the detector's retiming flop and its shift-register clock inverter (kit cells), the
-* top level's 12 fF wire, and 5 fF standing for the master's entry cell input until that cell is in.
+* clk_r load: div4, the detector's retiming flop and clock inverter, the master's entry pair, the wire
 .include sg13g2_stdcell.spice
 vrx vrx 0 {vdd}
 vdd vdd 0 {vdd}
@@ -19,7 +18,10 @@ cw_ck4 ck4 0 68f
 xrt r clk_r 0 vdd vdd 0 sg13g2_dfrbpq_1
 xckn ckn clk_r vdd 0 sg13g2_inv_1
 cw_clk_r clk_r 0 12f
-cw_entry clk_r 0 5f
+* entry pair's first inverter (xschem/pair.sch)
+xes et 0 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xep em clk_r et vdd sg13_lv_pmos w=11.4u l=0.13u ng=5
+xen em clk_r 0 0 sg13_lv_nmos w=4u l=0.13u ng=2
 .option method=trap
 .control
 set num_threads=1
