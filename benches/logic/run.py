@@ -2,6 +2,7 @@
 # ----------------------------------------------------------------------------------------------------
 # run.py  Logic bench: cocotb cases and the Icarus reset test
 # ----------------------------------------------------------------------------------------------------
+import argparse
 import contextlib
 import json
 import os
@@ -16,7 +17,10 @@ from model import loopsim  # noqa: E402
 from model.line import Line, load_table  # noqa: E402
 
 # Cases that fail and stay in: name -> reason. Each is printed and counted in failures.
-LISTED_MISSES = {}
+LISTED_MISSES = {
+    "fail_100MHz_fast": "the fast table's line is 13.7 ns at N = 48, over one 100 MHz period, so the "
+                        "loop locks at 100 MHz instead of failing",
+}
 
 
 def tables():
@@ -35,6 +39,10 @@ def case_names():
 
 
 def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--case", action="append", default=[],
+                    help="run this case alone (repeatable); exits 1 when one fails")
+    only = ap.parse_args().case
     start = time.time()
     work = pathlib.Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic_bench")).resolve()
     work.mkdir(parents=True, exist_ok=True)
@@ -47,11 +55,17 @@ def main():
         print(f"# {corner} table: {p.relative_to(ROOT)} ({kind})", file=sys.stderr)
 
     expected = case_names()
+    unknown = [n for n in only if n not in expected]
+    if unknown:
+        raise SystemExit(f"logic: no case {unknown}")
+    if only:
+        expected = only
     env = {"LOGIC_OUT": str(work), "LOGIC_TABLES": json.dumps({c: str(p) for c, p in paths.items()})}
     with contextlib.redirect_stdout(sys.stderr):
         runner = loopsim.build(work)
         runner.test(test_module="benches.logic.cases", hdl_toplevel="strobe_ctrl", build_dir=work,
                     test_dir=work, extra_env=env, seed=1, results_xml=str(work / "results.xml"),
+                    testcase=only or None,
                     log_file=work / "cases.log")
 
     xml = work / "results.xml"
@@ -64,6 +78,11 @@ def main():
     missing = [n for n in expected if n not in results]
     if missing:
         raise SystemExit(f"logic: cases not run: {missing} (see {work / 'cases.log'})")
+    if only:
+        for name in only:
+            print(f"case {name}: {'FAIL' if results[name] else 'pass'}")
+        raise SystemExit(1 if any(results[n] for n in only) else 0)
+
     xfile = work / "x_after_reset.json"
     if not xfile.exists():
         raise SystemExit("logic: the reset test wrote no count")
