@@ -69,7 +69,7 @@ The logic's top (`rtl/strobe_ctrl.sv`) takes `pdw[3:0]` from `w3..w0` and drives
 The StrongARM fires on the rising edge of `tap0` and compares it with the rising edge of `tap4`. Its SR
 latch holds the decision through precharge, and the retiming flop takes it on the next rising edge of
 `clk_r`. The shift register moves on the falling edge of `clk_r`, because `ck4` rises 0.28 to 0.54 ns after
-`clk_r` (`div4_check`, revision 1). The hold register, the code registers in each line and the logic run on
+`clk_r` (`make div4-check`, schematic, fast and slow). The hold register, the code registers in each line and the logic run on
 `ck4`. A decision reaches the code within two `ck4` cycles. The divider and the logic never pass a tuned
 cell, so no code can stop the logic's clock.
 
@@ -193,3 +193,16 @@ The table gives the loop figures of the `model` and `loop` benches.
 | relock 200 to 400 MHz | ≤ 8 µs | not measured yet | not measured yet | not measured yet |
 | analog power, 400 MHz | ≤ 1.5 mW | not measured yet | | |
 | random jitter at the slave output, estimate | ≤ 2 ps rms | | not measured yet | |
+
+### 8.5 Receiver, output buffer and divider
+
+The table gives the figures of the plain block benches (`make rx-check`, `obuf-check` and `div4-check`,
+schematic, 400 MHz input with 150 ps edges through 200 Ω).
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| `clk_r` duty, entry pair, divider and detector flops as load | 49.8 % | 49.6 % | 49.8 % |
+| `clk_r` rise, fall (20 to 80 %) | 116, 70 ps | 158, 97 ps | 84, 56 ps |
+| `dqs_out` duty through rx and obuf into 0.5 pF | 50.4 % | 50.7 % | 50.4 % |
+| `clk_r` to `ck4` rising edge | 384 ps | 542 ps | 276 ps |
+| divider start-up failures from six forced states | 0 | 0 | 0 |
