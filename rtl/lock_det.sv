@@ -17,10 +17,11 @@ module lock_det (
     output logic       lol
 );
   // A run of LOSE_RUN fresh words of one sign drops lock. The longest correction in lock is a
-  // 60 mV supply step at the slow corner's highest lock code: the master at N = 335 (ss, 125 C)
-  // is 11.3 % slower at 1.14 V than at 1.20 V (schematic, scratch run), about 40 steps of one
-  // sign, each on its own fresh word. Temperature moves far slower than the 25 units/us the
-  // loop tracks at 400 MHz and builds no run. 64 clears the supply step with margin.
+  // 60 mV supply step at the highest lock code, N = 218 at the slow corner and 400 MHz: there
+  // the master is 14 % slower at 1.20 V than at 1.14 V (ss, 125 C, schematic, scratch run),
+  // which the slow model table turns into 24 steps of one sign, each on its own fresh word.
+  // Temperature moves far slower than the 25 units/us the loop tracks at 400 MHz and builds no
+  // run. 64 leaves room for a slower line and for the cell's later revisions.
   localparam logic [6:0] LOSE_RUN = 7'd64;
 
   logic [8:0] n;
