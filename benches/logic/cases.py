@@ -494,7 +494,7 @@ async def drift(loop, to_scale, cycles):
 
 @cocotb.test()
 async def drift_in_lock_keeps_lol_clear(dut):
-    """R15: 60 mV supply steps (12 % of the line delay) and temperature ramps, slow corner."""
+    """R15: 60 mV supply steps (14 % of the line delay) and temperature ramps, slow corner."""
     c = Checks(dut)
     loop = Loop(dut, line("slow"), 400.0)
     await locked_at_one_period(loop, c, 400.0, "slow")
@@ -509,7 +509,7 @@ async def drift_in_lock_keeps_lol_clear(dut):
         seen["unlock"] |= not lp.lock
 
     # supply steps, then temperature ramps far faster than real ones
-    for scale, ramp in ((1.12, 1), (1.0, 1), (0.89, 1), (1.0, 1), (1.10, 400), (0.92, 800)):
+    for scale, ramp in ((1.14, 1), (1.0, 1), (0.88, 1), (1.0, 1), (1.10, 400), (0.92, 800)):
         t = loop.cycle
         await drift(loop, scale, ramp)
         mon(loop)
