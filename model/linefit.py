@@ -187,6 +187,7 @@ EDGE = 150e-12
 RSRC = 200
 SEGMENT_CYCLES = 4
 MEASURE_FIRST, MEASURE_LAST = 2, 3
+TAIL_CYCLES = 2
 STEPS_PER_PERIOD = 100
 RATE_TOLERANCE = 0.05
 CHIRP_STEPS = 100
@@ -270,11 +271,16 @@ wrdata run.wrdata {' '.join(f'v({p})' for p in probes)}
             for k in range(cycles):
                 clock += [(t + k * period, self.vdd), (t + k * period + period / 2, 0.0)]
             t += cycles * period
+        # The clock runs on after the last code, so that its last measured edge, like every other,
+        # has the next edges behind it in the line (a lone edge runs faster on a very slow line).
+        for k in range(TAIL_CYCLES):
+            clock += [(t + k * period, self.vdd), (t + k * period + period / 2, 0.0)]
+        t_stop = t + (TAIL_CYCLES + 0.5) * period
         sources = pwl("clk", "clk_in", ramps(clock, 0.0)) + pwl("ck4", "ck4", ramps(ck4, 0.0))
         for k, c in enumerate(CODE_NAMES):
             sources += pwl(c, c, ramps(bits[k][1:], bits[k][0][1]))
         step = min(p for _, p in segments) / steps_per_period
-        return self.text(title, sources, probes, step, t + 2 * segments[-1][1]), starts
+        return self.text(title, sources, probes, step, t_stop), starts
 
     def run(self, tag, text, probes):
         folder = os.path.join(self.run_dir, tag)
