@@ -55,6 +55,11 @@ tables: netlists
 	  cp build/tables/$$c/spec/model/$$c/table.json model/tables/$$c.json
 	done
 
+# ---- line, duty and match benches at one corner (CORNER = tt, slow or fast) ----
+.PHONY: line duty match
+line duty match: netlists
+	signoff sim signoff/strobe.toml $@ --corner $(CORNER) --out build/benches/$@-$(CORNER)
+
 # ---- block benches (CORNER = tt, slow or fast) ----
 # pd and pd_chain are signoff benches; rx, obuf and div4 are plain decks run under a corner header.
 .PHONY: blocks blocks-plain pd-check pd-chain rx-check obuf-check div4-check

@@ -117,9 +117,10 @@ class Bench:
         return path
 
     def head(self, title, temp=None, extra=""):
-        # rshunt: without it the operating point of a deck with the kit's flip-flops fails at -40 C
+        # Without rshunt the operating point of a deck with the kit's flip-flops fails at -40 C. Without the
+        # nodeset, gmin stepping leaves vbp about 30 mV off, and it then drifts for hundreds of ns.
         return (f"* {title}\n.include \"{self.header_at(temp)}\"\n.include \"{self.netlist}\"\n{extra}"
-                f".option method=trap rshunt=1e12\nvdd vdd 0 {self.vdd}\n")
+                f".option method=trap rshunt=1e12\nvdd vdd 0 {self.vdd}\n.nodeset v(vbp)={self.vdd - 0.6:.3f}\n")
 
     def ngspice(self, tag, deck, names, priority=FIRST):
         """Write and run one deck; returns its wrdata vectors by name."""
@@ -426,14 +427,27 @@ wrdata {tag}.wrdata v(xm.n0) v(xm.n4)
 # Stepped sweep on the fixture
 # ----------------------------------------------------------------------------------------------------
 
+def switch_bits(code):
+    """c0..c8 of a code given as N (the logic's split) or as (coarse, fine), which reaches every fine code
+    of a band, N of the band above included."""
+    if isinstance(code, tuple):
+        coarse, fine = code
+        return [(fine >> k) & 1 for k in range(6)] + [(coarse >> k) & 1 for k in range(3)]
+    return code_bits(code)
+
+
+def units(code):
+    return 48 * code[0] + code[1] if isinstance(code, tuple) else code
+
+
 def gate_stimulus(codes_at, vdd, gates):
-    """Switch gates for codes taking effect at given times, [(t, n), ...]: PMOS switches, so a gate is low
-    where its code bit is 1."""
+    """Switch gates for codes taking effect at given times, [(t, code), ...]: PMOS switches, so a gate is
+    low where its code bit is 1."""
     out = ""
     for b, net in enumerate(gates):
-        pts = [(0.0, 1 - code_bits(codes_at[0][1])[b])]
+        pts = [(0.0, 1 - switch_bits(codes_at[0][1])[b])]
         for t, n in codes_at[1:]:
-            v = 1 - code_bits(n)[b]
+            v = 1 - switch_bits(n)[b]
             if v != pts[-1][1]:
                 pts += [(t, pts[-1][1]), (t + 50e-12, v)]
         out += f"vg{b} {net} 0 PWL(" + " ".join(f"{t:.6e} {v * vdd:.4f}" for t, v in pts) + ")\n"
@@ -501,9 +515,9 @@ def estimate(probe):
 
 
 def sweep_plan(est):
-    """Every code, band by band, cut into SWEEP_DECKS decks of about equal simulated time."""
-    codes = [48 * c + f for c in BANDS for f in range(64)]
-    holds = [tuple(HOLD_SCALE * x + HOLD_PAD for x in est(n)) for n in codes]
+    """Every fine code of every band, cut into SWEEP_DECKS decks of about equal simulated time."""
+    codes = [(c, f) for c in BANDS for f in range(64)]
+    holds = [tuple(HOLD_SCALE * x + HOLD_PAD for x in est(units(n))) for n in codes]
     span = np.cumsum([lead_time(a, b) + sum(h) for a, b, h in zip([None] + codes, codes, holds)])
     cut = np.searchsorted(span, span[-1] * np.arange(1, SWEEP_DECKS) / SWEEP_DECKS)
     parts = np.split(np.arange(len(codes)), cut)
@@ -613,23 +627,23 @@ def main():
     for job in sweeps:
         sweep.update(job.result())
     table = {n: (r + f) / 2 for n, (r, f) in sweep.items()}
-    bands = [[table[48 * c + f] for f in range(64)] for c in BANDS]
+    bands = [[table[(c, f)] for f in range(64)] for c in BANDS]
     ov, k = m.least_overlap(bands)
     fig["band_overlap_steps"] = ov
     bench.log(f"least band overlap {ov:.2f} steps, bands {k + 1} and {k + 2}")
     rev = 0
     for c in BANDS:
         for e, name in ((0, "rise"), (1, "fall")):
-            idx = m.reversals([sweep[48 * c + f][e] for f in range(64)])
+            idx = m.reversals([sweep[(c, f)][e] for f in range(64)])
             rev += len(idx)
             for i in idx:
-                step = sweep[48 * c + i + 1][e] - sweep[48 * c + i][e]
+                step = sweep[(c, i + 1)][e] - sweep[(c, i)][e]
                 bench.log(f"reversal: band {c}, fine {i} -> {i + 1}, {name}, {step * 1e12:+.2f} ps")
     fig["fine_reversals"] = rev
     with open(os.path.join(bench.run_dir, "sweep.csv"), "w") as f:
-        f.write("n,rise_ps,fall_ps\n")
-        for n in sorted(sweep):
-            f.write(f"{n},{sweep[n][0] * 1e12:.3f},{sweep[n][1] * 1e12:.3f}\n")
+        f.write("coarse,fine,rise_ps,fall_ps\n")
+        for c, fine in sorted(sweep):
+            f.write(f"{c},{fine},{sweep[(c, fine)][0] * 1e12:.3f},{sweep[(c, fine)][1] * 1e12:.3f}\n")
     bench.finish(fig)
     return 0
 
