@@ -247,3 +247,32 @@ much faster than obuf drives 0.5 pF. Three long-channel stages (L = 0.25 µm) no
 rx + E + obuf against dqe, rising and falling (hand run, 400 MHz): 449/438 against 449/467 ps at tt,
 611/599 against 643/665 ps at ss/125 °C and 334/328 against 317/338 ps at ff/−40 °C. The dqe draws 17 to
 22 µW against a budget of 15 µW.
+
+### 2.3 Line, duty and match benches
+
+**2.3.1 The operating point failed at -40 °C.** A deck with the master and the detector (typical process
+at -40 °C, `line` bench, schematic) failed gmin and source stepping, and the transient could not start.
+The kit's flip-flops in the code register and the detector gave no solution from the default start. Every
+bench deck now sets `rshunt=1e12`, which lets the operating point converge and moves no delay.
+
+**2.3.2 A stepped sweep with a short lead read false steps.** With 0.3 ns from the code step to the input
+edge, a step that changed many switches read up to 2.3 ps slow against a 40 ns lead (typical corner,
+scratch runs of the `line` sweep on the schematic). The steps of the switch gates disturb the starved
+nodes for a few nanoseconds. A lead chosen per code (1 ns, or 3 ns where more than the two lowest bits
+change) still left a sawtooth of 0.7 ps. The sweep now gives every code the same 2 ns lead, which agreed
+with 40 ns within 0.1 ps.
+
+**2.3.3 Codes stepped in one clocked transient carried each other's history.** At 400 MHz the master at
+N = 196 read 2502 ps after N = 368 and 2510 ps after N = 195 (typical corner, schematic, scratch runs of
+the `line` bench). Under the line's switching `vbp` leaves its operating point, which is the bias's true
+DC point, with a time constant of about 150 ns, so the four-cell delay rises about 0.35 ps a cycle for
+many cycles. Each code is now a deck of its own started from its operating point, so every code is
+measured after the same clocked time and one-unit steps compare like with like. The rise remains as an
+offset common to all codes, about 20 ps of the four-cell delay when settled (estimate), under one unit
+at the 400 MHz lock code.
+
+**2.3.4 The first sweep measured a quarter of each band in the band below.** It set each code by its
+unit count through the logic's split, which places fine codes 0 to 15 of band c at fine 48 to 63 of band
+c - 1. The band overlap then read exactly 15 steps at both corners run, and the reversals it found at fine
+15 to 16 were crossings between bands (typical and slow corners, schematic). The sweep now sets coarse
+and fine directly, so every one of the 64 fine codes of each band is measured.
