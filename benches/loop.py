@@ -14,6 +14,8 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 ROOT = os.getcwd()
+# benches/ holds model.py, which would hide the package model/
+sys.path = [p for p in sys.path if os.path.abspath(p or ".") != os.path.dirname(os.path.abspath(__file__))]
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "model"))
 import loopfig as lf  # noqa: E402
@@ -28,8 +30,8 @@ T = 1 / FREQ
 CK4 = 4 * T
 EDGE = 150e-12               # source ramps
 RSRC = 200                   # source impedance, ohm
-TSTEP = T / 200              # edges and delays
-TSTEP_LINE = T / 100         # line points: about 1 ps in a four-cell delay against TSTEP
+# T/100 keeps the bench in its CI time; T/50 moved a four-cell delay by 8 ps against T/200
+TSTEP = T / 100
 TSTEP_SEARCH = T / 50        # the search only brackets one period
 JOBS = 2
 
@@ -324,7 +326,7 @@ def find_lock(pool):
     # refine deck and the detector's offset on the master's taps, side by side
     import linefit
     bench = linefit.LineBench(HEADER, NETLIST, VDD, RUN, jobs=1, log=os.path.join(RUN, "loop.log"))
-    f_ref = pool.submit(line_points, "refine", codes, False, search_fit.delay_of_n(codes[0]), TSTEP_LINE)
+    f_ref = pool.submit(line_points, "refine", codes, False, search_fit.delay_of_n(codes[0]), TSTEP)
     f_off = pool.submit(bench.offset, n_est, search_fit.delay_of_n(n_est))
     fine_points, shape = f_ref.result()
     try:
@@ -367,11 +369,11 @@ def fitted_master(fit, shape):
 * timer: ramps for each sense, reset while the input is in the other state, set an output latch whose
 * edge lasts te ns; the delay is 0.5 / rt + te / 2
 .subckt fit_timer in out rt vdd vss te={edge:.5f}
-bin s vss v = 0.5 * (1 + tanh((v(in) - 0.5 * v(vdd)) / 0.01))
-bxr vss xr i = 1f * (1e9 * v(rt) * v(s) * tanh(max(1 - v(xr), 0) / 0.02) - (1 - v(s)) * v(xr) / 5p)
-bxf vss xf i = 1f * (1e9 * v(rt) * (1 - v(s)) * tanh(max(1 - v(xf), 0) / 0.02) - v(s) * v(xf) / 5p)
-by vss y i = 1f * 1e9 / te * (0.5 * (1 + tanh((v(xr) - 0.5) / 0.01)) * tanh(max(1 - v(y), 0) / 0.02)
-+ - 0.5 * (1 + tanh((v(xf) - 0.5) / 0.01)) * tanh(max(v(y), 0) / 0.02))
+bin s vss v = 0.5 * (1 + tanh((v(in) - 0.5 * v(vdd)) / 0.02))
+bxr vss xr i = 1f * (1e9 * v(rt) * v(s) * tanh(max(1 - v(xr), 0) / 0.02) - (1 - v(s)) * v(xr) / 20p)
+bxf vss xf i = 1f * (1e9 * v(rt) * (1 - v(s)) * tanh(max(1 - v(xf), 0) / 0.02) - v(s) * v(xf) / 20p)
+by vss y i = 1f * 1e9 / te * (0.5 * (1 + tanh((v(xr) - 0.5) / 0.02)) * tanh(max(1 - v(y), 0) / 0.02)
++ - 0.5 * (1 + tanh((v(xf) - 0.5) / 0.02)) * tanh(max(v(y), 0) / 0.02))
 cxr xr vss 1f
 cxf xf vss 1f
 cy y vss 1f
