@@ -234,8 +234,11 @@ smaller unit instances both add node capacitance and power.
 **2.2.5 The code bits reached the switches up to 101 ps apart.** The first drivers (fanout-6 chains whose
 small stages took a longer L) gave 53 to 69 ps at tt and up to 101 ps at ss/125 °C, with all nine bits
 toggling each way (master netlist). Every chain now has the same sizes relative to its load, and the
-lighter code lines carry a PMOS gate pad up to the c8 line's load: 14 ps (tt), 22 ps (ss/125 °C) and
-13 ps (ff/−40 °C).
+lighter code lines carry a PMOS gate pad up to the c8 line's load: 14 ps (tt), 22 ps (ss/125 °C), 20 ps
+(ss/−40 °C), 13 ps (ff/−40 °C) and 23 ps (ff/125 °C). A static flop of two clocked latches in place of the
+kit's flop halved the master's simulation time (132 against 246 s for the same 160 ns deck) but its output
+parted rise from fall with temperature (up to 34 ps of skew at ss/125 °C and ff/125 °C), and a version with
+always-on keepers lost its operating point at ss/−40 °C, so the kit's flop stays.
 
 **2.2.6 The line deck's operating point was false.** After gmin stepping ngspice returned `vbp` = 0.625 V
 with 6.8 µA in the 69 kΩ rppd, which needs 9 µA, and the transient drifted toward the true 0.594 V with a
