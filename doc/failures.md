@@ -226,9 +226,12 @@ codes, not only at them.
 
 **2.2.4 Mismatch is four times its budget.** Eight samples of the kit's mismatch models (tt, N = 155,
 400 MHz, four cells a sample) gave σ = 19 ps for one cell's rising delay against 4 ps. With the units'
-mismatch switched off it was 14.6 ps, with only the units' on 7.4 ps. The larger part is the trip-point
-mismatch of the minimum-length sensing devices (stage inputs and the pair's first inverter) read on ramps
-of about 0.4 V/ns. The units are 16 to an instance at W = 0.15 µm. Still open: larger sensing devices and
+mismatch switched off it was 14.6 ps, with only the units' on 7.4 ps. With only the pair's devices drawn
+the rising delay had σ = 11.3 ps (falling 2.9 ps), and with only the stages' MP1, MN1 and completion
+devices the falling delay had 13.1 ps (rising 3.5 ps). The larger part is thus the trip-point mismatch of
+the minimum-length sensing devices (the pair's first inverter for a rising edge, stage B's input for a
+falling one), about 4 mV read on ramps of about 0.4 V/ns. Area enough for 4 ps (about 16 times) would
+roughly double each node's capacitance and the cell's power. The units are 16 to an instance at W = 0.15 µm. Still open: larger sensing devices and
 smaller unit instances both add node capacitance and power.
 
 **2.2.5 The code bits reached the switches up to 101 ps apart.** The first drivers (fanout-6 chains whose
