@@ -221,8 +221,10 @@ has about half a period before stage A's next ramp, which starts with a step of 
 stored charge, turns B's MN1 on. At 200 MHz the line passes edges at N = 64 at ff/−40 °C (7.6 ns) but not at
 ff/125 °C, where rise minus fall is +323 ps. The range itself holds with margin at the slow end (D(368) at
 400 MHz: 2.04 ns at ss/125 °C, 2.14 ns at ss/−40 °C), and the ratio of the slow-clock D(48) at ff/125 °C to
-D(368) at ss/−40 °C is 3.7. Still open: the low codes need rise and fall held together away from the lock
-codes, not only at them.
+D(368) at ss/−40 °C is 3.7. Near the 200 MHz lock codes the line passes its edges (D = 5.13 ns at N = 76,
+ff/125 °C; 5.14 ns at N = 90, ff/−40 °C; 5.75 ns at N = 96, tt; 5.05 ns at N = 120, ss/125 °C), but only
+about 12 codes above the point where they vanish at ff/125 °C. Still open: the low codes need rise and
+fall held together away from the lock codes, not only at them.
 
 **2.2.4 Mismatch is four times its budget.** Eight samples of the kit's mismatch models (tt, N = 155,
 400 MHz, four cells a sample) gave σ = 19 ps for one cell's rising delay against 4 ps. With the units'
