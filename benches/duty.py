@@ -140,7 +140,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except m.MeasureError as e:
-        raise SystemExit(f"duty: {e}")
+    L.run(main, "duty")

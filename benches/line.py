@@ -42,6 +42,7 @@ BANDS = range(1, 8)
 JOBS = int(os.environ.get("BENCH_JOBS", "3"))
 CODE_NETS = [f"c{k}" for k in range(9)]
 FIRST, RANGE, SWEEP = 0, 1, 2   # deck priorities
+RUNNING = set()
 
 
 # ----------------------------------------------------------------------------------------------------
@@ -130,18 +131,23 @@ class Bench:
         self.slots.acquire(priority)
         try:
             t0 = time.time()
-            r = subprocess.run(["ngspice", "-b", path], cwd=self.run_dir, env=self.env, capture_output=True,
-                               text=True)
+            proc = subprocess.Popen(["ngspice", "-b", path], cwd=self.run_dir, env=self.env, text=True,
+                                    stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+            with self.lock:
+                RUNNING.add(proc)
+            out, _ = proc.communicate()
+            with self.lock:
+                RUNNING.discard(proc)
         finally:
             self.slots.release()
         with open(os.path.join(self.run_dir, tag + ".ngspice.log"), "w") as f:
-            f.write(r.stdout + r.stderr)
-        self.log(f"{tag}: ngspice exit {r.returncode} in {time.time() - t0:.1f} s")
-        bad = [line for line in (r.stdout + r.stderr).splitlines()
+            f.write(out)
+        self.log(f"{tag}: ngspice exit {proc.returncode} in {time.time() - t0:.1f} s")
+        bad = [line for line in out.splitlines()
                if line.lower().startswith("error") or "simulation interrupted" in line.lower()
                or "timestep too small" in line.lower() or "run simulation(s) aborted" in line.lower()]
-        if r.returncode != 0 or bad:
-            raise SystemExit(f"{self.name}: ngspice failed in {tag} (exit {r.returncode}): {bad[:3]}")
+        if proc.returncode != 0 or bad:
+            raise SystemExit(f"{self.name}: ngspice failed in {tag} (exit {proc.returncode}): {bad[:3]}")
         return m.read_wrdata(os.path.join(self.run_dir, tag + ".wrdata"), names)
 
     def finish(self, figures):
@@ -648,8 +654,19 @@ def main():
     return 0
 
 
-if __name__ == "__main__":
+def run(main, name):
+    """Exit non-zero on the first failure, stopping the decks still running rather than waiting for them."""
     try:
-        sys.exit(main())
-    except m.MeasureError as e:
-        raise SystemExit(f"line: {e}")
+        code = main()
+    except (m.MeasureError, SystemExit) as e:
+        if isinstance(e, SystemExit) and not isinstance(e.code, str):
+            raise
+        print(f"{name}: {e}", file=sys.stderr, flush=True)
+        for proc in list(RUNNING):
+            proc.kill()
+        os._exit(1)
+    sys.exit(code)
+
+
+if __name__ == "__main__":
+    run(main, "line")

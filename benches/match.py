@@ -49,7 +49,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except m.MeasureError as e:
-        raise SystemExit(f"match: {e}")
+    L.run(main, "match")
