@@ -190,6 +190,8 @@ MEASURE_FIRST, MEASURE_LAST = 2, 3
 TAIL_CYCLES = 2
 STEPS_PER_PERIOD = 100
 RATE_TOLERANCE = 0.05
+FALLBACK_TOLERANCE = 0.25
+SLOWER = 1.25
 CHIRP_STEPS = 100
 CHIRP_CYCLES = 32
 RUNT = 0.1
@@ -224,6 +226,7 @@ class LineBench:
         self.log_path = log or os.path.join(run_dir, "linefit.log")
         self.lock = threading.Lock()
         self.decks = 0
+        self.fallback = set()
 
     def log(self, msg):
         with self.lock, open(self.log_path, "a") as f:
@@ -340,16 +343,20 @@ wrdata run.wrdata {' '.join(f'v({p})' for p in probes)}
             todo = self.settle(todo, points, RATE_TOLERANCE)
         raise FitError(f"no rate near one period after four decks for N = {[n for n, _ in todo]}")
 
-    def settle(self, todo, points, tolerance):
+    def settle(self, todo, points, tolerance, grow=SLOWER):
         """One round of decks: codes within tolerance of their rate go to points, the rest are returned
-        with the rate to try next. A code whose edges could not be followed (a line far longer than its
-        period) is tried at twice the period."""
+        with the rate to try next. A code whose edges could not be followed is tried at a slower clock
+        (grow times the period) and is then taken within FALLBACK_TOLERANCE of its rate."""
         again = []
         for n, period, delay in self.pool(split_groups(todo, self.jobs)):
             if delay is None:
-                again.append((n, 2 * period))
-            elif abs(delay / period - 1) <= tolerance:
+                again.append((n, grow * period))
+                self.fallback.add(n)
+            elif abs(delay / period - 1) <= (FALLBACK_TOLERANCE if n in self.fallback else tolerance):
                 points[n] = delay
+                if n in self.fallback and abs(delay / period - 1) > tolerance:
+                    self.log(f"N={n}: taken {(delay / period - 1) * 100:+.1f} % off its rate, where the "
+                             "line could not be followed nearer")
             else:
                 again.append((n, delay))
         return again
@@ -469,8 +476,8 @@ def bench_line(bench, codes):
     # little with the rate near one period, so the prediction lands within a few percent.
     rough = {}
     todo = [(n, GUESS_NS_UNITS * 1e-9 / n) for n in ANCHORS]
-    for attempt in range(3):
-        todo = bench.settle(todo, rough, math.inf)
+    for attempt in range(4):
+        todo = bench.settle(todo, rough, math.inf, grow=2.0)
         if not todo:
             return bench.sweep(sorted(set(codes) | set(ANCHORS)), {}, guess=lambda n: predict(rough, n))
     raise FitError(f"the line's edges could not be followed at N = {[n for n, _ in todo]}")
