@@ -352,7 +352,8 @@ wrdata run.wrdata {' '.join(f'v({p})' for p in probes)}
             if delay is None:
                 again.append((n, grow * period))
                 self.fallback.add(n)
-            elif abs(delay / period - 1) <= (FALLBACK_TOLERANCE if n in self.fallback else tolerance):
+            elif abs(delay / period - 1) <= (max(tolerance, FALLBACK_TOLERANCE) if n in self.fallback
+                                             else tolerance):
                 points[n] = delay
                 if n in self.fallback and abs(delay / period - 1) > tolerance:
                     self.log(f"N={n}: taken {(delay / period - 1) * 100:+.1f} % off its rate, where the "
