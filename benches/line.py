@@ -573,8 +573,8 @@ def find_lock(bench, tag, period, guess, extra=(), span=2):
 
 def slowest(bench, tag, est, temp=None):
     """Four-cell delay at N=48 clocked at 200 MHz, or of one edge through the quiet line where the line
-    at 48 cannot pass a 200 MHz clock: its cells' ramps outlast half a period, so the delay is over two
-    periods either way."""
+    at 48 cannot pass a 200 MHz clock: a cell's ramp then outlasts about half a period, so the four-cell
+    delay is well over one period either way."""
     if 0.8 * min(est(48)) < T200 / 2:
         res = clocked(bench, tag, T200, [48], temp, lost_ok=(48,), priority=RANGE)[48]
         if res is not None:
