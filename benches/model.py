@@ -46,6 +46,7 @@ def main():
     out["lock_code_400_table"] = fig["lock_code_400"]
     out["pd_offset_ps"] = table["pd"]["offset_ps"]
     out["pd_late_window_ps"] = table["pd"]["late_window_ps"]
+    out["line_codes_lost"] = len(table["codes_lost"])
     for k, v in out.items():
         print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
 

@@ -227,6 +227,7 @@ class LineBench:
         self.lock = threading.Lock()
         self.decks = 0
         self.fallback = set()
+        self.lost = set()
 
     def log(self, msg):
         with self.lock, open(self.log_path, "a") as f:
@@ -341,7 +342,14 @@ wrdata run.wrdata {' '.join(f'v({p})' for p in probes)}
             if not todo:
                 return points
             todo = self.settle(todo, points, RATE_TOLERANCE)
-        raise FitError(f"no rate near one period after four decks for N = {[n for n, _ in todo]}")
+        # A line that drops edges at a code's own rate cannot lock there: the code is left out of the
+        # table and counted, and the band fit stands for it.
+        lost = [n for n, _ in todo if n in self.fallback]
+        if len(lost) < len(todo):
+            raise FitError(f"no rate near one period after four decks for N = {[n for n, _ in todo]}")
+        self.lost.update(lost)
+        self.log(f"N = {lost}: the line drops edges near its own rate; left out of the table")
+        return points
 
     def settle(self, todo, points, tolerance, grow=SLOWER):
         """One round of decks: codes within tolerance of their rate go to points, the rest are returned
@@ -502,4 +510,6 @@ def measure_table(header, netlist, vdd, run_dir, corner, jobs=2, count=60, gener
     note = ("four-cell delay tap0 -> tap4 on rising edges, each code clocked within "
             f"{RATE_TOLERANCE * 100:.0f} % of its own delay; detector offset and late window on the "
             f"master's taps clocked near {pd['period_ps'] / 1e3:.2f} ns")
-    return make_table(corner, "schematic", points, pd, generator, note)
+    table = make_table(corner, "schematic", points, pd, generator, note)
+    table["codes_lost"] = sorted(bench.lost)
+    return table
