@@ -15,7 +15,14 @@ rdc out vss 1g
 
 * a behavioural code register on ck4 and the switches' weight sum as a voltage (1 mV a unit)
 .subckt behav_code ck4 c0 c1 c2 c3 c4 c5 c6 c7 c8 nsum vss
-aadc [ck4 c0 c1 c2 c3 c4 c5 c6 c7 c8] [dck d0 d1 d2 d3 d4 d5 d6 d7 d8] bh_adc
+aadc [ck4 c0 c1 c2 c3 c4 c5 c6 c7 c8 vstart] [dck4 d0 d1 d2 d3 d4 d5 d6 d7 d8 dstart] bh_adc
+
+* one load at 0.2 ns besides ck4
+* The transistor register starts from its inputs at the operating point; a register left at zero would
+* hold the line near a code of 1 until the first ck4 edge.
+vstart vstart vss pulse(0 1 0.2n 10p 10p 0.2n 1)
+aor [dck4 dstart] dck bh_or
+.model bh_or d_or(rise_delay=1p fall_delay=1p)
 .model bh_adc adc_bridge(in_low=0.59 in_high=0.61 rise_delay=1p fall_delay=1p)
 aff0 d0 dck NULL NULL q0 nq0 bh_dff
 aff1 d1 dck NULL NULL q1 nq1 bh_dff
@@ -43,8 +50,11 @@ c2 out vss {CB}
 rdc2 out vss 1g
 .ends
 
+* about 25 ps into its own load, so that edge pairs keep their order
 .subckt behav_buf in out vdd vss
-b1 out vss v = v(vdd,vss)*0.5*(1+tanh((v(in,vss)-VTH)/0.02))
+b1 m vss v = v(vdd,vss)*0.5*(1+tanh((v(in,vss)-VTH)/0.02))
+r1 m out 1k
+c1 out vss 20f
 .ends
 
 .subckt rx in out vdd vss
@@ -76,17 +86,28 @@ rvbp vbp vss 1g
 .subckt pd ref dat ck ck4 w0 w1 w2 w3 vdd vss
 aadc [ref dat ck ck4] [dref ddat dck dck4] bh_adc
 .model bh_adc adc_bridge(in_low=0.59 in_high=0.61 rise_delay=1p fall_delay=1p)
-asa ddat dref NULL NULL samp nsamp bh_dff
-art nsamp dck NULL NULL r0 nr0 bh_dff
-as1 r0 dck NULL NULL s1 ns1 bh_dff
-as2 s1 dck NULL NULL s2 ns2 bh_dff
-as3 s2 dck NULL NULL s3 ns3 bh_dff
-ah0 r0 dck4 NULL NULL h0 nh0 bh_dff
-ah1 s1 dck4 NULL NULL h1 nh1 bh_dff
-ah2 s2 dck4 NULL NULL h2 nh2 bh_dff
-ah3 s3 dck4 NULL NULL h3 nh3 bh_dff
+
+* sampler and latch: late when dat is still low at ref's rise
+asa ddat dref NULL NULL dearly dlate bh_dff
+
+* retiming flop on ck
+art dlate dck NULL NULL dr ndr bh_dff
+
+* shift register on ck falling (s0 newest)
+ainv dck dckn bh_inv
+.model bh_inv d_inverter(rise_delay=10p fall_delay=10p)
+as0 dr dckn NULL NULL s0 ns0 bh_dff
+as1 s0 dckn NULL NULL s1 ns1 bh_dff
+as2 s1 dckn NULL NULL s2 ns2 bh_dff
+as3 s2 dckn NULL NULL s3 ns3 bh_dff
+
+* hold register on ck4 (w0 oldest)
+ah0 s3 dck4 NULL NULL h0 nh0 bh_dff
+ah1 s2 dck4 NULL NULL h1 nh1 bh_dff
+ah2 s1 dck4 NULL NULL h2 nh2 bh_dff
+ah3 s0 dck4 NULL NULL h3 nh3 bh_dff
 .model bh_dff d_dff(clk_delay=20p set_delay=20p reset_delay=20p ic=0)
-adac [h0 h1 h2 h3] [w0 w1 w2 w3] bh_dac
+adac [h0 h1 h2 h3 dlate dr] [w0 w1 w2 w3 late r] bh_dac
 .model bh_dac dac_bridge(out_low=0 out_high=1.2 out_undef=0.6 t_rise=30p t_fall=30p)
 .ends
 
