@@ -1,10 +1,6 @@
-# Ennea-Strobe: build and test. Needs PDK_ROOT (the kit's root, holding ihp-sg13g2) in the environment.
-#   make netlists   xschem leaf cells -> build/xschem/*.spice; blocks -> build/netlist/BLOCK.sp
-#   make logic      the logic as a Verilator library for ngspice's d_cosim -> build/logic/strobe_cosim.so
-#   make loop       the main job: the closed loop at the typical corner, printing its figures
-#   make behav      the loop bench's script on behavioural stand-ins of the blocks (a check of the glue)
-#   make test       everything CI runs: unit tests of the project's measurements, the logic smoke test,
-#                   `signoff run` on every configuration in signoff/, then signoff/pending
+# ----------------------------------------------------------------------------------------------------
+# Makefile  Ennea-Strobe build, benches and tests
+# ----------------------------------------------------------------------------------------------------
 SHELL := /bin/bash
 .ONESHELL:
 .SHELLFLAGS := -eu -o pipefail -c
@@ -23,9 +19,19 @@ BLOCKS := rx master slave pd div4 obuf dqe
 LEAVES := $(patsubst xschem/%.sch,build/xschem/%.spice,$(wildcard xschem/*.sch))
 BLOCK_NETLISTS := $(patsubst %,build/netlist/%.sp,$(BLOCKS))
 
-.PHONY: all netlists logic loop test unit smoke signoff pending clean behav logic-bench tables
+.PHONY: all deps netlists logic loop test unit smoke signoff pending clean behav logic-bench tables
 include benches/behav/Makefile.inc
 all: netlists logic
+
+# ---- packages the project imports ----
+COCOTB_VERSION := 2.1.0
+deps:
+	for tool in ngspice xschem verilator iverilog signoff; do
+	  command -v $$tool >/dev/null || { echo "deps: $$tool is not installed"; exit 1; }
+	done
+	$(PYTHON) -c 'import numpy' 2>/dev/null || $(PYTHON) -m pip install -q numpy
+	$(PYTHON) -c 'import cocotb, sys; sys.exit(cocotb.__version__ != "$(COCOTB_VERSION)")' 2>/dev/null \
+	  || $(PYTHON) -m pip install -q cocotb==$(COCOTB_VERSION)
 
 netlists: $(LEAVES) $(BLOCK_NETLISTS)
 
@@ -45,7 +51,7 @@ logic:
 	$(MAKE) -C rtl cosim
 
 # The main job: the closed loop on transistors at the typical corner.
-loop: netlists logic
+loop: deps netlists logic
 	signoff sim signoff/strobe.toml loop --corner tt
 
 # model tables at tt, slow and fast from the model bench, committed under model/tables/
@@ -120,7 +126,7 @@ pending:
 	echo "---- signoff/pending: every row, cell and fault not yet met or built ----"
 	cat signoff/pending
 
-test: unit smoke behav blocks-plain signoff pending
+test: deps netlists logic unit smoke behav blocks-plain signoff pending
 
 clean:
 	rm -rf build
