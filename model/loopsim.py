@@ -43,10 +43,12 @@ def n_of(coarse, fine):
 class Loop:
     """ck4, the line's code register and the detector pipeline around strobe_ctrl.
 
-    An edge launched at input edge i runs under the line register's code after ck4 edge
-    (i - 1) // 4; the decision at tap0 of input cycle j is on the edge launched at j - 1; the
-    hold register loaded at ck4 edge n holds decisions j = 4n-5 .. 4n-2 (w0 oldest), and the
-    logic acts on it at edge n + 1. `extra` adds input cycles to the detector's latency.
+    ck4 edge n follows input edge 4n by the divider's delay. An edge launched at input edge i
+    runs under the line register's code after ck4 edge i // 4: the register and its drivers
+    switch while the edge launched at 4n is still in C1, so three of its four cells have the new
+    code. The decision at tap0 of input cycle j is on the edge launched at j - 1; the hold
+    register loaded at ck4 edge n holds decisions j = 4n-5 .. 4n-2 (w0 oldest), and the logic
+    acts on it at edge n + 1. `extra` adds input cycles to the detector's latency.
     """
 
     def __init__(self, dut, line, mhz, extra=0, window_ps=None):
@@ -137,7 +139,7 @@ class Loop:
             self.cycle += 1
             n = self.cycle
             self.line_code = before
-            for i in range(4 * n + 1, 4 * n + 5):
+            for i in range(4 * n, 4 * n + 4):
                 self.decision[i + 1] = self._late(self.line_code)
             self.decision.pop(4 * n - 40, None)
             self.dut.pdw.value = self._word(n)

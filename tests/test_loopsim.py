@@ -66,6 +66,21 @@ class Settle(unittest.TestCase):
             self.assertEqual(first - codes[0], 1 if offset < 0 else -1)
 
 
+class Latency(unittest.TestCase):
+    def test_turn_after_first_late_code(self):
+        # The transistor loop (tt, whole top) holds on the third ck4 edge after the logic puts out
+        # the first code that reads late, with two late decisions in the word, and steps up on the
+        # fourth. One input cycle more of latency steps down once more instead.
+        line = Line(load_table(TT))
+        target = line.lock_code(2.5)
+        first_late = max(n for n in range(target - 4, target + 4)
+                         if line.late(line.delay_of_n(n), 2.5))
+        codes = loopsim.settle_codes(TT, first_late + 4, 24)
+        k = codes.index(first_late)
+        self.assertEqual(codes[k:k + 5], [first_late, first_late - 1, first_late - 2, first_late - 2,
+                                          first_late - 1])
+
+
 class Garbled(unittest.TestCase):
     def test_missing_table(self):
         with self.assertRaises(TableError):
