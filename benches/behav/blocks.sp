@@ -33,7 +33,8 @@ aff5 d5 dck NULL NULL q5 nq5 bh_dff
 aff6 d6 dck NULL NULL q6 nq6 bh_dff
 aff7 d7 dck NULL NULL q7 nq7 bh_dff
 aff8 d8 dck NULL NULL q8 nq8 bh_dff
-.model bh_dff d_dff(clk_delay=10p set_delay=10p reset_delay=10p ic=0)
+* register and switch drivers about 0.3 ns, as on transistors
+.model bh_dff d_dff(clk_delay=300p set_delay=300p reset_delay=300p rise_delay=1p fall_delay=1p ic=0)
 adac [q0 q1 q2 q3 q4 q5 q6 q7 q8] [a0 a1 a2 a3 a4 a5 a6 a7 a8] bh_dac
 .model bh_dac dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=20p t_fall=20p)
 bsum nsum vss v = 1m*(v(a0)+2*v(a1)+4*v(a2)+8*v(a3)+16*v(a4)+32*v(a5)+48*v(a6)+96*v(a7)+192*v(a8))
@@ -106,7 +107,7 @@ ah0 s3 dck4 NULL NULL h0 nh0 bh_dff
 ah1 s2 dck4 NULL NULL h1 nh1 bh_dff
 ah2 s1 dck4 NULL NULL h2 nh2 bh_dff
 ah3 s0 dck4 NULL NULL h3 nh3 bh_dff
-.model bh_dff d_dff(clk_delay=20p set_delay=20p reset_delay=20p ic=0)
+.model bh_dff d_dff(clk_delay=20p set_delay=20p reset_delay=20p rise_delay=1p fall_delay=1p ic=0)
 adac [h0 h1 h2 h3 dlate dr] [w0 w1 w2 w3 late r] bh_dac
 .model bh_dac dac_bridge(out_low=0 out_high=1.2 out_undef=0.6 t_rise=30p t_fall=30p)
 .ends
@@ -116,7 +117,7 @@ aadc [in] [din] bh_adc
 .model bh_adc adc_bridge(in_low=0.59 in_high=0.61 rise_delay=1p fall_delay=1p)
 af1 nq1 din NULL NULL q1 nq1 bh_dff
 af2 nq2 q1 NULL NULL q2 nq2 bh_dff
-.model bh_dff d_dff(clk_delay=30p set_delay=30p reset_delay=30p ic=0)
+.model bh_dff d_dff(clk_delay=150p set_delay=150p reset_delay=150p rise_delay=1p fall_delay=1p ic=0)
 adac [q2] [out] bh_dac
 .model bh_dac dac_bridge(out_low=0 out_high=1.2 out_undef=0.6 t_rise=40p t_fall=40p)
 .ends
