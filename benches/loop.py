@@ -45,7 +45,7 @@ REFINE = (-8, -1, 6, 13)     # refine codes about the estimate: the presets lie 
 PRESET_SETTLE = 12           # settling run, units above the lock code
 PRESET_REF = 3               # transistor run, units above the lock code
 CYCLES_SETTLE = (40, 80)     # ck4 cycles after the preset takes: the model's lock cycle + 16, within these
-CYCLES_REF = (20, 40)        # the model's settling + 10, within these
+CYCLES_REF = (20, 40)        # the model's settling + 16, within these
 STROBE_CYCLES = 24           # strobe and data toggle for the last cycles of a run
 CARRY_CYCLES = 16            # code steps across the carry, one a ck4 cycle
 SUPPLIES = ["vrx", "vmaster", "vslave", "vpd", "vdiv", "vobuf", "vdqe"]
@@ -742,7 +742,7 @@ def model_codes(points, search, preset, cycles):
 
 def plan(points, search, n_lock):
     """Run lengths from the model on this corner's line: the settling run to the model's lock and 16
-    cycles more, the transistor run to the model's settling and 10 more."""
+    cycles more, the transistor run to the model's settling and 16 more."""
     try:
         settle = model_codes(points, search, min(n_lock + PRESET_SETTLE, 399), CYCLES_SETTLE[1])
     except m.MeasureError as e:
@@ -755,7 +755,9 @@ def plan(points, search, n_lock):
         done = lf.settle_cycles(ref)
     except m.MeasureError:
         done = CYCLES_REF[1]
-    cycles = (min(max(lock + 16, CYCLES_SETTLE[0]), CYCLES_SETTLE[1]), min(max(done + 10, CYCLES_REF[0]), CYCLES_REF[1]))
+    # The tail of 8 cycles that settle_cycles judges, and two TRACK steps of 4 cycles: a lock point one
+    # code off the table's moves the end of the settling by one step.
+    cycles = (min(max(lock + 16, CYCLES_SETTLE[0]), CYCLES_SETTLE[1]), min(max(done + 16, CYCLES_REF[0]), CYCLES_REF[1]))
     log(f"plan: the model locks {lock} cycles after the settling preset and settles {done} cycles after the "
         f"transistor run's; runs of {cycles[0]} and {cycles[1]} ck4 cycles")
     return cycles
