@@ -17,12 +17,11 @@ module lock_det (
     output logic       lol
 );
   // A run of LOSE_RUN fresh words of one sign drops lock. The longest correction in lock is a
-  // 60 mV supply step at the highest lock code, N = 218 at the slow corner and 400 MHz: there
-  // the master is 14 % slower at 1.20 V than at 1.14 V (ss, 125 C, schematic, scratch run),
-  // which the slow model table turns into 24 steps of one sign, each on its own fresh word.
-  // Temperature moves far slower than the 25 units/us the loop tracks at 400 MHz and builds no
-  // run. 64 leaves room for a slower line and for the cell's later revisions.
-  localparam logic [6:0] LOSE_RUN = 7'd64;
+  // 60 mV supply step at the slow corner's 400 MHz lock code: the master moves by 14 % (ss, 125 C,
+  // schematic, scratch run at N = 218), which the slow model table of the current cell turns into
+  // 79 steps of one sign (N = 233 to 312), each on its own fresh word. Temperature moves far
+  // slower than the 25 units/us the loop tracks at 400 MHz and builds no run. 128 leaves room.
+  localparam logic [7:0] LOSE_RUN = 8'd128;
 
   logic [8:0] n;
   assign n = ({6'd0, code[8:6]} << 5) + ({6'd0, code[8:6]} << 4) + {3'd0, code[5:0]};
@@ -97,13 +96,13 @@ module lock_det (
   assign narrow = (valid >= OLD) && ({1'b0, hi_off} + {1'b0, lo_off} <= 3'd2);
 
   // ---- same-sign run, one count a fresh word
-  logic [6:0] same;
+  logic [7:0] same;
   logic       sign;
   logic       word_late, word_early, lose;
   assign word_late  = act_late && fresh;
   assign word_early = act_early && fresh;
   assign lose = lock && (at_clamp ||
-                         (same == LOSE_RUN - 7'd1 && ((word_late && sign) || (word_early && !sign))));
+                         (same == LOSE_RUN - 8'd1 && ((word_late && sign) || (word_early && !sign))));
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -113,8 +112,8 @@ module lock_det (
       same <= '0;
       sign <= 1'b0;
     end else if (word_late || word_early) begin
-      if (same != 7'd0 && sign == word_late) same <= same + 7'd1;
-      else same <= 7'd1;
+      if (same != 8'd0 && sign == word_late) same <= same + 8'd1;
+      else same <= 8'd1;
       sign <= word_late;
     end
   end

@@ -529,13 +529,13 @@ async def loss_of_lock_on_large_step(dut):
     loop = Loop(dut, line("slow"), 400.0)
     await locked_at_one_period(loop, c, 400.0, "slow")
     await loop.cycles(40)
-    # A correction of 90 units, well past the 64-word run, toward a slower line where there is
+    # A correction of 150 units, well past the 128-word run, toward a slower line where there is
     # room: a much faster line falls under the late window's reach and reads late.
-    target = loop.n() + 90 if loop.n() + 90 <= 390 else loop.n() - 90
+    target = loop.n() + 150 if loop.n() + 150 <= 390 else loop.n() - 150
     loop.line.scale = loop.period_ns / loop.line.delay_of_n(target)
     c.note(f"line scaled by {loop.line.scale:.2f}: one period moves from N = {loop.n()} to {target}")
     _, _, _, _, lol = await watch(loop, 600)
-    c(lol, "lol set by a step of 90 units")
+    c(lol, "lol set by a step of 150 units")
     took = await loop.until_lock()
     c.note(f"after the step: N = {loop.n()}, lock {loop.lock}, state {loop.state}, "
            f"D - T = {(loop.line.delay_of_n(loop.n()) - loop.period_ns) * 1e3:.1f} ps")

@@ -113,7 +113,7 @@ majority first reverses, and afterwards steps only on a word taken wholly under 
 asserted while tracking, away from both clamps, with `fail` clear and the code's span over 16 cycles at
 most two units.
 
-Loss of lock sets the sticky `lol` and drops lock on a restart, on a clamp while locked, or on a run of 64
+Loss of lock sets the sticky `lol` and drops lock on a restart, on a clamp while locked, or on a run of 128
 same-sign majorities counted once a fresh word. `fail` is sticky and is set when a clamp is held 16 cycles
 with majorities pushing into it. A restart clears `fail`.
 
