@@ -389,7 +389,7 @@ aadc [ck4 c0 c1 c2 c3 c4 c5 c6 c7 c8] [dck d0 d1 d2 d3 d4 d5 d6 d7 d8] fitm_adc
 .model fitm_adc adc_bridge(in_low={VDD / 2 - 0.01:.4f} in_high={VDD / 2 + 0.01:.4f} rise_delay=1p fall_delay=1p)
 {chr(10).join(f"aff{k} d{k} dck NULL NULL q{k} nq{k} fitm_dff" for k in range(9))}
 * the transistor register and drivers take about 0.3 ns from ck4 to the switches
-.model fitm_dff d_dff(clk_delay=300p set_delay=300p reset_delay=300p ic=0)
+.model fitm_dff d_dff(clk_delay=300p set_delay=300p reset_delay=300p rise_delay=1p fall_delay=1p ic=0)
 adac [q0 q1 q2 q3 q4 q5 q6 q7 q8] [b0 b1 b2 b3 b4 b5 b6 b7 b8] fitm_dac
 .model fitm_dac dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=20p t_fall=20p)
 bnf nf vss v = v(b0) + 2 * v(b1) + 4 * v(b2) + 8 * v(b3) + 16 * v(b4) + 32 * v(b5)
@@ -420,8 +420,8 @@ aadc [in] [din] fitd_adc
 .model fitd_adc adc_bridge(in_low={VDD / 2 - 0.01:.4f} in_high={VDD / 2 + 0.01:.4f} rise_delay=1p fall_delay=1p)
 af1 nq1 din NULL NULL q1 nq1 fitd_dff1
 af2 nq2 q1 NULL NULL q2 nq2 fitd_dff2
-.model fitd_dff1 d_dff(clk_delay=10p set_delay=10p reset_delay=10p ic=0)
-.model fitd_dff2 d_dff(clk_delay={second:.4e} set_delay=10p reset_delay=10p ic=0)
+.model fitd_dff1 d_dff(clk_delay=10p set_delay=10p reset_delay=10p rise_delay=1p fall_delay=1p ic=0)
+.model fitd_dff2 d_dff(clk_delay={second:.4e} set_delay=10p reset_delay=10p rise_delay=1p fall_delay=1p ic=0)
 adac [q2] [out] fitd_dac
 .model fitd_dac dac_bridge(out_low=0 out_high={VDD:.4f} out_undef={VDD / 2:.4f} t_rise={rise:.4e} t_fall={rise:.4e})
 .ends div4_fit
