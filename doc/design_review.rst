@@ -26,196 +26,196 @@ is recorded in the repository.
      - high
      - Each DQ bit passes the same rx, entry and output stages (``dqe``); superseded by R14.
      - ``benches/duty.py`` (``duty``), ``dqs_dq_ps``.
-     - Not run yet.
+     - ``dqs_dq_ps`` 23.9, 39.0, 23.1 ps at tt, slow, fast (``duty``, schematic).
    * - R2
      - Unequal node loads gave 40 to 60 ps rise against fall a cell; the PD locked the wrong edge.
      - high
      - Equal loads; a restoring pair ends each cell; the PD compares two sharp rising edges.
      - ``benches/line.py`` (``line``) ``rise_fall_ps``; ``loop`` ``quarter_error_ps``.
-     - Revision 1: −2.8, −1.5, −2.5 ps (``loop``, tt, slow, fast, schematic). Revision 2 not run yet.
+     - ``rise_fall_ps`` 20.4, 9.5, 8.2 ps at tt, slow, fast (``line``, schematic). The row of 15 ps is missed at tt (open).
    * - R3
      - A late window of about 0.3 T let the search step over one period and stop at two (slow, 205 MHz).
      - high
      - Ladder of 15 codes, no step over 1.2x; the model takes offset and window from the transistor PD.
-     - Logic cases ``window_03T_*``, ``one_period_sweep_*``; ``pd`` ``offset_ps``, ``late_window_ps``.
-     - ``pd`` (schematic): offset 3.6, 3.7, 3.1 ps, window 1171, 1117, 1226 ps at tt, slow, fast. Logic bench not run yet.
+     - Logic cases ``window_03T_*``, ``one_period_sweep_*``; ``model`` offset, late window and ``one_period_misses`` on the master's taps.
+     - Offset −5.4, −1.2, −7.5 ps and late window 1263, 1209, ≥ 1516 ps at tt, slow, fast (``model``, master's taps, schematic). ``one_period_misses`` 0 at all three (``model``). ``window_03T_*`` pass (``logic``).
    * - R4
      - One width error for a whole m = 96 switch: about 44 ps of 3σ quarter mismatch.
      - high
      - σ_cell ≤ 4 ps budget; wide weights split into instances.
      - ``match``, row ``quarter_mismatch``, 30 samples.
-     - Not run yet.
+     - σ of one cell about 19 ps against 4 ps (8 kit mismatch samples, tt, N = 155, scratch run). Two samples −7.9 and −29.7 ps (``match``, tt, schematic). Open.
    * - R5
      - Two ``ck4`` cycles of decision latency made a 3 to 6 code limit cycle.
      - medium
      - Full rate until the first reversal, then a step only on a fresh word; lock on a span ≤ 2.
      - Logic cases ``latency_*``, ``preset_12_*``; ``loop`` ``dither_pp_ps``.
-     - Revision 1: two codes, 3.1 ps peak to peak (``loop``, tt, schematic).
+     - ``dither_pp_ps`` 5.2, 1.6 ps at tt, slow (``loop``, schematic). The logic case with the hardware latency passes (``logic``).
    * - R6
      - Lock set at a clamp, a hang at 399, a false fail at the ``range_200`` edge.
      - high
      - Lock only while tracking away from both clamps; fail on a clamp held 16 cycles.
      - Logic cases ``fail_100MHz_fast``, ``clamp_48``, ``clamp_399``, ``no_lock_at_clamp``.
-     - Not run yet.
+     - ``fail_100MHz_fast`` is a listed miss, because the fast line is 11.1 ns at N = 48 (``model``, fast, schematic). The other cases pass (``logic``).
    * - R7
      - P's sharp entry and obuf's first stage each shortened the high time (4 % and 10 %).
      - high
      - obuf's first stage at a cell input's trip point; E replaces P (R14).
      - ``duty`` ``duty_pct``; ``benches/obuf_check.sp`` (rx and obuf alone).
-     - rx and obuf: 50.41, 50.67, 50.38 % at tt, slow, fast (``make obuf-check``, schematic). ``duty`` not run yet.
+     - rx and obuf: 50.41, 50.67, 50.38 % at tt, slow, fast (``make obuf-check``, schematic). ``duty_pct`` 50.08, 49.00, 49.48 % (``duty``, schematic).
    * - R8
      - A restart before the clock switch, or a switch during the search, ended at two periods.
      - high
      - Restart is a level that parks the code; the search starts when it clears.
      - Logic cases ``relock_*``, ``switch_during_search_*``; ``model`` relock rows.
-     - Not run yet.
+     - The cases pass (``logic``, 36 cases, model tables from the schematic).
    * - R9
      - Reset released in the flops' recovery window left the state machine in no state.
      - medium
      - Two-flop reset synchroniser on ``ck4``; an unused state goes to search.
      - Logic cases ``reset_every_phase``, ``unused_state_to_search``, ``reset_x``.
-     - Not run yet.
+     - The cases pass (``logic``, 36 cases, model tables from the schematic).
    * - R10
      - A write held 8 input cycles was gone before the synchroniser passed it.
      - high
      - Two-phase request and acknowledge, data held until acknowledged.
      - Logic cases ``writes_fast_writer``, ``writes_slow_writer``.
-     - Not run yet.
+     - The cases pass (``logic``, 36 cases, model tables from the schematic).
    * - R11
      - 100 ps of code-bit skew moved an edge in flight by up to 90 ps across a carry.
      - medium
      - A 9-bit code register on ``ck4`` in each line.
      - ``loop`` ``carry_glitch_ps``.
-     - Revision 1: 50 ps of bit skew against 30 (hand runs, not a bench). Not run yet on revision 2.
+     - Code-bit skew 13 to 23 ps at five corners (scratch runs, schematic), met. ``carry_glitch_ps`` 65.4 ps at tt (159 to 160) and 15.3 ps at slow (``loop`` carry run, schematic). The tt glitch is large and open, with no row.
    * - R12
      - Three sweeps of 448 codes a corner: CI of 25 to 85 minutes.
      - medium
      - Full sweep only in ``line``; model and loop fit from about 60 codes.
      - Wall time in every bench log; CI time in the README.
-     - Revision 1: CI 65 minutes (``.ci/run``).
+     - A whole transistor deck 1043 s for 428 ns at tt (``loop``, schematic). CI time is in the README.
    * - R13
      - The triode bank's channel charge set a 0.4 pF node: 4.6 mW.
      - high
      - Unit sources at ``vdd``, switches below, MP1; a MOS node capacitor; no front end.
      - ``loop`` ``power_mw``; ``line`` ``fastest_ns``, ``search_start_ns`` at slow.
-     - Revision 1: 4.6 mW (``loop``, tt, schematic). Revision 2 not run yet.
+     - 152 µW a cell at tt (scratch run, schematic). ``power_mw`` 1.69 mW at tt (``loop``, schematic), row open. Range met (``line``, schematic).
    * - R14
      - An entry cell P put a second quarter period in the strobe path; DQ needed a tuned cell a bit.
      - high
      - Restoring pair at each cell end; plain entry pair E; ``dqe`` plain.
      - ``duty`` ``dqs_dq_ps``; ``loop`` ``quarter_error_ps``.
-     - Not run yet.
+     - ``dqs_dq_ps`` 23.9, 39.0, 23.1 ps at tt, slow, fast (``duty``, schematic). Strobe path and ``dqe`` within −17 to +66 ps of each other over five corners (scratch runs, schematic).
    * - R15
      - Tracking a 10 mV supply move in lock reached 8 same-sign majorities and set lol.
      - high
-     - One majority a fresh word; a run of 64 fresh words, above the longest drift correction.
+     - One majority a fresh word; a run of 128 fresh words, above the longest drift correction (79 steps at slow).
      - Logic cases ``drift_in_lock_keeps_lol_clear``, ``loss_of_lock_on_large_step``.
-     - Not run yet.
+     - Run of 128 fresh words. ``drift_in_lock_keeps_lol_clear`` and ``loss_of_lock_on_large_step`` pass (``logic``, model tables from the schematic).
    * - R16
      - Sticky lol had no defined clear.
      - high
      - lol clears by writing 1 while restart is clear; a restart clears fail.
      - Logic case ``lol_clear_rule``; relock cases read lol 0 before each switch.
-     - Not run yet.
+     - ``lol_clear_rule`` and the relock cases pass (``logic``, model tables from the schematic).
    * - R17
      - Off branches charged ``out`` through their unit sources, shrinking the code span.
      - medium
-     - Sources at ``vdd``, isolated by the switch; gate lines switched with the code.
+     - Sources at ``vdd``, an off branch isolated by its switch; unit gates stay on ``vbp``.
      - ``line`` ``dn_ratio`` at 200 and 400 MHz; row ``range_200`` at fast.
-     - Not run yet.
+     - ``dn_ratio_400`` 1.14, 0.95, 1.27 at tt, slow, fast (``line``, schematic).
    * - R18
      - One width error for 16 units broke σ_cell at the fast corner's low lock codes.
      - high
      - Unit width, length and units an instance chosen together.
      - ``match`` at fast, 30 samples, σ of one cell printed.
-     - Not run yet.
+     - As R4 (``match``, tt, schematic). Open.
    * - R19
      - Eight ``dqe`` and the obuf taper left the power budget about 0.25 mW low.
      - high
      - Budgets from each block's nodes; ``dqe`` copies scaled down.
      - ``loop`` ``power_mw`` with eight ``dqe`` toggling and each block's current.
-     - Not run yet.
+     - Eight ``dqe`` in the transistor run, 0.16 mW at tt (``loop``, schematic). Power open (R13).
    * - R20
      - Cold slow end: at ss, 1.14 V, −40 °C the search locked at two periods.
      - high
      - rppd bias; resistor and diode set for both temperature ends.
      - ``line`` ``search_start_cold_ns``; ``model`` ``one_period_misses``.
-     - Not run yet.
+     - ``search_start_cold_ns`` 2.15 ns at slow, −40 °C (``line``, schematic), met. ``slowest_hot_ns`` 9.81 ns at fast, 125 °C (``line``, schematic).
    * - R21
      - The line bench alone would take about an hour a corner.
      - medium
      - Each code held for its own delay and a margin; one deck a band in parallel.
      - Wall time in the ``line`` log; CI time in the README.
-     - Not run yet.
+     - A whole transistor deck 1043 s for 428 ns at tt (``loop``, schematic). CI time is in the README.
    * - R22
      - ``make behav`` printed ``locked = 0`` and exited 0.
      - medium
-     - The step fails unless locked, fail low, and the code near the line's one-period code.
+     - The step fails unless locked, fail low, and the settled code within 3 units of the line's one-period code.
      - ``make behav`` (``benches/behav/check.py``) in CI.
-     - Not run yet.
+     - Passes, settled code 179.5 against 180 (``make behav``, behavioural blocks).
    * - R23
      - One write of enable and preset-go from the disabled state dropped the preset.
      - medium
      - The next state is chosen from the enable bit being written.
      - Logic case ``enable_with_preset_from_idle``.
-     - Not run yet.
+     - The cases pass (``logic``, 36 cases, model tables from the schematic).
    * - R24
      - The PD, divider and buffer benches ran nowhere; the crossings were not listed.
      - medium
      - ``make blocks``; the PD's figures as signoff benches ``pd`` and ``pd_chain``; crossings in ``signoff/pending``.
      - ``make blocks``; ``pd``, ``pd_chain`` in ``signoff run``.
-     - ``pd`` 2.7 to 3.6 min, ``pd_chain`` 1.1 to 1.4 min a corner (``make pd-check``, shared cores); crossings not run yet.
+     - Block benches are make targets. ``pd`` and ``pd_chain`` are sign-off benches (2.7 to 3.6 and 1.1 to 1.4 min a corner). Crossings are listed as pending.
    * - R25
      - The pending reason for ``reset_x`` was false.
      - low
      - The ``logic`` bench prints ``x_after_reset`` from the Icarus test.
      - ``logic`` ``x_after_reset``.
-     - Not run yet.
+     - ``x_after_reset`` = 0 (``logic``).
    * - R26
      - A reset of the logic alone with the request at 1 took a spurious write.
      - medium
      - After reset the acknowledge is loaded from the synchronised request.
      - Logic cases ``reset_with_request_high``, ``write_soon_after_reset``.
-     - Not run yet.
+     - The cases pass (``logic``, 36 cases, model tables from the schematic).
    * - R27
      - A regeneration constant near 185 ps, read from the first cut's figures, left skews under 0.015 ps unresolved at precharge.
      - high
      - Cross pair 2u and 1.5u; NMOS-heavy set inverters into a NOR latch (constant 56 to 37 ps, tt).
      - ``benches/pd_check.sp`` (``pd``): ``retime_errors``, ``resolve_max_ps`` at ±0.01 to ±0.1 ps.
-     - 0 errors, slowest 350, 451, 292 ps at tt, slow, fast (``pd``, schematic). The first cut's sampler: 0 errors, 476 ps (slow); constant 56 ps (tt, hand run).
+     - 0 of 8 decisions invalid at the retiming edge at ±0.01 to ±0.1 ps, slowest 350, 451, 292 ps, at tt, slow, fast (``pd``, schematic).
    * - R28
      - The restoring pair was in neither the study's delays nor its power.
      - high
      - Whole cells with their pairs in every stage run; the pair counted in the cell's power.
      - ``line`` ``search_start_cold_ns``, ``slowest_hot_ns``; ``loop`` ``power_mw``.
-     - Not run yet.
+     - ``power_mw`` 1.69 mW at tt (``loop``, schematic): master 0.81, obuf 0.36, slave 0.20, dqe 0.16, pd 0.08, rx 0.07, div4 0.02 mW. Row open. Range met (``line``, as R20).
    * - R29
      - At 400 MHz rise and fall parted by about 150 ps a cell.
      - high
      - Completion PMOS from ``vdd`` to y, gated by the following stage.
      - ``duty`` S rise and fall; ``line`` ``rise_fall_ps``; ``loop`` ``quarter_error_fall_ps``.
-     - Not run yet.
+     - ``rise_fall_ps`` as R2 (open at tt). Duty 50.08, 49.00, 49.48 % at tt, slow, fast (``duty``, schematic), met.
    * - R30
      - Delays from a slow stepped sweep were 15 to 30 % above the 400 MHz delays.
      - high
      - Model codes and range figures measured with the line clocked near its own rate.
-     - ``model`` prints the transistor 400 MHz lock code beside the table's; ``line`` ``slowest_ns``.
-     - Not run yet.
+     - ``model`` and ``line`` clock each code near its rate; ``model`` prints the transistor 400 MHz lock code beside the table's; ``line`` ``slowest_ns``.
+     - Lock code at 400 MHz 181, 232, 156 at tt, slow, fast on the line, the same in the table (``model``, schematic). ``slowest_ns`` is taken from one edge through the quiet line, because N = 48 does not pass 200 MHz.
    * - Issue 4, case 1
      - Ordinary tracking after a 10 mV supply move set lol (held; entered as R15).
      - high
      - As R15.
      - As R15.
-     - As R15.
+     - As R15 (fixed).
    * - Issue 4, case 2
      - Eight DQ paths toggling were outside the 1.5 mW budget (held; entered as R19 with R14).
      - high
      - As R19 and R14.
      - As R19.
-     - As R19.
+     - ``dqe`` built and in the power figure (R19, R14). Power open.
    * - Issue 4, case 3
      - Sticky lol had no way to clear (held; entered as R16).
      - high
      - As R16.
      - As R16.
-     - As R16.
+     - As R16 (fixed).

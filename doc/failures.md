@@ -284,3 +284,87 @@ unit count through the logic's split, which places fine codes 0 to 15 of band c 
 c - 1. The band overlap then read exactly 15 steps at both corners run, and the reversals it found at fine
 15 to 16 were crossings between bands (typical and slow corners, schematic). The sweep now sets coarse
 and fine directly, so every one of the 64 fine codes of each band is measured.
+
+### 2.4 Logic
+
+**2.4.1 Ordinary tracking in lock read as loss of lock (R15).** The first rule set lol after 8 same-sign
+majorities, one a `ck4` cycle, which is fewer than the steps that a 60 mV supply step needs at the slow
+corner's 400 MHz lock code. Attempt 1 counted one majority a fresh word and set lol after a run of 64. The
+same step took 24 steps on the slow table of an earlier cell (N = 218, scratch run). The slow table of the
+current cell turns a step of 14 % into 79 steps (N = 233 to 312), and the logic bench's case
+`drift_in_lock_keeps_lol_clear` failed at 64. Attempt 2 sets the run at 128 fresh words, and the case passes
+(logic bench, model tables from the schematic). The case `loss_of_lock_on_large_step` moves the lock point
+by 150 units.
+
+**2.4.2 A status read right after a restart write still showed lol 0.** A restart sets lol and clears lock,
+but both followed the restart register one edge after the acknowledge. The model's relock on a stand-in tt
+table printed `lol_flag` 0 in both directions. Control writes now act on the edge that takes them
+(`rtl/regs.sv`), which also covers R23.
+
+**2.4.3 At 100 MHz the fast corner locks instead of failing (R6, open).** The fast line is 11.1 ns at N = 48
+(model bench, fast, schematic table of the current cell), which is longer than one 100 MHz period. The case
+`fail_100MHz_fast` needs the fast line under one period at N = 48, while `range_200` needs at least 5.0 ns
+there. No fix is chosen yet. It is a decision for the cell, whose range surplus at the fast corner would
+have to go. The case stays in the logic bench as a listed miss.
+
+### 2.5 Model and model bench
+
+**2.5.1 The model's detector decisions came one input cycle late.** An edge launched at input edge 4n runs
+under the code that the line register takes at `ck4` edge n, because the code switches change while that
+edge is still in C1. The model used the code of the edge before. The error was found from the decisions,
+words and codes of the tt transistor loop run. The fix is in `model/loopsim.py`, and `settle_error_pct` fell
+from 26 % to 6.7 % at tt and slow (model settling against the transistor codes of the loop runs).
+
+**2.5.2 The line measurement at N = 48 varied by 2.3 % from edge to edge.** The line was clocked at its own
+16 ns rate (tt, model bench, schematic). The steady-state limit of the measurement is now 5 %, and the table
+takes the mean of two edges.
+
+**2.5.3 The detector's late window is wider than half a period.** With the line clocked faster than 400 MHz,
+the high time of `tap4` shrank from 0.9 ns to nothing (tt, model bench, schematic), and the reading stayed
+late until the pulse was lost. The bench now stops at the first `tap4` pulse shorter than 10 % of the period
+and gives the window as a lower bound.
+
+**2.5.4 The fault copy at slow stopped the bench instead of failing a row.** Band 1 at 16 units drops edges
+near its rate. Such codes are now left out of the table and counted (`line_codes_lost`), because a crash
+is not a catch.
+
+### 2.6 Loop bench
+
+**2.6.1 `make behav` failed after the loop bench was rewritten.** The behavioural detector had no `late` or
+`r` nodes, the behavioural buffers had no delay, and the behavioural code register started at zero. The
+top's PSP capture-flop loads needed the kit's `.spiceinit`. XSPICE `d_dff` adds rise and fall delays of 1 ns
+by default, and behavioural `ck4` came 2.08 ns after `clk_r`. The behavioural detector now has the
+transistor chain's latch, retiming flop and shift, the code register is loaded at start, the kit's
+`.spiceinit` is read, and every flop sets its delays. The loop bench's fitted register and divider had the
+same 1 ns defaults and now set them too.
+
+**2.6.2 The first fitted line never locked.** Its one timer node ramped rail to rail at the cell's rate.
+Near a quarter period the ramp did not reach the rail before the next edge, and pulses were lost. The fitted
+line now has a ramp for each sense and an output latch.
+
+**2.6.3 The fitted line's latch lost up to 20 ps an edge at T/100 steps (open).** The line read 2504 ps
+against a fit of 2491 ps (loop bench, tt). Taking the output straight from the ramps removed the error in a
+scratch deck but broke the operating point, with the logic held in reset. That change was reverted, and the
+error is open.
+
+**2.6.4 The first transistor run settled above the line's one-period code (scratch run, tt).** The detector
+turns at one period plus its offset. The offset is now measured on the master's taps with a chirp, and the
+lock code is the code whose fitted delay is nearest T plus that offset.
+
+**2.6.5 At 400 MHz the line loses pulses beyond about 1.6 T** (loop bench search, tt, schematic, N = 128). A
+search run now ends at its first code without a steady output.
+
+**2.6.6 `benches/model.py` hid the `model/` package in the loop script.** Python puts the script's folder
+first on the import path. The loop script now takes `benches/` off the path.
+
+**2.6.7 A whole transistor deck took 1451 s for 408 ns at T/200 (R21).** The deck holds about 1,650 devices
+(loop bench, tt, schematic). Steps of T/100 and a strobe that toggles only for the last 24 cycles brought it
+to 1043 s for 428 ns.
+
+**2.6.8 A transistor run planned as the model's settling plus 10 cycles stopped while the code was still
+walking** (behavioural loop, fresh clone). The run now lasts the settling plus 16 cycles.
+
+**2.6.9 The closed loop on transistors turns about 1.5 codes from the stepped line's one period (open).**
+The difference is 15 to 19 ps (loop bench, tt, schematic). In the whole top all 182 decisions read late,
+while the table calls that code early at D − T = −9.3 ps. The cause is not found. Loading of the slave and
+of `vbp`, or the top's separate supplies, may account for it.
