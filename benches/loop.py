@@ -244,6 +244,8 @@ def edge_time(t, v, low, high, rising):
     """Mean 20-80 % time of the edges of one sense."""
     a = m.crossings(t, v, low if rising else high, rising)
     b = m.crossings(t, v, high if rising else low, rising)
+    # an edge still under way when the record ends is not timed
+    a = a[a < t[-1] - 0.5e-9]
     d = m.paired_delays(a, b, 0.5e-9)
     return float(np.mean(d))
 
