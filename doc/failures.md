@@ -368,3 +368,15 @@ walking** (behavioural loop, fresh clone). The run now lasts the settling plus 1
 The difference is 15 to 19 ps (loop bench, tt, schematic). In the whole top all 182 decisions read late,
 while the table calls that code early at D − T = −9.3 ps. The cause is not found. Loading of the slave and
 of `vbp`, or the top's separate supplies, may account for it.
+
+**2.6.10 The loop bench stopped at the fast corner in the first whole CI run.** The refine run's record
+ended inside a rising edge of `tap4`, and the 20 to 80 % edge timing found a 20 % crossing with no 80 %
+crossing after it (loop bench, fast, schematic, CI run in a clean clone). An edge still under way when a
+record ends is no longer timed.
+
+### 2.7 Continuous integration
+
+**2.7.1 The line bench ran out of its 15 minutes in the first whole CI run.** It had finished 12 of its 14
+sweep decks at tt when it was stopped (CI run in a clean clone, every core busy with the other benches, load
+average about 17 on 8 cores). Each bench's time limit is now sized for CI's load: line 40, loop 45, model
+30, duty 20, match 10 a sample, pd and pd_chain 10 minutes.
