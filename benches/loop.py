@@ -772,8 +772,14 @@ def settle_figure(after, points, search, preset):
     if min(model) < lo or max(model) > hi:
         raise m.MeasureError(f"the model's codes leave the measured span {lo}..{hi}")
     # cycles to enter and stay within one unit of the final code, on the same number of cycles
-    c_tr = lf.settle_cycles(after)
     c_model = lf.settle_cycles(model)
+    # A transistor run that has not settled by its end settles later: its length is a lower bound.
+    try:
+        c_tr = lf.settle_cycles(after)
+    except lf.MeasureError as e:
+        c_tr = len(after)
+        log(f"settling: the transistor run did not settle within its {c_tr} cycles ({e}); "
+            f"settle_error_pct is a lower bound")
     log(f"settling: {c_tr} cycles on transistors, {c_model} in the model")
     return lf.settle_error_pct(c_tr, c_model)
 

@@ -26,7 +26,55 @@ estimated wire loads (`cw_*`); nothing is drawn or extracted yet. "Model" means 
 the `model` bench's transistor runs, closed around the real SystemVerilog under cocotb. The corners are tt
 (1.2 V, 25 °C), slow (ss, 1.14 V, 125 °C, resistors and capacitors wcs) and fast (ff, 1.26 V, −40 °C, bcs).
 
-RESULTS
+The tables below give the figures of the first whole CI run of this revision (a clean clone, 2026-12-22)
+and of the runs named beside them. The line figures come from `signoff sim` of the `line` bench at the
+three corners on the same commit's netlists, because that bench ran out of its first time limit in the CI
+run.
+
+The first table gives the binding rows on the transistor netlists (schematic).
+
+| row | figure (bench) | limit | tt | slow | fast |
+|---|---|---|---|---|---|
+| range_400 | four-cell delay at N = 399, 400 MHz (`line`) | ≤ 2.5 ns | 1.496 | 2.054 | 1.116 |
+| search_start | four-cell delay at N = 368, 400 MHz (`line`) | ≤ 2.5 ns | 1.530 | 2.090 | 1.145 |
+| range_200 | four-cell delay at N = 48, one edge through the quiet line (`line`) | ≥ 5.0 ns | 13.35 | 15.29 | 11.13 |
+| band_overlap | least overlap of adjacent bands (`line`) | ≥ 8 steps | 15.0 | 15.0 | 15.0 |
+| fine_monotonic | fine reversals over 7 x 64 codes (`line`) | 0 | 0 | 0 | 0 |
+| fine_step_400 | largest step near the 400 MHz lock code (`line`) | ≤ 12.5 ps | 4.95 | 2.50 | 6.61 |
+| fine_step_200 | largest step near the 200 MHz lock code (`line`) | ≤ 25 ps | 17.0 | 15.5 | 18.5 |
+| quarter_mismatch | S − (C1..C4)/4, mean ± 3σ, 24 of 30 samples at tt (`match`) | ±20 ps | −4.4 ± 26.6, not met | | |
+| duty_cycle | `dqs_out` duty into 0.5 pF, 400 MHz (`duty`) | 46 to 54 % | 50.08 | 49.00 | 49.48 |
+| lock_typ, lock_all | settling run locked, 400 MHz (`loop`) | 1 | 1 | 1 | FASTLOCK |
+| ref_sign, ref_count | transistor run: steps toward lock, one word a logic cycle (`loop`) | 1 | 1, 1 | 1, 1 | FASTREF |
+| quarter_error | `sin` to `sout`, rising, mean of 16 cycles, less T/4 (`loop`) | ±15 ps | −4.8 | −5.1 | FASTQE |
+| model_agreement | settling on transistors against the model (`loop`) | ≤ 20 % | 6.7 | 20.0 | FASTSE |
+| power | whole IP at 400 MHz with eight `dqe` (`loop`) | ≤ 1.5 mW | 1.69, not met | 1.45 | FASTPW |
+
+The model rows use the tables that the `model` bench fits at each corner from about 60 codes of the
+transistor line, each clocked near its own one-period rate, with the detector's offset and late window
+measured on the master's taps. The table gives them.
+
+| row | figure | limit | tt | slow | fast |
+|---|---|---|---|---|---|
+| lock_time | lock from reset at 200 MHz | ≤ 8 µs | 1.26 | 1.50 | 1.40 |
+| relock_down | relock after a switch from 400 to 200 MHz | ≤ 8 µs | 1.27 | 1.51 | 1.41 |
+| relock_up | relock after a switch from 200 to 400 MHz | ≤ 8 µs | 0.58 | 0.53 | 0.63 |
+| lol_down, lol_up | loss of lock flagged after each switch | 1 | 1, 1 | 1, 1 | 1, 1 |
+| one_period | inputs of 21 from 200 to 400 MHz not locked at one period | 0 | 0 | 0 | 0 |
+| | 400 MHz lock code, transistor line and model table | | 181, 181 | 232, 232 | 156, 156 |
+
+The logic bench (`logic`, cocotb around the model, Icarus) runs 36 cases with one listed miss, and its reset
+test leaves no output bit unknown (`x_after_reset` = 0). The miss is the specification's 100 MHz case at the
+fast corner, which must end in `fail`: the fast line at N = 48 is 11.1 ns (`model`, fast), over one 100 MHz
+period, so the search finds a turn and the loop locks in place of flagging failure. The stretch rows read as follows (`loop`):
+dither 5.2 and 2.1 ps at tt and slow, falling quarter error +14.8 and −15.3 ps. The project's own row
+`rise_fall` (one cell's rise less fall delay at the 400 MHz lock code, `line`) reads 20.4, 9.5 and 8.2 ps
+against 15 ps and is not met at tt.
+
+Rows not met, with their attempts and analysis, stand in `signoff/pending` and in `doc/failures.md`:
+`power` (master 0.81, output buffer 0.36, slave 0.20, eight `dqe` 0.16 mW at tt), `quarter_mismatch` (one
+cell's σ is about 19 ps against a 4 ps budget), `rise_fall` at tt, and the logic bench's 100 MHz case. The
+OpenROAD flow, the layouts, the noise bench and the layout fault are not built yet.
 
 ## 2. Sign-off
 

@@ -143,29 +143,42 @@ corners are tt (1.2 V, 25 °C), slow (ss, 1.14 V, 125 °C, resistors and capacit
 
 ### 8.1 Master line
 
-The table gives the line figures of the `line` bench.
+The table gives the line figures of the `line` bench (schematic, `signoff sim` at the three corners on the
+netlists of the first whole CI run of revision 2). Range figures are taken with the whole master clocked at
+the rate they name; N = 48 does not pass a 200 MHz clock, so its delay is that of one edge through the
+quiet line. Steps and reversals come from one cell stepped through all 7 x 64 codes.
 
 | figure | limit | tt | slow | fast |
 |---|---|---|---|---|
-| four-cell delay at N = 399, 400 MHz | ≤ 2.5 ns | not measured yet | not measured yet | not measured yet |
-| four-cell delay at N = 368 | ≤ 2.5 ns | not measured yet | not measured yet | not measured yet |
-| four-cell delay at N = 48, 200 MHz | ≥ 5.0 ns | not measured yet | not measured yet | not measured yet |
-| band overlap | ≥ 8 steps | not measured yet | not measured yet | not measured yet |
-| fine step at lock, 400 / 200 MHz | ≤ 12.5 / 25 ps | not measured yet | not measured yet | not measured yet |
-| cell rise minus fall at the 400 MHz lock code | ±15 ps | not measured yet | not measured yet | not measured yet |
+| four-cell delay at N = 399, 400 MHz | ≤ 2.5 ns | 1.496 ns | 2.054 ns | 1.116 ns |
+| four-cell delay at N = 368, 400 MHz | ≤ 2.5 ns | 1.530 ns | 2.090 ns | 1.145 ns |
+| four-cell delay at N = 368, 400 MHz, at −40 °C | ≤ 2.5 ns | | 2.151 ns | |
+| four-cell delay at N = 48 (quiet line) | ≥ 5.0 ns | 13.35 ns | 15.29 ns | 11.13 ns |
+| four-cell delay at N = 48 (quiet line), at 125 °C | ≥ 5.0 ns | | | 9.81 ns |
+| band overlap | ≥ 8 steps | 15.0 | 15.0 | 15.0 |
+| fine reversals | 0 | 0 | 0 | 0 |
+| fine step at the 400 MHz lock code | ≤ 12.5 ps | 4.95 ps | 2.50 ps | 6.61 ps |
+| fine step at the 200 MHz lock code | ≤ 25 ps | 17.0 ps | 15.5 ps | 18.5 ps |
+| cell rise minus fall at the 400 MHz lock code (magnitude) | ≤ 15 ps | 20.4 ps | 9.5 ps | 8.2 ps |
+| D·N at 48 over D·N at 368, 400 MHz | | 1.14 | 0.95 | 1.27 |
+| lock code at 400 MHz, 200 MHz | | 180, 107 | 230, 120 | 156, 93 |
 
 ### 8.2 Slave, strobe and DQ
 
-The table gives the strobe figures of the `match`, `duty` and `loop` benches.
+The table gives the strobe figures of the `match`, `duty` and `loop` benches (schematic, first whole CI
+run of revision 2).
 
 | figure | limit | tt | slow | fast |
 |---|---|---|---|---|
-| quarter error, rising, 400 MHz | ±15 ps | not measured yet | not measured yet | not measured yet |
-| quarter error, falling, 400 MHz | ±15 ps | not measured yet | not measured yet | not measured yet |
-| quarter-shift mismatch, 3σ | ≤ 20 ps | not measured yet | | |
-| output duty cycle, 400 MHz | 50 ± 4 % | not measured yet | not measured yet | not measured yet |
-| strobe minus data at the capture flops | T/4 | not measured yet | not measured yet | not measured yet |
-| dither of the slave edge | ≤ 25 ps | not measured yet | not measured yet | not measured yet |
+| quarter error, rising, 400 MHz | ±15 ps | −4.8 ps | −5.1 ps | FASTQE |
+| quarter error, falling, 400 MHz | ±15 ps | +14.8 ps | −15.3 ps | FASTQF |
+| quarter-shift mismatch, mean ± 3σ (24 of 30 samples) | ±20 ps | −4.4 ± 26.6 ps | | |
+| output duty cycle, 400 MHz | 50 ± 4 % | 50.08 % | 49.00 % | 49.48 % |
+| duty at `sin` | | 50.66 % | 50.83 % | 50.40 % |
+| S rising, falling delay at the lock code | | 625, 645 ps | 625, 617 ps | 620, 619 ps |
+| strobe minus data at the capture flops, less T/4 | | 23.9 ps | 39.0 ps | 23.1 ps |
+| dither of the slave edge | ≤ 25 ps | 5.2 ps | 2.1 ps | FASTDI |
+| slave edge error across a carry (R11) | | 78.7 ps | 15.3 ps | FASTCG |
 
 ### 8.3 Phase detector
 
@@ -184,15 +197,22 @@ restoring pairs, reference high 45 % of the period). The late window was found t
 
 ### 8.4 Loop and power
 
-The table gives the loop figures of the `model` and `loop` benches.
+The table gives the loop figures of the `model` bench (model on the corner's fitted tables) and the `loop`
+bench (schematic), from the first whole CI run of revision 2.
 
 | figure | limit | tt | slow | fast |
 |---|---|---|---|---|
-| lock from reset, 200 MHz | ≤ 8 µs | not measured yet | not measured yet | not measured yet |
-| relock 400 to 200 MHz | ≤ 8 µs | not measured yet | not measured yet | not measured yet |
-| relock 200 to 400 MHz | ≤ 8 µs | not measured yet | not measured yet | not measured yet |
-| analog power, 400 MHz | ≤ 1.5 mW | not measured yet | | |
+| lock from reset, 200 MHz (model) | ≤ 8 µs | 1.26 µs | 1.50 µs | 1.40 µs |
+| relock 400 to 200 MHz (model) | ≤ 8 µs | 1.27 µs | 1.51 µs | 1.41 µs |
+| relock 200 to 400 MHz (model) | ≤ 8 µs | 0.58 µs | 0.53 µs | 0.63 µs |
+| inputs of 21 not locked at one period (model) | 0 | 0 | 0 | 0 |
+| settling run locked at 400 MHz (`loop`, fitted line and divider) | 1 | 1 | 1 | FASTLOCK |
+| settling, transistors against model | ≤ 20 % | 6.7 % | 20.0 % | FASTSE |
+| analog power, 400 MHz, eight `dqe` | ≤ 1.5 mW | 1.69 mW | 1.45 mW | FASTPW |
 | random jitter at the slave output, estimate | ≤ 2 ps rms | | not measured yet | |
+
+Power at tt by block group (`loop`, transistor run, schematic): master 0.81 mW, obuf 0.36 mW, slave 0.20 mW,
+eight `dqe` 0.16 mW, pd 0.08 mW, rx 0.07 mW, div4 0.02 mW.
 
 ### 8.5 Receiver, output buffer and divider
 
