@@ -29,7 +29,8 @@ the `model` bench's transistor runs, closed around the real SystemVerilog under 
 The tables below give the figures of the first whole CI run of this revision (a clean clone, 2026-12-22)
 and of the runs named beside them. The line figures come from `signoff sim` of the `line` bench at the
 three corners on the same commit's netlists, because that bench ran out of its first time limit in the CI
-run.
+run, and the loop figures at fast from `signoff sim` of the `loop` bench after the repair of its edge timing
+(the CI run's fast loop stopped on an edge cut by the record's end).
 
 The first table gives the binding rows on the transistor netlists (schematic).
 
@@ -44,11 +45,11 @@ The first table gives the binding rows on the transistor netlists (schematic).
 | fine_step_200 | largest step near the 200 MHz lock code (`line`) | ≤ 25 ps | 17.0 | 15.5 | 18.5 |
 | quarter_mismatch | S − (C1..C4)/4, mean ± 3σ, 24 of 30 samples at tt (`match`) | ±20 ps | −4.4 ± 26.6, not met | | |
 | duty_cycle | `dqs_out` duty into 0.5 pF, 400 MHz (`duty`) | 46 to 54 % | 50.08 | 49.00 | 49.48 |
-| lock_typ, lock_all | settling run locked, 400 MHz (`loop`) | 1 | 1 | 1 | FASTLOCK |
-| ref_sign, ref_count | transistor run: steps toward lock, one word a logic cycle (`loop`) | 1 | 1, 1 | 1, 1 | FASTREF |
-| quarter_error | `sin` to `sout`, rising, mean of 16 cycles, less T/4 (`loop`) | ±15 ps | −4.8 | −5.1 | FASTQE |
-| model_agreement | settling on transistors against the model (`loop`) | ≤ 20 % | 6.7 | 20.0 | FASTSE |
-| power | whole IP at 400 MHz with eight `dqe` (`loop`) | ≤ 1.5 mW | 1.69, not met | 1.45 | FASTPW |
+| lock_typ, lock_all | settling run locked, 400 MHz (`loop`) | 1 | 1 | 1 | 1 |
+| ref_sign, ref_count | transistor run: steps toward lock, one word a logic cycle (`loop`) | 1 | 1, 1 | 1, 1 | 1, 1 |
+| quarter_error | `sin` to `sout`, rising, mean of 16 cycles, less T/4 (`loop`) | ±15 ps | −4.8 | −5.1 | −7.0 |
+| model_agreement | settling on transistors against the model (`loop`) | ≤ 20 % | 6.7 | 20.0 | ≥ 107, not met |
+| power | whole IP at 400 MHz with eight `dqe` (`loop`) | ≤ 1.5 mW | 1.69, not met | 1.45 | 2.06 |
 
 The model rows use the tables that the `model` bench fits at each corner from about 60 codes of the
 transistor line, each clocked near its own one-period rate, with the detector's offset and late window
@@ -64,7 +65,8 @@ measured on the master's taps. The table gives them.
 | | 400 MHz lock code, transistor line and model table | | 181, 181 | 232, 232 | 156, 156 |
 
 The logic bench (`logic`, cocotb around the model, Icarus) runs 36 cases with one listed miss, and its reset
-test leaves no output bit unknown (`x_after_reset` = 0). The miss is the specification's 100 MHz case at the
+test leaves no output bit unknown (`x_after_reset` = 0). At fast the transistor run had not settled within its 31 logic cycles, against 15
+in the model, so `model_agreement` is not met there (its figure is a lower bound). The miss is the specification's 100 MHz case at the
 fast corner, which must end in `fail`: the fast line at N = 48 is 11.1 ns (`model`, fast), over one 100 MHz
 period, so the search finds a turn and the loop locks in place of flagging failure. The stretch rows read as follows (`loop`):
 dither 5.2 and 2.1 ps at tt and slow, falling quarter error +14.8 and −15.3 ps. The project's own row
@@ -121,4 +123,10 @@ configuration, limits copy, `pending` · `doc/` datasheet, `failures.md`, `desig
 
 ## 5. CI time
 
-CITIME
+The first whole `.ci/run` of revision 2 in a clean clone with an empty HOME (2026-12-22, 8 cores) took about
+81 minutes and ended SIGNOFF FAIL: the line bench and six match samples ran out of their time limits with
+every core busy, the loop bench stopped at the fast corner on an edge cut by the record's end, and the model
+bench under the model fault ran out of its limit. The limits were then sized for CI's load and the edge timing
+repaired; the run after them was not repeated here. Most of the time is the loop bench (about 20 to 30
+minutes a corner), the line bench (about 17 minutes a corner under load), the 30 mismatch samples and the
+faults, which rerun the duty and model benches at every corner. That is over the 30-minute aim.

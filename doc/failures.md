@@ -380,3 +380,12 @@ record ends is no longer timed.
 sweep decks at tt when it was stopped (CI run in a clean clone, every core busy with the other benches, load
 average about 17 on 8 cores). Each bench's time limit is now sized for CI's load: line 40, loop 45, model
 30, duty 20, match 10 a sample, pd and pd_chain 10 minutes.
+
+**2.7.2 `signoff run` did not run the pd and pd_chain deck benches.** Each of their rows gave "rx has no
+schematic" in the first whole CI run, while `signoff sim` had run the same decks at tt, slow and fast (pd
+and pd_chain benches, schematic). The rows stand pending until the decks become command benches that read
+the corner's header and netlist, as the other benches do.
+
+**2.7.3 The model fault's bench ran out of its 20 minutes** in the first whole CI run (model bench on the
+patched copy, tt and slow), so the fault could not show its row failing. The model bench's limit is now 30
+minutes.
