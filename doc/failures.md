@@ -383,8 +383,8 @@ average about 17 on 8 cores). Each bench's time limit is now sized for CI's load
 
 **2.7.2 `signoff run` did not run the pd and pd_chain deck benches.** Each of their rows gave "rx has no
 schematic" in the first whole CI run, while `signoff sim` had run the same decks at tt, slow and fast (pd
-and pd_chain benches, schematic). The rows stand pending until the decks become command benches that read
-the corner's header and netlist, as the other benches do.
+and pd_chain benches, schematic). The two decks now run through a short command bench (`benches/deck.py`) that
+includes the corner's header and netlist, as the other benches do (pd and pd_chain, tt, `signoff sim`).
 
 **2.7.3 The model fault's bench ran out of its 20 minutes** in the first whole CI run (model bench on the
 patched copy, tt and slow), so the fault could not show its row failing. The model bench's limit is now 30
