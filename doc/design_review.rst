@@ -86,13 +86,13 @@ is recorded in the repository.
      - medium
      - A 9-bit code register on ``ck4`` in each line.
      - ``loop`` ``carry_glitch_ps``.
-     - Code-bit skew 13 to 23 ps at five corners (scratch runs, schematic), met. ``carry_glitch_ps`` 65.4 ps at tt (159 to 160) and 15.3 ps at slow (``loop`` carry run, schematic). The tt glitch is large and open, with no row.
+     - Code-bit skew 13 to 23 ps at five corners (scratch runs, schematic), met. ``carry_glitch_ps`` 78.7, 15.3 and 84.3 ps at tt, slow and fast (``loop`` carry run, schematic, first whole CI run and fast by signoff sim). The tt glitch is large and open, with no row.
    * - R12
      - Three sweeps of 448 codes a corner: CI of 25 to 85 minutes.
      - medium
      - Full sweep only in ``line``; model and loop fit from about 60 codes.
      - Wall time in every bench log; CI time in the README.
-     - A whole transistor deck 1043 s for 428 ns at tt (``loop``, schematic). CI time is in the README.
+     - A whole transistor deck 1043 s for 428 ns at tt (``loop``, schematic). First whole CI run of revision 2 about 81 minutes on 8 cores, over the 30-minute aim (README). Open.
    * - R13
      - The triode bank's channel charge set a 0.4 pF node: 4.6 mW.
      - high
