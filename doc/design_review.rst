@@ -201,19 +201,19 @@ is recorded in the repository.
      - Model codes and range figures measured with the line clocked near its own rate.
      - ``model`` and ``line`` clock each code near its rate; ``model`` prints the transistor 400 MHz lock code beside the table's; ``line`` ``slowest_ns``.
      - Lock code at 400 MHz 181, 232, 156 at tt, slow, fast on the line, the same in the table (``model``, schematic). ``slowest_ns`` is taken from one edge through the quiet line, because N = 48 does not pass 200 MHz.
-   * - Issue 4, case 1
+   * - Second reading, case 1
      - Ordinary tracking after a 10 mV supply move set lol (held; entered as R15).
      - high
      - As R15.
      - As R15.
      - As R15 (fixed).
-   * - Issue 4, case 2
+   * - Second reading, case 2
      - Eight DQ paths toggling were outside the 1.5 mW budget (held; entered as R19 with R14).
      - high
      - As R19 and R14.
      - As R19.
      - ``dqe`` built and in the power figure (R19, R14). Power open.
-   * - Issue 4, case 3
+   * - Second reading, case 3
      - Sticky lol had no way to clear (held; entered as R16).
      - high
      - As R16.
