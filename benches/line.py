@@ -361,6 +361,22 @@ def segment(cross, n, t0, t1, t_next, period):
     return res
 
 
+def fixture_deck(bench, tag, title, text, clock, codes_at, gates, ports, t_end, vdd):
+    """E, one cell and its load cut from the master, clocked, with the code on the switch gates."""
+    return bench.head(title, extra=text) + \
+        ramp_source("clk", "clk_in", clock, vdd) + gate_stimulus(codes_at, vdd, gates) + f"""
+xrx clk_in clk_r vdd 0 rx
+{instance("xf", ports, "line_fixture", {"in": "clk_r", "vss": "0"}).strip()}
+.control
+set num_threads=1
+save v(xf.n0) v(xf.n1)
+tran {TSTEP_MAX:.3e} {t_end:.6e} 0 {TSTEP_MAX:.3e}
+wrdata {tag}.wrdata v(xf.n0) v(xf.n1)
+.endc
+.end
+"""
+
+
 def clocked_fixture(bench, tag, period, codes):
     """E -> C1 -> L clocked at `period`, gates stepped: {n: C1's rising delay}."""
     vdd = bench.vdd
@@ -376,18 +392,8 @@ def clocked_fixture(bench, tag, period, codes):
         plan.append((n, t + (settle - 0.1) * period, t + (settle + measured - 0.1) * period,
                      t + cycles * period - 0.5e-9))
         t += cycles * period
-    deck = bench.head(f"line bench: clocked cell, {tag}", extra=text) + \
-        ramp_source("clk", "clk_in", clock, vdd) + gate_stimulus(codes_at, vdd, gates) + f"""
-xrx clk_in clk_r vdd 0 rx
-{instance("xf", ports, "line_fixture", {"in": "clk_r", "vss": "0"}).strip()}
-.control
-set num_threads=1
-save v(xf.n0) v(xf.n1)
-tran {TSTEP_MAX:.3e} {t:.6e} 0 {TSTEP_MAX:.3e}
-wrdata {tag}.wrdata v(xf.n0) v(xf.n1)
-.endc
-.end
-"""
+    deck = fixture_deck(bench, tag, f"line bench: clocked cell, {tag}", text, clock, codes_at, gates, ports, t,
+                        vdd)
     d = bench.ngspice(tag, deck, ["n0", "n1"], FIRST)
     cross = {e: [m.crossings(d["time"], d[f"n{k}"], vdd / 2, e) for k in range(2)] for e in (True, False)}
     out = {}
@@ -484,18 +490,8 @@ def stepped(bench, tag, codes, holds, priority=SWEEP):
         t += lead + h_rise + h_fall
         previous = n
     bounds.append(t)
-    deck = bench.head(f"line bench: stepped sweep of one cell, {tag}", extra=text) + \
-        ramp_source("clk", "clk_in", clock, vdd) + gate_stimulus(codes_at, vdd, gates) + f"""
-xrx clk_in clk_r vdd 0 rx
-{instance("xf", ports, "line_fixture", {"in": "clk_r", "vss": "0"}).strip()}
-.control
-set num_threads=1
-save v(xf.n0) v(xf.n1)
-tran {TSTEP_MAX:.3e} {t:.6e} 0 {TSTEP_MAX:.3e}
-wrdata {tag}.wrdata v(xf.n0) v(xf.n1)
-.endc
-.end
-"""
+    deck = fixture_deck(bench, tag, f"line bench: stepped sweep of one cell, {tag}", text, clock, codes_at, gates,
+                        ports, t, vdd)
     d = bench.ngspice(tag, deck, ["n0", "n1"], priority)
     mid = vdd / 2
     out = {}
