@@ -166,19 +166,20 @@ quiet line. Steps and reversals come from one cell stepped through all 7 x 64 co
 ### 8.2 Slave, strobe and DQ
 
 The table gives the strobe figures of the `match`, `duty` and `loop` benches (schematic, first whole CI
-run of revision 2).
+run of revision 2). The loop figures at fast come from `signoff sim` of the `loop` bench after its edge
+timing was repaired.
 
 | figure | limit | tt | slow | fast |
 |---|---|---|---|---|
-| quarter error, rising, 400 MHz | ±15 ps | −4.8 ps | −5.1 ps | FASTQE |
-| quarter error, falling, 400 MHz | ±15 ps | +14.8 ps | −15.3 ps | FASTQF |
+| quarter error, rising, 400 MHz | ±15 ps | −4.8 ps | −5.1 ps | −7.0 ps |
+| quarter error, falling, 400 MHz | ±15 ps | +14.8 ps | −15.3 ps | −8.1 ps |
 | quarter-shift mismatch, mean ± 3σ (24 of 30 samples) | ±20 ps | −4.4 ± 26.6 ps | | |
 | output duty cycle, 400 MHz | 50 ± 4 % | 50.08 % | 49.00 % | 49.48 % |
 | duty at `sin` | | 50.66 % | 50.83 % | 50.40 % |
 | S rising, falling delay at the lock code | | 625, 645 ps | 625, 617 ps | 620, 619 ps |
 | strobe minus data at the capture flops, less T/4 | | 23.9 ps | 39.0 ps | 23.1 ps |
-| dither of the slave edge | ≤ 25 ps | 5.2 ps | 2.1 ps | FASTDI |
-| slave edge error across a carry (R11) | | 78.7 ps | 15.3 ps | FASTCG |
+| dither of the slave edge | ≤ 25 ps | 5.2 ps | 2.1 ps | 2.0 ps |
+| slave edge error across a carry (R11) | | 78.7 ps | 15.3 ps | 84.3 ps |
 
 ### 8.3 Phase detector
 
@@ -198,7 +199,9 @@ restoring pairs, reference high 45 % of the period). The late window was found t
 ### 8.4 Loop and power
 
 The table gives the loop figures of the `model` bench (model on the corner's fitted tables) and the `loop`
-bench (schematic), from the first whole CI run of revision 2.
+bench (schematic), from the first whole CI run of revision 2, with the loop figures at fast from `signoff
+sim` of the `loop` bench after its edge timing was repaired. At fast the transistor run had not settled
+within its 31 logic cycles, so the settling figure there is a lower bound.
 
 | figure | limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -206,9 +209,9 @@ bench (schematic), from the first whole CI run of revision 2.
 | relock 400 to 200 MHz (model) | ≤ 8 µs | 1.27 µs | 1.51 µs | 1.41 µs |
 | relock 200 to 400 MHz (model) | ≤ 8 µs | 0.58 µs | 0.53 µs | 0.63 µs |
 | inputs of 21 not locked at one period (model) | 0 | 0 | 0 | 0 |
-| settling run locked at 400 MHz (`loop`, fitted line and divider) | 1 | 1 | 1 | FASTLOCK |
-| settling, transistors against model | ≤ 20 % | 6.7 % | 20.0 % | FASTSE |
-| analog power, 400 MHz, eight `dqe` | ≤ 1.5 mW | 1.69 mW | 1.45 mW | FASTPW |
+| settling run locked at 400 MHz (`loop`, fitted line and divider) | 1 | 1 | 1 | 1 |
+| settling, transistors against model | ≤ 20 % | 6.7 % | 20.0 % | ≥ 107 %, not met |
+| analog power, 400 MHz, eight `dqe` | ≤ 1.5 mW | 1.69 mW | 1.45 mW | 2.06 mW |
 | random jitter at the slave output, estimate | ≤ 2 ps rms | | not measured yet | |
 
 Power at tt by block group (`loop`, transistor run, schematic): master 0.81 mW, obuf 0.36 mW, slave 0.20 mW,
