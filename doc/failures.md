@@ -389,3 +389,9 @@ includes the corner's header and netlist, as the other benches do (pd and pd_cha
 **2.7.3 The model fault's bench ran out of its 20 minutes** in the first whole CI run (model bench on the
 patched copy, tt and slow), so the fault could not show its row failing. The model bench's limit is now 30
 minutes.
+
+**2.7.4 One match sample's operating point failed (open).** Sample 24 at tt stopped with "timestep too small"
+at the start of its transient, at node `clk_in` (match bench, schematic, first whole CI run), and gave no
+value; five more samples ran out of their 5 minutes. The quarter-shift figure then stood on 24 of 30
+samples. The time limit is now 10 minutes a sample; the failed operating point is not yet understood, and
+the sample stays in the run.
