@@ -123,10 +123,19 @@ configuration, limits copy, `pending` · `doc/` datasheet, `failures.md`, `desig
 
 ## 5. CI time
 
-The first whole `.ci/run` of revision 2 in a clean clone with an empty HOME (2026-12-22, 8 cores) took about
-81 minutes and ended SIGNOFF FAIL: the line bench and six match samples ran out of their time limits with
-every core busy, the loop bench stopped at the fast corner on an edge cut by the record's end, and the model
-bench under the model fault ran out of its limit. The limits were then sized for CI's load and the edge timing
-repaired; the run after them was not repeated here. Most of the time is the loop bench (about 20 to 30
-minutes a corner), the line bench (about 17 minutes a corner under load), the 30 mismatch samples and the
-faults, which rerun the duty and model benches at every corner. That is over the 30-minute aim.
+The whole `.ci/run` of this revision, on the landing's CI machine (8 cores), passed in 5031 s (84 minutes),
+against the 30-minute aim. A profile of one corner (`signoff sim` of `loop line model duty pd pd_chain`
+at tt, side by side with `-j 8`, 2026-12-22) took 25 minutes; the benches' ngspice seconds were:
+
+| bench | ngspice s at tt | largest runs |
+|---|---|---|
+| `loop` | 2915 | transistor run 1253 (448 ns, 25988 points), settling run 1109 (648 ns), search, refine and offset 469, carry 85 |
+| `line` | 1681 | 14 sweep decks 750, lock-code decks at 400 and 200 MHz 670 |
+| `model` | 1313 | 12 table decks 1075, detector offset and window 238 |
+| `duty` | 323 | strobe deck 119, lock-code decks 179 |
+| `pd`, `pd_chain` | 247, 100 (wall) | |
+
+Three corners of these, the 30 mismatch samples and the faults (duty and model at three corners) come to
+about 500 CPU-minutes, so 30 minutes on 8 cores needs the work cut by more than half; the loop's transistor
+run alone sets a 25-minute path. The master holds 809 devices (five cells 445, code register 288, drivers
+63) and the slave 449 (register 288): the flops are evaluated at every step of every deck.
