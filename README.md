@@ -136,6 +136,7 @@ at tt, side by side with `-j 8`, 2026-12-22) took 25 minutes; the benches' ngspi
 | `pd`, `pd_chain` | 247, 100 (wall) | |
 
 Three corners of these, the 30 mismatch samples and the faults (duty and model at three corners) come to
-about 500 CPU-minutes, so 30 minutes on 8 cores needs the work cut by more than half; the loop's transistor
+about 500 CPU-minutes, an estimate: three times the tt seconds, with the mismatch samples (not profiled) at
+the duty bench's strobe deck, one or two decks a sample, so 30 minutes on 8 cores needs the work cut by more than half; the loop's transistor
 run alone sets a 25-minute path. The master holds 809 devices (five cells 445, code register 288, drivers
 63) and the slave 449 (register 288): the flops are evaluated at every step of every deck.
