@@ -11,7 +11,7 @@ ROOT = os.getcwd()
 sys.path[0] = ROOT
 from model import linefit, loopsim  # noqa: E402
 
-JOBS = 2
+JOBS = 4
 PERIOD_400 = 2.5e-9
 
 

@@ -98,7 +98,7 @@ is recorded in the repository.
      - high
      - Unit sources at ``vdd``, switches below, MP1; a MOS node capacitor; no front end.
      - ``loop`` ``power_mw``; ``line`` ``fastest_ns``, ``search_start_ns`` at slow.
-     - 152 µW a cell at tt (scratch run, schematic). ``power_mw`` 1.69 mW at tt (``loop``, schematic), row open. Range met (``line``, schematic).
+     - 152 µW a cell at tt (scratch run, schematic). ``power_mw`` 1.57 mW at tt after attempt 3 (``loop``, schematic), row open. Range met (``line``, schematic).
    * - R14
      - An entry cell P put a second quarter period in the strobe path; DQ needed a tuned cell a bit.
      - high
@@ -188,7 +188,7 @@ is recorded in the repository.
      - high
      - Whole cells with their pairs in every stage run; the pair counted in the cell's power.
      - ``line`` ``search_start_cold_ns``, ``slowest_hot_ns``; ``loop`` ``power_mw``.
-     - ``power_mw`` 1.69 mW at tt (``loop``, schematic): master 0.81, obuf 0.36, slave 0.20, dqe 0.16, pd 0.08, rx 0.07, div4 0.02 mW. Row open. Range met (``line``, as R20).
+     - ``power_mw`` 1.57 mW at tt (``loop``, schematic, attempt 3, L as obuf's first stage): master 0.67, obuf 0.36, slave 0.20, dqe 0.16, pd 0.10, rx 0.07, div4 0.02 mW. Row open. Range met (``line``, as R20).
    * - R29
      - At 400 MHz rise and fall parted by about 150 ps a cell.
      - high

@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------------------------------
 * master.sp  Master delay line with bias and code register
 * ----------------------------------------------------------------------------------------------------
-* needs: cell pair bias
+* needs: cell pair bias obuf_in
 * needs-kit: sg13g2_dfrbpq_1
 .subckt master in tap0 tap4 ck4 vbp c0 c1 c2 c3 c4 c5 c6 c7 c8 vdd vss
 
@@ -11,7 +11,12 @@ xc1 n0 n1 g0 g1 g2 g3 g4 g5 g6 g7 g8 vbp vdd vss cell
 xc2 n1 n2 g0 g1 g2 g3 g4 g5 g6 g7 g8 vbp vdd vss cell
 xc3 n2 n3 g0 g1 g2 g3 g4 g5 g6 g7 g8 vbp vdd vss cell
 xc4 n3 n4 g0 g1 g2 g3 g4 g5 g6 g7 g8 vbp vdd vss cell
-xl  n4 n5 g0 g1 g2 g3 g4 g5 g6 g7 g8 vbp vdd vss cell
+
+* load L: a cell input, as the slave's sout sees
+* obuf's first stage with obuf's first-stage load, so C4 and S drive one load
+xl  n4 n5 vdd vss obuf_in
+xln vss n5 vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 m=1
+xlp vdd n5 vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
 
 * taps
 * 0 V links keep the names n0 and n4 inside the block for probing.
@@ -32,7 +37,7 @@ cw_n1 n1 vss 5f
 cw_n2 n2 vss 5f
 cw_n3 n3 vss 5f
 cw_n4 n4 vss 5f
-cw_n5 n5 vss 5f
+cw_n5 n5 vss 1f
 
 * bias
 xbias vbp vdd vss bias

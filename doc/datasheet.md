@@ -39,7 +39,7 @@ their ports.
 | block | ports | content |
 |---|---|---|
 | `rx` | `in out vdd vss` | two-inverter receiver for clock, strobe and each DQ bit |
-| `master` | `in tap0 tap4 ck4 vbp c0..c8 vdd vss` | entry pair E, cells C1 to C4, load cell L, bias, code register and drivers |
+| `master` | `in tap0 tap4 ck4 vbp c0..c8 vdd vss` | entry pair E, cells C1 to C4, load L (obuf's first stage, as S drives), bias, code register and drivers |
 | `slave` | `in sin sout ck4 vbp c0..c8 vdd vss` | E, cell S, its load, `vbp` decoupling, code register and drivers |
 | `pd` | `ref dat ck ck4 w0 w1 w2 w3 vdd vss` | StrongARM on `tap0` and `tap4`, SR latch, retiming flop, 4-bit shift register on `ck`, hold register on `ck4` |
 | `div4` | `in out vdd vss` | TSPC divide-by-four, self-starting |
@@ -139,7 +139,10 @@ and the eight `dqe` of a lane count in the power figure.
 
 Every figure names its run: the bench, the corner and the netlist (model, schematic or extracted). The
 corners are tt (1.2 V, 25 °C), slow (ss, 1.14 V, 125 °C, resistors and capacitors wcs) and fast (ff,
-1.26 V, −40 °C, bcs).
+1.26 V, −40 °C, bcs). The tt columns of the `line`, `duty` and `loop` figures come from `signoff sim` on
+the current netlists (2026-12-22), after the master's load L became obuf's first stage in place of a fifth
+cell; the slow and fast columns of those benches, and the `match`, `pd` and block figures, come from the
+netlists before that change, which moves C4's load only.
 
 ### 8.1 Master line
 
@@ -155,13 +158,13 @@ quiet line. Steps and reversals come from one cell stepped through all 7 x 64 co
 | four-cell delay at N = 368, 400 MHz, at −40 °C | ≤ 2.5 ns | | 2.151 ns | |
 | four-cell delay at N = 48 (quiet line) | ≥ 5.0 ns | 13.35 ns | 15.29 ns | 11.13 ns |
 | four-cell delay at N = 48 (quiet line), at 125 °C | ≥ 5.0 ns | | | 9.81 ns |
-| band overlap | ≥ 8 steps | 15.0 | 15.0 | 15.0 |
+| band overlap | ≥ 8 steps | 15.1 | 15.0 | 15.0 |
 | fine reversals | 0 | 0 | 0 | 0 |
-| fine step at the 400 MHz lock code | ≤ 12.5 ps | 4.95 ps | 2.50 ps | 6.61 ps |
-| fine step at the 200 MHz lock code | ≤ 25 ps | 17.0 ps | 15.5 ps | 18.5 ps |
-| cell rise minus fall at the 400 MHz lock code (magnitude) | ≤ 15 ps | 20.4 ps | 9.5 ps | 8.2 ps |
+| fine step at the 400 MHz lock code | ≤ 12.5 ps | 4.75 ps | 2.50 ps | 6.61 ps |
+| fine step at the 200 MHz lock code | ≤ 25 ps | 17.1 ps | 15.5 ps | 18.5 ps |
+| cell rise minus fall at the 400 MHz lock code (magnitude) | ≤ 15 ps | 20.2 ps | 9.5 ps | 8.2 ps |
 | D·N at 48 over D·N at 368, 400 MHz | | 1.14 | 0.95 | 1.27 |
-| lock code at 400 MHz, 200 MHz | | 180, 107 | 230, 120 | 156, 93 |
+| lock code at 400 MHz, 200 MHz | | 181, 108 | 230, 120 | 156, 93 |
 
 ### 8.2 Slave, strobe and DQ
 
@@ -171,14 +174,14 @@ timing was repaired.
 
 | figure | limit | tt | slow | fast |
 |---|---|---|---|---|
-| quarter error, rising, 400 MHz | ±15 ps | −4.8 ps | −5.1 ps | −7.0 ps |
-| quarter error, falling, 400 MHz | ±15 ps | +14.8 ps | −15.3 ps | −8.1 ps |
+| quarter error, rising, 400 MHz | ±15 ps | −5.6 ps | −5.1 ps | −7.0 ps |
+| quarter error, falling, 400 MHz | ±15 ps | +13.7 ps | −15.3 ps | −8.1 ps |
 | quarter-shift mismatch, mean ± 3σ (24 of 30 samples) | ±20 ps | −4.4 ± 26.6 ps | | |
-| output duty cycle, 400 MHz | 50 ± 4 % | 50.08 % | 49.00 % | 49.48 % |
+| output duty cycle, 400 MHz | 50 ± 4 % | 50.09 % | 49.00 % | 49.48 % |
 | duty at `sin` | | 50.66 % | 50.83 % | 50.40 % |
-| S rising, falling delay at the lock code | | 625, 645 ps | 625, 617 ps | 620, 619 ps |
-| strobe minus data at the capture flops, less T/4 | | 23.9 ps | 39.0 ps | 23.1 ps |
-| dither of the slave edge | ≤ 25 ps | 5.2 ps | 2.1 ps | 2.0 ps |
+| S rising, falling delay at the lock code | | 622, 642 ps | 625, 617 ps | 620, 619 ps |
+| strobe minus data at the capture flops, less T/4 | | 21.2 ps | 39.0 ps | 23.1 ps |
+| dither of the slave edge | ≤ 25 ps | 0.9 ps | 2.1 ps | 2.0 ps |
 | slave edge error across a carry (R11) | | 78.7 ps | 15.3 ps | 84.3 ps |
 
 ### 8.3 Phase detector
@@ -198,24 +201,25 @@ restoring pairs, reference high 45 % of the period). The late window was found t
 
 ### 8.4 Loop and power
 
-The table gives the loop figures of the `model` bench (model on the corner's fitted tables) and the `loop`
-bench (schematic), from the first whole CI run of revision 2, with the loop figures at fast from `signoff
-sim` of the `loop` bench after its edge timing was repaired. At fast the transistor run had not settled
-within its 31 logic cycles, so the settling figure there is a lower bound.
+The table gives the loop figures of the `model` bench (model on the corner's tables, refit on the current
+netlists at the three corners, 2026-12-22) and the `loop` bench (schematic): at tt from `signoff sim` on
+the current netlists, at slow from the first whole CI run of revision 2, at fast from `signoff sim` of the
+`loop` bench after its edge timing was repaired. At fast the transistor run had not settled within its 31
+logic cycles, so the settling figure there is a lower bound.
 
 | figure | limit | tt | slow | fast |
 |---|---|---|---|---|
 | lock from reset, 200 MHz (model) | ≤ 8 µs | 1.26 µs | 1.50 µs | 1.40 µs |
 | relock 400 to 200 MHz (model) | ≤ 8 µs | 1.27 µs | 1.51 µs | 1.41 µs |
-| relock 200 to 400 MHz (model) | ≤ 8 µs | 0.58 µs | 0.53 µs | 0.63 µs |
+| relock 200 to 400 MHz (model) | ≤ 8 µs | 0.59 µs | 0.55 µs | 0.63 µs |
 | inputs of 21 not locked at one period (model) | 0 | 0 | 0 | 0 |
 | settling run locked at 400 MHz (`loop`, fitted line and divider) | 1 | 1 | 1 | 1 |
-| settling, transistors against model | ≤ 20 % | 6.7 % | 20.0 % | ≥ 107 %, not met |
-| analog power, 400 MHz, eight `dqe` | ≤ 1.5 mW | 1.69 mW | 1.45 mW | 2.06 mW |
+| settling, transistors against model | ≤ 20 % | 21.4 %, not met | 20.0 % | ≥ 107 %, not met |
+| analog power, 400 MHz, eight `dqe` | ≤ 1.5 mW | 1.57 mW, not met | 1.45 mW | 2.06 mW |
 | random jitter at the slave output, estimate | ≤ 2 ps rms | | not measured yet | |
 
-Power at tt by block group (`loop`, transistor run, schematic): master 0.81 mW, obuf 0.36 mW, slave 0.20 mW,
-eight `dqe` 0.16 mW, pd 0.08 mW, rx 0.07 mW, div4 0.02 mW.
+Power at tt by block group (`loop`, transistor run, schematic, current netlists): master 0.67 mW, obuf
+0.36 mW, slave 0.20 mW, eight `dqe` 0.16 mW, pd 0.10 mW, rx 0.07 mW, div4 0.02 mW.
 
 ### 8.5 Receiver, output buffer and divider
 

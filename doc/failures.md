@@ -256,6 +256,18 @@ rx + E + obuf against dqe, rising and falling (hand run, 400 MHz): 449/438 again
 611/599 against 643/665 ps at ss/125 °C and 334/328 against 317/338 ps at ff/−40 °C. The dqe draws 17 to
 22 µW against a budget of 15 µW.
 
+**2.2.8 Attempt 3 on power: L was a fifth tuned cell.** The master's load L was a whole cell, so five
+cells toggled in a master budgeted for four (2.2.2). L is now what the slave's cell drives: obuf's first
+stage with that stage's own load, so C4 and S drive one load. The master fell from 0.81 to 0.67 mW and the
+whole IP from 1.69 to 1.57 mW at tt (`loop` transistor run, tt, schematic, `signoff sim`, 2026-12-22):
+rx 0.07, master 0.67, slave 0.20, pd 0.10, div4 0.02, obuf 0.36 and eight `dqe` 0.16 mW. The master meets
+its 0.67 mW budget; obuf (0.36 against 0.33), the slave (0.20 against 0.18) and the `dqe` (0.16 against
+0.12) do not. Analysis: a starved cell at a set delay draws the charge of its node capacitor each edge, and
+that capacitor is held by the range rows (at least three times y's, R13) and the mismatch budget, so the
+cells give no more without a range or matching row. obuf's 0.5 pF alone takes C·V²·f = 0.29 mW at
+400 MHz. The `dqe` copies carry three long-channel stages for their delay (2.2.7), the part left to
+trim. Still open.
+
 ### 2.3 Line, duty and match benches
 
 **2.3.1 The operating point failed at -40 °C.** A deck with the master and the detector (typical process
@@ -374,6 +386,14 @@ ended inside a rising edge of `tap4`, and the 20 to 80 % edge timing found a 20 
 crossing after it (loop bench, fast, schematic, CI run in a clean clone). An edge still under way when a
 record ends is no longer timed.
 
+**2.6.11 The transistor run's code climbs three units after the preset's approach (open).** After the
+L change the tt run reached 180 eleven cycles from the preset and then rose one unit every four cycles to
+184 (30 cycles), while the model on the same preset and the same line table settled at 182 to 183 (`loop`,
+tt, schematic, `signoff sim`, 2026-12-22). The final code then lies nearer 184, so the transistor run's
+settling reads 17 cycles against the model's 14, and `settle_error_pct` is 21.4 % against 20. The climb
+matches the bias drift of 2.3.3 (`vbp` leaving its operating point under the line's switching, with a
+time constant of about 150 ns), which the model's fixed table does not hold.
+
 ### 2.7 Continuous integration
 
 **2.7.1 The line bench ran out of its 15 minutes in the first whole CI run.** It had finished 12 of its 14
@@ -395,3 +415,11 @@ at the start of its transient, at node `clk_in` (match bench, schematic, first w
 value; five more samples ran out of their 5 minutes. The quarter-shift figure then stood on 24 of 30
 samples. The time limit is now 10 minutes a sample; the failed operating point is not yet understood, and
 the sample stays in the run.
+
+**2.7.5 The faults ran on a quarter of the machine, after every other check.** `signoff run` judges the
+faults last, each in its own run with the cores shared out among them (two of eight here). The model
+fault reran the model bench at three corners, two at a time, each bench with two ngspice runs, so about
+25 minutes (estimate from the bench's 1313 ngspice seconds at tt) came after the rest of CI had ended. The
+same commit's CI took 5031 s and then 6099 s. The model bench now runs four decks at a time; at that
+setting the tables at tt, slow and fast took 476 to 502 s each, run side by side with the `loop` and `line`
+benches (`signoff sim`, 2026-12-22).
