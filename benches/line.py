@@ -119,9 +119,10 @@ class Bench:
 
     def head(self, title, temp=None, extra=""):
         # Without rshunt the operating point of a deck with the kit's flip-flops fails at -40 C. Without the
-        # nodeset, gmin stepping leaves vbp about 30 mV off, and it then drifts for hundreds of ns.
+        # nodeset, gmin stepping leaves vbp about 30 mV off, and it then drifts for hundreds of ns. KLU ran six
+        # of seven decks timed 6 to 37 % faster (one 6 % slower), with edges within 0.14 ps (tt).
         return (f"* {title}\n.include \"{self.header_at(temp)}\"\n.include \"{self.netlist}\"\n{extra}"
-                f".option method=trap rshunt=1e12\nvdd vdd 0 {self.vdd}\n.nodeset v(vbp)={self.vdd - 0.6:.3f}\n")
+                f".option method=trap rshunt=1e12 klu\nvdd vdd 0 {self.vdd}\n.nodeset v(vbp)={self.vdd - 0.6:.3f}\n")
 
     def ngspice(self, tag, deck, names, priority=FIRST):
         """Write and run one deck; returns its wrdata vectors by name."""

@@ -423,3 +423,9 @@ fault reran the model bench at three corners, two at a time, each bench with two
 same commit's CI took 5031 s and then 6099 s. The model bench now runs four decks at a time; at that
 setting the tables at tt, slow and fast took 476 to 502 s each, run side by side with the `loop` and `line`
 benches (`signoff sim`, 2026-12-22).
+
+**2.7.6 The line, duty and match decks used ngspice's older sparse solver.** The loop and model decks
+already used KLU. Seven decks of the tt `line` and `duty` runs, rerun by hand both ways with nothing else
+on the machine, ran 6 to 37 % faster with KLU in six cases and 6 % slower in one (the cold lock-code deck),
+with every edge within 0.14 ps (sweep decks within 0.001 ps). The shared deck head now sets KLU. The loop
+bench's limit is raised from 45 to 60 minutes, since four model decks a corner now share the machine with it.
