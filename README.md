@@ -5,7 +5,7 @@ devices, 1.2 V ± 5 %, −40 to 125 °C). One master line of four digitally cont
 clock period from 200 to 400 MHz. A slave cell in each byte lane, on the master's code and bias, delays the
 incoming strobe by a quarter period, and each DQ bit of the lane passes a plain path (`dqe`) of the same
 insertion delay. The tuned cell pulls up through nine branches of unit current sources behind code
-switches, six fine (1 to 32 units) and three coarse (48, 96, 192 units), after the technique of
+switches, six fine (1 to 32 units) and three coarse (48, 96, 192 units), beside 12 units always on, after the technique of
 "Digitally Controlled Ring Oscillator for Multi-Standard GHz Applications" (Tomar, Lingala, Pokharel,
 Kanaya, Yoshida), section 2. The datasheet is `doc/datasheet.md`.
 
@@ -153,4 +153,6 @@ of every deck. The master's load L is now obuf's first stage in place of a fifth
 
 `signoff run` judges the faults after every other check, each fault in its own run on a share of the cores
 (two of eight here), so the model fault's three model benches ran after the rest had ended, two at a time,
-about 25 minutes (an estimate from the profile). The model bench now runs four decks at a time.
+about 25 minutes (an estimate from the profile). The model bench now runs four decks at a time, and the
+`line`, `duty` and `match` decks use the KLU solver, as the `loop` and `model` decks did (six of seven decks
+timed ran 6 to 37 % faster, one 6 % slower, edges within 0.14 ps; hand runs at tt).

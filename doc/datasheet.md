@@ -11,8 +11,10 @@ the capture flops a quarter period after its data.
 A tuned cell is two inverting current-starved stages and a restoring pair. Each stage pulls up through
 nine branches of unit current sources in saturation (sources at `vdd`, gates on the bias `vbp`), each
 behind its code switch, then through MP1 into a node with a MOS capacitor. The branches are weighted 1, 2,
-4, 8, 16 and 32 units (fine) and 48, 96 and 192 units (coarse). The code is N = 48·coarse + fine, from 48 to
-399 units. The bias is a diode-connected array of the unit source fed through a kit rppd resistor inside
+4, 8, 16 and 32 units (fine) and 48, 96 and 192 units (coarse), beside a tenth branch of 12 units whose
+switch is held on. The code is N = 48·coarse + fine, from 48 to 399 units, so a stage pulls up through
+N + 12 units; the always-on branch keeps the fast line at N = 48 under one 100 MHz period, so that a
+100 MHz input ends in `fail`. The bias is a diode-connected array of the unit source fed through a kit rppd resistor inside
 `master`.
 
 The logic runs on `ck4`, a quarter of the input rate. It searches a ladder of codes from the fastest,

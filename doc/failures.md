@@ -268,6 +268,15 @@ cells give no more without a range or matching row. obuf's 0.5 pF alone takes C�
 400 MHz. The `dqe` copies carry three long-channel stages for their delay (2.2.7), the part left to
 trim. Still open.
 
+**2.2.9 Rise against fall at the lock codes spreads over the corners (open).** At the 400 MHz lock codes C1
+to C4 read −20.2, −15.1, −16.9 and −16.4 ps at tt (N = 181), +7.9 to +10.2 ps at slow (N = 231) and −0.1 to
++7.8 ps at fast (N = 156) (`line`, schematic, the first whole CI run after the L change). The row takes the
+largest magnitude, so it misses at tt only. Two parts add up. The corners spread by about 25 ps around −3.5
+ps, and C1, whose input comes from E's sharp edge rather than a cell's restoring pair, reads 1 to 8 ps
+below the other three at every corner (S, after the slave's E, reads −19.9 ps: `duty`, tt). A uniform shift
+alone cannot hold the three corners within ±15 ps with C1 where it is; E's output edge has to match a
+cell's first. No sizing was tried this session.
+
 ### 2.3 Line, duty and match benches
 
 **2.3.1 The operating point failed at -40 °C.** A deck with the master and the detector (typical process
@@ -313,11 +322,14 @@ but both followed the restart register one edge after the acknowledge. The model
 table printed `lol_flag` 0 in both directions. Control writes now act on the edge that takes them
 (`rtl/regs.sv`), which also covers R23.
 
-**2.4.3 At 100 MHz the fast corner locks instead of failing (R6, open).** The fast line is 11.1 ns at N = 48
-(model bench, fast, schematic table of the current cell), which is longer than one 100 MHz period. The case
-`fail_100MHz_fast` needs the fast line under one period at N = 48, while `range_200` needs at least 5.0 ns
-there. No fix is chosen yet. It is a decision for the cell, whose range surplus at the fast corner would
-have to go. The case stays in the logic bench as a listed miss.
+**2.4.3 At 100 MHz the fast corner locked instead of failing (R6).** The fast line was 11.1 ns at N = 48
+(model bench, fast, schematic table), longer than one 100 MHz period, so the search found a turn and the
+loop locked where the specification's case must end in `fail`. Every stage now carries a tenth branch of 12
+units behind a switch held on. A fit of the fast table's five lowest codes (D = −1.39 ns + 599 ns / N) put
+D(48) near 8.6 ns with 12 more units. Measured after the change (schematic, `signoff sim`, fast): the model
+bench's line at N = 48 is 8.51 ns clocked near its own rate, one edge through the quiet line takes 8.55 ns,
+and 7.46 ns at 125 °C (`line`, against at least 5.0 ns); the 400 MHz lock code moved from 156 to 143 and
+the 200 MHz one from 93 to 81. The case `fail_100MHz_fast` passes (logic bench on the new fast table).
 
 ### 2.5 Model and model bench
 
