@@ -441,3 +441,10 @@ already used KLU. Seven decks of the tt `line` and `duty` runs, rerun by hand bo
 on the machine, ran 6 to 37 % faster with KLU in six cases and 6 % slower in one (the cold lock-code deck),
 with every edge within 0.14 ps (sweep decks within 0.001 ps). The shared deck head now sets KLU. The loop
 bench's limit is raised from 45 to 60 minutes, since four model decks a corner now share the machine with it.
+
+**2.7.7 A match sample ran out of its 10 minutes again.** In the CI run of 2026-12-22 (a clean clone, with
+`signoff sim` runs of the `line` and `model` benches sharing the machine from its 32nd minute) sample 3's
+first deck took 356 s against about 100 s on a quiet machine, and its second deck, four codes away, had not
+finished when the limit stopped it, so `quarter_mismatch` stood on 29 of 30 samples. A sample runs one or
+two decks, so its limit is now 20 minutes.
+
