@@ -697,6 +697,18 @@ wrdata {tag}.wrdata v(ck4) v(xdut.sin) v(xdut.sout)
 # ----------------------------------------------------------------------------------------------------
 # Model on the same preset
 # ----------------------------------------------------------------------------------------------------
+def fit_slope(measured):
+    """b of D = a + b / N, least squares over the measured codes."""
+    n = np.array(sorted(measured), float)
+    d = np.array([measured[int(k)] for k in n])
+    if n.size < 2:
+        raise m.MeasureError("fit_slope: fewer than two measured codes")
+    b = np.polyfit(1 / n, d, 1)[0]
+    if not b > 0:
+        raise m.MeasureError(f"fit_slope: the measured delay does not fall with N (b = {b * 1e9:.2f} ns)")
+    return float(b)
+
+
 def model_table(points, search):
     """The common table format from this run's refine points, and its search points in bands the refine
     points do not hold twice. A band with fewer than two measured codes still gets two points of the
@@ -711,13 +723,14 @@ def model_table(points, search):
             pts.append({"n": int(n), "delay_ns": d * 1e9, "search": True})
             have.setdefault(c, set()).add(n)
     measured = {**search, **points}
+    slope = fit_slope(measured)
     for c in range(1, 8):
         for n in (48 * c + 20, 48 * c + 40, 48 * c + 30):
             n = min(n, 399)
             if len(have.get(c, ())) < 2 and n not in have.get(c, ()):
-                # D * N held from the nearest measured code
+                # the nearest measured code, moved along D = a + b / N fitted to all of them
                 q = min(measured, key=lambda k: abs(k - n))
-                pts.append({"n": n, "delay_ns": measured[q] * q / n * 1e9, "fitted": True})
+                pts.append({"n": n, "delay_ns": (measured[q] + slope * (1 / n - 1 / q)) * 1e9, "fitted": True})
                 have.setdefault(c, set()).add(n)
     table = {"corner": CORNER, "netlist": "schematic",
              "freq_note": "loop bench: four-cell delays at 400 MHz, codes stepped in one run; points "

@@ -406,6 +406,14 @@ settling reads 17 cycles against the model's 14, and `settle_error_pct` is 21.4 
 matches the bias drift of 2.3.3 (`vbp` leaving its operating point under the line's switching, with a
 time constant of about 150 ns), which the model's fixed table does not hold.
 
+**2.6.12 The loop bench's own table rose with N in one band at slow.** After the always-on units the slow
+lock code fell from 233 to 220, so band 5 held one measured code (280), and the second point came from
+D·N held from the nearest measured code (245), 15 units away. With the slow line's large fixed part that
+point lay below the measured one, the model refused the table, and the run lengths fell back to their
+largest (`loop`, slow, schematic, CI run of 2026-12-22, stopped). A fitted point now moves the nearest
+measured code along D = a + b/N fitted to every measured code; on that run's own measurements the plan
+came out at 50 and 30 cycles, as at tt (hand run of the plan).
+
 ### 2.7 Continuous integration
 
 **2.7.1 The line bench ran out of its 15 minutes in the first whole CI run.** It had finished 12 of its 14
@@ -442,9 +450,9 @@ on the machine, ran 6 to 37 % faster with KLU in six cases and 6 % slower in one
 with every edge within 0.14 ps (sweep decks within 0.001 ps). The shared deck head now sets KLU. The loop
 bench's limit is raised from 45 to 60 minutes, since four model decks a corner now share the machine with it.
 
-**2.7.7 A match sample ran out of its 10 minutes again.** In the CI run of 2026-12-22 (a clean clone, with
-`signoff sim` runs of the `line` and `model` benches sharing the machine from its 32nd minute) sample 3's
-first deck took 356 s against about 100 s on a quiet machine, and its second deck, four codes away, had not
+**2.7.7 A match sample ran out of its 10 minutes again.** In the CI run of 2026-12-22 (a clean clone) sample 3
+ran in the spec check's first ten minutes, beside the `line` and `model` benches at three corners; its
+first deck took 356 s against 92 s for the like strobe deck of the `duty` bench run alone by hand, and its second deck, four codes away, had not
 finished when the limit stopped it, so `quarter_mismatch` stood on 29 of 30 samples. A sample runs one or
 two decks, so its limit is now 20 minutes.
 
