@@ -26,31 +26,30 @@ estimated wire loads (`cw_*`); nothing is drawn or extracted yet. "Model" means 
 the `model` bench's transistor runs, closed around the real SystemVerilog under cocotb. The corners are tt
 (1.2 V, 25 °C), slow (ss, 1.14 V, 125 °C, resistors and capacitors wcs) and fast (ff, 1.26 V, −40 °C, bcs).
 
-The tables below give, at tt, the figures of `signoff sim` of the `line`, `duty` and `loop` benches on
-this commit's netlists (2026-12-22, after the master's load L became a cell input). The slow and fast
-columns, and the mismatch row, come from the first whole CI run of the revision before that change (a clean
-clone, 2026-12-22), with the line figures from `signoff sim` of the `line` bench on that commit and the fast
-loop figures from `signoff sim` of the `loop` bench after the repair of its edge timing. The change moves
-C4's load only, so the slow and fast figures await the next whole run.
+The tables below name two sets of runs. The line rows, `duty_cycle` at tt and the model rows come from
+`signoff sim` of the `line`, `model` and `duty` benches on this commit's netlists (2026-12-22, after the
+12 always-on units a stage). The loop rows, `quarter_mismatch` and `duty_cycle` at slow and fast come from
+the whole CI run of 2026-12-22 on a clean clone of the commit before those units (with the master's load L
+already a cell input); the always-on units moved every lock code by 12 to 14 units.
 
 The first table gives the binding rows on the transistor netlists (schematic).
 
 | row | figure (bench) | limit | tt | slow | fast |
 |---|---|---|---|---|---|
-| range_400 | four-cell delay at N = 399, 400 MHz (`line`) | ≤ 2.5 ns | 1.496 | 2.054 | 1.116 |
-| search_start | four-cell delay at N = 368, 400 MHz (`line`) | ≤ 2.5 ns | 1.530 | 2.090 | 1.145 |
-| range_200 | four-cell delay at N = 48, one edge through the quiet line (`line`) | ≥ 5.0 ns | 13.35 | 15.29 | 11.13 |
-| band_overlap | least overlap of adjacent bands (`line`) | ≥ 8 steps | 15.1 | 15.0 | 15.0 |
+| range_400 | four-cell delay at N = 399, 400 MHz (`line`) | ≤ 2.5 ns | 1.485 | 2.042 | 1.107 |
+| search_start | four-cell delay at N = 368, 400 MHz (`line`) | ≤ 2.5 ns | 1.515 | 2.075 | 1.133 |
+| range_200 | four-cell delay at N = 48, one edge through the quiet line (`line`) | ≥ 5.0 ns | 10.26 | 11.73 | 8.55 |
+| band_overlap | least overlap of adjacent bands (`line`) | ≥ 8 steps | 15.1 | 15.1 | 15.1 |
 | fine_monotonic | fine reversals over 7 x 64 codes (`line`) | 0 | 0 | 0 | 0 |
-| fine_step_400 | largest step near the 400 MHz lock code (`line`) | ≤ 12.5 ps | 4.75 | 2.50 | 6.61 |
-| fine_step_200 | largest step near the 200 MHz lock code (`line`) | ≤ 25 ps | 17.1 | 15.5 | 18.5 |
-| quarter_mismatch | S − (C1..C4)/4, mean ± 3σ, 24 of 30 samples at tt (`match`) | ±20 ps | −4.4 ± 26.6, not met | | |
-| duty_cycle | `dqs_out` duty into 0.5 pF, 400 MHz (`duty`) | 46 to 54 % | 50.09 | 49.00 | 49.48 |
+| fine_step_400 | largest step near the 400 MHz lock code (`line`) | ≤ 12.5 ps | 4.88 | 2.48 | 6.52 |
+| fine_step_200 | largest step near the 200 MHz lock code (`line`) | ≤ 25 ps | 17.0 | 15.7 | 18.7 |
+| quarter_mismatch | S − (C1..C4)/4, mean ± 3σ, 29 of 30 samples at tt (`match`) | ±20 ps | −4.6 ± 27.0, not met | | |
+| duty_cycle | `dqs_out` duty into 0.5 pF, 400 MHz (`duty`) | 46 to 54 % | 50.09 | 49.01 | 49.50 |
 | lock_typ, lock_all | settling run locked, 400 MHz (`loop`) | 1 | 1 | 1 | 1 |
 | ref_sign, ref_count | transistor run: steps toward lock, one word a logic cycle (`loop`) | 1 | 1, 1 | 1, 1 | 1, 1 |
-| quarter_error | `sin` to `sout`, rising, mean of 16 cycles, less T/4 (`loop`) | ±15 ps | −5.6 | −5.1 | −7.0 |
-| model_agreement | settling on transistors against the model (`loop`) | ≤ 20 % | 21.4, not met | 20.0 | ≥ 107, not met |
-| power | whole IP at 400 MHz with eight `dqe` (`loop`) | ≤ 1.5 mW | 1.57, not met | 1.45 | 2.06 |
+| quarter_error | `sin` to `sout`, rising, mean of 16 cycles, less T/4 (`loop`) | ±15 ps | −5.6 | −3.2 | −7.6 |
+| model_agreement | settling on transistors against the model (`loop`) | ≤ 20 % | 21.4, not met | 21.4, not met | 28.6, not met |
+| power | whole IP at 400 MHz with eight `dqe` (`loop`) | ≤ 1.5 mW | 1.57, not met | 1.34 | 1.86 |
 
 The model rows use the tables that the `model` bench fits at each corner from about 60 codes of the
 transistor line, each clocked near its own one-period rate, with the detector's offset and late window
@@ -59,32 +58,31 @@ measured on the master's taps, refit at the three corners on this commit's netli
 
 | row | figure | limit | tt | slow | fast |
 |---|---|---|---|---|---|
-| lock_time | lock from reset at 200 MHz | ≤ 8 µs | 1.26 | 1.50 | 1.40 |
-| relock_down | relock after a switch from 400 to 200 MHz | ≤ 8 µs | 1.27 | 1.51 | 1.41 |
-| relock_up | relock after a switch from 200 to 400 MHz | ≤ 8 µs | 0.59 | 0.55 | 0.63 |
+| lock_time | lock from reset at 200 MHz | ≤ 8 µs | 1.42 | 1.68 | 1.52 |
+| relock_down | relock after a switch from 400 to 200 MHz | ≤ 8 µs | 1.43 | 1.69 | 1.53 |
+| relock_up | relock after a switch from 200 to 400 MHz | ≤ 8 µs | 0.75 | 0.69 | 0.76 |
 | lol_down, lol_up | loss of lock flagged after each switch | 1 | 1, 1 | 1, 1 | 1, 1 |
 | one_period | inputs of 21 from 200 to 400 MHz not locked at one period | 0 | 0 | 0 | 0 |
-| | 400 MHz lock code, transistor line and model table | | 182, 182 | 233, 234 | 156, 156 |
+| | 400 MHz lock code, transistor line and model table | | 168, 168 | 219, 220 | 143, 143 |
 
-The logic bench (`logic`, cocotb around the model, Icarus) runs 36 cases with one listed miss, and its reset
-test leaves no output bit unknown (`x_after_reset` = 0). The miss is the specification's 100 MHz case at
-the fast corner, which must end in `fail`: the fast line at N = 48 is 11.1 ns (`model`, fast), over one
-100 MHz period, so the search finds a turn and the loop locks in place of flagging failure.
+The logic bench (`logic`, cocotb around the model, Icarus) runs 36 cases with no failure, and its reset
+test leaves no output bit unknown (`x_after_reset` = 0), on the tables of this commit. Its 100 MHz case at
+the fast corner ends in `fail`: with 12 always-on units a stage the fast line at N = 48 is 8.51 ns
+(`model`, fast), under one 100 MHz period (it was 11.1 ns). At 125 °C the line at N = 48 takes 7.46 ns
+(`slowest_hot_ns`, `line`, fast, against at least 5.0 ns), and at slow and −40 °C the line at N = 368
+takes 2.12 ns (`search_start_cold_ns`, against at most 2.5 ns).
 
-`model_agreement` is not met at tt or fast. At tt the transistor run's code climbs one unit every four
-cycles from 180 to 184 after its approach (a drift of the bias is the likely cause, not yet shown),
-while the model settles at 182 to 183, so
-the run settles in 17 cycles against the model's 14 (21.4 %). At fast the transistor run had not settled
-within its 31 logic cycles, against 15 in the model (the figure is a lower bound). The stretch rows read as
-follows (`loop`): dither 0.9 ps at tt and 2.1 ps at slow, falling quarter error +13.7 ps at tt and −15.3 ps
-at slow. The project's own row `rise_fall` (one cell's rise less fall delay at the 400 MHz lock code,
-`line`) reads 20.2 ps at tt, and 9.5 and 8.2 ps at slow and fast before the L change, against 15 ps.
+`model_agreement` is not met. At tt the transistor run's code climbs one unit every four cycles from 180
+to 184 after its approach (a drift of the bias is the likely cause, not yet shown), while the model settles
+at 182 to 183, so the run settles in 17 cycles against the model's 14 (21.4 %); slow and fast read 21.4
+and 28.6 %. The stretch rows read as follows (`loop`): dither 0.9, 2.6 and 7.8 ps, falling quarter error
++13.7, −12.1 and −8.2 ps (tt, slow, fast). The project's own row `rise_fall` (one cell's rise less fall
+delay at the 400 MHz lock code, `line`) reads 20.3, 9.9 and 8.1 ps against 15 ps and is not met at tt.
 
 Rows not met, with their attempts and analysis, stand in `signoff/pending` and in `doc/failures.md`:
 `power` (attempt 3: 1.57 mW at tt; master 0.67, output buffer 0.36, slave 0.20, eight `dqe` 0.16 mW),
-`quarter_mismatch` (one cell's σ is about 19 ps against a 4 ps budget), `rise_fall` at tt,
-`model_agreement` at tt and fast, and the logic bench's 100 MHz case. The OpenROAD flow, the layouts, the
-noise bench and the layout fault are not built yet.
+`quarter_mismatch` (one cell's σ is about 19 ps against a 4 ps budget), `rise_fall` at tt and
+`model_agreement`. The OpenROAD flow, the layouts, the noise bench and the layout fault are not built yet.
 
 ## 2. Sign-off
 
@@ -131,8 +129,11 @@ configuration, limits copy, `pending` · `doc/` datasheet, `failures.md`, `desig
 
 ## 5. CI time
 
-The last two whole `.ci/run`s on the landing's CI machine (8 cores), of the same code before this commit,
-passed in 5031 s (84 minutes) and 6099 s (102 minutes), against the 30-minute aim. A profile of one corner
+The last two whole `.ci/run`s on the landing's CI machine (8 cores), of the code before the master's L
+change, passed in 5031 s (84 minutes) and 6099 s (102 minutes), against the 30-minute aim. A run here on a
+clean clone of the L-change commit (2026-12-22) ended SIGNOFF OPEN in 6848 s, with the spec check 4188 s
+and the faults 2402 s; from its 32nd minute it shared the machine with `signoff sim` runs and later with
+the next CI run, so its time is an upper bound. A profile of one corner
 (`signoff sim` of `loop line model duty pd pd_chain` at tt, side by side with `-j 8`, 2026-12-22) took 25
 minutes; the benches' ngspice seconds were:
 
@@ -151,8 +152,11 @@ than half; the loop's transistor run alone sets a 25-minute path. The master hel
 445, code register 288, drivers 63) and the slave 449 (register 288): the flops are evaluated at every step
 of every deck. The master's load L is now obuf's first stage in place of a fifth cell.
 
-`signoff run` judges the faults after every other check, each fault in its own run on a share of the cores
-(two of eight here), so the model fault's three model benches ran after the rest had ended, two at a time,
-about 25 minutes (an estimate from the profile). The model bench now runs four decks at a time, and the
-`line`, `duty` and `match` decks use the KLU solver, as the `loop` and `model` decks did (six of seven decks
-timed ran 6 to 37 % faster, one 6 % slower, edges within 0.14 ps; hand runs at tt).
+`signoff run` starts the benches in the order of the locked rows, so the 30 mismatch samples and the duty
+runs take the workers before the three loop runs, which start about 30 minutes into the spec check (that
+run) and then take about 30 minutes each, two ngspice runs side by side. `signoff run` judges the faults
+after every other check, each fault in its own run on a share of the cores (two of eight here), so the
+model fault's three model benches ran after the rest had ended, two at a time, about 25 minutes (an
+estimate from the profile). The model bench now runs four decks at a time, and the `line`, `duty` and
+`match` decks use the KLU solver, as the `loop` and `model` decks did (six of seven decks timed ran 6 to 37
+% faster, one 6 % slower, edges within 0.14 ps; hand runs at tt).

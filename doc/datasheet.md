@@ -8,13 +8,13 @@ each byte lane, on the master's code and bias, delays the incoming strobe by a q
 of the lane passes a plain path of the same receiver, entry pair and driver delay, so the strobe reaches
 the capture flops a quarter period after its data.
 
-A tuned cell is two inverting current-starved stages and a restoring pair. Each stage pulls up through
-nine branches of unit current sources in saturation (sources at `vdd`, gates on the bias `vbp`), each
-behind its code switch, then through MP1 into a node with a MOS capacitor. The branches are weighted 1, 2,
-4, 8, 16 and 32 units (fine) and 48, 96 and 192 units (coarse), beside a tenth branch of 12 units whose
-switch is held on. The code is N = 48·coarse + fine, from 48 to 399 units, so a stage pulls up through
-N + 12 units; the always-on branch keeps the fast line at N = 48 under one 100 MHz period, so that a
-100 MHz input ends in `fail`. The bias is a diode-connected array of the unit source fed through a kit rppd resistor inside
+A tuned cell is two inverting current-starved stages and a restoring pair. Each stage pulls up through nine
+branches of unit current sources in saturation (sources at `vdd`, gates on the bias `vbp`), each behind its
+code switch, then through MP1 into a node with a MOS capacitor. The branches are weighted 1, 2, 4, 8, 16
+and 32 units (fine) and 48, 96 and 192 units (coarse), beside a tenth branch of 12 units whose switch is
+held on. The code is N = 48·coarse + fine, from 48 to 399 units, so a stage pulls up through N + 12 units;
+the always-on branch keeps the fast line at N = 48 under one 100 MHz period, so that a 100 MHz input ends
+in `fail`. The bias is a diode-connected array of the unit source fed through a kit rppd resistor inside
 `master`.
 
 The logic runs on `ck4`, a quarter of the input rate. It searches a ladder of codes from the fastest,
@@ -141,49 +141,50 @@ and the eight `dqe` of a lane count in the power figure.
 
 Every figure names its run: the bench, the corner and the netlist (model, schematic or extracted). The
 corners are tt (1.2 V, 25 °C), slow (ss, 1.14 V, 125 °C, resistors and capacitors wcs) and fast (ff,
-1.26 V, −40 °C, bcs). The tt columns of the `line`, `duty` and `loop` figures come from `signoff sim` on
-the current netlists (2026-12-22), after the master's load L became obuf's first stage in place of a fifth
-cell; the slow and fast columns of those benches, and the `match`, `pd` and block figures, come from the
-netlists before that change, which moves C4's load only.
+1.26 V, −40 °C, bcs). The `line` and `model` figures at the three corners and the `duty` figures at tt come
+from `signoff sim` on the current netlists (2026-12-22, with 12 always-on units a stage). The `loop`,
+`match` and slow and fast `duty` figures come from the whole CI run of 2026-12-22 on the commit before the
+always-on units, which moved every lock code by 12 to 14 units; the `pd` and block figures from earlier
+runs named in their sections.
 
 ### 8.1 Master line
 
 The table gives the line figures of the `line` bench (schematic, `signoff sim` at the three corners on the
-netlists of the first whole CI run of revision 2). Range figures are taken with the whole master clocked at
-the rate they name; N = 48 does not pass a 200 MHz clock, so its delay is that of one edge through the
-quiet line. Steps and reversals come from one cell stepped through all 7 x 64 codes.
+current netlists). Range figures are taken with the whole master clocked at the rate they name; N = 48
+does not pass a 200 MHz clock, so its delay is that of one edge through the quiet line. Steps and reversals
+come from one cell stepped through all 7 x 64 codes.
 
 | figure | limit | tt | slow | fast |
 |---|---|---|---|---|
-| four-cell delay at N = 399, 400 MHz | ≤ 2.5 ns | 1.496 ns | 2.054 ns | 1.116 ns |
-| four-cell delay at N = 368, 400 MHz | ≤ 2.5 ns | 1.530 ns | 2.090 ns | 1.145 ns |
-| four-cell delay at N = 368, 400 MHz, at −40 °C | ≤ 2.5 ns | | 2.151 ns | |
-| four-cell delay at N = 48 (quiet line) | ≥ 5.0 ns | 13.35 ns | 15.29 ns | 11.13 ns |
-| four-cell delay at N = 48 (quiet line), at 125 °C | ≥ 5.0 ns | | | 9.81 ns |
-| band overlap | ≥ 8 steps | 15.1 | 15.0 | 15.0 |
+| four-cell delay at N = 399, 400 MHz | ≤ 2.5 ns | 1.485 ns | 2.042 ns | 1.107 ns |
+| four-cell delay at N = 368, 400 MHz | ≤ 2.5 ns | 1.515 ns | 2.075 ns | 1.133 ns |
+| four-cell delay at N = 368, 400 MHz, at −40 °C | ≤ 2.5 ns | | 2.118 ns | |
+| four-cell delay at N = 48 (quiet line) | ≥ 5.0 ns | 10.26 ns | 11.73 ns | 8.55 ns |
+| four-cell delay at N = 48 (quiet line), at 125 °C | ≥ 5.0 ns | | | 7.46 ns |
+| band overlap | ≥ 8 steps | 15.1 | 15.1 | 15.1 |
 | fine reversals | 0 | 0 | 0 | 0 |
-| fine step at the 400 MHz lock code | ≤ 12.5 ps | 4.75 ps | 2.50 ps | 6.61 ps |
-| fine step at the 200 MHz lock code | ≤ 25 ps | 17.1 ps | 15.5 ps | 18.5 ps |
-| cell rise minus fall at the 400 MHz lock code (magnitude) | ≤ 15 ps | 20.2 ps | 9.5 ps | 8.2 ps |
-| D·N at 48 over D·N at 368, 400 MHz | | 1.14 | 0.95 | 1.27 |
-| lock code at 400 MHz, 200 MHz | | 181, 108 | 230, 120 | 156, 93 |
+| fine step at the 400 MHz lock code | ≤ 12.5 ps | 4.88 ps | 2.48 ps | 6.52 ps |
+| fine step at the 200 MHz lock code | ≤ 25 ps | 17.0 ps | 15.7 ps | 18.7 ps |
+| cell rise minus fall at the 400 MHz lock code (magnitude) | ≤ 15 ps | 20.3 ps | 9.9 ps | 8.1 ps |
+| D·N at 48 over D·N at 368, 400 MHz | | 0.88 | 0.74 | 0.98 |
+| lock code at 400 MHz, 200 MHz | | 168, 95 | 217, 106 | 143, 81 |
 
 ### 8.2 Slave, strobe and DQ
 
-The table gives the strobe figures of the `match`, `duty` and `loop` benches (schematic, first whole CI
-run of revision 2). The loop figures at fast come from `signoff sim` of the `loop` bench after its edge
-timing was repaired.
+The table gives the strobe figures of the `match`, `duty` and `loop` benches (schematic): the `duty` figures
+at tt from `signoff sim` on the current netlists, the rest from the whole CI run of 2026-12-22 on the commit
+before the always-on units.
 
 | figure | limit | tt | slow | fast |
 |---|---|---|---|---|
-| quarter error, rising, 400 MHz | ±15 ps | −5.6 ps | −5.1 ps | −7.0 ps |
-| quarter error, falling, 400 MHz | ±15 ps | +13.7 ps | −15.3 ps | −8.1 ps |
-| quarter-shift mismatch, mean ± 3σ (24 of 30 samples) | ±20 ps | −4.4 ± 26.6 ps | | |
-| output duty cycle, 400 MHz | 50 ± 4 % | 50.09 % | 49.00 % | 49.48 % |
+| quarter error, rising, 400 MHz | ±15 ps | −5.6 ps | −3.2 ps | −7.6 ps |
+| quarter error, falling, 400 MHz | ±15 ps | +13.7 ps | −12.1 ps | −8.2 ps |
+| quarter-shift mismatch, mean ± 3σ (29 of 30 samples) | ±20 ps | −4.6 ± 27.0 ps | | |
+| output duty cycle, 400 MHz | 50 ± 4 % | 50.09 % | 49.01 % | 49.50 % |
 | duty at `sin` | | 50.66 % | 50.83 % | 50.40 % |
-| S rising, falling delay at the lock code | | 622, 642 ps | 625, 617 ps | 620, 619 ps |
-| strobe minus data at the capture flops, less T/4 | | 21.2 ps | 39.0 ps | 23.1 ps |
-| dither of the slave edge | ≤ 25 ps | 0.9 ps | 2.1 ps | 2.0 ps |
+| S rising, falling delay at the lock code | | 622, 642 ps | 624, 616 ps | 622, 621 ps |
+| strobe minus data at the capture flops, less T/4 | | 20.5 ps | 39.6 ps | 25.0 ps |
+| dither of the slave edge | ≤ 25 ps | 0.9 ps | 2.6 ps | 7.8 ps |
 | slave edge error across a carry (R11) | | 78.7 ps | 15.3 ps | 84.3 ps |
 
 ### 8.3 Phase detector
@@ -204,23 +205,21 @@ restoring pairs, reference high 45 % of the period). The late window was found t
 ### 8.4 Loop and power
 
 The table gives the loop figures of the `model` bench (model on the corner's tables, refit on the current
-netlists at the three corners, 2026-12-22) and the `loop` bench (schematic): at tt from `signoff sim` on
-the current netlists, at slow from the first whole CI run of revision 2, at fast from `signoff sim` of the
-`loop` bench after its edge timing was repaired. At fast the transistor run had not settled within its 31
-logic cycles, so the settling figure there is a lower bound.
+netlists at the three corners, 2026-12-22) and the `loop` bench (schematic, the whole CI run of 2026-12-22
+on the commit before the always-on units).
 
 | figure | limit | tt | slow | fast |
 |---|---|---|---|---|
-| lock from reset, 200 MHz (model) | ≤ 8 µs | 1.26 µs | 1.50 µs | 1.40 µs |
-| relock 400 to 200 MHz (model) | ≤ 8 µs | 1.27 µs | 1.51 µs | 1.41 µs |
-| relock 200 to 400 MHz (model) | ≤ 8 µs | 0.59 µs | 0.55 µs | 0.63 µs |
+| lock from reset, 200 MHz (model) | ≤ 8 µs | 1.42 µs | 1.68 µs | 1.52 µs |
+| relock 400 to 200 MHz (model) | ≤ 8 µs | 1.43 µs | 1.69 µs | 1.53 µs |
+| relock 200 to 400 MHz (model) | ≤ 8 µs | 0.75 µs | 0.69 µs | 0.76 µs |
 | inputs of 21 not locked at one period (model) | 0 | 0 | 0 | 0 |
 | settling run locked at 400 MHz (`loop`, fitted line and divider) | 1 | 1 | 1 | 1 |
-| settling, transistors against model | ≤ 20 % | 21.4 %, not met | 20.0 % | ≥ 107 %, not met |
-| analog power, 400 MHz, eight `dqe` | ≤ 1.5 mW | 1.57 mW, not met | 1.45 mW | 2.06 mW |
+| settling, transistors against model | ≤ 20 % | 21.4 %, not met | 21.4 %, not met | 28.6 %, not met |
+| analog power, 400 MHz, eight `dqe` | ≤ 1.5 mW | 1.57 mW, not met | 1.34 mW | 1.86 mW |
 | random jitter at the slave output, estimate | ≤ 2 ps rms | | not measured yet | |
 
-Power at tt by block group (`loop`, transistor run, schematic, current netlists): master 0.67 mW, obuf
+Power at tt by block group (`loop`, transistor run, schematic, the same CI run): master 0.67 mW, obuf
 0.36 mW, slave 0.20 mW, eight `dqe` 0.16 mW, pd 0.10 mW, rx 0.07 mW, div4 0.02 mW.
 
 ### 8.5 Receiver, output buffer and divider
