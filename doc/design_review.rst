@@ -56,7 +56,7 @@ is recorded in the repository.
      - high
      - Lock only while tracking away from both clamps; fail on a clamp held 16 cycles.
      - Logic cases ``fail_100MHz_fast``, ``clamp_48``, ``clamp_399``, ``no_lock_at_clamp``.
-     - With 12 always-on units a stage, the fast line is 8.51 ns at N = 48 (``model``, fast, schematic) and ``fail_100MHz_fast`` passes; the other cases pass (``logic``).
+     - ``fail_100MHz_fast`` is a listed miss, because the fast line is 11.1 ns at N = 48 (``model``, fast, schematic); 12 always-on units (8.5 ns) passed it but broke the loop bench's search at fast and were taken back. The other cases pass (``logic``).
    * - R7
      - P's sharp entry and obuf's first stage each shortened the high time (4 % and 10 %).
      - high

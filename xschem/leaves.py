@@ -8,7 +8,6 @@ P = dict(
     # stage
     uw="0.15u", ul="1.5u",   # unit source: long L, saturated near 0.3 uA with little CLM
     per=16,                  # units an instance: the kit draws one W and L error an instance
-    on=12,                   # always-on units: the fast line at N=48 under one 100 MHz period
     sww=0.1, swl="0.13u",    # switch width a weight, minimum L
     mp1=5.3,                 # passes N=399 (about 150 uA at ff) with a few mV drop
     mn1=4.0,                 # stage B: sharp fall past the trip point
@@ -124,14 +123,6 @@ def stage(name, desc, mn1, mn1note):
         s.mos("pmos", x - 120 * k + 60 * (k - 1), 150, "MS%d" % i, fmt(sw), P["swl"], ng_for(sw), 1,
               "y", "g%d" % i, "s%d" % i, "vdd")
         s.text(x - 120 * k, 200, "weight %d" % w)
-    # always-on units, behind a switch held on so their path matches the weights'
-    for k in range(0, P["on"], P["per"]):
-        m = min(P["per"], P["on"] - k)
-        s.mos("pmos", x, 0, "MU9_%d" % (k // P["per"]), P["uw"], P["ul"], 1, m, "s9", "vbp", "vdd", "vdd")
-        s.text(x - 20, 50, "%d" % m)
-        x += 120
-    s.mos("pmos", x - 120, 150, "MS9", fmt(max(0.15, P["sww"] * P["on"])), P["swl"], 1, 1, "y", "vss", "s9", "vdd")
-    s.text(x - 120, 200, "%d always on" % P["on"])
     s.fet("pmos", 0, 400, "MP1", P["mp1"], "out", "in", "y", "vdd",
           "MP1: passes N=399 (about 150 uA at ff) with a few mV drop")
     s.fet("nmos", 0, 600, "MN1", mn1, "out", "in", "vss", "vss", mn1note)

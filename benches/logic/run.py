@@ -18,6 +18,8 @@ from model.line import Line, load_table  # noqa: E402
 
 # Cases that fail and stay in: name -> reason. Each is printed and counted in failures.
 LISTED_MISSES = {
+    "fail_100MHz_fast": "the fast table's line at N = 48 is over one 100 MHz period (the case notes its delay), so the "
+                        "loop locks at 100 MHz instead of failing",
 }
 
 

@@ -5,7 +5,7 @@ devices, 1.2 V ± 5 %, −40 to 125 °C). One master line of four digitally cont
 clock period from 200 to 400 MHz. A slave cell in each byte lane, on the master's code and bias, delays the
 incoming strobe by a quarter period, and each DQ bit of the lane passes a plain path (`dqe`) of the same
 insertion delay. The tuned cell pulls up through nine branches of unit current sources behind code
-switches, six fine (1 to 32 units) and three coarse (48, 96, 192 units), beside 12 units always on, after the technique of
+switches, six fine (1 to 32 units) and three coarse (48, 96, 192 units), after the technique of
 "Digitally Controlled Ring Oscillator for Multi-Standard GHz Applications" (Tomar, Lingala, Pokharel,
 Kanaya, Yoshida), section 2. The datasheet is `doc/datasheet.md`.
 
@@ -26,23 +26,21 @@ estimated wire loads (`cw_*`); nothing is drawn or extracted yet. "Model" means 
 the `model` bench's transistor runs, closed around the real SystemVerilog under cocotb. The corners are tt
 (1.2 V, 25 °C), slow (ss, 1.14 V, 125 °C, resistors and capacitors wcs) and fast (ff, 1.26 V, −40 °C, bcs).
 
-The tables below name two sets of runs. The line rows, `duty_cycle` at tt and the model rows come from
-`signoff sim` of the `line`, `model` and `duty` benches on this commit's netlists (2026-12-22, after the
-12 always-on units a stage). The loop rows, `quarter_mismatch` and `duty_cycle` at slow and fast come from
-the whole CI run of 2026-12-22 on a clean clone of the commit before those units (with the master's load L
-already a cell input); the always-on units moved every lock code by 12 to 14 units.
+The tables below give the figures of the whole CI run of 2026-12-22 on a clean clone of this design
+(SIGNOFF OPEN; the master's load L a cell input). Since then the loop bench's own table and the match
+bench's time limit changed, and neither moves a figure of that run.
 
 The first table gives the binding rows on the transistor netlists (schematic).
 
 | row | figure (bench) | limit | tt | slow | fast |
 |---|---|---|---|---|---|
-| range_400 | four-cell delay at N = 399, 400 MHz (`line`) | ≤ 2.5 ns | 1.485 | 2.042 | 1.107 |
-| search_start | four-cell delay at N = 368, 400 MHz (`line`) | ≤ 2.5 ns | 1.515 | 2.075 | 1.133 |
-| range_200 | four-cell delay at N = 48, one edge through the quiet line (`line`) | ≥ 5.0 ns | 10.26 | 11.73 | 8.55 |
-| band_overlap | least overlap of adjacent bands (`line`) | ≥ 8 steps | 15.1 | 15.1 | 15.1 |
+| range_400 | four-cell delay at N = 399, 400 MHz (`line`) | ≤ 2.5 ns | 1.496 | 2.055 | 1.117 |
+| search_start | four-cell delay at N = 368, 400 MHz (`line`) | ≤ 2.5 ns | 1.530 | 2.091 | 1.146 |
+| range_200 | four-cell delay at N = 48, one edge through the quiet line (`line`) | ≥ 5.0 ns | 13.35 | 15.28 | 11.13 |
+| band_overlap | least overlap of adjacent bands (`line`) | ≥ 8 steps | 15.1 | 15.1 | 15.2 |
 | fine_monotonic | fine reversals over 7 x 64 codes (`line`) | 0 | 0 | 0 | 0 |
-| fine_step_400 | largest step near the 400 MHz lock code (`line`) | ≤ 12.5 ps | 4.88 | 2.48 | 6.52 |
-| fine_step_200 | largest step near the 200 MHz lock code (`line`) | ≤ 25 ps | 17.0 | 15.7 | 18.7 |
+| fine_step_400 | largest step near the 400 MHz lock code (`line`) | ≤ 12.5 ps | 4.75 | 2.44 | 6.74 |
+| fine_step_200 | largest step near the 200 MHz lock code (`line`) | ≤ 25 ps | 17.1 | 15.8 | 18.7 |
 | quarter_mismatch | S − (C1..C4)/4, mean ± 3σ, 29 of 30 samples at tt (`match`) | ±20 ps | −4.6 ± 27.0, not met | | |
 | duty_cycle | `dqs_out` duty into 0.5 pF, 400 MHz (`duty`) | 46 to 54 % | 50.09 | 49.01 | 49.50 |
 | lock_typ, lock_all | settling run locked, 400 MHz (`loop`) | 1 | 1 | 1 | 1 |
@@ -53,36 +51,36 @@ The first table gives the binding rows on the transistor netlists (schematic).
 
 The model rows use the tables that the `model` bench fits at each corner from about 60 codes of the
 transistor line, each clocked near its own one-period rate, with the detector's offset and late window
-measured on the master's taps, refit at the three corners on this commit's netlists (`make tables`,
-2026-12-22). The table gives them.
+measured on the master's taps, refit at the three corners after the L change (`make tables`,
+2026-12-22; the same figures came out of the CI run). The table gives them.
 
 | row | figure | limit | tt | slow | fast |
 |---|---|---|---|---|---|
-| lock_time | lock from reset at 200 MHz | ≤ 8 µs | 1.42 | 1.68 | 1.52 |
-| relock_down | relock after a switch from 400 to 200 MHz | ≤ 8 µs | 1.43 | 1.69 | 1.53 |
-| relock_up | relock after a switch from 200 to 400 MHz | ≤ 8 µs | 0.75 | 0.69 | 0.76 |
+| lock_time | lock from reset at 200 MHz | ≤ 8 µs | 1.26 | 1.50 | 1.40 |
+| relock_down | relock after a switch from 400 to 200 MHz | ≤ 8 µs | 1.27 | 1.51 | 1.41 |
+| relock_up | relock after a switch from 200 to 400 MHz | ≤ 8 µs | 0.59 | 0.55 | 0.63 |
 | lol_down, lol_up | loss of lock flagged after each switch | 1 | 1, 1 | 1, 1 | 1, 1 |
 | one_period | inputs of 21 from 200 to 400 MHz not locked at one period | 0 | 0 | 0 | 0 |
-| | 400 MHz lock code, transistor line and model table | | 168, 168 | 219, 220 | 143, 143 |
+| | 400 MHz lock code, transistor line and model table | | 182, 182 | 233, 234 | 156, 156 |
 
-The logic bench (`logic`, cocotb around the model, Icarus) runs 36 cases with no failure, and its reset
-test leaves no output bit unknown (`x_after_reset` = 0), on the tables of this commit. Its 100 MHz case at
-the fast corner ends in `fail`: with 12 always-on units a stage the fast line at N = 48 is 8.51 ns
-(`model`, fast), under one 100 MHz period (it was 11.1 ns). At 125 °C the line at N = 48 takes 7.46 ns
-(`slowest_hot_ns`, `line`, fast, against at least 5.0 ns), and at slow and −40 °C the line at N = 368
-takes 2.12 ns (`search_start_cold_ns`, against at most 2.5 ns).
+The logic bench (`logic`, cocotb around the model, Icarus) runs 36 cases with one listed miss, and its reset
+test leaves no output bit unknown (`x_after_reset` = 0). The miss is the specification's 100 MHz case at
+the fast corner, which must end in `fail`: the fast line at N = 48 is 11.1 ns (`model`, fast), over one
+100 MHz period, so the search finds a turn and the loop locks in place of flagging failure. Twelve
+always-on units a stage brought it to 8.5 ns and the case passed, but the loop bench's search then broke
+at fast, and the change was taken back (design failures, section 2.4.3).
 
 `model_agreement` is not met. At tt the transistor run's code climbs one unit every four cycles from 180
 to 184 after its approach (a drift of the bias is the likely cause, not yet shown), while the model settles
 at 182 to 183, so the run settles in 17 cycles against the model's 14 (21.4 %); slow and fast read 21.4
 and 28.6 %. The stretch rows read as follows (`loop`): dither 0.9, 2.6 and 7.8 ps, falling quarter error
 +13.7, −12.1 and −8.2 ps (tt, slow, fast). The project's own row `rise_fall` (one cell's rise less fall
-delay at the 400 MHz lock code, `line`) reads 20.3, 9.9 and 8.1 ps against 15 ps and is not met at tt.
+delay at the 400 MHz lock code, `line`) reads 20.2, 10.2 and 7.8 ps against 15 ps and is not met at tt.
 
 Rows not met, with their attempts and analysis, stand in `signoff/pending` and in `doc/failures.md`:
 `power` (attempt 3: 1.57 mW at tt; master 0.67, output buffer 0.36, slave 0.20, eight `dqe` 0.16 mW),
-`quarter_mismatch` (one cell's σ is about 19 ps against a 4 ps budget), `rise_fall` at tt and
-`model_agreement`. The OpenROAD flow, the layouts, the noise bench and the layout fault are not built yet.
+`quarter_mismatch` (one cell's σ is about 19 ps against a 4 ps budget), `rise_fall` at tt,
+`model_agreement` and the logic bench's 100 MHz case. The OpenROAD flow, the layouts, the noise bench and the layout fault are not built yet.
 
 ## 2. Sign-off
 
@@ -133,7 +131,8 @@ The last two whole `.ci/run`s on the landing's CI machine (8 cores), of the code
 change, passed in 5031 s (84 minutes) and 6099 s (102 minutes), against the 30-minute aim. A run here on a
 clean clone of the L-change commit (2026-12-22) ended SIGNOFF OPEN in 6848 s, with the spec check 4188 s
 and the faults 2402 s; from its 32nd minute it shared the machine with `signoff sim` runs and later with
-the next CI run, so its time is an upper bound. A profile of one corner
+the next CI run, so its time is an upper bound. The CI run of the always-on units (design failures,
+section 2.4.3) stopped at the fast loop and was not counted. A profile of one corner
 (`signoff sim` of `loop line model duty pd pd_chain` at tt, side by side with `-j 8`, 2026-12-22) took 25
 minutes; the benches' ngspice seconds were:
 

@@ -11,10 +11,8 @@ the capture flops a quarter period after its data.
 A tuned cell is two inverting current-starved stages and a restoring pair. Each stage pulls up through nine
 branches of unit current sources in saturation (sources at `vdd`, gates on the bias `vbp`), each behind its
 code switch, then through MP1 into a node with a MOS capacitor. The branches are weighted 1, 2, 4, 8, 16
-and 32 units (fine) and 48, 96 and 192 units (coarse), beside a tenth branch of 12 units whose switch is
-held on. The code is N = 48·coarse + fine, from 48 to 399 units, so a stage pulls up through N + 12 units;
-the always-on branch keeps the fast line at N = 48 under one 100 MHz period, so that a 100 MHz input ends
-in `fail`. The bias is a diode-connected array of the unit source fed through a kit rppd resistor inside
+and 32 units (fine) and 48, 96 and 192 units (coarse). The code is N = 48·coarse + fine, from 48 to 399
+units. The bias is a diode-connected array of the unit source fed through a kit rppd resistor inside
 `master`.
 
 The logic runs on `ck4`, a quarter of the input rate. It searches a ladder of codes from the fastest,
@@ -141,39 +139,35 @@ and the eight `dqe` of a lane count in the power figure.
 
 Every figure names its run: the bench, the corner and the netlist (model, schematic or extracted). The
 corners are tt (1.2 V, 25 °C), slow (ss, 1.14 V, 125 °C, resistors and capacitors wcs) and fast (ff,
-1.26 V, −40 °C, bcs). The `line` and `model` figures at the three corners and the `duty` figures at tt come
-from `signoff sim` on the current netlists (2026-12-22, with 12 always-on units a stage). The `loop`,
-`match` and slow and fast `duty` figures come from the whole CI run of 2026-12-22 on the commit before the
-always-on units, which moved every lock code by 12 to 14 units; the `pd` and block figures from earlier
-runs named in their sections.
+1.26 V, −40 °C, bcs). The `line`, `model`, `duty`, `match` and `loop` figures come from the whole CI run of
+2026-12-22 on a clean clone of this design (the master's load L a cell input); the `pd` and block figures
+from earlier runs named in their sections.
 
 ### 8.1 Master line
 
-The table gives the line figures of the `line` bench (schematic, `signoff sim` at the three corners on the
-current netlists). Range figures are taken with the whole master clocked at the rate they name; N = 48
+The table gives the line figures of the `line` bench (schematic, the CI run of 2026-12-22). Range figures are taken with the whole master clocked at the rate they name; N = 48
 does not pass a 200 MHz clock, so its delay is that of one edge through the quiet line. Steps and reversals
 come from one cell stepped through all 7 x 64 codes.
 
 | figure | limit | tt | slow | fast |
 |---|---|---|---|---|
-| four-cell delay at N = 399, 400 MHz | ≤ 2.5 ns | 1.485 ns | 2.042 ns | 1.107 ns |
-| four-cell delay at N = 368, 400 MHz | ≤ 2.5 ns | 1.515 ns | 2.075 ns | 1.133 ns |
-| four-cell delay at N = 368, 400 MHz, at −40 °C | ≤ 2.5 ns | | 2.118 ns | |
-| four-cell delay at N = 48 (quiet line) | ≥ 5.0 ns | 10.26 ns | 11.73 ns | 8.55 ns |
-| four-cell delay at N = 48 (quiet line), at 125 °C | ≥ 5.0 ns | | | 7.46 ns |
-| band overlap | ≥ 8 steps | 15.1 | 15.1 | 15.1 |
+| four-cell delay at N = 399, 400 MHz | ≤ 2.5 ns | 1.496 ns | 2.055 ns | 1.117 ns |
+| four-cell delay at N = 368, 400 MHz | ≤ 2.5 ns | 1.530 ns | 2.091 ns | 1.146 ns |
+| four-cell delay at N = 368, 400 MHz, at −40 °C | ≤ 2.5 ns | | 2.155 ns | |
+| four-cell delay at N = 48 (quiet line) | ≥ 5.0 ns | 13.35 ns | 15.28 ns | 11.13 ns |
+| four-cell delay at N = 48 (quiet line), at 125 °C | ≥ 5.0 ns | | | 9.81 ns |
+| band overlap | ≥ 8 steps | 15.1 | 15.1 | 15.2 |
 | fine reversals | 0 | 0 | 0 | 0 |
-| fine step at the 400 MHz lock code | ≤ 12.5 ps | 4.88 ps | 2.48 ps | 6.52 ps |
-| fine step at the 200 MHz lock code | ≤ 25 ps | 17.0 ps | 15.7 ps | 18.7 ps |
-| cell rise minus fall at the 400 MHz lock code (magnitude) | ≤ 15 ps | 20.3 ps | 9.9 ps | 8.1 ps |
-| D·N at 48 over D·N at 368, 400 MHz | | 0.88 | 0.74 | 0.98 |
-| lock code at 400 MHz, 200 MHz | | 168, 95 | 217, 106 | 143, 81 |
+| fine step at the 400 MHz lock code | ≤ 12.5 ps | 4.75 ps | 2.44 ps | 6.74 ps |
+| fine step at the 200 MHz lock code | ≤ 25 ps | 17.1 ps | 15.8 ps | 18.7 ps |
+| cell rise minus fall at the 400 MHz lock code (magnitude) | ≤ 15 ps | 20.2 ps | 10.2 ps | 7.8 ps |
+| D·N at 48 over D·N at 368, 400 MHz | | 1.14 | 0.95 | 1.27 |
+| lock code at 400 MHz, 200 MHz | | 181, 108 | 231, 120 | 156, 93 |
 
 ### 8.2 Slave, strobe and DQ
 
-The table gives the strobe figures of the `match`, `duty` and `loop` benches (schematic): the `duty` figures
-at tt from `signoff sim` on the current netlists, the rest from the whole CI run of 2026-12-22 on the commit
-before the always-on units.
+The table gives the strobe figures of the `match`, `duty` and `loop` benches (schematic, the CI run of
+2026-12-22).
 
 | figure | limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -183,7 +177,7 @@ before the always-on units.
 | output duty cycle, 400 MHz | 50 ± 4 % | 50.09 % | 49.01 % | 49.50 % |
 | duty at `sin` | | 50.66 % | 50.83 % | 50.40 % |
 | S rising, falling delay at the lock code | | 622, 642 ps | 624, 616 ps | 622, 621 ps |
-| strobe minus data at the capture flops, less T/4 | | 20.5 ps | 39.6 ps | 25.0 ps |
+| strobe minus data at the capture flops, less T/4 | | 21.2 ps | 39.6 ps | 25.0 ps |
 | dither of the slave edge | ≤ 25 ps | 0.9 ps | 2.6 ps | 7.8 ps |
 | slave edge error across a carry (R11) | | 78.7 ps | 15.3 ps | 84.3 ps |
 
@@ -204,15 +198,14 @@ restoring pairs, reference high 45 % of the period). The late window was found t
 
 ### 8.4 Loop and power
 
-The table gives the loop figures of the `model` bench (model on the corner's tables, refit on the current
-netlists at the three corners, 2026-12-22) and the `loop` bench (schematic, the whole CI run of 2026-12-22
-on the commit before the always-on units).
+The table gives the loop figures of the `model` bench (model on the corner's tables, refit after the L change)
+and the `loop` bench (schematic), both from the CI run of 2026-12-22.
 
 | figure | limit | tt | slow | fast |
 |---|---|---|---|---|
-| lock from reset, 200 MHz (model) | ≤ 8 µs | 1.42 µs | 1.68 µs | 1.52 µs |
-| relock 400 to 200 MHz (model) | ≤ 8 µs | 1.43 µs | 1.69 µs | 1.53 µs |
-| relock 200 to 400 MHz (model) | ≤ 8 µs | 0.75 µs | 0.69 µs | 0.76 µs |
+| lock from reset, 200 MHz (model) | ≤ 8 µs | 1.26 µs | 1.50 µs | 1.40 µs |
+| relock 400 to 200 MHz (model) | ≤ 8 µs | 1.27 µs | 1.51 µs | 1.41 µs |
+| relock 200 to 400 MHz (model) | ≤ 8 µs | 0.59 µs | 0.55 µs | 0.63 µs |
 | inputs of 21 not locked at one period (model) | 0 | 0 | 0 | 0 |
 | settling run locked at 400 MHz (`loop`, fitted line and divider) | 1 | 1 | 1 | 1 |
 | settling, transistors against model | ≤ 20 % | 21.4 %, not met | 21.4 %, not met | 28.6 %, not met |

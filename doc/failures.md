@@ -322,14 +322,19 @@ but both followed the restart register one edge after the acknowledge. The model
 table printed `lol_flag` 0 in both directions. Control writes now act on the edge that takes them
 (`rtl/regs.sv`), which also covers R23.
 
-**2.4.3 At 100 MHz the fast corner locked instead of failing (R6).** The fast line was 11.1 ns at N = 48
-(model bench, fast, schematic table), longer than one 100 MHz period, so the search found a turn and the
-loop locked where the specification's case must end in `fail`. Every stage now carries a tenth branch of 12
-units behind a switch held on. A fit of the fast table's five lowest codes (D = −1.39 ns + 599 ns / N) put
-D(48) near 8.6 ns with 12 more units. Measured after the change (schematic, `signoff sim`, fast): the model
-bench's line at N = 48 is 8.51 ns clocked near its own rate, one edge through the quiet line takes 8.55 ns,
-and 7.46 ns at 125 °C (`line`, against at least 5.0 ns); the 400 MHz lock code moved from 156 to 143 and
-the 200 MHz one from 93 to 81. The case `fail_100MHz_fast` passes (logic bench on the new fast table).
+**2.4.3 At 100 MHz the fast corner locks instead of failing (R6, open).** The fast line is 11.1 ns at N =
+48 (model bench, fast, schematic table), longer than one 100 MHz period, so the search finds a turn and the
+loop locks where the specification's case must end in `fail`. Attempt 1: a tenth branch of 12 units behind
+a switch held on, in every stage. A fit of the fast table's five lowest codes (D = −1.39 ns + 599 ns / N)
+put D(48) near 8.6 ns. Measured (schematic, `signoff sim`, fast): the model bench's line at N = 48 was 8.51
+ns clocked near its own rate, the quiet line 8.55 ns, and 7.46 ns at 125 °C (against at least 5.0 ns); the
+lock codes moved by 12 to 14 units (400 MHz: 168, 217 and 143 at tt, slow and fast), every line, model and
+duty row stayed met at the three corners, and `fail_100MHz_fast` passed. In the whole CI run on that cell
+(a clean clone, 2026-12-22) the loop bench stopped at fast: its search deck that starts at N = 83 gave no
+output edge at its first code, which the bench treats as a failed measurement rather than the end of the
+ladder, so `lock_all` and the other loop rows had no value at fast. With no time left for another whole
+run, the units were taken back and the case stays a listed miss; the search's first-code case is the repair
+to make before they return.
 
 ### 2.5 Model and model bench
 
@@ -406,13 +411,14 @@ settling reads 17 cycles against the model's 14, and `settle_error_pct` is 21.4 
 matches the bias drift of 2.3.3 (`vbp` leaving its operating point under the line's switching, with a
 time constant of about 150 ns), which the model's fixed table does not hold.
 
-**2.6.12 The loop bench's own table rose with N in one band at slow.** After the always-on units the slow
-lock code fell from 233 to 220, so band 5 held one measured code (280), and the second point came from
+**2.6.12 The loop bench's own table rose with N in one band at slow.** With the always-on units of 2.4.3
+the slow lock code fell from 233 to 220, so band 5 held one measured code (280), and the second point came from
 D·N held from the nearest measured code (245), 15 units away. With the slow line's large fixed part that
 point lay below the measured one, the model refused the table, and the run lengths fell back to their
 largest (`loop`, slow, schematic, CI run of 2026-12-22, stopped). A fitted point now moves the nearest
 measured code along D = a + b/N fitted to every measured code; on that run's own measurements the plan
-came out at 50 and 30 cycles, as at tt (hand run of the plan).
+came out at 50 and 30 cycles, as at tt (hand run of the plan). On the three loop runs of the CI run before
+those units the plan comes out as it did there, 50 and 30 cycles at each corner (hand run of the plan).
 
 ### 2.7 Continuous integration
 
