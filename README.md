@@ -132,8 +132,9 @@ change, passed in 5031 s (84 minutes) and 6099 s (102 minutes), against the 30-m
 clean clone of the L-change commit (2026-12-22) ended SIGNOFF OPEN in 6848 s, with the spec check 4188 s
 and the faults 2402 s; from its 32nd minute it shared the machine with `signoff sim` runs and later with
 the next CI run, so its time is an upper bound. The CI run of the always-on units (design failures,
-section 2.4.3) stopped at the fast loop, so its spec check failed; its faults check, with the model bench
-at four decks a time, passed in 1042 s against 2402 s in the run before. A profile of one corner
+section 2.4.3) stopped at the fast loop, so its spec check ended in error; its faults check, with the model bench
+at four decks a time, passed in 1042 s against 2402 s in the run before, which shared the
+machine, so the two are not a clean comparison. A profile of one corner
 (`signoff sim` of `loop line model duty pd pd_chain` at tt, side by side with `-j 8`, 2026-12-22) took 25
 minutes; the benches' ngspice seconds were:
 
