@@ -697,18 +697,6 @@ wrdata {tag}.wrdata v(ck4) v(xdut.sin) v(xdut.sout)
 # ----------------------------------------------------------------------------------------------------
 # Model on the same preset
 # ----------------------------------------------------------------------------------------------------
-def fit_slope(measured):
-    """b of D = a + b / N, least squares over the measured codes."""
-    n = np.array(sorted(measured), float)
-    d = np.array([measured[int(k)] for k in n])
-    if n.size < 2:
-        raise m.MeasureError("fit_slope: fewer than two measured codes")
-    b = np.polyfit(1 / n, d, 1)[0]
-    if not b > 0:
-        raise m.MeasureError(f"fit_slope: the measured delay does not fall with N (b = {b * 1e9:.2f} ns)")
-    return float(b)
-
-
 def model_table(points, search):
     """The common table format from this run's refine points, and its search points in bands the refine
     points do not hold twice. A band with fewer than two measured codes still gets two points of the
@@ -723,7 +711,7 @@ def model_table(points, search):
             pts.append({"n": int(n), "delay_ns": d * 1e9, "search": True})
             have.setdefault(c, set()).add(n)
     measured = {**search, **points}
-    slope = fit_slope(measured)
+    slope = lf.LineFit(measured).all[1]
     for c in range(1, 8):
         for n in (48 * c + 20, 48 * c + 40, 48 * c + 30):
             n = min(n, 399)

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------------------------------
-# test_loop_table.py  Loop bench's table: fitted slope and fitted points
+# test_loop_table.py  Loop bench's table: fitted points
 # ----------------------------------------------------------------------------------------------------
 import importlib.util
 import json
@@ -17,24 +17,6 @@ spec.loader.exec_module(loop)
 
 def line(a, b, codes):
     return {n: a + b / n for n in codes}
-
-
-class Slope(unittest.TestCase):
-    def test_known_slope(self):
-        self.assertAlmostEqual(loop.fit_slope(line(1.14e-9, 298e-9, [150, 190, 245, 280, 368])) * 1e9, 298.0, 6)
-
-    def test_half_slope_differs(self):
-        b = loop.fit_slope(line(0.5e-9, 150e-9, [100, 200, 300]))
-        self.assertLess(abs(b * 1e9 - 150.0), 1e-6)
-        self.assertGreater(abs(b * 1e9 - 300.0), 100.0)
-
-    def test_rising_delay_fails(self):
-        with self.assertRaises(loop.m.MeasureError):
-            loop.fit_slope(line(3e-9, -100e-9, [100, 200, 300]))
-
-    def test_one_code_fails(self):
-        with self.assertRaises(loop.m.MeasureError):
-            loop.fit_slope({200: 2.5e-9})
 
 
 class Table(unittest.TestCase):
@@ -57,6 +39,13 @@ class Table(unittest.TestCase):
         self.assertTrue(fitted)
         for p in fitted:
             self.assertAlmostEqual(p["delay_ns"], 1.14 + 298 / p["n"], 6)
+
+
+    def test_rising_line_fails(self):
+        with tempfile.TemporaryDirectory() as run:
+            loop.RUN, loop.CORNER = run, "test"
+            with self.assertRaises(loop.m.MeasureError):
+                loop.model_table(line(3e-9, -100e-9, [213, 220]), line(3e-9, -100e-9, [368, 150]))
 
 
 if __name__ == "__main__":
