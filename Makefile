@@ -14,6 +14,8 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 # xschem wants a writable ~/.xschem; give it one inside build/ so that an empty or read-only HOME serves.
 XHOME := $(CURDIR)/build/home
+# one ngspice run a core across the machine (model/slots.py)
+SLOT := $(PYTHON) $(CURDIR)/model/slots.py --
 
 BLOCKS := rx master slave pd div4 obuf dqe
 LEAVES := $(patsubst xschem/%.sch,build/xschem/%.spice,$(wildcard xschem/*.sch))
@@ -98,7 +100,7 @@ rx-check obuf-check div4-check: netlists
 	  for c in $(CELLS_$(subst -check,,$@)); do echo ".include $(CURDIR)/build/netlist/$$c.sp"; done
 	  tail -n +2 benches/$(subst -check,_check,$@).sp; } > $$run/run.sp
 	start=$$(date +%s)
-	(cd $$run && ngspice -b run.sp > run.log 2>&1) || { tail -20 $$run/run.log; exit 1; }
+	(cd $$run && $(SLOT) ngspice -b run.sp > run.log 2>&1) || { tail -20 $$run/run.log; exit 1; }
 	echo "wall_s = $$(( $$(date +%s) - start ))" >> $$run/run.log
 	if grep -qiE '^error|failed' $$run/run.log; then grep -iE '^error|failed' $$run/run.log; exit 1; fi
 	grep -E '^[a-z0-9_]+ = ' $$run/run.log
@@ -126,7 +128,22 @@ pending:
 	echo "---- signoff/pending: every row, cell and fault not yet met or built ----"
 	cat signoff/pending
 
-test: deps netlists logic unit smoke behav blocks-plain signoff pending
+# The short checks run beside signoff run, whose benches start first; both must pass.
+.PHONY: checks
+checks: unit smoke behav blocks-plain
+
+test: deps netlists logic
+	mkdir -p build
+	start=$$(date +%s)
+	$(MAKE) --no-print-directory checks > build/checks.log 2>&1 & checks=$$!
+	status=0
+	$(MAKE) --no-print-directory signoff || status=1
+	if wait $$checks; then echo "checks passed"; else echo "checks FAILED"; status=1; fi
+	echo "---- unit tests, lint, smoke, behavioural loop and block decks (build/checks.log) ----"
+	cat build/checks.log
+	echo "test wall time: $$(( $$(date +%s) - start )) s"
+	$(MAKE) --no-print-directory pending
+	exit $$status
 
 clean:
 	rm -rf build

@@ -5,9 +5,11 @@
 import os
 import re
 import shutil
-import subprocess
 import sys
 import time
+
+sys.path.insert(0, os.path.join(os.getcwd(), "model"))
+import slots  # noqa: E402
 
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 
@@ -36,7 +38,7 @@ def main():
         f.write(text)
 
     start = time.time()
-    r = subprocess.run(["ngspice", "-b", path], cwd=run, capture_output=True, text=True)
+    r = slots.run(["ngspice", "-b", path], slots.BLOCK, cwd=run, capture_output=True, text=True)
     out = r.stdout + r.stderr
     with open(os.path.join(run, name + ".log"), "w") as f:
         f.write(out + f"\nwall time {time.time() - start:.1f} s\n")

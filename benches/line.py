@@ -16,6 +16,7 @@ import numpy as np
 ROOT = os.getcwd()
 sys.path.insert(0, os.path.join(ROOT, "model"))
 import measure as m  # noqa: E402
+import slots  # noqa: E402
 from codes import bits as code_bits  # noqa: E402
 
 # ---- stimulus ----
@@ -95,6 +96,7 @@ class Bench:
         shutil.copy(kit, self.run_dir)
         self.env = dict(os.environ, PDK="ihp-sg13g2")
         self.slots = Slots(JOBS)
+        self.machine_priority = slots.LINE if name == "line" else slots.STROBE
         self.tasks = ThreadPoolExecutor(64)
 
     def log(self, msg):
@@ -131,19 +133,21 @@ class Bench:
             f.write(deck)
         self.slots.acquire(priority)
         try:
-            t0 = time.time()
-            proc = subprocess.Popen(["ngspice", "-b", path], cwd=self.run_dir, env=self.env, text=True,
-                                    stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-            with self.lock:
-                RUNNING.add(proc)
-            out, _ = proc.communicate()
-            with self.lock:
-                RUNNING.discard(proc)
+            with slots.Slot(self.machine_priority) as slot:
+                t0 = time.time()
+                proc = subprocess.Popen(["ngspice", "-b", path], cwd=self.run_dir, env=self.env, text=True,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+                with self.lock:
+                    RUNNING.add(proc)
+                out, _ = proc.communicate()
+                with self.lock:
+                    RUNNING.discard(proc)
         finally:
             self.slots.release()
         with open(os.path.join(self.run_dir, tag + ".ngspice.log"), "w") as f:
             f.write(out)
-        self.log(f"{tag}: ngspice exit {proc.returncode} in {time.time() - t0:.1f} s")
+        self.log(f"{tag}: ngspice exit {proc.returncode} in {time.time() - t0:.1f} s "
+                 f"(waited {slot.waited:.0f} s for a slot)")
         bad = [line for line in out.splitlines()
                if line.lower().startswith("error") or "simulation interrupted" in line.lower()
                or "timestep too small" in line.lower() or "run simulation(s) aborted" in line.lower()]

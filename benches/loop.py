@@ -19,6 +19,7 @@ sys.path = [p for p in sys.path if os.path.abspath(p or ".") != os.path.dirname(
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "model"))
 import loopfig as lf  # noqa: E402
+import slots  # noqa: E402
 import measure as m  # noqa: E402
 from codes import WEIGHTS, bits as bits_of, split as split_code  # noqa: E402
 
@@ -79,12 +80,13 @@ def run_ngspice(deck, tag):
     path = os.path.join(RUN, tag + ".sp")
     with open(path, "w") as f:
         f.write(deck)
-    t0 = time.time()
-    r = subprocess.run(["ngspice", "-b", path], cwd=RUN, capture_output=True, text=True)
+    with slots.Slot(slots.LOOP) as slot:
+        t0 = time.time()
+        r = subprocess.run(["ngspice", "-b", path], cwd=RUN, capture_output=True, text=True)
     with open(os.path.join(RUN, tag + ".ngspice.log"), "w") as f:
         f.write(r.stdout + r.stderr)
     seconds = time.time() - t0
-    log(f"{tag}: ngspice exit {r.returncode} in {seconds:.0f} s")
+    log(f"{tag}: ngspice exit {r.returncode} in {seconds:.0f} s (waited {slot.waited:.0f} s for a slot)")
     text = (r.stdout + r.stderr).lower()
     bad = [line for line in text.splitlines() if line.startswith("error") or "simulation interrupted" in line
            or "timestep too small" in line or "no such vector" in line]
@@ -327,7 +329,8 @@ def find_lock(pool):
 
     # refine deck and the detector's offset on the master's taps, side by side
     import linefit
-    bench = linefit.LineBench(HEADER, NETLIST, VDD, RUN, jobs=1, log=os.path.join(RUN, "loop.log"))
+    bench = linefit.LineBench(HEADER, NETLIST, VDD, RUN, jobs=1, log=os.path.join(RUN, "loop.log"),
+                              priority=slots.LOOP)
     f_ref = pool.submit(line_points, "refine", codes, False, search_fit.delay_of_n(codes[0]), TSTEP)
     f_off = pool.submit(bench.offset, n_est, search_fit.delay_of_n(n_est))
     fine_points, shape = f_ref.result()

@@ -14,6 +14,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
+import slots  # noqa: E402
 from codes import bits as code_bits, split as code_split  # noqa: E402
 
 
@@ -220,9 +221,10 @@ class LineBench:
     the master's register (the divider is not simulated); tap0 edges MEASURE_FIRST..MEASURE_LAST of the segment are measured, the later ones are
     spare so that no measured edge meets the next code."""
 
-    def __init__(self, header, netlist, vdd, run_dir, jobs=2, log=None):
+    def __init__(self, header, netlist, vdd, run_dir, jobs=2, log=None, priority=slots.MODEL):
         self.header, self.netlist, self.vdd, self.run_dir = header, netlist, vdd, run_dir
         self.jobs = jobs
+        self.priority = priority
         self.log_path = log or os.path.join(run_dir, "linefit.log")
         self.lock = threading.Lock()
         self.decks = 0
@@ -291,12 +293,14 @@ wrdata run.wrdata {' '.join(f'v({p})' for p in probes)}
         os.makedirs(folder, exist_ok=True)
         with open(os.path.join(folder, "run.sp"), "w") as f:
             f.write(text)
-        t0 = time.time()
-        r = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+        with slots.Slot(self.priority) as slot:
+            t0 = time.time()
+            r = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
         out = r.stdout + r.stderr
         with open(os.path.join(folder, "ngspice.log"), "w") as f:
             f.write(out)
-        self.log(f"{tag}: ngspice exit {r.returncode} in {time.time() - t0:.1f} s")
+        self.log(f"{tag}: ngspice exit {r.returncode} in {time.time() - t0:.1f} s "
+                 f"(waited {slot.waited:.0f} s for a slot)")
         bad = [ln for ln in out.splitlines() if ln.lower().startswith("error")
                or "simulation interrupted" in ln.lower() or "timestep too small" in ln.lower()]
         if r.returncode != 0 or bad:

@@ -6,6 +6,7 @@ ROOT      := $(abspath $(RTL)/..)
 BUILD     ?= $(ROOT)/build/logic
 VERILATOR ?= verilator
 NGSPICE   ?= ngspice
+SLOT      ?= python3 $(ROOT)/model/slots.py --
 
 RTL_MODS := reset_sync sync2 code_step regs loop_fsm lock_det strobe_ctrl
 RTL_SRC  := $(addprefix $(RTL)/,$(addsuffix .sv,$(RTL_MODS)))
@@ -30,7 +31,7 @@ $(BUILD)/strobe_cosim.so: $(WRAP_SRC) $(RTL_SRC) | $(BUILD)
 	  test -f .so && mv .so strobe_cosim.so || { tail -30 vlnggen.log; exit 1; }
 
 cosim-smoke: $(BUILD)/strobe_cosim.so
-	cd $(BUILD) && $(NGSPICE) -b $(ROOT)/benches/behav/cosim_smoke.sp > cosim_smoke.log 2>&1; \
+	cd $(BUILD) && $(SLOT) $(NGSPICE) -b $(ROOT)/benches/behav/cosim_smoke.sp > cosim_smoke.log 2>&1; \
 	  sed -n '/^n_reset = /,/^cosim_smoke:/p' cosim_smoke.log; grep -q '^cosim_smoke: PASS' cosim_smoke.log
 
 clean:
