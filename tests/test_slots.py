@@ -55,6 +55,29 @@ class SlotTest(unittest.TestCase):
         early.join()
         self.assertEqual(order, ["loop", "block"])
 
+    def test_long_wait_ages_past_a_new_high_priority_run(self):
+        qdir = os.path.join(self.dir, "queue")
+        os.makedirs(qdir)
+        now = time.time_ns()
+        old = f"{slots.BLOCK}-{now - 21 * 60 * 10**9:020d}-{os.getpid()}-1"
+        new = f"{slots.LOOP}-{now:020d}-{os.getpid()}-2"
+        for name in (new, old):
+            open(os.path.join(qdir, name), "w").close()
+        self.assertEqual(slots._queue(qdir), [old, new])
+        fresh = f"{slots.BLOCK}-{now - 19 * 60 * 10**9:020d}-{os.getpid()}-3"
+        open(os.path.join(qdir, fresh), "w").close()
+        self.assertEqual(slots._queue(qdir), [old, new, fresh])
+
+    def test_ticket_of_an_ended_process_is_dropped(self):
+        qdir = os.path.join(self.dir, "queue")
+        os.makedirs(qdir)
+        gone = subprocess.Popen([sys.executable, "-c", "pass"])
+        gone.wait()
+        name = f"{slots.LOOP}-{time.time_ns():020d}-{gone.pid}-1"
+        open(os.path.join(qdir, name), "w").close()
+        self.assertEqual(slots._queue(qdir), [])
+        self.assertFalse(os.path.exists(os.path.join(qdir, name)))
+
     def test_slot_of_an_ended_process_is_free(self):
         holder = subprocess.Popen([sys.executable, "-c",
                                    "import sys, time; sys.path.insert(0, sys.argv[1]); import slots; "
