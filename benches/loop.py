@@ -43,11 +43,11 @@ REST = 8e-9                  # quiet line before its timed edge
 SEARCH = [[368, 320, 280, 245], [215, 190, 168, 150], [132, 117, 104, 93], [83, 74, 66, 59]]
 REFINE = (-8, -1, 6, 13)     # refine codes about the estimate: the presets lie above lock, the overshoot below
 
-PRESET_SETTLE = 12           # settling run, units above the lock code
-PRESET_REF = 3               # transistor run, units above the lock code
+PRESET_SETTLE = 12           # both closed runs, units above the lock code
 CYCLES_SETTLE = (40, 80)     # ck4 cycles after the preset takes: the model's lock cycle + 16, within these
-CYCLES_REF = (20, 40)        # the model's settling + 16, within these
-STROBE_CYCLES = 24           # strobe and data toggle for the last cycles of a run
+WINDOW = 16                  # input cycles in lock that the transistor run's figures read
+LOCK_SLACK = 16              # ck4 cycles past the model's lock that the transistor run waits for lock
+STROBE_LEAD = 6              # ck4 cycles before the model's lock that the strobe and data start
 CARRY_CYCLES = 16            # code steps across the carry, one a ck4 cycle
 SUPPLIES = ["vrx", "vmaster", "vslave", "vpd", "vdiv", "vobuf", "vdqe"]
 
@@ -76,7 +76,7 @@ def log(msg):
         f.write(time.strftime("%H:%M:%S ") + msg + "\n")
 
 
-def run_ngspice(deck, tag):
+def run_ngspice(deck, tag, paused=False):
     path = os.path.join(RUN, tag + ".sp")
     with open(path, "w") as f:
         f.write(deck)
@@ -88,7 +88,10 @@ def run_ngspice(deck, tag):
     seconds = time.time() - t0
     log(f"{tag}: ngspice exit {r.returncode} in {seconds:.0f} s (waited {slot.waited:.0f} s for a slot)")
     text = (r.stdout + r.stderr).lower()
-    bad = [line for line in text.splitlines() if line.startswith("error") or "simulation interrupted" in line
+    # a deck that stops itself at a breakpoint reports each pause as an interruption
+    stops = paused and "condition met: stop" in text
+    bad = [line for line in text.splitlines() if line.startswith("error")
+           or ("simulation interrupted" in line and not stops)
            or "timestep too small" in line or "no such vector" in line]
     if r.returncode != 0 or bad:
         raise SystemExit(f"loop: ngspice failed in {tag} (exit {r.returncode}): {bad[:3]}")
@@ -292,25 +295,37 @@ def line_points(tag, codes, quiet, estimate, tstep):
     return pts, shape
 
 
+def rung_points(k, codes):
+    """One rung of the search ladder; a rung whose line gives no timed edge adds no point."""
+    try:
+        pts, _ = line_points(f"search{k}", codes, True, None, TSTEP_SEARCH)
+    except m.MeasureError as e:
+        log(f"search{k}: no point from N={codes[0]} to {codes[-1]}: {e}")
+        return {}
+    return pts
+
+
+def search_ladder(pool):
+    """Rungs of the ladder two at a time until their points bracket one period; returns the points and
+    the estimated lock code."""
+    points = {}
+    problem = "no rung gave a point"
+    for k in range(0, len(SEARCH), 2):
+        for pts in pool.map(lambda a: rung_points(*a), [(k + j, c) for j, c in enumerate(SEARCH[k:k + 2])]):
+            points.update(pts)
+        if len(points) < 2:
+            continue
+        try:
+            return points, lf.lock_estimate(points, T)
+        except m.MeasureError as e:
+            problem = str(e)
+    raise SystemExit(f"loop: no rung of the search ladder brackets one 400 MHz period ({problem})")
+
+
 def find_lock(pool):
     """Bracket one period with the search ladder, then refine around it; returns the fit, the lock
     code and the edge shapes."""
-    points = {}
-    shape = None
-    k = 0
-    while True:
-        batch = SEARCH[k:k + 2]
-        results = list(pool.map(lambda a: line_points(*a),
-                                [(f"search{k + j}", c, True, None, TSTEP_SEARCH) for j, c in enumerate(batch)]))
-        for pts, _ in results:
-            points.update(pts)
-        try:
-            n_est = lf.lock_estimate(points, T)
-            break
-        except m.MeasureError as e:
-            k += 2
-            if k >= len(SEARCH):
-                raise SystemExit(f"loop: no code of 48..399 reaches one 400 MHz period: {e}")
+    points, n_est = search_ladder(pool)
     search_fit = lf.LineFit(points)
     log(f"search: one period near N={n_est}")
 
@@ -476,13 +491,11 @@ adac [{' '.join(DOUT)}] [{' '.join(AOUT)}] lg_dac
 """
 
 
-def strobe_sources(t_start, t_stop, data=True):
+def strobe_sources(t_start, t_stop):
     """dqs_in a quarter period after the clock; dq_in 1010 at the data rate, edges with the strobe's."""
     dqs = [(t + T / 4, v) for t, v in clock_edges(1e-9, t_stop) if t >= t_start]
-    out = source("dqs", "dqs_in", dqs)
-    if data:
-        out += source("dq", "dq_in", [(dqs[0][0] - T / 2, VDD)] + [(t, VDD - v) for t, v in dqs])
-    return out
+    return source("dqs", "dqs_in", dqs) + \
+        source("dq", "dq_in", [(dqs[0][0] - T / 2, VDD)] + [(t, VDD - v) for t, v in dqs])
 
 
 def codes_per_cycle(d):
@@ -494,22 +507,19 @@ def codes_per_cycle(d):
 
 
 # ----------------------------------------------------------------------------------------------------
-# Step 2: settling run (fitted line and divider, the rest as transistors)
+# Step 2: settling run (fitted line and divider; receiver and detector as transistors)
 # ----------------------------------------------------------------------------------------------------
 def settling_run(fit, shape, n_lock, cycles):
     tag = "settle"
     preset = min(n_lock + PRESET_SETTLE, 399)
     writes = writes_for(preset)
     t_stop = writes[-1][0] + 3 * CK4 + cycles * CK4
-    names, sub = part_of_top("settle_top", {"xrxc", "xm", "xpd", "xdiv", "xrxs", "xs", "xob"},
-                             {"master": "master_fit", "div4": "div4_fit"})
-    deck = head("loop bench, settling run: fitted line and divider, the rest as transistors") + \
+    names, sub = part_of_top("settle_top", {"xrxc", "xm", "xpd", "xdiv"}, {"master": "master_fit", "div4": "div4_fit"})
+    deck = head("loop bench, settling run: fitted line and divider, receiver and detector as transistors") + \
         fitted_master(fit, shape) + fitted_div4(shape) + sub + \
         supplies([g for g in SUPPLIES if g in names]) + \
-        source("clk", "clk_in", clock_edges(1e-9, t_stop)) + \
-        strobe_sources(t_stop - STROBE_CYCLES * T, t_stop, data=False) + f"""
+        source("clk", "clk_in", clock_edges(1e-9, t_stop)) + f"""
 xdut {nodes(names)} settle_top
-xload dqs_out 0 cap_cmim w=18.2u l=18.2u
 {logic(tag, writes)}
 .control
 set num_threads=1
@@ -547,35 +557,54 @@ wrdata {tag}.wrdata v(ck4) v(lock) v(fail) v(xdut.tap0) v(xdut.tap4) {' '.join(f
 # ----------------------------------------------------------------------------------------------------
 # Step 3: transistor run (the whole top)
 # ----------------------------------------------------------------------------------------------------
-def transistor_run(n_lock, cycles):
+def transistor_run(n_lock, lock_model):
+    """The whole top from the settling preset; the run stops itself WINDOW + 2 input cycles after lock
+    rises, and LOCK_SLACK cycles past the model's lock cycle at the latest."""
     tag = "ref"
-    preset = max(min(n_lock + PRESET_REF, 399), 48)
+    preset = max(min(n_lock + PRESET_SETTLE, 399), 48)
     writes = writes_for(preset)
-    t_stop = writes[-1][0] + 3 * CK4 + cycles * CK4
+    t_take = writes[-1][0] + 3 * CK4
+    after = (WINDOW + 2) * T
+    t_strobe = t_take + max(lock_model - STROBE_LEAD, 1) * CK4
+    t_max = t_take + (lock_model + LOCK_SLACK) * CK4 + after
+    log(f"{tag}: preset {preset}; strobe from {t_strobe * 1e9:.0f} ns; stop {after * 1e9:.0f} ns after lock rises, "
+        f"at {t_max * 1e9:.0f} ns at the latest")
     ports, _ = top_body()
     probes = ["v(clk_in)", "v(xdut.clk_r)", "v(ck4)", "v(w0)", "v(w1)", "v(w2)", "v(w3)", "v(xdut.xpd.r)",
-              "v(lock)", "v(fail)", "v(dqs_in)", "v(xdut.sin)", "v(xdut.sout)"] + \
+              "v(lock)", "v(fail)", "v(dqs_in)", "v(xdut.sin)", "v(xdut.sout)", "v(xdut.vbp)"] + \
         [f"v({c})" for c in CODE_BITS] + [f"i(v_{g})" for g in SUPPLIES]
     deck = head("loop bench, transistor run: the whole top with the logic co-simulated", top=True) + \
-        supplies(SUPPLIES, shared=False) + source("clk", "clk_in", clock_edges(1e-9, t_stop)) + \
-        strobe_sources(t_stop - STROBE_CYCLES * T, t_stop) + f"""
+        supplies(SUPPLIES, shared=False) + source("clk", "clk_in", clock_edges(1e-9, t_max)) + \
+        strobe_sources(t_strobe, t_max) + f"""
 xdut {nodes(ports)} strobe_analog
 xload dqs_out 0 cap_cmim w=18.2u l=18.2u
 {logic(tag, writes)}
 .control
 set num_threads=1
 save {' '.join(probes)}
-tran {TSTEP:.4e} {t_stop:.4e} 0 {TSTEP:.4e}
+stop when v(lock) > {VDD / 2:.4f}
+tran {TSTEP:.4e} {t_max:.4e} 0 {TSTEP:.4e}
+let t_lock = time[length(time) - 1]
+if t_lock < {t_max - T:.4e}
+  delete all
+  let t_end = t_lock + {after:.4e}
+  if t_end < {t_strobe + after:.4e}
+    let t_end = {t_strobe + after:.4e}
+  end
+  stop when time > $&t_end
+  resume
+end
 wrdata {tag}.wrdata {' '.join(probes)}
 .endc
 .end
 """
-    run_ngspice(deck, tag)
-    names = ["clk_in", "clk_r", "ck4", "w0", "w1", "w2", "w3", "r", "lock", "fail", "dqs_in", "sin", "sout"] + \
-        CODE_BITS + SUPPLIES
+    run_ngspice(deck, tag, paused=True)
+    names = ["clk_in", "clk_r", "ck4", "w0", "w1", "w2", "w3", "r", "lock", "fail", "dqs_in", "sin", "sout",
+             "vbp"] + CODE_BITS + SUPPLIES
     d = record(tag, names)
+    log(f"{tag}: record ends at {d['time'][-1] * 1e9:.1f} ns")
     errors = []
-    return measure_transistor(d, preset, n_lock, writes, t_stop, errors), errors
+    return measure_transistor(d, preset, n_lock, writes, errors), errors
 
 
 def attempt(fig, errors, what, fn):
@@ -586,15 +615,20 @@ def attempt(fig, errors, what, fn):
         errors.append(f"{what}: {e}")
 
 
-def measure_transistor(d, preset, n_lock, writes, t_stop, errors):
+def measure_transistor(d, preset, n_lock, writes, errors):
     t = d["time"]
+    t_end = float(t[-1])
     mid = VDD / 2
     fig = {}
     codes, times = codes_per_cycle(d)
+    lock_at = np.interp(times, t, d["lock"])
+    start = {}
 
     def sign():
         k0 = lf.preset_index(codes, times, preset, writes[-1][0])
+        start["k0"] = k0
         log(f"ref: codes from the preset {preset}: " + " ".join(str(c) for c in codes[k0:]))
+        log("ref: lock from the preset: " + "".join(str(int(x > mid)) for x in lock_at[k0:]))
         flag, judged = lf.right_sign(codes, k0, n_lock)
         log("ref: steps of the first ten cycles (cycle, from, to, right): " + str(judged))
         return {"ref_right_sign": flag, "_after": codes[k0:]}
@@ -620,31 +654,60 @@ def measure_transistor(d, preset, n_lock, writes, t_stop, errors):
             "words torn at the logic's edge")
         return {"ref_count_right": int(div_ok and words_ok and torn == 0)}
 
+    def locked():
+        if "k0" not in start:
+            raise m.MeasureError("the preset was not found, so no lock cycle can be counted")
+        k = lf.first_locked_cycle(lock_at, start["k0"], mid)
+        # every figure below reads the last WINDOW input cycles, with the output edge of the first
+        lf.in_lock(t, d["lock"], d["fail"], t_end - (WINDOW + 1) * T, t_end, mid)
+        log(f"ref: lock from ck4 cycle {k} after the preset, held with fail low over the last "
+            f"{WINDOW + 1} input cycles")
+        return {"ref_lock_cycle": k}
+
     def quarter():
         out = {}
         for rising, name in ((True, "quarter_error_ps"), (False, "quarter_error_fall_ps")):
             tin = m.crossings(t, d["sin"], mid, rising)
             tout = m.crossings(t, d["sout"], mid, rising)
-            q, dl = m.quarter_error(tin, tout, T, t_stop)
+            q, dl = m.quarter_error(tin, tout, T, t_end, WINDOW)
             out[name] = q * 1e12
             log(f"ref: {name} from delays (ps) " + " ".join(f"{x * 1e12:.1f}" for x in dl))
         return out
 
     def dither():
         ref = m.crossings(t, d["dqs_in"], mid, True)
-        return {"dither_pp_ps": m.dither_pp(ref, m.crossings(t, d["sout"], mid, True), T, t_stop) * 1e12}
+        return {"dither_pp_ps": m.dither_pp(ref, m.crossings(t, d["sout"], mid, True), T, t_end, WINDOW) * 1e12}
 
     def power():
-        each, total = lf.block_power(t, {g: d[g] for g in SUPPLIES}, VDD, t[-1] - 16 * T, t[-1])
+        each, total = lf.block_power(t, {g: d[g] for g in SUPPLIES}, VDD, t_end - WINDOW * T, t_end)
         for g in SUPPLIES:
             log(f"ref: supply {g}: {each[g] / VDD * 1e6:.1f} uA mean, {each[g] * 1e6:.1f} uW")
         return {"power_mw": total * 1e3}
 
+    def drift():
+        if "k0" not in start:
+            raise m.MeasureError("the preset was not found")
+        ck4 = m.crossings(t, d["ck4"], mid, True)
+        taken = ck4[ck4 < times[start["k0"]]]
+        if taken.size == 0:
+            raise m.MeasureError("no ck4 edge before the preset's cycle")
+        first = lf.window_mean(t, d["vbp"], taken[-1], taken[-1] + WINDOW * T)
+        last = lf.window_mean(t, d["vbp"], t_end - WINDOW * T, t_end)
+        log(f"ref: vbp {first * 1e3:.2f} mV over the first {WINDOW} input cycles after the preset, "
+            f"{last * 1e3:.2f} mV over the last {WINDOW}")
+        return {"vbp_drift_mv": (last - first) * 1e3}
+
     attempt(fig, errors, "ref_right_sign", sign)
     attempt(fig, errors, "ref_count_right", count)
-    attempt(fig, errors, "quarter_error_ps", quarter)
-    attempt(fig, errors, "dither_pp_ps", dither)
-    attempt(fig, errors, "power_mw", power)
+    attempt(fig, errors, "vbp_drift_mv", drift)
+    attempt(fig, errors, "ref_lock_cycle", locked)
+    if "ref_lock_cycle" in fig:
+        attempt(fig, errors, "quarter_error_ps", quarter)
+        attempt(fig, errors, "dither_pp_ps", dither)
+        attempt(fig, errors, "power_mw", power)
+    else:
+        errors.append("the transistor run did not lock, so quarter_error_ps, quarter_error_fall_ps, "
+                      "dither_pp_ps and power_mw are not measured")
     return fig
 
 
@@ -746,30 +809,34 @@ def model_codes(points, search, preset, cycles):
         raise m.MeasureError(f"the model loop did not run: {e}") from e
 
 
+def model_lock_cycle(codes):
+    """The first cycle that ends 16 cycles of codes within a span of 2, as the logic's lock asks."""
+    return next((k for k in range(15, len(codes)) if max(codes[k - 15:k + 1]) - min(codes[k - 15:k + 1]) <= 2),
+                None)
+
+
 def plan(points, search, n_lock):
-    """Run lengths from the model on this corner's line: the settling run to the model's lock and 16
-    cycles more, the transistor run to the model's settling and 16 more."""
+    """Run lengths from the model on this corner's line, from the settling preset: the settling run to
+    the model's lock and 16 cycles more; the model's lock cycle, which places the transistor run's strobe
+    and its latest end."""
+    fallback = CYCLES_SETTLE[1] - 16
     try:
         settle = model_codes(points, search, min(n_lock + PRESET_SETTLE, 399), CYCLES_SETTLE[1])
     except m.MeasureError as e:
-        log(f"plan: {e}; runs of {CYCLES_SETTLE[1]} and {CYCLES_REF[1]} ck4 cycles")
-        return CYCLES_SETTLE[1], CYCLES_REF[1]
-    lock = next((k for k in range(15, len(settle)) if max(settle[k - 15:k + 1]) - min(settle[k - 15:k + 1]) <= 2),
-                CYCLES_SETTLE[1])
-    ref = model_codes(points, search, min(n_lock + PRESET_REF, 399), CYCLES_REF[1])
-    try:
-        done = lf.settle_cycles(ref)
-    except m.MeasureError:
-        done = CYCLES_REF[1]
-    # The tail of 8 cycles that settle_cycles judges, and two TRACK steps of 4 cycles: a lock point one
-    # code off the table's moves the end of the settling by one step.
-    cycles = (min(max(lock + 16, CYCLES_SETTLE[0]), CYCLES_SETTLE[1]), min(max(done + 16, CYCLES_REF[0]), CYCLES_REF[1]))
-    log(f"plan: the model locks {lock} cycles after the settling preset and settles {done} cycles after the "
-        f"transistor run's; runs of {cycles[0]} and {cycles[1]} ck4 cycles")
-    return cycles
+        log(f"plan: {e}; a settling run of {CYCLES_SETTLE[1]} ck4 cycles, lock taken at cycle {fallback}")
+        return CYCLES_SETTLE[1], fallback
+    lock = model_lock_cycle(settle)
+    if lock is None:
+        log(f"plan: the model does not lock within {CYCLES_SETTLE[1]} cycles; lock taken at cycle {fallback}")
+        lock = fallback
+    cycles = min(max(lock + 16, CYCLES_SETTLE[0]), CYCLES_SETTLE[1])
+    log(f"plan: the model locks {lock} cycles after the preset; a settling run of {cycles} ck4 cycles")
+    return cycles, lock
 
 
 def settle_figure(after, points, search, preset):
+    """Settling error against the model from the same preset, each trajectory against its own final code,
+    and the offset of the two final codes."""
     model = model_codes(points, search, preset, len(after))
     log("model: codes from the preset: " + " ".join(str(c) for c in model))
     lo, hi = min(points), max(points)
@@ -784,8 +851,10 @@ def settle_figure(after, points, search, preset):
         c_tr = len(after)
         log(f"settling: the transistor run did not settle within its {c_tr} cycles ({e}); "
             f"settle_error_pct is a lower bound")
-    log(f"settling: {c_tr} cycles on transistors, {c_model} in the model")
-    return lf.settle_error_pct(c_tr, c_model)
+    offset = lf.final_code(after) - lf.final_code(model)
+    log(f"settling: {c_tr} cycles on transistors, {c_model} in the model; final codes "
+        f"{lf.final_code(after):.2f} and {lf.final_code(model):.2f} ({offset:+.2f} units)")
+    return {"settle_error_pct": lf.settle_error_pct(c_tr, c_model), "settle_offset_units": abs(offset)}
 
 
 # ----------------------------------------------------------------------------------------------------
@@ -801,7 +870,7 @@ def main():
         OFFSET[0] = offset
         fig["lock_code_found"] = n_lock
         log(f"step 1 done at {time.time() - t_wall:.0f} s")
-        cycles_settle, cycles_ref = plan(fine_points, search_points, n_lock)
+        cycles_settle, lock_model = plan(fine_points, search_points, n_lock)
 
         def settle_then_carry():
             out = {}
@@ -809,7 +878,7 @@ def main():
             attempt(out, errors, "carry_glitch_ps", lambda: carry_run(n_lock))
             return out
 
-        ref = pool.submit(transistor_run, n_lock, cycles_ref)
+        ref = pool.submit(transistor_run, n_lock, lock_model)
         rest = pool.submit(settle_then_carry)
         fig.update(rest.result())
         fig_ref, ref_errors = ref.result()
@@ -817,13 +886,12 @@ def main():
     fig.update(fig_ref)
     after = fig.pop("_after", None)
     if after is not None:
-        preset = min(n_lock + PRESET_REF, 399)
-        attempt(fig, errors, "settle_error_pct",
-                lambda: {"settle_error_pct": settle_figure(after, fine_points, search_points, preset)})
+        preset = min(n_lock + PRESET_SETTLE, 399)
+        attempt(fig, errors, "settle_error_pct", lambda: settle_figure(after, fine_points, search_points, preset))
     log(f"wall time {time.time() - t_wall:.0f} s")
-    order = ["locked", "ref_right_sign", "ref_count_right", "quarter_error_ps", "quarter_error_fall_ps",
-             "dither_pp_ps", "power_mw", "settle_error_pct", "carry_glitch_ps", "lock_code_found",
-             "settled_code"]
+    order = ["locked", "ref_right_sign", "ref_count_right", "ref_lock_cycle", "quarter_error_ps",
+             "quarter_error_fall_ps", "dither_pp_ps", "power_mw", "settle_error_pct", "settle_offset_units",
+             "vbp_drift_mv", "carry_glitch_ps", "lock_code_found", "settled_code"]
     for k in order:
         if k in fig:
             v = fig[k]

@@ -2,7 +2,7 @@
 # loopfig.py  Figures of the loop bench's three runs
 # ----------------------------------------------------------------------------------------------------
 """Line points from stepped-code runs, the fitted line, and the loop figures: right sign, right count,
-settling against the model, carry glitch and block power. Every function raises MeasureError on an
+settling against the model, lock, carry glitch and block power. Every function raises MeasureError on an
 input it cannot read or a measurement it cannot make."""
 
 import numpy as np
@@ -199,11 +199,60 @@ def settle_cycles(codes, band=1, tail=8):
     return 0 if outside.size == 0 else int(outside[-1] + 1)
 
 
+def final_code(codes, tail=8):
+    """Mean code of the last `tail` cycles."""
+    c = np.asarray(codes, float)
+    if c.size < tail or not np.all(np.isfinite(c)):
+        raise MeasureError(f"final_code: {c.size} codes, need {tail} finite ones or more")
+    return float(np.mean(c[-tail:]))
+
+
 def settle_error_pct(cycles_transistor, cycles_model):
     """|cycles on transistors - cycles of the model| / cycles of the model, in percent."""
     if cycles_model <= 0:
         raise MeasureError("settle_error_pct: the model settles in no cycles, so no ratio can be formed")
     return abs(cycles_transistor - cycles_model) / cycles_model * 100.0
+
+
+# ----------------------------------------------------------------------------------------------------
+# Lock
+# ----------------------------------------------------------------------------------------------------
+def first_locked_cycle(lock_levels, start, vth):
+    """Cycles from index start to the first cycle whose lock level lies above vth."""
+    v = np.asarray(lock_levels, float)
+    if not 0 <= start < v.size or not np.all(np.isfinite(v)):
+        raise MeasureError(f"first_locked_cycle: start {start} in {v.size} cycles, or levels not finite")
+    k = np.nonzero(v[start:] > vth)[0]
+    if k.size == 0:
+        raise MeasureError(f"lock never rose in the {v.size - start} cycles after the preset")
+    return int(k[0])
+
+
+def in_lock(t, lock, fail, t_a, t_b, vth):
+    """Raises unless lock lies above vth and fail below it at every point of [t_a, t_b]."""
+    t = np.asarray(t, float)
+    if not (t.size >= 2 and t[0] <= t_a < t_b <= t[-1]):
+        raise MeasureError(f"in_lock: window {t_a:g}..{t_b:g} s outside the record")
+    # the window's ends as interpolated points, then every sample between them
+    grid = np.concatenate([[t_a], t[(t > t_a) & (t < t_b)], [t_b]])
+    low = np.nonzero(np.interp(grid, t, np.asarray(lock, float)) <= vth)[0]
+    if low.size:
+        raise MeasureError(f"lock is low at {grid[low[0]]:g} s, within the window {t_a:g}..{t_b:g} s")
+    high = np.nonzero(np.interp(grid, t, np.asarray(fail, float)) > vth)[0]
+    if high.size:
+        raise MeasureError(f"fail is high at {grid[high[0]]:g} s, within the window {t_a:g}..{t_b:g} s")
+
+
+def window_mean(t, v, t_a, t_b):
+    """Time average of v over [t_a, t_b]."""
+    t = np.asarray(t, float)
+    if not (t.size >= 2 and t[0] <= t_a < t_b <= t[-1]):
+        raise MeasureError(f"window_mean: window {t_a:g}..{t_b:g} s outside the record")
+    grid = np.linspace(t_a, t_b, 4001)
+    y = np.interp(grid, t, np.asarray(v, float))
+    if not np.all(np.isfinite(y)):
+        raise MeasureError("window_mean: not finite")
+    return float(np.mean(0.5 * (y[1:] + y[:-1])))
 
 
 # ----------------------------------------------------------------------------------------------------

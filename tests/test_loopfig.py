@@ -203,6 +203,71 @@ class Settle(unittest.TestCase):
             lf.settle_error_pct(3, 0)
 
 
+class Final(unittest.TestCase):
+    def test_offset_both_orders(self):
+        transistor = [194] * 10 + [184, 185] * 4
+        model = [194] * 10 + [182] * 8
+        self.assertAlmostEqual(lf.final_code(transistor) - lf.final_code(model), 2.5)
+        self.assertAlmostEqual(lf.final_code(model) - lf.final_code(transistor), -2.5)
+
+    def test_short_or_garbled_fails(self):
+        with self.assertRaises(MeasureError):
+            lf.final_code([182] * 7)
+        with self.assertRaises(MeasureError):
+            lf.final_code([182] * 7 + [float("nan")])
+
+
+# ----------------------------------------------------------------------------------------------------
+# Lock
+# ----------------------------------------------------------------------------------------------------
+class Lock(unittest.TestCase):
+    t = np.linspace(0, 100e-9, 1001)
+
+    def level(self, t_rise, t_fall=None):
+        high = self.t >= t_rise
+        if t_fall is not None:
+            high &= self.t < t_fall
+        return np.where(high, 1.2, 0.0)
+
+    def test_first_locked_cycle(self):
+        lock = [0, 0, 0, 0, 0, 0, 0, 1.2, 1.2]
+        self.assertEqual(lf.first_locked_cycle(lock, 2, 0.6), 5)
+        self.assertEqual(lf.first_locked_cycle(lock, 7, 0.6), 0)
+
+    def test_never_locked_fails(self):
+        with self.assertRaises(MeasureError):
+            lf.first_locked_cycle([0.0] * 12, 3, 0.6)
+        with self.assertRaises(MeasureError):
+            lf.first_locked_cycle([0.0] * 4, 4, 0.6)
+
+    def test_window_in_lock(self):
+        lf.in_lock(self.t, self.level(40e-9), self.level(200e-9), 50e-9, 100e-9, 0.6)
+
+    def test_lock_rising_late_fails(self):
+        with self.assertRaises(MeasureError):
+            lf.in_lock(self.t, self.level(60e-9), self.level(200e-9), 50e-9, 100e-9, 0.6)
+
+    def test_lock_dropping_in_window_fails(self):
+        with self.assertRaises(MeasureError):
+            lf.in_lock(self.t, self.level(40e-9, 80e-9), self.level(200e-9), 50e-9, 100e-9, 0.6)
+
+    def test_fail_in_window_fails(self):
+        with self.assertRaises(MeasureError):
+            lf.in_lock(self.t, self.level(40e-9), self.level(99e-9), 50e-9, 100e-9, 0.6)
+
+    def test_window_outside_record_fails(self):
+        with self.assertRaises(MeasureError):
+            lf.in_lock(self.t, self.level(0), self.level(200e-9), 50e-9, 110e-9, 0.6)
+
+    def test_window_mean(self):
+        v = 0.5 + 0.001 * self.t / 1e-9
+        self.assertAlmostEqual(lf.window_mean(self.t, v, 20e-9, 60e-9), 0.54, delta=1e-9)
+        self.assertAlmostEqual(lf.window_mean(self.t, v, 60e-9, 100e-9) - lf.window_mean(self.t, v, 20e-9, 60e-9),
+                               0.04, delta=1e-9)
+        with self.assertRaises(MeasureError):
+            lf.window_mean(self.t, v, 60e-9, 120e-9)
+
+
 # ----------------------------------------------------------------------------------------------------
 # Count
 # ----------------------------------------------------------------------------------------------------
