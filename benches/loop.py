@@ -431,6 +431,16 @@ rrc rc vss 1g
 """
 
 
+def timer_nodeset(master):
+    """The fitted master's timers at rest with their input low, as the clock starts.
+
+    Without it the operating point of the settling deck fell back to source stepping at tt, which left
+    the co-simulated logic held in reset for the whole run."""
+    hints = [f"v({master}.{x}.{n})={v}" for x in ("xe", "xc1", "xc2", "xc3", "xc4")
+             for n, v in (("xr", 0), ("xf", 1), ("y", 0))]
+    return ".nodeset " + " ".join(hints)
+
+
 def fitted_div4(shape):
     rise = shape["ck4_edge"] / 0.6
     second = max(shape["divider"] - 11e-12 - rise / 2, 1e-12)
@@ -520,6 +530,7 @@ def settling_run(fit, shape, n_lock, cycles):
         supplies([g for g in SUPPLIES if g in names]) + \
         source("clk", "clk_in", clock_edges(1e-9, t_stop)) + f"""
 xdut {nodes(names)} settle_top
+{timer_nodeset("xdut.xm")}
 {logic(tag, writes)}
 .control
 set num_threads=1
