@@ -85,10 +85,19 @@ def bracket_flip(runs):
 
 # ---- table -------------------------------------------------------------------------------------------
 
-def make_table(corner, netlist, points, pd, generator, note):
-    table = {"corner": corner, "netlist": netlist, "generated": generator, "freq_note": note,
-             "points": [{"n": int(n), "delay_ns": round(float(d) * 1e9, 5)} for n, d in sorted(points.items())],
-             "pd": {k: v if isinstance(v, (int, str)) else round(float(v), 3) for k, v in pd.items()}}
+def make_table(corner, netlist, points, pd, generator, note, periods=None, lost=()):
+    """points and periods: {n: s}, the delay of each code and the clock period it was measured at."""
+    rows = []
+    for n, d in sorted(points.items()):
+        row = {"n": int(n), "delay_ns": round(float(d) * 1e9, 5)}
+        if periods is not None:
+            if n not in periods:
+                raise FitError(f"table: no clock period for N={n}")
+            row["period_ns"] = round(float(periods[n]) * 1e9, 5)
+        rows.append(row)
+    table = {"corner": corner, "netlist": netlist, "generated": generator, "freq_note": note, "points": rows,
+             "pd": {k: v if isinstance(v, (int, str)) else round(float(v), 3) for k, v in pd.items()},
+             "codes_lost": sorted(int(n) for n in lost)}
     check_table(table)
     return table
 
@@ -114,6 +123,15 @@ def check_table(table):
             raise FitError(f"table: code {n} outside 48..399")
         if not (math.isfinite(d) and 0.1 < d < 100):
             raise FitError(f"table: delay {d} ns at N={n}")
+    for p in pts:
+        if "period_ns" in p and not (isinstance(p["period_ns"], (int, float))
+                                     and math.isfinite(p["period_ns"]) and 0.1 < p["period_ns"] < 100):
+            raise FitError(f"table: clock period {p['period_ns']!r} ns at N={p['n']}")
+    lost = table.get("codes_lost", [])
+    if not isinstance(lost, list) or not all(isinstance(n, int) and 48 <= n <= 399 for n in lost):
+        raise FitError(f"table: codes_lost {lost!r} is not a list of codes")
+    if set(lost) & set(ns):
+        raise FitError(f"table: codes {sorted(set(lost) & set(ns))} both lost and measured")
     bands = {code_split(n)[0] for n in ns}
     if bands != set(range(1, 8)):
         raise FitError(f"table: coarse bands {sorted(bands)} measured, all of 1..7 needed")
@@ -123,6 +141,21 @@ def check_table(table):
             raise FitError(f"table: pd has no finite '{key}'")
     if not (pd["offset_ps"] < pd["late_window_ps"]):
         raise FitError("table: the late window closes before the offset")
+
+
+def standin_points(table):
+    """Table points the model takes from anything but the line at its own rate: points clocked more than
+    RATE_TOLERANCE off their own delay, and lost codes, whose delay the band fit supplies."""
+    check_table(table)
+    if "codes_lost" not in table:
+        raise FitError("table: no 'codes_lost'")
+    off = 0
+    for p in table["points"]:
+        if "period_ns" not in p:
+            raise FitError(f"table: no clock period at N={p['n']}, stand-ins cannot be counted")
+        if abs(p["delay_ns"] / p["period_ns"] - 1) > RATE_TOLERANCE:
+            off += 1
+    return off + len(table["codes_lost"])
 
 
 def write_table(path, table):
@@ -169,6 +202,11 @@ def lock_range_codes(points, count, t_min=2.3e-9, t_max=5.4e-9):
     hi = int(inside.max()) if inside.size else int(n[np.argmin(abs(d - t_min))])
     lo, hi = max(48, lo - 8), min(399, hi + 8)
     return [k for k in spread_codes(lo, hi, count) if k not in points]
+
+
+def nearest_code(points, target):
+    """The code of 48..399 whose predicted delay lies nearest target; of two equally near, the lower."""
+    return min(range(48, 400), key=lambda n: (abs(predict(points, n) - target), n))
 
 
 def predict(points, n):
@@ -230,6 +268,8 @@ class LineBench:
         self.decks = 0
         self.fallback = set()
         self.lost = set()
+        self.periods = {}
+        self.seconds = {}
 
     def log(self, msg):
         with self.lock, open(self.log_path, "a") as f:
@@ -296,6 +336,10 @@ wrdata run.wrdata {' '.join(f'v({p})' for p in probes)}
         with slots.Slot(self.priority) as slot:
             t0 = time.time()
             r = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+        kind = tag.rstrip("0123456789")
+        with self.lock:
+            decks, seconds = self.seconds.get(kind, (0, 0.0))
+            self.seconds[kind] = (decks + 1, seconds + time.time() - t0)
         out = r.stdout + r.stderr
         with open(os.path.join(folder, "ngspice.log"), "w") as f:
             f.write(out)
@@ -355,18 +399,22 @@ wrdata run.wrdata {' '.join(f'v({p})' for p in probes)}
         self.log(f"N = {lost}: the line drops edges near its own rate; left out of the table")
         return points
 
-    def settle(self, todo, points, tolerance, grow=SLOWER):
+    def settle(self, todo, points, tolerance, grow=SLOWER, own_rate=True):
         """One round of decks: codes within tolerance of their rate go to points, the rest are returned
         with the rate to try next. A code whose edges could not be followed is tried at a slower clock
-        (grow times the period) and is then taken within FALLBACK_TOLERANCE of its rate."""
+        (grow times the period) and is then taken within FALLBACK_TOLERANCE of its rate. Only a loss
+        near the code's own rate counts: the anchors' guessed rates may lie far off."""
         again = []
         for n, period, delay in self.pool(split_groups(todo, self.jobs)):
             if delay is None:
                 again.append((n, grow * period))
-                self.fallback.add(n)
+                if own_rate:
+                    self.fallback.add(n)
             elif abs(delay / period - 1) <= (max(tolerance, FALLBACK_TOLERANCE) if n in self.fallback
                                              else tolerance):
                 points[n] = delay
+                if own_rate:
+                    self.periods[n] = period
                 if n in self.fallback and abs(delay / period - 1) > tolerance:
                     self.log(f"N={n}: taken {(delay / period - 1) * 100:+.1f} % off its rate, where the "
                              "line could not be followed nearer")
@@ -448,15 +496,15 @@ wrdata run.wrdata {' '.join(f'v({p})' for p in probes)}
     def detector(self, points, period=2.5e-9):
         """Offset and late window of the transistor detector on the master's taps near period.
 
-        Offset: the code whose line is nearest one period, its clock swept slowly across that delay.
-        Window: the code whose line is nearest 1.55 periods, clocked from about 1.3 periods down, where the
-        reading turns back to early once tap4 rises a whole low time of tap4 after tap0."""
-        ks = sorted(points)
-        n_off = min(ks, key=lambda k: abs(points[k] - period))
-        n_win = min(ks, key=lambda k: abs(points[k] - 1.55 * period))
-        with ThreadPoolExecutor(max_workers=min(2, self.jobs)) as pool:
-            f_off = pool.submit(self.offset, n_off, points[n_off])
-            f_win = pool.submit(self.window, n_win, points[n_win])
+        Offset: the code whose predicted line is nearest one period, its clock swept slowly across that
+        delay. Window: the code predicted nearest 1.55 periods, clocked from about 1.3 periods down, where
+        the reading turns back to early once tap4 rises a whole low time of tap4 after tap0. The codes are
+        predicted from the first pass, so that the chirps run beside the second."""
+        n_off = nearest_code(points, period)
+        n_win = nearest_code(points, 1.55 * period)
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            f_off = pool.submit(self.offset, n_off, predict(points, n_off))
+            f_win = pool.submit(self.window, n_win, predict(points, n_win))
             (offset, half), (window, half_w, kind) = f_off.result(), f_win.result()
         self.log(f"detector: offset {offset * 1e12:+.2f} ps (+-{half * 1e12:.2f}) at N={n_off}, late window "
                  f"{window * 1e12:.1f} ps (+-{half_w * 1e12:.1f}, {kind}) at N={n_win}")
@@ -490,7 +538,7 @@ def bench_line(bench, codes):
     rough = {}
     todo = [(n, GUESS_NS_UNITS * 1e-9 / n) for n in ANCHORS]
     for attempt in range(4):
-        todo = bench.settle(todo, rough, math.inf, grow=2.0)
+        todo = bench.settle(todo, rough, math.inf, grow=2.0, own_rate=False)
         if not todo:
             return bench.sweep(sorted(set(codes) | set(ANCHORS)), {}, guess=lambda n: predict(rough, n))
     raise FitError(f"the line's edges could not be followed at N = {[n for n, _ in todo]}")
@@ -499,21 +547,28 @@ def bench_line(bench, codes):
 def table_codes(points, count):
     """Codes for the table's second pass: the 200..400 MHz lock range and the 400 MHz lock code's
     neighbours, on top of the first pass."""
-    near = min(range(48, 400), key=lambda n: abs(predict(points, n) - 2.5e-9))
+    near = nearest_code(points, 2.5e-9)
     around = [n for n in range(near - 3, near + 4) if 48 <= n <= 399 and n not in points]
     rest = lock_range_codes(points, count - len(points) - len(around))
     return sorted(set(around) | set(rest))
 
 
-def measure_table(header, netlist, vdd, run_dir, corner, jobs=2, count=60, generator="", log=None):
+def measure_table(header, netlist, vdd, run_dir, corner, jobs=2, count=60, generator="", log=None,
+                  bench=None):
     """The model table of one corner: about count codes and the detector's offset and late window."""
-    bench = LineBench(header, netlist, vdd, run_dir, jobs, log)
+    bench = bench or LineBench(header, netlist, vdd, run_dir, jobs, log)
     points = bench_line(bench, coarse_codes())
-    points = bench.sweep(table_codes(points, count), points)
-    pd = bench.detector(points)
-    note = ("four-cell delay tap0 -> tap4 on rising edges, each code clocked within "
-            f"{RATE_TOLERANCE * 100:.0f} % of its own delay; detector offset and late window on the "
-            f"master's taps clocked near {pd['period_ps'] / 1e3:.2f} ns")
-    table = make_table(corner, "schematic", points, pd, generator, note)
-    table["codes_lost"] = sorted(bench.lost)
-    return table
+
+    # second pass and detector chirps side by side
+    more = table_codes(points, count)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        f_pd = pool.submit(bench.detector, dict(points))
+        f_line = pool.submit(bench.sweep, more, points)
+        points, pd = f_line.result(), f_pd.result()
+
+    for kind, (decks, seconds) in sorted(bench.seconds.items()):
+        bench.log(f"{kind} decks: {decks}, ngspice {seconds:.0f} s")
+    note = ("four-cell delay tap0 -> tap4 on rising edges, each code clocked at the period given beside it, "
+            f"within {RATE_TOLERANCE * 100:.0f} % of its own delay unless counted as a stand-in; detector "
+            f"offset and late window on the master's taps clocked near {pd['period_ps'] / 1e3:.2f} ns")
+    return make_table(corner, "schematic", points, pd, generator, note, bench.periods, bench.lost)

@@ -161,6 +161,176 @@ class Table(unittest.TestCase):
             lf.read_table(os.path.join(HERE, "cases", "no-such-table.json"))
 
 
+# ---- stand-ins -------------------------------------------------------------------------------------------
+
+def clocked_table(off=None, lost=()):
+    """Synthetic table, every code clocked at its own delay, codes in off clocked at the share given."""
+    pts = synthetic_points()
+    periods = {n: d / (1 + (off or {}).get(n, 0.0)) for n, d in pts.items()}
+    return lf.make_table("tt", "schematic", pts, {"offset_ps": 0.8, "late_window_ps": 1150.0}, "test",
+                         "synthetic", periods, lost)
+
+
+class Standin(unittest.TestCase):
+    def test_own_rate_is_none(self):
+        self.assertEqual(lf.standin_points(clocked_table({100: 0.049, 200: -0.049})), 0)
+
+    def test_off_rate_both_signs(self):
+        self.assertEqual(lf.standin_points(clocked_table({100: 0.10})), 1)
+        self.assertEqual(lf.standin_points(clocked_table({100: -0.10})), 1)
+        self.assertEqual(lf.standin_points(clocked_table({100: 0.2, 300: -0.06})), 2)
+
+    def test_lost_codes_count(self):
+        t = clocked_table({100: 0.10}, lost=[140, 145])
+        self.assertEqual(t["codes_lost"], [140, 145])
+        self.assertEqual(lf.standin_points(t), 3)
+
+    def test_round_trip_keeps_periods(self):
+        t = clocked_table({100: 0.10}, lost=[140])
+        with tempfile.TemporaryDirectory() as d:
+            path = os.path.join(d, "tt.json")
+            lf.write_table(path, t)
+            back = lf.read_table(path)
+        p100 = [p for p in back["points"] if p["n"] == 100][0]
+        self.assertAlmostEqual(p100["period_ns"], 6.2 / 1.1, places=4)
+        self.assertEqual(lf.standin_points(back), 2)
+
+    def test_unknown_period_fails(self):
+        t = clocked_table()
+        del t["points"][2]["period_ns"]
+        with self.assertRaises(lf.FitError):
+            lf.standin_points(t)
+        with self.assertRaises(lf.FitError):
+            lf.make_table("tt", "schematic", synthetic_points(), {"offset_ps": 0.8, "late_window_ps": 1150.0},
+                          "test", "synthetic", {48: 10e-9})
+
+    def test_garbled_fields_fail(self):
+        for key, value in (("period_ns", "2.5"), ("period_ns", float("nan")), ("period_ns", -2.5),
+                           ("period_ns", 2500.0)):
+            t = clocked_table()
+            t["points"][0][key] = value
+            with self.assertRaises(lf.FitError):
+                lf.standin_points(t)
+        for lost in ("48", [47], [48.0], [100]):
+            t = clocked_table()
+            t["codes_lost"] = lost
+            with self.assertRaises(lf.FitError):
+                lf.standin_points(t)
+        t = clocked_table()
+        del t["codes_lost"]
+        with self.assertRaises(lf.FitError):
+            lf.standin_points(t)
+
+
+# ---- bench flow on a stubbed line ------------------------------------------------------------------------
+
+def line_delay(n):
+    return 600e-9 / n + 0.2e-9
+
+
+class StubBench(lf.LineBench):
+    """LineBench with the decks replaced: a code loses its edges at clock periods below its own delay
+    times the share in `needs`; the detector chirps record their codes and the table pass they saw."""
+
+    def __init__(self, needs=None, stop_second=None):
+        with tempfile.NamedTemporaryFile(delete=False) as f:
+            self.log_file = f.name
+        super().__init__("h", "n", 1.2, tempfile.gettempdir(), jobs=2, log=self.log_file)
+        self.needs = needs or {}
+        self.calls = []
+        self.stop_second = stop_second
+        self.seen_by_detector = None
+
+    def segments(self, segments):
+        self.calls.append(list(segments))
+        out = []
+        for n, period in segments:
+            d = line_delay(n)
+            out.append((n, period, None if period < self.needs.get(n, 0) * d else d))
+        return out
+
+    def offset(self, n, delay):
+        self.off_args = (n, delay)
+        return -9e-12, 1e-12
+
+    def window(self, n, delay):
+        self.win_args = (n, delay)
+        return 1.3e-9, 10e-12, "flip"
+
+    def detector(self, points, period=2.5e-9):
+        self.seen_by_detector = sorted(points)
+        return super().detector(points, period)
+
+
+class Flow(unittest.TestCase):
+    def tearDown(self):
+        os.unlink(self.bench.log_file)
+
+    def table(self, **kw):
+        self.bench = StubBench(**kw)
+        return lf.measure_table("h", "n", 1.2, tempfile.gettempdir(), "tt", bench=self.bench, count=60)
+
+    def test_own_rate_table_has_no_standins(self):
+        t = self.table()
+        self.assertEqual(lf.standin_points(t), 0)
+        self.assertEqual(t["codes_lost"], [])
+        for p in t["points"]:
+            self.assertAlmostEqual(p["delay_ns"], line_delay(p["n"]) * 1e9, places=4)
+            self.assertLess(abs(p["delay_ns"] / p["period_ns"] - 1), lf.RATE_TOLERANCE)
+
+    def test_slower_clock_is_a_standin(self):
+        # N = 200 runs only 10 % slower than its own rate: taken, and counted
+        t = self.table(needs={200: 1.1})
+        p200 = [p for p in t["points"] if p["n"] == 200][0]
+        self.assertAlmostEqual(p200["period_ns"], 1.25 * line_delay(200) * 1e9, delta=0.05)
+        self.assertEqual(lf.standin_points(t), 1)
+
+    def test_lost_code_is_a_standin(self):
+        t = self.table(needs={231: 10.0})
+        self.assertEqual(t["codes_lost"], [231])
+        self.assertNotIn(231, [p["n"] for p in t["points"]])
+        self.assertEqual(lf.standin_points(t), 1)
+
+    def test_anchor_lost_at_guessed_rate_is_not_a_standin(self):
+        # N = 100's guessed rate (6 ns) is 3 % fast: the rough pass loses it, its own rate does not
+        t = self.table(needs={100: 0.99})
+        self.assertNotIn(100, self.bench.fallback)
+        self.assertEqual(lf.standin_points(t), 0)
+        p100 = [p for p in t["points"] if p["n"] == 100][0]
+        self.assertLess(abs(p100["delay_ns"] / p100["period_ns"] - 1), lf.RATE_TOLERANCE)
+
+    def test_detector_beside_second_pass(self):
+        t = self.table()
+        first = set(lf.coarse_codes()) | set(lf.ANCHORS)
+        self.assertEqual(set(self.bench.seen_by_detector), first)
+        self.assertGreater(len(t["points"]), len(first))
+        # codes predicted nearest 2.5 ns and 3.875 ns on D = 600 ns / N + 0.2 ns
+        self.assertEqual(self.bench.off_args[0], 261)
+        self.assertEqual(self.bench.win_args[0], 163)
+        self.assertAlmostEqual(self.bench.off_args[1], line_delay(261), delta=5e-12)
+        self.assertEqual(t["pd"]["offset_code"], 261)
+        self.assertAlmostEqual(t["pd"]["offset_ps"], -9.0, places=3)
+
+    def test_failed_detector_fails_the_table(self):
+        self.bench = StubBench()
+
+        def broken(n, delay):
+            raise lf.FitError("pdoff: no flip")
+        self.bench.offset = broken
+        with self.assertRaises(lf.FitError):
+            lf.measure_table("h", "n", 1.2, tempfile.gettempdir(), "tt", bench=self.bench)
+
+
+class Nearest(unittest.TestCase):
+    def test_nearest_code_both_sides(self):
+        pts = synthetic_points()
+        self.assertEqual(lf.nearest_code(pts, 2.5e-9), 261)
+        # a target between two codes goes to the nearer, from above and from below
+        mid = (line_delay(150) + line_delay(151)) / 2
+        self.assertEqual(lf.nearest_code(pts, mid + 1e-12), 150)
+        self.assertEqual(lf.nearest_code(pts, mid - 1e-12), 151)
+
+
 # ---- codes -------------------------------------------------------------------------------------------
 
 class Codes(unittest.TestCase):
