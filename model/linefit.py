@@ -415,6 +415,7 @@ wrdata run.wrdata {' '.join(f'v({p})' for p in probes)}
                 points[n] = delay
                 if own_rate:
                     self.periods[n] = period
+                    self.lost.discard(n)
                 if n in self.fallback and abs(delay / period - 1) > tolerance:
                     self.log(f"N={n}: taken {(delay / period - 1) * 100:+.1f} % off its rate, where the "
                              "line could not be followed nearer")
@@ -561,6 +562,7 @@ def measure_table(header, netlist, vdd, run_dir, corner, jobs=2, count=60, gener
 
     # second pass and detector chirps side by side
     more = table_codes(points, count)
+    bench.log(f"first pass: {len(points)} codes; second pass: {len(more)} codes beside the detector chirps")
     with ThreadPoolExecutor(max_workers=2) as pool:
         f_pd = pool.submit(bench.detector, dict(points))
         f_line = pool.submit(bench.sweep, more, points)
