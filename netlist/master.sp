@@ -1,8 +1,7 @@
 * ----------------------------------------------------------------------------------------------------
 * master.sp  Master delay line with bias and code register
 * ----------------------------------------------------------------------------------------------------
-* needs: cell pair bias obuf_in
-* needs-kit: sg13g2_dfrbpq_1
+* needs: cell pair bias obuf_in code_dff
 .subckt master in tap0 tap4 ck4 vbp c0 c1 c2 c3 c4 c5 c6 c7 c8 vdd vss
 
 * entry pair and line
@@ -43,80 +42,89 @@ cw_n5 n5 vss 1f
 xbias vbp vdd vss bias
 
 * code register and switch drivers
-* One kit flop a bit on ck4, reset held off, then three inverters (g = not c, active low). Every chain
-* has the same sizes relative to its load: the lighter code lines carry a PMOS gate pad up to the c8
+* One static flop a bit on a shared clock buffer, then three inverters (g = not c, active low). Every
+* chain has the same sizes relative to its load: the lighter code lines carry a PMOS gate pad up to the c8
 * line's load, so all nine bits reach the switches together. The pads only switch with the code.
-xff0 q0 ck4 c0 vdd vdd vss sg13g2_dfrbpq_1
+* clock buffer for the nine flops
+xckan ckb ck4 vss vss sg13_lv_nmos w=2.0u l=0.13u ng=1 m=1
+xckap ckb ck4 vdd vdd sg13_lv_pmos w=3.0u l=0.13u ng=1 m=1
+xckbn ck  ckb vss vss sg13_lv_nmos w=2.0u l=0.13u ng=1 m=1
+xckbp ck  ckb vdd vdd sg13_lv_pmos w=3.0u l=0.13u ng=1 m=1
+cw_ck  ck  vss 5f
+cw_ckb ckb vss 5f
+
+* flops and drivers
+xff0 c0 ck ckb q0 vdd vss code_dff
 xdn0_1 d0_1 q0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 xdp0_1 d0_1 q0 vdd vdd sg13_lv_pmos w=0.32u l=0.13u ng=1 m=1
 xdn0_2 d0_2 d0_1 vss vss sg13_lv_nmos w=1.37u l=0.13u ng=1 m=1
 xdp0_2 d0_2 d0_1 vdd vdd sg13_lv_pmos w=2.06u l=0.13u ng=1 m=1
-xdn0_3 g0 d0_2 vss vss sg13_lv_nmos w=7.69u l=0.13u ng=8 m=1
-xdp0_3 g0 d0_2 vdd vdd sg13_lv_pmos w=18.45u l=0.13u ng=8 m=1
+xdn0_3 g0 d0_2 vss vss sg13_lv_nmos w=7.68u l=0.13u ng=8 m=1
+xdp0_3 g0 d0_2 vdd vdd sg13_lv_pmos w=18.44u l=0.13u ng=8 m=1
 xpad0 vdd g0 vdd vdd sg13_lv_pmos w=25.07u l=1u ng=1 m=1
-xff1 q1 ck4 c1 vdd vdd vss sg13g2_dfrbpq_1
+xff1 c1 ck ckb q1 vdd vss code_dff
 xdn1_1 d1_1 q1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 xdp1_1 d1_1 q1 vdd vdd sg13_lv_pmos w=0.32u l=0.13u ng=1 m=1
 xdn1_2 d1_2 d1_1 vss vss sg13_lv_nmos w=1.37u l=0.13u ng=1 m=1
 xdp1_2 d1_2 d1_1 vdd vdd sg13_lv_pmos w=2.06u l=0.13u ng=1 m=1
-xdn1_3 g1 d1_2 vss vss sg13_lv_nmos w=7.69u l=0.13u ng=8 m=1
-xdp1_3 g1 d1_2 vdd vdd sg13_lv_pmos w=18.45u l=0.13u ng=8 m=1
+xdn1_3 g1 d1_2 vss vss sg13_lv_nmos w=7.68u l=0.13u ng=8 m=1
+xdp1_3 g1 d1_2 vdd vdd sg13_lv_pmos w=18.44u l=0.13u ng=8 m=1
 xpad1 vdd g1 vdd vdd sg13_lv_pmos w=25.00u l=1u ng=1 m=1
-xff2 q2 ck4 c2 vdd vdd vss sg13g2_dfrbpq_1
+xff2 c2 ck ckb q2 vdd vss code_dff
 xdn2_1 d2_1 q2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 xdp2_1 d2_1 q2 vdd vdd sg13_lv_pmos w=0.32u l=0.13u ng=1 m=1
 xdn2_2 d2_2 d2_1 vss vss sg13_lv_nmos w=1.37u l=0.13u ng=1 m=1
 xdp2_2 d2_2 d2_1 vdd vdd sg13_lv_pmos w=2.06u l=0.13u ng=1 m=1
-xdn2_3 g2 d2_2 vss vss sg13_lv_nmos w=7.69u l=0.13u ng=8 m=1
-xdp2_3 g2 d2_2 vdd vdd sg13_lv_pmos w=18.45u l=0.13u ng=8 m=1
+xdn2_3 g2 d2_2 vss vss sg13_lv_nmos w=7.68u l=0.13u ng=8 m=1
+xdp2_3 g2 d2_2 vdd vdd sg13_lv_pmos w=18.44u l=0.13u ng=8 m=1
 xpad2 vdd g2 vdd vdd sg13_lv_pmos w=24.74u l=1u ng=1 m=1
-xff3 q3 ck4 c3 vdd vdd vss sg13g2_dfrbpq_1
+xff3 c3 ck ckb q3 vdd vss code_dff
 xdn3_1 d3_1 q3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 xdp3_1 d3_1 q3 vdd vdd sg13_lv_pmos w=0.32u l=0.13u ng=1 m=1
 xdn3_2 d3_2 d3_1 vss vss sg13_lv_nmos w=1.37u l=0.13u ng=1 m=1
 xdp3_2 d3_2 d3_1 vdd vdd sg13_lv_pmos w=2.06u l=0.13u ng=1 m=1
-xdn3_3 g3 d3_2 vss vss sg13_lv_nmos w=7.69u l=0.13u ng=8 m=1
-xdp3_3 g3 d3_2 vdd vdd sg13_lv_pmos w=18.45u l=0.13u ng=8 m=1
+xdn3_3 g3 d3_2 vss vss sg13_lv_nmos w=7.68u l=0.13u ng=8 m=1
+xdp3_3 g3 d3_2 vdd vdd sg13_lv_pmos w=18.44u l=0.13u ng=8 m=1
 xpad3 vdd g3 vdd vdd sg13_lv_pmos w=24.21u l=1u ng=1 m=1
-xff4 q4 ck4 c4 vdd vdd vss sg13g2_dfrbpq_1
+xff4 c4 ck ckb q4 vdd vss code_dff
 xdn4_1 d4_1 q4 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 xdp4_1 d4_1 q4 vdd vdd sg13_lv_pmos w=0.32u l=0.13u ng=1 m=1
 xdn4_2 d4_2 d4_1 vss vss sg13_lv_nmos w=1.37u l=0.13u ng=1 m=1
 xdp4_2 d4_2 d4_1 vdd vdd sg13_lv_pmos w=2.06u l=0.13u ng=1 m=1
-xdn4_3 g4 d4_2 vss vss sg13_lv_nmos w=7.69u l=0.13u ng=8 m=1
-xdp4_3 g4 d4_2 vdd vdd sg13_lv_pmos w=18.45u l=0.13u ng=8 m=1
+xdn4_3 g4 d4_2 vss vss sg13_lv_nmos w=7.68u l=0.13u ng=8 m=1
+xdp4_3 g4 d4_2 vdd vdd sg13_lv_pmos w=18.44u l=0.13u ng=8 m=1
 xpad4 vdd g4 vdd vdd sg13_lv_pmos w=23.16u l=1u ng=1 m=1
-xff5 q5 ck4 c5 vdd vdd vss sg13g2_dfrbpq_1
+xff5 c5 ck ckb q5 vdd vss code_dff
 xdn5_1 d5_1 q5 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 xdp5_1 d5_1 q5 vdd vdd sg13_lv_pmos w=0.32u l=0.13u ng=1 m=1
 xdn5_2 d5_2 d5_1 vss vss sg13_lv_nmos w=1.37u l=0.13u ng=1 m=1
 xdp5_2 d5_2 d5_1 vdd vdd sg13_lv_pmos w=2.06u l=0.13u ng=1 m=1
-xdn5_3 g5 d5_2 vss vss sg13_lv_nmos w=7.69u l=0.13u ng=8 m=1
-xdp5_3 g5 d5_2 vdd vdd sg13_lv_pmos w=18.45u l=0.13u ng=8 m=1
+xdn5_3 g5 d5_2 vss vss sg13_lv_nmos w=7.68u l=0.13u ng=8 m=1
+xdp5_3 g5 d5_2 vdd vdd sg13_lv_pmos w=18.44u l=0.13u ng=8 m=1
 xpad5 vdd g5 vdd vdd sg13_lv_pmos w=21.05u l=1u ng=1 m=1
-xff6 q6 ck4 c6 vdd vdd vss sg13g2_dfrbpq_1
+xff6 c6 ck ckb q6 vdd vss code_dff
 xdn6_1 d6_1 q6 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 xdp6_1 d6_1 q6 vdd vdd sg13_lv_pmos w=0.32u l=0.13u ng=1 m=1
 xdn6_2 d6_2 d6_1 vss vss sg13_lv_nmos w=1.37u l=0.13u ng=1 m=1
 xdp6_2 d6_2 d6_1 vdd vdd sg13_lv_pmos w=2.06u l=0.13u ng=1 m=1
-xdn6_3 g6 d6_2 vss vss sg13_lv_nmos w=7.69u l=0.13u ng=8 m=1
-xdp6_3 g6 d6_2 vdd vdd sg13_lv_pmos w=18.45u l=0.13u ng=8 m=1
+xdn6_3 g6 d6_2 vss vss sg13_lv_nmos w=7.68u l=0.13u ng=8 m=1
+xdp6_3 g6 d6_2 vdd vdd sg13_lv_pmos w=18.44u l=0.13u ng=8 m=1
 xpad6 vdd g6 vdd vdd sg13_lv_pmos w=18.95u l=1u ng=1 m=1
-xff7 q7 ck4 c7 vdd vdd vss sg13g2_dfrbpq_1
+xff7 c7 ck ckb q7 vdd vss code_dff
 xdn7_1 d7_1 q7 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 xdp7_1 d7_1 q7 vdd vdd sg13_lv_pmos w=0.32u l=0.13u ng=1 m=1
 xdn7_2 d7_2 d7_1 vss vss sg13_lv_nmos w=1.37u l=0.13u ng=1 m=1
 xdp7_2 d7_2 d7_1 vdd vdd sg13_lv_pmos w=2.06u l=0.13u ng=1 m=1
-xdn7_3 g7 d7_2 vss vss sg13_lv_nmos w=7.69u l=0.13u ng=8 m=1
-xdp7_3 g7 d7_2 vdd vdd sg13_lv_pmos w=18.45u l=0.13u ng=8 m=1
+xdn7_3 g7 d7_2 vss vss sg13_lv_nmos w=7.68u l=0.13u ng=8 m=1
+xdp7_3 g7 d7_2 vdd vdd sg13_lv_pmos w=18.44u l=0.13u ng=8 m=1
 xpad7 vdd g7 vdd vdd sg13_lv_pmos w=12.63u l=1u ng=1 m=1
-xff8 q8 ck4 c8 vdd vdd vss sg13g2_dfrbpq_1
+xff8 c8 ck ckb q8 vdd vss code_dff
 xdn8_1 d8_1 q8 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 xdp8_1 d8_1 q8 vdd vdd sg13_lv_pmos w=0.32u l=0.13u ng=1 m=1
 xdn8_2 d8_2 d8_1 vss vss sg13_lv_nmos w=1.37u l=0.13u ng=1 m=1
 xdp8_2 d8_2 d8_1 vdd vdd sg13_lv_pmos w=2.06u l=0.13u ng=1 m=1
-xdn8_3 g8 d8_2 vss vss sg13_lv_nmos w=7.69u l=0.13u ng=8 m=1
-xdp8_3 g8 d8_2 vdd vdd sg13_lv_pmos w=18.45u l=0.13u ng=8 m=1
+xdn8_3 g8 d8_2 vss vss sg13_lv_nmos w=7.68u l=0.13u ng=8 m=1
+xdp8_3 g8 d8_2 vdd vdd sg13_lv_pmos w=18.44u l=0.13u ng=8 m=1
 
 * code line wires
 cw_g0 g0 vss 10f
