@@ -25,10 +25,10 @@ xdec vdd vbp vdd vdd sg13_lv_pmos w=10u l=10u ng=1 m=4
 * chain has the same sizes relative to its load: the lighter code lines carry a PMOS gate pad up to the c8
 * line's load, so all nine bits reach the switches together. The pads only switch with the code.
 * clock buffer for the nine flops
-xckan ckb ck4 vss vss sg13_lv_nmos w=2.0u l=0.13u ng=1 m=1
-xckap ckb ck4 vdd vdd sg13_lv_pmos w=3.0u l=0.13u ng=1 m=1
-xckbn ck  ckb vss vss sg13_lv_nmos w=2.0u l=0.13u ng=1 m=1
-xckbp ck  ckb vdd vdd sg13_lv_pmos w=3.0u l=0.13u ng=1 m=1
+xckan ckb ck4 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 m=1
+xckap ckb ck4 vdd vdd sg13_lv_pmos w=3.75u l=0.13u ng=1 m=1
+xckbn ck  ckb vss vss sg13_lv_nmos w=3.2u l=0.13u ng=1 m=1
+xckbp ck  ckb vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=1 m=1
 cw_ck  ck  vss 5f
 cw_ckb ckb vss 5f
 

@@ -49,13 +49,13 @@ C {lab_pin.sym} 20 90 0 1 {name=l4 lab=db}
 C {lab_pin.sym} -20 120 0 0 {name=l5 lab=ck}
 C {lab_pin.sym} 20 150 0 1 {name=l6 lab=m}
 C {lab_pin.sym} 20 120 0 1 {name=l7 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 240 0 0 {name=MPI l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {drives the slave pass gate and the keeper} 60 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 240 0 0 {name=MPI l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {drives s through the slave pass gate} 60 230 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 210 0 1 {name=l8 lab=vdd}
 C {lab_pin.sym} -20 240 0 0 {name=l9 lab=m}
 C {lab_pin.sym} 20 270 0 1 {name=l10 lab=mb}
 C {lab_pin.sym} 20 240 0 1 {name=l11 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 360 0 0 {name=MNI l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 360 0 0 {name=MNI l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 330 0 1 {name=l12 lab=mb}
 C {lab_pin.sym} -20 360 0 0 {name=l13 lab=m}
 C {lab_pin.sym} 20 390 0 1 {name=l14 lab=vss}
@@ -72,30 +72,30 @@ C {lab_pin.sym} -20 600 0 0 {name=l21 lab=mb}
 C {lab_pin.sym} 20 630 0 1 {name=l22 lab=vss}
 C {lab_pin.sym} 20 600 0 1 {name=l23 lab=vss}
 T {slave: open while ck4 is high} 400 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MNS l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {as the master pass gate} 460 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MNS l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.6u: s follows mb within a few ps of the clock} 460 -10 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 -30 0 1 {name=l24 lab=mb}
 C {lab_pin.sym} 380 0 0 0 {name=l25 lab=ck}
 C {lab_pin.sym} 420 30 0 1 {name=l26 lab=s}
 C {lab_pin.sym} 420 0 0 1 {name=l27 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 120 0 0 {name=MPS l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 120 0 0 {name=MPS l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 90 0 1 {name=l28 lab=mb}
 C {lab_pin.sym} 380 120 0 0 {name=l29 lab=ckb}
 C {lab_pin.sym} 420 150 0 1 {name=l30 lab=s}
 C {lab_pin.sym} 420 120 0 1 {name=l31 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 240 0 0 {name=MPO l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {N at 2x P: q falls as early as it rises, so g0..g8 land within 21 ps at tt} 460 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 240 0 0 {name=MPO l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {sharp q: with the clock buffer it sets g0..g8 within 30 ps at ss -40 C and ff 125 C} 460 230 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 210 0 1 {name=l32 lab=vdd}
 C {lab_pin.sym} 380 240 0 0 {name=l33 lab=s}
 C {lab_pin.sym} 420 270 0 1 {name=l34 lab=q}
 C {lab_pin.sym} 420 240 0 1 {name=l35 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 360 0 0 {name=MNO l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 360 0 0 {name=MNO l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 330 0 1 {name=l36 lab=q}
 C {lab_pin.sym} 380 360 0 0 {name=l37 lab=s}
 C {lab_pin.sym} 420 390 0 1 {name=l38 lab=vss}
 C {lab_pin.sym} 420 360 0 1 {name=l39 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 480 0 0 {name=MPL2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {slave keeper: clocked, off while the slave is open, so q is never fought} 460 470 0 0 0.2 0.2 {}
+T {slave keeper: clocked, off while the slave is open, so s is never fought} 460 470 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 450 0 1 {name=l40 lab=vdd}
 C {lab_pin.sym} 380 480 0 0 {name=l41 lab=q}
 C {lab_pin.sym} 420 510 0 1 {name=l42 lab=pl}
