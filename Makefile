@@ -70,18 +70,21 @@ line duty match: netlists
 
 # ---- block benches (CORNER = tt, slow or fast) ----
 # pd and pd_chain are signoff benches; rx, obuf and div4 are plain decks run under a corner header.
-.PHONY: blocks blocks-plain pd-check pd-chain rx-check obuf-check div4-check
+.PHONY: blocks blocks-plain pd-check pd-chain rx-check obuf-check div4-check reg-check
 CORNER ?= tt
 CORNER_tt   := mos_tt res_typ cap_typ 25 1.2
 CORNER_slow := mos_ss res_wcs cap_wcs 125 1.14
 CORNER_fast := mos_ff res_bcs cap_bcs -40 1.26
+CORNER_slow_cold := mos_ss res_wcs cap_wcs -40 1.14
+CORNER_fast_hot  := mos_ff res_bcs cap_bcs 125 1.26
 CELLS_rx    := rx div4
 CELLS_obuf  := rx obuf
 CELLS_div4  := rx div4
+CELLS_reg   := master
 
 blocks: pd-check pd-chain blocks-plain
 
-blocks-plain: rx-check obuf-check div4-check
+blocks-plain: rx-check obuf-check div4-check reg-check
 
 pd-check: netlists
 	signoff sim signoff/strobe.toml pd --corner $(CORNER) --out build/blocks/$@-$(CORNER)
@@ -89,7 +92,7 @@ pd-check: netlists
 pd-chain: netlists
 	signoff sim signoff/strobe.toml pd_chain --corner $(CORNER) --out build/blocks/$@-$(CORNER)
 
-rx-check obuf-check div4-check: netlists
+rx-check obuf-check div4-check reg-check: netlists
 	run=build/blocks/$@-$(CORNER)
 	mkdir -p $$run
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $$run/

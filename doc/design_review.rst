@@ -6,7 +6,7 @@ Design review
 =============
 
 The table below holds each finding of the reviews of the plan (R1 to R21, R28 to R30), of the landed
-code (R22 to R27) and the cases of the second reading of the plan that held. Severity is *high* where a
+code (R22 to R27), of the third reading of the landed revision 2 (R31 to R47) and the cases of the second reading of the plan that held. Severity is *high* where a
 binding row or the lock itself fails, *medium* where a budget, a check or a sequence is weakened, and
 *low* for the project's records. Results name their run; "not run yet" means no run of the covering test
 is recorded in the repository.
@@ -201,6 +201,108 @@ is recorded in the repository.
      - Model codes and range figures measured with the line clocked near its own rate.
      - ``model`` and ``line`` clock each code near its rate; ``model`` prints the transistor 400 MHz lock code beside the table's; ``line`` ``slowest_ns``.
      - Lock code at 400 MHz 181, 232, 156 at tt, slow, fast on the line, the same in the table (``model``, schematic). ``slowest_ns`` is taken from one edge through the quiet line, because N = 48 does not pass 200 MHz.
+   * - R31
+     - The loop figures were taken on a moving code before ``lock`` could rise; a loop that never locked would pass them.
+     - high
+     - The transistor run stops 18 input cycles after ``lock`` rises; quarter errors, dither and power are taken over the last 16 cycles with ``lock`` high and ``fail`` low; a run that does not lock fails the bench.
+     - ``loop`` ``ref_lock_cycle`` and the in-lock window; ``tests/test_loopfig.py``.
+     - Locked at ck4 cycle 39 after the preset at tt, slow, fast; quarter error −7.5, −3.8, −10.1 ps (``loop``, schematic, ``signoff sim``).
+   * - R32
+     - ``settle_error_pct`` turned a one-code offset of the lock point into settling time on a 14-cycle base.
+     - medium
+     - Both runs and the model start from the 12-unit preset; each trajectory is measured against its own final code; the offset of the final codes is a project row (≤ 2 units); ``vbp`` is recorded.
+     - ``loop`` ``settle_error_pct``, ``settle_offset_units``, ``vbp_drift_mv``.
+     - 13.0 % at tt, slow, fast (26 cycles on transistors, 23 in the model), offset 1 unit, ``vbp`` drift 0.69, 0.85, 0.65 mV (``loop``, schematic). Met.
+   * - R33
+     - One search rung without an output edge voided every loop row.
+     - medium
+     - A rung without an edge adds no point; the bench fails only when no rung brackets one period.
+     - ``tests/test_loop_ladder.py`` (stubbed decks); ``loop`` at fast with the always-on leg.
+     - Unit tests pass. The run with the always-on leg is not made yet (the leg is not back).
+   * - R34
+     - The detector decks copied a stale cell input and tap wire; the line decks lacked the top's ``cw_*`` wires.
+     - medium
+     - Decks take the top's instances and wires, or the netlist's own subcircuits.
+     - ``pd``, ``pd_chain``, ``line``.
+     - @R34@
+   * - R35
+     - Model rows could pass on codes that the line cannot run, the band fit standing in.
+     - medium
+     - Project rows ``line_codes_lost`` and ``standin_points`` at 0; each table point carries its clock period; a loss at a guessed rate is no longer counted as a loss at the code's own rate.
+     - ``model`` at three corners; ``tests/test_linefit.py``.
+     - 0 and 0 at tt, slow, fast (``model``, schematic). Under the planted c6 fault at slow, 2 codes lost and 5 stand-ins (``model``, scratch copy).
+   * - R36
+     - One period within a unit of a clamp: the code dithers and lock, fail and lol stay 0 for 5,000 cycles.
+     - high
+     - Not made yet: the clamp count held near the clamp and a verdict after a set number of pushes.
+     - Logic cases at both clamps with a stated count.
+     - Not run yet (open).
+   * - R37
+     - A line already past one period at the first rung locks at two periods.
+     - high
+     - ``search_start_cold`` stays the guard with its margin on the drawn master; a harmonic check is not made.
+     - ``line`` ``search_start_cold_ns``; ``mline`` on the drawn master.
+     - ``search_start_cold_ns`` @COLD@ (``line``, slow at −40 °C, schematic). Not run on the extracted master yet.
+   * - R38
+     - The model's late window was a fixed time where the detector gives about half a period.
+     - medium
+     - Not made yet: windows measured at 200 and 400 MHz.
+     - ``model`` printing both windows; a logic case of a switch without the request.
+     - Not run yet (open).
+   * - R39
+     - The CI's critical path was one serial loop bench on an oversubscribed machine: 84 to 148 minutes.
+     - high
+     - Settling run without the strobe path; strobe decks of 6 cycles; ``duty`` lock code from its strobe decks; line decks only at the corners that read them; chirps beside the table; one ngspice run a core across the machine (``model/slots.py``); short checks beside ``signoff run``.
+     - Clean-clone ``.ci/run`` time in the README.
+     - @CI@
+   * - R40
+     - E's 38 ps edge against a cell's 67 ps sets C1 and S apart from C2 to C4 (−4.6 ps mismatch mean).
+     - medium
+     - Not made yet: E's output edge shaped like a cell's.
+     - ``line`` rise and fall per cell; ``match`` mean.
+     - Not run yet (open).
+   * - R41
+     - ``vbp`` is shared across supply domains: 3 ps a mV of supply offset at a cell.
+     - high
+     - Not made yet: the slave takes a current and mirrors it on its own supply.
+     - ``duty`` or ``match`` with the lane supply 10 mV off.
+     - Not run yet (open).
+   * - R42
+     - Sixteen unit sources share one instance and one width error.
+     - high
+     - Not made yet: at most four units an instance.
+     - ``match``.
+     - Not run yet (open). ``quarter_mismatch`` @MATCH@.
+   * - R43
+     - Sensing stages called copies are unlike; rise against fall moves with skew.
+     - medium
+     - Not made yet: sizes whose comments hold; sf and fs in the crossings.
+     - Crossings at sf and fs for ``rise_fall`` and ``duty``.
+     - Not run yet (open).
+   * - R44
+     - The switches' stored charge puts the trip on a crawl (sensing mismatch about 11 ps).
+     - medium
+     - Not made yet: switch width from the stored charge, a steeper ramp at the trip.
+     - ``match``, ``line``, ``loop`` ``power_mw``.
+     - Not run yet (open).
+   * - R45
+     - The bias settles 2 to 3 µs after the supply.
+     - medium
+     - Not made yet: the enable sequence states the wait, or the bias starts faster.
+     - A bias start-up transient at slow and fast.
+     - Not run yet (open).
+   * - R46
+     - Drawn lines have less range margin than extraction takes; finger widths off grid; a snaked rppd.
+     - medium
+     - The rppd as four 39.5 µm segments in the schematic and the layout; finger widths on the 5 nm grid; the node capacitor as the trim.
+     - ``line`` and ``mline`` on the extracted master at slow and slow-cold.
+     - @R46@
+   * - R47
+     - A code step across a carry moves the slave's edge in flight by up to 84 ps.
+     - high
+     - Not made yet.
+     - ``loop`` carry run, ``carry_glitch_ps``.
+     - 78.7, 15.3, 84.3 ps at tt, slow, fast (``loop``, schematic, ``signoff sim``). Open.
    * - Second reading, case 1
      - Ordinary tracking after a 10 mV supply move set lol (held; entered as R15).
      - high

@@ -12,9 +12,9 @@ import time
 
 # priorities: a lower number goes first
 LOOP, MODEL, LINE, STROBE, BLOCK = 0, 1, 2, 3, 4
-# A run waits as if it had arrived this much later for each priority step, so a low priority run that
+# A run waits as if it had arrived two minutes later for each priority step, so a low priority run that
 # has waited long enough goes ahead of a new high priority one and no bench starves into its time-out.
-AGE_NS = 300 * 10**9
+AGE_NS = 120 * 10**9
 POLL = 0.2
 
 

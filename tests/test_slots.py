@@ -59,12 +59,12 @@ class SlotTest(unittest.TestCase):
         qdir = os.path.join(self.dir, "queue")
         os.makedirs(qdir)
         now = time.time_ns()
-        old = f"{slots.BLOCK}-{now - 21 * 60 * 10**9:020d}-{os.getpid()}-1"
+        old = f"{slots.BLOCK}-{now - 9 * 60 * 10**9:020d}-{os.getpid()}-1"
         new = f"{slots.LOOP}-{now:020d}-{os.getpid()}-2"
         for name in (new, old):
             open(os.path.join(qdir, name), "w").close()
         self.assertEqual(slots._queue(qdir), [old, new])
-        fresh = f"{slots.BLOCK}-{now - 19 * 60 * 10**9:020d}-{os.getpid()}-3"
+        fresh = f"{slots.BLOCK}-{now - 7 * 60 * 10**9:020d}-{os.getpid()}-3"
         open(os.path.join(qdir, fresh), "w").close()
         self.assertEqual(slots._queue(qdir), [old, new, fresh])
 
