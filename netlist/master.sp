@@ -1,11 +1,11 @@
 * ----------------------------------------------------------------------------------------------------
 * master.sp  Master delay line with bias and code register
 * ----------------------------------------------------------------------------------------------------
-* needs: cell pair bias obuf_in code_dff
+* needs: cell entry bias obuf_in code_dff
 .subckt master in tap0 tap4 ck4 vbp c0 c1 c2 c3 c4 c5 c6 c7 c8 vdd vss
 
 * entry pair and line
-xe  in pe n0 vdd vss pair
+xe  in pe n0 vdd vss entry
 xc1 n0 n1 g0 g1 g2 g3 g4 g5 g6 g7 g8 vbp vdd vss cell
 xc2 n1 n2 g0 g1 g2 g3 g4 g5 g6 g7 g8 vbp vdd vss cell
 xc3 n2 n3 g0 g1 g2 g3 g4 g5 g6 g7 g8 vbp vdd vss cell

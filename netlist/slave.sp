@@ -1,11 +1,11 @@
 * ----------------------------------------------------------------------------------------------------
 * slave.sp  Slave cell with entry pair and code register
 * ----------------------------------------------------------------------------------------------------
-* needs: cell pair code_dff
+* needs: cell entry code_dff
 .subckt slave in sin sout ck4 vbp c0 c1 c2 c3 c4 c5 c6 c7 c8 vdd vss
 
 * entry pair and cell
-xe in pe sin vdd vss pair
+xe in pe sin vdd vss entry
 xs sin sout g0 g1 g2 g3 g4 g5 g6 g7 g8 vbp vdd vss cell
 
 * detector share and wires, as on a master cell output
