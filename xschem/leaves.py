@@ -1,25 +1,18 @@
 # ----------------------------------------------------------------------------------------------
-# leaves.py  Tuned-cell leaf schematics from one size table
+# leaves.py  Pair, bias, dqe and obuf leaves from one table
 # ----------------------------------------------------------------------------------------------
 import os
 
 # sizes: widths in um, or strings with their unit
 P = dict(
-    # stage
-    uw="0.15u", ul="1.5u",   # unit source: long L, saturated near 0.3 uA with little CLM
-    per=16,                  # units an instance: the kit draws one W and L error an instance
-    sww=0.1, swl="0.13u",    # switch width a weight, minimum L
-    mp1=5.3,                 # passes N=399 (about 150 uA at ff) with a few mV drop
-    mn1=4.0,                 # stage B: sharp fall past the trip point
-    mn1a=1.65,               # stage A: its slower fall offsets B's lag on the falling edge
-    mpc=2.6,                 # completion device
-    capw="2.8u", capl="2u",  # node capacitor: a MOS gate, tracks the corners
-    cwy="2f", cwout="5f",    # wires
+    # cell input, as stage A of xschem/stage_a.sch
+    mp1=5.3, mn1a=1.65,
     # restoring pair
     p1s=4.0,                 # always on: stands for the completion device above MP1
     p1p=11.4, p1n=4.0,       # stage-input copy; MP1 at 2.2x centres rise against fall
     p2p=2.6, p2n=1.3,        # inverter
     # bias
+    uw="0.15u", ul="1.5u",   # the stages' unit source
     diode=24,                # units of the stage's unit source
     rw="0.5u", rl="158u",    # rppd: spreads far less than rhigh
     dec=10,                  # 10u/10u decoupling units
@@ -30,7 +23,6 @@ P = dict(
     obdrv=[(0.7, 1.0), (3.2, 5.0), (12.0, 20.0)],              # taper into 0.5 pF
 )
 P["obin"] = (P["mn1a"], P["mp1"])  # stage A's input: a cell input's trip point
-W = [1, 2, 4, 8, 16, 32, 48, 96, 192]
 HERE = os.path.dirname(os.path.abspath(__file__))
 RULE = "-" * 96
 
@@ -98,47 +90,6 @@ class Sch:
 IO4 = [("i", "in"), ("o", "out"), ("io", "vdd"), ("io", "vss")]
 SUP = [("io", "vdd"), ("io", "vss")]
 
-
-# stages A and B
-def stage(name, desc, mn1, mn1note):
-    s = Sch(name, desc)
-    s.pins([("i", "in"), ("o", "out"), ("i", "nx")]
-           + [("i", "g%d" % i) for i in range(9)] + [("i", "vbp")] + SUP)
-    s.text(-400, -460, "g0..g8 active low; vbp from the bias")
-    s.text(-400, -430, "Unit gates stay on vbp: an off branch is isolated by its switch, and gate lines moved")
-    s.text(-400, -410, "between vbp and vdd at a code change would kick vbp by tens of mV at every carry.")
-    s.text(0, -260, "unit sources: %s/%s, at most %d units an instance" % (P["uw"], P["ul"], P["per"]), 0.25)
-    s.text(0, -230, "Long L keeps the unit in saturation near 0.3 uA (tt) with little channel-length modulation;")
-    s.text(0, -210, "the kit draws one W and L error an instance, so weights are split into instances (mismatch).")
-    s.text(0, 240, "switches: %gu x weight, minimum L" % P["sww"], 0.25)
-    x = 0
-    for i, w in enumerate(W):
-        left, k = w, 0
-        while left > 0:
-            m = min(P["per"], left)
-            s.mos("pmos", x, 0, "MU%d_%d" % (i, k), P["uw"], P["ul"], 1, m, "s%d" % i, "vbp", "vdd", "vdd")
-            s.text(x - 20, 50, "%d" % m)
-            left -= m; k += 1; x += 120
-        sw = max(0.15, P["sww"] * w)
-        s.mos("pmos", x - 120 * k + 60 * (k - 1), 150, "MS%d" % i, fmt(sw), P["swl"], ng_for(sw), 1,
-              "y", "g%d" % i, "s%d" % i, "vdd")
-        s.text(x - 120 * k, 200, "weight %d" % w)
-    s.fet("pmos", 0, 400, "MP1", P["mp1"], "out", "in", "y", "vdd",
-          "MP1: passes N=399 (about 150 uA at ff) with a few mV drop")
-    s.fet("nmos", 0, 600, "MN1", mn1, "out", "in", "vss", "vss", mn1note)
-    s.fet("pmos", 700, 400, "MPC", P["mpc"], "y", "nx", "vdd", "vdd",
-          "completion: y and out to the rail once the next stage has switched")
-    s.mos("pmos", 700, 600, "MC", P["capw"], P["capl"], 1, 1, "vdd", "out", "vdd", "vdd",
-          "node capacitor: a MOS gate, tracks the devices over the corners")
-    s.cap(1400, 400, "cw_y", P["cwy"], "y", "vss", "y rail")
-    s.cap(1400, 600, "cw_out", P["cwout"], "out", "vss", "out wire")
-    s.save()
-
-
-stage("stage", "Tuned stage B: unit sources, switches, MP1, MN1", P["mn1"],
-      "MN1: sharp fall once the ramp passes the trip point")
-stage("stage_a", "Tuned stage A: stage B with a smaller MN1", P["mn1a"],
-      "MN1 smaller than stage B's: its slower fall adds to the rising edge what B's lag adds to the falling one")
 
 # restoring pair
 s = Sch("pair", "Restoring pair: stage-input copy and inverter")
