@@ -7,10 +7,10 @@ pd_check
 * tap fixtures
 * The taps come from restoring pairs: tap0 from the entry pair on clk_r, tap4 from C4's pair on stage B's
 * ramp. Each tap also drives a cell input (stage A of C1, or L). The sizes are copies of xschem/pair.sch (tap0's
-* output inverter of xschem/entry.sch) and of stage A's MP1 and MN1 in xschem/stage.sch, and must follow them.
-.subckt tap_pair a y vdd vss p2=2.6u n2=1.3u
+* of xschem/entry.sch) and of stage A's MP1 and MN1 in xschem/stage.sch, and must follow them.
+.subckt tap_pair a y vdd vss p1=11.3u p2=2.6u n2=1.3u
 xps t vss vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xp1 m a t vdd sg13_lv_pmos w=11.4u l=0.13u ng=5
+xp1 m a t vdd sg13_lv_pmos w={p1} l=0.13u ng=5
 xn1 m a vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 xp2 y m vdd vdd sg13_lv_pmos w={p2} l=0.13u
 xn2 y m vss vss sg13_lv_nmos w={n2} l=0.13u
@@ -37,7 +37,7 @@ cw_clk_r clk_r 0 12f
 vck4 ck4 0 0
 
 * tap0
-xe clk_r ref vdd 0 tap_pair p2=2.3u n2=1.25u
+xe clk_r ref vdd 0 tap_pair p1=11.4u p2=2.3u n2=1.25u
 xc1 ref vdd 0 cell_input
 cw_tap0 ref 0 5f
 

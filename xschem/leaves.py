@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------------------------
-# leaves.py  Pair, bias, dqe and obuf leaves from one table
+# leaves.py  Bias, dqe and obuf leaves from one table
 # ----------------------------------------------------------------------------------------------
 import os
 
@@ -7,10 +7,6 @@ import os
 P = dict(
     # cell input, as stage A of xschem/stage_a.sch
     mp1=5.3, mn1a=1.65,
-    # restoring pair
-    p1s=4.0,                 # always on: stands for the completion device above MP1
-    p1p=11.4, p1n=4.0,       # stage-input copy; MP1 at 2.2x centres rise against fall
-    p2p=2.6, p2n=1.3,        # inverter
     # bias
     uw="0.15u", ul="1.5u",   # the stages' unit source
     diode=24,                # units of the stage's unit source
@@ -90,19 +86,6 @@ class Sch:
 IO4 = [("i", "in"), ("o", "out"), ("io", "vdd"), ("io", "vss")]
 SUP = [("io", "vdd"), ("io", "vss")]
 
-
-# restoring pair
-s = Sch("pair", "Restoring pair: stage-input copy and inverter")
-s.pins([("i", "in"), ("o", "mid"), ("o", "out")] + SUP)
-s.fet("pmos", 0, -200, "MPS", P["p1s"], "t", "vss", "vdd", "vdd",
-      "always on: stands for the completion device above stage B's MP1")
-s.fet("pmos", 0, 0, "MP1", P["p1p"], "mid", "in", "t", "vdd",
-      "first inverter: a copy of stage B's input, so both ramps are sensed alike over the corners;")
-s.text(60, 10, "MP1 at 2.2x stage B's raises the trip a little and centres rise against fall at the lock codes")
-s.fet("nmos", 0, 200, "MN1", P["p1n"], "mid", "in", "vss", "vss")
-s.fet("pmos", 500, 0, "MP2", P["p2p"], "out", "mid", "vdd", "vdd")
-s.fet("nmos", 500, 200, "MN2", P["p2n"], "out", "mid", "vss", "vss")
-s.save()
 
 # bias
 s = Sch("bias", "Unit-source bias: diode array, rppd, decoupling")
