@@ -21,7 +21,8 @@ P = dict(
     p2p=2.6, p2n=1.3,        # inverter
     # bias
     diode=24,                # units of the stage's unit source
-    rw="0.5u", rl="158u",    # rppd: spreads far less than rhigh
+    rw="0.5u", rl="39.5u",   # rppd: spreads far less than rhigh
+    rseg=4,                  # 158 um as straight segments in series: a drawn snake extracts wrongly
     dec=10,                  # 10u/10u decoupling units
     # dqe and obuf
     rx=[(0.15, 0.2, "0.13u"), (0.3, 0.4, "0.13u")],           # minimum: one data bit's load
@@ -158,7 +159,10 @@ s = Sch("bias", "Unit-source bias: diode array, rppd, decoupling")
 s.pins([("o", "vbp")] + SUP)
 s.mos("pmos", 0, 0, "MD", P["uw"], P["ul"], 1, P["diode"], "vbp", "vbp", "vdd", "vdd",
       "%d units of the stage's unit source" % P["diode"])
-s.rppd(0, 200, "R1", P["rw"], P["rl"], "vbp", "vss", "vss", "rppd: spreads far less than rhigh over corners and temperature")
+ends = ["vbp"] + ["r%d" % k for k in range(1, P["rseg"])] + ["vss"]
+for k in range(P["rseg"]):
+    s.rppd(300 * k, 200, "R%d" % (k + 1), P["rw"], P["rl"], ends[k], ends[k + 1], "vss",
+           "rppd in %d straight segments: spreads far less than rhigh" % P["rseg"] if k == 0 else None)
 s.mos("pmos", 600, 0, "MDEC", "10u", "10u", 1, P["dec"], "vdd", "vbp", "vdd", "vdd", "decoupling, referred to vdd")
 s.save()
 
