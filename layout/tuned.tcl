@@ -87,9 +87,6 @@ set ::ROWS {{8 48} {8 48} {8 48} {8 48} {7 48} {7 48} {6 48} {5 32} {4 16} {3 8}
 proc gline {k} {return [expr {$::XT + $::TP * (2 + 8 - $k)}]}
 proc yline {stage} {return [expr {$stage eq "A" ? $::XT : $::XT + $::TP}]}
 proc left {name} {return [dict get $::LEFT $name]}
-proc bus {j} {return [expr {$::YT + 0.7 + 0.6 * $j}]}
-set ::BUS {in 0 vss 1 a 2 b 3 p 4 t 5 out 6 yB 7 yA 8 vdd 9}
-proc busy {net} {return [bus [dict get $::BUS $net]]}
 
 proc rowy {r} {
     set p [expr {$r / 2}]
@@ -169,51 +166,102 @@ proc unit_row {r stage k n} {
     stack $xg [Y 0.2]
 }
 
-# ---- tail: MP1, MN1, MPC, MC of both stages, restoring pair, dummies ----
-# Each device faces down with its diffusion top on YT; sources and drains rise on metal1 to their
-# bus, gates rise on metal3.
-proc tail_device {x type w l nf nets gate} {
+# ---- device bands ----
+# A band holds devices that face down with their strips just under yt; sources and drains rise on
+# metal1 to their bus, gates rise on metal3. Buses are a dict of net and height.
+proc strip_geometry {w} {
+    # strip centre, gate strap bottom and top, in the generator's own frame
+    if {$w < 0.175} {return {-0.135 0.155 0.315}}
+    if {$w < 0.3} {return {-0.12 0.17 0.33}}
+    set gb [expr {-0.095 + $w / 2.0 + 0.14}]
+    return [list -0.095 $gb [expr {$gb + 0.16}]]
+}
+
+proc band_device {x yt buses type w l nf nets gate} {
+    lassign [strip_geometry $w] ys gbd gtd
     set ps [pitch $w $l]
     set c [device $type $w $l $nf]
-    set oy [expr {$::YT - 0.095 - $w / 2.0}]
+    set strip [expr {$yt - $w / 2.0}]
+    set oy [expr {$strip + $ys}]
     set half [expr {$nf * $ps / 2.0}]
     place $c [expr {$x + $half + 0.15}] $oy 1
     set x0 [expr {$x + 0.15}]
     set i 0
     foreach net $nets {
         set xs [expr {$x0 + $i * $ps}]
-        set yb [busy $net]
-        rect m1 [expr {$xs - 0.13}] [expr {$::YT - 0.3}] [expr {$xs + 0.13}] [expr {$yb + 0.2}]
+        set yb [dict get $buses $net]
+        rect m1 [expr {$xs - 0.13}] [expr {$strip - 0.05}] [expr {$xs + 0.13}] [expr {$yb + 0.2}]
         rect via1 [expr {$xs - 0.1}] [expr {$yb - 0.1}] [expr {$xs + 0.1}] [expr {$yb + 0.1}]
         incr i
     }
-    set gt [expr {$::YT - $w - 0.14}]
-    set gb [expr {$gt - 0.16}]
+    set gt [expr {$oy - $gbd}]
+    set gb [expr {$oy - $gtd}]
     set xg [expr {$x0 + $half}]
     set yc [expr {$gb - 0.15}]
     rect m1 [expr {$xg - 0.2}] [expr {$gb - 0.35}] [expr {$xg + 0.2}] $gt
     stack $xg $yc
-    rect m3 [expr {$xg - 0.2}] [expr {$yc - 0.2}] [expr {$xg + 0.2}] [expr {[busy $gate] + 0.2}]
-    via2 $xg [busy $gate]
+    set yg [dict get $buses $gate]
+    rect m3 [expr {$xg - 0.2}] [expr {$yc - 0.2}] [expr {$xg + 0.2}] [expr {$yg + 0.2}]
+    via2 $xg $yg
     return [expr {$x + 2 * $half + 0.3}]
 }
 
-proc tap {x kind net} {
+proc band_tap {x yt buses kind net} {
     if {$kind eq "n"} {set d nsd; set c nsc} else {set d psd; set c psc}
-    rect $d [expr {$x - 0.5}] [expr {$::YT - 2.0}] [expr {$x + 0.5}] $::YT
-    rect $c [expr {$x - 0.3}] [expr {$::YT - 1.8}] [expr {$x + 0.3}] [expr {$::YT - 0.2}]
-    rect m1 [expr {$x - 0.35}] [expr {$::YT - 1.85}] [expr {$x + 0.35}] [expr {$::YT - 0.15}]
-    set yb [busy $net]
-    rect m1 [expr {$x - 0.13}] [expr {$::YT - 0.5}] [expr {$x + 0.13}] [expr {$yb + 0.2}]
+    rect $d [expr {$x - 0.5}] [expr {$yt - 2.0}] [expr {$x + 0.5}] $yt
+    rect $c [expr {$x - 0.3}] [expr {$yt - 1.8}] [expr {$x + 0.3}] [expr {$yt - 0.2}]
+    rect m1 [expr {$x - 0.35}] [expr {$yt - 1.85}] [expr {$x + 0.35}] [expr {$yt - 0.15}]
+    set yb [dict get $buses $net]
+    rect m1 [expr {$x - 0.13}] [expr {$yt - 0.5}] [expr {$x + 0.13}] [expr {$yb + 0.2}]
     rect via1 [expr {$x - 0.1}] [expr {$yb - 0.1}] [expr {$x + 0.1}] [expr {$yb + 0.1}]
 }
 
-proc tail {} {
+# Devices of one band: an n-tap, the p devices in one n-well, an n-tap, the n devices, a p-tap.
+# Returns the x after the band.
+proc band {x yt buses pdevs ndevs {foot {}}} {
     set gap 1.0
-    set x $::XS
-    tap [expr {$x - 1.0}] n vdd
-    #                        type          w     l    nf  strips                  gate
-    foreach d {
+    set xw [expr {$x - 1.0}]
+    band_tap $x $yt $buses n vdd
+    set x [expr {$x + 1.0}]
+    foreach d $pdevs {
+        set x [expr {[band_device $x $yt $buses {*}$d] + $gap}]
+    }
+    band_tap [expr {$x + 0.2}] $yt $buses n vdd
+    set x [expr {$x + 1.4}]
+    set depth 0
+    foreach d [concat $pdevs $ndevs] {set depth [expr {max($depth, [lindex $d 1])}]}
+    set yw [expr {min($yt - $depth - 1.0, $yt - 2.3)}]
+    if {$foot ne ""} {set yw $foot}
+    rect nwell $xw $yw [expr {$x - 0.2}] [expr {$yt + 0.5}]
+    set x [expr {$x + 1.2}]
+    foreach d $ndevs {
+        set x [expr {[band_device $x $yt $buses {*}$d] + $gap}]
+    }
+    band_tap [expr {$x + 0.5}] $yt $buses p vss
+    return [expr {$x + 1.2}]
+}
+
+proc buses {yt nets} {
+    set b {}
+    set j 0
+    foreach n $nets {
+        dict set b $n [expr {$yt + 0.7 + 0.6 * $j}]
+        incr j
+    }
+    return $b
+}
+
+proc bus_wire {buses net x1 x2} {
+    set y [dict get $buses $net]
+    rect m2 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+}
+
+# ---- tail: MP1, MN1, MPC, MC of both stages, restoring pair, dummies ----
+proc tail {} {
+    set b [buses $::YT {in vss a b p t out yB yA vdd}]
+    set ::TB $b
+    # The tail well reaches the cell foot, where it merges with the rows' well of the cell below.
+    set xend [band [expr {$::XS - 1.0}] $::YT $b {
         {sg13_lv_pmos 2.8   2    1 {vdd vdd}             a}
         {sg13_lv_pmos 2.6   0.13 1 {vdd yA}              b}
         {sg13_lv_pmos 2.65  0.13 2 {a yA a}              in}
@@ -225,44 +273,32 @@ proc tail {} {
         {sg13_lv_pmos 2.28  0.13 5 {p t p t p t}         b}
         {sg13_lv_pmos 2.6   0.13 1 {out vdd}             p}
     } {
-        set x [expr {[tail_device $x {*}$d] + $gap}]
-    }
-    tap [expr {$x + 0.2}] n vdd
-    set x [expr {$x + 1.4}]
-    rect nwell [expr {$::XS - 2.0}] [expr {$::YT - 3.6}] [expr {$x - 0.2}] [expr {$::YT + 0.5}]
-    set x [expr {$x + 1.2}]
-    foreach d {
         {sg13_lv_nmos 1.65  0.13 1 {a vss}               in}
         {sg13_lv_nmos 2.0   0.13 2 {b vss b}             a}
         {sg13_lv_nmos 2.4   0.13 1 {a vss}               vss}
         {sg13_lv_nmos 2.0   0.13 2 {p vss p}             b}
         {sg13_lv_nmos 1.3   0.13 1 {out vss}             p}
-    } {
-        set x [expr {[tail_device $x {*}$d] + $gap}]
-    }
-    tap [expr {$x + 0.5}] p vss
-    set xend [expr {$x + 1.2}]
+    } 0]
 
     # buses
-    foreach {net x1 x2} [list \
-        in  [expr {$::XIO - 0.3}] $xend  vss [expr {[left vss] - 0.2}] $xend \
-        a   $::XS $xend  b $::XS $xend  p $::XS $xend  t $::XS $xend \
-        out [expr {$::XIO - 0.3}] $xend  yB $::XS [expr {[yline B] + 0.2}] \
-        yA  $::XS [expr {[yline A] + 0.2}]  vdd [expr {[left vddo] - 0.2}] $xend] {
-        set y [busy $net]
-        rect m2 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
-    }
-    via2 [left vss] [busy vss]
-    via2 [left vddo] [busy vdd]
-    via2 [left vddi] [busy vdd]
-    via2 [yline A] [busy yA]
-    via2 [yline B] [busy yB]
-    via2 $::XIO [busy in]
-    via2 $::XIO [busy out]
+    bus_wire $b in  [expr {$::XIO - 0.3}] $xend
+    bus_wire $b vss [expr {[left vss] - 0.2}] $xend
+    foreach n {a b p t} {bus_wire $b $n $::XS $xend}
+    bus_wire $b out [expr {$::XIO - 0.3}] $xend
+    bus_wire $b yB  $::XS [expr {[yline B] + 0.2}]
+    bus_wire $b yA  $::XS [expr {[yline A] + 0.2}]
+    bus_wire $b vdd [expr {[left vddo] - 0.2}] $xend
+    via2 [left vss] [dict get $b vss]
+    via2 [left vddo] [dict get $b vdd]
+    via2 [left vddi] [dict get $b vdd]
+    via2 [yline A] [dict get $b yA]
+    via2 [yline B] [dict get $b yB]
+    via2 $::XIO [dict get $b in]
+    via2 $::XIO [dict get $b out]
 }
 
 # ---- the cell ----
-proc tuned_cell {name} {
+proc tuned_cell {name {pins 1}} {
     load $name
     select top cell
     # rows: stage A then stage B
@@ -287,7 +323,7 @@ proc tuned_cell {name} {
         }
     }
     set top [expr {[rowy [expr {$r - 1}]] + 1.05}]
-    rect nwell [expr {$::UX0 - 1.6}] [expr {$::Y0 - 1.65}] [expr {$::X2 + 6.9}] [expr {$top + 0.6}]
+    rect nwell [expr {$::UX0 - 1.6}] [expr {$::Y0 - 1.65}] [expr {$::X2 + 6.9}] $::H
     tail
 
     # trunks
@@ -297,17 +333,128 @@ proc tuned_cell {name} {
     for {set k 0} {$k < 9} {incr k} {
         set x [gline $k]
         rect m3 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] $::H
-        pin g$k m3 $x [expr {$::H - 0.3}]
+        if {$pins} {pin g$k m3 $x [expr {$::H - 0.3}]}
     }
-    rect m3 [expr {[yline A] - 0.2}] [expr {[busy yA] - 0.2}] [expr {[yline A] + 0.2}] [expr {[rowy 12] + 0.3}]
-    rect m3 [expr {[yline B] - 0.2}] [expr {[busy yB] - 0.2}] [expr {[yline B] + 0.2}] [expr {$top + 0.05}]
-    rect m3 [expr {$::XIO - 0.2}] 0 [expr {$::XIO + 0.2}] [expr {[busy in] + 0.2}]
-    rect m3 [expr {$::XIO - 0.2}] [expr {[busy out] - 0.2}] [expr {$::XIO + 0.2}] $::H
+    rect m3 [expr {[yline A] - 0.2}] [expr {[dict get $::TB yA] - 0.2}] [expr {[yline A] + 0.2}] [expr {[rowy 12] + 0.3}]
+    rect m3 [expr {[yline B] - 0.2}] [expr {[dict get $::TB yB] - 0.2}] [expr {[yline B] + 0.2}] [expr {$top + 0.05}]
+    rect m3 [expr {$::XIO - 0.2}] 0 [expr {$::XIO + 0.2}] [expr {[dict get $::TB in] + 0.2}]
+    rect m3 [expr {$::XIO - 0.2}] [expr {[dict get $::TB out] - 0.2}] [expr {$::XIO + 0.2}] $::H
 
+    if {!$pins} {return}
     pin in   m3 $::XIO 0.3
     pin out  m3 $::XIO [expr {$::H - 0.3}]
     pin vbp  m3 [left vbp] [expr {$::H - 0.3}]
     pin vdd  m3 [left vddo] [expr {$::H - 0.3}]
     pin vss  m3 [left vss] [expr {$::H - 0.3}]
     select top cell
+}
+
+# ---- code register ----
+# Kit flops (sg13g2_dfrbpq_1, read from the kit's GDS) and the switch drivers, one bit a slice, stacked
+# upwards from (x0, y0). This section stands alone so that another register can replace it.
+set ::SLICE 10.0
+set ::FLOPX 45.0
+proc via3 {x y} {
+    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc kit_flop {} {
+    if {[lsearch [cellname list allcells] sg13g2_dfrbpq_1] < 0} {
+        set here [box values]
+        gds readonly true
+        gds read $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
+    }
+    return sg13g2_dfrbpq_1
+}
+
+proc alternate {a b n} {
+    set s {}
+    for {set i 0} {$i <= $n} {incr i} {lappend s [expr {$i % 2 ? $b : $a}]}
+    return $s
+}
+
+proc repeat {a n} {
+    set s {}
+    for {set i 0} {$i <= $n} {incr i} {lappend s $a}
+    return $s
+}
+
+# sizes: n1 p1 n2 p2 (one finger), n3 and p3 as {finger count}, pad fingers; pads: total width a bit
+proc code_register {top x0 y0 sizes pads} {
+    lassign $sizes n1 p1 n2 p2 n3 p3 padnf
+    set flop [kit_flop]
+    load $top
+    set ck {}
+    for {set k 0} {$k < 9} {incr k} {
+        set sb [expr {$y0 + $k * $::SLICE}]
+        set yt [expr {$sb + 5.6}]
+        set b [buses $yt {q d1 d2 g vss vdd}]
+        set pdevs [list \
+            [list sg13_lv_pmos $p1 0.13 1 {d1 vdd} q] \
+            [list sg13_lv_pmos $p2 0.13 1 {d2 vdd} d1] \
+            [list sg13_lv_pmos [lindex $p3 0] 0.13 [lindex $p3 1] [alternate g vdd [lindex $p3 1]] d2]]
+        set pad [lindex $pads $k]
+        if {$pad ne ""} {
+            set wf [expr {round($pad / $padnf * 200.0) / 200.0}]
+            lappend pdevs [list sg13_lv_pmos $wf 1 $padnf [repeat vdd $padnf] g]
+        }
+        set ndevs [list \
+            [list sg13_lv_nmos $n1 0.13 1 {d1 vss} q] \
+            [list sg13_lv_nmos $n2 0.13 1 {d2 vss} d1] \
+            [list sg13_lv_nmos [lindex $n3 0] 0.13 [lindex $n3 1] [alternate g vss [lindex $n3 1]] d2]]
+        set xend [band $x0 $yt $b $pdevs $ndevs]
+
+        # flop
+        set xf [expr {$x0 + $::FLOPX}]
+        if {$xend + 1.0 > $xf} {error "code_register: slice $k is wider than the flop offset"}
+        set yf [expr {$sb + 0.3}]
+        box values $xf $yf $xf $yf
+        getcell $flop child 0 0
+        rect via1 [expr {$xf + 0.3275}] [expr {$yf + 1.38}] [expr {$xf + 0.5275}] [expr {$yf + 1.58}]
+        rect m2 [expr {$xf + 0.2275}] [expr {$yf + 1.28}] [expr {$xf + 0.6275}] [expr {$yf + 1.68}]
+        pin c$k m2 [expr {$xf + 0.4275}] [expr {$yf + 1.48}]
+        set xc [expr {$xf + 6.72}]
+        rect via1 [expr {$xc - 0.1}] [expr {$yf + 1.58}] [expr {$xc + 0.1}] [expr {$yf + 1.78}]
+        via2 $xc [expr {$yf + 1.68}]
+        lappend ck $xc [expr {$yf + 1.68}]
+        set xr [expr {$xf + 2.4475}]
+        rect via1 [expr {$xr - 0.1}] [expr {$yf + 1.6375}] [expr {$xr + 0.1}] [expr {$yf + 1.8375}]
+        rect m2 [expr {$xr - 0.2}] [expr {$yf + 1.5375}] [expr {$xr + 0.2}] [expr {$yf + 3.98}]
+        rect via1 [expr {$xr - 0.1}] [expr {$yf + 3.68}] [expr {$xr + 0.1}] [expr {$yf + 3.88}]
+        set xq [expr {$xf + 12.605}]
+        rect via1 [expr {$xq - 0.1}] [expr {$yf + 2.5}] [expr {$xq + 0.1}] [expr {$yf + 2.7}]
+        rect m2 [expr {$xq - 0.15}] [expr {$yf + 2.4}] [expr {$xq + 0.15}] [dict get $b q]
+        set xv [expr {$xf + 1.5}]
+        rect m1 [expr {$xv - 0.13}] [expr {$yf + 3.6}] [expr {$xv + 0.13}] [expr {[dict get $b vdd] + 0.2}]
+        rect via1 [expr {$xv - 0.1}] [expr {[dict get $b vdd] - 0.1}] [expr {$xv + 0.1}] [expr {[dict get $b vdd] + 0.1}]
+        set xs [expr {$xf + 13.5}]
+        rect m1 [expr {$xf + 12.9}] [expr {$yf - 0.22}] [expr {$xs + 0.13}] [expr {$yf + 0.22}]
+        rect m1 [expr {$xs - 0.13}] $yf [expr {$xs + 0.13}] [expr {[dict get $b vss] + 0.2}]
+        rect via1 [expr {$xs - 0.1}] [expr {[dict get $b vss] - 0.1}] [expr {$xs + 0.1}] [expr {[dict get $b vss] + 0.1}]
+
+        # buses, supplies and the output to its code line
+        bus_wire $b q  [expr {$x0 + 1.0}] [expr {$xq + 0.15}]
+        bus_wire $b d1 [expr {$x0 + 1.0}] $xend
+        bus_wire $b d2 [expr {$x0 + 1.0}] $xend
+        bus_wire $b g  [expr {$x0 - 1.2}] $xend
+        bus_wire $b vss [expr {$x0 - 3.0}] [expr {$xs + 0.2}]
+        bus_wire $b vdd [expr {$x0 - 3.0}] [expr {$xv + 0.2}]
+        via2 [expr {$x0 - 2.6}] [dict get $b vss]
+        via2 [expr {$x0 - 1.8}] [dict get $b vdd]
+        set yg [dict get $b g]
+        via2 [expr {$x0 - 1.0}] $yg
+        via3 [expr {$x0 - 1.0}] $yg
+        rect m4 [expr {[gline $k] - 0.2}] [expr {$yg - 0.2}] [expr {$x0 - 0.8}] [expr {$yg + 0.2}]
+        via3 [gline $k] $yg
+    }
+
+    # clock and supply lines
+    set ytop [expr {$y0 + 8 * $::SLICE + 9.8}]
+    rect m3 [expr {[lindex $ck 0] - 0.2}] [expr {[lindex $ck 1] - 0.2}] [expr {[lindex $ck 0] + 0.2}] [expr {[lindex $ck end] + 0.2}]
+    pin ck4 m3 [lindex $ck 0] [expr {[lindex $ck 1] + 1.0}]
+    rect m3 [expr {$x0 - 2.8}] $y0 [expr {$x0 - 2.4}] $ytop
+    rect m3 [expr {$x0 - 2.0}] $y0 [expr {$x0 - 1.6}] $ytop
+    return [list [expr {$x0 - 2.6}] [expr {$x0 - 1.8}]]
 }

@@ -1,0 +1,179 @@
+# ----------------------------------------------------------------------------------------------------
+# master.tcl  Master delay line layout in Magic
+# ----------------------------------------------------------------------------------------------------
+# magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/master.tcl
+# writes build/layout/master.gds (and the .mag files beside it).
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here tuned.tcl]
+set out [file join [file dirname $here] build layout]
+file mkdir $out
+cd $out
+foreach f [glob -nocomplain *.mag] {file delete $f}
+snap internal
+
+# ---- one tuned cell, drawn once ----
+tuned_cell tuned 0
+save tuned
+
+load master
+set H $::H
+
+# ---- C1 .. C4 stacked, each output rising into the next input ----
+for {set k 0} {$k < 4} {incr k} {
+    box values 0 [expr {$k * $H}] 0 [expr {$k * $H}]
+    getcell tuned child 0 0
+}
+set top [expr {4 * $H}]
+
+# trunks carried below C1 to the entry pair and bias, and above C4 to the load
+foreach {net x} $::LEFT {
+    set y1 [expr {$net eq "vbp" ? -26.0 : -66.0}]
+    rect m3 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] 0
+    rect m3 [expr {$x - 0.2}] $top [expr {$x + 0.2}] [expr {$top + 8.0}]
+}
+
+# ---- detector share on n1 .. n3, at the foot of C2 .. C4 ----
+# They sit on the next cell's own buses: its input bus is the node they load.
+for {set k 1} {$k < 4} {incr k} {
+    set b [buses [expr {$k * $H + $::YT}] {in vss a b p t out yB yA vdd}]
+    bus_wire $b in 39.0 [expr {$::XIO + 0.2}]
+    band 40.0 [expr {$k * $H + 3.0}] $b \
+        {{sg13_lv_pmos 0.7 0.13 1 {vdd vdd} in}} \
+        {{sg13_lv_nmos 0.5 0.13 1 {vss vss} in}}
+}
+
+# ---- entry pair E under C1 ----
+set be [buses -8.0 {in vss pe t n0 vdd}]
+set xend [band 57.0 -8.0 $be {
+    {sg13_lv_pmos 2.0  0.13 2 {t vdd t}          vss}
+    {sg13_lv_pmos 2.28 0.13 5 {pe t pe t pe t}   in}
+    {sg13_lv_pmos 2.6  0.13 1 {n0 vdd}           pe}
+} {
+    {sg13_lv_nmos 2.0  0.13 2 {pe vss pe}        in}
+    {sg13_lv_nmos 1.3  0.13 1 {n0 vss}           pe}
+}]
+bus_wire $be in 50.0 $xend
+bus_wire $be vss [expr {[left vss] - 0.2}] $xend
+foreach n {pe t} {bus_wire $be $n 57.0 $xend}
+bus_wire $be n0 [expr {$::XIO - 0.3}] $xend
+bus_wire $be vdd [expr {[left vddo] - 0.2}] $xend
+via2 [left vss] [dict get $be vss]
+via2 [left vddo] [dict get $be vdd]
+via2 [left vddi] [dict get $be vdd]
+via2 $::XIO [dict get $be n0]
+rect m3 [expr {$::XIO - 0.2}] [expr {[dict get $be n0] - 0.2}] [expr {$::XIO + 0.2}] 0
+pin in m2 50.3 [dict get $be in]
+pin tap0 m3 $::XIO -1.0
+
+# ---- load L over C4: obuf's first stage and its load ----
+set bl [buses [expr {$top + 3.6}] {n4 n5 vss vdd}]
+set xend [band 57.0 [expr {$top + 3.6}] $bl {
+    {sg13_lv_pmos 2.65 0.13 2 {n5 vdd n5}        n4}
+    {sg13_lv_pmos 1.0  0.13 1 {vdd vdd}          n5}
+} {
+    {sg13_lv_nmos 1.65 0.13 1 {n5 vss}           n4}
+    {sg13_lv_nmos 0.7  0.13 1 {vss vss}          n5}
+}]
+bus_wire $bl n4 [expr {$::XIO - 0.3}] $xend
+bus_wire $bl n5 57.0 $xend
+bus_wire $bl vss [expr {[left vss] - 0.2}] $xend
+bus_wire $bl vdd [expr {[left vddo] - 0.2}] $xend
+via2 [left vss] [dict get $bl vss]
+via2 [left vddo] [dict get $bl vdd]
+via2 [left vddi] [dict get $bl vdd]
+via2 $::XIO [dict get $bl n4]
+rect m3 [expr {$::XIO - 0.2}] $top [expr {$::XIO + 0.2}] [expr {[dict get $bl n4] + 0.2}]
+pin tap4 m3 $::XIO [expr {$top + 1.0}]
+
+# ---- bias: diode array, rppd in four straight segments, decoupling ----
+# diode array: the unit source, drains on the vbp plate
+set yd -15.5
+set n 24
+set c [device sg13_lv_pmos 0.15 1.5 $n none]
+place $c [expr {$::UX0 + $n * $::UP / 2.0}] $yd
+set xn [expr {$::UX0 + $n * $::UP}]
+for {set i 0} {$i <= $n} {incr i} {
+    set x [expr {$::UX0 + $i * $::UP}]
+    if {$i % 2 == 0} {
+        rect m1 [expr {$x - 0.13}] [expr {$yd - 1.05}] [expr {$x + 0.13}] [expr {$yd + 0.08}]
+    } else {
+        rect m1 [expr {$x - 0.13}] [expr {$yd - 0.08}] [expr {$x + 0.13}] [expr {$yd + 0.5}]
+    }
+}
+rect poly [expr {$::UX0 + 0.22}] [expr {$yd + 0.23}] [expr {$xn - 0.22}] [expr {$yd + 0.75}]
+for {set j 0} {$j < $n} {incr j} {
+    set xf [expr {$::UX0 + ($j + 0.5) * $::UP}]
+    rect pc [expr {$xf - 0.08}] [expr {$yd + 0.41}] [expr {$xf + 0.08}] [expr {$yd + 0.57}]
+}
+rect m1 [expr {[left vbp] - 0.2}] [expr {$yd + 0.36}] $xn [expr {$yd + 0.8}]
+stack [left vbp] [expr {$yd + 0.58}]
+rect m1 [expr {[left vddo] - 0.2}] [expr {$yd - 1.05}] [expr {$xn + 0.13}] [expr {$yd - 0.75}]
+rect nsd [expr {$::UX0 - 0.5}] [expr {$yd - 1.06}] $xn [expr {$yd - 0.74}]
+rect nsc [expr {$::UX0 - 0.43}] [expr {$yd - 0.98}] [expr {$xn - 0.3}] [expr {$yd - 0.82}]
+stack [left vddo] [expr {$yd - 0.9}]
+stack [left vddi] [expr {$yd - 0.9}]
+rect nwell [expr {$::UX0 - 1.5}] [expr {$yd - 1.7}] [expr {$xn + 1.0}] [expr {$yd + 1.3}]
+
+# decoupling: ten 10/10 um gates in one row, gates on vbp
+set yc -29.0
+set c [device sg13_lv_pmos 10 10 10]
+set xc 72.0
+place $c $xc $yc
+for {set i 0} {$i <= 10} {incr i} {
+    set x [expr {$xc + ($i - 5) * 10.38}]
+    rect m1 [expr {$x - 0.13}] -35.3 [expr {$x + 0.13}] -33.5
+}
+rect m1 [expr {[left vddo] - 0.2}] -35.3 [expr {$xc + 52.2}] -35.0
+rect nsd [expr {$xc - 52.4}] -35.31 [expr {$xc + 52.4}] -34.99
+rect nsc [expr {$xc - 52.2}] -35.23 [expr {$xc + 52.2}] -35.07
+stack [left vddo] -35.15
+stack [left vddi] -35.15
+rect m1 [expr {[left vbp] - 0.2}] -23.955 [expr {$xc + 52.0}] -23.655
+stack [left vbp] -23.8
+rect nwell [expr {$xc - 53.3}] -36.0 [expr {$xc + 53.3}] -23.2
+
+# rppd: four 39.5 um segments, vbp at the top of the first, vss at the top of the last
+set r [magic::gencell_makecell sg13g2::rppd w 0.5 l 39.5 bar 0 guard 0]
+load master
+set yr -45.5
+foreach x {8 10 12 14} {
+    box values $x $yr $x $yr
+    getcell $r child 0 0
+}
+set rt [expr {$yr + 20.03}]
+set rb [expr {$yr - 20.03}]
+rect m2 [expr {[left vbp] - 0.2}] [expr {$rt - 0.15}] 8.18 [expr {$rt + 0.15}]
+via2 [left vbp] $rt
+rect m2 9.82 [expr {$rb - 0.15}] 8.0 [expr {$rb + 0.15}]
+rect m2 7.82 [expr {$rb - 0.15}] 10.18 [expr {$rb + 0.15}]
+rect m2 9.82 [expr {$rt - 0.15}] 12.18 [expr {$rt + 0.15}]
+rect m2 11.82 [expr {$rb - 0.15}] 14.18 [expr {$rb + 0.15}]
+via2 14 $rt
+rect m3 13.8 [expr {$rt - 0.2}] 14.2 -21.8
+via2 14 -22.0
+rect m2 [expr {[left vss] - 0.2}] -22.15 14.2 -21.85
+via2 [left vss] -22.0
+
+# ---- code register right of the line ----
+set rails [code_register master 131.0 2.0 {0.15 0.32 1.37 2.06 {0.96 8} {2.305 8} 6} \
+    {25.07 25.00 24.74 24.21 23.16 21.05 18.95 12.63 {}}]
+load master
+lassign $rails xvss xvdd
+set yv [expr {$top - 5.0}]
+foreach {x xl y} [list $xvss [left vss] [expr {2.0 + 9 * $::SLICE + 2.0}] $xvdd [left vddo] [expr {2.0 + 9 * $::SLICE + 3.0}]] {
+    rect m3 [expr {$x - 0.2}] 2.0 [expr {$x + 0.2}] [expr {$y + 0.2}]
+    via3 $x $y
+    rect m4 [expr {$xl - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    via3 $xl $y
+}
+
+# ---- ports ----
+pin vbp m3 [left vbp] -25.5
+pin vdd m3 [left vddo] -65.5
+pin vss m3 [left vss] -65.5
+
+select top cell
+save master
+gds write master.gds
+quit -noprompt
