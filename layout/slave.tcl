@@ -1,0 +1,119 @@
+# ----------------------------------------------------------------------------------------------------
+# slave.tcl  Slave cell layout in Magic
+# ----------------------------------------------------------------------------------------------------
+# magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/slave.tcl
+# writes build/layout/slave.gds (and the .mag files beside it).
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here tuned.tcl]
+set out [file join [file dirname $here] build layout]
+file mkdir $out
+cd $out
+foreach f {tuned.mag slave.mag} {file delete -force $f}
+snap internal
+
+# ---- the tuned cell, drawn as for the master ----
+tuned_cell tuned 0
+save tuned
+
+load slave
+set H $::H
+box values 0 0 0 0
+getcell tuned child 0 0
+
+# supplies and vbp below S to the entry pair and decoupling; code lines up to the register
+foreach {net x} $::LEFT {
+    rect m3 [expr {$x - 0.2}] -36.0 [expr {$x + 0.2}] 0
+    rect m3 [expr {$x - 0.2}] $H [expr {$x + 0.2}] [expr {$H + 8.0}]
+}
+for {set k 0} {$k < 9} {incr k} {
+    set x [gline $k]
+    rect m3 [expr {$x - 0.2}] $H [expr {$x + 0.2}] 95.0
+}
+
+# ---- detector share on sin, at the foot of S as on C2 .. C4 ----
+set b [buses $::YT {in vss a b p t out yB yA vdd}]
+bus_wire $b in 39.0 [expr {$::XIO + 0.2}]
+band 40.0 3.0 $b \
+    {{sg13_lv_pmos 0.7 0.13 1 {vdd vdd} in}} \
+    {{sg13_lv_nmos 0.5 0.13 1 {vss vss} in}}
+
+# ---- entry pair E under S ----
+set be [buses -8.0 {in vss pe t sin vdd}]
+set xend [band 57.0 -8.0 $be {
+    {sg13_lv_pmos 2.0  0.13 2 {t vdd t}          vss}
+    {sg13_lv_pmos 2.28 0.13 5 {pe t pe t pe t}   in}
+    {sg13_lv_pmos 2.6  0.13 1 {sin vdd}          pe}
+} {
+    {sg13_lv_nmos 2.0  0.13 2 {pe vss pe}        in}
+    {sg13_lv_nmos 1.3  0.13 1 {sin vss}          pe}
+}]
+bus_wire $be in 50.0 $xend
+bus_wire $be vss [expr {[left vss] - 0.2}] $xend
+foreach n {pe t} {bus_wire $be $n 57.0 $xend}
+bus_wire $be sin [expr {$::XIO - 0.3}] $xend
+bus_wire $be vdd [expr {[left vddo] - 0.2}] $xend
+via2 [left vss] [dict get $be vss]
+via2 [left vddo] [dict get $be vdd]
+via2 [left vddi] [dict get $be vdd]
+via2 $::XIO [dict get $be sin]
+rect m3 [expr {$::XIO - 0.2}] [expr {[dict get $be sin] - 0.2}] [expr {$::XIO + 0.2}] 0
+pin in m2 50.3 [dict get $be in]
+pin sin m3 $::XIO -1.0
+
+# ---- detector share on sout over S; obuf takes sout outside the block ----
+set bl [buses [expr {$H + 3.6}] {sout vss vdd}]
+set xend [band 57.0 [expr {$H + 3.6}] $bl \
+    {{sg13_lv_pmos 0.7 0.13 1 {vdd vdd} sout}} \
+    {{sg13_lv_nmos 0.5 0.13 1 {vss vss} sout}}]
+bus_wire $bl sout [expr {$::XIO - 0.3}] $xend
+bus_wire $bl vss [expr {[left vss] - 0.2}] $xend
+bus_wire $bl vdd [expr {[left vddo] - 0.2}] $xend
+via2 [left vss] [dict get $bl vss]
+via2 [left vddo] [dict get $bl vdd]
+via2 [left vddi] [dict get $bl vdd]
+via2 $::XIO [dict get $bl sout]
+rect m3 [expr {$::XIO - 0.2}] $H [expr {$::XIO + 0.2}] [expr {[dict get $bl sout] + 0.2}]
+pin sout m3 $::XIO [expr {$H + 1.0}]
+
+# ---- vbp decoupling: four 10/10 um gates ----
+set yc -22.0
+set c [device sg13_lv_pmos 10 10 4]
+set xc 40.0
+place $c $xc $yc
+for {set i 0} {$i <= 4} {incr i} {
+    set x [expr {$xc + ($i - 2) * 10.38}]
+    rect m1 [expr {$x - 0.13}] [expr {$yc - 6.3}] [expr {$x + 0.13}] [expr {$yc - 4.5}]
+}
+set xr [expr {$xc + 2 * 10.38 + 0.2}]
+rect m1 [expr {[left vddo] - 0.2}] [expr {$yc - 6.3}] $xr [expr {$yc - 6.0}]
+rect nsd [expr {$xc - 21.1}] [expr {$yc - 6.31}] [expr {$xc + 21.1}] [expr {$yc - 5.99}]
+rect nsc [expr {$xc - 20.9}] [expr {$yc - 6.23}] [expr {$xc + 20.9}] [expr {$yc - 6.07}]
+stack [left vddo] [expr {$yc - 6.15}]
+stack [left vddi] [expr {$yc - 6.15}]
+rect m1 [expr {[left vbp] - 0.2}] [expr {$yc + 5.045}] [expr {$xc + 20.6}] [expr {$yc + 5.345}]
+stack [left vbp] [expr {$yc + 5.2}]
+rect nwell [expr {$xc - 22.0}] [expr {$yc - 7.0}] [expr {$xc + 22.0}] [expr {$yc + 5.8}]
+
+# ---- code register right of the cell ----
+set rails [code_register slave 131.0 2.0 {0.15 0.32 0.81 1.22 {0.895 3} {2.155 3} 2} \
+    {5.01 5.00 4.95 4.84 4.63 4.21 3.79 2.53 {}}]
+load slave
+lassign $rails xvss xvdd
+foreach {x xl y} [list $xvss [left vss] [expr {2.0 + 9 * $::SLICE + 2.0}] $xvdd [left vddo] [expr {2.0 + 9 * $::SLICE + 3.0}]] {
+    rect m3 [expr {$x - 0.2}] 2.0 [expr {$x + 0.2}] [expr {$y + 0.2}]
+    via3 $x $y
+    rect m4 [expr {$xl - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    via3 $xl $y
+    rect m3 [expr {$xl - 0.2}] [expr {$H + 8.0}] [expr {$xl + 0.2}] [expr {$y + 0.2}]
+}
+
+# ---- ports ----
+pin vbp m3 [left vbp] -16.0
+pin vdd m3 [left vddo] -35.5
+pin vss m3 [left vss] -35.5
+
+select top cell
+save slave
+gds write slave.gds
+quit -noprompt
