@@ -1,0 +1,50 @@
+sduty: drawn slave with receiver and output buffer, 400 MHz
+* ----------------------------------------------------------------------------------------------------
+* sduty.sp  Drawn slave: strobe duty into 0.5 pF
+* ----------------------------------------------------------------------------------------------------
+.param per=2.5n
+
+* supply, bias, code 182 (coarse 3, fine 38: the 400 MHz lock code at tt) on one ck4 edge
+vdd vdd 0 {vdd}
+xbias vbp vdd 0 bias
+vc0 c0 0 0
+vc1 c1 0 {vdd}
+vc2 c2 0 {vdd}
+vc3 c3 0 0
+vc4 c4 0 0
+vc5 c5 0 {vdd}
+vc6 c6 0 {vdd}
+vc7 c7 0 {vdd}
+vc8 c8 0 0
+vck4 ck4 0 pwl(0 0 0.3n 0 0.35n {vdd} 1.3n {vdd} 1.35n 0)
+
+* 50 % strobe through its receiver, the slave and the buffer into one lane's capture flops
+vdqs src 0 pulse(0 {vdd} 1.5n 150p 150p {per/2-150p} {per})
+rdqs src dqs_in 200
+xrx dqs_in dqs_r vdd 0 rx
+xs dqs_r sin sout ck4 vbp c0 c1 c2 c3 c4 c5 c6 c7 c8 vdd 0 slave
+xob sout dqs_out vdd 0 obuf
+xload dqs_out 0 cap_cmim w=18.2u l=18.2u
+
+.nodeset v(vbp)={vdd-0.6}
+.option method=trap rshunt=1e12
+
+.control
+set num_threads=1
+tran 10p 19n 0 10p
+let half = 0.5 * v(vdd)[0]
+
+* high time over period, cycles 4 to 6
+let high = 0
+let span = 0
+foreach k 4 5 6
+  meas tran r1 when v(dqs_out)=$&half rise=$k
+  meas tran f1 when v(dqs_out)=$&half fall=1 td=$&r1
+  meas tran r2 when v(dqs_out)=$&half rise=1 td=$&f1
+  let high = high + f1 - r1
+  let span = span + r2 - r1
+end
+let duty = 100 * high / span
+echo "duty_pct = $&duty"
+.endc
+.end
