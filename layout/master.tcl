@@ -36,7 +36,7 @@ foreach {net x} $::LEFT {
 # ---- detector share on n1 .. n3, at the foot of C2 .. C4 ----
 # They sit on the next cell's own buses: its input bus is the node they load.
 for {set k 1} {$k < 4} {incr k} {
-    set b [buses [expr {$k * $H + $::YT}] {in vss a b p t out yB yA vdd}]
+    set b [buses [expr {$k * $H + $::YT}] $::TAILNETS]
     bus_wire $b in 39.0 [expr {$::XIO + 0.2}]
     band 40.0 [expr {$k * $H + 3.0}] $b \
         {{sg13_lv_pmos 0.7 0.13 1 {vdd vdd} in}} \

@@ -32,7 +32,7 @@ for {set k 0} {$k < 9} {incr k} {
 }
 
 # ---- detector share on sin, at the foot of S as on C2 .. C4 ----
-set b [buses $::YT {in vss a b p t out yB yA vdd}]
+set b [buses $::YT $::TAILNETS]
 bus_wire $b in 39.0 [expr {$::XIO + 0.2}]
 band 40.0 3.0 $b \
     {{sg13_lv_pmos 0.7 0.13 1 {vdd vdd} in}} \

@@ -78,8 +78,9 @@ set ::PAIR  3.2                       ;# pair pitch
 set ::FACE  1.4                       ;# row to row within a pair
 set ::H     53.0                      ;# cell height
 set ::XIO   55.0                      ;# in and out risers
-set ::XS    60.0                      ;# first tail device
+set ::XS    64.0                      ;# first tail device
 set ::LEFT  {vss 1.0 vddo 2.0 vbp 3.0 vddi 4.0}
+set ::TAILNETS {in a b p t out yB vss yA vdd}  ;# tail buses, upwards
 
 # branch of each row in a stage, and units in the row
 set ::ROWS {{8 48} {8 48} {8 48} {8 48} {7 48} {7 48} {6 48} {5 32} {4 16} {3 8} {2 4} {1 2} {0 1}}
@@ -216,29 +217,40 @@ proc band_tap {x yt buses kind net} {
     rect via1 [expr {$x - 0.1}] [expr {$yb - 0.1}] [expr {$x + 0.1}] [expr {$yb + 0.1}]
 }
 
-# Devices of one band: an n-tap, the p devices in one n-well, an n-tap, the n devices, a p-tap.
-# Returns the x after the band.
-proc band {x yt buses pdevs ndevs {foot {}}} {
-    set gap 1.0
+# Devices of one band: an n-tap, the p devices in one n-well, an n-tap, the n devices, a p-tap; or with
+# order np the n devices first. Returns the x after the band.
+proc pgroup {x yt buses pdevs depth foot} {
     set xw [expr {$x - 1.0}]
     band_tap $x $yt $buses n vdd
     set x [expr {$x + 1.0}]
     foreach d $pdevs {
-        set x [expr {[band_device $x $yt $buses {*}$d] + $gap}]
+        set x [expr {[band_device $x $yt $buses {*}$d] + 1.0}]
     }
     band_tap [expr {$x + 0.2}] $yt $buses n vdd
     set x [expr {$x + 1.4}]
-    set depth 0
-    foreach d [concat $pdevs $ndevs] {set depth [expr {max($depth, [lindex $d 1])}]}
     set yw [expr {min($yt - $depth - 1.0, $yt - 2.3)}]
     if {$foot ne ""} {set yw $foot}
     rect nwell $xw $yw [expr {$x - 0.2}] [expr {$yt + 0.5}]
-    set x [expr {$x + 1.2}]
+    return $x
+}
+
+proc ngroup {x yt buses ndevs} {
     foreach d $ndevs {
-        set x [expr {[band_device $x $yt $buses {*}$d] + $gap}]
+        set x [expr {[band_device $x $yt $buses {*}$d] + 1.0}]
     }
     band_tap [expr {$x + 0.5}] $yt $buses p vss
     return [expr {$x + 1.2}]
+}
+
+proc band {x yt buses pdevs ndevs {foot {}} {order pn}} {
+    set depth 0
+    foreach d [concat $pdevs $ndevs] {set depth [expr {max($depth, [lindex $d 1])}]}
+    if {$order eq "pn"} {
+        set x [pgroup $x $yt $buses $pdevs $depth $foot]
+        return [ngroup [expr {$x + 1.2}] $yt $buses $ndevs]
+    }
+    set x [ngroup $x $yt $buses $ndevs]
+    return [pgroup [expr {$x + 1.4}] $yt $buses $pdevs $depth $foot]
 }
 
 proc buses {yt nets} {
@@ -258,35 +270,38 @@ proc bus_wire {buses net x1 x2} {
 
 # ---- tail: MP1, MN1, MPC, MC of both stages, restoring pair, dummies ----
 proc tail {} {
-    set b [buses $::YT {in vss a b p t out yB yA vdd}]
+    # yA and yB sit apart, with vss between them, and their devices end the band next to the trunk
+    set b [buses $::YT $::TAILNETS]
     set ::TB $b
+
     # The tail well reaches the cell foot, where it merges with the rows' well of the cell below.
-    set xend [band [expr {$::XS - 1.0}] $::YT $b {
+    set xend [band $::XS $::YT $b {
         {sg13_lv_pmos 2.8   2    1 {vdd vdd}             a}
-        {sg13_lv_pmos 2.6   0.13 1 {vdd yA}              b}
-        {sg13_lv_pmos 2.65  0.13 2 {a yA a}              in}
-        {sg13_lv_pmos 2.65  0.13 2 {b yB b}              a}
-        {sg13_lv_pmos 2.6   0.13 1 {vdd yB}              p}
         {sg13_lv_pmos 2.8   2    1 {vdd vdd}             b}
         {sg13_lv_pmos 2.465 0.13 3 {vdd vdd vdd vdd}     a}
         {sg13_lv_pmos 2.0   0.13 2 {t vdd t}             vss}
         {sg13_lv_pmos 2.28  0.13 5 {p t p t p t}         b}
         {sg13_lv_pmos 2.6   0.13 1 {out vdd}             p}
+        {sg13_lv_pmos 2.65  0.13 2 {a yA a}              in}
+        {sg13_lv_pmos 2.6   0.13 1 {vdd yA}              b}
+        {sg13_lv_pmos 2.6   0.13 1 {vdd yB}              p}
+        {sg13_lv_pmos 2.65  0.13 2 {b yB b}              a}
     } {
         {sg13_lv_nmos 1.65  0.13 1 {a vss}               in}
         {sg13_lv_nmos 2.0   0.13 2 {b vss b}             a}
         {sg13_lv_nmos 2.4   0.13 1 {a vss}               vss}
         {sg13_lv_nmos 2.0   0.13 2 {p vss p}             b}
         {sg13_lv_nmos 1.3   0.13 1 {out vss}             p}
-    } 0]
+    } 0 np]
+    if {$xend > [yline A] - 0.8} {error "tail: the band reaches the trunk"}
 
     # buses
     bus_wire $b in  [expr {$::XIO - 0.3}] $xend
-    bus_wire $b vss [expr {[left vss] - 0.2}] $xend
+    bus_wire $b vss [expr {[left vss] - 0.2}] [expr {[yline B] + 0.2}]
     foreach n {a b p t} {bus_wire $b $n $::XS $xend}
     bus_wire $b out [expr {$::XIO - 0.3}] $xend
-    bus_wire $b yB  $::XS [expr {[yline B] + 0.2}]
-    bus_wire $b yA  $::XS [expr {[yline A] + 0.2}]
+    bus_wire $b yB  [expr {$xend - 14.0}] [expr {[yline B] + 0.2}]
+    bus_wire $b yA  [expr {$xend - 14.0}] [expr {[yline A] + 0.2}]
     bus_wire $b vdd [expr {[left vddo] - 0.2}] $xend
     via2 [left vss] [dict get $b vss]
     via2 [left vddo] [dict get $b vdd]
