@@ -30,12 +30,19 @@ xpd tap0 tap4 clk_r ck4 w0 w1 w2 w3 vdd 0 pd
 
 .control
 set num_threads=1
-tran 10p 14n 0 10p
+tran 10p 17n 0 10p
 let half = 0.5 * v(vdd)[0]
 
 * cells summed, each edge paired with the next edge of the following tap, cycles 4 and 5
+* A failed meas keeps its old value: the vectors are dropped first, so that a failure voids the run.
 let total = 0
+let a0 = 0
+let a1 = 0
+let a2 = 0
+let a3 = 0
+let a4 = 0
 foreach k 4 5
+  unlet a0 a1 a2 a3 a4
   meas tran a0 when v(tap0)=$&half rise=$k
   meas tran a1 when v(xm.n1)=$&half rise=1 td=$&a0
   meas tran a2 when v(xm.n2)=$&half rise=1 td=$&a1

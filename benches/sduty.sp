@@ -34,10 +34,14 @@ set num_threads=1
 tran 10p 19n 0 10p
 let half = 0.5 * v(vdd)[0]
 
-* high time over period, cycles 4 to 6
+* high time over period, cycles 4 to 6; a failed meas keeps its old value, so the vectors are dropped first
 let high = 0
 let span = 0
+let r1 = 0
+let f1 = 0
+let r2 = 0
 foreach k 4 5 6
+  unlet r1 f1 r2
   meas tran r1 when v(dqs_out)=$&half rise=$k
   meas tran f1 when v(dqs_out)=$&half fall=1 td=$&r1
   meas tran r2 when v(dqs_out)=$&half rise=1 td=$&f1
