@@ -377,7 +377,6 @@ proc via3 {x y} {
 
 proc kit_flop {} {
     if {[lsearch [cellname list allcells] sg13g2_dfrbpq_1] < 0} {
-        set here [box values]
         gds readonly true
         gds read $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
     }
