@@ -23,6 +23,7 @@ BLOCK_NETLISTS := $(patsubst %,build/netlist/%.sp,$(BLOCKS))
 
 .PHONY: all deps netlists logic loop test unit smoke signoff pending clean behav logic-bench tables
 include benches/behav/Makefile.inc
+include layout/Makefile.inc
 all: netlists logic
 
 # ---- packages the project imports ----

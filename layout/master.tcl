@@ -159,10 +159,9 @@ via2 [left vss] -22.0
 set rails [code_register master 131.0 2.0 {0.15 0.32 1.37 2.06 {0.96 8} {2.305 8} 6} \
     {25.07 25.00 24.74 24.21 23.16 21.05 18.95 12.63 {}}]
 load master
-lassign $rails xvss xvdd
-set yv [expr {$top - 5.0}]
-foreach {x xl y} [list $xvss [left vss] [expr {2.0 + 9 * $::SLICE + 2.0}] $xvdd [left vddo] [expr {2.0 + 9 * $::SLICE + 3.0}]] {
-    rect m3 [expr {$x - 0.2}] 2.0 [expr {$x + 0.2}] [expr {$y + 0.2}]
+lassign $rails xvss xvdd ytop
+foreach {x xl y} [list $xvss [left vss] [expr {$ytop + 1.0}] $xvdd [left vddo] [expr {$ytop + 2.0}]] {
+    rect m3 [expr {$x - 0.2}] [expr {$ytop - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     via3 $x $y
     rect m4 [expr {$xl - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     via3 $xl $y

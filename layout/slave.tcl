@@ -21,14 +21,10 @@ set H $::H
 box values 0 0 0 0
 getcell tuned child 0 0
 
-# supplies and vbp below S to the entry pair and decoupling; code lines up to the register
+# supplies and vbp below S to the entry pair and decoupling
 foreach {net x} $::LEFT {
     rect m3 [expr {$x - 0.2}] -36.0 [expr {$x + 0.2}] 0
     rect m3 [expr {$x - 0.2}] $H [expr {$x + 0.2}] [expr {$H + 8.0}]
-}
-for {set k 0} {$k < 9} {incr k} {
-    set x [gline $k]
-    rect m3 [expr {$x - 0.2}] $H [expr {$x + 0.2}] 95.0
 }
 
 # ---- detector share on sin, at the foot of S as on C2 .. C4 ----
@@ -99,9 +95,13 @@ rect nwell [expr {$xc - 22.0}] [expr {$yc - 7.0}] [expr {$xc + 22.0}] [expr {$yc
 set rails [code_register slave 131.0 2.0 {0.15 0.32 0.81 1.22 {0.895 3} {2.155 3} 2} \
     {5.01 5.00 4.95 4.84 4.63 4.21 3.79 2.53 {}}]
 load slave
-lassign $rails xvss xvdd
-foreach {x xl y} [list $xvss [left vss] [expr {2.0 + 9 * $::SLICE + 2.0}] $xvdd [left vddo] [expr {2.0 + 9 * $::SLICE + 3.0}]] {
-    rect m3 [expr {$x - 0.2}] 2.0 [expr {$x + 0.2}] [expr {$y + 0.2}]
+lassign $rails xvss xvdd ytop
+for {set k 0} {$k < 9} {incr k} {
+    set x [gline $k]
+    rect m3 [expr {$x - 0.2}] $H [expr {$x + 0.2}] $ytop
+}
+foreach {x xl y} [list $xvss [left vss] [expr {$ytop + 1.0}] $xvdd [left vddo] [expr {$ytop + 2.0}]] {
+    rect m3 [expr {$x - 0.2}] [expr {$ytop - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     via3 $x $y
     rect m4 [expr {$xl - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     via3 $xl $y

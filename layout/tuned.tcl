@@ -178,7 +178,8 @@ proc strip_geometry {w} {
     return [list -0.095 $gb [expr {$gb + 0.16}]]
 }
 
-proc band_device {x yt buses type w l nf nets gate} {
+proc band_device {x yt buses type w l nf nets gate {gates top}} {
+    if {$gates eq "none"} {return [band_long $x $yt $buses $type $w $l $nets $gate]}
     lassign [strip_geometry $w] ys gbd gtd
     set ps [pitch $w $l]
     set c [device $type $w $l $nf]
@@ -205,6 +206,34 @@ proc band_device {x yt buses type w l nf nets gate} {
     rect m3 [expr {$xg - 0.2}] [expr {$yc - 0.2}] [expr {$xg + 0.2}] [expr {$yg + 0.2}]
     via2 $xg $yg
     return [expr {$x + 2 * $half + 0.3}]
+}
+
+# A narrow long gate takes the generator's contact row too close to its strips: the device is drawn
+# without gate contacts and one contact is placed on a poly extension below it.
+proc band_long {x yt buses type w l nets gate} {
+    set ps [pitch $w $l]
+    set c [device $type $w $l 1 none]
+    set strip [expr {$yt - $w / 2.0}]
+    set xg [expr {$x + 0.15 + $ps / 2.0}]
+    place $c $xg $strip 1
+    set i 0
+    foreach net $nets {
+        set xs [expr {$x + 0.15 + $i * $ps}]
+        set yb [dict get $buses $net]
+        rect m1 [expr {$xs - 0.13}] [expr {$strip - 0.05}] [expr {$xs + 0.13}] [expr {$yb + 0.2}]
+        rect via1 [expr {$xs - 0.1}] [expr {$yb - 0.1}] [expr {$xs + 0.1}] [expr {$yb + 0.1}]
+        incr i
+    }
+    set yb [expr {$strip - $w / 2.0}]
+    rect poly [expr {$xg - $l / 2.0}] [expr {$yb - 0.68}] [expr {$xg + $l / 2.0}] [expr {$yb - 0.16}]
+    rect pc [expr {$xg - 0.08}] [expr {$yb - 0.5}] [expr {$xg + 0.08}] [expr {$yb - 0.34}]
+    rect m1 [expr {$xg - 0.2}] [expr {$yb - 1.1}] [expr {$xg + 0.2}] [expr {$yb - 0.29}]
+    set yc [expr {$yb - 0.9}]
+    stack $xg $yc
+    set yg [dict get $buses $gate]
+    rect m3 [expr {$xg - 0.2}] [expr {$yc - 0.2}] [expr {$xg + 0.2}] [expr {$yg + 0.2}]
+    via2 $xg $yg
+    return [expr {$x + $ps + 0.3}]
 }
 
 proc band_tap {x yt buses kind net} {
@@ -365,22 +394,12 @@ proc tuned_cell {name {pins 1}} {
 }
 
 # ---- code register ----
-# Kit flops (sg13g2_dfrbpq_1, read from the kit's GDS) and the switch drivers, one bit a slice, stacked
-# upwards from (x0, y0). This section stands alone so that another register can replace it.
-set ::SLICE 10.0
-set ::FLOPX 45.0
+# One bit a slice, stacked upwards from (x0, y0): the switch drivers, then the code flop on the same
+# buses. The clock buffer sits above the last slice and its two lines run up the right side.
 proc via3 {x y} {
     rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-proc kit_flop {} {
-    if {[lsearch [cellname list allcells] sg13g2_dfrbpq_1] < 0} {
-        gds readonly true
-        gds read $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
-    }
-    return sg13g2_dfrbpq_1
 }
 
 proc alternate {a b n} {
@@ -395,16 +414,82 @@ proc repeat {a n} {
     return $s
 }
 
-# sizes: n1 p1 n2 p2 (one finger), n3 and p3 as {finger count}, pad fingers; pads: total width a bit
+# buses at given levels above yt, as a dict of net and height
+proc levels {yt pairs} {
+    set b {}
+    foreach {n j} $pairs {dict set b $n [expr {$yt + 0.7 + 0.6 * $j}]}
+    return $b
+}
+
+# flop bus levels; the drivers reuse the levels of flop-only nets left of the flop
+set ::FLOPBUS {d 0 da 1 db 2 m 3 mb 4 s 5 pl 6 nl 7 ck 8 ckb 9 q 10 vss 11 vdd 12}
+set ::DRIVEBUS {d1 1 d2 2 g 3 q 10 vss 11 vdd 12}
+
+# code_dff: master latch open on ck low, slave latch on ck high, clocked slave keeper
+proc code_dff {x yt} {
+    set b [levels $yt $::FLOPBUS]
+    set xend [band $x $yt $b {
+        {sg13_lv_pmos 0.3  0.13 1 {da vdd}   d}
+        {sg13_lv_pmos 0.6  0.13 1 {db vdd}   da}
+        {sg13_lv_pmos 0.3  0.13 1 {m db}     ck}
+        {sg13_lv_pmos 0.9  0.13 1 {mb vdd}   m}
+        {sg13_lv_pmos 0.15 1    1 {m vdd}    mb none}
+        {sg13_lv_pmos 0.6  0.13 1 {s mb}     ckb}
+        {sg13_lv_pmos 1.5  0.13 1 {q vdd}    s}
+        {sg13_lv_pmos 0.15 0.13 1 {pl vdd}   q}
+        {sg13_lv_pmos 0.15 0.13 1 {s pl}     ck}
+    } {
+        {sg13_lv_nmos 0.15 0.13 1 {da vss}   d}
+        {sg13_lv_nmos 0.3  0.13 1 {db vss}   da}
+        {sg13_lv_nmos 0.3  0.13 1 {db m}     ckb}
+        {sg13_lv_nmos 0.6  0.13 1 {mb vss}   m}
+        {sg13_lv_nmos 0.15 2.5  1 {m vss}    mb none}
+        {sg13_lv_nmos 0.6  0.13 1 {mb s}     ck}
+        {sg13_lv_nmos 1.0  0.13 1 {q vss}    s}
+        {sg13_lv_nmos 0.15 0.13 1 {s nl}     ckb}
+        {sg13_lv_nmos 0.15 0.13 1 {nl vss}   q}
+    }]
+    foreach n {d da db m mb s pl nl} {bus_wire $b $n [expr {$x - 0.5}] $xend}
+    return $xend
+}
+
+# clock buffer: ckb = not ck4, ck = not ckb
+proc clock_buffer {x yt} {
+    set b [levels $yt {ck4 0 ckb 1 ck 2 vss 3 vdd 4}]
+    set xend [band $x $yt $b {
+        {sg13_lv_pmos 3.75 0.13 1 {ckb vdd}  ck4}
+        {sg13_lv_pmos 4.8  0.13 1 {ck vdd}   ckb}
+    } {
+        {sg13_lv_nmos 2.5  0.13 1 {ckb vss}  ck4}
+        {sg13_lv_nmos 3.2  0.13 1 {ck vss}   ckb}
+    }]
+    bus_wire $b ck4 [expr {$x - 0.5}] $xend
+    return [list $xend $b]
+}
+
+# sizes: n1 p1 n2 p2 (one finger), n3 and p3 as {finger count}, pad fingers; pads: total width a bit.
+# Returns the x of the vss and vdd rails and the top of the register.
 proc code_register {top x0 y0 sizes pads} {
     lassign $sizes n1 p1 n2 p2 n3 p3 padnf
-    set flop [kit_flop]
     load $top
+
+    # slice height from the deepest finger
+    set depth 0
+    foreach pad $pads {
+        if {$pad ne ""} {set depth [expr {max($depth, $pad / $padnf)}]}
+    }
+    set depth [expr {max($depth, [lindex $p3 0], [lindex $n3 0])}]
+    set rise [expr {$depth + 1.0}]
+    set slice [expr {ceil(($rise + 0.7 + 12 * 0.6 + 0.55) * 10.0) / 10.0}]
+
+    set xf {}
     set ck {}
     for {set k 0} {$k < 9} {incr k} {
-        set sb [expr {$y0 + $k * $::SLICE}]
-        set yt [expr {$sb + 5.6}]
-        set b [buses $yt {q d1 d2 g vss vdd}]
+        set sb [expr {$y0 + $k * $slice}]
+        set yt [expr {$sb + $rise}]
+        set b [levels $yt $::DRIVEBUS]
+
+        # drivers
         set pdevs [list \
             [list sg13_lv_pmos $p1 0.13 1 {d1 vdd} q] \
             [list sg13_lv_pmos $p2 0.13 1 {d2 vdd} d1] \
@@ -420,41 +505,27 @@ proc code_register {top x0 y0 sizes pads} {
             [list sg13_lv_nmos [lindex $n3 0] 0.13 [lindex $n3 1] [alternate g vss [lindex $n3 1]] d2]]
         set xend [band $x0 $yt $b $pdevs $ndevs]
 
-        # flop
-        set xf [expr {$x0 + $::FLOPX}]
-        if {$xend + 1.0 > $xf} {error "code_register: slice $k is wider than the flop offset"}
-        set yf [expr {$sb + 0.3}]
-        box values $xf $yf $xf $yf
-        getcell $flop child 0 0
-        rect via1 [expr {$xf + 0.3275}] [expr {$yf + 1.38}] [expr {$xf + 0.5275}] [expr {$yf + 1.58}]
-        rect m2 [expr {$xf + 0.2275}] [expr {$yf + 1.28}] [expr {$xf + 0.6275}] [expr {$yf + 1.68}]
-        pin c$k m2 [expr {$xf + 0.4275}] [expr {$yf + 1.48}]
-        set xc [expr {$xf + 6.72}]
-        rect via1 [expr {$xc - 0.1}] [expr {$yf + 1.58}] [expr {$xc + 0.1}] [expr {$yf + 1.78}]
-        via2 $xc [expr {$yf + 1.68}]
-        lappend ck $xc [expr {$yf + 1.68}]
-        set xr [expr {$xf + 2.4475}]
-        rect via1 [expr {$xr - 0.1}] [expr {$yf + 1.6375}] [expr {$xr + 0.1}] [expr {$yf + 1.8375}]
-        rect m2 [expr {$xr - 0.2}] [expr {$yf + 1.5375}] [expr {$xr + 0.2}] [expr {$yf + 3.98}]
-        rect via1 [expr {$xr - 0.1}] [expr {$yf + 3.68}] [expr {$xr + 0.1}] [expr {$yf + 3.88}]
-        set xq [expr {$xf + 12.605}]
-        rect via1 [expr {$xq - 0.1}] [expr {$yf + 2.5}] [expr {$xq + 0.1}] [expr {$yf + 2.7}]
-        rect m2 [expr {$xq - 0.15}] [expr {$yf + 2.4}] [expr {$xq + 0.15}] [dict get $b q]
-        set xv [expr {$xf + 1.5}]
-        rect m1 [expr {$xv - 0.13}] [expr {$yf + 3.6}] [expr {$xv + 0.13}] [expr {[dict get $b vdd] + 0.2}]
-        rect via1 [expr {$xv - 0.1}] [expr {[dict get $b vdd] - 0.1}] [expr {$xv + 0.1}] [expr {[dict get $b vdd] + 0.1}]
-        set xs [expr {$xf + 13.5}]
-        rect m1 [expr {$xf + 12.9}] [expr {$yf - 0.22}] [expr {$xs + 0.13}] [expr {$yf + 0.22}]
-        rect m1 [expr {$xs - 0.13}] $yf [expr {$xs + 0.13}] [expr {[dict get $b vss] + 0.2}]
-        rect via1 [expr {$xs - 0.1}] [expr {[dict get $b vss] - 0.1}] [expr {$xs + 0.1}] [expr {[dict get $b vss] + 0.1}]
+        # flop on the same buses
+        if {$xf eq ""} {set xf [expr {$xend + 2.0}]}
+        if {$xend + 2.0 > $xf} {error "code_register: slice $k drivers reach the flop"}
+        set xfe [code_dff $xf $yt]
+        set xck [expr {$xfe + 1.0}]
+        set xckb [expr {$xfe + 1.8}]
+        pin c$k m2 [expr {$xf - 0.3}] [dict get [levels $yt $::FLOPBUS] d]
 
-        # buses, supplies and the output to its code line
-        bus_wire $b q  [expr {$x0 + 1.0}] [expr {$xq + 0.15}]
+        # buses, clock taps, supplies and the output to its code line
+        set fb [levels $yt $::FLOPBUS]
+        bus_wire $fb ck  [expr {$xf - 0.5}] [expr {$xck + 0.2}]
+        bus_wire $fb ckb [expr {$xf - 0.5}] [expr {$xckb + 0.2}]
+        via2 $xck [dict get $fb ck]
+        via2 $xckb [dict get $fb ckb]
+        if {$k == 0} {set ck [list [dict get $fb ck] [dict get $fb ckb]]}
+        bus_wire $b q  [expr {$x0 + 1.0}] $xfe
         bus_wire $b d1 [expr {$x0 + 1.0}] $xend
         bus_wire $b d2 [expr {$x0 + 1.0}] $xend
         bus_wire $b g  [expr {$x0 - 1.2}] $xend
-        bus_wire $b vss [expr {$x0 - 3.0}] [expr {$xs + 0.2}]
-        bus_wire $b vdd [expr {$x0 - 3.0}] [expr {$xv + 0.2}]
+        bus_wire $b vss [expr {$x0 - 3.0}] $xfe
+        bus_wire $b vdd [expr {$x0 - 3.0}] $xfe
         via2 [expr {$x0 - 2.6}] [dict get $b vss]
         via2 [expr {$x0 - 1.8}] [dict get $b vdd]
         set yg [dict get $b g]
@@ -464,11 +535,25 @@ proc code_register {top x0 y0 sizes pads} {
         via3 [gline $k] $yg
     }
 
-    # clock and supply lines
-    set ytop [expr {$y0 + 8 * $::SLICE + 9.8}]
-    rect m3 [expr {[lindex $ck 0] - 0.2}] [expr {[lindex $ck 1] - 0.2}] [expr {[lindex $ck 0] + 0.2}] [expr {[lindex $ck end] + 0.2}]
-    pin ck4 m3 [lindex $ck 0] [expr {[lindex $ck 1] + 1.0}]
+    # clock buffer above the last slice, its lines down the right side
+    set yt [expr {$y0 + 9 * $slice + 4.8 + 1.0}]
+    lassign [clock_buffer $xf $yt] xce cb
+    bus_wire $cb ck  [expr {$xf - 0.5}] [expr {$xck + 0.2}]
+    bus_wire $cb ckb [expr {$xf - 0.5}] [expr {$xckb + 0.2}]
+    via2 $xck [dict get $cb ck]
+    via2 $xckb [dict get $cb ckb]
+    if {$xce > $xck - 0.6} {error "code_register: the clock buffer reaches the clock lines"}
+    rect m3 [expr {$xck - 0.2}] [expr {[lindex $ck 0] - 0.2}] [expr {$xck + 0.2}] [expr {[dict get $cb ck] + 0.2}]
+    rect m3 [expr {$xckb - 0.2}] [expr {[lindex $ck 1] - 0.2}] [expr {$xckb + 0.2}] [expr {[dict get $cb ckb] + 0.2}]
+    bus_wire $cb vss [expr {$x0 - 3.0}] $xce
+    bus_wire $cb vdd [expr {$x0 - 3.0}] $xce
+    via2 [expr {$x0 - 2.6}] [dict get $cb vss]
+    via2 [expr {$x0 - 1.8}] [dict get $cb vdd]
+    pin ck4 m2 [expr {$xf - 0.3}] [dict get $cb ck4]
+
+    # supply rails
+    set ytop [expr {[dict get $cb vdd] + 0.2}]
     rect m3 [expr {$x0 - 2.8}] $y0 [expr {$x0 - 2.4}] $ytop
     rect m3 [expr {$x0 - 2.0}] $y0 [expr {$x0 - 1.6}] $ytop
-    return [list [expr {$x0 - 2.6}] [expr {$x0 - 1.8}]]
+    return [list [expr {$x0 - 2.6}] [expr {$x0 - 1.8}] $ytop]
 }
