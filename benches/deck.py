@@ -12,6 +12,7 @@ sys.path.insert(0, os.path.join(os.getcwd(), "model"))
 import slots  # noqa: E402
 
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
+STEPPING = re.compile(r"^Warning: (dynamic gmin|true gmin|source) stepping failed$", re.I)
 
 
 def main():
@@ -42,7 +43,10 @@ def main():
     out = r.stdout + r.stderr
     with open(os.path.join(run, name + ".log"), "w") as f:
         f.write(out + f"\nwall time {time.time() - start:.1f} s\n")
-    bad = [l for l in out.splitlines() if l.lower().startswith("error") or "failed" in l.lower()]
+    # A failed stepping method is no failure where a later one settled the operating point.
+    settled = "stepping completed" in out or "Transient op finished successfully" in out
+    bad = [l for l in out.splitlines()
+           if (l.lower().startswith("error") or "failed" in l.lower()) and not (settled and STEPPING.match(l))]
     if r.returncode != 0 or bad:
         raise SystemExit(f"{name}: ngspice failed (exit {r.returncode}): {bad[:3]}")
 

@@ -80,7 +80,7 @@ set ::H     53.0                      ;# cell height
 set ::XIO   55.0                      ;# in and out risers
 set ::XS    64.0                      ;# first tail device
 set ::LEFT  {vss 1.0 vddo 2.0 vbp 3.0 vddi 4.0}
-set ::TAILNETS {in a b p t out yB vss yA vdd}  ;# tail buses, upwards
+set ::TAILNETS {in vss a vdd b t p yB out yA}  ;# tail buses, upwards
 
 # branch of each row in a stage, and units in the row
 set ::ROWS {{8 48} {8 48} {8 48} {8 48} {7 48} {7 48} {6 48} {5 32} {4 16} {3 8} {2 4} {1 2} {0 1}}
@@ -194,6 +194,7 @@ proc band_device {x yt buses type w l nf nets gate {gates top}} {
         set yb [dict get $buses $net]
         rect m1 [expr {$xs - 0.13}] [expr {$strip - 0.05}] [expr {$xs + 0.13}] [expr {$yb + 0.2}]
         rect via1 [expr {$xs - 0.1}] [expr {$yb - 0.1}] [expr {$xs + 0.1}] [expr {$yb + 0.1}]
+        span $net $xs
         incr i
     }
     set gt [expr {$oy - $gbd}]
@@ -205,6 +206,7 @@ proc band_device {x yt buses type w l nf nets gate {gates top}} {
     set yg [dict get $buses $gate]
     rect m3 [expr {$xg - 0.2}] [expr {$yc - 0.2}] [expr {$xg + 0.2}] [expr {$yg + 0.2}]
     via2 $xg $yg
+    span $gate $xg
     return [expr {$x + 2 * $half + 0.3}]
 }
 
@@ -222,6 +224,7 @@ proc band_long {x yt buses type w l nets gate} {
         set yb [dict get $buses $net]
         rect m1 [expr {$xs - 0.13}] [expr {$strip - 0.05}] [expr {$xs + 0.13}] [expr {$yb + 0.2}]
         rect via1 [expr {$xs - 0.1}] [expr {$yb - 0.1}] [expr {$xs + 0.1}] [expr {$yb + 0.1}]
+        span $net $xs
         incr i
     }
     set yb [expr {$strip - $w / 2.0}]
@@ -233,6 +236,7 @@ proc band_long {x yt buses type w l nets gate} {
     set yg [dict get $buses $gate]
     rect m3 [expr {$xg - 0.2}] [expr {$yc - 0.2}] [expr {$xg + 0.2}] [expr {$yg + 0.2}]
     via2 $xg $yg
+    span $gate $xg
     return [expr {$x + $ps + 0.3}]
 }
 
@@ -292,18 +296,33 @@ proc buses {yt nets} {
     return $b
 }
 
+# x extent of each net's contacts on its bus, kept while a band is drawn
+set ::SPAN {}
+proc span {net x} {
+    if {[dict exists $::SPAN $net]} {
+        lassign [dict get $::SPAN $net] lo hi
+        dict set ::SPAN $net [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
+    } else {
+        dict set ::SPAN $net [list $x $x]
+    }
+}
+proc span_lo {net} {return [expr {[lindex [dict get $::SPAN $net] 0] - 0.2}]}
+proc span_hi {net} {return [expr {[lindex [dict get $::SPAN $net] 1] + 0.2}]}
+
 proc bus_wire {buses net x1 x2} {
     set y [dict get $buses $net]
-    rect m2 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+    rect m2 $x1 [expr {$y - 0.1}] $x2 [expr {$y + 0.1}]
 }
 
 # ---- tail: MP1, MN1, MPC, MC of both stages, restoring pair, dummies ----
 proc tail {} {
-    # yA and yB sit apart, with vss between them, and their devices end the band next to the trunk
+    # Switching buses alternate with quiet ones, because two neighbours that switch the other way double
+    # their coupling. The yA and yB devices end the band next to the trunk.
     set b [buses $::YT $::TAILNETS]
     set ::TB $b
 
     # The tail well reaches the cell foot, where it merges with the rows' well of the cell below.
+    set ::SPAN {}
     set xend [band $::XS $::YT $b {
         {sg13_lv_pmos 2.8   2    1 {vdd vdd}             a}
         {sg13_lv_pmos 2.8   2    1 {vdd vdd}             b}
@@ -324,13 +343,13 @@ proc tail {} {
     } 0 np]
     if {$xend > [yline A] - 0.8} {error "tail: the band reaches the trunk"}
 
-    # buses
-    bus_wire $b in  [expr {$::XIO - 0.3}] $xend
+    # buses: the switching nets only as far as their contacts
+    bus_wire $b in  [expr {$::XIO - 0.3}] [span_hi in]
     bus_wire $b vss [expr {[left vss] - 0.2}] [expr {[yline B] + 0.2}]
-    foreach n {a b p t} {bus_wire $b $n $::XS $xend}
-    bus_wire $b out [expr {$::XIO - 0.3}] $xend
-    bus_wire $b yB  [expr {$xend - 14.0}] [expr {[yline B] + 0.2}]
-    bus_wire $b yA  [expr {$xend - 14.0}] [expr {[yline A] + 0.2}]
+    foreach n {a b p t} {bus_wire $b $n [span_lo $n] [span_hi $n]}
+    bus_wire $b out [expr {$::XIO - 0.3}] [span_hi out]
+    bus_wire $b yB  [span_lo yB] [expr {[yline B] + 0.2}]
+    bus_wire $b yA  [span_lo yA] [expr {[yline A] + 0.2}]
     bus_wire $b vdd [expr {[left vddo] - 0.2}] $xend
     via2 [left vss] [dict get $b vss]
     via2 [left vddo] [dict get $b vdd]
