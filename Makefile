@@ -120,11 +120,13 @@ logic-bench:
 smoke:
 	$(MAKE) -C rtl all
 
-signoff: netlists logic
+# The drawn blocks' configurations run two decks at a time.
+signoff: netlists logic layout
 	status=0
 	for c in signoff/*.toml; do
 	  case $$c in *.limits.toml) continue;; esac
-	  signoff run $$c || status=1
+	  case $$c in signoff/master.toml|signoff/slave.toml) jobs="-j 2";; *) jobs="";; esac
+	  signoff run $$c $$jobs || status=1
 	done
 	exit $$status
 
