@@ -25,6 +25,7 @@ for {set k 0} {$k < 4} {incr k} {
     getcell tuned child 0 0
 }
 set top [expr {4 * $H}]
+for {set k 1} {$k < 4} {incr k} {probe n$k m3 $::XIO [expr {$k * $H - 1.0}]}
 
 # trunks carried below C1 to the entry pair and bias, and above C4 to the load
 foreach {net x} $::LEFT {

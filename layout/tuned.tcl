@@ -34,6 +34,12 @@ proc pin {name layer x y} {
     port make
 }
 
+# An inner net named where a bench probes it, so that the name holds in an extraction that does not match.
+proc probe {name layer x y} {
+    box values [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    label $name c $layer
+}
+
 # ---- devices ----
 # A device is drawn once for each size and placed with getcell. Strip i of n fingers lies at
 # x = (i - nf/2) * pitch from the device origin.
