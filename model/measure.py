@@ -291,3 +291,35 @@ def quarter_shift(slave, cells):
     if s.size == 0 or any(x.size == 0 for x in c):
         raise MeasureError("quarter_shift: a cell has no delays")
     return float(np.mean(s) - sum(float(np.mean(x)) for x in c) / 4)
+
+
+def next_code(delays, target, low=48, high=399):
+    """Search for the code nearest target on a delay that falls as the code rises ({n: delay} so far).
+
+    Returns (lock, None) once two adjacent codes bracket target (or a clamp code lies on the far side),
+    else (None, next code to run), a code strictly between the nearest slow and fast codes measured."""
+    if not delays:
+        raise MeasureError("next_code: no codes")
+    for n, d in delays.items():
+        if not math.isfinite(d) or d <= 0:
+            raise MeasureError(f"next_code: delay at {n} is not a finite positive time")
+    slow = [n for n, d in delays.items() if d > target]
+    fast = [n for n, d in delays.items() if d <= target]
+    a = max(slow) if slow else None
+    b = min(fast) if fast else None
+    if a is not None and b is not None and a > b:
+        raise MeasureError(f"next_code: the delay does not fall as the code rises (N={b} fast, N={a} slow)")
+    if a == high:
+        return high, None
+    if b == low:
+        return low, None
+    if a is not None and b is not None and b == a + 1:
+        return nearest_code({a: delays[a], b: delays[b]}, target), None
+    if len(delays) >= 2:
+        g = lock_guess(delays, target, low, high)
+    else:
+        (n, d), = delays.items()
+        g = round(n * d / target)
+    lo = low if a is None else a + 1
+    hi = high if b is None else b - 1
+    return None, int(min(max(g, lo), hi))

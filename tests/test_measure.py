@@ -293,6 +293,54 @@ class Clocked(unittest.TestCase):
             m.quarter_shift([600e-12], cells[:3])
 
 
+class LockSearch(unittest.TestCase):
+    def line(self, n):
+        return 4 * (30e-12 + 75e-9 / n)
+
+    def search(self, start, line=None):
+        line = line or self.line
+        delays, n = {}, start
+        for _ in range(8):
+            delays[n] = line(n)
+            lock, n = m.next_code(delays, T)
+            if lock is not None:
+                return lock, sorted(delays)
+        self.fail("no lock code in 8 runs")
+
+    def test_known_lock_from_either_side(self):
+        exact = {n: self.line(n) for n in range(48, 400)}
+        want = m.nearest_code(exact, T)
+        for start in (80, want - 1, want, want + 1, 390):
+            lock, runs = self.search(start)
+            self.assertEqual(lock, want)
+            self.assertLessEqual(len(runs), 4)
+        self.assertEqual(len(self.search(want)[1]), 2)
+
+    def test_bracket_picks_the_nearer(self):
+        self.assertEqual(m.next_code({150: T + 1e-12, 151: T - 3e-12}, T), (150, None))
+        self.assertEqual(m.next_code({151: T - 3e-12, 150: T + 4e-12}, T), (151, None))
+
+    def test_next_code_lies_inside_the_bracket(self):
+        lock, n = m.next_code({150: T + 20e-12, 160: T - 20e-12}, T)
+        self.assertIsNone(lock)
+        self.assertTrue(150 < n < 160)
+        lock, n = m.next_code({150: T + 20e-12}, T)
+        self.assertIsNone(lock)
+        self.assertEqual(n, round(150 * (T + 20e-12) / T))
+
+    def test_clamps(self):
+        self.assertEqual(m.next_code({399: T + 1e-12}, T), (399, None))
+        self.assertEqual(m.next_code({48: T - 1e-12}, T), (48, None))
+
+    def test_rising_delay_fails(self):
+        with self.assertRaises(m.MeasureError):
+            m.next_code({150: T - 10e-12, 160: T + 10e-12}, T)
+        with self.assertRaises(m.MeasureError):
+            m.next_code({}, T)
+        with self.assertRaises(m.MeasureError):
+            m.next_code({150: float("nan")}, T)
+
+
 class Duty(unittest.TestCase):
     def test_known_duty_and_swap(self):
         t, v = ramp_clock([1e-9 + k * T for k in range(8)], [1e-9 + k * T + 0.46 * T for k in range(8)], 22e-9)
