@@ -42,8 +42,10 @@ BANDS = range(1, 8)
 
 JOBS = int(os.environ.get("BENCH_JOBS", "3"))
 CODE_NETS = [f"c{k}" for k in range(9)]
+MASTER = ("xrxc", "xm", "xpd")     # the top's clock path
 FIRST, RANGE, SWEEP = 0, 1, 2   # deck priorities
 RUNNING = set()
+BENCHES = []
 
 
 # ----------------------------------------------------------------------------------------------------
@@ -98,6 +100,7 @@ class Bench:
         self.slots = Slots(JOBS)
         self.machine_priority = slots.LINE if name == "line" else slots.STROBE
         self.tasks = ThreadPoolExecutor(64)
+        BENCHES.append(self)
 
     def log(self, msg):
         with self.lock, open(self.logfile, "a") as f:
@@ -200,16 +203,13 @@ def subckt(text, name):
     return ports, mt.group(2).splitlines()
 
 
-def instance(name, ports, block, nets):
-    """An instance line of BLOCK with its ports joined by name (nets maps the ones that differ)."""
-    return f"{name} " + " ".join(nets.get(p, p) for p in ports) + f" {block}\n"
-
-
-def fixture(text):
+def fixture(text, taps=False):
     """The master cut to E, C1 and L, with the switch gates g0..g8 as ports in place of the code register.
 
     C2..C4 and whatever hangs on n2..n4 go and L moves to n1, so C1 is loaded by a cell input like every
-    master cell. The register and its drivers go (every line fed, through any chain, by ck4 or c0..c8)."""
+    master cell. The register and its drivers go (every line fed, through any chain, by ck4 or c0..c8).
+    With taps, L stays on n4 with its wires and the tap4 link, and n4 becomes a port for the bench's own
+    driver of tap4."""
     ports, body = subckt(text, "master")
     cells = {}
     for k, line in enumerate(body):
@@ -230,11 +230,12 @@ def fixture(text):
         tok = [t for t in line.split()[1:] if "=" not in t]
         return set(tok[:-1] if line.lstrip()[0] in "xX" else tok[:2])
 
+    cut = {"n2", "n3"} if taps else {"n2", "n3", "n4"}
     keep = {k for k in range(len(body)) if body[k].strip() and not body[k].lstrip().startswith("*")}
     keep -= {cells[2], cells[3], cells[4]}
-    keep = {k for k in keep if k == cells[5] or not nets(body[k]) & {"n2", "n3", "n4"}}
+    keep = {k for k in keep if k == cells[5] or not nets(body[k]) & cut}
     fed = {"ck4"} | set(CODE_NETS)
-    stop = set(gates) | {"vdd", "vss", "vbp", "n0", "n1", "n5", "in"}
+    stop = set(gates) | {"vdd", "vss", "vbp", "n0", "n1", "n4", "n5", "in"}
     grown = True
     while grown:
         grown = False
@@ -248,12 +249,47 @@ def fixture(text):
     out = []
     for k in sorted(keep):
         tok = body[k].split()
-        if k == cells[5]:
+        if k == cells[5] and not taps:
             tok[1] = "n1"
         out.append(" ".join(tok))
-    fports = [p for p in ports if p not in fed and p != "tap4"] + gates
-    return fports, gates, (".subckt line_fixture " + " ".join(fports) + "\n" + "\n".join(out) +
-                           "\n.ends line_fixture\n")
+    name = "tap_fixture" if taps else "line_fixture"
+    fports = [p for p in ports if p not in fed and (taps or p != "tap4")] + gates + (["n4"] if taps else [])
+    return fports, gates, (f".subckt {name} " + " ".join(fports) + "\n" + "\n".join(out) +
+                           f"\n.ends {name}\n")
+
+
+def top_part(keep, swap=None, cells=""):
+    """Instances of the analog top (netlist/top.sp) flattened into a deck, supplies joined to vdd and 0,
+    with the top's wire loads on their nets. swap = {instance: (name, block, ports)} puts another block
+    in an instance's place, its ports joined by name to the nets of the instance's own block (found in
+    cells). Returns the lines and the nets they use."""
+    swap = swap or {}
+    text = read_spice(os.path.join(ROOT, "netlist", "top.sp"))
+    ports, body = subckt(text, "strobe_analog")
+    rename = {p: ("0" if p == "vss" else "vdd") for p in ports if p.startswith("v")}
+    lines = [ln.split() for ln in body if ln.strip() and not ln.lstrip().startswith("*")]
+    out, nets, found = [], set(), set()
+    for tok in lines:
+        name = tok[0].lower()
+        if name not in keep:
+            continue
+        found.add(name)
+        plain = [t for t in tok[1:] if "=" not in t]
+        if name in swap:
+            new, block, block_ports = swap[name]
+            own, _ = subckt(cells, plain[-1])
+            by_port = dict(zip(own, plain[:-1]))
+            tok = [new] + [by_port.get(p, p) for p in block_ports] + [block]
+            plain = tok[1:]
+        nets.update(plain[:-1])
+        out.append(tok)
+    if found != set(keep):
+        raise SystemExit(f"the analog top has no instance {sorted(set(keep) - found)}")
+    for tok in lines:
+        if tok[0].lower().startswith("cw_") and tok[1] in nets:
+            out.append(tok)
+    return "\n".join(" ".join(rename.get(t, t) for t in tok) for tok in out) + "\n", \
+        {rename.get(n, n) for n in nets}
 
 
 # ----------------------------------------------------------------------------------------------------
@@ -310,8 +346,6 @@ def clocked_code(bench, tag, period, n, temp, lost_ok, priority):
     vdd = bench.vdd
     settle, measured, tail = CYCLES[period]
     cycles = settle + measured + tail + (n == 48)
-    ports, _ = subckt(bench.text, "master")
-    pd_ports, _ = subckt(bench.text, "pd")
     t = 1.0e-9
     clock = []
     for j in range(cycles):
@@ -320,10 +354,7 @@ def clocked_code(bench, tag, period, n, temp, lost_ok, priority):
     nodes = [f"xm.n{k}" for k in range(5)]
     deck = bench.head(f"line bench: clocked master, {tag}", temp) + ramp_source("clk", "clk_in", clock, vdd) + \
         code_stimulus([(0.5e-9, n)], vdd) + f"""
-xrx clk_in clk_r vdd 0 rx
-{instance("xm", ports, "master", {"in": "clk_r", "vss": "0"}).strip()}
-{instance("xpd", pd_ports, "pd", {"ref": "tap0", "dat": "tap4", "ck": "clk_r", "vss": "0"}).strip()}
-.control
+{top_part(MASTER)[0]}.control
 set num_threads=1
 save {' '.join(f'v({x})' for x in nodes)}
 tran {TSTEP_MAX:.3e} {t_stop:.6e} 0 {TSTEP_MAX:.3e}
@@ -370,9 +401,7 @@ def fixture_deck(bench, tag, title, text, clock, codes_at, gates, ports, t_end, 
     """E, one cell and its load cut from the master, clocked, with the code on the switch gates."""
     return bench.head(title, extra=text) + \
         ramp_source("clk", "clk_in", clock, vdd) + gate_stimulus(codes_at, vdd, gates) + f"""
-xrx clk_in clk_r vdd 0 rx
-{instance("xf", ports, "line_fixture", {"in": "clk_r", "vss": "0"}).strip()}
-.control
+{top_part(("xrxc", "xm"), {"xm": ("xf", "line_fixture", ports)}, bench.text)[0]}.control
 set num_threads=1
 save v(xf.n0) v(xf.n1)
 tran {TSTEP_MAX:.3e} {t_end:.6e} 0 {TSTEP_MAX:.3e}
@@ -416,15 +445,10 @@ def four_cell(res):
 def quiet_edge(bench, tag, n, wait, temp=None):
     """Four-cell delay of one rising edge through the quiet master (line at rest before it)."""
     vdd = bench.vdd
-    ports, _ = subckt(bench.text, "master")
-    pd_ports, _ = subckt(bench.text, "pd")
     t_edge = 1.5e-9
     deck = bench.head(f"line bench: one edge through the quiet master, {tag}", temp) + \
         ramp_source("clk", "clk_in", [(t_edge, 1)], vdd) + code_stimulus([(0.5e-9, n)], vdd) + f"""
-xrx clk_in clk_r vdd 0 rx
-{instance("xm", ports, "master", {"in": "clk_r", "vss": "0"}).strip()}
-{instance("xpd", pd_ports, "pd", {"ref": "tap0", "dat": "tap4", "ck": "clk_r", "vss": "0"}).strip()}
-.control
+{top_part(MASTER)[0]}.control
 set num_threads=1
 save v(xm.n0) v(xm.n4)
 tran {TSTEP_MAX:.3e} {t_edge + wait:.6e} 0 {TSTEP_MAX:.3e}
@@ -588,7 +612,8 @@ def slowest(bench, tag, est, temp=None):
 
 def main():
     bench = Bench("line")
-    bench.log(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, vdd {bench.vdd}, temp {bench.temp}")
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    bench.log(f"corner {corner}, vdd {bench.vdd}, temp {bench.temp}")
     go = bench.tasks.submit
 
     # probe, then the lock codes first, the range and the sweep behind them
@@ -599,22 +624,23 @@ def main():
     job400 = go(lambda: find_lock(bench, "lock400", T400, lock_guess(bench, "guess400", T400, est), (399, 368)))
     job200 = go(lambda: find_lock(bench, "lock200", T200, lock_guess(bench, "guess200", T200, est)))
     job48 = go(slowest, bench, "range200_48", est)
-    job368 = go(clocked, bench, "range200", T200, [368], None, (), RANGE)
-    cold = go(clocked, bench, "cold", T400, [368], -40, (), RANGE)
-    hot = go(slowest, bench, "hot", est, 125)
+    # The cold and hot decks run only at the corner whose row reads them.
+    cold = go(clocked, bench, "cold", T400, [368], -40, (), RANGE) if corner == "slow" else None
+    hot = go(slowest, bench, "hot", est, 125) if corner == "fast" else None
     sweeps = [go(stepped, bench, f"sweep{k}", codes, holds) for k, (codes, holds) in enumerate(sweep_plan(est))]
 
     # range
     fig = {}
     r400, n400, near400 = job400.result()
     _, n200, near200 = job200.result()
-    d48, d368 = job48.result(), four_cell(job368.result()[368])
+    d48 = job48.result()
     fig["fastest_ns"] = four_cell(r400[399]) * 1e9
     fig["search_start_ns"] = four_cell(r400[368]) * 1e9
     fig["slowest_ns"] = d48 * 1e9
-    fig["search_start_cold_ns"] = four_cell(cold.result()[368]) * 1e9
-    fig["slowest_hot_ns"] = hot.result() * 1e9
-    fig["dn_ratio_200"] = d48 * 48 / (d368 * 368)
+    if cold:
+        fig["search_start_cold_ns"] = four_cell(cold.result()[368]) * 1e9
+    if hot:
+        fig["slowest_hot_ns"] = hot.result() * 1e9
     fig["dn_ratio_400"] = d48 * 48 / (four_cell(r400[368]) * 368)
 
     # fine steps and rise against fall at the lock codes
@@ -655,6 +681,19 @@ def main():
     return 0
 
 
+def dn_ratio():
+    """D(48) * 48 over D(368) * 368, both clocked at 200 MHz (make dn-ratio)."""
+    bench = Bench("dn_ratio")
+    bench.log(f"corner {os.environ.get('SIGNOFF_CORNER', '')}, vdd {bench.vdd}, temp {bench.temp}")
+    probe = stepped(bench, "probe", list(PROBE_HOLD), [(h, h) for h in PROBE_HOLD.values()], FIRST)
+    est = estimate(probe)
+    job48 = bench.tasks.submit(slowest, bench, "range200_48", est)
+    d368 = four_cell(clocked(bench, "range200", T200, [368], None, (), RANGE)[368])
+    d48 = job48.result()
+    bench.finish({"slowest_ns": d48 * 1e9, "d368_200_ns": d368 * 1e9, "dn_ratio_200": d48 * 48 / (d368 * 368)})
+    return 0
+
+
 def run(main, name):
     """Exit non-zero on the first failure, stopping the decks still running rather than waiting for them."""
     try:
@@ -665,9 +704,16 @@ def run(main, name):
         print(f"{name}: {e}", file=sys.stderr, flush=True)
         for proc in list(RUNNING):
             proc.kill()
+        for bench in BENCHES:
+            bench.log(f"failed: {e}; wall time {time.time() - bench.t_start:.1f} s")
         os._exit(1)
     sys.exit(code)
 
 
 if __name__ == "__main__":
-    run(main, "line")
+    if sys.argv[1:] == ["--dn-ratio"]:
+        run(dn_ratio, "line")
+    elif sys.argv[1:]:
+        raise SystemExit("usage: line.py [--dn-ratio]")
+    else:
+        run(main, "line")
