@@ -2,6 +2,7 @@
 # ----------------------------------------------------------------------------------------------------
 # duty.py  Strobe path bench: duty cycle and strobe against data
 # ----------------------------------------------------------------------------------------------------
+import json
 import os
 import sys
 
@@ -13,46 +14,24 @@ from line import m  # noqa: E402
 
 T = L.T400
 DQS_OFFSET = T / 4      # the strobe source's phase against the clock; the slave does not use it
-CYCLES = 10             # after the code is loaded
-WINDOW = 6              # last cycles measured
-BLOCKS = ("rx", "master", "slave", "pd", "div4", "obuf", "dqe")
+CYCLES = 6              # after the code is loaded
+WINDOW = 3              # last cycles measured
+DECKS = 4               # strobe decks for the lock code at most
 
 
-def top_body(bench, dq):
+def top_body(dq):
     """The analog top flattened into the deck: supplies joined, the divider out (ck4 comes from the
     bench), and of the data paths only dq_out0 with its capture-flop load (none where dq is False)."""
-    path = os.path.join(L.ROOT, "netlist", "top.sp")
-    ports, body = L.subckt(L.read_spice(path), "strobe_analog")
-    rename = {p: ("0" if p == "vss" else "vdd") for p in ports if p.startswith("v")}
-    out, names = [], {}
-    for line in body:
-        tok = line.split()
-        if not tok or tok[0].startswith("*"):
-            continue
-        block = tok[-1] if tok[0][0] in "xX" else None
-        nets = [t for t in tok[1:] if "=" not in t]
-        nets = nets[:-1] if tok[0][0] in "xX" else nets[:2]
-        if block == "div4":
-            continue
-        if block == "dqe" and (not dq or "dq_out0" not in nets):
-            continue
-        if block not in BLOCKS and any(n.startswith("dq_") and (not dq or n not in ("dq_out0", "dq_in"))
-                                       for n in nets):
-            continue
-        if block in BLOCKS:
-            names[block] = names.get(block, tok[0])
-        out.append(" ".join(rename.get(t, t) for t in tok))
-    for block in ("master", "slave", "obuf"):
-        if block not in names:
-            raise SystemExit(f"the top has no {block} instance")
-    return "\n".join(out) + "\n", names
+    keep = ["xrxc", "xm", "xpd", "xrxs", "xs", "xob"] + (["xq0", "xfn0", "xfp0"] if dq else [])
+    body, _ = L.top_part(keep)
+    return body, {"master": "xm"}
 
 
 def strobe_run(bench, tag, n, dq=True):
     """Clock, strobe and data at 400 MHz through the top at code n. Returns the edges of the nets named
     below, rising and falling, over the record, and the end of the record."""
     vdd = bench.vdd
-    body, names = top_body(bench, dq)
+    body, names = top_body(dq)
     master = names["master"]
     t0 = 1.0e-9
     clock = []
@@ -98,22 +77,41 @@ def master_four_cell(edges, t_end):
     return float(sum(np.mean(path_delays(edges, f"n{k - 1}", f"n{k}", t_end, True)) for k in range(1, 5)))
 
 
+def start_code(bench):
+    """A first code from the corner's model table (the typical one where the corner has none)."""
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    path = os.path.join(L.ROOT, "model", "tables", f"{corner}.json")
+    if not os.path.isfile(path):
+        path = os.path.join(L.ROOT, "model", "tables", "tt.json")
+    try:
+        with open(path) as f:
+            points = {p["n"]: p["delay_ns"] * 1e-9 for p in json.load(f)["points"]}
+        n = m.lock_guess(points, T)
+    except (OSError, ValueError, KeyError, TypeError, m.MeasureError) as e:
+        raise SystemExit(f"duty: no start code from {path} ({e})")
+    bench.log(f"start code {n} from {os.path.relpath(path, L.ROOT)}")
+    return n
+
+
 def lock_code(bench):
-    """The 400 MHz lock code of the master at this corner: the clocked cell at fixed codes, then around
-    the cell's own guess, then the master at that guess and one code either side."""
-    first = L.clocked_fixture(bench, "guess_a", T, [120, 200, 300])
-    g = m.lock_guess({n: 4 * d for n, d in first.items()}, T)
-    near = L.clocked_fixture(bench, "guess_b", T, sorted({min(max(g + k, 48), 399) for k in (-3, 0, 3)}))
-    g = m.lock_guess({n: 4 * d for n, d in near.items()}, T)
-    _, lock, _ = L.find_lock(bench, "lock400", T, g, span=1)
-    return lock
+    """The 400 MHz lock code from the master inside the strobe decks: codes are run until two adjacent
+    ones bracket one period. Returns the code and its deck's edges and end."""
+    runs, delays = {}, {}
+    n = start_code(bench)
+    for _ in range(DECKS):
+        runs[n] = strobe_run(bench, f"duty_{n}", n)
+        delays[n] = master_four_cell(*runs[n])
+        bench.log(f"N={n}: master four-cell {delays[n] * 1e12:.1f} ps")
+        lock, n = m.next_code(delays, T)
+        if lock is not None:
+            return lock, runs[lock]
+    raise m.MeasureError(f"duty: no lock code bracketed in {DECKS} strobe decks ({sorted(delays)})")
 
 
 def main():
     bench = L.Bench("duty")
     bench.log(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, vdd {bench.vdd}, temp {bench.temp}")
-    n = lock_code(bench)
-    edges, t_end = strobe_run(bench, "duty", n)
+    n, (edges, t_end) = lock_code(bench)
     t0, t1 = window(t_end)
     fig = {}
     fig["duty_pct"] = m.duty_pct(edges[("dqs_out", True)], edges[("dqs_out", False)], t0, t1 + T)
