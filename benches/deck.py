@@ -8,10 +8,70 @@ import shutil
 import sys
 import time
 
-sys.path.insert(0, os.path.join(os.getcwd(), "model"))
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
 import slots  # noqa: E402
+import line as L  # noqa: E402
 
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
+TAP_PORTS = ["in", "tap0", "tap4", "n4", "vbp"] + [f"g{b}" for b in range(9)] + ["vdd", "vss"]
+
+
+def element_nets(lines):
+    """Every token of the deck's element lines (continuations joined) outside subcircuits and the
+    control block."""
+    joined = []
+    for line in lines:
+        s = line.strip().lower()
+        if s.startswith(".control"):
+            break
+        if s.startswith("+") and joined:
+            joined[-1] += " " + s[1:]
+        else:
+            joined.append(s)
+    nets, inside = set(), False
+    for s in joined:
+        if s.startswith(".subckt"):
+            inside = True
+        elif s.startswith(".ends"):
+            inside = False
+        elif s and not inside and s[0] not in "*.":
+            nets.update(t for t in s.split()[1:] if "=" not in t)
+    return nets
+
+
+def tap_fixture(cells):
+    """The master cut to its taps (E, C1 and L with their wires and the bias, line.fixture), ports in
+    TAP_PORTS order."""
+    ports, _, text = L.fixture(cells, taps=True)
+    if sorted(ports) != sorted(TAP_PORTS):
+        raise SystemExit(f"deck: the master's tap fixture has ports {ports}, expected {TAP_PORTS}")
+    head, rest = text.split("\n", 1)
+    return f".subckt tap_fixture {' '.join(TAP_PORTS)}\n{rest}"
+
+
+def top_wires(nets):
+    """The analog top's wire loads (cw_*) on the nets given."""
+    ports, body = L.subckt(L.read_spice(os.path.join(ROOT, "netlist", "top.sp")), "strobe_analog")
+    out = [ln.split() for ln in body if ln.strip().lower().startswith("cw_")]
+    return "".join(f"{tok[0]} {tok[1]} {'0' if tok[2] == 'vss' else tok[2]} {tok[3]}\n"
+                   for tok in out if tok[1] in nets)
+
+
+def compose(deck, header, netlist):
+    """Title line, corner, cells, the master's tap fixture where the deck uses it, the deck's body and
+    the top's wires on its nets."""
+    with open(deck) as f:
+        lines = f.read().splitlines(keepends=True)
+    nets = element_nets(lines[1:])
+    parts = ""
+    if "tap_fixture" in nets:
+        parts = "* master cut to its taps\n" + tap_fixture(L.read_spice(netlist))
+    wires = top_wires(nets)
+    end = next((k for k, ln in enumerate(lines) if ln.strip().lower().startswith(".control")), len(lines))
+    return (lines[0] + f'.include "{header}"\n.include "{netlist}"\n' + parts + "".join(lines[1:end]) +
+            ("* wires of the analog top\n" + wires if wires else "") + "".join(lines[end:]))
 
 
 def main():
@@ -29,13 +89,9 @@ def main():
         raise SystemExit(f"{name}: the kit's .spiceinit is missing ({kit})")
     shutil.copy(kit, os.path.join(run, ".spiceinit"))
 
-    # title line, corner, cells, then the deck's body
-    with open(deck) as f:
-        lines = f.readlines()
-    text = lines[0] + f'.include "{header}"\n.include "{netlist}"\n' + "".join(lines[1:])
     path = os.path.join(run, name + ".sp")
     with open(path, "w") as f:
-        f.write(text)
+        f.write(compose(deck, header, netlist))
 
     start = time.time()
     r = slots.run(["ngspice", "-b", path], slots.BLOCK, cwd=run, capture_output=True, text=True)

@@ -3,21 +3,6 @@ pd_chain
 * pd_chain.sp  Phase detector decisions through the word chain
 * ----------------------------------------------------------------------------------------------------
 .param per=2.5n duty=0.45
-* tap fixtures
-* The taps come from restoring pairs: tap0 from the entry pair on clk_r, tap4 from C4's pair on stage B's
-* ramp. Each tap also drives a cell input (stage A of C1, or L). The sizes are copies of xschem/pair.sch and
-* of stage A's MP1 and MN1 in xschem/stage.sch, and must follow them.
-.subckt tap_pair a y vdd vss
-xps t vss vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xp1 m a t vdd sg13_lv_pmos w=11.4u l=0.13u ng=5
-xn1 m a vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-xp2 y m vdd vdd sg13_lv_pmos w=2.6u l=0.13u
-xn2 y m vss vss sg13_lv_nmos w=1.3u l=0.13u
-.ends
-.subckt cell_input a vdd vss
-xn1 z a vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-xp1 z a vdd vdd sg13_lv_pmos w=5.3u l=0.13u ng=2
-.ends
 
 * supplies
 vdd  vdd 0 {vdd}
@@ -26,18 +11,26 @@ vhalf vh 0 {vdd/2}
 vper vp  0 {per*1e9}
 
 * clock, clk_r, ck4
+* cw_ck4load stands in for the clock pins of the code registers and the logic on ck4.
 vck sck 0 pulse(0 {vdd} 0.5n 150p 150p {duty*per-150p} {per})
 rck sck ckin 200
 xrxc ckin clk_r vdd 0 rx
-cw_clk_r clk_r 0 12f
 xdiv clk_r ck4 vdd 0 div4
-cw_ck4 ck4 0 18f
 cw_ck4load ck4 0 50f
 
-* tap0
-xe clk_r ref vdd 0 tap_pair
-xc1 ref vdd 0 cell_input
-cw_tap0 ref 0 5f
+* taps
+* The master's E, C1, L, bias and their wires (tap_fixture, cut from the master by deck.py); C1 at N = 182,
+* the typical 400 MHz lock code (switch gates active low). tap4 comes from a cell's restoring pair.
+xt clk_r tap0 tap4 n4 vbp g0 g1 g2 g3 g4 g5 g6 g7 g8 vdd 0 tap_fixture
+vg0 g0 0 {vdd}
+vg1 g1 0 0
+vg2 g2 0 0
+vg3 g3 0 {vdd}
+vg4 g4 0 {vdd}
+vg5 g5 0 0
+vg6 g6 0 0
+vg7 g7 0 0
+vg8 g8 0 {vdd}
 
 * tap4: a 40-bit pattern of levels, one a period (1 = high = early)
 vdat sd 0 pwl(0 {1*vdd} {1*per} {1*vdd} {1*per+150p} {0*vdd} {2*per} {0*vdd} {2*per+150p} {1*vdd}
@@ -60,17 +53,17 @@ vdat sd 0 pwl(0 {1*vdd} {1*per} {1*vdd} {1*per+150p} {0*vdd} {2*per} {0*vdd} {2*
 + {35*per} {1*vdd} {35*per+150p} {0*vdd} {36*per} {0*vdd} {36*per+150p} {0*vdd}
 + {37*per} {0*vdd} {37*per+150p} {0*vdd} {38*per} {0*vdd} {38*per+150p} {0*vdd}
 + {39*per} {0*vdd} {39*per+150p} {1*vdd})
-xe4 sd dat vdd 0 tap_pair
-xl4 dat vdd 0 cell_input
-cw_tap4 dat 0 5f
+xc4 sd p4 n4 vdd 0 pair
 
 * detector
-xpd ref dat clk_r ck4 w0 w1 w2 w3 vpd 0 pd
+xpd tap0 tap4 clk_r ck4 w0 w1 w2 w3 vpd 0 pd
 cw_w0 w0 0 2f
 cw_w1 w1 0 2f
 cw_w2 w2 0 2f
 cw_w3 w3 0 2f
 
+* Without the nodeset, gmin stepping leaves vbp tens of mV off and it drifts through the run.
+.nodeset v(vbp)={vdd-0.6}
 .option method=trap
 .control
 set num_threads=1

@@ -4,22 +4,6 @@ pd_check
 * ----------------------------------------------------------------------------------------------------
 .param per=2.5n duty=0.45 skew=0 pre=0 ramp=300p tb=1n
 
-* tap fixtures
-* The taps come from restoring pairs: tap0 from the entry pair on clk_r, tap4 from C4's pair on stage B's
-* ramp. Each tap also drives a cell input (stage A of C1, or L). The sizes are copies of xschem/pair.sch and
-* of stage A's MP1 and MN1 in xschem/stage.sch, and must follow them.
-.subckt tap_pair a y vdd vss
-xps t vss vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xp1 m a t vdd sg13_lv_pmos w=11.4u l=0.13u ng=5
-xn1 m a vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-xp2 y m vdd vdd sg13_lv_pmos w=2.6u l=0.13u
-xn2 y m vss vss sg13_lv_nmos w=1.3u l=0.13u
-.ends
-.subckt cell_input a vdd vss
-xn1 z a vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-xp1 z a vdd vdd sg13_lv_pmos w=5.3u l=0.13u ng=2
-.ends
-
 * supplies
 vdd  vdd 0 {vdd}
 vpd  vpd 0 {vdd}
@@ -33,32 +17,38 @@ vtb  vtb 0 {tb*1e9}
 vck sck 0 pulse(0 {vdd} {tb} 150p 150p {duty*per-150p} {per})
 rck sck ckin 200
 xrxc ckin clk_r vdd 0 rx
-cw_clk_r clk_r 0 12f
 vck4 ck4 0 0
 
-* tap0
-xe clk_r ref vdd 0 tap_pair
-xc1 ref vdd 0 cell_input
-cw_tap0 ref 0 5f
-
-* tap4
-* Stage B's ramp into C4's pair: three rising ramps one period apart, skew after clk_in's; pre moves the
-* first one alone, so the first firing can decide against the second.
+* taps
+* The master's E, C1, L, bias and their wires (tap_fixture, cut from the master by deck.py); C1 at N = 182,
+* the typical 400 MHz lock code (switch gates active low). tap4 comes from a cell's restoring pair on a
+* ramp standing in for stage B's, skew after clk_in's; pre moves the first ramp alone, so the first firing
+* can decide against the second.
+xt clk_r tap0 tap4 n4 vbp g0 g1 g2 g3 g4 g5 g6 g7 g8 vdd 0 tap_fixture
+vg0 g0 0 {vdd}
+vg1 g1 0 0
+vg2 g2 0 0
+vg3 g3 0 {vdd}
+vg4 g4 0 {vdd}
+vg5 g5 0 0
+vg6 g6 0 0
+vg7 g7 0 0
+vg8 g8 0 {vdd}
 vdat sd 0 pwl(0 0
 + {tb+skew+pre} 0 {tb+skew+pre+ramp} {vdd} {tb+skew+pre+per/2} {vdd} {tb+skew+pre+per/2+ramp} 0
 + {tb+skew+per} 0 {tb+skew+per+ramp} {vdd} {tb+skew+1.5*per} {vdd} {tb+skew+1.5*per+ramp} 0
 + {tb+skew+2*per} 0 {tb+skew+2*per+ramp} {vdd} {tb+skew+2.5*per} {vdd} {tb+skew+2.5*per+ramp} 0)
-xe4 sd dat vdd 0 tap_pair
-xl4 dat vdd 0 cell_input
-cw_tap4 dat 0 5f
+xc4 sd p4 n4 vdd 0 pair
 
 * detector
-xpd ref dat clk_r ck4 w0 w1 w2 w3 vpd 0 pd
+xpd tap0 tap4 clk_r ck4 w0 w1 w2 w3 vpd 0 pd
 cw_w0 w0 0 2f
 cw_w1 w1 0 2f
 cw_w2 w2 0 2f
 cw_w3 w3 0 2f
 
+* Without the nodeset, gmin stepping leaves vbp tens of mV off and it drifts through the run.
+.nodeset v(vbp)={vdd-0.6}
 .option method=trap reltol=1e-4
 .control
 set num_threads=1
@@ -90,7 +80,7 @@ while k lt 15
   reset
   tran 5p $&const.tstop2
   let t0=const.tbv+0.5*const.perv
-  meas tran tr when v(ref)=$&const.vhh rise=1 from=$&t0
+  meas tran tr when v(tap0)=$&const.vhh rise=1 from=$&t0
   let tq=tr+0.97*const.dut*const.perv
   meas tran ve find v(xpd.en) at=$&tq
   meas tran vl find v(xpd.ln) at=$&tq
@@ -115,9 +105,9 @@ alterparam pre=0
 reset
 tran 5p $&const.tstop2
 let t0=const.tbv+0.5*const.perv
-meas tran tr when v(ref)=$&const.vhh rise=1 from=$&t0
+meas tran tr when v(tap0)=$&const.vhh rise=1 from=$&t0
 let t1=tr-0.5*const.perv
-meas tran td when v(dat)=$&const.vhh rise=1 from=$&t1
+meas tran td when v(tap4)=$&const.vhh rise=1 from=$&t1
 let const.offset_ps=(td-tr)*1e12
 destroy
 setplot const
@@ -135,7 +125,7 @@ while k lt 5
   reset
   tran 5p $&const.tstop2
   let t0=const.tbv+0.5*const.perv
-  meas tran tr when v(ref)=$&const.vhh rise=1 from=$&t0
+  meas tran tr when v(tap0)=$&const.vhh rise=1 from=$&t0
   let tq=tr+0.97*const.dut*const.perv
   meas tran ve find v(xpd.en) at=$&tq
   meas tran vl find v(xpd.ln) at=$&tq
@@ -156,9 +146,9 @@ alterparam skew=$&wmid
 reset
 tran 5p $&const.tstop2
 let t0=const.tbv+0.5*const.perv
-meas tran tr when v(ref)=$&const.vhh rise=1 from=$&t0
+meas tran tr when v(tap0)=$&const.vhh rise=1 from=$&t0
 let t1=tr-0.1*const.perv
-meas tran td when v(dat)=$&const.vhh rise=1 from=$&t1
+meas tran td when v(tap4)=$&const.vhh rise=1 from=$&t1
 let const.window_ps=(td-tr)*1e12
 destroy
 setplot const
@@ -189,7 +179,7 @@ while j lt 8
   reset
   tran 5p $&const.tstop3
   let t0=const.tbv+0.5*const.perv
-  meas tran tr when v(ref)=$&const.vhh rise=1 from=$&t0
+  meas tran tr when v(tap0)=$&const.vhh rise=1 from=$&t0
   let tf=tr+0.97*const.dut*const.perv
   meas tran ve find v(xpd.en) at=$&tf
   meas tran vl find v(xpd.ln) at=$&tf

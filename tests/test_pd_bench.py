@@ -4,40 +4,38 @@
 import os
 import re
 import shutil
-import subprocess
+import sys
 import tempfile
 import unittest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCH = os.path.join(ROOT, "benches", "pd_check.sp")
 IDEAL = os.path.join(ROOT, "tests", "cases", "pd_ideal.sp")
-RX = os.path.join(ROOT, "build", "netlist", "rx.sp")
+CELLS = [os.path.join(ROOT, "build", "netlist", c + ".sp") for c in ("rx", "master")]
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2", "libs.tech", "ngspice")
+sys.path.insert(0, os.path.join(ROOT, "model"))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import deck  # noqa: E402
+import slots  # noqa: E402
 
 
 def run_bench(ideal_text):
-    """Figures of benches/pd_check.sp at tt with ideal_text standing in for pd."""
-    if not os.path.isfile(RX):
-        raise RuntimeError("build/netlist/rx.sp is missing: run make netlists")
-    with open(BENCH) as f:
-        body = f.read().split("\n", 1)[1]
+    """Figures of benches/pd_check.sp at tt, composed as deck.py does, with ideal_text standing in for pd."""
+    for path in CELLS:
+        if not os.path.isfile(path):
+            raise RuntimeError(f"{os.path.relpath(path, ROOT)} is missing: run make netlists")
     work = tempfile.mkdtemp(prefix="pd_bench_")
     try:
         shutil.copy(os.path.join(KIT, ".spiceinit"), work)
-        deck = "\n".join([
-            "pd_check with an ideal detector",
-            ".lib cornerMOSlv.lib mos_tt",
-            ".temp 25",
-            ".param vdd=1.2",
-            f".include {RX}",
-            ideal_text,
-            body,
-        ])
+        with open(os.path.join(work, "header.spice"), "w") as f:
+            f.write("* tt\n.lib cornerMOSlv.lib mos_tt\n.temp 25\n.param vdd=1.2\n")
+        with open(os.path.join(work, "cells.spice"), "w") as f:
+            f.write("".join(f'.include "{path}"\n' for path in CELLS) + ideal_text)
         with open(os.path.join(work, "run.sp"), "w") as f:
-            f.write(deck)
+            f.write(deck.compose(BENCH, os.path.join(work, "header.spice"), os.path.join(work, "cells.spice")))
         env = dict(os.environ, PDK="ihp-sg13g2")
-        out = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, env=env, capture_output=True,
-                             text=True, timeout=900).stdout
+        out = slots.run(["ngspice", "-b", "run.sp"], slots.BLOCK, cwd=work, env=env, capture_output=True,
+                        text=True, timeout=1800).stdout
     finally:
         shutil.rmtree(work, ignore_errors=True)
     if re.search(r"^error|failed", out, re.I | re.M):

@@ -1,0 +1,68 @@
+# ----------------------------------------------------------------------------------------------------
+# test_deck.py  Fixture cuts and top wires of the bench decks
+# ----------------------------------------------------------------------------------------------------
+import os
+import sys
+import unittest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import deck  # noqa: E402
+import line as L  # noqa: E402
+
+CASE = os.path.join(ROOT, "tests", "cases", "master_cut.sp")
+
+
+def names(text):
+    return {ln.split()[0] for ln in text.splitlines()[1:-1] if ln.strip()}
+
+
+class Cuts(unittest.TestCase):
+    def setUp(self):
+        with open(CASE) as f:
+            self.text = f.read()
+
+    def test_tap_fixture(self):
+        text = deck.tap_fixture(self.text)
+        self.assertTrue(text.startswith(".subckt tap_fixture " + " ".join(deck.TAP_PORTS) + "\n"))
+        self.assertEqual(names(text), {"xe", "xc1", "xl", "vt0", "vt4", "xdn1", "cw_n0", "cw_n4", "xbias",
+                                       "xpad0"})
+        self.assertIn("xl n4 n5 vdd vss obuf_in", text)
+
+    def test_line_fixture_moves_the_load(self):
+        ports, gates, text = L.fixture(self.text)
+        self.assertEqual(names(text), {"xe", "xc1", "xl", "vt0", "xdn1", "cw_n0", "xbias", "xpad0"})
+        self.assertIn("xl n1 n5 vdd vss obuf_in", text)
+        self.assertEqual(gates, [f"g{b}" for b in range(9)])
+        self.assertNotIn("tap4", ports)
+
+    def test_missing_cell_fails(self):
+        with self.assertRaises(SystemExit):
+            deck.tap_fixture(self.text.replace("xc3 n2 n3", "xc3 n2 nx"))
+        with self.assertRaises(SystemExit):
+            deck.tap_fixture(self.text.replace(".subckt master", ".subckt other"))
+
+
+class Wires(unittest.TestCase):
+    def test_top_wires_on_named_nets(self):
+        wires = deck.top_wires({"tap0", "clk_r", "nothing"}).splitlines()
+        self.assertEqual(sorted(w.split()[0] for w in wires), ["cw_clk_r", "cw_tap0"])
+        self.assertTrue(all(w.split()[2] == "0" for w in wires))
+
+    def test_element_nets(self):
+        lines = ["* c\n", ".subckt s a b\n", "x1 inner b s\n", ".ends\n", "xd tap0 clk_r pd\n",
+                 "+ vbp\n", ".control\n", "let tap4 = 1\n"]
+        self.assertEqual(deck.element_nets(lines), {"tap0", "clk_r", "vbp", "pd"})
+
+    def test_top_part_carries_its_wires(self):
+        body, nets = L.top_part(("xrxc", "xm", "xpd"))
+        wires = {ln.split()[0] for ln in body.splitlines() if ln.startswith("cw_")}
+        self.assertEqual(wires, {"cw_clk_r", "cw_tap0", "cw_tap4", "cw_ck4", "cw_vbp"})
+        self.assertNotIn("vmaster", body)
+        with self.assertRaises(SystemExit):
+            L.top_part(("xrxc", "xnone"))
+
+
+if __name__ == "__main__":
+    unittest.main()

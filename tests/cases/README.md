@@ -3,3 +3,5 @@
 - `standin_tt.json`, `standin_slow.json`, `standin_fast.json`: hand-set stand-in corner tables for the line
   model (4 (a + b/N) per band), written by `standin_tables.py`; the logic bench reads them until the model
   bench's fitted tables stand in `model/tables/`.
+- `master_cut.sp`: a small master (cells, L, taps, wires, one register bit) for the fixture cuts of
+  `benches/line.py` and `benches/deck.py`.
