@@ -94,7 +94,8 @@ def main():
         f.write(compose(deck, header, netlist))
 
     start = time.time()
-    r = slots.run(["ngspice", "-b", path], slots.BLOCK, cwd=run, capture_output=True, text=True)
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    r = slots.run(["ngspice", "-b", path], slots.BLOCK, cwd=run, env=env, capture_output=True, text=True)
     out = r.stdout + r.stderr
     with open(os.path.join(run, name + ".log"), "w") as f:
         f.write(out + f"\nwall time {time.time() - start:.1f} s\n")
