@@ -28,7 +28,8 @@ def run_bench(ideal_text):
     try:
         shutil.copy(os.path.join(KIT, ".spiceinit"), work)
         with open(os.path.join(work, "header.spice"), "w") as f:
-            f.write("* tt\n.lib cornerMOSlv.lib mos_tt\n.temp 25\n.param vdd=1.2\n")
+            f.write("* tt\n.lib cornerMOSlv.lib mos_tt\n.lib cornerRES.lib res_typ\n.lib cornerCAP.lib cap_typ\n"
+                    ".temp 25\n.param vdd=1.2\n")
         with open(os.path.join(work, "cells.spice"), "w") as f:
             f.write("".join(f'.include "{path}"\n' for path in CELLS) + ideal_text)
         with open(os.path.join(work, "run.sp"), "w") as f:
