@@ -68,6 +68,11 @@ tables: netlists
 line duty match: netlists
 	signoff sim signoff/strobe.toml $@ --corner $(CORNER) --out build/benches/$@-$(CORNER)
 
+# the 200 MHz span ratio D(48) * 48 over D(368) * 368; no row reads it, so it stays out of CI
+.PHONY: dn-ratio
+dn-ratio: netlists
+	signoff sim benches/dn_ratio.toml dn_ratio --corner $(CORNER) --out build/benches/dn-ratio-$(CORNER)
+
 # ---- block benches (CORNER = tt, slow or fast) ----
 # pd and pd_chain are signoff benches; rx, obuf and div4 are plain decks run under a corner header.
 .PHONY: blocks blocks-plain pd-check pd-chain rx-check obuf-check div4-check reg-check
