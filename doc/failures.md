@@ -306,6 +306,26 @@ c - 1. The band overlap then read exactly 15 steps at both corners run, and the 
 15 to 16 were crossings between bands (typical and slow corners, schematic). The sweep now sets coarse
 and fine directly, so every one of the 64 fine codes of each band is measured.
 
+**2.3.5 The detector and line decks were not the sign-off netlist (R34).** `pd_check.sp` and `pd_chain.sp`
+copied a cell input with stage B's 4 µm input device, where a cell input and L are 1.65 µm, and 5 fF of tap
+wire against 8 fF, and the line bench's master decks left out the top's `cw_*` wires. The detector decks now
+take E, C1, L, the bias and their wires cut from the master by `benches/deck.py`, and the line decks take
+the top's instances and wires. With them the detector offset reads −0.22 ps and the late window 1168 ps,
+and `pd_chain` has no error (`pd`, `pd_chain`, tt, schematic, `signoff sim`, 2026-12-23). The line's tt
+lock code stays 181 with the top's wires (`line`, tt, same day), so the wires are not what sets it one
+below the model's 182.
+
+**2.3.6 The strobe decks ran cycles that no figure needed.** They ran 10 cycles after the code load and
+measured the last 6. At 6 cycles with the last 3 measured, the figures moved as the table gives (`duty`,
+schematic, `signoff sim`, 2026-12-23; the 10-cycle run on a scratch copy of the same commit). The duty
+bench also takes its lock code from its own strobe decks now, in place of four or more master decks.
+
+| corner | duty, 10 / 6 cycles (%) | S rise (ps) | strobe after data (ps) | lock code | wall time (s) |
+|---|---|---|---|---|---|
+| tt | 50.096 / 50.096 | 618.73 / 618.58 | 17.27 / 17.11 | 182 / 182 | 150 / 125 |
+| slow | 48.992 / 48.992 | 623.04 / 622.98 | 41.46 / 41.54 | 232 / 232 | 157 / 98 |
+| fast | 49.497 / 49.497 | 621.60 / 621.34 | 24.89 / 24.65 | 156 / 156 | 143 / 111 |
+
 ### 2.4 Logic
 
 **2.4.1 Ordinary tracking in lock read as loss of lock (R15).** The first rule set lol after 8 same-sign
@@ -357,6 +377,17 @@ and gives the window as a lower bound.
 near its rate. Such codes are now left out of the table and counted (`line_codes_lost`), because a crash
 is not a catch.
 
+**2.5.5 Codes lost in the first pass counted as lost after the second pass measured them (R35).** With the
+project rows `line_codes_lost` and `standin_points` at 0, a code that lost its edges at a rate guessed
+before the first pass and was measured at its own rate in the second still counted. Such a code now counts
+only if no pass measures it, and each table point carries the period it was clocked at. Both rows read 0 at
+tt, slow and fast (`model`, schematic, `signoff sim`, 2026-12-23); under the planted c6 fault at slow two
+codes are lost and five points stand in.
+
+**2.5.6 Table decks at 50 steps a period moved model rows.** An A/B of the model bench at 50 against 100
+steps a period was run on 2026-12-23, to halve the table decks' time. Rows moved with the coarser step, so
+the table decks stay at 100 steps a period. The A/B's figures were not kept in the repository.
+
 ### 2.6 Loop bench
 
 **2.6.1 `make behav` failed after the loop bench was rewritten.** The behavioural detector had no `late` or
@@ -403,7 +434,7 @@ ended inside a rising edge of `tap4`, and the 20 to 80 % edge timing found a 20 
 crossing after it (loop bench, fast, schematic, CI run in a clean clone). An edge still under way when a
 record ends is no longer timed.
 
-**2.6.11 The transistor run's code climbs three units after the preset's approach (open).** After the
+**2.6.11 The transistor run's code climbs three units after the preset's approach (closed in 2.6.14).** After the
 L change the tt run reached 180 eleven cycles from the preset and then rose one unit every four cycles to
 184 (30 cycles), while the model on the same preset and the same line table settled at 182 to 183 (`loop`,
 tt, schematic, `signoff sim`, 2026-12-22). The final code then lies nearer 184, so the transistor run's
@@ -419,6 +450,25 @@ largest (`loop`, slow, schematic, CI run of 2026-12-22, stopped). A fitted point
 measured code along D = a + b/N fitted to every measured code; on that run's own measurements the plan
 came out at 50 and 30 cycles, as at tt (hand run of the plan). On the three loop runs of the CI run before
 those units the plan comes out as it did there, 50 and 30 cycles at each corner (hand run of the plan).
+
+**2.6.13 The loop figures were taken before `lock` could rise (R31).** The transistor run ended at the
+model's settling plus 16 cycles, the first cycle at which the logic can raise `lock`, so the quarter
+errors, the dither and the power averaged a moving code. The run now stops itself 18 input cycles after
+`lock` rises, its figures come from the last 16 cycles with `lock` high and `fail` low, and a run that does
+not lock fails the bench. It locked at `ck4` cycle 39 after the preset at tt, slow and fast (`loop`,
+schematic, `signoff sim`, 2026-12-23).
+
+**2.6.14 The climb of 2.6.11 was the tracking cadence, not the bias.** Printed in the transistor run,
+`vbp` moved 0.69, 0.85 and 0.65 mV over the run (tt, slow, fast). Both runs started three units above
+the table's lock code, and the whole top turns about 1.5 codes above the table, so the transistor run
+under-shot and climbed back one unit a fresh word, as the model did on the same table. Both runs and the
+model now start from the 12-unit preset, each trajectory is timed against its own final code, and the two
+final codes' offset is a project row. `settle_error_pct` reads 13.0 % at the three corners, with the
+final codes one unit apart (`loop`, schematic, `signoff sim`, 2026-12-23).
+
+**2.6.15 The settling run without the strobe path stayed in reset at tt.** Without the slave and the
+buffer the deck's operating point fell back to source stepping and left the logic's reset asserted. The
+fitted timers now get a node set at rest, and the run locks at the three corners.
 
 ### 2.7 Continuous integration
 
@@ -461,4 +511,26 @@ ran in the spec check's first ten minutes, beside the `line` and `model` benches
 first deck took 356 s against 92 s for the like strobe deck of the `duty` bench run alone by hand, and its second deck, four codes away, had not
 finished when the limit stopped it, so `quarter_mismatch` stood on 29 of 30 samples. A sample runs one or
 two decks, so its limit is now 20 minutes.
+
+**2.7.8 A clean clone took 148 minutes (R39).** The landed CI took 84 and 102 minutes on 8 cores, and a
+clean clone here, with short review runs beside it in its first hour, about 148 minutes, when it was
+stopped on time alone: the `model` bench at tt ran past its 30 minutes and a `pd` run past 10, while
+about 20 ngspice runs shared the 8 cores. Every bench now takes one of the machine's slots, one a core,
+before each ngspice run (`model/slots.py`), the loop's runs first; the short checks run beside
+`signoff run`; the settling run leaves out the strobe path; the strobe decks are cut (2.3.6); the line
+bench's cold and hot decks run only at the corner whose row reads them, and its 200 MHz span ratio moved
+to `make dn-ratio` (1.108 at tt, schematic, 2026-12-23); the detector chirps run beside the second table
+pass; and the code register is lighter (2.8.1). Bench time limits are set for a full machine.
+
+### 2.8 Code register
+
+**2.8.1 The first static flop missed the bit skew at ff and 125 °C.** The kit's flops held 288 of the
+master's 809 devices and 33.7 fF of `ck4` load, and each deck evaluates them at every step. The first leaf
+in their place (18 devices a bit, one clock buffer a line) delivered the nine bits within 17.8, 23.6, 29.6,
+32.6 and 19.5 ps (`reg_check` at tt, ss −40 °C, ss 125 °C, ff 125 °C and ff −40 °C, schematic, rerun on
+2026-12-23 of that commit), over 30 ps at ff and 125 °C. The slave's keeper is now clocked, the slave's pass
+gate and output inverter are twice as wide, and the clock buffer is stronger: 14.2, 28.2, 23.7, 28.8 and
+15.1 ps at the same corners, with 12.6 fF of `ck4` load (`reg_check`, schematic). The master fell from 724
+to 602 devices and the slave from 449 to 327, and a strobe deck from 131 to 107 s with every delay within
+0.2 ps (`duty`, tt, hand runs).
 
