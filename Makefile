@@ -113,7 +113,8 @@ rx-check obuf-check div4-check reg-check: netlists
 	if grep -qiE '^error|failed' $$run/run.log; then grep -iE '^error|failed' $$run/run.log; exit 1; fi
 	grep -E '^[a-z0-9_]+ = ' $$run/run.log
 
-unit:
+# the detector bench's test reads build/netlist/; the model's tests import cocotb
+unit: deps netlists
 	$(PYTHON) -m unittest discover -s tests -v
 
 # the logic bench alone: cocotb cases around the line model and the Icarus reset test
