@@ -69,6 +69,11 @@ tables: netlists
 line duty match: netlists
 	signoff sim signoff/strobe.toml $@ --corner $(CORNER) --out build/benches/$@-$(CORNER)
 
+# the 200 MHz span ratio D(48) * 48 over D(368) * 368; no row reads it, so it stays out of CI
+.PHONY: dn-ratio
+dn-ratio: netlists
+	signoff sim benches/dn_ratio.toml dn_ratio --corner $(CORNER) --out build/benches/dn-ratio-$(CORNER)
+
 # ---- block benches (CORNER = tt, slow or fast) ----
 # pd and pd_chain are signoff benches; rx, obuf and div4 are plain decks run under a corner header.
 .PHONY: blocks blocks-plain pd-check pd-chain rx-check obuf-check div4-check reg-check
@@ -109,7 +114,8 @@ rx-check obuf-check div4-check reg-check: netlists
 	if grep -qiE '^error|failed' $$run/run.log; then grep -iE '^error|failed' $$run/run.log; exit 1; fi
 	grep -E '^[a-z0-9_]+ = ' $$run/run.log
 
-unit:
+# the detector bench's test reads build/netlist/; the model's tests import cocotb
+unit: deps netlists
 	$(PYTHON) -m unittest discover -s tests -v
 
 # the logic bench alone: cocotb cases around the line model and the Icarus reset test
