@@ -126,13 +126,24 @@ logic-bench:
 smoke:
 	$(MAKE) -C rtl all
 
-# The drawn blocks' configurations run two decks at a time.
+# Every configuration runs at once, the drawn blocks' two decks at a time; the slots keep ngspice to one
+# run a core, the loop's first. Each log is printed whole once all have ended.
 signoff: netlists logic layout
-	status=0
+	mkdir -p build
+	names=(); pids=()
 	for c in signoff/*.toml; do
 	  case $$c in *.limits.toml) continue;; esac
-	  case $$c in signoff/master.toml|signoff/slave.toml) jobs="-j 2";; *) jobs="";; esac
-	  signoff run $$c $$jobs || status=1
+	  name=$$(basename $$c .toml)
+	  case $$name in master|slave) jobs="-j 2";; *) jobs="";; esac
+	  signoff run $$c $$jobs > build/signoff-$$name.log 2>&1 & pids+=($$!); names+=($$name)
+	done
+	status=0
+	for k in $${!pids[@]}; do
+	  wait $${pids[$$k]} || status=1
+	done
+	for name in $${names[@]}; do
+	  echo "---- signoff run signoff/$$name.toml (build/signoff-$$name.log) ----"
+	  cat build/signoff-$$name.log
 	done
 	exit $$status
 

@@ -321,9 +321,11 @@ def run_job(job, args, build_dir=None):
 
 
 def _run_job(job, args, build_dir):
-    # the runner hands its own sys.path to the simulator's Python
-    if str(ROOT) not in sys.path:
-        sys.path.insert(0, str(ROOT))
+    # The runner hands its own sys.path to the simulator's Python. The project root goes first, because a
+    # benches/ folder ahead of it (a bench's own path) would give benches/model.py for the model package.
+    if str(ROOT) in sys.path:
+        sys.path.remove(str(ROOT))
+    sys.path.insert(0, str(ROOT))
     runner = build(build_dir)
     out = build_dir / f"{job}.json"
     if out.exists():
