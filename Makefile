@@ -29,7 +29,7 @@ all: netlists logic
 # ---- packages the project imports ----
 COCOTB_VERSION := 2.1.0
 deps:
-	for tool in ngspice xschem verilator iverilog signoff; do
+	for tool in ngspice xschem verilator iverilog magic netgen klayout signoff; do
 	  command -v $$tool >/dev/null || { echo "deps: $$tool is not installed"; exit 1; }
 	done
 	$(PYTHON) -c 'import numpy' 2>/dev/null || $(PYTHON) -m pip install -q numpy
