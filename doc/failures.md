@@ -522,6 +522,13 @@ bench's cold and hot decks run only at the corner whose row reads them, and its 
 to `make dn-ratio` (1.108 at tt, schematic, 2026-12-23); the detector chirps run beside the second table
 pass; and the code register is lighter (2.8.1). Bench time limits are set for a full machine.
 
+**2.7.9 `make unit` failed once the deck tests ran before the model tests.** The deck test puts
+`benches/` on the path to import the deck script, and a module `benches/model.py` there beats a folder
+`model/` without an `__init__.py` wherever it stands on the path, so `from model import codes` took the
+model bench (unit tests, 2026-12-23; the cocotb error of a missing package had hidden it in the first run).
+`model/` is now a regular package, which the path's order decides, and the loop model's cocotb runner,
+which hands its path to the simulator's Python, puts the project root first.
+
 ### 2.8 Code register
 
 **2.8.1 The first static flop missed the bit skew at ff and 125 °C.** The kit's flops held 288 of the
@@ -533,4 +540,30 @@ gate and output inverter are twice as wide, and the clock buffer is stronger: 14
 15.1 ps at the same corners, with 12.6 fF of `ck4` load (`reg_check`, schematic). The master fell from 724
 to 602 devices and the slave from 449 to 327, and a strobe deck from 131 to 107 s with every delay within
 0.2 ps (`duty`, tt, hand runs).
+
+### 2.9 Layout
+
+**2.9.1 The keepers' gate contacts broke M1.b.** On the 0.15 µm wide long-gate keepers of the code flop
+(0.15/1 and 0.15/2.5 µm), the kit generator's gate-contact row spans the gate and sits 0.145 µm from the
+strip metal, under the 0.18 µm rule (36 errors, Magic DRC). The two devices are drawn without generator
+contacts, with one contact on a poly extension below the gate.
+
+**2.9.2 The extracted master was too slow at slow.** Its four-cell delay at N = 368 read 2.94 ns against
+2.5 ns (`mline`, slow, extracted, first master run), 2.10 ns at tt. Tail buses switching in opposite
+directions lay side by side at 0.3 µm over the whole band (in and a, a and b, b and p, about 7 fF each and
+doubled by the switching). Quiet nets between switching ones gave 2.70 ns, and buses of 0.2 µm cut to their
+contacts 2.42 ns: the nodes a, b and p fell from 22 to 24 fF to 14 to 19 fF of wire, and a cell output
+from 33 to 23 fF (`signoff sim` of `mline` at slow, extracted). With the top's wires on the deck's nets
+the figure is 2.43 ns, 3 % under the limit (`mline`, slow, extracted, 2026-12-23).
+
+**2.9.3 The drawn master's tt and fast runs were thrown out.** `benches/deck.py` took ngspice's warning
+that gmin stepping failed as a failure, though source stepping or the transient's own operating point then
+settled it (the static flop latches are the likely cause). `.option gminsteps=0` only moved the warning to
+source stepping. Those warnings are ignored where a later method succeeded.
+
+**2.9.4 The first layout fault was not caught.** A 48-unit row moved to g4 moved the slow search start
+only from 2.42 to 2.48 ns, because at N = 368 only about 0.4 ns of the four-cell delay comes from the
+starved current, and its first run gave no value because the probed nets were named only through the LVS
+match. The cell nodes n1 to n3 are now labelled in the layout, and the fault crosses register bits 4 and
+8 (192 units off), which reads 2.85 ns at slow and fails the row (`signoff run` of the master).
 
