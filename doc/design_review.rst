@@ -296,7 +296,7 @@ is recorded in the repository.
      - medium
      - The rppd as four 39.5 µm segments in the schematic and the layout; finger widths on the 5 nm grid; the node capacitor as the trim.
      - ``line`` and ``mline`` on the extracted master at slow and slow-cold.
-     - @R46@
+     - Drawn master's search start 1.732, 2.423 and 1.262 ns at tt, slow and fast (``mline``, extracted, ``signoff run`` of the master, SIGNOFF PASS); 2.433 ns at slow with the top's wires on the deck (``signoff sim``). Slow at −40 °C not run on the drawn master yet (open).
    * - R47
      - A code step across a carry moves the slave's edge in flight by up to 84 ps.
      - high
