@@ -277,6 +277,48 @@ below the other three at every corner (S, after the slave's E, reads −19.9 ps:
 alone cannot hold the three corners within ±15 ps with C1 where it is; E's output edge has to match a
 cell's first. No sizing was tried this session.
 
+### 2.2a Quarter mismatch and rise against fall, attempt 2
+
+Attempt 2 on `quarter_mismatch` and `rise_fall` was made on a trial revision of the cell in three steps,
+each judged by `signoff sim` on the schematic (tt unless named). It is not taken into the design, because
+the judge, `match` at 30 samples, read no better, and the drawn master would have to follow it. The table
+gives the figures against the design's.
+
+| figure | design | step 1 | step 2a | step 2b |
+|---|---|---|---|---|
+| `quarter_mismatch`, mean ± 3σ | −4.6 ± 27.0 ps (29 of 30) | −0.7 ± 29.2 ps (30 of 30) | −2.4 ± 28.6 ps (28 of 30) | −1.7 ± 34.8 ps (10 of 30, stopped) |
+| `rise_fall` at tt, slow, fast | 20.2, 10.2, 7.8 ps | 17.5, 11.4, 8.0 ps | as step 1 | 11.9, 3.8 ps, fast not run |
+| 400 MHz lock code at tt, slow, fast | 181, 231, 156 | 181, 231, 156 | as step 1 | 178, 216, not run |
+| duty cycle | 50.09 % | 49.88 % | | 49.67 % |
+
+Step 1 (R40) gave E its own leaf, the pair with its output inverter at 2.3/1.25 µm in place of 2.6/1.3 µm.
+Matching E's 20 to 80 % slew to a cell's (1.4/1.1 µm) had overshot to C1 13 ps late, because the two edges
+differ in shape; sized for equal C1 and C2 delays instead, C1's rising delay lies −2.0, +3.3 and −3.6 ps
+from C2's at tt, slow and fast, against −4.9, −0.5 and −5.9 ps before (hand decks of the clocked master at
+400 MHz). The mismatch mean moved from −4.6 to −0.7 ps. `rise_fall` at tt stayed missed, because C2 to C4
+read −15 to −17 ps themselves.
+
+Step 2a (R42) split the unit sources to four an instance. It did not move the σ: in a fixture of four
+cells over 6 to 8 seeds with the bias's mismatch removed, one cell's σ was 9.3 ps rising and 8.8 ps
+falling with every device's mismatch on, 2.6 and 2.5 ps with the units' alone, and 5.9 and 10.8 ps with the
+sensing devices' alone (hand runs). The lever is the sensing, not the units. Two of 30 samples failed their
+operating point at the slave's stage A node `s6` ("timestep too small"), seed 5 again in step 2b. The
+cause is not found; each such sample costs the row.
+
+Step 2b (R44) set the switches at 0.07 µm a weight in place of 0.1 µm, the node capacitor at 2.8/1.7 µm
+to hold the lock code, and the pair's MP1 at 11.3 µm to centre rise against fall, which moves about 22 ps
+a micrometre of MP1. The switches at 0.05 µm a weight had given +20 ps at fast, as had the earlier trial's
+halved switches with the capacitor at 2.8/1.5 µm. `rise_fall` came within its row at tt and slow, and
+`range_400` at slow fell from 2.059 to 1.946 ns, but its match run was stopped after 10 samples with σ 11.6
+ps, and on the same 10 samples step 1 read 6.7 ps and step 2a 10.8 ps, so σ on 10 samples is noisy.
+
+Two sensing changes were tried on hand decks and not kept. Longer sensing NMOS (4/0.26 µm in stage B and
+the pair) cut one cell's σ to 6.7 ps rising and 5.8 ps falling, but rise against fall reached +38 to +46 ps
+at fast, since the kit's threshold shift with length moves stage B's trip about twice as far at ff and
+−40 °C as at tt. The pair as an exact copy of stage B's input (R43) left about −60 ps of rise against fall
+at every corner, because stage B trips while its node b is still high and heavily loaded. Attempt 3 is to
+re-centre the sensing devices over the three corners and to find the failing operating point first.
+
 ### 2.3 Line, duty and match benches
 
 **2.3.1 The operating point failed at -40 °C.** A deck with the master and the detector (typical process
