@@ -258,9 +258,9 @@ is recorded in the repository.
    * - R40
      - E's 38 ps edge against a cell's 67 ps sets C1 and S apart from C2 to C4 (−4.6 ps mismatch mean).
      - medium
-     - Not made yet: E's output edge shaped like a cell's.
+     - Tried on a trial revision (design failures, section 2.2a): E's output inverter at 2.3/1.25 µm; not taken into the design yet.
      - ``line`` rise and fall per cell; ``match`` mean.
-     - Not run yet (open).
+     - Trial: C1 within 4 ps of C2 at tt, slow and fast (hand decks), ``match`` mean −0.7 ps over 30 samples (``match``, tt, schematic, ``signoff sim``). Open in the design.
    * - R41
      - ``vbp`` is shared across supply domains: 3 ps a mV of supply offset at a cell.
      - high
@@ -270,9 +270,9 @@ is recorded in the repository.
    * - R42
      - Sixteen unit sources share one instance and one width error.
      - high
-     - Not made yet: at most four units an instance.
+     - Tried on a trial revision (design failures, section 2.2a): four units an instance; not taken into the design yet.
      - ``match``.
-     - Not run yet (open). ``quarter_mismatch`` @MATCH@.
+     - Trial: −2.4 ± 28.6 ps over 28 of 30 samples; the units alone give 2.6 ps of one cell's σ, the sensing devices 5.9 and 10.8 ps (hand fixture). Design: ``quarter_mismatch`` @MATCH@. Open.
    * - R43
      - Sensing stages called copies are unlike; rise against fall moves with skew.
      - medium
@@ -282,9 +282,9 @@ is recorded in the repository.
    * - R44
      - The switches' stored charge puts the trip on a crawl (sensing mismatch about 11 ps).
      - medium
-     - Not made yet: switch width from the stored charge, a steeper ramp at the trip.
+     - Tried on a trial revision (design failures, section 2.2a): switches at 0.07 µm a weight, node capacitor 2.8/1.7 µm, pair MP1 11.3 µm; longer sensing NMOS broke rise against fall at fast. Not taken into the design yet.
      - ``match``, ``line``, ``loop`` ``power_mw``.
-     - Not run yet (open).
+     - Trial: ``rise_fall`` 11.9 and 3.8 ps at tt and slow (``line``, schematic); ``match`` stopped at 10 samples (−1.7 ± 34.8 ps). Open.
    * - R45
      - The bias settles 2 to 3 µs after the supply.
      - medium

@@ -22,65 +22,53 @@ dq_in  ─[rx]─ dq_r  ─[E]─ ─────────[obuf']─ dq_out  
 ## 1. Results
 
 Every figure names its run. "Schematic" means the transistor netlists of `xschem/` and `netlist/` with
-estimated wire loads (`cw_*`); nothing is drawn or extracted yet. "Model" means the line tables fitted from
-the `model` bench's transistor runs, closed around the real SystemVerilog under cocotb. The corners are tt
-(1.2 V, 25 °C), slow (ss, 1.14 V, 125 °C, resistors and capacitors wcs) and fast (ff, 1.26 V, −40 °C, bcs).
+estimated wire loads (`cw_*`); "extracted" means a block drawn in Magic (`layout/`) and extracted with its
+wire capacitance. "Model" means the line tables fitted from the `model` bench's transistor runs, closed
+around the real SystemVerilog under cocotb. The corners are tt (1.2 V, 25 °C), slow (ss, 1.14 V, 125 °C,
+resistors and capacitors wcs) and fast (ff, 1.26 V, −40 °C, bcs).
 
-The tables below give the figures of the whole CI run of 2026-12-22 on a clean clone of this design
-(SIGNOFF OPEN; the master's load L a cell input). Since then the loop bench's own table and the match
-bench's time limit changed, and neither moves a figure of that run.
+The tables below give the figures of the whole CI run of ⟦CIDATE⟧ on a clean clone of this design
+(⟦VERDICT⟧). The rows of `signoff/strobe.toml` are judged on the schematic master and slave; the drawn
+blocks are judged on their own in `signoff/master.toml` and `signoff/slave.toml` (section 1.1).
 
 The first table gives the binding rows on the transistor netlists (schematic).
 
-| row | figure (bench) | limit | tt | slow | fast |
-|---|---|---|---|---|---|
-| range_400 | four-cell delay at N = 399, 400 MHz (`line`) | ≤ 2.5 ns | 1.496 | 2.055 | 1.117 |
-| search_start | four-cell delay at N = 368, 400 MHz (`line`) | ≤ 2.5 ns | 1.530 | 2.091 | 1.146 |
-| range_200 | four-cell delay at N = 48, one edge through the quiet line (`line`) | ≥ 5.0 ns | 13.35 | 15.28 | 11.13 |
-| band_overlap | least overlap of adjacent bands (`line`) | ≥ 8 steps | 15.1 | 15.1 | 15.2 |
-| fine_monotonic | fine reversals over 7 x 64 codes (`line`) | 0 | 0 | 0 | 0 |
-| fine_step_400 | largest step near the 400 MHz lock code (`line`) | ≤ 12.5 ps | 4.75 | 2.44 | 6.74 |
-| fine_step_200 | largest step near the 200 MHz lock code (`line`) | ≤ 25 ps | 17.1 | 15.8 | 18.7 |
-| quarter_mismatch | S − (C1..C4)/4, mean ± 3σ, 29 of 30 samples at tt (`match`) | ±20 ps | −4.6 ± 27.0, not met | | |
-| duty_cycle | `dqs_out` duty into 0.5 pF, 400 MHz (`duty`) | 46 to 54 % | 50.09 | 49.01 | 49.50 |
-| lock_typ, lock_all | settling run locked, 400 MHz (`loop`) | 1 | 1 | 1 | 1 |
-| ref_sign, ref_count | transistor run: steps toward lock, one word a logic cycle (`loop`) | 1 | 1, 1 | 1, 1 | 1, 1 |
-| quarter_error | `sin` to `sout`, rising, mean of 16 cycles, less T/4 (`loop`) | ±15 ps | −5.6 | −3.2 | −7.6 |
-| model_agreement | settling on transistors against the model (`loop`) | ≤ 20 % | 21.4, not met | 21.4, not met | 28.6, not met |
-| power | whole IP at 400 MHz with eight `dqe` (`loop`) | ≤ 1.5 mW | 1.57, not met | 1.34 | 1.86 |
+⟦TABLE1⟧
 
 The model rows use the tables that the `model` bench fits at each corner from about 60 codes of the
 transistor line, each clocked near its own one-period rate, with the detector's offset and late window
-measured on the master's taps, refit at the three corners after the L change (`make tables`,
-2026-12-22; the same figures came out of the CI run). The table gives them.
+measured on the master's taps (the same CI run). The table gives them.
 
-| row | figure | limit | tt | slow | fast |
-|---|---|---|---|---|---|
-| lock_time | lock from reset at 200 MHz | ≤ 8 µs | 1.26 | 1.50 | 1.40 |
-| relock_down | relock after a switch from 400 to 200 MHz | ≤ 8 µs | 1.27 | 1.51 | 1.41 |
-| relock_up | relock after a switch from 200 to 400 MHz | ≤ 8 µs | 0.59 | 0.55 | 0.63 |
-| lol_down, lol_up | loss of lock flagged after each switch | 1 | 1, 1 | 1, 1 | 1, 1 |
-| one_period | inputs of 21 from 200 to 400 MHz not locked at one period | 0 | 0 | 0 | 0 |
-| | 400 MHz lock code, transistor line and model table | | 182, 182 | 233, 234 | 156, 156 |
+⟦TABLE2⟧
 
-The logic bench (`logic`, cocotb around the model, Icarus) runs 36 cases with one listed miss, and its reset
-test leaves no output bit unknown (`x_after_reset` = 0). The miss is the specification's 100 MHz case at
-the fast corner, which must end in `fail`: the fast line at N = 48 is 11.1 ns (`model`, fast), over one
-100 MHz period, so the search finds a turn and the loop locks in place of flagging failure. Twelve
-always-on units a stage brought it to 8.5 ns and the case passed, but the loop bench's search then broke
-at fast, and the change was taken back (design failures, section 2.4.3).
+The project's own rows read as follows (same CI run): ⟦OWN⟧
 
-`model_agreement` is not met. At tt the transistor run's code climbs one unit every four cycles from 180
-to 184 after its approach (a drift of the bias is the likely cause, not yet shown), while the model settles
-at 182 to 183, so the run settles in 17 cycles against the model's 14 (21.4 %); slow and fast read 21.4
-and 28.6 %. The stretch rows read as follows (`loop`): dither 0.9, 2.6 and 7.8 ps, falling quarter error
-+13.7, −12.1 and −8.2 ps (tt, slow, fast). The project's own row `rise_fall` (one cell's rise less fall
-delay at the 400 MHz lock code, `line`) reads 20.2, 10.2 and 7.8 ps against 15 ps and is not met at tt.
+The logic bench (`logic`, cocotb around the model, Icarus) runs ⟦CASES⟧ cases with one listed miss, and its
+reset test leaves no output bit unknown (`x_after_reset` = 0). The miss is the specification's 100 MHz case
+at the fast corner, which must end in `fail`: the fast line at N = 48 is 11.1 ns (`model`, fast), over one
+100 MHz period, so the search finds a turn and the loop locks in place of flagging failure (design
+failures, section 2.4.3).
 
 Rows not met, with their attempts and analysis, stand in `signoff/pending` and in `doc/failures.md`:
-`power` (attempt 3: 1.57 mW at tt; master 0.67, output buffer 0.36, slave 0.20, eight `dqe` 0.16 mW),
-`quarter_mismatch` (one cell's σ is about 19 ps against a 4 ps budget), `rise_fall` at tt,
-`model_agreement` and the logic bench's 100 MHz case. The OpenROAD flow, the layouts, the noise bench and the layout fault are not built yet.
+`power` (attempt 3), `quarter_mismatch` (attempt 2 on a trial revision of the cell read −0.7 ± 29.2 ps
+and was not taken, design failures, section 2.2a), `rise_fall` at tt and the logic bench's 100 MHz case.
+The OpenROAD flow, the noise bench and the repairs R36 to R38 and R40 to R47 of the design review are not
+built yet.
+
+### 1.1 Drawn blocks
+
+The master and the slave are drawn by one Magic script each (`layout/master.tcl`, `layout/slave.tcl`, with
+the tuned cell and the code flop drawn in `layout/tuned.tcl`), from the kit's device generators. `make
+layout` draws both under `build/layout/`. Their configurations check DRC, LVS and one row each on the
+extracted block, with the receiver, detector and buffer around it on the schematic. The table gives the
+figures of the same CI run.
+
+⟦TABLE3⟧
+
+The code lines carry more wire than the schematic's estimate: in the master g0 to g8 hold 77 to 144 fF
+and in the slave 33 to 50 fF, against 10 fF, `vbp` 1643 and 431 fF, and ck and ckb of the code register
+about 150 fF each (extraction of the final layouts). The layout fault crosses register bits 4 and 8 on
+their way to the code lines, and the drawn master's search start at slow fails its row (⟦LFAULT⟧).
 
 ## 2. Sign-off
 
@@ -92,14 +80,20 @@ own and the faults. Every row not met and every part not built stands in `signof
 
 ## 3. Set-up and commands
 
-The machine's tools are needed (ngspice 45, xschem, Verilator, Icarus Verilog, Python 3, `signoff`), with
+The machine's tools are needed (ngspice 45, xschem, Verilator, Icarus Verilog, Magic, Netgen, KLayout,
+Python 3, `signoff`), with
 `PDK_ROOT` pointing at the folder that holds the `ihp-sg13g2` kit. On a fresh machine two commands do all
 set-up and work (each installs the Python packages the project imports, numpy and cocotb 2.1.0, through
 `make deps`):
 
-    make loop    # the main job: the closed loop at the typical corner (about 25 minutes)
-    make test    # what CI runs: unit tests, lint and co-simulation smoke, the behavioural loop,
-                 # the plain block benches, `signoff run` on every configuration, then signoff/pending
+    make loop    # the main job: the closed loop at the typical corner
+    make test    # what CI runs: the layouts, `signoff run` on every configuration side by side, and
+                 # beside them unit tests, lint and co-simulation smoke, the behavioural loop and the
+                 # plain block benches; then signoff/pending
+
+`make loop` on a fresh clone took 1308 s (22 minutes, build included; 2026-12-23, with up to six ngspice
+runs of other work on the machine). It exits non-zero while a row it prints is missed: `power` is (1.57 mW
+at tt in that run).
 
 `.ci/run` installs `make` where it is missing and runs `make deps`, `make netlists logic` and `make test`
 from a clean build.
@@ -115,12 +109,15 @@ The table lists the other targets.
 | `make logic-bench` | the cocotb logic bench around the model and the Icarus reset test |
 | `make behav` | the loop bench's settling flow on behavioural blocks; fails unless it locks near one period |
 | `make line`, `duty`, `match` | one sign-off bench at `CORNER` (tt, slow or fast) |
-| `make blocks` | the block benches (`pd`, `pd_chain`, `rx`, `obuf`, `div4`) at `CORNER` |
+| `make blocks` | the block benches (`pd`, `pd_chain`, `rx`, `obuf`, `div4`, `reg`) at `CORNER` (also `slow_cold` and `fast_hot` for the plain decks) |
+| `make dn-ratio` | the 200 MHz span ratio D(48)·48 / D(368)·368 at `CORNER` (no row reads it; 1.108 at tt, schematic, 2026-12-23) |
+| `make layout` | the master and slave drawn in Magic under `build/layout/` |
 | `make tables` | the `model` bench at tt, slow and fast, copied to `model/tables/` (generated, committed) |
 
 ## 4. Repository
 
-`xschem/` leaf cells (the tuned cell's leaves are generated by `xschem/leaves.py` from one size table) ·
+`xschem/` leaf cells (the tuned stages, pair, bias, data path and buffer leaves are still written by `xschem/leaves.py` from one size table) ·
+`layout/` one Magic script a drawn block ·
 `netlist/` SPICE blocks and the analog top · `rtl/` logic · `benches/` ngspice decks and bench scripts ·
 `model/` the line model, fits and measurements · `tests/` (`cases/`, `fixtures/`, `faults/`) · `signoff/`
 configuration, limits copy, `pending` · `doc/` datasheet, `failures.md`, `design_review.rst`.
