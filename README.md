@@ -27,23 +27,54 @@ wire capacitance. "Model" means the line tables fitted from the `model` bench's 
 around the real SystemVerilog under cocotb. The corners are tt (1.2 V, 25 °C), slow (ss, 1.14 V, 125 °C,
 resistors and capacitors wcs) and fast (ff, 1.26 V, −40 °C, bcs).
 
-The tables below give the figures of the whole CI run of ⟦CIDATE⟧ on a clean clone of this design
-(⟦VERDICT⟧). The rows of `signoff/strobe.toml` are judged on the schematic master and slave; the drawn
+The tables below give the figures of the whole CI run of 2026-12-23 on a clean clone of this design
+(SIGNOFF OPEN for `strobe`, SIGNOFF PASS for the drawn `master` and `slave`, 3122 s). The rows of `signoff/strobe.toml` are judged on the schematic master and slave; the drawn
 blocks are judged on their own in `signoff/master.toml` and `signoff/slave.toml` (section 1.1).
 
 The first table gives the binding rows on the transistor netlists (schematic).
 
-⟦TABLE1⟧
+| row | figure (bench) | limit | tt | slow | fast |
+|---|---|---|---|---|---|
+| range_400 | four-cell delay at N = 399, 400 MHz (`line`) | ≤ 2.5 ns | 1.504 | 2.065 | 1.122 |
+| search_start | four-cell delay at N = 368, 400 MHz (`line`) | ≤ 2.5 ns | 1.538 | 2.102 | 1.152 |
+| range_200 | four-cell delay at N = 48, one edge through the quiet line (`line`) | ≥ 5.0 ns | 13.15 | 14.84 | 11.07 |
+| band_overlap | least overlap of adjacent bands (`line`) | ≥ 8 steps | 15.1 | 15.1 | 15.2 |
+| fine_monotonic | fine reversals over 7 x 64 codes (`line`) | 0 | 0 | 0 | 0 |
+| fine_step_400 | largest step near the 400 MHz lock code (`line`) | ≤ 12.5 ps | 4.83 | 2.45 | 6.58 |
+| fine_step_200 | largest step near the 200 MHz lock code (`line`) | ≤ 25 ps | 16.9 | 15.1 | 19.1 |
+| quarter_mismatch | S − (C1..C4)/4, mean ± 3σ, 30 samples at tt (`match`) | ±20 ps | −2.3 ± 32.4, not met | | |
+| duty_cycle | `dqs_out` duty into 0.5 pF, 400 MHz (`duty`) | 46 to 54 % | 50.09 | 48.98 | 49.50 |
+| lock_typ, lock_all | settling run locked, 400 MHz (`loop`) | 1 | 1 | 1 | 1 |
+| ref_sign, ref_count | transistor run: steps toward lock, one word a logic cycle (`loop`) | 1 | 1, 1 | 1, 1 | 1, 1 |
+| quarter_error | `sin` to `sout`, rising, mean of 16 cycles in lock, less T/4 (`loop`) | ±15 ps | −6.3 | −3.5 | −8.1 |
+| model_agreement | settling on transistors against the model, same preset (`loop`) | ≤ 20 % | 4.2 | 4.3 | 0.0 |
+| power | whole IP at 400 MHz in lock with eight `dqe` (`loop`) | ≤ 1.5 mW | 1.572, not met | 1.346 | 1.837 |
 
 The model rows use the tables that the `model` bench fits at each corner from about 60 codes of the
 transistor line, each clocked near its own one-period rate, with the detector's offset and late window
 measured on the master's taps (the same CI run). The table gives them.
 
-⟦TABLE2⟧
+| row | figure | limit | tt | slow | fast |
+|---|---|---|---|---|---|
+| lock_time | lock from reset at 200 MHz | ≤ 8 µs | 1.26 | 1.50 | 1.42 |
+| relock_down | relock after a switch from 400 to 200 MHz | ≤ 8 µs | 1.27 | 1.51 | 1.43 |
+| relock_up | relock after a switch from 200 to 400 MHz | ≤ 8 µs | 0.59 | 0.55 | 0.68 |
+| lol_down, lol_up | loss of lock flagged after each switch | 1 | 1, 1 | 1, 1 | 1, 1 |
+| one_period | inputs of 21 from 200 to 400 MHz not locked at one period | 0 | 0 | 0 | 0 |
+| | 400 MHz lock code, transistor line and model table | | 182, 182 | 233, 234 | 157, 156 |
 
-The project's own rows read as follows (same CI run): ⟦OWN⟧
+The project's own rows read as follows (same CI run): `settle_offset` (the final codes of the transistor run and the model from the
+same 12-unit preset) 1, 0.5 and 0 units against 2; `line_codes_lost` and `standin_points` 0 at every corner;
+`search_start_cold` 2.166 ns at slow and −40 °C against 2.5 ns; `slowest_hot` 9.67 ns at fast and 125 °C
+against 5.0 ns; and `rise_fall` (one cell's rise less fall delay at the 400 MHz lock code, `line`) 18.2,
+10.3 and 8.1 ps against 15 ps, not met at tt. The stretch rows read dither 7.8, 0.2 and 6.8 ps and falling
+quarter error +12.6, −12.5 and −9.2 ps (`loop`, tt, slow, fast). The loop's transistor run locked 36, 39
+and 36 logic cycles after its preset, and `vbp` moved 0.58, 0.85 and 0.55 mV over it. A code step across a
+carry moves the slave's edge in flight by 84.6, 14.7 and 83.6 ps (`loop` carry run), against the quarter
+error's 15 ps (R47, not repaired yet). Power at tt by block group (`loop`, transistor run): master 0.69 mW,
+obuf 0.36, slave 0.20, eight `dqe` 0.16, pd 0.08, rx 0.07 and div4 0.02 mW.
 
-The logic bench (`logic`, cocotb around the model, Icarus) runs ⟦CASES⟧ cases with one listed miss, and its
+The logic bench (`logic`, cocotb around the model, Icarus) runs 36 cases with one listed miss, and its
 reset test leaves no output bit unknown (`x_after_reset` = 0). The miss is the specification's 100 MHz case
 at the fast corner, which must end in `fail`: the fast line at N = 48 is 11.1 ns (`model`, fast), over one
 100 MHz period, so the search finds a turn and the loop locks in place of flagging failure (design
@@ -52,7 +83,7 @@ failures, section 2.4.3).
 Rows not met, with their attempts and analysis, stand in `signoff/pending` and in `doc/failures.md`:
 `power` (attempt 3), `quarter_mismatch` (attempt 2 on a trial revision of the cell read −0.7 ± 29.2 ps
 and was not taken, design failures, section 2.2a), `rise_fall` at tt and the logic bench's 100 MHz case.
-The OpenROAD flow, the noise bench and the repairs R36 to R38 and R40 to R47 of the design review are not
+The OpenROAD flow, the noise bench and the repairs R36 to R38, R40 to R45 and R47 of the design review are not
 built yet.
 
 ### 1.1 Drawn blocks
@@ -63,12 +94,19 @@ layout` draws both under `build/layout/`. Their configurations check DRC, LVS an
 extracted block, with the receiver, detector and buffer around it on the schematic. The table gives the
 figures of the same CI run.
 
-⟦TABLE3⟧
+| block | check or row | limit | tt | slow | fast |
+|---|---|---|---|---|---|
+| master | DRC errors, LVS | 0, match | 0, 605 devices and 16 ports match | | |
+| master | `search_start_drawn`: four-cell delay at N = 368, 400 MHz (`mline`, extracted) | ≤ 2.5 ns | 1.739 | 2.433 | 1.267 |
+| master | area, wire capacitance | | 59 396 µm² (207.7 × 286.0 µm), 4765 fF | | |
+| slave | DRC errors, LVS | 0, match | 0, 327 devices and 16 ports match | | |
+| slave | `duty_drawn`: `dqs_out` duty into 0.5 pF, 400 MHz (`sduty`, extracted) | 46 to 54 % | 49.13 | 48.36 | 49.39 |
+| slave | area, wire capacitance | | 30 998 µm² (197.1 × 157.3 µm), 2188 fF | | |
 
 The code lines carry more wire than the schematic's estimate: in the master g0 to g8 hold 77 to 144 fF
 and in the slave 33 to 50 fF, against 10 fF, `vbp` 1643 and 431 fF, and ck and ckb of the code register
 about 150 fF each (extraction of the final layouts). The layout fault crosses register bits 4 and 8 on
-their way to the code lines, and the drawn master's search start at slow fails its row (⟦LFAULT⟧).
+their way to the code lines, and the drawn master's search start at slow fails its row (2.857 ns against 2.5 ns at slow, `signoff run` of the master).
 
 ## 2. Sign-off
 
@@ -124,37 +162,25 @@ configuration, limits copy, `pending` · `doc/` datasheet, `failures.md`, `desig
 
 ## 5. CI time
 
-The last two whole `.ci/run`s on the landing's CI machine (8 cores), of the code before the master's L
-change, passed in 5031 s (84 minutes) and 6099 s (102 minutes), against the 30-minute aim. A run here on a
-clean clone of the L-change commit (2026-12-22) ended SIGNOFF OPEN in 6848 s, with the spec check 4188 s
-and the faults 2402 s; from its 32nd minute it shared the machine with `signoff sim` runs and later with
-the next CI run, so its time is an upper bound. The CI run of the always-on units (design failures,
-section 2.4.3) stopped at the fast loop, so its spec check ended in error; its faults check, with the model bench
-at four decks a time, passed in 1042 s against 2402 s in the run before, which shared the
-machine, so the two are not a clean comparison. A profile of one corner
-(`signoff sim` of `loop line model duty pd pd_chain` at tt, side by side with `-j 8`, 2026-12-22) took 25
-minutes; the benches' ngspice seconds were:
+A whole `.ci/run` on a clean clone of this design (2026-12-23, 8 cores, an empty HOME, nothing else
+running) passed in 3122 s (52 minutes), within the 55-minute bound and over the 30-minute aim. The three
+configurations ran side by side. The `strobe` spec check took 2265 s and its faults 836 s after it; the
+drawn master's spec check took 1453 s and its layout fault 772 s beside those, and the slave's spec check
+1142 s. The short checks ran beside them and passed. Every ngspice run takes one of the machine's slots,
+one a core, the loop bench's first (`model/slots.py`), and each bench writes its wall time to its log. The
+table gives the benches' wall times in that run, slot waits included.
 
-| bench | ngspice s at tt | largest runs |
-|---|---|---|
-| `loop` | 2915 | transistor run 1253 (448 ns, 25988 points), settling run 1109 (648 ns), search, refine and offset 469, carry 85 |
-| `line` | 1681 | 14 sweep decks 750, lock-code decks at 400 and 200 MHz 670 |
-| `model` | 1313 | 12 table decks 1075, detector offset and window 238 |
-| `duty` | 323 | strobe deck 119, lock-code decks 179 |
-| `pd`, `pd_chain` | 247, 100 (wall) | |
+| bench | tt | slow | fast |
+|---|---|---|---|
+| `loop` | 1352 s | 1177 s | 1712 s |
+| `line` | 1533 s | 1539 s | 715 s |
+| `model` | 1097 s | 1034 s | 899 s |
+| `duty` | 91 s | 100 s | 99 s |
+| `pd`, `pd_chain` | 310, 121 s | 229, 127 s | 248, 141 s |
+| `match`, 30 samples at tt | at most 384 s a sample | | |
 
-Three corners of these, the 30 mismatch samples and the faults (duty and model at three corners) come to
-about 500 CPU-minutes, an estimate: three times the tt seconds, with the mismatch samples (not profiled) at
-the duty bench's strobe deck, one or two decks a sample. So 30 minutes on 8 cores needs the work cut by more
-than half; the loop's transistor run alone sets a 25-minute path. The master held 809 devices (five cells
-445, code register 288, drivers 63) and the slave 449 (register 288): the flops are evaluated at every step
-of every deck. The master's load L is now obuf's first stage in place of a fifth cell.
-
-`signoff run` starts the benches in the order of the locked rows, so the 30 mismatch samples and the duty
-runs take the workers before the three loop runs, which start about 30 minutes into the spec check (that
-run) and then take about 30 minutes each, two ngspice runs side by side. `signoff run` judges the faults
-after every other check, each fault in its own run on a share of the cores (two of eight here), so the
-model fault's three model benches ran after the rest had ended, two at a time, about 25 minutes (an
-estimate from the profile). The model bench now runs four decks at a time, and the `line`, `duty` and
-`match` decks use the KLU solver, as the `loop` and `model` decks did (six of seven decks timed ran 6 to 37
-% faster, one 6 % slower, edges within 0.14 ps; hand runs at tt).
+The critical path is the `strobe` spec check followed by its faults, which `signoff run` judges after
+every other check. The spec check's last runs were the detector decks, which started about 33 minutes in,
+behind the loop, model, line and mismatch runs in the slots, and ended at 38 minutes. Of the faults, the planted c6 fault reruns the `model`
+bench at the three corners on a share of the cores. The clean-clone run before these changes took about
+148 minutes (design failures, section 2.7.8).
