@@ -32,7 +32,7 @@ is recorded in the repository.
      - high
      - Equal loads; a restoring pair ends each cell; the PD compares two sharp rising edges.
      - ``benches/line.py`` (``line``) ``rise_fall_ps``; ``loop`` ``quarter_error_ps``.
-     - ``rise_fall_ps`` 20.4, 9.5, 8.2 ps at tt, slow, fast (``line``, schematic). The row of 15 ps is missed at tt (open).
+     - ``rise_fall_ps`` 18.2, 10.3, 8.1 ps at tt, slow, fast (``line``, schematic, CI run of 2026-12-23). The row of 15 ps is missed at tt (open).
    * - R3
      - A late window of about 0.3 T let the search step over one period and stop at two (slow, 205 MHz).
      - high
@@ -44,7 +44,7 @@ is recorded in the repository.
      - high
      - σ_cell ≤ 4 ps budget; wide weights split into instances.
      - ``match``, row ``quarter_mismatch``, 30 samples.
-     - σ of one cell about 19 ps against 4 ps (8 kit mismatch samples, tt, N = 155, scratch run). Two samples −7.9 and −29.7 ps (``match``, tt, schematic). Open.
+     - ``quarter_mismatch`` −2.3 ± 32.4 ps over 30 samples (``match``, tt, schematic, CI run of 2026-12-23) against ±20 ps. Open; attempt 2 in design failures, section 2.2a.
    * - R5
      - Two ``ck4`` cycles of decision latency made a 3 to 6 code limit cycle.
      - medium
@@ -86,7 +86,7 @@ is recorded in the repository.
      - medium
      - A 9-bit code register on ``ck4`` in each line.
      - ``loop`` ``carry_glitch_ps``.
-     - Code-bit skew 13 to 23 ps at five corners (scratch runs, schematic), met. ``carry_glitch_ps`` 78.7, 15.3 and 84.3 ps at tt, slow and fast (``loop`` carry run, schematic, first whole CI run and fast by signoff sim). The tt glitch is large and open, with no row.
+     - Code-bit skew of the project's flop register 14.2 to 28.8 ps at five corners (``make reg-check``, schematic), met; not checked on the drawn code lines yet. ``carry_glitch_ps`` 84.6, 14.7 and 83.6 ps at tt, slow and fast (``loop`` carry run, schematic, CI run of 2026-12-23): open as R47, with no row yet.
    * - R12
      - Three sweeps of 448 codes a corner: CI of 25 to 85 minutes.
      - medium
@@ -206,13 +206,13 @@ is recorded in the repository.
      - high
      - The transistor run stops 18 input cycles after ``lock`` rises; quarter errors, dither and power are taken over the last 16 cycles with ``lock`` high and ``fail`` low; a run that does not lock fails the bench.
      - ``loop`` ``ref_lock_cycle`` and the in-lock window; ``tests/test_loopfig.py``.
-     - Locked at ck4 cycle 39 after the preset at tt, slow, fast; quarter error −7.5, −3.8, −10.1 ps (``loop``, schematic, ``signoff sim``).
+     - Locked 36, 39 and 36 logic cycles after the preset at tt, slow, fast; quarter error −6.3, −3.5, −8.1 ps over the 16 cycles in lock (``loop``, schematic, CI run of 2026-12-23). Met.
    * - R32
      - ``settle_error_pct`` turned a one-code offset of the lock point into settling time on a 14-cycle base.
      - medium
      - Both runs and the model start from the 12-unit preset; each trajectory is measured against its own final code; the offset of the final codes is a project row (≤ 2 units); ``vbp`` is recorded.
      - ``loop`` ``settle_error_pct``, ``settle_offset_units``, ``vbp_drift_mv``.
-     - 13.0 % at tt, slow, fast (26 cycles on transistors, 23 in the model), offset 1 unit, ``vbp`` drift 0.69, 0.85, 0.65 mV (``loop``, schematic). Met.
+     - 4.2, 4.3 and 0.0 % at tt, slow, fast, final codes 1, 0.5 and 0 units apart, ``vbp`` drift 0.58, 0.85, 0.55 mV (``loop``, schematic, CI run of 2026-12-23). Met.
    * - R33
      - One search rung without an output edge voided every loop row.
      - medium
@@ -224,13 +224,13 @@ is recorded in the repository.
      - medium
      - Decks take the top's instances and wires, or the netlist's own subcircuits.
      - ``pd``, ``pd_chain``, ``line``.
-     - @R34@
+     - ``pd`` offset −0.22, −1.49, +0.52 ps and late window 1168, 1112, 1223 ps on the master's own taps; ``pd_chain`` 0 wrong decisions and words; line lock codes 182, 232, 157 with the top's wires (tt, slow, fast, schematic, CI run of 2026-12-23). Met.
    * - R35
      - Model rows could pass on codes that the line cannot run, the band fit standing in.
      - medium
      - Project rows ``line_codes_lost`` and ``standin_points`` at 0; each table point carries its clock period; a loss at a guessed rate is no longer counted as a loss at the code's own rate.
      - ``model`` at three corners; ``tests/test_linefit.py``.
-     - 0 and 0 at tt, slow, fast (``model``, schematic). Under the planted c6 fault at slow, 2 codes lost and 5 stand-ins (``model``, scratch copy).
+     - 0 and 0 at tt, slow, fast (``model``, schematic, CI run of 2026-12-23). Under the planted c6 fault at slow, 2 codes lost and 5 stand-ins (``model``, scratch copy).
    * - R36
      - One period within a unit of a clamp: the code dithers and lock, fail and lol stay 0 for 5,000 cycles.
      - high
@@ -242,7 +242,7 @@ is recorded in the repository.
      - high
      - ``search_start_cold`` stays the guard with its margin on the drawn master; a harmonic check is not made.
      - ``line`` ``search_start_cold_ns``; ``mline`` on the drawn master.
-     - ``search_start_cold_ns`` @COLD@ (``line``, slow at −40 °C, schematic). Not run on the extracted master yet.
+     - ``search_start_cold_ns`` 2.166 ns (``line``, slow at −40 °C, schematic, CI run of 2026-12-23). Not run on the extracted master yet.
    * - R38
      - The model's late window was a fixed time where the detector gives about half a period.
      - medium
@@ -254,7 +254,7 @@ is recorded in the repository.
      - high
      - Settling run without the strobe path; strobe decks of 6 cycles; ``duty`` lock code from its strobe decks; line decks only at the corners that read them; chirps beside the table; one ngspice run a core across the machine (``model/slots.py``); short checks beside ``signoff run``.
      - Clean-clone ``.ci/run`` time in the README.
-     - @CI@
+     - 3122 s (52 minutes) on 8 cores, a clean clone with an empty HOME, SIGNOFF OPEN for ``strobe`` and PASS for the drawn master and slave (2026-12-23). Met against 55 minutes; the 30-minute aim is not reached.
    * - R40
      - E's 38 ps edge against a cell's 67 ps sets C1 and S apart from C2 to C4 (−4.6 ps mismatch mean).
      - medium
@@ -272,7 +272,7 @@ is recorded in the repository.
      - high
      - Tried on a trial revision (design failures, section 2.2a): four units an instance; not taken into the design yet.
      - ``match``.
-     - Trial: −2.4 ± 28.6 ps over 28 of 30 samples; the units alone give 2.6 ps of one cell's σ, the sensing devices 5.9 and 10.8 ps (hand fixture). Design: ``quarter_mismatch`` @MATCH@. Open.
+     - Trial: −2.4 ± 28.6 ps over 28 of 30 samples; the units alone give 2.6 ps of one cell's σ, the sensing devices 5.9 and 10.8 ps (hand fixture). Design: ``quarter_mismatch`` −2.3 ± 32.4 ps over 30 samples (``match``, tt, schematic, CI run of 2026-12-23). Open.
    * - R43
      - Sensing stages called copies are unlike; rise against fall moves with skew.
      - medium
@@ -296,13 +296,13 @@ is recorded in the repository.
      - medium
      - The rppd as four 39.5 µm segments in the schematic and the layout; finger widths on the 5 nm grid; the node capacitor as the trim.
      - ``line`` and ``mline`` on the extracted master at slow and slow-cold.
-     - Drawn master's search start 1.732, 2.423 and 1.262 ns at tt, slow and fast (``mline``, extracted, ``signoff run`` of the master, SIGNOFF PASS); 2.433 ns at slow with the top's wires on the deck (``signoff sim``). Slow at −40 °C not run on the drawn master yet (open).
+     - Drawn master's search start 1.739, 2.433 and 1.267 ns at tt, slow and fast (``mline``, extracted, CI run of 2026-12-23, SIGNOFF PASS). Slow at −40 °C not run on the drawn master yet (open).
    * - R47
      - A code step across a carry moves the slave's edge in flight by up to 84 ps.
      - high
      - Not made yet.
      - ``loop`` carry run, ``carry_glitch_ps``.
-     - 78.7, 15.3, 84.3 ps at tt, slow, fast (``loop``, schematic, ``signoff sim``). Open.
+     - 84.6, 14.7, 83.6 ps at tt, slow, fast (``loop`` carry run, schematic, CI run of 2026-12-23). Open.
    * - Second reading, case 1
      - Ordinary tracking after a 10 mV supply move set lol (held; entered as R15).
      - high
