@@ -139,81 +139,91 @@ and the eight `dqe` of a lane count in the power figure.
 
 Every figure names its run: the bench, the corner and the netlist (model, schematic or extracted). The
 corners are tt (1.2 V, 25 °C), slow (ss, 1.14 V, 125 °C, resistors and capacitors wcs) and fast (ff,
-1.26 V, −40 °C, bcs). The `line`, `model`, `duty`, `match` and `loop` figures come from the whole CI run of
-2026-12-22 on a clean clone of this design (the master's load L a cell input); the `pd` and block figures
-from earlier runs named in their sections.
+1.26 V, −40 °C, bcs). The `line`, `model`, `duty`, `match`, `loop`, `pd`, `pd_chain`, `mline` and `sduty`
+figures come from the whole CI run of 2026-12-23 on a clean clone of this design; the other block figures
+from the runs named in their sections.
 
 ### 8.1 Master line
 
-The table gives the line figures of the `line` bench (schematic, the CI run of 2026-12-22). Range figures are taken with the whole master clocked at the rate they name; N = 48
-does not pass a 200 MHz clock, so its delay is that of one edge through the quiet line. Steps and reversals
-come from one cell stepped through all 7 x 64 codes.
+The table gives the line figures of the `line` bench (schematic, the CI run of 2026-12-23). Range figures
+are taken with the whole master clocked at the rate they name; N = 48 does not pass a 200 MHz clock, so its
+delay is that of one edge through the quiet line. Steps and reversals come from one cell stepped through
+all 7 x 64 codes.
 
 | figure | limit | tt | slow | fast |
 |---|---|---|---|---|
-| four-cell delay at N = 399, 400 MHz | ≤ 2.5 ns | 1.496 ns | 2.055 ns | 1.117 ns |
-| four-cell delay at N = 368, 400 MHz | ≤ 2.5 ns | 1.530 ns | 2.091 ns | 1.146 ns |
-| four-cell delay at N = 368, 400 MHz, at −40 °C | ≤ 2.5 ns | | 2.155 ns | |
-| four-cell delay at N = 48 (quiet line) | ≥ 5.0 ns | 13.35 ns | 15.28 ns | 11.13 ns |
-| four-cell delay at N = 48 (quiet line), at 125 °C | ≥ 5.0 ns | | | 9.81 ns |
+| four-cell delay at N = 399, 400 MHz | ≤ 2.5 ns | 1.504 ns | 2.065 ns | 1.122 ns |
+| four-cell delay at N = 368, 400 MHz | ≤ 2.5 ns | 1.538 ns | 2.102 ns | 1.152 ns |
+| four-cell delay at N = 368, 400 MHz, at −40 °C | ≤ 2.5 ns | | 2.166 ns | |
+| four-cell delay at N = 48 (quiet line) | ≥ 5.0 ns | 13.15 ns | 14.84 ns | 11.07 ns |
+| four-cell delay at N = 48 (quiet line), at 125 °C | ≥ 5.0 ns | | | 9.67 ns |
 | band overlap | ≥ 8 steps | 15.1 | 15.1 | 15.2 |
 | fine reversals | 0 | 0 | 0 | 0 |
-| fine step at the 400 MHz lock code | ≤ 12.5 ps | 4.75 ps | 2.44 ps | 6.74 ps |
-| fine step at the 200 MHz lock code | ≤ 25 ps | 17.1 ps | 15.8 ps | 18.7 ps |
-| cell rise minus fall at the 400 MHz lock code (magnitude) | ≤ 15 ps | 20.2 ps | 10.2 ps | 7.8 ps |
-| D·N at 48 over D·N at 368, 400 MHz | | 1.14 | 0.95 | 1.27 |
-| lock code at 400 MHz, 200 MHz | | 181, 108 | 231, 120 | 156, 93 |
+| fine step at the 400 MHz lock code | ≤ 12.5 ps | 4.83 ps | 2.45 ps | 6.58 ps |
+| fine step at the 200 MHz lock code | ≤ 25 ps | 16.9 ps | 15.1 ps | 19.1 ps |
+| cell rise minus fall at the 400 MHz lock code (magnitude) | ≤ 15 ps | 18.2 ps | 10.3 ps | 8.1 ps |
+| D·N at 48 over D·N at 368, 400 MHz | | 1.12 | 0.92 | 1.25 |
+| lock code at 400 MHz, 200 MHz | | 182, 108 | 232, 121 | 157, 94 |
+
+The same ratio with both codes clocked at 200 MHz is 1.108 at tt (`make dn-ratio`, schematic,
+2026-12-23).
 
 ### 8.2 Slave, strobe and DQ
 
 The table gives the strobe figures of the `match`, `duty` and `loop` benches (schematic, the CI run of
-2026-12-22).
+2026-12-23).
 
 | figure | limit | tt | slow | fast |
 |---|---|---|---|---|
-| quarter error, rising, 400 MHz | ±15 ps | −5.6 ps | −3.2 ps | −7.6 ps |
-| quarter error, falling, 400 MHz | ±15 ps | +13.7 ps | −12.1 ps | −8.2 ps |
-| quarter-shift mismatch, mean ± 3σ (29 of 30 samples) | ±20 ps | −4.6 ± 27.0 ps | | |
-| output duty cycle, 400 MHz | 50 ± 4 % | 50.09 % | 49.01 % | 49.50 % |
+| quarter error, rising, 400 MHz, in lock | ±15 ps | −6.3 ps | −3.5 ps | −8.1 ps |
+| quarter error, falling, 400 MHz, in lock | ±15 ps | +12.6 ps | −12.5 ps | −9.2 ps |
+| quarter-shift mismatch, mean ± 3σ (30 samples) | ±20 ps | −2.3 ± 32.4 ps | | |
+| output duty cycle, 400 MHz | 50 ± 4 % | 50.09 % | 48.98 % | 49.50 % |
 | duty at `sin` | | 50.66 % | 50.83 % | 50.40 % |
-| S rising, falling delay at the lock code | | 622, 642 ps | 624, 616 ps | 622, 621 ps |
-| strobe minus data at the capture flops, less T/4 | | 21.2 ps | 39.6 ps | 25.0 ps |
-| dither of the slave edge | ≤ 25 ps | 0.9 ps | 2.6 ps | 7.8 ps |
-| slave edge error across a carry (R11) | | 78.7 ps | 15.3 ps | 84.3 ps |
+| S rising, falling delay at the lock code | | 620, 640 ps | 622, 612 ps | 617, 617 ps |
+| strobe minus data at the capture flops, less T/4 | | 18.6 ps | 43.3 ps | 20.5 ps |
+| dither of the slave edge, in lock | ≤ 25 ps | 7.8 ps | 0.2 ps | 6.8 ps |
+| slave edge error across a carry (R47) | | 84.6 ps | 14.7 ps | 83.6 ps |
 
 ### 8.3 Phase detector
 
-The table gives the detector figures of the `pd` and `pd_chain` benches (schematic, 400 MHz, taps from
-restoring pairs, reference high 45 % of the period). The late window was found to 55 ps.
+The table gives the detector figures of the `pd` and `pd_chain` benches (schematic, 400 MHz, on the
+master's own E, C1 and L with their wires, reference high 45 % of the period).
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| offset (tap4 − tap0 − T at the turn to late) | 3.6 ps | 3.7 ps | 3.1 ps |
-| late window (turn back to early) | 1171 ps | 1117 ps | 1226 ps |
-| decisions invalid at the retiming edge, ±0.01 to ±0.1 ps | 0 of 8 | 0 of 8 | 0 of 8 |
-| slowest of those decisions, from the reference edge | 350 ps | 451 ps | 292 ps |
+| offset (tap4 − tap0 − T at the turn to late) | −0.22 ps | −1.49 ps | +0.52 ps |
+| late window (turn back to early) | 1168 ps | 1112 ps | 1223 ps |
+| decisions invalid at the retiming edge, ±0.01 to ±0.1 ps | 0 | 0 | 0 |
+| slowest of those decisions, from the reference edge | 336 ps | 437 ps | 282 ps |
 | wrong decisions in a 40-decision pattern, wrong words | 0, 0 | 0, 0 | 0, 0 |
 | latency (newest decision of a word, input cycles before its ck4 edge) | 2 | 2 | 2 |
 | power during the pattern | 83 µW | 73 µW | 94 µW |
 
+The `model` bench reads the detector on the master's taps with a chirp in the closed top and gives
+−9.07, −4.92 and −8.68 ps of offset and 1305, 1227 and 1542 ps of late window (tt, slow, fast, the same
+run); the model uses these.
+
 ### 8.4 Loop and power
 
-The table gives the loop figures of the `model` bench (model on the corner's tables, refit after the L change)
-and the `loop` bench (schematic), both from the CI run of 2026-12-22.
+The table gives the loop figures of the `model` bench (model on the corner's tables) and the `loop` bench
+(schematic), both from the CI run of 2026-12-23.
 
 | figure | limit | tt | slow | fast |
 |---|---|---|---|---|
-| lock from reset, 200 MHz (model) | ≤ 8 µs | 1.26 µs | 1.50 µs | 1.40 µs |
-| relock 400 to 200 MHz (model) | ≤ 8 µs | 1.27 µs | 1.51 µs | 1.41 µs |
-| relock 200 to 400 MHz (model) | ≤ 8 µs | 0.59 µs | 0.55 µs | 0.63 µs |
+| lock from reset, 200 MHz (model) | ≤ 8 µs | 1.26 µs | 1.50 µs | 1.42 µs |
+| relock 400 to 200 MHz (model) | ≤ 8 µs | 1.27 µs | 1.51 µs | 1.43 µs |
+| relock 200 to 400 MHz (model) | ≤ 8 µs | 0.59 µs | 0.55 µs | 0.68 µs |
 | inputs of 21 not locked at one period (model) | 0 | 0 | 0 | 0 |
 | settling run locked at 400 MHz (`loop`, fitted line and divider) | 1 | 1 | 1 | 1 |
-| settling, transistors against model | ≤ 20 % | 21.4 %, not met | 21.4 %, not met | 28.6 %, not met |
-| analog power, 400 MHz, eight `dqe` | ≤ 1.5 mW | 1.57 mW, not met | 1.34 mW | 1.86 mW |
+| transistor run, logic cycles from the 12-unit preset to lock | | 36 | 39 | 36 |
+| settling, transistors against model | ≤ 20 % | 4.2 % | 4.3 % | 0.0 % |
+| final codes, transistors against model | ≤ 2 units | 1 | 0.5 | 0 |
+| analog power, 400 MHz in lock, eight `dqe` | ≤ 1.5 mW | 1.572 mW, not met | 1.346 mW | 1.837 mW |
 | random jitter at the slave output, estimate | ≤ 2 ps rms | | not measured yet | |
 
-Power at tt by block group (`loop`, transistor run, schematic, the same CI run): master 0.67 mW, obuf
-0.36 mW, slave 0.20 mW, eight `dqe` 0.16 mW, pd 0.10 mW, rx 0.07 mW, div4 0.02 mW.
+Power at tt by block group (`loop`, transistor run, schematic, the same CI run): master 0.69 mW, obuf
+0.36 mW, slave 0.20 mW, eight `dqe` 0.16 mW, pd 0.08 mW, rx 0.07 mW, div4 0.02 mW.
 
 ### 8.5 Receiver, output buffer and divider
 
@@ -227,3 +237,22 @@ schematic, 400 MHz input with 150 ps edges through 200 Ω).
 | `dqs_out` duty through rx and obuf into 0.5 pF | 50.4 % | 50.7 % | 50.4 % |
 | `clk_r` to `ck4` rising edge | 384 ps | 542 ps | 276 ps |
 | divider start-up failures from six forced states | 0 | 0 | 0 |
+
+### 8.6 Drawn blocks
+
+The master and the slave are drawn in Magic and extracted with their wire capacitance. The table gives
+the figures of `signoff run` on their configurations in the CI run of 2026-12-23; the receiver, detector
+and buffer around each block stay schematic.
+
+| figure | limit | tt | slow | fast |
+|---|---|---|---|---|
+| master, DRC errors and LVS | 0, match | 0, 605 devices match | | |
+| master, four-cell delay at N = 368, 400 MHz (`mline`, extracted) | ≤ 2.5 ns | 1.739 ns | 2.433 ns | 1.267 ns |
+| slave, DRC errors and LVS | 0, match | 0, 327 devices match | | |
+| slave, `dqs_out` duty into 0.5 pF, 400 MHz (`sduty`, extracted) | 46 to 54 % | 49.13 % | 48.36 % | 49.39 % |
+
+The master covers 207.7 × 286.0 µm (59 396 µm²) with 4765 fF of extracted wire capacitance, and the slave
+197.1 × 157.3 µm (30 998 µm²) with 2188 fF. The code lines g0 to g8 hold 77 to 144 fF in the master and 33
+to 50 fF in the slave, `vbp` 1643 and 431 fF. The rows of sections 8.1 to 8.4 are not yet taken on the
+extracted blocks.
+
