@@ -242,7 +242,7 @@ is recorded in the repository.
      - high
      - ``search_start_cold`` stays the guard with its margin on the drawn master; a harmonic check is not made.
      - ``line`` ``search_start_cold_ns``; ``mline`` on the drawn master.
-     - ``search_start_cold_ns`` 2.166 ns (``line``, slow at −40 °C, schematic, CI run of 2026-12-23). Not run on the extracted master yet.
+     - ``search_start_cold_ns`` 2.166 ns (``line``, slow at −40 °C, schematic, CI run of 2026-12-23). On the drawn master, 2.418 ns at slow and −40 °C (``mline``, extracted, ``signoff sim``, outside CI).
    * - R38
      - The model's late window was a fixed time where the detector gives about half a period.
      - medium
@@ -296,7 +296,7 @@ is recorded in the repository.
      - medium
      - The rppd as four 39.5 µm segments in the schematic and the layout; finger widths on the 5 nm grid; the node capacitor as the trim.
      - ``line`` and ``mline`` on the extracted master at slow and slow-cold.
-     - Drawn master's search start 1.739, 2.433 and 1.267 ns at tt, slow and fast (``mline``, extracted, CI run of 2026-12-23, SIGNOFF PASS). Slow at −40 °C not run on the drawn master yet (open).
+     - Drawn master's search start 1.739, 2.433 and 1.267 ns at tt, slow and fast (``mline``, extracted, CI run of 2026-12-23, SIGNOFF PASS), and 2.418 ns at slow and −40 °C (``mline``, extracted, ``signoff sim``, outside CI). The node capacitor is not trimmed; the margin at slow is 3 %. Open until the strobe rows are judged on the drawn lines.
    * - R47
      - A code step across a carry moves the slave's edge in flight by up to 84 ps.
      - high

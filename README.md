@@ -103,7 +103,7 @@ figures of the same CI run.
 | slave | `duty_drawn`: `dqs_out` duty into 0.5 pF, 400 MHz (`sduty`, extracted) | 46 to 54 % | 49.13 | 48.36 | 49.39 |
 | slave | area, wire capacitance | | 30 998 µm² (197.1 × 157.3 µm), 2188 fF | | |
 
-The code lines carry more wire than the schematic's estimate: in the master g0 to g8 hold 77 to 144 fF
+At slow and −40 °C the drawn master reads 2.418 ns (`mline`, extracted, `signoff sim` outside CI). The code lines carry more wire than the schematic's estimate: in the master g0 to g8 hold 77 to 144 fF
 and in the slave 33 to 50 fF, against 10 fF, `vbp` 1643 and 431 fF, and ck and ckb of the code register
 about 150 fF each (extraction of the final layouts). The layout fault crosses register bits 4 and 8 on
 their way to the code lines, and the drawn master's search start at slow fails its row (2.857 ns against 2.5 ns at slow, `signoff run` of the master).

@@ -251,7 +251,8 @@ and buffer around each block stay schematic.
 | slave, DRC errors and LVS | 0, match | 0, 327 devices match | | |
 | slave, `dqs_out` duty into 0.5 pF, 400 MHz (`sduty`, extracted) | 46 to 54 % | 49.13 % | 48.36 % | 49.39 % |
 
-The master covers 207.7 × 286.0 µm (59 396 µm²) with 4765 fF of extracted wire capacitance, and the slave
+At slow and −40 °C the drawn master's four-cell delay at N = 368 is 2.418 ns (`mline`, extracted, `signoff sim`
+outside CI). The master covers 207.7 × 286.0 µm (59 396 µm²) with 4765 fF of extracted wire capacitance, and the slave
 197.1 × 157.3 µm (30 998 µm²) with 2188 fF. The code lines g0 to g8 hold 77 to 144 fF in the master and 33
 to 50 fF in the slave, `vbp` 1643 and 431 fF. The rows of sections 8.1 to 8.4 are not yet taken on the
 extracted blocks.
