@@ -7,6 +7,7 @@ import fcntl
 import os
 import subprocess
 import sys
+import tempfile
 import threading
 import time
 
@@ -30,8 +31,10 @@ def count():
 
 
 def folder():
-    """Slot and queue files, shared by every bench on the machine whatever its working copy."""
-    return os.environ.get("NGSPICE_SLOT_DIR") or f"/tmp/ennea-strobe-slots-{os.getuid()}"
+    """Slot and queue files, shared by every bench on the machine whatever its working copy. They lie in
+    the temporary folder, which make and CI set to /tmp for every run."""
+    return os.environ.get("NGSPICE_SLOT_DIR") or os.path.join(tempfile.gettempdir(),
+                                                              f"ennea-strobe-slots-{os.getuid()}")
 
 
 def _alive(pid):
