@@ -112,9 +112,11 @@ their way to the code lines, and the drawn master's search start at slow fails i
 
 The project's sign-off is the command `signoff` (a tool this project needs; `signoff help`). Its last line
 is the verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that every failing item is on
-the pending list, which is not a sign-off. The locked limits are `signoff/strobe.limits.toml`, an unedited
-copy of the project's lock, and `signoff/strobe.toml` adds the netlists, the benches, rows of the project's
-own and the faults. Every row not met and every part not built stands in `signoff/pending` with its reason.
+the pending list, which is not a sign-off. The locked limits are `signoff/strobe.limits.toml`,
+`signoff/master.limits.toml` and `signoff/slave.limits.toml`, unedited copies of the project's lock.
+`signoff/strobe.toml` adds the netlists, the benches, rows of the project's own and the faults, and
+`signoff/master.toml` and `signoff/slave.toml` the drawn blocks with their benches and the layout fault.
+Every row not met and every part not built stands in `signoff/pending` with its reason.
 
 ## 3. Set-up and commands
 
