@@ -28,7 +28,8 @@ around the real SystemVerilog under cocotb. The corners are tt (1.2 V, 25 °C), 
 resistors and capacitors wcs) and fast (ff, 1.26 V, −40 °C, bcs).
 
 The tables below give the figures of the whole CI run of 2026-12-23 on a clean clone of this design
-(SIGNOFF OPEN for `strobe`, SIGNOFF PASS for the drawn `master` and `slave`, 3122 s). The rows of `signoff/strobe.toml` are judged on the schematic master and slave; the drawn
+(SIGNOFF OPEN for `strobe`, SIGNOFF PASS for the drawn `master` and `slave`, 2806 s; the run of the
+commit before it gave the same figures in 3122 s). The rows of `signoff/strobe.toml` are judged on the schematic master and slave; the drawn
 blocks are judged on their own in `signoff/master.toml` and `signoff/slave.toml` (section 1.1).
 
 The first table gives the binding rows on the transistor netlists (schematic).
@@ -164,25 +165,26 @@ configuration, limits copy, `pending` · `doc/` datasheet, `failures.md`, `desig
 
 ## 5. CI time
 
-A whole `.ci/run` on a clean clone of this design (2026-12-23, 8 cores, an empty HOME, nothing else
-running) passed in 3122 s (52 minutes), within the 55-minute bound and over the 30-minute aim. The three
-configurations ran side by side. The `strobe` spec check took 2265 s and its faults 836 s after it; the
-drawn master's spec check took 1453 s and its layout fault 772 s beside those, and the slave's spec check
-1142 s. The short checks ran beside them and passed. Every ngspice run takes one of the machine's slots,
-one a core, the loop bench's first (`model/slots.py`), and each bench writes its wall time to its log. The
-table gives the benches' wall times in that run, slot waits included.
+The last whole `.ci/run` on a clean clone of this design (2026-12-23, 8 cores, an empty HOME, nothing else
+running) passed in 2806 s (47 minutes), within the 55-minute bound and over the 30-minute aim; the run of
+the commit before it, whose benches and figures are the same, took 3122 s. The three configurations ran
+side by side. In the last run the `strobe` spec check took 2010 s and its faults 780 s after it; the drawn
+master's spec check took 1310 s and its layout fault 656 s beside those, and the slave's spec check 988 s.
+The short checks ran beside them and passed. Every ngspice run takes one of the machine's slots, one a
+core, the loop bench's first (`model/slots.py`), and each bench writes its wall time to its log. The table
+gives the benches' wall times in that run, slot waits included.
 
 | bench | tt | slow | fast |
 |---|---|---|---|
-| `loop` | 1352 s | 1177 s | 1712 s |
-| `line` | 1533 s | 1539 s | 715 s |
-| `model` | 1097 s | 1034 s | 899 s |
-| `duty` | 91 s | 100 s | 99 s |
-| `pd`, `pd_chain` | 310, 121 s | 229, 127 s | 248, 141 s |
-| `match`, 30 samples at tt | at most 384 s a sample | | |
+| `loop` | 1165 s | 976 s | 1400 s |
+| `line` | 1300 s | 1303 s | 648 s |
+| `model` | 738 s | 958 s | 891 s |
+| `duty` | 103 s | 109 s | 131 s |
+| `pd`, `pd_chain` | 318, 138 s | 237, 137 s | 235, 160 s |
+| `match`, 30 samples at tt | at most 365 s a sample | | |
 
 The critical path is the `strobe` spec check followed by its faults, which `signoff run` judges after
-every other check. The spec check's last runs were the detector decks, which started about 33 minutes in,
-behind the loop, model, line and mismatch runs in the slots, and ended at 38 minutes. Of the faults, the planted c6 fault reruns the `model`
-bench at the three corners on a share of the cores. The clean-clone run before these changes took about
-148 minutes (design failures, section 2.7.8).
+every other check. The spec check's last runs are the detector decks, which queue behind the loop, model,
+line and mismatch runs in the slots. Of the faults, the planted c6 fault reruns the `model` bench at the
+three corners on a share of the cores. The clean-clone run before these changes took about 148 minutes
+(design failures, section 2.7.8).

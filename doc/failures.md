@@ -563,8 +563,8 @@ before each ngspice run (`model/slots.py`), the loop's runs first; the short che
 bench's cold and hot decks run only at the corner whose row reads them, and its 200 MHz span ratio moved
 to `make dn-ratio` (1.108 at tt, schematic, 2026-12-23); the detector chirps run beside the second table
 pass; and the code register is lighter (2.8.1). Bench time limits are set for a full machine. The next
-clean clone, with the drawn master and slave beside the `strobe` configuration, passed in 3122 s (52
-minutes; CI run of 2026-12-23).
+clean clones, with the drawn master and slave beside the `strobe` configuration, passed in 3122 s and
+2806 s (52 and 47 minutes; CI runs of 2026-12-23).
 
 **2.7.9 `make unit` failed once the deck tests ran before the model tests.** The deck test puts
 `benches/` on the path to import the deck script, and a module `benches/model.py` there beats a folder
