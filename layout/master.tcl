@@ -36,35 +36,10 @@ foreach {net x} $::LEFT {
 
 # ---- detector share on n1 .. n3, at the foot of C2 .. C4 ----
 # They sit on the next cell's own buses: its input bus is the node they load.
-for {set k 1} {$k < 4} {incr k} {
-    set b [buses [expr {$k * $H + $::YT}] $::TAILNETS]
-    bus_wire $b in 39.0 [expr {$::XIO + 0.2}]
-    band 40.0 [expr {$k * $H + 3.0}] $b \
-        {{sg13_lv_pmos 0.7 0.13 1 {vdd vdd} in}} \
-        {{sg13_lv_nmos 0.5 0.13 1 {vss vss} in}}
-}
+for {set k 1} {$k < 4} {incr k} {detector_share [expr {$k * $H + $::YT}]}
 
 # ---- entry pair E under C1 ----
-set be [buses -8.0 {in vss pe t n0 vdd}]
-set xend [band 57.0 -8.0 $be {
-    {sg13_lv_pmos 2.0  0.13 2 {t vdd t}          vss}
-    {sg13_lv_pmos 2.28 0.13 5 {pe t pe t pe t}   in}
-    {sg13_lv_pmos 2.6  0.13 1 {n0 vdd}           pe}
-} {
-    {sg13_lv_nmos 2.0  0.13 2 {pe vss pe}        in}
-    {sg13_lv_nmos 1.3  0.13 1 {n0 vss}           pe}
-}]
-bus_wire $be in 50.0 $xend
-bus_wire $be vss [expr {[left vss] - 0.2}] $xend
-foreach n {pe t} {bus_wire $be $n 57.0 $xend}
-bus_wire $be n0 [expr {$::XIO - 0.3}] $xend
-bus_wire $be vdd [expr {[left vddo] - 0.2}] $xend
-via2 [left vss] [dict get $be vss]
-via2 [left vddo] [dict get $be vdd]
-via2 [left vddi] [dict get $be vdd]
-via2 $::XIO [dict get $be n0]
-rect m3 [expr {$::XIO - 0.2}] [expr {[dict get $be n0] - 0.2}] [expr {$::XIO + 0.2}] 0
-pin in m2 50.3 [dict get $be in]
+entry_pair n0
 pin tap0 m3 $::XIO -1.0
 
 # ---- load L over C4: obuf's first stage and its load ----

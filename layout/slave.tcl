@@ -28,33 +28,10 @@ foreach {net x} $::LEFT {
 }
 
 # ---- detector share on sin, at the foot of S as on C2 .. C4 ----
-set b [buses $::YT $::TAILNETS]
-bus_wire $b in 39.0 [expr {$::XIO + 0.2}]
-band 40.0 3.0 $b \
-    {{sg13_lv_pmos 0.7 0.13 1 {vdd vdd} in}} \
-    {{sg13_lv_nmos 0.5 0.13 1 {vss vss} in}}
+detector_share $::YT
 
 # ---- entry pair E under S ----
-set be [buses -8.0 {in vss pe t sin vdd}]
-set xend [band 57.0 -8.0 $be {
-    {sg13_lv_pmos 2.0  0.13 2 {t vdd t}          vss}
-    {sg13_lv_pmos 2.28 0.13 5 {pe t pe t pe t}   in}
-    {sg13_lv_pmos 2.6  0.13 1 {sin vdd}          pe}
-} {
-    {sg13_lv_nmos 2.0  0.13 2 {pe vss pe}        in}
-    {sg13_lv_nmos 1.3  0.13 1 {sin vss}          pe}
-}]
-bus_wire $be in 50.0 $xend
-bus_wire $be vss [expr {[left vss] - 0.2}] $xend
-foreach n {pe t} {bus_wire $be $n 57.0 $xend}
-bus_wire $be sin [expr {$::XIO - 0.3}] $xend
-bus_wire $be vdd [expr {[left vddo] - 0.2}] $xend
-via2 [left vss] [dict get $be vss]
-via2 [left vddo] [dict get $be vdd]
-via2 [left vddi] [dict get $be vdd]
-via2 $::XIO [dict get $be sin]
-rect m3 [expr {$::XIO - 0.2}] [expr {[dict get $be sin] - 0.2}] [expr {$::XIO + 0.2}] 0
-pin in m2 50.3 [dict get $be in]
+entry_pair sin
 pin sin m3 $::XIO -1.0
 
 # ---- detector share on sout over S; obuf takes sout outside the block ----

@@ -439,6 +439,39 @@ proc repeat {a n} {
     return $s
 }
 
+# detector share on a cell input: one inverter at the cell's foot, as on every cell
+proc detector_share {yt} {
+    set b [buses $yt $::TAILNETS]
+    bus_wire $b in 39.0 [expr {$::XIO + 0.2}]
+    band 40.0 [expr {$yt - $::YT + 3.0}] $b \
+        {{sg13_lv_pmos 0.7 0.13 1 {vdd vdd} in}} \
+        {{sg13_lv_nmos 0.5 0.13 1 {vss vss} in}}
+}
+
+# entry pair E below its cell, its output out brought up on m3 at XIO
+proc entry_pair {out} {
+    set be [buses -8.0 [list in vss pe t $out vdd]]
+    set xend [band 57.0 -8.0 $be [list \
+        {sg13_lv_pmos 2.0  0.13 2 {t vdd t}          vss} \
+        {sg13_lv_pmos 2.28 0.13 5 {pe t pe t pe t}   in} \
+        [list sg13_lv_pmos 2.6 0.13 1 [list $out vdd] pe] \
+    ] [list \
+        {sg13_lv_nmos 2.0  0.13 2 {pe vss pe}        in} \
+        [list sg13_lv_nmos 1.3 0.13 1 [list $out vss] pe] \
+    ]]
+    bus_wire $be in 50.0 $xend
+    bus_wire $be vss [expr {[left vss] - 0.2}] $xend
+    foreach n {pe t} {bus_wire $be $n 57.0 $xend}
+    bus_wire $be $out [expr {$::XIO - 0.3}] $xend
+    bus_wire $be vdd [expr {[left vddo] - 0.2}] $xend
+    via2 [left vss] [dict get $be vss]
+    via2 [left vddo] [dict get $be vdd]
+    via2 [left vddi] [dict get $be vdd]
+    via2 $::XIO [dict get $be $out]
+    rect m3 [expr {$::XIO - 0.2}] [expr {[dict get $be $out] - 0.2}] [expr {$::XIO + 0.2}] 0
+    pin in m2 50.3 [dict get $be in]
+}
+
 # buses at given levels above yt, as a dict of net and height
 proc levels {yt pairs} {
     set b {}
