@@ -23,12 +23,13 @@ BLOCK_NETLISTS := $(patsubst %,build/netlist/%.sp,$(BLOCKS))
 
 .PHONY: all deps netlists logic loop test unit smoke signoff pending clean behav logic-bench tables
 include benches/behav/Makefile.inc
+include layout/Makefile.inc
 all: netlists logic
 
 # ---- packages the project imports ----
 COCOTB_VERSION := 2.1.0
 deps:
-	for tool in ngspice xschem verilator iverilog signoff; do
+	for tool in ngspice xschem verilator iverilog magic netgen klayout signoff; do
 	  command -v $$tool >/dev/null || { echo "deps: $$tool is not installed"; exit 1; }
 	done
 	$(PYTHON) -c 'import numpy' 2>/dev/null || $(PYTHON) -m pip install -q numpy
@@ -67,6 +68,11 @@ tables: netlists
 .PHONY: line duty match
 line duty match: netlists
 	signoff sim signoff/strobe.toml $@ --corner $(CORNER) --out build/benches/$@-$(CORNER)
+
+# the 200 MHz span ratio D(48) * 48 over D(368) * 368; no row reads it, so it stays out of CI
+.PHONY: dn-ratio
+dn-ratio: netlists
+	signoff sim benches/dn_ratio.toml dn_ratio --corner $(CORNER) --out build/benches/dn-ratio-$(CORNER)
 
 # ---- block benches (CORNER = tt, slow or fast) ----
 # pd and pd_chain are signoff benches; rx, obuf and div4 are plain decks run under a corner header.
@@ -108,7 +114,8 @@ rx-check obuf-check div4-check reg-check: netlists
 	if grep -qiE '^error|failed' $$run/run.log; then grep -iE '^error|failed' $$run/run.log; exit 1; fi
 	grep -E '^[a-z0-9_]+ = ' $$run/run.log
 
-unit:
+# the detector bench's test reads build/netlist/; the model's tests import cocotb
+unit: deps netlists
 	$(PYTHON) -m unittest discover -s tests -v
 
 # the logic bench alone: cocotb cases around the line model and the Icarus reset test
@@ -119,11 +126,24 @@ logic-bench:
 smoke:
 	$(MAKE) -C rtl all
 
-signoff: netlists logic
-	status=0
+# Every configuration runs at once, the drawn blocks' two decks at a time; the slots keep ngspice to one
+# run a core, the loop's first. Each log is printed whole once all have ended.
+signoff: netlists logic layout
+	mkdir -p build
+	names=(); pids=()
 	for c in signoff/*.toml; do
 	  case $$c in *.limits.toml) continue;; esac
-	  signoff run $$c || status=1
+	  name=$$(basename $$c .toml)
+	  case $$name in master|slave) jobs="-j 2";; *) jobs="";; esac
+	  signoff run $$c $$jobs > build/signoff-$$name.log 2>&1 & pids+=($$!); names+=($$name)
+	done
+	status=0
+	for k in $${!pids[@]}; do
+	  wait $${pids[$$k]} || status=1
+	done
+	for name in $${names[@]}; do
+	  echo "---- signoff run signoff/$$name.toml (build/signoff-$$name.log) ----"
+	  cat build/signoff-$$name.log
 	done
 	exit $$status
 

@@ -277,6 +277,48 @@ below the other three at every corner (S, after the slave's E, reads −19.9 ps:
 alone cannot hold the three corners within ±15 ps with C1 where it is; E's output edge has to match a
 cell's first. No sizing was tried this session.
 
+### 2.2a Quarter mismatch and rise against fall, attempt 2
+
+Attempt 2 on `quarter_mismatch` and `rise_fall` was made on a trial revision of the cell in three steps,
+each judged by `signoff sim` on the schematic (tt unless named). It is not taken into the design, because
+the judge, `match` at 30 samples, read no better, and the drawn master would have to follow it. The table
+gives the figures against the design's.
+
+| figure | design | step 1 | step 2a | step 2b |
+|---|---|---|---|---|
+| `quarter_mismatch`, mean ± 3σ | −4.6 ± 27.0 ps (29 of 30) | −0.7 ± 29.2 ps (30 of 30) | −2.4 ± 28.6 ps (28 of 30) | −1.7 ± 34.8 ps (10 of 30, stopped) |
+| `rise_fall` at tt, slow, fast | 20.2, 10.2, 7.8 ps | 17.5, 11.4, 8.0 ps | as step 1 | 11.9, 3.8 ps, fast not run |
+| 400 MHz lock code at tt, slow, fast | 181, 231, 156 | 181, 231, 156 | as step 1 | 178, 216, not run |
+| duty cycle | 50.09 % | 49.88 % | | 49.67 % |
+
+Step 1 (R40) gave E its own leaf, the pair with its output inverter at 2.3/1.25 µm in place of 2.6/1.3 µm.
+Matching E's 20 to 80 % slew to a cell's (1.4/1.1 µm) had overshot to C1 13 ps late, because the two edges
+differ in shape; sized for equal C1 and C2 delays instead, C1's rising delay lies −2.0, +3.3 and −3.6 ps
+from C2's at tt, slow and fast, against −4.9, −0.5 and −5.9 ps before (hand decks of the clocked master at
+400 MHz). The mismatch mean moved from −4.6 to −0.7 ps. `rise_fall` at tt stayed missed, because C2 to C4
+read −15 to −17 ps themselves.
+
+Step 2a (R42) split the unit sources to four an instance. It did not move the σ: in a fixture of four
+cells over 6 to 8 seeds with the bias's mismatch removed, one cell's σ was 9.3 ps rising and 8.8 ps
+falling with every device's mismatch on, 2.6 and 2.5 ps with the units' alone, and 5.9 and 10.8 ps with the
+sensing devices' alone (hand runs). The lever is the sensing, not the units. Two of 30 samples failed their
+operating point at the slave's stage A node `s6` ("timestep too small"), seed 5 again in step 2b. The
+cause is not found; each such sample costs the row.
+
+Step 2b (R44) set the switches at 0.07 µm a weight in place of 0.1 µm, the node capacitor at 2.8/1.7 µm
+to hold the lock code, and the pair's MP1 at 11.3 µm to centre rise against fall, which moves about 22 ps
+a micrometre of MP1. The switches at 0.05 µm a weight had given +20 ps at fast, as had the earlier trial's
+halved switches with the capacitor at 2.8/1.5 µm. `rise_fall` came within its row at tt and slow, and
+`range_400` at slow fell from 2.059 to 1.946 ns, but its match run was stopped after 10 samples with σ 11.6
+ps, and on the same 10 samples step 1 read 6.7 ps and step 2a 10.8 ps, so σ on 10 samples is noisy.
+
+Two sensing changes were tried on hand decks and not kept. Longer sensing NMOS (4/0.26 µm in stage B and
+the pair) cut one cell's σ to 6.7 ps rising and 5.8 ps falling, but rise against fall reached +38 to +46 ps
+at fast, since the kit's threshold shift with length moves stage B's trip about twice as far at ff and
+−40 °C as at tt. The pair as an exact copy of stage B's input (R43) left about −60 ps of rise against fall
+at every corner, because stage B trips while its node b is still high and heavily loaded. Attempt 3 is to
+re-centre the sensing devices over the three corners and to find the failing operating point first.
+
 ### 2.3 Line, duty and match benches
 
 **2.3.1 The operating point failed at -40 °C.** A deck with the master and the detector (typical process
@@ -305,6 +347,26 @@ unit count through the logic's split, which places fine codes 0 to 15 of band c 
 c - 1. The band overlap then read exactly 15 steps at both corners run, and the reversals it found at fine
 15 to 16 were crossings between bands (typical and slow corners, schematic). The sweep now sets coarse
 and fine directly, so every one of the 64 fine codes of each band is measured.
+
+**2.3.5 The detector and line decks were not the sign-off netlist (R34).** `pd_check.sp` and `pd_chain.sp`
+copied a cell input with stage B's 4 µm input device, where a cell input and L are 1.65 µm, and 5 fF of tap
+wire against 8 fF, and the line bench's master decks left out the top's `cw_*` wires. The detector decks now
+take E, C1, L, the bias and their wires cut from the master by `benches/deck.py`, and the line decks take
+the top's instances and wires. With them the detector offset reads −0.22 ps and the late window 1168 ps,
+and `pd_chain` has no error (`pd`, `pd_chain`, tt, schematic, `signoff sim`, 2026-12-23). The line's tt
+lock code stays 181 with the top's wires (`line`, tt, same day), so the wires are not what sets it one
+below the model's 182.
+
+**2.3.6 The strobe decks ran cycles that no figure needed.** They ran 10 cycles after the code load and
+measured the last 6. At 6 cycles with the last 3 measured, the figures moved as the table gives (`duty`,
+schematic, `signoff sim`, 2026-12-23; the 10-cycle run on a scratch copy of the same commit). The duty
+bench also takes its lock code from its own strobe decks now, in place of four or more master decks.
+
+| corner | duty, 10 / 6 cycles (%) | S rise (ps) | strobe after data (ps) | lock code | wall time (s) |
+|---|---|---|---|---|---|
+| tt | 50.096 / 50.096 | 618.73 / 618.58 | 17.27 / 17.11 | 182 / 182 | 150 / 125 |
+| slow | 48.992 / 48.992 | 623.04 / 622.98 | 41.46 / 41.54 | 232 / 232 | 157 / 98 |
+| fast | 49.497 / 49.497 | 621.60 / 621.34 | 24.89 / 24.65 | 156 / 156 | 143 / 111 |
 
 ### 2.4 Logic
 
@@ -357,6 +419,17 @@ and gives the window as a lower bound.
 near its rate. Such codes are now left out of the table and counted (`line_codes_lost`), because a crash
 is not a catch.
 
+**2.5.5 Codes lost in the first pass counted as lost after the second pass measured them (R35).** With the
+project rows `line_codes_lost` and `standin_points` at 0, a code that lost its edges at a rate guessed
+before the first pass and was measured at its own rate in the second still counted. Such a code now counts
+only if no pass measures it, and each table point carries the period it was clocked at. Both rows read 0 at
+tt, slow and fast (`model`, schematic, `signoff sim`, 2026-12-23); under the planted c6 fault at slow two
+codes are lost and five points stand in.
+
+**2.5.6 Table decks at 50 steps a period moved model rows.** An A/B of the model bench at 50 against 100
+steps a period was run on 2026-12-23, to halve the table decks' time. Rows moved with the coarser step, so
+the table decks stay at 100 steps a period. The A/B's figures were not kept in the repository.
+
 ### 2.6 Loop bench
 
 **2.6.1 `make behav` failed after the loop bench was rewritten.** The behavioural detector had no `late` or
@@ -403,7 +476,7 @@ ended inside a rising edge of `tap4`, and the 20 to 80 % edge timing found a 20 
 crossing after it (loop bench, fast, schematic, CI run in a clean clone). An edge still under way when a
 record ends is no longer timed.
 
-**2.6.11 The transistor run's code climbs three units after the preset's approach (open).** After the
+**2.6.11 The transistor run's code climbs three units after the preset's approach (closed in 2.6.14).** After the
 L change the tt run reached 180 eleven cycles from the preset and then rose one unit every four cycles to
 184 (30 cycles), while the model on the same preset and the same line table settled at 182 to 183 (`loop`,
 tt, schematic, `signoff sim`, 2026-12-22). The final code then lies nearer 184, so the transistor run's
@@ -419,6 +492,25 @@ largest (`loop`, slow, schematic, CI run of 2026-12-22, stopped). A fitted point
 measured code along D = a + b/N fitted to every measured code; on that run's own measurements the plan
 came out at 50 and 30 cycles, as at tt (hand run of the plan). On the three loop runs of the CI run before
 those units the plan comes out as it did there, 50 and 30 cycles at each corner (hand run of the plan).
+
+**2.6.13 The loop figures were taken before `lock` could rise (R31).** The transistor run ended at the
+model's settling plus 16 cycles, the first cycle at which the logic can raise `lock`, so the quarter
+errors, the dither and the power averaged a moving code. The run now stops itself 18 input cycles after
+`lock` rises, its figures come from the last 16 cycles with `lock` high and `fail` low, and a run that does
+not lock fails the bench. It locked at `ck4` cycle 39 after the preset at tt, slow and fast (`loop`,
+schematic, `signoff sim`, 2026-12-23).
+
+**2.6.14 The climb of 2.6.11 was the tracking cadence, not the bias.** Printed in the transistor run,
+`vbp` moved 0.69, 0.85 and 0.65 mV over the run (tt, slow, fast). Both runs started three units above
+the table's lock code, and the whole top turns about 1.5 codes above the table, so the transistor run
+under-shot and climbed back one unit a fresh word, as the model did on the same table. Both runs and the
+model now start from the 12-unit preset, each trajectory is timed against its own final code, and the two
+final codes' offset is a project row. `settle_error_pct` reads 13.0 % at the three corners, with the
+final codes one unit apart (`loop`, schematic, `signoff sim`, 2026-12-23).
+
+**2.6.15 The settling run without the strobe path stayed in reset at tt.** Without the slave and the
+buffer the deck's operating point fell back to source stepping and left the logic's reset asserted. The
+fitted timers now get a node set at rest, and the run locks at the three corners.
 
 ### 2.7 Continuous integration
 
@@ -461,4 +553,61 @@ ran in the spec check's first ten minutes, beside the `line` and `model` benches
 first deck took 356 s against 92 s for the like strobe deck of the `duty` bench run alone by hand, and its second deck, four codes away, had not
 finished when the limit stopped it, so `quarter_mismatch` stood on 29 of 30 samples. A sample runs one or
 two decks, so its limit is now 20 minutes.
+
+**2.7.8 A clean clone took 148 minutes (R39).** The landed CI took 84 and 102 minutes on 8 cores, and a
+clean clone here, with short review runs beside it in its first hour, about 148 minutes, when it was
+stopped on time alone: the `model` bench at tt ran past its 30 minutes and a `pd` run past 10, while
+about 20 ngspice runs shared the 8 cores. Every bench now takes one of the machine's slots, one a core,
+before each ngspice run (`model/slots.py`), the loop's runs first; the short checks run beside
+`signoff run`; the settling run leaves out the strobe path; the strobe decks are cut (2.3.6); the line
+bench's cold and hot decks run only at the corner whose row reads them, and its 200 MHz span ratio moved
+to `make dn-ratio` (1.108 at tt, schematic, 2026-12-23); the detector chirps run beside the second table
+pass; and the code register is lighter (2.8.1). Bench time limits are set for a full machine. The next
+clean clones, with the drawn master and slave beside the `strobe` configuration, passed in 3122 s and
+2806 s (52 and 47 minutes; CI runs of 2026-12-23).
+
+**2.7.9 `make unit` failed once the deck tests ran before the model tests.** The deck test puts
+`benches/` on the path to import the deck script, and a module `benches/model.py` there beats a folder
+`model/` without an `__init__.py` wherever it stands on the path, so `from model import codes` took the
+model bench (unit tests, 2026-12-23; the cocotb error of a missing package had hidden it in the first run).
+`model/` is now a regular package, which the path's order decides, and the loop model's cocotb runner,
+which hands its path to the simulator's Python, puts the project root first.
+
+### 2.8 Code register
+
+**2.8.1 The first static flop missed the bit skew at ff and 125 °C.** The kit's flops held 288 of the
+master's 809 devices and 33.7 fF of `ck4` load, and each deck evaluates them at every step. The first leaf
+in their place (18 devices a bit, one clock buffer a line) delivered the nine bits within 17.8, 23.6, 29.6,
+32.6 and 19.5 ps (`reg_check` at tt, ss −40 °C, ss 125 °C, ff 125 °C and ff −40 °C, schematic, rerun on
+2026-12-23 of that commit), over 30 ps at ff and 125 °C. The slave's keeper is now clocked, the slave's pass
+gate and output inverter are twice as wide, and the clock buffer is stronger: 14.2, 28.2, 23.7, 28.8 and
+15.1 ps at the same corners, with 12.6 fF of `ck4` load (`reg_check`, schematic). The master fell from 724
+to 602 devices and the slave from 449 to 327, and a strobe deck from 131 to 107 s with every delay within
+0.2 ps (`duty`, tt, hand runs).
+
+### 2.9 Layout
+
+**2.9.1 The keepers' gate contacts broke M1.b.** On the 0.15 µm wide long-gate keepers of the code flop
+(0.15/1 and 0.15/2.5 µm), the kit generator's gate-contact row spans the gate and sits 0.145 µm from the
+strip metal, under the 0.18 µm rule (36 errors, Magic DRC). The two devices are drawn without generator
+contacts, with one contact on a poly extension below the gate.
+
+**2.9.2 The extracted master was too slow at slow.** Its four-cell delay at N = 368 read 2.94 ns against
+2.5 ns (`mline`, slow, extracted, first master run), 2.10 ns at tt. Tail buses switching in opposite
+directions lay side by side at 0.3 µm over the whole band (in and a, a and b, b and p, about 7 fF each and
+doubled by the switching). Quiet nets between switching ones gave 2.70 ns, and buses of 0.2 µm cut to their
+contacts 2.42 ns: the nodes a, b and p fell from 22 to 24 fF to 14 to 19 fF of wire, and a cell output
+from 33 to 23 fF (`signoff sim` of `mline` at slow, extracted). With the top's wires on the deck's nets
+the figure is 2.43 ns, 3 % under the limit (`mline`, slow, extracted, 2026-12-23).
+
+**2.9.3 The drawn master's tt and fast runs were thrown out.** `benches/deck.py` took ngspice's warning
+that gmin stepping failed as a failure, though source stepping or the transient's own operating point then
+settled it (the static flop latches are the likely cause). `.option gminsteps=0` only moved the warning to
+source stepping. Those warnings are ignored where a later method succeeded.
+
+**2.9.4 The first layout fault was not caught.** A 48-unit row moved to g4 moved the slow search start
+only from 2.42 to 2.48 ns, because at N = 368 only about 0.4 ns of the four-cell delay comes from the
+starved current, and its first run gave no value because the probed nets were named only through the LVS
+match. The cell nodes n1 to n3 are now labelled in the layout, and the fault crosses register bits 4 and
+8 (192 units off), which reads 2.85 ns at slow and fails the row (`signoff run` of the master).
 
