@@ -157,7 +157,7 @@ The table lists the other targets.
 
 ## 4. Repository
 
-`xschem/` leaf cells (the stages, the pair and E are edited by hand; bias, dqe and obuf leaves come from `xschem/leaves.py`) ·
+`xschem/` leaf cells, edited by hand in xschem ·
 `layout/` one Magic script a drawn block ·
 `netlist/` SPICE blocks and the analog top · `rtl/` logic · `benches/` ngspice decks and bench scripts ·
 `model/` the line model, fits and measurements · `tests/` (`cases/`, `fixtures/`, `faults/`) · `signoff/`
