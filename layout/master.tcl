@@ -27,7 +27,7 @@ for {set k 0} {$k < 4} {incr k} {
 set top [expr {4 * $H}]
 for {set k 1} {$k < 4} {incr k} {probe n$k m3 $::XIO [expr {$k * $H - 1.0}]}
 
-# trunks carried below C1 to the entry pair and bias, and above C4 to the load
+# trunks carried below C1 to the entry buffer and bias, and above C4 to the load
 foreach {net x} $::LEFT {
     set y1 [expr {$net eq "vbp" ? -26.0 : -66.0}]
     rect m3 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] 0
@@ -38,8 +38,8 @@ foreach {net x} $::LEFT {
 # They sit on the next cell's own buses: its input bus is the node they load.
 for {set k 1} {$k < 4} {incr k} {detector_share [expr {$k * $H + $::YT}]}
 
-# ---- entry pair E under C1 ----
-entry_pair n0
+# ---- entry buffer E under C1 ----
+entry_buffer n0
 pin tap0 m3 $::XIO -1.0
 
 # ---- load L over C4: obuf's first stage and its load ----

@@ -21,7 +21,7 @@ set H $::H
 box values 0 0 0 0
 getcell tuned child 0 0
 
-# supplies and vbp below S to the entry pair and decoupling
+# supplies and vbp below S to the entry buffer and decoupling
 foreach {net x} $::LEFT {
     rect m3 [expr {$x - 0.2}] -36.0 [expr {$x + 0.2}] 0
     rect m3 [expr {$x - 0.2}] $H [expr {$x + 0.2}] [expr {$H + 8.0}]
@@ -30,8 +30,8 @@ foreach {net x} $::LEFT {
 # ---- detector share on sin, at the foot of S as on C2 .. C4 ----
 detector_share $::YT
 
-# ---- entry pair E under S ----
-entry_pair sin
+# ---- entry buffer E under S ----
+entry_buffer sin
 pin sin m3 $::XIO -1.0
 
 # ---- detector share on sout over S; obuf takes sout outside the block ----

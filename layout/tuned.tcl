@@ -108,9 +108,12 @@ proc unit_row {r stage k n} {
     set yr [rowy $r]
     proc Y {rel} "return \[expr {$yr + $s * \$rel}\]"
 
-    # units
-    set c [device sg13_lv_pmos 0.15 1.5 $n none]
-    place $c [expr {$::UX0 + $n * $::UP / 2.0}] $yr [expr {$s < 0}]
+    # units: devices of at most four fingers on one diffusion, neighbours sharing a vdd strip
+    for {set i0 0} {$i0 < $n} {incr i0 4} {
+        set m [expr {min(4, $n - $i0)}]
+        set c [device sg13_lv_pmos 0.15 1.5 $m none]
+        place $c [expr {$::UX0 + ($i0 + $m / 2.0) * $::UP}] $yr [expr {$s < 0}]
+    }
     set xn [expr {$::UX0 + $n * $::UP}]
     for {set i 0} {$i <= $n} {incr i} {
         set x [expr {$::UX0 + $i * $::UP}]
@@ -138,13 +141,11 @@ proc unit_row {r stage k n} {
     stack [left vddo] [Y -0.9]
     stack [left vddi] [Y -0.9]
 
-    # switch: 0.4 um fingers, one device a row
-    set w [expr {max(0.15, 0.1 * $n)}]
-    if {$w >= 0.4} {
-        set nf [expr {int(round($w / 0.4))}]; set wf 0.4; set yo -0.095
-    } else {
-        set nf 1; set wf $w; set yo [expr {$w > 0.15 ? -0.12 : -0.135}]
-    }
+    # switch: 0.28 um fingers, one device a row
+    set w [expr {max(0.15, 0.07 * $n)}]
+    set nf [expr {max(1, int(round($w / 0.28)))}]
+    set wf [expr {round($w / $nf * 200.0) / 200.0}]
+    set yo [lindex [strip_geometry $wf] 0]
     set ps [pitch $wf 0.13]
     set X [expr {$s > 0 ? $::X1 : $::X2}]
     set c [device sg13_lv_pmos $wf 0.13 $nf]
@@ -179,7 +180,11 @@ proc unit_row {r stage k n} {
 proc strip_geometry {w} {
     # strip centre, gate strap bottom and top, in the generator's own frame
     if {$w < 0.175} {return {-0.135 0.155 0.315}}
-    if {$w < 0.3} {return {-0.12 0.17 0.33}}
+    if {$w < 0.3} {
+        set ys [expr {round((-0.17 + $w / 4.0) * 200.0) / 200.0}]
+        set gb [expr {round((0.12 + $w / 4.0) * 200.0) / 200.0}]
+        return [list $ys $gb [expr {$gb + 0.16}]]
+    }
     set gb [expr {-0.095 + $w / 2.0 + 0.14}]
     return [list -0.095 $gb [expr {$gb + 0.16}]]
 }
@@ -330,11 +335,11 @@ proc tail {} {
     # The tail well reaches the cell foot, where it merges with the rows' well of the cell below.
     set ::SPAN {}
     set xend [band $::XS $::YT $b {
-        {sg13_lv_pmos 2.8   2    1 {vdd vdd}             a}
-        {sg13_lv_pmos 2.8   2    1 {vdd vdd}             b}
+        {sg13_lv_pmos 2.8   1.7  1 {vdd vdd}             a}
+        {sg13_lv_pmos 2.8   1.7  1 {vdd vdd}             b}
         {sg13_lv_pmos 2.465 0.13 3 {vdd vdd vdd vdd}     a}
         {sg13_lv_pmos 2.0   0.13 2 {t vdd t}             vss}
-        {sg13_lv_pmos 2.28  0.13 5 {p t p t p t}         b}
+        {sg13_lv_pmos 2.26  0.13 5 {p t p t p t}         b}
         {sg13_lv_pmos 2.6   0.13 1 {out vdd}             p}
         {sg13_lv_pmos 2.65  0.13 2 {a yA a}              in}
         {sg13_lv_pmos 2.6   0.13 1 {vdd yA}              b}
@@ -392,7 +397,7 @@ proc tuned_cell {name {pins 1}} {
         }
     }
     set top [expr {[rowy [expr {$r - 1}]] + 1.05}]
-    rect nwell [expr {$::UX0 - 1.6}] [expr {$::Y0 - 1.65}] [expr {$::X2 + 6.9}] $::H
+    rect nwell [expr {$::UX0 - 1.6}] [expr {$::Y0 - 1.65}] [expr {$::X2 + 7.4}] $::H
     tail
 
     # trunks
@@ -448,16 +453,16 @@ proc detector_share {yt} {
         {{sg13_lv_nmos 0.5 0.13 1 {vss vss} in}}
 }
 
-# entry pair E below its cell, its output out brought up on m3 at XIO
-proc entry_pair {out} {
+# entry buffer E below its cell, its output out brought up on m3 at XIO
+proc entry_buffer {out} {
     set be [buses -8.0 [list in vss pe t $out vdd]]
     set xend [band 57.0 -8.0 $be [list \
         {sg13_lv_pmos 2.0  0.13 2 {t vdd t}          vss} \
         {sg13_lv_pmos 2.28 0.13 5 {pe t pe t pe t}   in} \
-        [list sg13_lv_pmos 2.6 0.13 1 [list $out vdd] pe] \
+        [list sg13_lv_pmos 2.3 0.13 1 [list $out vdd] pe] \
     ] [list \
         {sg13_lv_nmos 2.0  0.13 2 {pe vss pe}        in} \
-        [list sg13_lv_nmos 1.3 0.13 1 [list $out vss] pe] \
+        [list sg13_lv_nmos 1.25 0.13 1 [list $out vss] pe] \
     ]]
     bus_wire $be in 50.0 $xend
     bus_wire $be vss [expr {[left vss] - 0.2}] $xend
