@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {------------------------------------------------------------------------------------------------} -400 -1000 0 0 0.25 0.25 {}
-T {pair.sch  Restoring pair: stage-input copy and inverter} -400 -980 0 0 0.25 0.25 {}
+T {pair.sch  Restoring pair: sensing inverter and output inverter} -400 -980 0 0 0.25 0.25 {}
 T {------------------------------------------------------------------------------------------------} -400 -960 0 0 0.25 0.25 {}
 C {ipin.sym} -400 -900 0 0 {name=p1 lab=in}
 C {opin.sym} -400 -860 0 0 {name=p2 lab=mid}
@@ -17,14 +17,16 @@ C {lab_pin.sym} 20 -230 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 20 -170 0 1 {name=l2 lab=t}
 C {lab_pin.sym} -20 -200 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 -200 0 1 {name=l4 lab=vdd}
-T {always on: stands for the completion device above stage B's MP1} 60 -210 0 0 0.2 0.2 {}
+T {always on: in series with MP1 where stage B has its completion device (2.6u);} 60 -220 0 0 0.2 0.2 {}
+T {4u, with MP1, sets the trip on b} 60 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1 l=0.13u w=11.3u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l5 lab=t}
 C {lab_pin.sym} 20 30 0 1 {name=l6 lab=mid}
 C {lab_pin.sym} -20 0 0 0 {name=l7 lab=in}
 C {lab_pin.sym} 20 0 0 1 {name=l8 lab=vdd}
-T {first inverter: a copy of stage B's input, so both ramps are sensed alike over the corners;} 60 -10 0 0 0.2 0.2 {}
-T {MP1 sets the trip on b: 11.3u centres rise against fall over tt, slow and fast (about 22 ps a um)} 60 10 0 0 0.2 0.2 {}
+T {first inverter: stage B's input with a stronger pull-up. An exact copy (2.6u and 5.3u)} 60 -30 0 0 0.2 0.2 {}
+T {left about -60 ps of rise against fall at every corner.} 60 -10 0 0 0.2 0.2 {}
+T {MP1 at 11.3u centres rise against fall over tt, slow and fast (about 22 ps a um)} 60 10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MN1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l9 lab=mid}
 C {lab_pin.sym} 20 230 0 1 {name=l10 lab=vss}
