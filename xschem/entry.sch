@@ -18,7 +18,7 @@ C {lab_pin.sym} 20 -170 0 1 {name=l2 lab=t}
 C {lab_pin.sym} -20 -200 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 -200 0 1 {name=l4 lab=vdd}
 T {first inverter as the cell's pair} 60 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1 l=0.13u w=11.4u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1 l=0.13u w=11.3u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l5 lab=t}
 C {lab_pin.sym} 20 30 0 1 {name=l6 lab=mid}
 C {lab_pin.sym} -20 0 0 0 {name=l7 lab=in}
