@@ -146,7 +146,7 @@ C {lab_pin.sym} 20 370 0 1 {name=l149 lab=y}
 C {lab_pin.sym} 20 430 0 1 {name=l150 lab=out}
 C {lab_pin.sym} -20 400 0 0 {name=l151 lab=in}
 C {lab_pin.sym} 20 400 0 1 {name=l152 lab=vdd}
-T {MP1: passes N=399 (about 150 uA at ff) with a few mV drop} 60 390 0 0 0.2 0.2 {}
+T {MP1: passes N=399 (about 150 uA at ff); out lies about 90 mV below y at the pair's trip (tt, N=181)} 60 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MN1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l153 lab=out}
 C {lab_pin.sym} 20 630 0 1 {name=l154 lab=vss}
