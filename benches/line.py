@@ -123,11 +123,13 @@ class Bench:
         return path
 
     def head(self, title, temp=None, extra=""):
-        # Without rshunt the operating point of a deck with the kit's flip-flops fails at -40 C. Without the
-        # nodeset, gmin stepping leaves vbp about 30 mV off, and it then drifts for hundreds of ns. KLU ran six
-        # of seven decks timed 6 to 37 % faster (one 6 % slower), with edges within 0.14 ps (tt).
+        # rshunt holds the nodes with no DC path (the detector's dynamic nodes, the flops' inner nodes). At 1e12
+        # a mismatch sample (tt, seed 5) still failed gmin and source stepping; 1e11 converges. It also loads
+        # each device's inner gate node, about 6 nA on vbp in all, which moves a cell by 0.2 ps (1e9: 21 ps).
+        # Without the nodeset, gmin stepping leaves vbp about 30 mV off, and it then drifts for hundreds of ns.
+        # KLU ran six of seven decks timed 6 to 37 % faster (one 6 % slower), with edges within 0.14 ps (tt).
         return (f"* {title}\n.include \"{self.header_at(temp)}\"\n.include \"{self.netlist}\"\n{extra}"
-                f".option method=trap rshunt=1e12 klu\nvdd vdd 0 {self.vdd}\n.nodeset v(vbp)={self.vdd - 0.6:.3f}\n")
+                f".option method=trap rshunt=1e11 klu\nvdd vdd 0 {self.vdd}\n.nodeset v(vbp)={self.vdd - 0.6:.3f}\n")
 
     def ngspice(self, tag, deck, names, priority=FIRST):
         """Write and run one deck; returns its wrdata vectors by name."""
