@@ -458,7 +458,7 @@ proc entry_buffer {out} {
     set be [buses -8.0 [list in vss pe t $out vdd]]
     set xend [band 57.0 -8.0 $be [list \
         {sg13_lv_pmos 2.0  0.13 2 {t vdd t}          vss} \
-        {sg13_lv_pmos 2.28 0.13 5 {pe t pe t pe t}   in} \
+        {sg13_lv_pmos 2.26 0.13 5 {pe t pe t pe t}   in} \
         [list sg13_lv_pmos 2.3 0.13 1 [list $out vdd] pe] \
     ] [list \
         {sg13_lv_nmos 2.0  0.13 2 {pe vss pe}        in} \
