@@ -86,7 +86,7 @@ CORNER_fast_hot  := mos_ff res_bcs cap_bcs 125 1.26
 CELLS_rx    := rx div4
 CELLS_obuf  := rx obuf
 CELLS_div4  := rx div4
-CELLS_reg   := master
+CELLS_reg   := master_pex
 
 blocks: pd-check pd-chain blocks-plain
 
@@ -99,6 +99,8 @@ pd-chain: netlists
 	signoff sim signoff/strobe.toml pd_chain --corner $(CORNER) --out build/blocks/$@-$(CORNER)
 
 rx-check obuf-check div4-check reg-check: netlists
+# the code register on the drawn master's extracted lines
+reg-check: build/netlist/master_pex.sp
 	run=build/blocks/$@-$(CORNER)
 	mkdir -p $$run
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $$run/
@@ -155,7 +157,7 @@ pending:
 .PHONY: checks
 checks: unit smoke behav blocks-plain
 
-test: deps netlists logic
+test: deps netlists logic layout
 	mkdir -p build
 	start=$$(date +%s)
 	$(MAKE) --no-print-directory checks > build/checks.log 2>&1 & checks=$$!

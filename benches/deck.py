@@ -68,7 +68,12 @@ def compose(deck, header, netlist):
     nets = element_nets(lines[1:])
     parts = ""
     if "tap_fixture" in nets:
-        parts = "* master cut to its taps\n" + tap_fixture(L.read_spice(netlist))
+        cells = L.read_spice(netlist)
+        parts = "* master cut to its taps\n" + tap_fixture(cells)
+        if "pair" in nets and not re.search(r"^\.subckt\s+pair\s", cells, re.M | re.I):
+            # An extracted master is flat, so the bench's tap4 driver takes the schematic's pair.
+            ports, body = L.subckt(L.read_spice(os.path.join(ROOT, "build", "netlist", "master.sp")), "pair")
+            parts += f".subckt pair {' '.join(ports)}\n" + "\n".join(body) + "\n.ends pair\n"
     wires = top_wires(nets)
     end = next((k for k, ln in enumerate(lines) if ln.strip().lower().startswith(".control")), len(lines))
     return (lines[0] + f'.include "{header}"\n.include "{netlist}"\n' + parts + "".join(lines[1:end]) +

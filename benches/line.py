@@ -218,6 +218,8 @@ def fixture(text, taps=False):
             for j in range(1, 6):
                 if tok[1] == f"n{j - 1}" and tok[2] == f"n{j}":
                     cells[j] = k
+    if not cells and any(" xc1_" in line for line in body):
+        return flat_fixture(ports, body, taps)
     if sorted(cells) != [1, 2, 3, 4, 5]:
         raise SystemExit(f"line: the master's cells n0->n1 .. n4->n5 were not all found ({sorted(cells)})")
     cell_ports, _ = subckt(text, body[cells[1]].split()[-1])
@@ -254,6 +256,66 @@ def fixture(text, taps=False):
         out.append(" ".join(tok))
     name = "tap_fixture" if taps else "line_fixture"
     fports = [p for p in ports if p not in fed and (taps or p != "tap4")] + gates + (["n4"] if taps else [])
+    return fports, gates, (f".subckt {name} " + " ".join(fports) + "\n" + "\n".join(out) +
+                           f"\n.ends {name}\n")
+
+
+def element_nets(line):
+    tok = [t for t in line.split()[1:] if "=" not in t]
+    return set(tok[:-1] if line.lstrip()[0] in "xXmM" else tok[:2])
+
+
+def flat_fixture(ports, body, taps):
+    """fixture() on an extracted master: one flat body whose nets keep their instance path (xc2_xa_y),
+    n0 and n4 named tap0 and tap4 as drawn.
+
+    A device goes with C2..C4 when one of its nets is theirs. Only devices carry the register's cut along
+    its chain; a wire capacitor to a net that went is kept to vss, so the nets left keep their load."""
+    alias = {"tap0": "n0", "tap4": "n4"}
+    lines = [" ".join(alias.get(t, t) for t in ln.split()) for ln in body
+             if ln.strip() and not ln.lstrip().startswith("*")]
+    devices = [ln for ln in lines if ln[0] in "xXmM"]
+    wires = [ln for ln in lines if ln[0] in "cCrR"]
+    if len(devices) + len(wires) != len(lines):
+        odd = [ln for ln in lines if ln[0] not in "xXmMcCrR"]
+        raise SystemExit(f"line: the extracted master holds elements that are neither devices nor wires ({odd[:2]})")
+    gates = [f"g{b}" for b in range(9)]
+    named = {n for ln in devices for n in element_nets(ln)}
+    lost = [n for n in gates + ["n0", "n1", "n4", "n5", "vbp"] if n not in named]
+    if lost or not all(any(n.startswith(f"xc{j}_") for n in named) for j in (2, 3, 4)):
+        raise SystemExit(f"line: the extracted master lacks the nets of its cells ({lost or 'xc2_ .. xc4_'})")
+
+    cut = {"n2", "n3"} if taps else {"n2", "n3", "n4"}
+
+    def in_line(nets):
+        return any(n.startswith(("xc2_", "xc3_", "xc4_")) for n in nets)
+
+    keep = [ln for ln in devices if not in_line(element_nets(ln))
+            and (not element_nets(ln) & cut or (not taps and "n5" in element_nets(ln)))]
+    fed = {"ck4"} | set(CODE_NETS)
+    stop = set(gates) | {"vdd", "vss", "vbp", "n0", "n1", "n4", "n5", "in"}
+    grown = True
+    while grown:
+        grown = False
+        for ln in list(keep):
+            if element_nets(ln) & fed:
+                keep.remove(ln)
+                fed |= element_nets(ln) - stop
+                grown = True
+    if not taps:
+        keep = [" ".join("n1" if t == "n4" else t for t in ln.split()) for ln in keep]
+    fports = [p for p in ports if p not in fed and (taps or p != "tap4")] + gates + (["n4"] if taps else [])
+    live = {n for ln in keep for n in element_nets(ln)} | set(fports) | {"0", "n0"} | ({"n4"} if taps else set())
+    out = keep + [f"vt{k} n{k} tap{k} 0" for k in (0, 4) if f"tap{k}" in fports]
+    for ln in wires:
+        tok = ln.split()
+        ends = tok[1:3]
+        if not any(n in live for n in ends) or tok[0][0] in "rR" and not all(n in live for n in ends):
+            continue
+        tok[1:3] = [n if n in live else "vss" for n in ends]
+        if tok[1] != tok[2]:
+            out.append(" ".join(tok))
+    name = "tap_fixture" if taps else "line_fixture"
     return fports, gates, (f".subckt {name} " + " ".join(fports) + "\n" + "\n".join(out) +
                            f"\n.ends {name}\n")
 
@@ -351,7 +413,7 @@ def clocked_code(bench, tag, period, n, temp, lost_ok, priority):
     for j in range(cycles):
         clock += [(t + j * period, 1), (t + j * period + period / 2, 0)]
     t_stop = t + cycles * period
-    nodes = [f"xm.n{k}" for k in range(5)]
+    nodes = ["tap0", "xm.n1", "xm.n2", "xm.n3", "tap4"]
     deck = bench.head(f"line bench: clocked master, {tag}", temp) + ramp_source("clk", "clk_in", clock, vdd) + \
         code_stimulus([(0.5e-9, n)], vdd) + f"""
 {top_part(MASTER)[0]}.control
@@ -450,9 +512,9 @@ def quiet_edge(bench, tag, n, wait, temp=None):
         ramp_source("clk", "clk_in", [(t_edge, 1)], vdd) + code_stimulus([(0.5e-9, n)], vdd) + f"""
 {top_part(MASTER)[0]}.control
 set num_threads=1
-save v(xm.n0) v(xm.n4)
+save v(tap0) v(tap4)
 tran {TSTEP_MAX:.3e} {t_edge + wait:.6e} 0 {TSTEP_MAX:.3e}
-wrdata {tag}.wrdata v(xm.n0) v(xm.n4)
+wrdata {tag}.wrdata v(tap0) v(tap4)
 .endc
 .end
 """

@@ -44,6 +44,41 @@ class Cuts(unittest.TestCase):
             deck.tap_fixture(self.text.replace(".subckt master", ".subckt other"))
 
 
+class FlatCuts(unittest.TestCase):
+    def setUp(self):
+        with open(os.path.join(ROOT, "tests", "cases", "master_flat.sp")) as f:
+            self.text = f.read()
+
+    def test_line_fixture(self):
+        ports, gates, text = L.fixture(self.text)
+        lines = text.splitlines()[1:-1]
+        self.assertEqual(sorted(ln.split()[0] for ln in lines if ln[0] == "X"),
+                         sorted(["X0", "X1", "X2", "X3", "X4", "X5", "X12", "X13", "X15", "X16"] +
+                                [f"X{19 + b}" for b in range(1, 9)]))
+        self.assertIn("X12 n5 n1 vss vss", text)
+        self.assertIn("vt0 n0 tap0 0", text)
+        self.assertIn("C0 n1 vss 2f", text)
+        self.assertIn("C1 vss xc1_xa_y 0.5f", text)
+        self.assertNotIn("C3 ", text)
+        self.assertNotIn("C4 ", text)
+        self.assertNotIn("Rfloat0", text)
+        self.assertEqual(gates, [f"g{b}" for b in range(9)])
+        self.assertNotIn("tap4", ports)
+
+    def test_tap_fixture(self):
+        text = deck.tap_fixture(self.text)
+        self.assertTrue(text.startswith(".subckt tap_fixture " + " ".join(deck.TAP_PORTS) + "\n"))
+        self.assertIn("X12 n5 n4 vss vss", text)
+        self.assertIn("vt4 n4 tap4 0", text)
+        self.assertIn("C4 n4 vss 4f", text)
+
+    def test_missing_cell_fails(self):
+        with self.assertRaises(SystemExit):
+            L.fixture(self.text.replace("xc3_", "xq3_"))
+        with self.assertRaises(SystemExit):
+            L.fixture(self.text.replace(" g5 ", " g9 "))
+
+
 class Wires(unittest.TestCase):
     def test_top_wires_on_named_nets(self):
         wires = deck.top_wires({"tap0", "clk_r", "nothing"}).splitlines()

@@ -5,3 +5,7 @@
   bench's fitted tables stand in `model/tables/`.
 - `master_cut.sp`: a small master (cells, L, taps, wires, one register bit) for the fixture cuts of
   `benches/line.py` and `benches/deck.py`.
+- `master_flat.sp`: the same in the flat form of Magic's extraction (nets named by instance path, n0 and n4
+  drawn as tap0 and tap4, coupling capacitors), for the flat cut.
+- `units_flat.sp`: three parallel units (one with drain and source the other way) and a switch in a flat
+  extraction, for the device merge of `layout/merge.py`.
