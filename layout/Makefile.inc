@@ -6,11 +6,12 @@ KLAYOUT_PY := $(or $(PYTHON_EXE),$(PYTHON))
 DRAWN := master slave
 
 .PHONY: layout layout-png
-layout: $(patsubst %,build/netlist/%_pex.sp,$(DRAWN))
+PEX := $(patsubst %,build/netlist/%_pex.sp,$(DRAWN))
+layout: $(PEX)
 
 # The strobe benches simulate Magic's extraction with parallel devices merged. A layout that does not
 # match its schematic (a layout fault) gets none, so the strobe configuration fails on it.
-build/netlist/%_pex.sp: layout/%.tcl layout/tuned.tcl layout/extblock.py layout/merge.py \
+$(PEX): build/netlist/%_pex.sp: layout/%.tcl layout/tuned.tcl layout/extblock.py layout/merge.py \
     build/netlist/%_drawn.sp signoff/%.toml
 	mkdir -p build/layout
 	rm -f build/layout/$*.gds build/extracted/$*.spice $@
@@ -28,7 +29,7 @@ build/netlist/%_pex.sp: layout/%.tcl layout/tuned.tcl layout/extblock.py layout/
 	fi
 
 # the schematic a drawn block is matched against: no cw_* wire loads, 0 V links joined
-build/netlist/%_drawn.sp: build/netlist/%.sp layout/drawn.py
+$(patsubst %,build/netlist/%_drawn.sp,$(DRAWN)): build/netlist/%_drawn.sp: build/netlist/%.sp layout/drawn.py
 	$(PYTHON) layout/drawn.py $* $< $@
 
 layout-png: layout
