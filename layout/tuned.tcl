@@ -74,8 +74,10 @@ proc place {c x y {flip 0}} {
 # other across one poly and metal1 plate on vbp; neighbouring pairs share a vdd rail with its n-tap.
 set ::UX0   6.0                       ;# first unit strip
 set ::UP    1.94                      ;# unit finger pitch
+set ::UX1   99.12                     ;# end of every row of units
 set ::X1    101.0                     ;# switch column, rows facing up
-set ::X2    109.2                     ;# switch column, rows facing down
+set ::XW    116.6                     ;# right end of the rows' well
+set ::XGAP  1.36                      ;# switch to switch, facing rows
 set ::XT    117.0                     ;# right trunk: yA yB g8 .. g0
 set ::TP    0.8                       ;# trunk pitch
 set ::YT    4.0                       ;# top of the tail devices
@@ -103,20 +105,31 @@ proc rowy {r} {
 }
 
 # ---- one row of unit sources and its switch ----
+# switch fingers and pitch of an n-unit row
+proc switch_size {n} {
+    set w [expr {max(0.15, 0.07 * $n)}]
+    set nf [expr {max(1, int(round($w / 0.28)))}]
+    set wf [expr {round($w / $nf * 200.0) / 200.0}]
+    return [list $nf $wf [pitch $wf 0.13]]
+}
+
+# Units end at UX1 next to the switch column, so a branch node's strap is as long as its units. A row
+# facing down has its switch just past the switch of the row it faces.
 proc unit_row {r stage k n} {
     set s [expr {$r % 2 ? -1 : 1}]
     set yr [rowy $r]
     proc Y {rel} "return \[expr {$yr + $s * \$rel}\]"
+    set x0 [expr {$::UX1 - $n * $::UP}]
 
     # units: devices of at most four fingers on one diffusion, neighbours sharing a vdd strip
     for {set i0 0} {$i0 < $n} {incr i0 4} {
         set m [expr {min(4, $n - $i0)}]
         set c [device sg13_lv_pmos 0.15 1.5 $m none]
-        place $c [expr {$::UX0 + ($i0 + $m / 2.0) * $::UP}] $yr [expr {$s < 0}]
+        place $c [expr {$x0 + ($i0 + $m / 2.0) * $::UP}] $yr [expr {$s < 0}]
     }
-    set xn [expr {$::UX0 + $n * $::UP}]
+    set xn $::UX1
     for {set i 0} {$i <= $n} {incr i} {
-        set x [expr {$::UX0 + $i * $::UP}]
+        set x [expr {$x0 + $i * $::UP}]
         if {$i % 2 == 0} {
             rect m1 [expr {$x - 0.13}] [Y -1.05] [expr {$x + 0.13}] [Y 0.08]
         } else {
@@ -126,9 +139,9 @@ proc unit_row {r stage k n} {
     }
 
     # gates on vbp
-    rect poly [expr {$::UX0 + 0.22}] [Y 0.23] [expr {$xn - 0.22}] [Y 0.75]
+    rect poly [expr {$x0 + 0.22}] [Y 0.23] [expr {$xn - 0.22}] [Y 0.75]
     for {set j 0} {$j < $n} {incr j} {
-        set xf [expr {$::UX0 + ($j + 0.5) * $::UP}]
+        set xf [expr {$x0 + ($j + 0.5) * $::UP}]
         rect pc [expr {$xf - 0.08}] [Y 0.41] [expr {$xf + 0.08}] [Y 0.57]
     }
     rect m1 [expr {[left vbp] - 0.2}] [Y 0.36] $xn [Y 1.04]
@@ -136,18 +149,19 @@ proc unit_row {r stage k n} {
 
     # vdd rail and n-tap
     rect m1 [expr {[left vddo] - 0.2}] [Y -1.05] [expr {$xn + 0.13}] [Y -0.75]
-    rect nsd [expr {$::UX0 - 0.5}] [Y -1.06] $xn [Y -0.74]
-    rect nsc [expr {$::UX0 - 0.43}] [Y -0.98] [expr {$xn - 0.3}] [Y -0.82]
+    rect nsd [expr {$x0 - 0.5}] [Y -1.06] $xn [Y -0.74]
+    rect nsc [expr {$x0 - 0.43}] [Y -0.98] [expr {$xn - 0.3}] [Y -0.82]
     stack [left vddo] [Y -0.9]
     stack [left vddi] [Y -0.9]
 
     # switch: 0.28 um fingers, one device a row
-    set w [expr {max(0.15, 0.07 * $n)}]
-    set nf [expr {max(1, int(round($w / 0.28)))}]
-    set wf [expr {round($w / $nf * 200.0) / 200.0}]
+    lassign [switch_size $n] nf wf ps
     set yo [lindex [strip_geometry $wf] 0]
-    set ps [pitch $wf 0.13]
-    set X [expr {$s > 0 ? $::X1 : $::X2}]
+    set X $::X1
+    if {$s < 0} {
+        lassign [switch_size [lindex $::ROWS [expr {($r - 1) % [llength $::ROWS]}] 1]] nfe wfe pse
+        set X [expr {$::X1 + $nfe * $pse + $::XGAP}]
+    }
     set c [device sg13_lv_pmos $wf 0.13 $nf]
     place $c [expr {$X + $nf * $ps / 2.0}] [expr {$yr - $s * $yo}] [expr {$s < 0}]
     set last 0
@@ -163,8 +177,8 @@ proc unit_row {r stage k n} {
     }
 
     # branch strap, y bar, gate line
-    rect m2 [expr {$::UX0 + $::UP - 0.15}] [Y -0.45] [expr {$last + 0.15}] [Y -0.15]
-    via2 [expr {$::UX0 + 2 * $::UP}] [Y -0.3]
+    rect m2 [expr {$x0 + $::UP - 0.15}] [Y -0.45] [expr {$last + 0.15}] [Y -0.15]
+    if {$k >= 7} {via2 [expr {$::UX0 + 2 * $::UP}] [Y -0.3]}
     set xy [yline $stage]
     rect m1 [expr {$X - 0.3}] [Y -1.05] [expr {$xy + 0.2}] [Y -0.75]
     stack $xy [Y -0.9]
@@ -397,7 +411,7 @@ proc tuned_cell {name {pins 1}} {
         }
     }
     set top [expr {[rowy [expr {$r - 1}]] + 1.05}]
-    rect nwell [expr {$::UX0 - 1.6}] [expr {$::Y0 - 1.65}] [expr {$::X2 + 7.4}] $::H
+    rect nwell [expr {$::UX0 - 1.6}] [expr {$::Y0 - 1.65}] $::XW $::H
     tail
 
     # trunks
