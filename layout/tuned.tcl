@@ -154,6 +154,16 @@ proc unit_row {r stage k n} {
     stack [left vddo] [Y -0.9]
     stack [left vddi] [Y -0.9]
 
+    # Straps of two branches are shielded from each other by metal2 on the vdd rail and on the vbp
+    # plate: charge held between an on and an off branch would follow the code, not the units.
+    # Narrow lines halfway between the straps keep the added charge small.
+    rect m2 [expr {$::UX0 - 0.5}] [Y -1.01] $::UX1 [Y -0.79]
+    rect m2 [expr {$::UX0 - 0.5}] [Y 0.59] $::UX1 [Y 0.81]
+    for {set x [expr {$::UX1 - 0.3}]} {$x > $::UX0} {set x [expr {$x - 8.0}]} {
+        rect via1 [expr {$x - 0.1}] [Y -1.0] [expr {$x + 0.1}] [Y -0.8]
+        rect via1 [expr {$x - 0.1}] [Y 0.6] [expr {$x + 0.1}] [Y 0.8]
+    }
+
     # switch: 0.28 um fingers, one device a row
     lassign [switch_size $n] nf wf ps
     set yo [lindex [strip_geometry $wf] 0]
