@@ -647,7 +647,7 @@ def find_lock(bench, tag, period, guess, extra=(), span=2):
     # the clocked fixture reads about 1 % slow against a master cell, so its guess lies high
     runs = clocked(bench, tag, period, list(extra) + [n for n in range(guess - span - 1, guess + span + 1)
                                                       if 48 <= n <= 399 and n not in extra])
-    for attempt in range(3):
+    for attempt in range(4):
         delays = {n: four_cell(r) for n, r in runs.items() if n not in extra}
         lock = m.nearest_code(delays, period)
         near = [n for n in range(lock - span, lock + span + 1) if 48 <= n <= 399]
@@ -656,6 +656,8 @@ def find_lock(bench, tag, period, guess, extra=(), span=2):
             bench.log(f"{tag}: lock code {lock}, four-cell delay {delays[lock] * 1e12:.1f} ps")
             table = cell_table([{n: runs[n] for n in near}])
             return runs, lock, {n: table[n] for n in near}
+        if attempt == 3:
+            break
         runs.update(clocked(bench, tag, period, want))
     raise m.MeasureError(f"{tag}: the codes around the lock code were not all measured")
 
