@@ -16,7 +16,7 @@ import line as L  # noqa: E402
 
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 STEPPING = re.compile(r"^Warning: (dynamic gmin|true gmin|source) stepping failed$", re.I)
-TAP_PORTS = ["in", "tap0", "tap4", "n4", "vbp"] + [f"g{b}" for b in range(9)] + ["vdd", "vss"]
+TAP_PORTS = ["in", "tap0", "tap4", "n4", "ibias"] + [f"g{b}" for b in range(9)] + ["vdd", "vss"]
 
 
 def element_nets(lines):

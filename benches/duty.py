@@ -44,7 +44,7 @@ def strobe_run(bench, tag, n, dq=True):
     if dq:
         probes["dq_out0"] = "dq_out0"
     vec = " ".join(f"v({p})" for p in probes.values())
-    deck = bench.head(f"{bench.name} bench: strobe path at 400 MHz, {tag}") + \
+    deck = bench.head(f"{bench.name} bench: strobe path at 400 MHz, {tag}", bias=("xm.vbp", "ibias")) + \
         L.ramp_source("clk", "clk_in", clock, vdd) + L.ramp_source("dqs", "dqs_in", strobe, vdd) + \
         (L.ramp_source("dq", "dq_in", strobe, vdd) if dq else "") + \
         L.code_stimulus([(0.5e-9, n)], vdd) + body + f"""

@@ -122,12 +122,14 @@ class Bench:
                     f.write(text)
         return path
 
-    def head(self, title, temp=None, extra=""):
+    def head(self, title, temp=None, extra="", bias=("xm.vbp",)):
         # Without rshunt the operating point of a deck with the kit's flip-flops fails at -40 C. Without the
-        # nodeset, gmin stepping leaves vbp about 30 mV off, and it then drifts for hundreds of ns. KLU ran six
-        # of seven decks timed 6 to 37 % faster (one 6 % slower), with edges within 0.14 ps (tt).
+        # nodeset on the bias lines, gmin stepping leaves vbp about 30 mV off, and it then drifts for hundreds
+        # of ns. KLU ran six of seven decks timed 6 to 37 % faster (one 6 % slower), with edges within 0.14 ps
+        # (tt).
+        nodeset = " ".join(f"v({net})={self.vdd - 0.6:.3f}" for net in bias)
         return (f"* {title}\n.include \"{self.header_at(temp)}\"\n.include \"{self.netlist}\"\n{extra}"
-                f".option method=trap rshunt=1e12 klu\nvdd vdd 0 {self.vdd}\n.nodeset v(vbp)={self.vdd - 0.6:.3f}\n")
+                f".option method=trap rshunt=1e12 klu\nvdd vdd 0 {self.vdd}\n.nodeset {nodeset}\n")
 
     def ngspice(self, tag, deck, names, priority=FIRST):
         """Write and run one deck; returns its wrdata vectors by name."""
@@ -235,7 +237,7 @@ def fixture(text, taps=False):
     keep -= {cells[2], cells[3], cells[4]}
     keep = {k for k in keep if k == cells[5] or not nets(body[k]) & cut}
     fed = {"ck4"} | set(CODE_NETS)
-    stop = set(gates) | {"vdd", "vss", "vbp", "n0", "n1", "n4", "n5", "in"}
+    stop = set(gates) | {"vdd", "vss", "vbp", "ibias", "n0", "n1", "n4", "n5", "in"}
     grown = True
     while grown:
         grown = False
@@ -258,15 +260,16 @@ def fixture(text, taps=False):
                            f"\n.ends {name}\n")
 
 
-def top_part(keep, swap=None, cells=""):
-    """Instances of the analog top (netlist/top.sp) flattened into a deck, supplies joined to vdd and 0,
-    with the top's wire loads on their nets. swap = {instance: (name, block, ports)} puts another block
-    in an instance's place, its ports joined by name to the nets of the instance's own block (found in
-    cells). Returns the lines and the nets they use."""
+def top_part(keep, swap=None, cells="", supplies=None):
+    """Instances of the analog top (netlist/top.sp) flattened into a deck, supplies joined to vdd and 0
+    (or to the nets that supplies = {port: net} names), with the top's wire loads on their nets.
+    swap = {instance: (name, block, ports)} puts another block in an instance's place, its ports joined by
+    name to the nets of the instance's own block (found in cells). Returns the lines and the nets they use."""
     swap = swap or {}
     text = read_spice(os.path.join(ROOT, "netlist", "top.sp"))
     ports, body = subckt(text, "strobe_analog")
     rename = {p: ("0" if p == "vss" else "vdd") for p in ports if p.startswith("v")}
+    rename.update(supplies or {})
     lines = [ln.split() for ln in body if ln.strip() and not ln.lstrip().startswith("*")]
     out, nets, found = [], set(), set()
     for tok in lines:
@@ -399,7 +402,7 @@ def segment(cross, n, t0, t1, t_next, period):
 
 def fixture_deck(bench, tag, title, text, clock, codes_at, gates, ports, t_end, vdd):
     """E, one cell and its load cut from the master, clocked, with the code on the switch gates."""
-    return bench.head(title, extra=text) + \
+    return bench.head(title, extra=text, bias=("xf.vbp",)) + \
         ramp_source("clk", "clk_in", clock, vdd) + gate_stimulus(codes_at, vdd, gates) + f"""
 {top_part(("xrxc", "xm"), {"xm": ("xf", "line_fixture", ports)}, bench.text)[0]}.control
 set num_threads=1

@@ -382,9 +382,9 @@ def fitted_master(fit, shape):
         delay = term if c == 7 else f"(v(nc) < {c + 0.5} ? {term} : {delay})"
     edge = shape["tap_edge"] / 0.6 * 1e9
     if netlist_defines("bias"):
-        bias = "xbias vbp vdd vss bias"
+        bias = "xbias vbp ibias vdd vss bias"
     else:
-        bias = "xquiet vss qtap0 qtap4 ck4 vbp c0 c1 c2 c3 c4 c5 c6 c7 c8 vdd vss master"
+        bias = "xquiet vss qtap0 qtap4 ck4 ibias c0 c1 c2 c3 c4 c5 c6 c7 c8 vdd vss master"
     return f"""
 * timer: ramps for each sense, reset while the input is in the other state, set an output latch whose
 * edge lasts te ns; the delay is 0.5 / rt + te / 2
@@ -403,7 +403,7 @@ ry y vss 1g
 bo out vss v = v(vdd) * v(y)
 .ends fit_timer
 
-.subckt master_fit in tap0 tap4 ck4 vbp c0 c1 c2 c3 c4 c5 c6 c7 c8 vdd vss
+.subckt master_fit in tap0 tap4 ck4 ibias c0 c1 c2 c3 c4 c5 c6 c7 c8 vdd vss
 {bias}
 aadc [ck4 c0 c1 c2 c3 c4 c5 c6 c7 c8] [dck d0 d1 d2 d3 d4 d5 d6 d7 d8] fitm_adc
 .model fitm_adc adc_bridge(in_low={VDD / 2 - 0.01:.4f} in_high={VDD / 2 + 0.01:.4f} rise_delay=1p fall_delay=1p)
@@ -582,7 +582,8 @@ def transistor_run(n_lock, lock_model):
         f"at {t_max * 1e9:.0f} ns at the latest")
     ports, _ = top_body()
     probes = ["v(clk_in)", "v(xdut.clk_r)", "v(ck4)", "v(w0)", "v(w1)", "v(w2)", "v(w3)", "v(xdut.xpd.r)",
-              "v(lock)", "v(fail)", "v(dqs_in)", "v(xdut.sin)", "v(xdut.sout)", "v(xdut.vbp)"] + \
+              "v(lock)", "v(fail)", "v(dqs_in)", "v(xdut.sin)", "v(xdut.sout)", "v(xdut.xm.vbp)",
+              "v(xdut.ibias)"] + \
         [f"v({c})" for c in CODE_BITS] + [f"i(v_{g})" for g in SUPPLIES]
     deck = head("loop bench, transistor run: the whole top with the logic co-simulated", top=True) + \
         supplies(SUPPLIES, shared=False) + source("clk", "clk_in", clock_edges(1e-9, t_max)) + \
@@ -611,7 +612,7 @@ wrdata {tag}.wrdata {' '.join(probes)}
 """
     run_ngspice(deck, tag, paused=True)
     names = ["clk_in", "clk_r", "ck4", "w0", "w1", "w2", "w3", "r", "lock", "fail", "dqs_in", "sin", "sout",
-             "vbp"] + CODE_BITS + SUPPLIES
+             "vbp", "ibias"] + CODE_BITS + SUPPLIES
     d = record(tag, names)
     log(f"{tag}: record ends at {d['time'][-1] * 1e9:.1f} ns")
     errors = []
@@ -702,11 +703,14 @@ def measure_transistor(d, preset, n_lock, writes, errors):
         taken = ck4[ck4 < times[start["k0"]]]
         if taken.size == 0:
             raise m.MeasureError("no ck4 edge before the preset's cycle")
-        first = lf.window_mean(t, d["vbp"], taken[-1], taken[-1] + WINDOW * T)
-        last = lf.window_mean(t, d["vbp"], t_end - WINDOW * T, t_end)
-        log(f"ref: vbp {first * 1e3:.2f} mV over the first {WINDOW} input cycles after the preset, "
-            f"{last * 1e3:.2f} mV over the last {WINDOW}")
-        return {"vbp_drift_mv": (last - first) * 1e3}
+        out = {}
+        for net, name in (("vbp", "vbp_drift_mv"), ("ibias", "lane_bias_drift_mv")):
+            first = lf.window_mean(t, d[net], taken[-1], taken[-1] + WINDOW * T)
+            last = lf.window_mean(t, d[net], t_end - WINDOW * T, t_end)
+            log(f"ref: {net} {first * 1e3:.2f} mV over the first {WINDOW} input cycles after the preset, "
+                f"{last * 1e3:.2f} mV over the last {WINDOW}")
+            out[name] = (last - first) * 1e3
+        return out
 
     attempt(fig, errors, "ref_right_sign", sign)
     attempt(fig, errors, "ref_count_right", count)
@@ -729,8 +733,8 @@ def carry_run(n_lock):
     tag = "carry"
     b = min(range(112, 400, 48), key=lambda x: abs(x - n_lock))
     low, high = b - 1, b
-    extra = ["xbias vbp vmaster vss bias"] if netlist_defines("bias") else \
-        ["xquiet vss qtap0 qtap4 ck4 vbp c0 c1 c2 c3 c4 c5 c6 c7 c8 vmaster vss master"]
+    extra = ["xbias vbp ibias vmaster vss bias"] if netlist_defines("bias") else \
+        ["xquiet vss qtap0 qtap4 ck4 ibias c0 c1 c2 c3 c4 c5 c6 c7 c8 vmaster vss master"]
     names, sub = part_of_top("carry_top", {"xrxc", "xdiv", "xrxs", "xs", "xob"}, extra=extra)
     t_first = 1e-9 + PREAMBLE
     t_stop = t_first + (CARRY_CYCLES + 1) * CK4
@@ -902,7 +906,7 @@ def main():
     log(f"wall time {time.time() - t_wall:.0f} s")
     order = ["locked", "ref_right_sign", "ref_count_right", "ref_lock_cycle", "quarter_error_ps",
              "quarter_error_fall_ps", "dither_pp_ps", "power_mw", "settle_error_pct", "settle_offset_units",
-             "vbp_drift_mv", "carry_glitch_ps", "lock_code_found", "settled_code"]
+             "vbp_drift_mv", "lane_bias_drift_mv", "carry_glitch_ps", "lock_code_found", "settled_code"]
     for k in order:
         if k in fig:
             v = fig[k]

@@ -21,11 +21,11 @@ vck4 ck4 0 pwl(0 0 0.3n 0 0.35n {vdd} 1.3n {vdd} 1.35n 0)
 vclk src 0 pulse(0 {vdd} 1.5n 150p 150p {per/2-150p} {per})
 rclk src clk_in 200
 xrx clk_in clk_r vdd 0 rx
-xm clk_r tap0 tap4 ck4 vbp c0 c1 c2 c3 c4 c5 c6 c7 c8 vdd 0 master
+xm clk_r tap0 tap4 ck4 ibias c0 c1 c2 c3 c4 c5 c6 c7 c8 vdd 0 master
 xpd tap0 tap4 clk_r ck4 w0 w1 w2 w3 vdd 0 pd
 
 * Without the nodeset, gmin stepping leaves vbp tens of mV off, and it drifts for hundreds of ns.
-.nodeset v(vbp)={vdd-0.6}
+.nodeset v(xm.vbp)={vdd-0.6}
 .option method=trap rshunt=1e12
 
 .control

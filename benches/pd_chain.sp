@@ -21,7 +21,7 @@ cw_ck4load ck4 0 50f
 * taps
 * The master's E, C1, L, bias and their wires (tap_fixture, cut from the master by deck.py); C1 at N = 182,
 * the typical 400 MHz lock code (switch gates active low). tap4 comes from a cell's restoring pair.
-xt clk_r tap0 tap4 n4 vbp g0 g1 g2 g3 g4 g5 g6 g7 g8 vdd 0 tap_fixture
+xt clk_r tap0 tap4 n4 ibias g0 g1 g2 g3 g4 g5 g6 g7 g8 vdd 0 tap_fixture
 vg0 g0 0 {vdd}
 vg1 g1 0 0
 vg2 g2 0 0
@@ -63,7 +63,7 @@ cw_w2 w2 0 2f
 cw_w3 w3 0 2f
 
 * Without the nodeset, gmin stepping leaves vbp tens of mV off and it drifts through the run.
-.nodeset v(vbp)={vdd-0.6}
+.nodeset v(xt.vbp)={vdd-0.6}
 .option method=trap
 .control
 set num_threads=1

@@ -24,7 +24,7 @@ vck4 ck4 0 0
 * the typical 400 MHz lock code (switch gates active low). tap4 comes from a cell's restoring pair on a
 * ramp standing in for stage B's, skew after clk_in's; pre moves the first ramp alone, so the first firing
 * can decide against the second.
-xt clk_r tap0 tap4 n4 vbp g0 g1 g2 g3 g4 g5 g6 g7 g8 vdd 0 tap_fixture
+xt clk_r tap0 tap4 n4 ibias g0 g1 g2 g3 g4 g5 g6 g7 g8 vdd 0 tap_fixture
 vg0 g0 0 {vdd}
 vg1 g1 0 0
 vg2 g2 0 0
@@ -48,7 +48,7 @@ cw_w2 w2 0 2f
 cw_w3 w3 0 2f
 
 * Without the nodeset, gmin stepping leaves vbp tens of mV off and it drifts through the run.
-.nodeset v(vbp)={vdd-0.6}
+.nodeset v(xt.vbp)={vdd-0.6}
 .option method=trap reltol=1e-4
 .control
 set num_threads=1

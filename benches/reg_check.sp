@@ -24,7 +24,7 @@ rckk ckks ck4k 200
 * code: 207 is 011 111111 (c8..c0), 192 is 100 000000
 vhi  hi 0 pwl(0 {vdd} 2.02n {vdd} 2.06n 0 12.02n 0 12.06n {vdd} 61.7n {vdd} 61.74n 0)
 bsw  lo 0 v = {vdd} - v(hi)
-xm 0 tap0 tap4 ck4 vbp hi hi hi hi hi hi hi hi lo vdd 0 master
+xm 0 tap0 tap4 ck4 ibias hi hi hi hi hi hi hi hi lo vdd 0 master
 
 * reference clock load: nine kit flops (sg13g2_dfrbpq_1), one simulated, reset off
 xk qk ck4k 0 vdd vdd 0 sg13g2_dfrbpq_1

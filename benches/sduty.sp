@@ -4,9 +4,9 @@ sduty: drawn slave with receiver and output buffer, 400 MHz
 * ----------------------------------------------------------------------------------------------------
 .param per=2.5n
 
-* supply, bias, code 182 (coarse 3, fine 38: the 400 MHz lock code at tt) on one ck4 edge
+* supply, bias and the lane's bias current, code 182 (coarse 3, fine 38: the 400 MHz lock code at tt) on one ck4 edge
 vdd vdd 0 {vdd}
-xbias vbp vdd 0 bias
+xbias vbp ibias vdd 0 bias
 vc0 c0 0 0
 vc1 c1 0 {vdd}
 vc2 c2 0 {vdd}
@@ -22,11 +22,11 @@ vck4 ck4 0 pwl(0 0 0.3n 0 0.35n {vdd} 1.3n {vdd} 1.35n 0)
 vdqs src 0 pulse(0 {vdd} 1.5n 150p 150p {per/2-150p} {per})
 rdqs src dqs_in 200
 xrx dqs_in dqs_r vdd 0 rx
-xs dqs_r sin sout ck4 vbp c0 c1 c2 c3 c4 c5 c6 c7 c8 vdd 0 slave
+xs dqs_r sin sout ck4 ibias c0 c1 c2 c3 c4 c5 c6 c7 c8 vdd 0 slave
 xob sout dqs_out vdd 0 obuf
 xload dqs_out 0 cap_cmim w=18.2u l=18.2u
 
-.nodeset v(vbp)={vdd-0.6}
+.nodeset v(vbp)={vdd-0.6} v(ibias)={vdd-0.6}
 .option method=trap rshunt=1e12
 
 .control

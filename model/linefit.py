@@ -288,13 +288,13 @@ class LineBench:
 vdd vdd 0 {self.vdd}
 {sources}
 xrx clk_in clk_r vdd 0 rx
-xm clk_r tap0 tap4 ck4 vbp {' '.join(CODE_NAMES)} vdd 0 master
+xm clk_r tap0 tap4 ck4 ibias {' '.join(CODE_NAMES)} vdd 0 master
 xpd tap0 tap4 clk_r ck4 w0 w1 w2 w3 vdd 0 pd
 cw_clk_r clk_r 0 12f
 cw_tap0 tap0 0 3f
 cw_tap4 tap4 0 3f
 cw_ck4 ck4 0 18f
-cw_vbp vbp 0 20f
+cw_ibias ibias 0 20f
 .control
 set num_threads=1
 save {' '.join(f'v({p})' for p in probes)}

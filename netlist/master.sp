@@ -2,7 +2,7 @@
 * master.sp  Master delay line with bias and code register
 * ----------------------------------------------------------------------------------------------------
 * needs: cell entry bias obuf_in code_dff
-.subckt master in tap0 tap4 ck4 vbp c0 c1 c2 c3 c4 c5 c6 c7 c8 vdd vss
+.subckt master in tap0 tap4 ck4 ibias c0 c1 c2 c3 c4 c5 c6 c7 c8 vdd vss
 
 * entry pair and line
 xe  in pe n0 vdd vss entry
@@ -38,8 +38,8 @@ cw_n3 n3 vss 5f
 cw_n4 n4 vss 5f
 cw_n5 n5 vss 1f
 
-* bias
-xbias vbp vdd vss bias
+* bias, and one lane's bias current
+xbias vbp ibias vdd vss bias
 
 * code register and switch drivers
 * One static flop a bit on a shared clock buffer, then three inverters (g = not c, active low). Every

@@ -1,12 +1,12 @@
 * ----------------------------------------------------------------------------------------------------
 * slave.sp  Slave cell with entry pair and code register
 * ----------------------------------------------------------------------------------------------------
-* needs: cell entry code_dff
-.subckt slave in sin sout ck4 vbp c0 c1 c2 c3 c4 c5 c6 c7 c8 vdd vss
+* needs: cell entry code_dff lane_bias
+.subckt slave in sin sout ck4 ibias c0 c1 c2 c3 c4 c5 c6 c7 c8 vdd vss
 
 * entry pair and cell
 xe in pe sin vdd vss entry
-xs sin sout g0 g1 g2 g3 g4 g5 g6 g7 g8 vbp vdd vss cell
+xs sin sout g0 g1 g2 g3 g4 g5 g6 g7 g8 ibias vdd vss cell
 
 * detector share and wires, as on a master cell output
 * sout's next-cell load is obuf's first stage, outside the block.
@@ -17,8 +17,8 @@ xdp1 vdd sout vdd vdd sg13_lv_pmos w=0.7u l=0.13u ng=1 m=1
 cw_sin sin vss 5f
 cw_sout sout vss 5f
 
-* vbp decoupling
-xdec vdd vbp vdd vdd sg13_lv_pmos w=10u l=10u ng=1 m=4
+* unit bias on this supply from the master's current
+xlb ibias vdd lane_bias
 
 * code register and switch drivers
 * One static flop a bit on a shared clock buffer, then three inverters (g = not c, active low). Every

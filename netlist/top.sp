@@ -7,13 +7,13 @@
 
 * clock path
 xrxc  clk_in clk_r vrx vss rx
-xm    clk_r tap0 tap4 ck4 vbp c0 c1 c2 c3 c4 c5 c6 c7 c8 vmaster vss master
+xm    clk_r tap0 tap4 ck4 ibias c0 c1 c2 c3 c4 c5 c6 c7 c8 vmaster vss master
 xpd   tap0 tap4 clk_r ck4 w0 w1 w2 w3 vpd vss pd
 xdiv  clk_r ck4 vdiv vss div4
 
 * strobe path
 xrxs  dqs_in dqs_r vrx vss rx
-xs    dqs_r sin sout ck4 vbp c0 c1 c2 c3 c4 c5 c6 c7 c8 vslave vss slave
+xs    dqs_r sin sout ck4 ibias c0 c1 c2 c3 c4 c5 c6 c7 c8 vslave vss slave
 xob   sout dqs_out vobuf vss obuf
 
 * data paths
@@ -50,7 +50,7 @@ cw_dqs_r dqs_r vss 4f
 cw_tap0  tap0  vss 3f
 cw_tap4  tap4  vss 3f
 cw_ck4   ck4   vss 18f
-cw_vbp   vbp   vss 20f
+cw_ibias ibias vss 20f
 cw_dq0   dq_out0 vss 5f
 cw_dq1   dq_out1 vss 5f
 cw_dq2   dq_out2 vss 5f

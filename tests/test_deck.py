@@ -58,10 +58,19 @@ class Wires(unittest.TestCase):
     def test_top_part_carries_its_wires(self):
         body, nets = L.top_part(("xrxc", "xm", "xpd"))
         wires = {ln.split()[0] for ln in body.splitlines() if ln.startswith("cw_")}
-        self.assertEqual(wires, {"cw_clk_r", "cw_tap0", "cw_tap4", "cw_ck4", "cw_vbp"})
+        self.assertEqual(wires, {"cw_clk_r", "cw_tap0", "cw_tap4", "cw_ck4", "cw_ibias"})
         self.assertNotIn("vmaster", body)
         with self.assertRaises(SystemExit):
             L.top_part(("xrxc", "xnone"))
+
+    def test_top_part_lane_supply(self):
+        body, nets = L.top_part(("xm", "xs"), supplies={"vslave": "vlane"})
+        lines = {ln.split()[0]: ln.split() for ln in body.splitlines()}
+        self.assertEqual(lines["xm"][-3:], ["vdd", "0", "master"])
+        self.assertEqual(lines["xs"][-3:], ["vlane", "0", "slave"])
+        self.assertIn("ibias", lines["xm"])
+        self.assertIn("ibias", lines["xs"])
+        self.assertIn("cw_ibias", lines)
 
 
 if __name__ == "__main__":
