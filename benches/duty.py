@@ -17,21 +17,26 @@ DQS_OFFSET = T / 4      # the strobe source's phase against the clock; the slave
 CYCLES = 6              # after the code is loaded
 WINDOW = 3              # last cycles measured
 DECKS = 4               # strobe decks for the lock code at most
+LANE_OFFSET = 0.010     # the slave's supply against the master's, either way
 
 
-def top_body(dq):
-    """The analog top flattened into the deck: supplies joined, the divider out (ck4 comes from the
-    bench), and of the data paths only dq_out0 with its capture-flop load (none where dq is False)."""
+def top_body(dq, lane):
+    """The analog top flattened into the deck: supplies joined (the slave's on vlane where lane is set),
+    the divider out (ck4 comes from the bench), and of the data paths only dq_out0 with its capture-flop
+    load (none where dq is False)."""
     keep = ["xrxc", "xm", "xpd", "xrxs", "xs", "xob"] + (["xq0", "xfn0", "xfp0"] if dq else [])
-    body, _ = L.top_part(keep)
+    body, _ = L.top_part(keep, supplies={"vslave": "vlane"} if lane else None)
+    if lane:
+        body += f"vlane vlane 0 {lane:.4f}\n"
     return body, {"master": "xm"}
 
 
-def strobe_run(bench, tag, n, dq=True):
-    """Clock, strobe and data at 400 MHz through the top at code n. Returns the edges of the nets named
-    below, rising and falling, over the record, and the end of the record."""
+def strobe_run(bench, tag, n, dq=True, lane=None):
+    """Clock, strobe and data at 400 MHz through the top at code n, the slave on a supply of lane volts
+    where it is given. Returns the edges of the nets named below, rising and falling, over the record, and
+    the end of the record."""
     vdd = bench.vdd
-    body, names = top_body(dq)
+    body, names = top_body(dq, lane)
     master = names["master"]
     t0 = 1.0e-9
     clock = []
@@ -75,6 +80,31 @@ def path_delays(edges, src, dst, t_end, rising):
 
 def master_four_cell(edges, t_end):
     return float(sum(np.mean(path_delays(edges, f"n{k - 1}", f"n{k}", t_end, True)) for k in range(1, 5)))
+
+
+def quarter_shifts(edges, t_end):
+    """Slave less a quarter of the master's four cells, rising and falling edges."""
+    out = []
+    for rising in (True, False):
+        cells = [path_delays(edges, f"n{k - 1}", f"n{k}", t_end, rising) for k in range(1, 5)]
+        out.append(m.quarter_shift(path_delays(edges, "sin", "sout", t_end, rising), cells))
+    return out
+
+
+def lane_shift(bench, n, edges, t_end):
+    """The quarter shifts with the slave's supply LANE_OFFSET below and above the master's, less those
+    with both joined, at code n."""
+    joined = quarter_shifts(edges, t_end)
+    runs = bench.all([(strobe_run, bench, f"lane_{name}_{n}", n, True, bench.vdd + sign * LANE_OFFSET)
+                      for name, sign in (("low", -1), ("high", 1))])
+    fig = {}
+    for (name, sign), (e, t) in zip((("low", -1), ("high", 1)), runs):
+        moved = [a - b for a, b in zip(quarter_shifts(e, t), joined)]
+        bench.log(f"slave supply {sign * LANE_OFFSET * 1e3:+.0f} mV: quarter shift moved {moved[0] * 1e12:+.2f} ps "
+                  f"rising, {moved[1] * 1e12:+.2f} ps falling")
+        fig[f"lane_{name}_shift_ps"] = m.worst(moved) * 1e12
+    fig["lane_supply_shift_ps"] = max(abs(fig["lane_low_shift_ps"]), abs(fig["lane_high_shift_ps"]))
+    return fig
 
 
 def start_code(bench):
@@ -129,6 +159,10 @@ def main():
         bench.log(f"dqs_out after dq_out0, {'rising' if rising else 'falling'}, less T/4: "
                   f"{skew[-1] * 1e12:+.1f} ps")
     fig["dqs_dq_ps"] = abs(m.worst(skew)) * 1e12
+    rise, fall = quarter_shifts(edges, t_end)
+    fig["quarter_shift_ps"] = rise * 1e12
+    fig["quarter_shift_fall_ps"] = fall * 1e12
+    fig.update(lane_shift(bench, n, edges, t_end))
     fig["lock_code_400"] = n
     bench.log(f"N={n}: master four-cell {master_four_cell(edges, t_end) * 1e12:.1f} ps, "
               f"S rise {fig['s_rise_ps']:.1f} fall {fig['s_fall_ps']:.1f} ps, "
