@@ -53,7 +53,7 @@ class FlatCuts(unittest.TestCase):
         ports, gates, text = L.fixture(self.text)
         lines = text.splitlines()[1:-1]
         self.assertEqual(sorted(ln.split()[0] for ln in lines if ln[0] == "X"),
-                         sorted(["X0", "X1", "X2", "X3", "X4", "X5", "X12", "X13", "X15", "X16"] +
+                         sorted(["X0", "X1", "X2", "X3", "X4", "X5", "X12", "X13", "X15", "X16", "X28"] +
                                 [f"X{19 + b}" for b in range(1, 9)]))
         self.assertIn("X12 n5 n1 vss vss", text)
         self.assertIn("vt0 n0 tap0 0", text)

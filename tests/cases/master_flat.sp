@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------------------------------
 * master_flat.sp  Small flat master as Magic extracts it
 * ----------------------------------------------------------------------------------------------------
-.subckt master in tap0 tap4 ck4 vbp c0 c1 c2 c3 c4 c5 c6 c7 c8 vdd vss
+.subckt master in tap0 tap4 ck4 ibias c0 c1 c2 c3 c4 c5 c6 c7 c8 vdd vss
 X0 xe_m in vss vss sg13_lv_nmos ad=1f as=1f pd=1u ps=1u w=1u l=0.13u pre_layout=0
 X1 tap0 xe_m vss vss sg13_lv_nmos ad=1f as=1f pd=1u ps=1u w=1u l=0.13u pre_layout=0
 X2 xc1_xa_y tap0 vss vss sg13_lv_nmos ad=1f as=1f pd=1u ps=1u w=1u l=0.13u pre_layout=0
@@ -19,6 +19,7 @@ X13 vss n1 vss vss sg13_lv_nmos ad=1f as=1f pd=1u ps=1u w=0.5u l=0.13u pre_layou
 X14 vss n2 vss vss sg13_lv_nmos ad=1f as=1f pd=1u ps=1u w=0.5u l=0.13u pre_layout=0
 X15 vbp vbp vdd vdd sg13_lv_pmos ad=1f as=1f pd=1u ps=1u w=0.15u l=1.5u pre_layout=0
 X16 vbp net_1 vss rppd l=39.5u w=0.5u
+X28 ibias ibias vss vss sg13_lv_nmos ad=1f as=1f pd=1u ps=1u w=9u l=15u pre_layout=0
 X17 xff0_m c0 vss vss sg13_lv_nmos ad=1f as=1f pd=1u ps=1u w=0.15u l=0.13u pre_layout=0
 X18 q0 ck4 xff0_m vss sg13_lv_nmos ad=1f as=1f pd=1u ps=1u w=0.15u l=0.13u pre_layout=0
 X19 g0 q0 vss vss sg13_lv_nmos ad=1f as=1f pd=1u ps=1u w=0.15u l=0.13u pre_layout=0
