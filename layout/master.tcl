@@ -131,6 +131,86 @@ via2 14 -22.0
 rect m2 [expr {[left vss] - 0.2}] -22.15 14.2 -21.85
 via2 [left vss] -22.0
 
+# ---- lane mirror: MPO beside the decoupling, cascodes and stacks below ----
+# MPO: gate row on the vbp plate, source to the decoupling's vdd rail on metal2
+set xt [lane_pmos 133.14 -30.93 124.0 -23.2]
+rect m1 123.8 -23.885 126.5 -23.725
+via1 124.0 -35.15
+rect m2 123.9 -39.3 124.1 -35.15
+rect m1 [expr {$xt - 0.35}] -39.4 [expr {$xt + 0.35}] -38.5
+via1 $xt -39.2
+rect m2 123.9 -39.3 [expr {$xt + 0.2}] -39.1
+rect m1 125.82 -40.7 126.08 -37.9
+via1 125.95 -40.5
+
+# cascodes MNA and MNC, four 15/2 um fingers each, with a p-tap between them
+set ya -49.0
+set xa 112.0
+set xcc 126.0
+foreach x [list $xa $xcc] {place [device sg13_lv_nmos 15 2 4] $x $ya}
+rect psd 118.5 [expr {$ya - 7.6}] 119.5 [expr {$ya + 7.6}]
+rect psc 118.7 [expr {$ya - 7.4}] 119.3 [expr {$ya + 7.4}]
+rect m1 118.65 [expr {$ya - 7.6}] 119.35 [expr {$ya + 7.6}]
+stack 119.0 [expr {$ya - 7.2}]
+rect m3 118.8 -71.2 119.2 [expr {$ya - 7.0}]
+
+# gate rows of MNA and MNC, and MPO's drain, on x
+set yx1 -40.5
+foreach x [list [expr {$xa - 1.19}] [expr {$xcc - 1.19}]] {
+    rect m1 [expr {$x - 0.2}] [expr {$ya + 7.545}] [expr {$x + 0.2}] [expr {$yx1 + 0.2}]
+    via1 $x $yx1
+}
+rect m2 104.8 [expr {$yx1 - 0.1}] 126.15 [expr {$yx1 + 0.1}]
+
+# stacks MND and MNO: four 9/15 um gates in series on one diffusion each
+set yb -64.5
+set xd 48.5
+set xo 111.0
+foreach x [list $xd $xo] {place [device sg13_lv_nmos 9 15 4] $x $yb}
+
+# buses between the rows
+set bx -57.2
+set by -57.8
+set bz -58.4
+set bi -59.0
+foreach {net y x1 x2} [list x $bx 56.0 116.96 y $by 17.54 114.58 z $bz 80.04 128.58 ibias $bi 2.8 130.96] {
+    rect m2 $x1 [expr {$y - 0.1}] $x2 [expr {$y + 0.1}]
+}
+foreach {x y} [list 107.24 $bx 109.62 $by 112.0 $bx 114.38 $by 116.76 $bx         121.24 $bi 123.62 $bz 126.0 $bi 128.38 $bz 130.76 $bi] {
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.2}] [expr {$x + 0.13}] [expr {$ya - 7.4}]
+    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+foreach x [list [expr {$xd + 7.69}] [expr {$xo - 7.69}]] {
+    rect m1 [expr {$x - 0.2}] [expr {$yb + 4.545}] [expr {$x + 0.2}] [expr {$bx + 0.2}]
+    via1 $x $bx
+}
+via2 105.0 $bx
+via2 105.0 $yx1
+rect m3 104.8 $bx 105.2 $yx1
+
+# stack drains up to y and z on metal3, sources to the p-tap
+foreach {x y} [list [expr {$xd - 30.76}] $by [expr {$xo - 30.76}] $bz] {
+    rect m1 [expr {$x - 0.13}] -69.9 [expr {$x + 0.13}] [expr {$yb - 4.4}]
+    stack $x -69.7
+    rect m3 [expr {$x - 0.2}] -69.9 [expr {$x + 0.2}] $y
+    via2 $x $y
+}
+foreach x [list [expr {$xd + 30.76}] [expr {$xo + 30.76}]] {
+    rect m1 [expr {$x - 0.13}] -70.7 [expr {$x + 0.13}] [expr {$yb - 4.4}]
+}
+rect psd 17.0 -71.5 142.5 -70.5
+rect psc 17.2 -71.3 142.3 -70.7
+rect m1 17.0 -71.35 142.5 -70.65
+rect m2 0.8 -71.1 142.5 -70.9
+foreach x {20.0 119.0 140.0} {via1 $x -71.0}
+via2 119.0 -71.0
+via2 [left vss] -71.0
+rect m3 [expr {[left vss] - 0.2}] -71.2 [expr {[left vss] + 0.2}] -66.0
+
+# ibias to its port on the vbp column
+rect m3 2.8 $bi 3.2 -27.0
+via2 3.0 $bi
+
 # ---- code register right of the line ----
 set rails [code_register master 131.0 2.0 {0.15 0.32 1.37 2.06 {0.96 8} {2.305 8} 6} \
     {25.07 25.00 24.74 24.21 23.16 21.05 18.95 12.63 {}}]
@@ -144,7 +224,8 @@ foreach {x xl y} [list $xvss [left vss] [expr {$ytop + 1.0}] $xvdd [left vddo] [
 }
 
 # ---- ports ----
-pin vbp m3 [left vbp] -25.5
+probe vbp m3 [left vbp] -25.5
+pin ibias m3 [left vbp] -27.5
 pin vdd m3 [left vddo] -65.5
 pin vss m3 [left vss] -65.5
 

@@ -21,7 +21,7 @@ set H $::H
 box values 0 0 0 0
 getcell tuned child 0 0
 
-# supplies and vbp below S to the entry buffer and decoupling
+# supplies and ibias below S to the entry buffer and lane bias
 foreach {net x} $::LEFT {
     rect m3 [expr {$x - 0.2}] -36.0 [expr {$x + 0.2}] 0
     rect m3 [expr {$x - 0.2}] $H [expr {$x + 0.2}] [expr {$H + 8.0}]
@@ -49,7 +49,7 @@ via2 $::XIO [dict get $bl sout]
 rect m3 [expr {$::XIO - 0.2}] $H [expr {$::XIO + 0.2}] [expr {[dict get $bl sout] + 0.2}]
 pin sout m3 $::XIO [expr {$H + 1.0}]
 
-# ---- vbp decoupling: four 10/10 um gates ----
+# ---- lane bias: decoupling MDEC, four 10/10 um gates, and the diode MDS beside it ----
 set yc -22.0
 set c [device sg13_lv_pmos 10 10 4]
 set xc 40.0
@@ -67,6 +67,15 @@ stack [left vddi] [expr {$yc - 6.15}]
 rect m1 [expr {[left vbp] - 0.2}] [expr {$yc + 5.045}] [expr {$xc + 20.6}] [expr {$yc + 5.345}]
 stack [left vbp] [expr {$yc + 5.2}]
 rect nwell [expr {$xc - 22.0}] [expr {$yc - 7.0}] [expr {$xc + 22.0}] [expr {$yc + 5.8}]
+
+# MDS: gate row on the plate, drain joined to it, source down to the decoupling's rail
+set xm 70.0
+set yo -23.93
+set xt [lane_pmos $xm $yo 61.5 [expr {$yc + 5.8}]]
+rect m1 [expr {$xc + 20.4}] [expr {$yo + 7.045}] [expr {$xm - 6.9}] [expr {$yo + 7.205}]
+rect m1 [expr {$xm - 7.32}] [expr {$yo + 6.8}] [expr {$xm - 7.06}] [expr {$yo + 7.1}]
+rect m1 [expr {$xc + 20.63}] [expr {$yo - 7.6}] [expr {$xc + 21.0}] [expr {$yc - 6.0}]
+rect m1 [expr {$xc + 20.63}] [expr {$yo - 7.6}] [expr {$xm + 7.32}] [expr {$yo - 7.3}]
 
 # ---- code register right of the cell ----
 set rails [code_register slave 131.0 2.0 {0.15 0.32 0.81 1.22 {0.895 3} {2.155 3} 2} \
@@ -86,7 +95,7 @@ foreach {x xl y} [list $xvss [left vss] [expr {$ytop + 1.0}] $xvdd [left vddo] [
 }
 
 # ---- ports ----
-pin vbp m3 [left vbp] -16.0
+pin ibias m3 [left vbp] -16.0
 pin vdd m3 [left vddo] -35.5
 pin vss m3 [left vss] -35.5
 

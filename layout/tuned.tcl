@@ -501,6 +501,22 @@ proc entry_buffer {out} {
     pin in m2 50.3 [dict get $be in]
 }
 
+# ---- lane diode ----
+# The 14/14 um PMOS of the lane mirror (MPO in the master, MDS in the slave), drawn alike in both: gate
+# row on the line at the top, left strip the drain, right strip the source joined to an n-tap at its
+# right. The well reaches left to xw and up to yw.
+proc lane_pmos {xm yo xw yw} {
+    place [device sg13_lv_pmos 14 14 1] $xm $yo
+    set xt [expr {$xm + 8.5}]
+    rect nsd [expr {$xt - 0.5}] [expr {$yo - 7.0}] [expr {$xt + 0.5}] [expr {$yo + 6.8}]
+    rect nsc [expr {$xt - 0.3}] [expr {$yo - 6.8}] [expr {$xt + 0.3}] [expr {$yo + 6.6}]
+    rect m1 [expr {$xt - 0.35}] [expr {$yo - 7.6}] [expr {$xt + 0.35}] [expr {$yo + 6.8}]
+    rect m1 [expr {$xm + 7.06}] [expr {$yo - 7.6}] [expr {$xm + 7.32}] [expr {$yo - 7.0}]
+    rect m1 [expr {$xm + 7.06}] [expr {$yo - 7.6}] [expr {$xt + 0.35}] [expr {$yo - 7.3}]
+    rect nwell $xw [expr {$yo - 8.0}] [expr {$xt + 0.9}] $yw
+    return $xt
+}
+
 # buses at given levels above yt, as a dict of net and height
 proc levels {yt pairs} {
     set b {}
