@@ -14,7 +14,7 @@ from duty import T, strobe_run, path_delays  # noqa: E402
 
 # The typical corner's 400 MHz lock code as the line bench reports it (lock_code_400). Samples run at the
 # typical corner only; a sample whose line lies more than half a unit from one period moves one code.
-START_CODE = 181
+START_CODE = 178
 
 
 def sample(bench, n):
