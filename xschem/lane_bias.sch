@@ -16,7 +16,7 @@ C {lab_pin.sym} 20 30 0 1 {name=l2 lab=ibias}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=ibias}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
 T {diode on the lane's supply, twin of the master's MPO: the units' Vsg follows this supply} 60 -10 0 0 0.2 0.2 {}
-T {(0.04 % of unit current for 10 mV between the supplies at tt, schematic)} 60 10 0 0 0.2 0.2 {}
+T {(the units move 0.01 % for 10 mV between the supplies, schematic, slow corner)} 60 10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MDEC l=10u w=10u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l5 lab=vdd}
 C {lab_pin.sym} 620 30 0 1 {name=l6 lab=vdd}
