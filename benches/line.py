@@ -126,9 +126,9 @@ class Bench:
         # rshunt holds the nodes with no DC path (the detector's dynamic nodes, the flops' inner nodes). At 1e12
         # a mismatch sample (tt, seed 5) still failed gmin and source stepping; 1e11 converges. It also loads
         # each device's inner gate node, about 6 nA on vbp in all, which moves a cell by 0.2 ps (1e9: 21 ps).
-        # Without the nodeset on the bias lines, gmin stepping leaves vbp about 30 mV off, and it then drifts for
-        # hundreds of ns. KLU ran six of seven decks timed 6 to 37 % faster (one 6 % slower), with edges within
-        # 0.14 ps (tt).
+        # Without the nodeset on the bias lines, gmin stepping leaves vbp about 30 mV off, and it then drifts
+        # for hundreds of ns. KLU ran six of seven decks timed 6 to 37 % faster (one 6 % slower), with edges
+        # within 0.14 ps (tt).
         nodeset = " ".join(f"v({net})={self.vdd - 0.6:.3f}" for net in bias)
         return (f"* {title}\n.include \"{self.header_at(temp)}\"\n.include \"{self.netlist}\"\n{extra}"
                 f".option method=trap rshunt=1e11 klu\nvdd vdd 0 {self.vdd}\n.nodeset {nodeset}\n")
