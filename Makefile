@@ -57,6 +57,11 @@ logic:
 loop: deps netlists logic
 	signoff sim signoff/strobe.toml loop --corner tt
 
+# the loop bench's carry run alone, at the corner table's lock code
+.PHONY: carry
+carry: netlists
+	LOOP_ONLY=carry signoff sim signoff/strobe.toml loop --corner $(CORNER) --out build/benches/carry-$(CORNER)
+
 # model tables at tt, slow and fast from the model bench, committed under model/tables/
 tables: netlists
 	for c in tt slow fast; do

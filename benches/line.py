@@ -267,6 +267,8 @@ def top_part(keep, swap=None, cells=""):
     text = read_spice(os.path.join(ROOT, "netlist", "top.sp"))
     ports, body = subckt(text, "strobe_analog")
     rename = {p: ("0" if p == "vss" else "vdd") for p in ports if p.startswith("v")}
+    # these benches hold one code, so the slave takes the master's code bus
+    rename.update({f"sc{k}": f"c{k}" for k in range(9)})
     lines = [ln.split() for ln in body if ln.strip() and not ln.lstrip().startswith("*")]
     out, nets, found = [], set(), set()
     for tok in lines:

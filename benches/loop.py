@@ -48,7 +48,8 @@ CYCLES_SETTLE = (40, 80)     # ck4 cycles after the preset takes: the model's lo
 WINDOW = 16                  # input cycles in lock that the transistor run's figures read
 LOCK_SLACK = 16              # ck4 cycles past the model's lock that the transistor run waits for lock
 STROBE_LEAD = 6              # ck4 cycles before the model's lock that the strobe and data start
-CARRY_CYCLES = 16            # code steps across the carry, one a ck4 cycle
+CARRY_STEPS = 8              # slave code steps across the carry, each way in turn
+CARRY_SETTLE = 2             # ck4 cycles a code is held past the guard; the last gives its steady delay
 SUPPLIES = ["vrx", "vmaster", "vslave", "vpd", "vdiv", "vobuf", "vdqe"]
 
 # logic co-simulation
@@ -58,10 +59,15 @@ T_WRITE_GAP = 32e-9          # a write is taken by the third ck4 edge after its 
 REG_CONTROL, REG_PRESET_FINE, REG_PRESET_COARSE = 0, 4, 5
 CTRL_ENABLE, CTRL_PRESET_GO = 1, 4
 DIN = ["d_ck4", "d_rst_n", "d_w0", "d_w1", "d_w2", "d_w3", "d_wreq", "d_a0", "d_a1", "d_a2"] + \
-      [f"d_d{k}" for k in range(8)]
-DOUT = [f"d_c{k}" for k in range(9)] + ["d_lock", "d_lol", "d_fail", "d_wack", "d_s0", "d_s1", "d_s2"]
-AOUT = [f"c{k}" for k in range(9)] + ["lock", "lol", "fail", "wack", "s0", "s1", "s2"]
+      [f"d_d{k}" for k in range(8)] + ["d_upd_ack"]
+DOUT = [f"d_c{k}" for k in range(9)] + ["d_lock", "d_lol", "d_fail", "d_wack", "d_s0", "d_s1", "d_s2"] + \
+       [f"d_sc{k}" for k in range(9)] + ["d_upd_req"]
+AOUT = [f"c{k}" for k in range(9)] + ["lock", "lol", "fail", "wack", "s0", "s1", "s2"] + \
+       [f"sc{k}" for k in range(9)] + ["upd_req"]
 CODE_BITS = [f"c{k}" for k in range(9)]
+SLAVE_BITS = [f"sc{k}" for k in range(9)]
+# The bench's controller grants every update request after this delay, strobe or not.
+GRANT_DELAY = 5e-9
 OFFSET = [0.0]               # the detector's offset at this corner, from step 1
 
 
@@ -134,10 +140,10 @@ def source(name, node, edges, high_first=False):
     return f"v{name} {node}_src 0 pwl({body})\nr{name} {node}_src {node} {RSRC}\n"
 
 
-def code_sources(schedule):
-    """c0..c8 from (time, code) changes with 40 ps ramps, like the logic's outputs."""
+def code_sources(schedule, bits=CODE_BITS):
+    """Code bits from (time, code) changes with 40 ps ramps, like the logic's outputs."""
     out = []
-    for k, c in enumerate(CODE_BITS):
+    for k, c in enumerate(bits):
         level = VDD * bits_of(schedule[0][1])[k]
         pts = [(0.0, level)]
         for t, n in schedule[1:]:
@@ -498,6 +504,8 @@ alogic [{' '.join(reversed(DIN))}] [{' '.join(reversed(DOUT))}] lg_cosim
 .model lg_cosim d_cosim(simulation="{lib}" delay=20p)
 adac [{' '.join(DOUT)}] [{' '.join(AOUT)}] lg_dac
 .model lg_dac dac_bridge(out_low=0 out_high={VDD:.4f} out_undef={mid:.4f} input_load=1f t_rise=40p t_fall=40p)
+agrant d_upd_req d_upd_ack lg_grant
+.model lg_grant d_buffer(rise_delay={GRANT_DELAY:.3e} fall_delay={GRANT_DELAY:.3e} input_load=1f)
 """
 
 
@@ -725,24 +733,35 @@ def measure_transistor(d, preset, n_lock, writes, errors):
 # ----------------------------------------------------------------------------------------------------
 # Carry run: the slave across a coarse boundary
 # ----------------------------------------------------------------------------------------------------
-def carry_run(n_lock):
-    tag = "carry"
+def guard_cycles():
+    """The logic's guard: ck4 edges from the scode load to the update request falling."""
+    text = open(os.path.join(ROOT, "rtl", "strobe_ctrl.sv")).read()
+    mt = re.search(r"parameter\s+int\s+GUARD\s*=\s*(\d+)", text)
+    if not mt:
+        raise m.MeasureError("rtl/strobe_ctrl.sv states no GUARD")
+    return int(mt.group(1))
+
+
+def carry_deck(tag, title, n_lock, keep, extra, stepped, held):
+    """A carry deck: the bits in stepped cross the band boundary nearest n_lock both ways, one step every
+    guard + CARRY_SETTLE ck4 cycles, the bits in held rest at the code below it, and the strobe's phase
+    against ck4 walks one period over the run, so the steps meet every phase. Returns the record, the
+    ck4 edges that take the steps, their codes and the hold in ck4 cycles."""
+    hold = guard_cycles() + CARRY_SETTLE
     b = min(range(112, 400, 48), key=lambda x: abs(x - n_lock))
     low, high = b - 1, b
-    extra = ["xbias vbp vmaster vss bias"] if netlist_defines("bias") else \
-        ["xquiet vss qtap0 qtap4 ck4 vbp c0 c1 c2 c3 c4 c5 c6 c7 c8 vmaster vss master"]
-    names, sub = part_of_top("carry_top", {"xrxc", "xdiv", "xrxs", "xs", "xob"}, extra=extra)
+    names, sub = part_of_top(f"{tag}_top", keep, extra=extra)
     t_first = 1e-9 + PREAMBLE
-    t_stop = t_first + (CARRY_CYCLES + 1) * CK4
-    schedule = [(0.0, low)] + [(t_first + k * CK4 - T / 2, high if k % 2 else low)
-                               for k in range(1, CARRY_CYCLES + 1)]
-    # the strobe's phase against ck4 walks one period over the run, so the carries meet every phase
-    period = T * (1 + 1 / (4 * CARRY_CYCLES))
+    t_stop = t_first + (CARRY_STEPS * hold + 1) * CK4
+    schedule = [(0.0, low)] + [(t_first + k * hold * CK4 - T / 2, high if k % 2 else low)
+                               for k in range(1, CARRY_STEPS + 1)]
+    period = T * (1 + 1 / (4 * CARRY_STEPS * hold))
     dqs = [(t + T / 4, v) for t, v in clock_edges(1e-9, t_stop, period)]
-    deck = head(f"loop bench, carry run: the slave stepping {low} <-> {high}") + sub + \
+    rest = code_sources([(0.0, held[1])], held[0]) if held else ""
+    deck = head(f"loop bench, carry run: {title}, {low} <-> {high}") + sub + \
         supplies([g for g in SUPPLIES if g in names]) + source("clk", "clk_in", clock_edges(1e-9, t_stop)) + \
-        source("dqs", "dqs_in", dqs) + code_sources(schedule) + f"""
-xdut {nodes(names)} carry_top
+        source("dqs", "dqs_in", dqs) + code_sources(schedule, stepped) + rest + f"""
+xdut {nodes(names)} {tag}_top
 xload dqs_out 0 cap_cmim w=18.2u l=18.2u
 .control
 set num_threads=1
@@ -754,21 +773,62 @@ wrdata {tag}.wrdata v(ck4) v(xdut.sin) v(xdut.sout)
 """
     run_ngspice(deck, tag)
     d = record(tag, ["ck4", "sin", "sout"])
+    ck4 = m.crossings(d["time"], d["ck4"], VDD / 2, True)
+    takes = np.array([ck4[ck4 > s][0] for s, _ in schedule[1:]])
+    return d, takes, np.array([n for _, n in schedule[1:]]), hold
+
+
+def carry_run(n_lock):
+    """The slave's code steps while the master rests at the lock code. The logic loads scode one ck4 edge
+    before the slave's register takes it and drops its request GUARD edges after the load, from when a
+    strobe may reach the lane."""
+    guard = guard_cycles()
+    quiet = not netlist_defines("bias")
+    extra = ["xquiet vss qtap0 qtap4 ck4 vbp c0 c1 c2 c3 c4 c5 c6 c7 c8 vmaster vss master"] if quiet else \
+        ["xbias vbp vmaster vss bias"]
+    d, takes, codes, hold = carry_deck("carry", f"the slave stepping, guard {guard} ck4 cycles", n_lock,
+                                       {"xrxc", "xdiv", "xrxs", "xs", "xob"}, extra, SLAVE_BITS,
+                                       (CODE_BITS, n_lock) if quiet else None)
     t = d["time"]
     mid = VDD / 2
-    ck4 = m.crossings(t, d["ck4"], mid, True)
-    takes = np.array([ck4[ck4 > s][0] for s, _ in schedule[1:]])
-    codes = np.array([n for _, n in schedule[1:]])
+    free = takes + (guard - 1) * CK4
+    steady = takes + (hold - 2) * CK4
+    worst = {"after_guard": 0.0, "in_flight": 0.0}
+    for rising in (True, False):
+        tin = m.crossings(t, d["sin"], mid, rising)
+        tout = m.crossings(t, d["sout"], mid, rising)
+        r = lf.update_errors(tin, tout, takes, codes, free, steady, T / 2, CK4)
+        sense = "rising" if rising else "falling"
+        log(f"carry: {sense} edges, steady delays " +
+            ", ".join(f"N={c}: {r['mean'][c] * 1e12:.1f} ps (spread {r['spread'][c] * 1e12:.1f})"
+                      for c in sorted(r["mean"])) +
+            f"; after the guard {r['after_guard'] * 1e12:.1f} ps, in flight {r['in_flight'] * 1e12:.1f} ps")
+        log(f"carry: {sense} edges, worst error by ck4 cycle after the take " +
+            " ".join(f"{c}: {e * 1e12:.1f}" for c, e in r["by_cycle"].items()))
+        for k in worst:
+            worst[k] = max(worst[k], r[k])
+    return {"carry_glitch_ps": worst["after_guard"] * 1e12, "carry_in_flight_ps": worst["in_flight"] * 1e12,
+            "carry_guard_cycles": guard}
+
+
+def carry_master_run(n_lock):
+    """The master, clocked, steps while the slave holds the code below the boundary. The master tracks
+    with strobes in flight, so this reaches the lane through the bias alone."""
+    b = min(range(112, 400, 48), key=lambda x: abs(x - n_lock))
+    d, takes, _, hold = carry_deck("carry_master", "the master stepping, the slave held", n_lock,
+                                   {"xrxc", "xm", "xdiv", "xrxs", "xs", "xob"}, (), CODE_BITS,
+                                   (SLAVE_BITS, b - 1))
+    t = d["time"]
+    mid = VDD / 2
     worst = 0.0
     for rising in (True, False):
         tin = m.crossings(t, d["sin"], mid, rising)
         tout = m.crossings(t, d["sout"], mid, rising)
-        err, mean, spread = lf.carry_glitch(tin, tout, takes, codes, T / 2)
-        log(f"carry: {'rising' if rising else 'falling'} edges, steady delays " +
-            ", ".join(f"N={c}: {mean[c] * 1e12:.1f} ps (spread {spread[c] * 1e12:.1f})" for c in sorted(mean)) +
-            f"; worst error across the carry {err * 1e12:.1f} ps")
+        err, mean, spread = lf.kick_error(tin, tout, takes, (hold - 2) * CK4, T / 2)
+        log(f"carry_master: {'rising' if rising else 'falling'} slave edges at N={b - 1}, steady "
+            f"{mean * 1e12:.1f} ps (spread {spread * 1e12:.1f}); worst {err * 1e12:.1f} ps from it")
         worst = max(worst, err)
-    return {"carry_glitch_ps": worst * 1e12}
+    return {"carry_master_ps": worst * 1e12}
 
 
 # ----------------------------------------------------------------------------------------------------
@@ -871,8 +931,33 @@ def settle_figure(after, points, search, preset):
 # ----------------------------------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------------------------------
+def carry_only():
+    """The carry run alone (LOOP_ONLY=carry), at the corner table's 400 MHz lock code."""
+    from model.line import Line, load_table
+    path = os.path.join(ROOT, "model", "tables", f"{CORNER}.json")
+    if not os.path.isfile(path):
+        raise SystemExit(f"loop: the carry run alone needs the corner table {path}")
+    n_lock = Line(load_table(path)).lock_code(T * 1e9)
+    log(f"carry run alone at the table's lock code N={n_lock}")
+    fig, errors = {}, []
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        runs = [pool.submit(attempt, fig, errors, what, lambda f=f: f(n_lock))
+                for what, f in (("carry_glitch_ps", carry_run), ("carry_master_ps", carry_master_run))]
+        for r in runs:
+            r.result()
+    for k in ("carry_glitch_ps", "carry_in_flight_ps", "carry_guard_cycles", "carry_master_ps"):
+        if k in fig:
+            v = fig[k]
+            print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
+    if errors:
+        raise SystemExit("loop: measurements failed: " + "; ".join(errors))
+
+
 def main():
     t_wall = time.time()
+    if os.environ.get("LOOP_ONLY") == "carry":
+        carry_only()
+        return
     if not os.path.isfile(os.path.join(ROOT, "build", "logic", "strobe_cosim.so")):
         raise SystemExit("loop: build/logic/strobe_cosim.so is missing (make logic)")
     fig, errors = {}, []
@@ -887,6 +972,7 @@ def main():
             out = {}
             attempt(out, errors, "locked", lambda: settling_run(fit, shape, n_lock, cycles_settle))
             attempt(out, errors, "carry_glitch_ps", lambda: carry_run(n_lock))
+            attempt(out, errors, "carry_master_ps", lambda: carry_master_run(n_lock))
             return out
 
         ref = pool.submit(transistor_run, n_lock, lock_model)
@@ -902,7 +988,8 @@ def main():
     log(f"wall time {time.time() - t_wall:.0f} s")
     order = ["locked", "ref_right_sign", "ref_count_right", "ref_lock_cycle", "quarter_error_ps",
              "quarter_error_fall_ps", "dither_pp_ps", "power_mw", "settle_error_pct", "settle_offset_units",
-             "vbp_drift_mv", "carry_glitch_ps", "lock_code_found", "settled_code"]
+             "vbp_drift_mv", "carry_glitch_ps", "carry_in_flight_ps", "carry_guard_cycles", "carry_master_ps",
+             "lock_code_found", "settled_code"]
     for k in order:
         if k in fig:
             v = fig[k]

@@ -2,7 +2,7 @@
 # loopfig.py  Figures of the loop bench's three runs
 # ----------------------------------------------------------------------------------------------------
 """Line points from stepped-code runs, the fitted line, and the loop figures: right sign, right count,
-settling against the model, lock, carry glitch and block power. Every function raises MeasureError on an
+settling against the model, lock, code update errors and block power. Every function raises MeasureError on an
 input it cannot read or a measurement it cannot make."""
 
 import numpy as np
@@ -296,48 +296,102 @@ def word_count(words, decisions, last_shift, max_offset=4):
 
 
 # ----------------------------------------------------------------------------------------------------
-# Carry glitch
+# Code update
 # ----------------------------------------------------------------------------------------------------
-def carry_glitch(t_in, t_out, t_take, code_of_take, max_delay):
-    """Worst error of an edge that passes while the code changes, against the steady delays of the two
-    codes.
+def update_errors(t_in, t_out, t_take, code_of_take, t_free, t_steady, max_delay, cycle):
+    """Edges of a line whose code register takes a new code at each of t_take, against its steady delays.
 
-    Each input edge is paired with the next output edge. An edge is steady when no take lies within
-    [launch - max_delay, arrival]; its code is the one taken last before it. The steady delays of each
-    code are averaged; an edge in flight at a take is in error by how far its delay lies outside the
-    span of the two steady delays. Returns (worst error, steady delay by code, steady spread by code).
+    Each input edge is paired with the next output edge; an edge belongs to the last take at or before its
+    launch. An edge is in flight when a take lies within [launch - max_delay, arrival], and free when it is
+    launched at or after its take's t_free and not in flight. The steady delay of a code is the mean of
+    its edges launched at or after t_steady of their take. Returns a dict:
+      after_guard  worst |delay - steady delay of its code| of the free edges
+      in_flight    worst distance of an in-flight edge or one launched before t_free outside the span of
+                   the two steady delays
+      mean, spread steady delay and its spread by code
+      by_cycle     worst error of either kind by whole cycles from the take (0 for one in flight)
+    Free edges must follow takes to each of the two codes.
     """
     t_in = np.asarray(t_in, float)
     t_out = np.asarray(t_out, float)
     t_take = np.asarray(t_take, float)
     codes = np.asarray(code_of_take, int)
-    if t_take.size != codes.size or t_take.size < 2:
-        raise MeasureError("carry_glitch: takes and codes differ in number, or fewer than two")
+    t_free = np.asarray(t_free, float)
+    t_steady = np.asarray(t_steady, float)
+    if t_take.size < 2 or not (codes.size == t_free.size == t_steady.size == t_take.size):
+        raise MeasureError("update_errors: takes, codes, free and steady times differ in number, or fewer "
+                           "than two takes")
+    if np.any(np.diff(t_take) <= 0) or np.any(t_free < t_take) or np.any(t_steady < t_free):
+        raise MeasureError("update_errors: takes out of order, or a free or steady time before its take")
+    if t_in.size == 0 or t_out.size == 0:
+        raise MeasureError("update_errors: no input or no output edges")
     j = np.searchsorted(t_out, t_in, side="right")
     ok = j < t_out.size
     t_in, d = t_in[ok], t_out[j[ok]] - t_in[ok]
     if np.any(d <= 0) or np.any(d > max_delay):
-        raise MeasureError(f"carry_glitch: a delay lies outside (0, {max_delay:g}] s")
-    steady = {}
-    across = []
+        raise MeasureError(f"update_errors: a delay lies outside (0, {max_delay:g}] s")
+    steady, free, window = {}, [], []
     for ti, di in zip(t_in, d):
         if ti < t_take[0]:
             continue
-        near = np.any((t_take >= ti - max_delay) & (t_take <= ti + di))
-        if near:
-            across.append(di)
+        k = int(np.searchsorted(t_take, ti, side="right") - 1)
+        near = np.flatnonzero((t_take >= ti - max_delay) & (t_take <= ti + di))
+        if near.size:
+            window.append((int(near[0]), 0, di))
+        elif ti < t_free[k]:
+            window.append((k, int((ti - t_take[k]) // cycle), di))
         else:
-            steady.setdefault(int(codes[np.searchsorted(t_take, ti, side="right") - 1]), []).append(di)
+            free.append((k, int((ti - t_take[k]) // cycle), di))
+            if ti >= t_steady[k]:
+                steady.setdefault(int(codes[k]), []).append(di)
     if len(steady) != 2 or min(len(v) for v in steady.values()) < 2:
-        raise MeasureError(f"carry_glitch: steady edges under {len(steady)} codes, two codes with two "
+        raise MeasureError(f"update_errors: steady edges under {len(steady)} codes, two codes with two "
                            "edges each are needed")
-    if not across:
-        raise MeasureError("carry_glitch: no edge passes while the code changes")
+    if {int(codes[k]) for k, _, _ in free} != set(steady):
+        raise MeasureError("update_errors: free edges do not follow takes to both codes")
+    if not window:
+        raise MeasureError("update_errors: no edge passes while the code changes")
     mean = {c: float(np.mean(v)) for c, v in steady.items()}
     spread = {c: float(np.max(v) - np.min(v)) for c, v in steady.items()}
     lo, hi = min(mean.values()), max(mean.values())
-    err = max(max(lo - x, x - hi, 0.0) for x in across)
-    return float(err), mean, spread
+    errors = [(c, abs(di - mean[int(codes[k])])) for k, c, di in free]
+    after = max(e for _, e in errors)
+    spans = [(c, max(lo - di, di - hi, 0.0)) for _, c, di in window]
+    flight = max(e for _, e in spans)
+    by_cycle = {}
+    for c, e in errors + spans:
+        by_cycle[c] = float(max(by_cycle.get(c, 0.0), e))
+    return {"after_guard": float(after), "in_flight": float(flight), "mean": mean, "spread": spread,
+            "by_cycle": dict(sorted(by_cycle.items()))}
+
+
+def kick_error(t_in, t_out, t_step, quiet, max_delay):
+    """Edges of a line whose own code holds while another block's code steps at t_step.
+
+    Each input edge is paired with the next output edge. Edges launched at least quiet after the last step
+    and arriving before the next are steady. Returns (worst |delay - steady mean| over all edges after the
+    first step, steady mean, steady spread)."""
+    t_in = np.asarray(t_in, float)
+    t_out = np.asarray(t_out, float)
+    t_step = np.asarray(t_step, float)
+    if t_step.size < 2 or np.any(np.diff(t_step) <= 0):
+        raise MeasureError("kick_error: fewer than two steps, or steps out of order")
+    if t_in.size == 0 or t_out.size == 0:
+        raise MeasureError("kick_error: no input or no output edges")
+    j = np.searchsorted(t_out, t_in, side="right")
+    ok = j < t_out.size
+    t_in, d = t_in[ok], t_out[j[ok]] - t_in[ok]
+    if np.any(d <= 0) or np.any(d > max_delay):
+        raise MeasureError(f"kick_error: a delay lies outside (0, {max_delay:g}] s")
+    keep = t_in >= t_step[0]
+    t_in, d = t_in[keep], d[keep]
+    k = np.searchsorted(t_step, t_in, side="right") - 1
+    nxt = np.append(t_step, np.inf)[k + 1]
+    steady = d[(t_in - t_step[k] >= quiet) & (t_in + d < nxt)]
+    if steady.size < 2:
+        raise MeasureError(f"kick_error: {steady.size} steady edges, two are needed")
+    mean = float(np.mean(steady))
+    return float(np.max(np.abs(d - mean))), mean, float(np.max(steady) - np.min(steady))
 
 
 # ----------------------------------------------------------------------------------------------------

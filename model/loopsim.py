@@ -25,7 +25,7 @@ from model.line import Line, load_table
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 RTL = [ROOT / "rtl" / f"{m}.sv" for m in
-       ("reset_sync", "sync2", "code_step", "regs", "loop_fsm", "lock_det", "strobe_ctrl")]
+       ("reset_sync", "sync2", "code_step", "regs", "loop_fsm", "lock_det", "slave_update", "strobe_ctrl")]
 
 SEARCH, SLEW, TRACK, IDLE, PARK, FAIL = range(6)
 CONTROL, STATUS, CODE_FINE, CODE_COARSE, PRESET_FINE, PRESET_COARSE = range(6)
@@ -72,6 +72,7 @@ class Loop:
         dut.waddr.value = 0
         dut.wdata.value = 0
         dut.raddr.value = STATUS
+        dut.upd_ack.value = 0
         self._task = cocotb.start_soon(self._run())
 
     def stop(self):

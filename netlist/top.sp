@@ -3,7 +3,8 @@
 * ----------------------------------------------------------------------------------------------------
 * needs: rx master slave pd div4 obuf dqe
 .subckt strobe_analog clk_in dqs_in dqs_out dq_in dq_out0 dq_out1 dq_out2 dq_out3 dq_out4 dq_out5 dq_out6
-+ dq_out7 ck4 w0 w1 w2 w3 c0 c1 c2 c3 c4 c5 c6 c7 c8 vrx vmaster vslave vpd vdiv vobuf vdqe vss
++ dq_out7 ck4 w0 w1 w2 w3 c0 c1 c2 c3 c4 c5 c6 c7 c8 sc0 sc1 sc2 sc3 sc4 sc5 sc6 sc7 sc8 vrx vmaster vslave
++ vpd vdiv vobuf vdqe vss
 
 * clock path
 xrxc  clk_in clk_r vrx vss rx
@@ -11,9 +12,9 @@ xm    clk_r tap0 tap4 ck4 vbp c0 c1 c2 c3 c4 c5 c6 c7 c8 vmaster vss master
 xpd   tap0 tap4 clk_r ck4 w0 w1 w2 w3 vpd vss pd
 xdiv  clk_r ck4 vdiv vss div4
 
-* strobe path
+* strobe path, on the slave code of the update windows
 xrxs  dqs_in dqs_r vrx vss rx
-xs    dqs_r sin sout ck4 vbp c0 c1 c2 c3 c4 c5 c6 c7 c8 vslave vss slave
+xs    dqs_r sin sout ck4 vbp sc0 sc1 sc2 sc3 sc4 sc5 sc6 sc7 sc8 vslave vss slave
 xob   sout dqs_out vobuf vss obuf
 
 * data paths

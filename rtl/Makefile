@@ -8,7 +8,7 @@ VERILATOR ?= verilator
 NGSPICE   ?= ngspice
 SLOT      ?= python3 $(ROOT)/model/slots.py --
 
-RTL_MODS := reset_sync sync2 code_step regs loop_fsm lock_det strobe_ctrl
+RTL_MODS := reset_sync sync2 code_step regs loop_fsm lock_det slave_update strobe_ctrl
 RTL_SRC  := $(addprefix $(RTL)/,$(addsuffix .sv,$(RTL_MODS)))
 WRAP_SRC := $(RTL)/strobe_cosim.sv
 

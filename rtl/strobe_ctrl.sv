@@ -4,7 +4,8 @@
 `timescale 1ns / 1ps
 
 module strobe_ctrl #(
-    parameter int WAIT = 3
+    parameter int WAIT  = 3,
+    parameter int GUARD = 2
 ) (
     input  logic       ck4,
     input  logic       rst_n,   // asynchronous assert, synchronised release
@@ -16,6 +17,9 @@ module strobe_ctrl #(
     input  logic [2:0] raddr,
     output logic [7:0] rdata,
     output logic [8:0] code,    // c8..c6 coarse, c5..c0 fine
+    output logic [8:0] scode,   // slave lanes, moved only in a granted window
+    output logic       upd_req,
+    input  logic       upd_ack,
     output logic       lock,
     output logic       lol,
     output logic       fail,
@@ -84,5 +88,16 @@ module strobe_ctrl #(
       .lol_clr  (lol_clr),
       .lock     (lock),
       .lol      (lol)
+  );
+
+  slave_update #(
+      .GUARD(GUARD)
+  ) u_upd (
+      .clk    (ck4),
+      .rst_n  (rst_s_n),
+      .code   (code),
+      .upd_ack(upd_ack),
+      .upd_req(upd_req),
+      .scode  (scode)
   );
 endmodule

@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------------------------------
 # test_loopfig.py  Known answers for the loop bench's figures
 # ----------------------------------------------------------------------------------------------------
+import json
 import os
 import sys
 import unittest
@@ -316,71 +317,87 @@ class Count(unittest.TestCase):
 
 
 # ----------------------------------------------------------------------------------------------------
-# Carry glitch
+# Code update
 # ----------------------------------------------------------------------------------------------------
-class Carry(unittest.TestCase):
-    d_a, d_b = 620e-12, 608e-12
+class Update(unittest.TestCase):
+    keys = ("t_in", "t_out", "takes", "codes", "free", "steady", "max_delay", "cycle")
 
-    def run_edges(self, glitch_at, glitch):
-        period = T * (1 + 1 / 64)
-        t_in = clock(64, t0=0.3e-9, period=period)
-        takes = 5e-9 + 10e-9 * np.arange(16)
-        codes = np.array([207, 208] * 8)
-        d = []
-        for k, ti in enumerate(t_in):
-            c = codes[max(np.searchsorted(takes, ti, side="right") - 1, 0)]
-            x = self.d_a if c == 207 else self.d_b
-            d.append(x + (glitch if k == glitch_at else 0.0))
-        return t_in, t_in + np.array(d), takes, codes
+    def setUp(self):
+        with open(os.path.join(HERE, "cases", "carry_update.json")) as f:
+            self.case = json.load(f)
 
-    def edge_across(self):
-        t_in, _, takes, _ = self.run_edges(-1, 0)
-        return [k for k, ti in enumerate(t_in) if np.any((takes > ti + 0.1e-9) & (takes < ti + 0.45e-9))]
+    def run_case(self, **change):
+        args = [np.array(self.case[k]) if isinstance(self.case[k], list) else self.case[k] for k in self.keys]
+        for k, v in change.items():
+            args[self.keys.index(k)] = v
+        return lf.update_errors(*args)
 
-    def test_clean_carry(self):
-        t_in, t_out, takes, codes = self.run_edges(-1, 0.0)
-        err, mean, _ = lf.carry_glitch(t_in, t_out, takes, codes, T / 2)
-        self.assertLess(err, 1e-15)
-        self.assertAlmostEqual(mean[207], self.d_a, delta=1e-15)
-        self.assertAlmostEqual(mean[208], self.d_b, delta=1e-15)
+    def test_known_answer(self):
+        r = self.run_case()
+        want = self.case["expect"]
+        self.assertAlmostEqual(r["after_guard"], want["after_guard"], delta=1e-15)
+        self.assertAlmostEqual(r["in_flight"], want["in_flight"], delta=1e-15)
+        for c, e in want["by_cycle"].items():
+            self.assertAlmostEqual(r["by_cycle"][int(c)], e, delta=1e-15)
+        self.assertAlmostEqual(r["mean"][207], 620e-12, delta=1e-15)
+        self.assertAlmostEqual(r["mean"][208], 608e-12, delta=1e-15)
 
-    def base(self, k):
-        t_in, t_out, _, _ = self.run_edges(-1, 0.0)
-        return t_out[k] - t_in[k]
-
-    def test_glitch_both_signs(self):
-        k = self.edge_across()[0]
-        for g in (+40e-12, -35e-12):
-            x = self.base(k) + g
-            want = max(x - self.d_a, self.d_b - x)
-            t_in, t_out, takes, codes = self.run_edges(k, g)
-            err, _, _ = lf.carry_glitch(t_in, t_out, takes, codes, T / 2)
-            self.assertAlmostEqual(err, want, delta=1e-15)
-            self.assertGreater(err, 20e-12)
-
-    def test_worst_in_either_order(self):
-        ks = self.edge_across()
-        want = max(self.base(ks[0]) + 30e-12, self.base(ks[1]) + 50e-12) - self.d_a
-        t_in, t_out, takes, codes = self.run_edges(ks[0], 30e-12)
-        t_out[ks[1]] += 50e-12
-        a = lf.carry_glitch(t_in, t_out, takes, codes, T / 2)[0]
-        want_b = max(self.base(ks[0]) + 50e-12, self.base(ks[1]) + 30e-12) - self.d_a
-        t_in, t_out, takes, codes = self.run_edges(ks[0], 50e-12)
-        t_out[ks[1]] += 30e-12
-        b = lf.carry_glitch(t_in, t_out, takes, codes, T / 2)[0]
-        self.assertAlmostEqual(a, want, delta=1e-15)
-        self.assertAlmostEqual(b, want_b, delta=1e-15)
-        self.assertGreater(min(a, b), 30e-12)
+    def test_later_guard_leaves_the_late_edge_out(self):
+        cycle = self.case["cycle"]
+        r = self.run_case(free=np.array(self.case["free"]) + 0.9 * cycle)
+        self.assertLess(r["after_guard"], 1e-15)
+        # 630 ps against the span 608..620 ps, now a window edge
+        self.assertAlmostEqual(r["by_cycle"][1], 10e-12, delta=1e-15)
 
     def test_swapped_edges_fail(self):
-        t_in, t_out, takes, codes = self.run_edges(-1, 0.0)
         with self.assertRaises(MeasureError):
-            lf.carry_glitch(t_out, t_in, takes, codes, T / 2)
+            self.run_case(t_in=np.array(self.case["t_out"]), t_out=np.array(self.case["t_in"]))
+
+    def test_missing_output_edges_fail(self):
+        with self.assertRaises(MeasureError):
+            self.run_case(t_out=np.array([]))
 
     def test_one_code_fails(self):
-        t_in, t_out, takes, _ = self.run_edges(-1, 0.0)
         with self.assertRaises(MeasureError):
-            lf.carry_glitch(t_in, t_out, takes, np.full(16, 207), T / 2)
+            self.run_case(codes=np.full(len(self.case["codes"]), 207))
+
+    def test_missing_take_fails(self):
+        with self.assertRaises(MeasureError):
+            self.run_case(takes=np.array(self.case["takes"][:-1]))
+
+    def test_steady_before_guard_fails(self):
+        with self.assertRaises(MeasureError):
+            self.run_case(steady=np.array(self.case["free"]) - 1e-9)
+
+
+class Kick(unittest.TestCase):
+    steps = 10e-9 + 40e-9 * np.arange(4)
+
+    def edges(self, kick):
+        t_in = clock(64, t0=1.3e-9, period=T * (1 + 1 / 64))
+        d = np.full(t_in.size, 600e-12)
+        k = int(np.searchsorted(t_in, self.steps[2]))
+        d[k] += kick
+        return t_in, t_in + d
+
+    def test_known_answer(self):
+        t_in, t_out = self.edges(-18e-12)
+        err, mean, spread = lf.kick_error(t_in, t_out, self.steps, 20e-9, T / 2)
+        self.assertAlmostEqual(err, 18e-12, delta=1e-15)
+        self.assertAlmostEqual(mean, 600e-12, delta=1e-15)
+        self.assertLess(spread, 1e-15)
+
+    def test_swapped_edges_fail(self):
+        t_in, t_out = self.edges(0.0)
+        with self.assertRaises(MeasureError):
+            lf.kick_error(t_out, t_in, self.steps, 20e-9, T / 2)
+
+    def test_missing_steps_fail(self):
+        t_in, t_out = self.edges(0.0)
+        with self.assertRaises(MeasureError):
+            lf.kick_error(t_in, t_out, self.steps[:1], 20e-9, T / 2)
+        with self.assertRaises(MeasureError):
+            lf.kick_error(t_in, np.array([]), self.steps, 20e-9, T / 2)
 
 
 # ----------------------------------------------------------------------------------------------------

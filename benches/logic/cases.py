@@ -4,6 +4,7 @@
 import json
 import os
 import pathlib
+import re
 
 import cocotb
 from cocotb.triggers import Timer
@@ -15,6 +16,7 @@ from model.loopsim import (CODE_COARSE, CODE_FINE, CONTROL, ENABLE, FAIL, IDLE, 
                            lock_from_reset)
 
 OUT = pathlib.Path(os.environ.get("LOGIC_OUT", "."))
+LOCK_HORIZON_CASE = 2000
 TABLES = json.loads(os.environ.get("LOGIC_TABLES", "{}"))
 
 
@@ -72,7 +74,7 @@ async def hold_lock(loop, c, k, what, lol0=0):
 # ---- reset
 def unknown_bits(dut):
     bits = 0
-    for sig in (dut.code, dut.lock, dut.lol, dut.fail, dut.state, dut.wack, dut.rdata):
+    for sig in (dut.code, dut.scode, dut.upd_req, dut.lock, dut.lol, dut.fail, dut.state, dut.wack, dut.rdata):
         bits += sum(ch in "xXzZ" for ch in str(sig.value))
     return bits
 
@@ -644,5 +646,93 @@ async def write_soon_after_reset(dut):
         await loop.reset(settle=4)
         await loop.write(PRESET_FINE, 0x15)
         c(await loop.read(PRESET_FINE) == 0x15, f"writer clock {wclk_ns} ns: first write taken")
+    loop.stop()
+    c.done()
+
+
+# ---- slave code updates
+def guard_cycles():
+    text = (pathlib.Path(__file__).resolve().parents[2] / "rtl" / "strobe_ctrl.sv").read_text()
+    return int(re.search(r"parameter\s+int\s+GUARD\s*=\s*(\d+)", text).group(1))
+
+
+async def controller(dut, grant, step_ps):
+    """Raises the grant while the request is up and grants are on; drops it once the request falls."""
+    while True:
+        await Timer(step_ps, unit="ps")
+        req = int(dut.upd_req.value)
+        if req and grant["on"]:
+            dut.upd_ack.value = 1
+        elif not req:
+            dut.upd_ack.value = 0
+
+
+@cocotb.test()
+async def slave_code_on_grant(dut):
+    """The slave code moves only on a grant, never while no grant, and the request falls GUARD edges
+    after the load."""
+    c = Checks(dut)
+    loop = Loop(dut, line("tt"), 400.0)
+    guard = guard_cycles()
+    grant = {"on": False}
+    ctrl = cocotb.start_soon(controller(dut, grant, 3300))
+    state = {"scode": None, "code": None, "ack": 0, "req": 0, "load": None, "moves": 0, "falls": 0}
+
+    def mon(lp):
+        scode, code = int(dut.scode.value), int(dut.code.value)
+        ack, req = int(dut.upd_ack.value), int(dut.upd_req.value)
+        if state["scode"] is not None and scode != state["scode"]:
+            state["moves"] += 1
+            c(state["ack"] == 1, f"cycle {lp.cycle}: scode moved with the grant high on the edge before")
+            c(scode == state["code"], f"cycle {lp.cycle}: scode took the code of the edge before")
+            c(req == 1, f"cycle {lp.cycle}: request held over the load")
+            state["load"] = lp.cycle
+        if state["req"] == 1 and req == 0:
+            state["falls"] += 1
+            c(state["load"] is not None and lp.cycle - state["load"] == guard,
+              f"cycle {lp.cycle}: request fell {guard} edges after the load")
+        if state["req"] == 0 and req == 1:
+            c(state["ack"] == 0, f"cycle {lp.cycle}: request raised with the grant low")
+        state.update(scode=scode, code=code, ack=ack, req=req)
+
+    # no grant from reset through lock
+    await loop.reset(settle=1)
+    mon(loop)
+    took = None
+    for k in range(LOCK_HORIZON_CASE):
+        await loop.cycles(1)
+        mon(loop)
+        if loop.lock:
+            took = k
+            break
+    c(took is not None, "lock from reset with no grant")
+    c(state["moves"] == 0 and int(dut.scode.value) == 0x1E0, "scode at 368 while no grant")
+    c(int(dut.upd_req.value) == 1, "request up once the code left 368")
+
+    # grants on: the slave code follows within the dither
+    grant["on"] = True
+    gaps = []
+    for _ in range(96):
+        await loop.cycles(1)
+        mon(loop)
+        sc = int(dut.scode.value)
+        gaps.append(abs(48 * (sc >> 6) + (sc & 63) - loop.n()))
+    c(state["moves"] >= 1, f"scode moved on grants ({state['moves']} loads)")
+    c(max(gaps[-64:]) <= 2, f"scode within two units of the code in lock (worst {max(gaps[-64:])})")
+
+    # grants off again, in lock: a handshake under way ends, then the code dithers and the slave code holds
+    grant["on"] = False
+    for _ in range(8):
+        await loop.cycles(1)
+        mon(loop)
+    held, moves, seen = int(dut.scode.value), state["moves"], set()
+    for _ in range(120):
+        await loop.cycles(1)
+        mon(loop)
+        seen.add(loop.n())
+    c(int(dut.scode.value) == held and state["moves"] == moves, "scode held while no grant")
+    c(len(seen) > 1, f"the code moved meanwhile ({sorted(seen)})")
+    c.note(f"{moves} loads, {state['falls']} request falls, guard {guard} edges")
+    ctrl.cancel()
     loop.stop()
     c.done()

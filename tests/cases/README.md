@@ -5,3 +5,6 @@
   bench's fitted tables stand in `model/tables/`.
 - `master_cut.sp`: a small master (cells, L, taps, wires, one register bit) for the fixture cuts of
   `benches/line.py` and `benches/deck.py`.
+- `carry_update.json`: strobe edges through a slave whose code steps across a carry every four ck4 cycles,
+  with a late edge after the guard, one in flight and one early in the settling cycle, written by
+  `carry_update.py`; the known answer of the carry figures.
