@@ -57,10 +57,18 @@ logic:
 loop: deps netlists logic
 	signoff sim signoff/strobe.toml loop --corner tt
 
-# the loop bench's carry run alone, at the corner table's lock code
+# The loop bench's carry runs alone, at the corner table's lock code. signoff sim reports the loop's
+# other rows unmeasured and exits 1, so the carry figures themselves are checked.
 .PHONY: carry
 carry: netlists
-	LOOP_ONLY=carry signoff sim signoff/strobe.toml loop --corner $(CORNER) --out build/benches/carry-$(CORNER)
+	run=build/benches/carry-$(CORNER)
+	rm -rf $$run && mkdir -p build/benches
+	LOOP_ONLY=carry signoff sim signoff/strobe.toml loop --corner $(CORNER) --out $$run > $$run.log 2>&1 || true
+	figures=$$run/spec/loop/$(CORNER)/command.log
+	for k in carry_glitch_ps carry_in_flight_ps carry_guard_cycles carry_master_ps; do
+	  grep -q "^$$k = " $$figures 2>/dev/null || { tail -5 $$run.log; echo "carry: no $$k at $(CORNER)"; exit 1; }
+	done
+	grep '^carry_' $$figures
 
 # model tables at tt, slow and fast from the model bench, committed under model/tables/
 tables: netlists

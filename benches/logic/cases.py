@@ -676,7 +676,8 @@ async def slave_code_on_grant(dut):
     guard = guard_cycles()
     grant = {"on": False}
     ctrl = cocotb.start_soon(controller(dut, grant, 3300))
-    state = {"scode": None, "code": None, "ack": 0, "req": 0, "load": None, "moves": 0, "falls": 0}
+    state = {"scode": None, "code": None, "ack": 0, "req": 0, "load": None, "moves": 0, "falls": 0,
+             "granted": None, "windows": []}
 
     def mon(lp):
         scode, code = int(dut.scode.value), int(dut.code.value)
@@ -687,10 +688,14 @@ async def slave_code_on_grant(dut):
             c(scode == state["code"], f"cycle {lp.cycle}: scode took the code of the edge before")
             c(req == 1, f"cycle {lp.cycle}: request held over the load")
             state["load"] = lp.cycle
+        if state["ack"] == 0 and ack == 1:
+            state["granted"] = lp.cycle
         if state["req"] == 1 and req == 0:
             state["falls"] += 1
             c(state["load"] is not None and lp.cycle - state["load"] == guard,
               f"cycle {lp.cycle}: request fell {guard} edges after the load")
+            if state["granted"] is not None:
+                state["windows"].append(lp.cycle - state["granted"])
         if state["req"] == 0 and req == 1:
             c(state["ack"] == 0, f"cycle {lp.cycle}: request raised with the grant low")
         state.update(scode=scode, code=code, ack=ack, req=req)
@@ -732,7 +737,10 @@ async def slave_code_on_grant(dut):
         seen.add(loop.n())
     c(int(dut.scode.value) == held and state["moves"] == moves, "scode held while no grant")
     c(len(seen) > 1, f"the code moved meanwhile ({sorted(seen)})")
-    c.note(f"{moves} loads, {state['falls']} request falls, guard {guard} edges")
+    # grant seen at the edge after it rises, two synchroniser edges, the load, then the guard
+    c(max(state["windows"]) <= guard + 3, f"window of {sorted(set(state['windows']))} ck4 cycles from the grant")
+    c.note(f"{moves} loads, {state['falls']} request falls, guard {guard} edges, windows "
+           f"{sorted(set(state['windows']))} ck4 cycles from the grant to the request falling")
     ctrl.cancel()
     loop.stop()
     c.done()
