@@ -19,7 +19,7 @@ module strobe_ctrl #(
     output logic [8:0] code,    // c8..c6 coarse, c5..c0 fine
     output logic [8:0] scode,   // slave lanes, moved only in a granted window
     output logic       upd_req,
-    input  logic       upd_ack,
+    input  logic       upd_ack, // controller's grant, any clock
     output logic       lock,
     output logic       lol,
     output logic       fail,

@@ -11,12 +11,11 @@ from cocotb.triggers import Timer
 
 from model import codes
 from model.line import Line, load_table
-from model.loopsim import (CODE_COARSE, CODE_FINE, CONTROL, ENABLE, FAIL, IDLE, LOL_BIT, PARK,
+from model.loopsim import (CODE_COARSE, CODE_FINE, CONTROL, ENABLE, FAIL, IDLE, LOCK_HORIZON, LOL_BIT, PARK,
                            PRESET_COARSE, PRESET_FINE, PRESET_GO, RESTART, SEARCH, SLEW, STATUS, Loop,
                            lock_from_reset)
 
 OUT = pathlib.Path(os.environ.get("LOGIC_OUT", "."))
-LOCK_HORIZON_CASE = 2000
 TABLES = json.loads(os.environ.get("LOGIC_TABLES", "{}"))
 
 
@@ -704,7 +703,7 @@ async def slave_code_on_grant(dut):
     await loop.reset(settle=1)
     mon(loop)
     took = None
-    for k in range(LOCK_HORIZON_CASE):
+    for k in range(LOCK_HORIZON):
         await loop.cycles(1)
         mon(loop)
         if loop.lock:
