@@ -333,6 +333,8 @@ def top_part(keep, swap=None, cells="", supplies=None):
     text = read_spice(os.path.join(ROOT, "netlist", "top.sp"))
     ports, body = subckt(text, "strobe_analog")
     rename = {p: ("0" if p == "vss" else "vdd") for p in ports if p.startswith("v")}
+    # these benches hold one code, so the slave takes the master's code bus
+    rename.update({f"sc{k}": f"c{k}" for k in range(9)})
     rename.update(supplies or {})
     lines = [ln.split() for ln in body if ln.strip() and not ln.lstrip().startswith("*")]
     out, nets, found = [], set(), set()

@@ -9,3 +9,6 @@
   drawn as tap0 and tap4, coupling capacitors), for the flat cut.
 - `units_flat.sp`: three parallel units (one with drain and source the other way) and a switch in a flat
   extraction, for the device merge of `layout/merge.py`.
+- `carry_update.json`: strobe edges through a slave whose code steps across a carry every four ck4 cycles,
+  with a late edge after the guard, one in flight and one early in the settling cycle, written by
+  `carry_update.py`; the known answer of the carry figures.
