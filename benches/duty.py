@@ -16,7 +16,7 @@ T = L.T400
 DQS_OFFSET = T / 4      # the strobe source's phase against the clock; the slave does not use it
 CYCLES = 6              # after the code is loaded
 WINDOW = 3              # last cycles measured
-DECKS = 4               # strobe decks for the lock code at most
+DECKS = 6               # strobe decks for the lock code at most
 LANE_OFFSET = 0.010     # the slave's supply against the master's, either way
 
 
@@ -44,7 +44,9 @@ def strobe_run(bench, tag, n, dq=True, lane=None):
         clock += [(t0 + j * T, 1), (t0 + j * T + T / 2, 0)]
     strobe = [(t + DQS_OFFSET, v) for t, v in clock]
     t_end = t0 + CYCLES * T + DQS_OFFSET
-    probes = {f"n{k}": f"{master}.n{k}" for k in range(5)}
+    # n0 and n4 are probed at the taps, because the extracted master carries the port names there.
+    probes = {f"n{k}": f"{master}.n{k}" for k in range(1, 4)}
+    probes.update(n0="tap0", n4="tap4")
     probes.update(sin="sin", sout="sout", dqs_out="dqs_out")
     if dq:
         probes["dq_out0"] = "dq_out0"
