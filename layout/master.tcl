@@ -132,8 +132,8 @@ rect m2 [expr {[left vss] - 0.2}] -22.15 14.2 -21.85
 via2 [left vss] -22.0
 
 # ---- code register right of the line ----
-set rails [code_register master 131.0 2.0 {0.15 0.32 1.37 2.06 {0.96 8} {2.305 8} 6} \
-    {25.07 25.00 24.74 24.21 23.16 21.05 18.95 12.63 {}}]
+set rails [code_register master 131.0 2.0 {{1.0 1} {2.0 1} {2.0 2} {2.65 3} {2.05 8} {3.0 12} 12} \
+    {35.92 37.31 37.09 36.55 35.44 33.20 30.96 17.77 {}}]
 load master
 lassign $rails xvss xvdd ytop
 foreach {x xl y} [list $xvss [left vss] [expr {$ytop + 1.0}] $xvdd [left vddo] [expr {$ytop + 2.0}]] {

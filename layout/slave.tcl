@@ -69,8 +69,8 @@ stack [left vbp] [expr {$yc + 5.2}]
 rect nwell [expr {$xc - 22.0}] [expr {$yc - 7.0}] [expr {$xc + 22.0}] [expr {$yc + 5.8}]
 
 # ---- code register right of the cell ----
-set rails [code_register slave 131.0 2.0 {0.15 0.32 0.81 1.22 {0.895 3} {2.155 3} 2} \
-    {5.01 5.00 4.95 4.84 4.63 4.21 3.79 2.53 {}}]
+set rails [code_register slave 131.0 2.0 {{0.5 1} {1.0 1} {1.3 1} {1.35 2} {1.6 3} {2.6 4} 4} \
+    {10.67 11.20 11.14 11.01 10.73 10.17 9.60 4.69 {}}]
 load slave
 lassign $rails xvss xvdd ytop
 for {set k 0} {$k < 9} {incr k} {

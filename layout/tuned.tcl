@@ -420,7 +420,7 @@ proc tuned_cell {name {pins 1}} {
 
 # ---- code register ----
 # One bit a slice, stacked upwards from (x0, y0): the switch drivers, then the code flop on the same
-# buses. The clock buffer sits above the last slice and its two lines run up the right side.
+# buses. A clock buffer above the last slice drives ckd down metal5 to each flop's clock inverters.
 proc via3 {x y} {
     rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
@@ -480,108 +480,116 @@ proc levels {yt pairs} {
 }
 
 # flop bus levels; the drivers reuse the levels of flop-only nets left of the flop
-set ::FLOPBUS {d 0 da 1 db 2 m 3 mb 4 s 5 pl 6 nl 7 ck 8 ckb 9 q 10 vss 11 vdd 12}
-set ::DRIVEBUS {d1 1 d2 2 g 3 q 10 vss 11 vdd 12}
+# ck and ckb switch the other way at each edge: a supply bus lies between them. ckd takes the lowest
+# level, since its gate risers load the one line that nine flops share.
+set ::FLOPBUS {ckd 0 da 1 db 2 m 3 mb 4 s 5 pl 6 nl 7 ck 8 vss 9 ckb 10 vdd 11 d 12 q 13}
+set ::DRIVEBUS {d1 1 d2 4 g 6 vss 9 vdd 11 q 13}
 
 # code_dff: master latch open on ck low, slave latch on ck high, clocked slave keeper
+# The p and n groups mirror each other about the clock inverter on ckd, which ends the one and starts
+# the other, so the clock and latch nets stay short and ckd runs in the gap between the groups. A second
+# p-tap splits the n group, which is longer than the latch-up distance allows. Returns the x after the
+# flop, the x of the ckd line and the extent of q.
 proc code_dff {x yt} {
+    set ::SPAN {}
     set b [levels $yt $::FLOPBUS]
     set xend [band $x $yt $b {
-        {sg13_lv_pmos 0.3  0.13 1 {da vdd}   d}
-        {sg13_lv_pmos 0.6  0.13 1 {db vdd}   da}
-        {sg13_lv_pmos 0.3  0.13 1 {m db}     ck}
-        {sg13_lv_pmos 0.9  0.13 1 {mb vdd}   m}
+        {sg13_lv_pmos 0.6  0.13 1 {da vdd}   d}
+        {sg13_lv_pmos 1.8  0.13 1 {db vdd}   da}
         {sg13_lv_pmos 0.15 1    1 {m vdd}    mb none}
-        {sg13_lv_pmos 0.6  0.13 1 {s mb}     ckb}
-        {sg13_lv_pmos 1.5  0.13 1 {q vdd}    s}
+        {sg13_lv_pmos 1.6  0.13 1 {mb vdd}   m}
+        {sg13_lv_pmos 2.4  0.13 1 {q vdd}    s}
         {sg13_lv_pmos 0.15 0.13 1 {pl vdd}   q}
         {sg13_lv_pmos 0.15 0.13 1 {s pl}     ck}
+        {sg13_lv_pmos 1.0  0.13 1 {m db}     ck}
+        {sg13_lv_pmos 1.0  0.13 1 {s mb}     ckb}
+        {sg13_lv_pmos 1.8  0.13 1 {ck vdd}   ckb}
+        {sg13_lv_pmos 1.8  0.13 1 {ckb vdd}  ckd}
     } {
-        {sg13_lv_nmos 0.15 0.13 1 {da vss}   d}
-        {sg13_lv_nmos 0.3  0.13 1 {db vss}   da}
-        {sg13_lv_nmos 0.3  0.13 1 {db m}     ckb}
-        {sg13_lv_nmos 0.6  0.13 1 {mb vss}   m}
-        {sg13_lv_nmos 0.15 2.5  1 {m vss}    mb none}
-        {sg13_lv_nmos 0.6  0.13 1 {mb s}     ck}
-        {sg13_lv_nmos 1.0  0.13 1 {q vss}    s}
+        {sg13_lv_nmos 1.2  0.13 1 {ckb vss}  ckd}
+        {sg13_lv_nmos 1.2  0.13 1 {ck vss}   ckb}
+        {sg13_lv_nmos 1.0  0.13 1 {mb s}     ck}
+        {sg13_lv_nmos 1.0  0.13 1 {db m}     ckb}
         {sg13_lv_nmos 0.15 0.13 1 {s nl}     ckb}
         {sg13_lv_nmos 0.15 0.13 1 {nl vss}   q}
     }]
-    foreach n {d da db m mb s pl nl} {bus_wire $b $n [expr {$x - 0.5}] $xend}
-    return $xend
-}
-
-# clock buffer: ckb = not ck4, ck = not ckb
-proc clock_buffer {x yt} {
-    set b [levels $yt {ck4 0 ckb 1 ck 2 vss 3 vdd 4}]
-    set xend [band $x $yt $b {
-        {sg13_lv_pmos 3.75 0.13 1 {ckb vdd}  ck4}
-        {sg13_lv_pmos 4.8  0.13 1 {ck vdd}   ckb}
-    } {
-        {sg13_lv_nmos 2.5  0.13 1 {ckb vss}  ck4}
-        {sg13_lv_nmos 3.2  0.13 1 {ck vss}   ckb}
+    set xend [ngroup [expr {$xend + 1.0}] $yt $b {
+        {sg13_lv_nmos 1.6  0.13 1 {q vss}    s}
+        {sg13_lv_nmos 1.0  0.13 1 {mb vss}   m}
+        {sg13_lv_nmos 0.15 2.5  1 {m vss}    mb none}
+        {sg13_lv_nmos 0.9  0.13 1 {db vss}   da}
+        {sg13_lv_nmos 0.15 0.13 1 {da vss}   d}
     }]
-    bus_wire $b ck4 [expr {$x - 0.5}] $xend
-    return [list $xend $b]
+    bus_wire $b d [expr {$x - 0.5}] [span_hi d]
+    foreach n {da db m mb s pl nl ck ckb ckd} {bus_wire $b $n [span_lo $n] [span_hi $n]}
+    set xckd [expr {([span_lo ckd] + [span_hi ckd]) / 2.0}]
+    via2 $xckd [dict get $b ckd]
+    via3 $xckd [dict get $b ckd]
+    via4 $xckd [dict get $b ckd]
+    return [list $xend $xckd [span_lo q] [span_hi q]]
 }
 
-# sizes: n1 p1 n2 p2 (one finger), n3 and p3 as {finger count}, pad fingers; pads: total width a bit.
+proc via4 {x y} {
+    rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect m5 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# sizes: n1 p1 n2 p2 n3 p3 as {finger width, fingers}, then pad fingers; pads: total width a bit.
 # Returns the x of the vss and vdd rails and the top of the register.
 proc code_register {top x0 y0 sizes pads} {
-    lassign $sizes n1 p1 n2 p2 n3 p3 padnf
+    set drivers [lrange $sizes 0 5]
+    set padnf [lindex $sizes 6]
     load $top
 
     # slice height from the deepest finger
-    set depth 0
+    set depth 1.5
     foreach pad $pads {
         if {$pad ne ""} {set depth [expr {max($depth, $pad / $padnf)}]}
     }
-    set depth [expr {max($depth, [lindex $p3 0], [lindex $n3 0])}]
+    foreach d $drivers {set depth [expr {max($depth, [lindex $d 0])}]}
     set rise [expr {$depth + 1.0}]
-    set slice [expr {ceil(($rise + 0.7 + 12 * 0.6 + 0.55) * 10.0) / 10.0}]
+    set slice [expr {ceil(($rise + 0.7 + 13 * 0.6 + 0.55) * 10.0) / 10.0}]
 
     set xf {}
-    set ck {}
+    set ckd {}
     for {set k 0} {$k < 9} {incr k} {
         set sb [expr {$y0 + $k * $slice}]
         set yt [expr {$sb + $rise}]
         set b [levels $yt $::DRIVEBUS]
+        set ::SPAN {}
 
-        # drivers
-        set pdevs [list \
-            [list sg13_lv_pmos $p1 0.13 1 {d1 vdd} q] \
-            [list sg13_lv_pmos $p2 0.13 1 {d2 vdd} d1] \
-            [list sg13_lv_pmos [lindex $p3 0] 0.13 [lindex $p3 1] [alternate g vdd [lindex $p3 1]] d2]]
+        # drivers: the pad and the stages outwards from q in the middle of the band
+        lassign $drivers n1 p1 n2 p2 n3 p3
+        set pdevs {}
         set pad [lindex $pads $k]
         if {$pad ne ""} {
             set wf [expr {round($pad / $padnf * 200.0) / 200.0}]
             lappend pdevs [list sg13_lv_pmos $wf 1 $padnf [repeat vdd $padnf] g]
         }
+        lappend pdevs \
+            [list sg13_lv_pmos [lindex $p3 0] 0.13 [lindex $p3 1] [alternate g vdd [lindex $p3 1]] d2] \
+            [list sg13_lv_pmos [lindex $p2 0] 0.13 [lindex $p2 1] [alternate d2 vdd [lindex $p2 1]] d1] \
+            [list sg13_lv_pmos [lindex $p1 0] 0.13 [lindex $p1 1] [alternate d1 vdd [lindex $p1 1]] q]
         set ndevs [list \
-            [list sg13_lv_nmos $n1 0.13 1 {d1 vss} q] \
-            [list sg13_lv_nmos $n2 0.13 1 {d2 vss} d1] \
+            [list sg13_lv_nmos [lindex $n1 0] 0.13 [lindex $n1 1] [alternate d1 vss [lindex $n1 1]] q] \
+            [list sg13_lv_nmos [lindex $n2 0] 0.13 [lindex $n2 1] [alternate d2 vss [lindex $n2 1]] d1] \
             [list sg13_lv_nmos [lindex $n3 0] 0.13 [lindex $n3 1] [alternate g vss [lindex $n3 1]] d2]]
         set xend [band $x0 $yt $b $pdevs $ndevs]
+        set spans {}
+        foreach n {d1 d2 g q} {dict set spans $n [list [span_lo $n] [span_hi $n]]}
 
         # flop on the same buses
         if {$xf eq ""} {set xf [expr {$xend + 2.0}]}
         if {$xend + 2.0 > $xf} {error "code_register: slice $k drivers reach the flop"}
-        set xfe [code_dff $xf $yt]
-        set xck [expr {$xfe + 1.0}]
-        set xckb [expr {$xfe + 1.8}]
+        lassign [code_dff $xf $yt] xfe xckd qlo qhi
+        if {$ckd eq ""} {set ckd [dict get [levels $yt $::FLOPBUS] ckd]}
         pin c$k m2 [expr {$xf - 0.3}] [dict get [levels $yt $::FLOPBUS] d]
 
-        # buses, clock taps, supplies and the output to its code line
-        set fb [levels $yt $::FLOPBUS]
-        bus_wire $fb ck  [expr {$xf - 0.5}] [expr {$xck + 0.2}]
-        bus_wire $fb ckb [expr {$xf - 0.5}] [expr {$xckb + 0.2}]
-        via2 $xck [dict get $fb ck]
-        via2 $xckb [dict get $fb ckb]
-        if {$k == 0} {set ck [list [dict get $fb ck] [dict get $fb ckb]]}
-        bus_wire $b q  [expr {$x0 + 1.0}] $xfe
-        bus_wire $b d1 [expr {$x0 + 1.0}] $xend
-        bus_wire $b d2 [expr {$x0 + 1.0}] $xend
-        bus_wire $b g  [expr {$x0 - 1.2}] $xend
+        # buses, supplies and the output to its code line
+        bus_wire $b q  [lindex [dict get $spans q] 0] $qhi
+        foreach n {d1 d2} {bus_wire $b $n {*}[dict get $spans $n]}
+        bus_wire $b g  [expr {$x0 - 1.2}] [lindex [dict get $spans g] 1]
         bus_wire $b vss [expr {$x0 - 3.0}] $xfe
         bus_wire $b vdd [expr {$x0 - 3.0}] $xfe
         via2 [expr {$x0 - 2.6}] [dict get $b vss]
@@ -593,24 +601,33 @@ proc code_register {top x0 y0 sizes pads} {
         via3 [gline $k] $yg
     }
 
-    # clock buffer above the last slice, its lines down the right side
+    # clock buffer above the last slice, its line down the middle of the flops
     set yt [expr {$y0 + 9 * $slice + 4.8 + 1.0}]
-    lassign [clock_buffer $xf $yt] xce cb
-    bus_wire $cb ck  [expr {$xf - 0.5}] [expr {$xck + 0.2}]
-    bus_wire $cb ckb [expr {$xf - 0.5}] [expr {$xckb + 0.2}]
-    via2 $xck [dict get $cb ck]
-    via2 $xckb [dict get $cb ckb]
-    if {$xce > $xck - 0.6} {error "code_register: the clock buffer reaches the clock lines"}
-    rect m3 [expr {$xck - 0.2}] [expr {[lindex $ck 0] - 0.2}] [expr {$xck + 0.2}] [expr {[dict get $cb ck] + 0.2}]
-    rect m3 [expr {$xckb - 0.2}] [expr {[lindex $ck 1] - 0.2}] [expr {$xckb + 0.2}] [expr {[dict get $cb ckb] + 0.2}]
+    set cb [levels $yt {ck4 0 ckn 1 ckd 2 vss 3 vdd 4}]
+    set ::SPAN {}
+    set xce [band $xf $yt $cb {
+        {sg13_lv_pmos 2.4  0.13 1 {ckn vdd}  ck4}
+        {sg13_lv_pmos 2.4  0.13 3 {ckd vdd ckd vdd} ckn}
+    } {
+        {sg13_lv_nmos 1.2  0.13 1 {ckn vss}  ck4}
+        {sg13_lv_nmos 1.2  0.13 3 {ckd vss ckd vss} ckn}
+    }]
+    if {$xce > $xckd - 0.6} {error "code_register: the clock buffer reaches the ckd line"}
+    bus_wire $cb ck4 [expr {$xf - 0.5}] [span_hi ck4]
+    bus_wire $cb ckn [span_lo ckn] [span_hi ckn]
+    bus_wire $cb ckd [span_lo ckd] [expr {$xckd + 0.2}]
+    via2 $xckd [dict get $cb ckd]
+    via3 $xckd [dict get $cb ckd]
+    via4 $xckd [dict get $cb ckd]
+    rect m5 [expr {$xckd - 0.2}] [expr {$ckd - 0.2}] [expr {$xckd + 0.2}] [expr {[dict get $cb ckd] + 0.2}]
     bus_wire $cb vss [expr {$x0 - 3.0}] $xce
     bus_wire $cb vdd [expr {$x0 - 3.0}] $xce
     via2 [expr {$x0 - 2.6}] [dict get $cb vss]
     via2 [expr {$x0 - 1.8}] [dict get $cb vdd]
     pin ck4 m2 [expr {$xf - 0.3}] [dict get $cb ck4]
+    set ytop [expr {[dict get $cb vdd] + 0.2}]
 
     # supply rails
-    set ytop [expr {[dict get $cb vdd] + 0.2}]
     rect m3 [expr {$x0 - 2.8}] $y0 [expr {$x0 - 2.4}] $ytop
     rect m3 [expr {$x0 - 2.0}] $y0 [expr {$x0 - 1.6}] $ytop
     return [list [expr {$x0 - 2.6}] [expr {$x0 - 1.8}] $ytop]
