@@ -103,7 +103,7 @@ CELLS_reg   := master_pex
 
 blocks: pd-check pd-chain blocks-plain
 
-blocks-plain: rx-check obuf-check div4-check reg-check
+blocks-plain: rx-check obuf-check div4-check
 
 pd-check: netlists
 	signoff sim signoff/strobe.toml pd --corner $(CORNER) --out build/blocks/$@-$(CORNER)

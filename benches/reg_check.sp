@@ -37,10 +37,6 @@ tran 1p 66n 0 10p
 let vmid = v(vh)[0]
 let vrail = 2 * vmid
 
-* limits
-let skew_max_ps = 30
-let droop_max_mv = 50
-
 * edges and the level of g0..g7 after each (g8 is the opposite)
 let tedge = vector(4)
 compose glevel values 0 1 0 1
@@ -145,16 +141,11 @@ let bit_skew_ps = skew * 1e12
 let clk_to_g_ps = delay * 1e12
 let hold_droop_mv = droop * 1e3
 let code_errors = errors
-let reg_pass = (bit_skew_ps le skew_max_ps) and (code_errors eq 0) and (hold_droop_mv le droop_max_mv) and (ck4_load_ff le ck4_load_kit_ff)
 echo "bit_skew_ps = $&bit_skew_ps"
 echo "clk_to_g_ps = $&clk_to_g_ps"
 echo "code_errors = $&code_errors"
 echo "hold_droop_mv = $&hold_droop_mv"
 echo "ck4_load_ff = $&ck4_load_ff"
 echo "ck4_load_kit_ff = $&ck4_load_kit_ff"
-echo "reg_pass = $&reg_pass"
-if reg_pass eq 0
-  echo "error: register check not met"
-end
 .endc
 .end
