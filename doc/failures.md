@@ -319,6 +319,28 @@ at fast, since the kit's threshold shift with length moves stage B's trip about 
 at every corner, because stage B trips while its node b is still high and heavily loaded. Attempt 3 is to
 re-centre the sensing devices over the three corners and to find the failing operating point first.
 
+### 2.2b Attempt 2 taken into the design
+
+Attempt 2 (steps 1 to 2b above) is now the design's cell, with three more changes. E's MP1 is 11.3 µm like
+the pair's, so E's first inverter is the pair's. The comments of the pair and the stages now say what the
+devices are: the pair's MPS (4 µm) and MP1 (11.3 µm) are not copies of stage B's completion device (2.6 µm)
+and MP1 (5.3 µm), since an exact copy leaves about −60 ps of rise against fall, and MP1 drops 89 mV in stage B
+and 61 mV in stage A at the next trip (tt, N = 181, hand deck), where the old comment promised a few mV. The
+leaf writer `xschem/leaves.py` is gone and every leaf is edited by hand.
+
+The failing operating point of mismatch sample 5 came from nodes with no DC path (the detector's dynamic
+nodes and the flops' inner nodes), held only by the decks' 1 TΩ `rshunt`: gmin and source stepping then
+failed for some samples, and the node named in the error only marked where the solver stopped. The line,
+duty and match decks now use `rshunt` = 1e11, at which every sample converges. `rshunt` also loads each
+device's inner gate node, about 6 nA on `vbp`, which moves a cell by 0.2 ps (1e9 moved it 21 ps, so 1e9 is
+not used).
+
+On the schematic the cell reads `rise_fall` 10.4, 6.5 and 13.9 ps, `range_400` 1.425, 1.957 and 1.060 ns
+and lock codes 178, 217 and 155 at tt, slow and fast (`line`, schematic, `signoff sim`), and
+`quarter_mismatch` −5.6 ± 30.0 ps over 30 samples (`match`, tt, schematic), against −2.3 ± 32.4 ps before:
+the row is still missed. One cell's σ is 6.5 to 8.8 ps and the slave's 11.0 ps. The sensing is the lever
+left (R44: less stored and Miller charge on the starved node); it was not tried in this attempt.
+
 ### 2.3 Line, duty and match benches
 
 **2.3.1 The operating point failed at -40 °C.** A deck with the master and the detector (typical process
@@ -611,3 +633,85 @@ starved current, and its first run gave no value because the probed nets were na
 match. The cell nodes n1 to n3 are now labelled in the layout, and the fault crosses register bits 4 and
 8 (192 units off), which reads 2.85 ns at slow and fails the row (`signoff run` of the master).
 
+
+**2.9.5 The strobe benches on the flat extraction ran eight times slower.** Magic's flat netlist of the
+master holds 4558 transistors (every unit and finger its own device) and 1868 capacitors; the `mline` deck
+took 278 s against 33 s on the schematic (tt, `signoff sim`). `layout/merge.py` merges parallel transistors
+(same model, size and nets, drain and source either way) into one device of m units with the set's mean
+junction areas and keeps every capacitor: 4554 transistors became 449 devices, and the same deck read
+1.7292 against 1.7388 ns (0.6 %) in 40 s. A first try, the drawn netlist with Magic's capacitance lumped on
+its hierarchy, read 6 to 10 % slow (1.848 and 1.912 ns): the schematic's devices carry the kit's pre-layout
+estimates (`pre_layout` = 1: longer charge length and overlap), which the extraction then adds again.
+
+**2.9.6 The fixtures could not cut a flat master.** The line and detector benches cut E, C1 and L from the
+master's cell instances, which a flat extraction does not have, and the drawn master names n0 and n4 by
+their ports tap0 and tap4. The cut now also works on a flat body, by the nets' instance paths (xc2_xa_y),
+with wire capacitors to a net that went kept to vss; the benches probe tap0 and tap4; the detector decks
+take the schematic's pair for their own tap4 driver.
+
+**2.9.7 The drawn code register missed its bit skew by six times.** On its extracted lines the bits reached
+the switch gates 930 to 1050 ps after ck4, 170 ps apart, with 18 code errors (`reg_check`, tt, extracted):
+ck and ckb ran side by side along a 125 µm riser through every flop (150 fF each, 63 fF of it between them),
+and the first driver stage (0.15/0.32 µm) and the flop output were slow into their drawn wires. Each flop now
+makes its own ck and ckb from one buffered line (`ckd`, metal 5), ck and ckb with a supply bus between them,
+the flop mirrored about its clock inverter, stronger drivers, and pads trimmed on the drawn loads at a carry
+into c8. The register check is now the `reg` bench of the sign-off (rows `code_bit_skew` and
+`code_capture`). Still missed at tt (32.5 ps against 30, `reg`, tt, extracted): the gates' fall is slower
+than their rise, and at slow the step set 0.3 ns before its edge leaves c8 close to metastable.
+
+**2.9.8 Branch nodes not in proportion to their units broke the fine code.** On main's first layout the
+fine code reversed 406 times, with steps of 41.9 ps at 400 MHz and 176.7 ps at 200 MHz (`line`, tt,
+extracted). Each row's metal 2 strap ran to a switch column at a fixed place, so every branch node carried
+about 10 fF whatever its weight, and an on branch shares that charge with y when MP1 opens: a code of many
+small branches (127 = 1 + 2 + 4 + 8 + 16 + 96 units) ran faster than one of fewer, larger ones (128 = 32 +
+96). The rows now end beside their switch, and narrow metal 2 lines on the vdd rail and the vbp plate keep
+two branches' straps from coupling (bit 5 weighed 0.90 of its units with branch 6 on and 1.05 with it off):
+each branch node carries 0.53 to 0.64 fF a unit, and the fine code is monotonic at tt, slow and fast (`line`,
+extracted).
+
+**2.9.9 The tuning curve is short on the drawn lines.** A fit D = a/N + b of one cell gives a = 46 ns·unit
+and b = +239 ps on the extracted line against about 151 ns·unit and −134 ps on the schematic, and the 400 MHz
+lock code falls from 178 to 103 at tt. The y node of each stage carries 35 fF (stage A) and 39.8 fF (stage B)
+of drawn wire against the schematic's 2 fF estimate, and y's charge is shared with the starved node when MP1
+opens, so much of the swing comes from the share instead of the starved ramp (reading of the extraction,
+not a separate run). On the drawn lines `fine_step_200`, `range_200` and `slowest_hot` at fast,
+`fine_step_400` at fast and `rise_fall` at slow are missed (`line`, extracted; figures in the README and
+`signoff/pending`). The shields of 2.9.8 took the slowest delay at tt from 7.12 to 5.96 ns.
+
+**2.9.10 The duty bench's lock search ran out of decks.** It started at the schematic table's 182 at tt
+and tried 182, 136, 96 and 104 against a lock at 103 on the extracted lines. It now has six decks, and the
+tables are fitted on the extracted lines. The line bench's lock search also gave up with every code around
+its lock measured (slow, extracted): it now checks the codes of its last round before it fails.
+
+### 2.10 Lane bias
+
+**2.10.1 A plain NMOS mirror for the lane's current.** The kit's long NMOS loses about 1 % of its current
+for 180 mV less drain at slow and 125 °C, and the mirror's two drains sat at the NMOS diode voltage and at
+the lane's PMOS diode voltage, which part at the corners: −0.24, −1.55 and +0.63 % at tt, slow and fast (chain
+DC deck). Both stacks now have a wide cascode gated from the input stack's gate, with the input stack at
+W/L 0.15: +0.04, −0.11 and +0.19 %.
+
+**2.10.2 Cascode gates on `vbp`.** At fast `vbp` is high and the input cascode fell into triode (2 mV
+across it), +0.67 %. The cascodes are gated from the stack's own gate line.
+
+**2.10.3 The chain at 1.25 µA.** Gate tunnelling, about 10 pA/µm² for NMOS at 0.6 V, from about 1000 µm²
+of mirror gates took 0.35 % of the current. The chain runs at 2.5 µA for the same area.
+
+**2.10.4 The lane's supply still moves the quarter shift.** With the slave's own diode the bias follows the
+lane's supply within 0.003 to 0.012 % of the unit current for 10 mV (chain DC deck), and a 10 mV offset moved
+the quarter shift 6.4, 8.9 and 3.7 ps at tt, slow and fast on the schematic (`duty`), against about 30 ps with
+the shared `vbp`. The rest is the cell's own supply dependence, which is larger at the drawn lines' low lock
+code (12.1 ps at tt, `duty`, extracted). The row `lane_supply` (at most half the quarter error) is listed.
+
+### 2.11 Slave update
+
+**2.11.1 A carry moved the slave's edge in flight by up to 85 ps.** The switch gates' charge reaches the
+starved nodes while an edge is in the cell (81.0, 14.0 and 84.7 ps at tt, slow and fast, `loop` carry run,
+schematic); the master's own carry moves the slave's edges by 4 ps at most through the bias. The slave now
+takes its code only in a window that the controller grants (`upd_req`, `upd_ack`), and the request falls two
+ck4 edges after the load: edges that reach the lane after that lie within 2.0, 1.1 and 3.3 ps of the steady
+delay (`loop` carry run, schematic).
+
+**2.11.2 The first carry figure gave in-flight edges to the wrong cycle.** An edge launched just before a
+step counted in the previous step's last cycle, which showed 81 ps three cycles after the load. An edge in
+flight now counts in cycle 0 of the step it straddles.
