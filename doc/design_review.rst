@@ -258,33 +258,33 @@ is recorded in the repository.
    * - R40
      - E's 38 ps edge against a cell's 67 ps sets C1 and S apart from C2 to C4 (−4.6 ps mismatch mean).
      - medium
-     - Tried on a trial revision (design failures, section 2.2a): E's output inverter at 2.3/1.25 µm; not taken into the design yet.
+     - E is its own leaf (``xschem/entry.sch``): the pair's first inverter with the output inverter at 2.3/1.25 µm, drawn by one procedure for master and slave.
      - ``line`` rise and fall per cell; ``match`` mean.
-     - Trial: C1 within 4 ps of C2 at tt, slow and fast (hand decks), ``match`` mean −0.7 ps over 30 samples (``match``, tt, schematic, ``signoff sim``). Open in the design.
+     - C1 within 4 ps of C2 at tt, slow and fast (hand decks, schematic); ``rise_fall`` 10.4, 6.5, 13.9 ps at tt, slow, fast (``line``, schematic). On the drawn lines see R44 and R46.
    * - R41
      - ``vbp`` is shared across supply domains: 3 ps a mV of supply offset at a cell.
      - high
-     - Not made yet: the slave takes a current and mirrors it on its own supply.
-     - ``duty`` or ``match`` with the lane supply 10 mV off.
-     - Not run yet (open).
+     - The master sinks one lane's bias current through a cascoded NMOS mirror (port ``ibias`` in place of ``vbp``); the slave's diode on its own supply gives its units their gate line. The chain's mismatch is 0.24 % of the unit current at 1σ (150 draws, tt, hand deck).
+     - ``duty``: ``lane_supply_shift_ps`` with the slave's supply 10 mV below and above the master's; row ``lane_supply``.
+     - @R41
    * - R42
      - Sixteen unit sources share one instance and one width error.
      - high
-     - Tried on a trial revision (design failures, section 2.2a): four units an instance; not taken into the design yet.
+     - Four unit sources an instance in the schematic (vectored instances); drawn as devices of at most four fingers, each unit extracted as its own device.
      - ``match``.
-     - Trial: −2.4 ± 28.6 ps over 28 of 30 samples; the units alone give 2.6 ps of one cell's σ, the sensing devices 5.9 and 10.8 ps (hand fixture). Design: ``quarter_mismatch`` −2.3 ± 32.4 ps over 30 samples (``match``, tt, schematic, CI run of 2026-12-23). Open.
+     - @R42
    * - R43
      - Sensing stages called copies are unlike; rise against fall moves with skew.
      - medium
-     - Not made yet: sizes whose comments hold; sf and fs in the crossings.
+     - Comments that hold: the pair's MPS and MP1 are not copies (an exact copy leaves about −60 ps of rise against fall); MP1's drop at the next trip is 89 and 61 mV (stages B and A, tt). The skewed corners stay with the crossings.
      - Crossings at sf and fs for ``rise_fall`` and ``duty``.
      - Not run yet (open).
    * - R44
      - The switches' stored charge puts the trip on a crawl (sensing mismatch about 11 ps).
      - medium
-     - Tried on a trial revision (design failures, section 2.2a): switches at 0.07 µm a weight, node capacitor 2.8/1.7 µm, pair MP1 11.3 µm; longer sensing NMOS broke rise against fall at fast. Not taken into the design yet.
+     - Switches at 0.07 µm a weight, node capacitor 2.8/1.7 µm, pair MP1 11.3 µm; on the drawn lines each branch node carries charge in proportion to its units (design failures, 2.9.8). The sensing's trip slope is not reworked yet.
      - ``match``, ``line``, ``loop`` ``power_mw``.
-     - Trial: ``rise_fall`` 11.9 and 3.8 ps at tt and slow (``line``, schematic); ``match`` stopped at 10 samples (−1.7 ± 34.8 ps). Open.
+     - @R44
    * - R45
      - The bias settles 2 to 3 µs after the supply.
      - medium
@@ -296,13 +296,13 @@ is recorded in the repository.
      - medium
      - The rppd as four 39.5 µm segments in the schematic and the layout; finger widths on the 5 nm grid; the node capacitor as the trim.
      - ``line`` and ``mline`` on the extracted master at slow and slow-cold.
-     - Drawn master's search start 1.739, 2.433 and 1.267 ns at tt, slow and fast (``mline``, extracted, CI run of 2026-12-23, SIGNOFF PASS), and 2.418 ns at slow and −40 °C (``mline``, extracted, ``signoff sim``, outside CI). The node capacitor is not trimmed; the margin at slow is 3 %. Open until the strobe rows are judged on the drawn lines.
+     - @R46
    * - R47
      - A code step across a carry moves the slave's edge in flight by up to 84 ps.
      - high
-     - Not made yet.
-     - ``loop`` carry run, ``carry_glitch_ps``.
-     - 84.6, 14.7, 83.6 ps at tt, slow, fast (``loop`` carry run, schematic, CI run of 2026-12-23). Open.
+     - The slaves take the master's code only in a window the controller grants (``upd_req``, ``upd_ack``, ``scode``); the request falls two ``ck4`` edges after the load (datasheet, section 6.2).
+     - ``loop`` carry run, row ``carry_glitch``.
+     - @R47
    * - Second reading, case 1
      - Ordinary tracking after a 10 mV supply move set lol (held; entered as R15).
      - high

@@ -4,7 +4,8 @@
 
 Ennea-Strobe is the read-strobe delay-locked loop of a DDR controller on IHP SG13G2 (`sg13_lv` devices).
 One master line of four digitally controlled tuned cells is locked to one clock period. A slave cell in
-each byte lane, on the master's code and bias, delays the incoming strobe by a quarter period. Each DQ bit
+each byte lane delays the incoming strobe by a quarter period. It takes the master's code in update windows
+that the controller grants, and the master's bias as a current mirrored onto the lane's own supply. Each DQ bit
 of the lane passes a plain path of the same receiver, entry pair and driver delay, so the strobe reaches
 the capture flops a quarter period after its data.
 
@@ -13,7 +14,8 @@ branches of unit current sources in saturation (sources at `vdd`, gates on the b
 code switch, then through MP1 into a node with a MOS capacitor. The branches are weighted 1, 2, 4, 8, 16
 and 32 units (fine) and 48, 96 and 192 units (coarse). The code is N = 48·coarse + fine, from 48 to 399
 units. The bias is a diode-connected array of the unit source fed through a kit rppd resistor inside
-`master`.
+`master`. A cascoded NMOS mirror in `master` sinks one lane's bias current (2.5 µA at tt) from a diode on
+the lane's supply inside `slave`, which gives the slave's units their gate line.
 
 The logic runs on `ck4`, a quarter of the input rate. It searches a ladder of codes from the fastest,
 tracks one unit at a time from the majority of four detector decisions, and reports lock, loss of lock
@@ -39,8 +41,8 @@ their ports.
 | block | ports | content |
 |---|---|---|
 | `rx` | `in out vdd vss` | two-inverter receiver for clock, strobe and each DQ bit |
-| `master` | `in tap0 tap4 ck4 vbp c0..c8 vdd vss` | entry pair E, cells C1 to C4, load L (obuf's first stage, as S drives), bias, code register and drivers |
-| `slave` | `in sin sout ck4 vbp c0..c8 vdd vss` | E, cell S, its load, `vbp` decoupling, code register and drivers |
+| `master` | `in tap0 tap4 ck4 ibias c0..c8 vdd vss` | entry buffer E, cells C1 to C4, load L (obuf's first stage, as S drives), bias and lane mirror, code register and drivers |
+| `slave` | `in sin sout ck4 ibias c0..c8 vdd vss` | E, cell S, its load, lane bias diode and decoupling, code register and drivers |
 | `pd` | `ref dat ck ck4 w0 w1 w2 w3 vdd vss` | StrongARM on `tap0` and `tap4`, SR latch, retiming flop, 4-bit shift register on `ck`, hold register on `ck4` |
 | `div4` | `in out vdd vss` | TSPC divide-by-four, self-starting |
 | `obuf` | `in out vdd vss` | tapered inverters into 0.5 pF |
@@ -58,11 +60,22 @@ current of each group can be read. Its ports are listed below.
 | `dq_out0` .. `dq_out7` | out | DQ outputs, one capture flop each |
 | `ck4` | out | `clk_r` divided by four, the logic's clock |
 | `w0` .. `w3` | out | detector word, 1 = late (line longer than one period), `w0` oldest |
-| `c0` .. `c8` | in | code, `c0..c5` fine, `c6..c8` coarse, 1 turns a switch on |
+| `c0` .. `c8` | in | master code, `c0..c5` fine, `c6..c8` coarse, 1 turns a switch on |
+| `sc0` .. `sc8` | in | slave code, as `c0..c8` |
 | `vrx`, `vmaster`, `vslave`, `vpd`, `vdiv`, `vobuf`, `vdqe` | supply | 1.2 V, one a block group |
 | `vss` | supply | ground |
 
-The logic's top (`rtl/strobe_ctrl.sv`) takes `pdw[3:0]` from `w3..w0` and drives `code[8:0]` to `c8..c0`.
+The logic's top (`rtl/strobe_ctrl.sv`) takes `pdw[3:0]` from `w3..w0`, drives `code[8:0]` to `c8..c0` and
+`scode[8:0]` to `sc8..sc0`, and exchanges the update handshake with the controller. Its ports beyond the
+register interface are listed below.
+
+| port | direction | function |
+|---|---|---|
+| `code[8:0]` | out | master code, moved every `ck4` cycle by tracking |
+| `scode[8:0]` | out | slave code, follows `code` only in a granted window; 368 after reset |
+| `upd_req` | out | rises while `scode` differs from `code` and no grant is seen; falls `GUARD` `ck4` edges after the load |
+| `upd_ack` | in | controller grant, any clock (two-flop synchroniser) |
+| `GUARD` | parameter | 2 |
 
 ## 4. Timing
 
@@ -128,6 +141,20 @@ A change between 400 and 200 MHz must follow this sequence:
 5. Wait for lock.
 
 A write of 1 to the lol bit while restart is set has no effect.
+
+### 6.2 Slave update
+
+The slave lanes take a new code only in a window that the controller grants, because a code step moves a
+strobe edge that is in the slave cell by up to 85 ps. The controller must keep this sequence:
+
+1. `upd_req` rises while the slave code differs from the master's.
+2. The controller raises `upd_ack` once no read strobe will reach `dqs_in` until it sees `upd_req` low.
+3. The logic loads `scode` on the first `ck4` edge with the synchronised grant high, and the slave registers
+   take it one edge later.
+4. `upd_req` falls `GUARD` = 2 edges after the load. Read strobes may arrive from then on, and the
+   controller lowers `upd_ack`.
+
+The window is four to five `ck4` cycles from the grant. Refresh and other read-free intervals suit it.
 
 ## 7. Strobe insertion
 
