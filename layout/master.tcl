@@ -212,7 +212,7 @@ rect m3 2.8 $bi 3.2 -27.0
 via2 3.0 $bi
 
 # ---- code register right of the line ----
-set rails [code_register master 131.0 2.0 {{1.0 1} {2.0 1} {2.0 2} {2.65 3} {2.05 8} {3.0 12} 12} \
+set rails [code_register master 131.0 2.0 {{1.0 1} {2.0 1} {2.0 2} {2.65 3} {2.05 8} {3.0 12} 12 {2.05 12}} \
     {35.92 37.31 37.09 36.55 35.44 33.20 30.96 17.77 {}}]
 load master
 lassign $rails xvss xvdd ytop

@@ -78,7 +78,7 @@ rect m1 [expr {$xc + 20.63}] [expr {$yo - 7.6}] [expr {$xc + 21.0}] [expr {$yc -
 rect m1 [expr {$xc + 20.63}] [expr {$yo - 7.6}] [expr {$xm + 7.32}] [expr {$yo - 7.3}]
 
 # ---- code register right of the cell ----
-set rails [code_register slave 131.0 2.0 {{0.5 1} {1.0 1} {1.3 1} {1.35 2} {1.6 3} {2.6 4} 4} \
+set rails [code_register slave 131.0 2.0 {{0.5 1} {1.0 1} {1.3 1} {1.35 2} {1.6 3} {2.6 4} 4 {1.8 4}} \
     {10.67 11.20 11.14 11.01 10.73 10.17 9.60 4.69 {}}]
 load slave
 lassign $rails xvss xvdd ytop

@@ -563,7 +563,7 @@ proc code_dff {x yt} {
         {sg13_lv_nmos 1.0  0.13 1 {mb vss}   m}
         {sg13_lv_nmos 0.15 2.5  1 {m vss}    mb none}
         {sg13_lv_nmos 0.9  0.13 1 {db vss}   da}
-        {sg13_lv_nmos 0.15 0.13 1 {da vss}   d}
+        {sg13_lv_nmos 0.3  0.13 1 {da vss}   d}
     }]
     bus_wire $b d [expr {$x - 0.5}] [span_hi d]
     foreach n {da db m mb s pl nl ck ckb ckd} {bus_wire $b $n [span_lo $n] [span_hi $n]}
@@ -580,11 +580,13 @@ proc via4 {x y} {
     rect via4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
-# sizes: n1 p1 n2 p2 n3 p3 as {finger width, fingers}, then pad fingers; pads: total width a bit.
+# sizes: n1 p1 n2 p2 n3 p3 as {finger width, fingers}, pad fingers, then n3 of the g8 slice; pads: total
+# width a bit.
 # Returns the x of the vss and vdd rails and the top of the register.
 proc code_register {top x0 y0 sizes pads} {
     set drivers [lrange $sizes 0 5]
     set padnf [lindex $sizes 6]
+    set n3top [lindex $sizes 7]
     load $top
 
     # slice height from the deepest finger
@@ -606,6 +608,7 @@ proc code_register {top x0 y0 sizes pads} {
 
         # drivers: the pad and the stages outwards from q in the middle of the band
         lassign $drivers n1 p1 n2 p2 n3 p3
+        if {$k == 8} {set n3 $n3top}
         set pdevs {}
         set pad [lindex $pads $k]
         if {$pad ne ""} {

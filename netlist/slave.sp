@@ -25,7 +25,8 @@ xlb ibias vdd lane_bias
 * Every chain has the same sizes: the lighter code lines carry a PMOS gate pad up to the g8 line's
 * drawn load, so all nine bits reach the switches together. The pads only switch with the code.
 * The pads are trimmed at a carry into c8, when g8 moves against all the others: neighbouring trunks
-* then load g8 and g7 twice and the lower lines hardly at all.
+* then load g8 and g7 twice and the lower lines hardly at all. The last NMOS of g8 is half as wide
+* again, because g8 alone falls while its switches turn on and was the late bit.
 * clock buffer for the nine flops
 xckan ckn ck4 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1
 xckap ckn ck4 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 m=1
@@ -102,7 +103,7 @@ xdn8_1 d8_1 q8 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 xdp8_1 d8_1 q8 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 xdn8_2 d8_2 d8_1 vss vss sg13_lv_nmos w=1.3u l=0.13u ng=1 m=1
 xdp8_2 d8_2 d8_1 vdd vdd sg13_lv_pmos w=2.7u l=0.13u ng=2 m=1
-xdn8_3 g8 d8_2 vss vss sg13_lv_nmos w=4.8u l=0.13u ng=3 m=1
+xdn8_3 g8 d8_2 vss vss sg13_lv_nmos w=7.2u l=0.13u ng=4 m=1
 xdp8_3 g8 d8_2 vdd vdd sg13_lv_pmos w=10.4u l=0.13u ng=4 m=1
 
 * code line wires, as drawn

@@ -15,12 +15,12 @@ C {iopin.sym} -400 160 0 0 {name=p104 lab=vdd}
 C {iopin.sym} -400 200 0 0 {name=p105 lab=vss}
 T {hold delay in da: the logic moves d 20 ps after ck4, before the buffered clocks have closed the master} -400 400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 480 0 0 {name=MPD1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {da is the slow node, slower rising} -340 470 0 0 0.2 0.2 {}
+T {da falls and rises alike; a 0.15u NMOS made rising data miss the setup step at slow} -340 470 0 0 0.2 0.2 {}
 C {lab_pin.sym} -380 450 0 1 {name=l48 lab=vdd}
 C {lab_pin.sym} -420 480 0 0 {name=l49 lab=d}
 C {lab_pin.sym} -380 510 0 1 {name=l50 lab=da}
 C {lab_pin.sym} -380 480 0 1 {name=l51 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 600 0 0 {name=MND1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 600 0 0 {name=MND1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 570 0 1 {name=l52 lab=da}
 C {lab_pin.sym} -420 600 0 0 {name=l53 lab=d}
 C {lab_pin.sym} -380 630 0 1 {name=l54 lab=vss}
