@@ -85,8 +85,8 @@ is recorded in the repository.
      - 100 ps of code-bit skew moved an edge in flight by up to 90 ps across a carry.
      - medium
      - A 9-bit code register on ``ck4`` in each line.
-     - ``loop`` ``carry_glitch_ps``.
-     - Code-bit skew of the project's flop register 14.2 to 28.8 ps at five corners (``make reg-check``, schematic), met; not checked on the drawn code lines yet. ``carry_glitch_ps`` 84.6, 14.7 and 83.6 ps at tt, slow and fast (``loop`` carry run, schematic, CI run of 2026-12-23): open as R47, with no row yet.
+     - ``reg`` bench (rows ``code_bit_skew``, ``code_capture``) on the drawn lines; ``loop`` ``carry_glitch_ps``.
+     - Code-bit skew 21.7, 53.5 and 14.8 ps at tt, slow and fast with no code error (``reg``, extracted, ``signoff sim`` of the final register); 98.6 and 15.4 ps at slow and fast at −40 and 125 °C (``make reg-check``). Missed at slow. Carries: see R47.
    * - R12
      - Three sweeps of 448 codes a corner: CI of 25 to 85 minutes.
      - medium
@@ -266,13 +266,13 @@ is recorded in the repository.
      - high
      - The master sinks one lane's bias current through a cascoded NMOS mirror (port ``ibias`` in place of ``vbp``); the slave's diode on its own supply gives its units their gate line. The chain's mismatch is 0.24 % of the unit current at 1σ (150 draws, tt, hand deck).
      - ``duty``: ``lane_supply_shift_ps`` with the slave's supply 10 mV below and above the master's; row ``lane_supply``.
-     - @R41
+     - ``lane_supply_shift_ps`` 12.1, 11.5 and 10.5 ps at tt, slow and fast against 7.5 ps (``duty``, extracted, whole ``signoff run`` of ``strobe.toml`` on this design before the register's last change, 2026-12-23); 6.4, 8.9 and 3.7 ps on the schematic. Listed as unmet.
    * - R42
      - Sixteen unit sources share one instance and one width error.
      - high
      - Four unit sources an instance in the schematic (vectored instances); drawn as devices of at most four fingers, each unit extracted as its own device.
      - ``match``.
-     - @R42
+     - ``quarter_mismatch`` −6.5 ± 26.1 ps over 30 samples (``match``, tt, extracted, whole ``signoff run`` of ``strobe.toml`` on this design before the register's last change, 2026-12-23); −5.6 ± 30.0 ps on the schematic. Open.
    * - R43
      - Sensing stages called copies are unlike; rise against fall moves with skew.
      - medium
@@ -284,7 +284,7 @@ is recorded in the repository.
      - medium
      - Switches at 0.07 µm a weight, node capacitor 2.8/1.7 µm, pair MP1 11.3 µm; on the drawn lines each branch node carries charge in proportion to its units (design failures, 2.9.8). The sensing's trip slope is not reworked yet.
      - ``match``, ``line``, ``loop`` ``power_mw``.
-     - @R44
+     - Fine code monotonic at tt, slow and fast on the drawn lines; ``fine_step_200`` 39.9, 28.8 and 43.2 ps (``line``, extracted, whole ``signoff run`` of ``strobe.toml`` on this design before the register's last change, 2026-12-23): the y node's drawn charge now shortens the curve (design failures, 2.9.9). Open.
    * - R45
      - The bias settles 2 to 3 µs after the supply.
      - medium
@@ -296,13 +296,13 @@ is recorded in the repository.
      - medium
      - The rppd as four 39.5 µm segments in the schematic and the layout; finger widths on the 5 nm grid; the node capacitor as the trim.
      - ``line`` and ``mline`` on the extracted master at slow and slow-cold.
-     - @R46
+     - ``range_400`` 1.59, 2.24 and 1.15 ns and ``search_start_cold`` 2.19 ns (``line``, extracted, whole ``signoff run`` of ``strobe.toml`` on this design before the register's last change, 2026-12-23): 10 % margin at slow. The node capacitor is not trimmed; a trial at 2.8/2.3 µm (not taken) raised the fast lock codes from 82 to 112 and would likely cost ``range_400`` at slow.
    * - R47
      - A code step across a carry moves the slave's edge in flight by up to 84 ps.
      - high
      - The slaves take the master's code only in a window the controller grants (``upd_req``, ``upd_ack``, ``scode``); the request falls two ``ck4`` edges after the load (datasheet, section 6.2).
      - ``loop`` carry run, row ``carry_glitch``.
-     - @R47
+     - ``carry_glitch_ps`` 1.2 and 0.8 ps at tt and slow (``loop`` carry run, extracted, whole ``signoff run`` of ``strobe.toml`` on this design before the register's last change, 2026-12-23), 3.3 ps at fast on the schematic; no value at fast on the drawn lines, where the loop bench's model run stops. In flight: 66 ps at tt.
    * - Second reading, case 1
      - Ordinary tracking after a 10 mV supply move set lol (held; entered as R15).
      - high

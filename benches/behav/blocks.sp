@@ -62,7 +62,7 @@ c1 out vss 20f
 x1 in out vdd vss behav_buf
 .ends
 
-.subckt master in tap0 tap4 ck4 vbp c0 c1 c2 c3 c4 c5 c6 c7 c8 vdd vss
+.subckt master in tap0 tap4 ck4 ibias c0 c1 c2 c3 c4 c5 c6 c7 c8 vdd vss
 xcode ck4 c0 c1 c2 c3 c4 c5 c6 c7 c8 nsum vss behav_code
 xe in n0 vdd vss behav_buf
 xc1 n0 n1 nsum vdd vss behav_cell
@@ -72,16 +72,17 @@ xc4 n3 n4 nsum vdd vss behav_cell
 xl n4 n5 nsum vdd vss behav_cell
 xs0 n0 tap0 vdd vss behav_buf
 xs4 n4 tap4 vdd vss behav_buf
-* bias
+* bias, and the lane's current
 bvbp vbp vss v = 0.5*v(vdd,vss)
+ribias ibias vss 1g
 .ends
 
-.subckt slave in sin sout ck4 vbp c0 c1 c2 c3 c4 c5 c6 c7 c8 vdd vss
+.subckt slave in sin sout ck4 ibias c0 c1 c2 c3 c4 c5 c6 c7 c8 vdd vss
 xcode ck4 c0 c1 c2 c3 c4 c5 c6 c7 c8 nsum vss behav_code
 xe in sin vdd vss behav_buf
 xs sin sout nsum vdd vss behav_cell
 xl sout sl nsum vdd vss behav_cell
-rvbp vbp vss 1g
+rvbp ibias vdd 1g
 .ends
 
 .subckt pd ref dat ck ck4 w0 w1 w2 w3 vdd vss

@@ -166,100 +166,89 @@ and the eight `dqe` of a lane count in the power figure.
 
 Every figure names its run: the bench, the corner and the netlist (model, schematic or extracted). The
 corners are tt (1.2 V, 25 °C), slow (ss, 1.14 V, 125 °C, resistors and capacitors wcs) and fast (ff,
-1.26 V, −40 °C, bcs). The `line`, `model`, `duty`, `match`, `loop`, `pd`, `pd_chain`, `mline` and `sduty`
-figures come from the whole CI run of 2026-12-23 on a clean clone of this design; the other block figures
-from the runs named in their sections.
+1.26 V, −40 °C, bcs). The figures of this section come from the whole CI run of @CIDATE on a clean clone
+of this design, with the master and slave extracted (Magic's extraction, parallel devices merged) and the
+other blocks on their schematics.
 
 ### 8.1 Master line
 
-The table gives the line figures of the `line` bench (schematic, the CI run of 2026-12-23). Range figures
-are taken with the whole master clocked at the rate they name; N = 48 does not pass a 200 MHz clock, so its
-delay is that of one edge through the quiet line. Steps and reversals come from one cell stepped through
-all 7 x 64 codes.
+The table gives the line figures of the `line` bench (extracted). Range figures are taken with the whole
+master clocked at the rate they name; N = 48 does not pass a 200 MHz clock, so its delay is that of one
+edge through the quiet line. Steps and reversals come from one cell stepped through all 7 x 64 codes.
 
 | figure | limit | tt | slow | fast |
 |---|---|---|---|---|
-| four-cell delay at N = 399, 400 MHz | ≤ 2.5 ns | 1.504 ns | 2.065 ns | 1.122 ns |
-| four-cell delay at N = 368, 400 MHz | ≤ 2.5 ns | 1.538 ns | 2.102 ns | 1.152 ns |
-| four-cell delay at N = 368, 400 MHz, at −40 °C | ≤ 2.5 ns | | 2.166 ns | |
-| four-cell delay at N = 48 (quiet line) | ≥ 5.0 ns | 13.15 ns | 14.84 ns | 11.07 ns |
-| four-cell delay at N = 48 (quiet line), at 125 °C | ≥ 5.0 ns | | | 9.67 ns |
-| band overlap | ≥ 8 steps | 15.1 | 15.1 | 15.2 |
-| fine reversals | 0 | 0 | 0 | 0 |
-| fine step at the 400 MHz lock code | ≤ 12.5 ps | 4.83 ps | 2.45 ps | 6.58 ps |
-| fine step at the 200 MHz lock code | ≤ 25 ps | 16.9 ps | 15.1 ps | 19.1 ps |
-| cell rise minus fall at the 400 MHz lock code (magnitude) | ≤ 15 ps | 18.2 ps | 10.3 ps | 8.1 ps |
-| D·N at 48 over D·N at 368, 400 MHz | | 1.12 | 0.92 | 1.25 |
-| lock code at 400 MHz, 200 MHz | | 182, 108 | 232, 121 | 157, 94 |
+| four-cell delay at N = 399, 400 MHz | ≤ 2.5 ns | @range_400 |
+| four-cell delay at N = 368, 400 MHz | ≤ 2.5 ns | @search_start |
+| four-cell delay at N = 368, 400 MHz, at −40 °C | ≤ 2.5 ns | | @search_start_cold | |
+| four-cell delay at N = 48 (quiet line) | ≥ 5.0 ns | @range_200 |
+| four-cell delay at N = 48 (quiet line), at 125 °C | ≥ 5.0 ns | | | @slowest_hot |
+| band overlap | ≥ 8 steps | @band_overlap |
+| fine reversals | 0 | @fine_monotonic |
+| fine step at the 400 MHz lock code | ≤ 12.5 ps | @fine_step_400 |
+| fine step at the 200 MHz lock code | ≤ 25 ps | @fine_step_200 |
+| cell rise minus fall at the 400 MHz lock code (magnitude) | ≤ 15 ps | @rise_fall |
 
-The same ratio with both codes clocked at 200 MHz is 1.108 at tt (`make dn-ratio`, schematic,
-2026-12-23).
+The 400 MHz lock codes are 103, 209 and 78 at tt, slow and fast (`model` bench, extracted, the run of the
+tables), against 178, 217 and 155 on the schematic: the drawn y wire shortens the curve (design failures,
+section 2.9.9).
 
 ### 8.2 Slave, strobe and DQ
 
-The table gives the strobe figures of the `match`, `duty` and `loop` benches (schematic, the CI run of
-2026-12-23).
+The table gives the strobe figures of the `match`, `duty` and `loop` benches (extracted).
 
 | figure | limit | tt | slow | fast |
 |---|---|---|---|---|
-| quarter error, rising, 400 MHz, in lock | ±15 ps | −6.3 ps | −3.5 ps | −8.1 ps |
-| quarter error, falling, 400 MHz, in lock | ±15 ps | +12.6 ps | −12.5 ps | −9.2 ps |
-| quarter-shift mismatch, mean ± 3σ (30 samples) | ±20 ps | −2.3 ± 32.4 ps | | |
-| output duty cycle, 400 MHz | 50 ± 4 % | 50.09 % | 48.98 % | 49.50 % |
-| duty at `sin` | | 50.66 % | 50.83 % | 50.40 % |
-| S rising, falling delay at the lock code | | 620, 640 ps | 622, 612 ps | 617, 617 ps |
-| strobe minus data at the capture flops, less T/4 | | 18.6 ps | 43.3 ps | 20.5 ps |
-| dither of the slave edge, in lock | ≤ 25 ps | 7.8 ps | 0.2 ps | 6.8 ps |
-| slave edge error across a carry (R47) | | 84.6 ps | 14.7 ps | 83.6 ps |
+| quarter error, rising, 400 MHz, in lock | ±15 ps | @quarter_error |
+| quarter-shift mismatch, mean ± 3σ (30 samples) | ±20 ps | @quarter_mismatch | | |
+| output duty cycle, 400 MHz | 46 to 54 % | @duty_cycle |
+| quarter shift moved by a lane supply 10 mV off the master's | ≤ 7.5 ps | @lane_supply |
+| slave edge after an update window, across a carry | ≤ 15 ps | @carry_glitch |
+
+A lane's supply must stay within about 3 mV of the master's for its move to stay within 3.75 ps, a quarter
+of the quarter error (12.1 ps for 10 mV at tt, `duty`, extracted). Edges that pass the slave while its
+code changes move by up to 66 ps (tt, `loop` carry run, extracted); the update window of section 6.2
+keeps strobes out of it.
 
 ### 8.3 Phase detector
 
-The table gives the detector figures of the `pd` and `pd_chain` benches (schematic, 400 MHz, on the
-master's own E, C1 and L with their wires, reference high 45 % of the period).
-
-| figure | tt | slow | fast |
-|---|---|---|---|
-| offset (tap4 − tap0 − T at the turn to late) | −0.22 ps | −1.49 ps | +0.52 ps |
-| late window (turn back to early) | 1168 ps | 1112 ps | 1223 ps |
-| decisions invalid at the retiming edge, ±0.01 to ±0.1 ps | 0 | 0 | 0 |
-| slowest of those decisions, from the reference edge | 336 ps | 437 ps | 282 ps |
-| wrong decisions in a 40-decision pattern, wrong words | 0, 0 | 0, 0 | 0, 0 |
-| latency (newest decision of a word, input cycles before its ck4 edge) | 2 | 2 | 2 |
-| power during the pattern | 83 µW | 73 µW | 94 µW |
-
-The `model` bench reads the detector on the master's taps with a chirp in the closed top and gives
-−9.07, −4.92 and −8.68 ps of offset and 1305, 1227 and 1542 ps of late window (tt, slow, fast, the same
-run); the model uses these.
-
-### 8.4 Loop and power
-
-The table gives the loop figures of the `model` bench (model on the corner's tables) and the `loop` bench
-(schematic), both from the CI run of 2026-12-23.
+The table gives the detector figures of the `pd` and `pd_chain` benches (400 MHz, on the extracted
+master's E, C1 and L with their wires, reference high 45 % of the period).
 
 | figure | limit | tt | slow | fast |
 |---|---|---|---|---|
-| lock from reset, 200 MHz (model) | ≤ 8 µs | 1.26 µs | 1.50 µs | 1.42 µs |
-| relock 400 to 200 MHz (model) | ≤ 8 µs | 1.27 µs | 1.51 µs | 1.43 µs |
-| relock 200 to 400 MHz (model) | ≤ 8 µs | 0.59 µs | 0.55 µs | 0.68 µs |
-| inputs of 21 not locked at one period (model) | 0 | 0 | 0 | 0 |
-| settling run locked at 400 MHz (`loop`, fitted line and divider) | 1 | 1 | 1 | 1 |
-| transistor run, logic cycles from the 12-unit preset to lock | | 36 | 39 | 36 |
-| settling, transistors against model | ≤ 20 % | 4.2 % | 4.3 % | 0.0 % |
-| final codes, transistors against model | ≤ 2 units | 1 | 0.5 | 0 |
-| analog power, 400 MHz in lock, eight `dqe` | ≤ 1.5 mW | 1.572 mW, not met | 1.346 mW | 1.837 mW |
+| offset (tap4 − tap0 − T at the turn to late) | ±12 ps | @pd_offset |
+| late window (turn back to early) | ≥ 750 ps | @pd_window |
+| decisions invalid at the retiming edge, ±0.01 to ±0.1 ps | 0 | @pd_retime |
+| wrong decisions in a 40-decision pattern | 0 | @pd_decisions |
+
+### 8.4 Loop and power
+
+The table gives the loop figures of the `model` bench (model on the corner's extracted tables) and the
+`loop` bench (extracted).
+
+| figure | limit | tt | slow | fast |
+|---|---|---|---|---|
+| lock from reset, 200 MHz (model) | ≤ 8 µs | @lock_time |
+| relock 400 to 200 MHz (model) | ≤ 8 µs | @relock_down |
+| relock 200 to 400 MHz (model) | ≤ 8 µs | @relock_up |
+| inputs of 21 not locked at one period (model) | 0 | @one_period |
+| settling, transistors against model | ≤ 20 % | @model_agreement |
+| final codes, transistors against model | ≤ 2 units | @settle_offset |
+| analog power, 400 MHz in lock, eight `dqe` | ≤ 1.5 mW | @power | | |
 | random jitter at the slave output, estimate | ≤ 2 ps rms | | not measured yet | |
 
-Power at tt by block group (`loop`, transistor run, schematic, the same CI run): master 0.69 mW, obuf
-0.36 mW, slave 0.20 mW, eight `dqe` 0.16 mW, pd 0.08 mW, rx 0.07 mW, div4 0.02 mW.
+At fast the 40 µs entries are the model's time-out: the fast line at N = 48 stays under 5 ns and 200 MHz
+does not lock.
 
 ### 8.5 Receiver, output buffer and divider
 
 The table gives the figures of the plain block benches (`make rx-check`, `obuf-check` and `div4-check`,
-schematic, 400 MHz input with 150 ps edges through 200 Ω).
+schematic, 400 MHz input with 150 ps edges through 200 Ω, runs of 2026-12-23).
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| `clk_r` duty, entry pair, divider and detector flops as load | 49.8 % | 49.6 % | 49.8 % |
+| `clk_r` duty, entry buffer, divider and detector flops as load | 49.8 % | 49.6 % | 49.8 % |
 | `clk_r` rise, fall (20 to 80 %) | 116, 70 ps | 158, 97 ps | 84, 56 ps |
 | `dqs_out` duty through rx and obuf into 0.5 pF | 50.4 % | 50.7 % | 50.4 % |
 | `clk_r` to `ck4` rising edge | 384 ps | 542 ps | 276 ps |
@@ -267,20 +256,12 @@ schematic, 400 MHz input with 150 ps edges through 200 Ω).
 
 ### 8.6 Drawn blocks
 
-The master and the slave are drawn in Magic and extracted with their wire capacitance. The table gives
-the figures of `signoff run` on their configurations in the CI run of 2026-12-23; the receiver, detector
-and buffer around each block stay schematic.
+The table gives the figures of `signoff run` on the drawn blocks' configurations in the same CI run; the
+receiver, detector and buffer around each block stay schematic.
 
-| figure | limit | tt | slow | fast |
-|---|---|---|---|---|
-| master, DRC errors and LVS | 0, match | 0, 605 devices match | | |
-| master, four-cell delay at N = 368, 400 MHz (`mline`, extracted) | ≤ 2.5 ns | 1.739 ns | 2.433 ns | 1.267 ns |
-| slave, DRC errors and LVS | 0, match | 0, 327 devices match | | |
-| slave, `dqs_out` duty into 0.5 pF, 400 MHz (`sduty`, extracted) | 46 to 54 % | 49.13 % | 48.36 % | 49.39 % |
+| block | check or row | limit | tt | slow | fast |
+|---|---|---|---|---|---|
+@DRAWN
 
-At slow and −40 °C the drawn master's four-cell delay at N = 368 is 2.418 ns (`mline`, extracted, `signoff sim`
-outside CI). The master covers 207.7 × 286.0 µm (59 396 µm²) with 4765 fF of extracted wire capacitance, and the slave
-197.1 × 157.3 µm (30 998 µm²) with 2188 fF. The code lines g0 to g8 hold 77 to 144 fF in the master and 33
-to 50 fF in the slave, `vbp` 1643 and 431 fF. The rows of sections 8.1 to 8.4 are not yet taken on the
-extracted blocks.
-
+The code register reaches the switch gates within @code_bit_skew of bit skew (`reg`, extracted; limit
+30 ps).
