@@ -21,93 +21,85 @@ dq_in  ─[rx]─ dq_r  ─[E]─ ─────────[obuf']─ dq_out  
 
 ## 1. Results
 
-Every figure names its run. "Schematic" means the transistor netlists of `xschem/` and `netlist/` with
-estimated wire loads (`cw_*`); "extracted" means a block drawn in Magic (`layout/`) and extracted with its
-wire capacitance. "Model" means the line tables fitted from the `model` bench's transistor runs, closed
-around the real SystemVerilog under cocotb. The corners are tt (1.2 V, 25 °C), slow (ss, 1.14 V, 125 °C,
-resistors and capacitors wcs) and fast (ff, 1.26 V, −40 °C, bcs).
+Every figure names its run. "Extracted" means the master and slave drawn in Magic (`layout/`) and
+simulated as Magic's extraction with parallel devices merged (`layout/merge.py`); "schematic" means the
+transistor netlists of `xschem/` and `netlist/` with estimated wire loads (`cw_*`); "model" means the line
+tables fitted from the `model` bench's transistor runs on the extracted master, closed around the real
+SystemVerilog under cocotb. The corners are tt (1.2 V, 25 °C), slow (ss, 1.14 V, 125 °C, resistors and
+capacitors wcs) and fast (ff, 1.26 V, −40 °C, bcs).
 
-The tables below give the figures of the whole CI run of 2026-12-23 on a clean clone of this design
-(SIGNOFF OPEN for `strobe`, SIGNOFF PASS for the drawn `master` and `slave`, 2806 s; the run of the
-commit before it gave the same figures in 3122 s). The rows of `signoff/strobe.toml` are judged on the schematic master and slave; the drawn
-blocks are judged on their own in `signoff/master.toml` and `signoff/slave.toml` (section 1.1).
+Every row of `signoff/strobe.toml` is judged on the extracted master and slave. The tables give the
+figures of the whole CI run of 2026-12-23 on a clean clone of this design (SIGNOFF OPEN for strobe with every failure on the pending list, SIGNOFF PASS for the drawn master and slave; make test exited 1 on the behavioural check, fixed after the run, whose figures it does not touch).
 
-The first table gives the binding rows on the transistor netlists (schematic).
+The first table gives the binding rows on the transistor netlists.
 
 | row | figure (bench) | limit | tt | slow | fast |
 |---|---|---|---|---|---|
-| range_400 | four-cell delay at N = 399, 400 MHz (`line`) | ≤ 2.5 ns | 1.504 | 2.065 | 1.122 |
-| search_start | four-cell delay at N = 368, 400 MHz (`line`) | ≤ 2.5 ns | 1.538 | 2.102 | 1.152 |
-| range_200 | four-cell delay at N = 48, one edge through the quiet line (`line`) | ≥ 5.0 ns | 13.15 | 14.84 | 11.07 |
-| band_overlap | least overlap of adjacent bands (`line`) | ≥ 8 steps | 15.1 | 15.1 | 15.2 |
+| range_400 | four-cell delay at N = 399, 400 MHz (`line`) | ≤ 2.5 ns | 1.59 | 2.24 | 1.15 |
+| search_start | four-cell delay at N = 368, 400 MHz (`line`) | ≤ 2.5 ns | 1.6 | 2.26 | 1.16 |
+| range_200 | four-cell delay at N = 48, one edge through the quiet line (`line`) | ≥ 5.0 ns | 5.96 | 6.94 | 4.88 |
+| band_overlap | least overlap of adjacent bands (`line`) | ≥ 8 steps | 14.5 | 14.6 | 14.4 |
 | fine_monotonic | fine reversals over 7 x 64 codes (`line`) | 0 | 0 | 0 | 0 |
-| fine_step_400 | largest step near the 400 MHz lock code (`line`) | ≤ 12.5 ps | 4.83 | 2.45 | 6.58 |
-| fine_step_200 | largest step near the 200 MHz lock code (`line`) | ≤ 25 ps | 16.9 | 15.1 | 19.1 |
-| quarter_mismatch | S − (C1..C4)/4, mean ± 3σ, 30 samples at tt (`match`) | ±20 ps | −2.3 ± 32.4, not met | | |
-| duty_cycle | `dqs_out` duty into 0.5 pF, 400 MHz (`duty`) | 46 to 54 % | 50.09 | 48.98 | 49.50 |
-| lock_typ, lock_all | settling run locked, 400 MHz (`loop`) | 1 | 1 | 1 | 1 |
-| ref_sign, ref_count | transistor run: steps toward lock, one word a logic cycle (`loop`) | 1 | 1, 1 | 1, 1 | 1, 1 |
-| quarter_error | `sin` to `sout`, rising, mean of 16 cycles in lock, less T/4 (`loop`) | ±15 ps | −6.3 | −3.5 | −8.1 |
-| model_agreement | settling on transistors against the model, same preset (`loop`) | ≤ 20 % | 4.2 | 4.3 | 0.0 |
-| power | whole IP at 400 MHz in lock with eight `dqe` (`loop`) | ≤ 1.5 mW | 1.572, not met | 1.346 | 1.837 |
+| fine_step_400 | largest step near the 400 MHz lock code (`line`) | ≤ 12.5 ps | 5.36 | 1.14 | 13.9 |
+| fine_step_200 | largest step near the 200 MHz lock code (`line`) | ≤ 25 ps | 39.9 | 28.8 | 43.2 |
+| quarter_mismatch | S − (C1..C4)/4, mean ± 3σ, 30 samples at tt (`match`) | ±20 ps | -9.4 ± 22.6 | | |
+| duty_cycle | `dqs_out` duty into 0.5 pF, 400 MHz (`duty`) | 46 to 54 % | 49.7 | 47.7 | 49.2 |
+| lock_typ, lock_all | settling run locked, 400 MHz (`loop`) | 1 | 1 | 1 | no value |
+| quarter_error | `sin` to `sout`, rising, mean of 16 cycles in lock, less T/4 (`loop`) | ±15 ps | -11.5 | -10.6 | no value |
+| model_agreement | settling on transistors against the model, same preset (`loop`) | ≤ 20 % | 4 | 4.17 | no value |
+| power | whole IP at 400 MHz in lock with eight `dqe` (`loop`) | ≤ 1.5 mW | 1.78 | | |
 
 The model rows use the tables that the `model` bench fits at each corner from about 60 codes of the
-transistor line, each clocked near its own one-period rate, with the detector's offset and late window
-measured on the master's taps (the same CI run). The table gives them.
+extracted line, each clocked near its own one-period rate, with the detector's offset and late window
+measured on the master's taps (the same CI run).
 
 | row | figure | limit | tt | slow | fast |
 |---|---|---|---|---|---|
-| lock_time | lock from reset at 200 MHz | ≤ 8 µs | 1.26 | 1.50 | 1.42 |
-| relock_down | relock after a switch from 400 to 200 MHz | ≤ 8 µs | 1.27 | 1.51 | 1.43 |
-| relock_up | relock after a switch from 200 to 400 MHz | ≤ 8 µs | 0.59 | 0.55 | 0.68 |
-| lol_down, lol_up | loss of lock flagged after each switch | 1 | 1, 1 | 1, 1 | 1, 1 |
-| one_period | inputs of 21 from 200 to 400 MHz not locked at one period | 0 | 0 | 0 | 0 |
-| | 400 MHz lock code, transistor line and model table | | 182, 182 | 233, 234 | 157, 156 |
+| lock_time | lock from reset at 200 MHz | ≤ 8 µs | 1.57 | 1.51 | 40 |
+| relock_down | relock after a switch from 400 to 200 MHz | ≤ 8 µs | 1.59 | 1.53 | 40 |
+| relock_up | relock after a switch from 200 to 400 MHz | ≤ 8 µs | 0.787 | 0.557 | 40 |
+| lol_down, lol_up | loss of lock flagged after each switch | 1 | 1, 1 | 1, 1 | 1, 0 |
+| one_period | inputs of 21 from 200 to 400 MHz not locked at one period | 0 | 0 | 0 | 2 |
 
-The project's own rows read as follows (same CI run): `settle_offset` (the final codes of the transistor run and the model from the
-same 12-unit preset) 1, 0.5 and 0 units against 2; `line_codes_lost` and `standin_points` 0 at every corner;
-`search_start_cold` 2.166 ns at slow and −40 °C against 2.5 ns; `slowest_hot` 9.67 ns at fast and 125 °C
-against 5.0 ns; and `rise_fall` (one cell's rise less fall delay at the 400 MHz lock code, `line`) 18.2,
-10.3 and 8.1 ps against 15 ps, not met at tt. The stretch rows read dither 7.8, 0.2 and 6.8 ps and falling
-quarter error +12.6, −12.5 and −9.2 ps (`loop`, tt, slow, fast). The loop's transistor run locked 36, 39
-and 36 logic cycles after its preset, and `vbp` moved 0.58, 0.85 and 0.55 mV over it. A code step across a
-carry moves the slave's edge in flight by 84.6, 14.7 and 83.6 ps (`loop` carry run), against the quarter
-error's 15 ps (R47, not repaired yet). Power at tt by block group (`loop`, transistor run): master 0.69 mW,
-obuf 0.36, slave 0.20, eight `dqe` 0.16, pd 0.08, rx 0.07 and div4 0.02 mW.
+The project's own rows follow (same CI run, extracted): `settle_offset` 1, 0.5, no value units against 2; `carry_glitch` 1.18, 0.835, no value ps against 15; `lane_supply` 12.1, 11.5, 10.5 ps against 7.5; `rise_fall` 10.7, 43.5, 17.1 ps against 15; `search_start_cold` 2.19 ns at slow and −40 °C against 2.5 ns; `slowest_hot` 3.65 ns at fast and 125 °C against 5.0 ns; `code_bit_skew` 21.7, 53.5 and 14.8 ps at tt, slow and fast against 30; `line_codes_lost` and `standin_points` 0 at every corner (tt, slow, fast).
 
-The logic bench (`logic`, cocotb around the model, Icarus) runs 36 cases with one listed miss, and its
-reset test leaves no output bit unknown (`x_after_reset` = 0). The miss is the specification's 100 MHz case
-at the fast corner, which must end in `fail`: the fast line at N = 48 is 11.1 ns (`model`, fast), over one
-100 MHz period, so the search finds a turn and the loop locks in place of flagging failure (design
-failures, section 2.4.3).
+The fast corner is the drawn design's open problem. On the extracted lines the tuning curve is short (one
+cell's D = a/N + b gives a = 46 ns·unit against about 151 on the schematic): the y node of each stage holds
+35 to 40 fF of drawn wire against the schematic's 2 fF estimate, and its charge, shared with the starved node
+when MP1 opens, does part of the swing. The fast line at N = 48 then stays under 5 ns, so 200 MHz does not
+lock at fast, the fitted fast table has a band whose delay rises with N, and the loop bench's model run
+stops there (design failures, section 2.9.9). A trial outside this design (narrower y trunks, node
+capacitor 2.8/2.3 µm) raised the fast lock codes from 82 to 112 at 400 MHz and from 50 to 68 at 200 MHz but
+would likely cost `range_400` at slow; it is recorded there and not taken. The logic bench (`logic`) runs
+37 cases on the extracted tables with four failing, three of them the fast 200 MHz cases and one
+`drift_in_lock_keeps_lol_clear`; its reset test leaves no output bit unknown.
 
-Rows not met, with their attempts and analysis, stand in `signoff/pending` and in `doc/failures.md`:
-`power` (attempt 3), `quarter_mismatch` (attempt 2 on a trial revision of the cell read −0.7 ± 29.2 ps
-and was not taken, design failures, section 2.2a), `rise_fall` at tt and the logic bench's 100 MHz case.
-The OpenROAD flow, the noise bench and the repairs R36 to R38, R40 to R45 and R47 of the design review are not
-built yet.
+Every row not met, with its figure and attempts, stands in `signoff/pending`, and the analysis in
+`doc/failures.md`. The OpenROAD flow, the noise bench and the repairs R36 to R38 and R45 are not built yet.
 
 ### 1.1 Drawn blocks
 
 The master and the slave are drawn by one Magic script each (`layout/master.tcl`, `layout/slave.tcl`, with
-the tuned cell and the code flop drawn in `layout/tuned.tcl`), from the kit's device generators. `make
-layout` draws both under `build/layout/`. Their configurations check DRC, LVS and one row each on the
-extracted block, with the receiver, detector and buffer around it on the schematic. The table gives the
-figures of the same CI run.
+the tuned cell, E, the code flop and register and the lane bias drawn in `layout/tuned.tcl`), from the
+kit's device generators. `make layout` draws both under `build/layout/`, extracts them (`signoff extract`)
+and writes the merged extractions that `signoff/strobe.toml` simulates. Their own configurations check DRC,
+LVS and one row each on the extracted block, with the receiver, detector and buffer around it on the
+schematic. The table gives the figures of the same CI run.
 
 | block | check or row | limit | tt | slow | fast |
 |---|---|---|---|---|---|
-| master | DRC errors, LVS | 0, match | 0, 605 devices and 16 ports match | | |
-| master | `search_start_drawn`: four-cell delay at N = 368, 400 MHz (`mline`, extracted) | ≤ 2.5 ns | 1.739 | 2.433 | 1.267 |
-| master | area, wire capacitance | | 59 396 µm² (207.7 × 286.0 µm), 4765 fF | | |
-| slave | DRC errors, LVS | 0, match | 0, 327 devices and 16 ports match | | |
-| slave | `duty_drawn`: `dqs_out` duty into 0.5 pF, 400 MHz (`sduty`, extracted) | 46 to 54 % | 49.13 | 48.36 | 49.39 |
-| slave | area, wire capacitance | | 30 998 µm² (197.1 × 157.3 µm), 2188 fF | | |
+| master | DRC, LVS | 0, match | pass, pass | | |
+| master | `search_start_drawn` (`mline`, extracted) | ≤ 2.5 ns | 1.6 | 2.26 | 1.16 |
+| master | area, wire capacitance | | 66134 µm², 5968 fF | | |
+| slave | DRC, LVS | 0, match | pass, pass | | |
+| slave | `duty_drawn` (`sduty`, extracted) | 46 to 54 % | 48.7 | 47.9 | 49.1 |
+| slave | area, wire capacitance | | 34430 µm², 2355 fF | | |
 
-At slow and −40 °C the drawn master reads 2.418 ns (`mline`, extracted, `signoff sim` outside CI). The code lines carry more wire than the schematic's estimate: in the master g0 to g8 hold 77 to 144 fF
-and in the slave 33 to 50 fF, against 10 fF, `vbp` 1643 and 431 fF, and ck and ckb of the code register
-about 150 fF each (extraction of the final layouts). The layout fault crosses register bits 4 and 8 on
-their way to the code lines, and the drawn master's search start at slow fails its row (2.857 ns against 2.5 ns at slow, `signoff run` of the master).
+The units extract as the devices they are (4722 transistors in the master, merged to 496 devices for
+simulation). Each branch node carries 0.53 to 0.64 fF of wire a unit, the y nodes 33 to 40 fF, the code lines
+g0 to g8 77 to 145 fF in the master, and `vbp` 1643 fF (extraction of the final layout). The layout fault
+crosses register bits 4 and 8 on their way to the code lines, and the drawn master's search start at slow
+fails its row (`signoff run` of the master).
 
 ## 2. Sign-off
 
@@ -165,23 +157,15 @@ configuration, limits copy, `pending` · `doc/` datasheet, `failures.md`, `desig
 
 ## 5. CI time
 
-The last whole `.ci/run` on a clean clone of this design (2026-12-23, 8 cores, an empty HOME, nothing else
-running) passed in 2806 s (47 minutes), within the 55-minute bound and over the 30-minute aim; the run of
-the commit before it, whose benches and figures are the same, took 3122 s. The three configurations ran
-side by side. In the last run the `strobe` spec check took 2010 s and its faults 780 s after it; the drawn
-master's spec check took 1310 s and its layout fault 656 s beside those, and the slave's spec check 988 s.
-The short checks ran beside them and passed. Every ngspice run takes one of the machine's slots, one a
-core, the loop bench's first (`model/slots.py`), and each bench writes its wall time to its log. The table
-gives the benches' wall times in that run, slot waits included.
-
-| bench | tt | slow | fast |
-|---|---|---|---|
-| `loop` | 1165 s | 976 s | 1400 s |
-| `line` | 1300 s | 1303 s | 648 s |
-| `model` | 738 s | 958 s | 891 s |
-| `duty` | 103 s | 109 s | 131 s |
-| `pd`, `pd_chain` | 318, 138 s | 237, 137 s | 235, 160 s |
-| `match`, 30 samples at tt | at most 365 s a sample | | |
+The last whole `.ci/run` on a clean clone (2026-12-23, 8 cores, an empty HOME, the machine otherwise
+quiet) spent 3407 s (57 minutes) in `make test`, over the 55-minute bound and the 30-minute aim, and failed:
+the behavioural check still used the slave's old bias port (mended after it; `make checks` on a clean clone
+of the mended commit passed, and the whole CI was not run again). Its three configurations ran side by side
+and gave SIGNOFF PASS for the drawn master and slave and SIGNOFF OPEN for `strobe`. Every ngspice run takes
+one of the machine's slots, one a core (`model/slots.py`), and each bench writes its wall time to its log.
+The earlier run on the schematic master and slave took 2806 s. The strobe rows now simulate the drawn blocks'
+extraction, the code register has its own bench in the sign-off, and the planted c6 fault rebuilds the
+layout, which takes the run over the bound; cutting it back is open.
 
 The critical path is the `strobe` spec check followed by its faults, which `signoff run` judges after
 every other check. The spec check's last runs are the detector decks, which queue behind the loop, model,

@@ -166,7 +166,7 @@ and the eight `dqe` of a lane count in the power figure.
 
 Every figure names its run: the bench, the corner and the netlist (model, schematic or extracted). The
 corners are tt (1.2 V, 25 °C), slow (ss, 1.14 V, 125 °C, resistors and capacitors wcs) and fast (ff,
-1.26 V, −40 °C, bcs). The figures of this section come from the whole CI run of @CIDATE on a clean clone
+1.26 V, −40 °C, bcs). The figures of this section come from the whole CI run of 2026-12-23 on a clean clone
 of this design, with the master and slave extracted (Magic's extraction, parallel devices merged) and the
 other blocks on their schematics.
 
@@ -178,16 +178,16 @@ edge through the quiet line. Steps and reversals come from one cell stepped thro
 
 | figure | limit | tt | slow | fast |
 |---|---|---|---|---|
-| four-cell delay at N = 399, 400 MHz | ≤ 2.5 ns | @range_400 |
-| four-cell delay at N = 368, 400 MHz | ≤ 2.5 ns | @search_start |
-| four-cell delay at N = 368, 400 MHz, at −40 °C | ≤ 2.5 ns | | @search_start_cold | |
-| four-cell delay at N = 48 (quiet line) | ≥ 5.0 ns | @range_200 |
-| four-cell delay at N = 48 (quiet line), at 125 °C | ≥ 5.0 ns | | | @slowest_hot |
-| band overlap | ≥ 8 steps | @band_overlap |
-| fine reversals | 0 | @fine_monotonic |
-| fine step at the 400 MHz lock code | ≤ 12.5 ps | @fine_step_400 |
-| fine step at the 200 MHz lock code | ≤ 25 ps | @fine_step_200 |
-| cell rise minus fall at the 400 MHz lock code (magnitude) | ≤ 15 ps | @rise_fall |
+| four-cell delay at N = 399, 400 MHz | ≤ 2.5 ns | 1.59 | 2.24 | 1.15 |
+| four-cell delay at N = 368, 400 MHz | ≤ 2.5 ns | 1.6 | 2.26 | 1.16 |
+| four-cell delay at N = 368, 400 MHz, at −40 °C | ≤ 2.5 ns | | 2.19 | |
+| four-cell delay at N = 48 (quiet line) | ≥ 5.0 ns | 5.96 | 6.94 | 4.88 |
+| four-cell delay at N = 48 (quiet line), at 125 °C | ≥ 5.0 ns | | | 3.65 |
+| band overlap | ≥ 8 steps | 14.5 | 14.6 | 14.4 |
+| fine reversals | 0 | 0 | 0 | 0 |
+| fine step at the 400 MHz lock code | ≤ 12.5 ps | 5.36 | 1.14 | 13.9 |
+| fine step at the 200 MHz lock code | ≤ 25 ps | 39.9 | 28.8 | 43.2 |
+| cell rise minus fall at the 400 MHz lock code (magnitude) | ≤ 15 ps | 10.7 | 43.5 | 17.1 |
 
 The 400 MHz lock codes are 103, 209 and 78 at tt, slow and fast (`model` bench, extracted, the run of the
 tables), against 178, 217 and 155 on the schematic: the drawn y wire shortens the curve (design failures,
@@ -199,11 +199,11 @@ The table gives the strobe figures of the `match`, `duty` and `loop` benches (ex
 
 | figure | limit | tt | slow | fast |
 |---|---|---|---|---|
-| quarter error, rising, 400 MHz, in lock | ±15 ps | @quarter_error |
-| quarter-shift mismatch, mean ± 3σ (30 samples) | ±20 ps | @quarter_mismatch | | |
-| output duty cycle, 400 MHz | 46 to 54 % | @duty_cycle |
-| quarter shift moved by a lane supply 10 mV off the master's | ≤ 7.5 ps | @lane_supply |
-| slave edge after an update window, across a carry | ≤ 15 ps | @carry_glitch |
+| quarter error, rising, 400 MHz, in lock | ±15 ps | -11.5 | -10.6 | no value |
+| quarter-shift mismatch, mean ± 3σ (30 samples) | ±20 ps | -9.4 ± 22.6 | | |
+| output duty cycle, 400 MHz | 46 to 54 % | 49.7 | 47.7 | 49.2 |
+| quarter shift moved by a lane supply 10 mV off the master's | ≤ 7.5 ps | 12.1 | 11.5 | 10.5 |
+| slave edge after an update window, across a carry | ≤ 15 ps | 1.18 | 0.835 | no value |
 
 A lane's supply must stay within about 3 mV of the master's for its move to stay within 3.75 ps, a quarter
 of the quarter error (12.1 ps for 10 mV at tt, `duty`, extracted). Edges that pass the slave while its
@@ -217,10 +217,10 @@ master's E, C1 and L with their wires, reference high 45 % of the period).
 
 | figure | limit | tt | slow | fast |
 |---|---|---|---|---|
-| offset (tap4 − tap0 − T at the turn to late) | ±12 ps | @pd_offset |
-| late window (turn back to early) | ≥ 750 ps | @pd_window |
-| decisions invalid at the retiming edge, ±0.01 to ±0.1 ps | 0 | @pd_retime |
-| wrong decisions in a 40-decision pattern | 0 | @pd_decisions |
+| offset (tap4 − tap0 − T at the turn to late) | ±12 ps | 4.22 | 4.97 | 3.65 |
+| late window (turn back to early) | ≥ 750 ps | 1172 | 1118 | 1172 |
+| decisions invalid at the retiming edge, ±0.01 to ±0.1 ps | 0 | 0 | 0 | 0 |
+| wrong decisions in a 40-decision pattern | 0 | 0 | 0 | 0 |
 
 ### 8.4 Loop and power
 
@@ -229,13 +229,13 @@ The table gives the loop figures of the `model` bench (model on the corner's ext
 
 | figure | limit | tt | slow | fast |
 |---|---|---|---|---|
-| lock from reset, 200 MHz (model) | ≤ 8 µs | @lock_time |
-| relock 400 to 200 MHz (model) | ≤ 8 µs | @relock_down |
-| relock 200 to 400 MHz (model) | ≤ 8 µs | @relock_up |
-| inputs of 21 not locked at one period (model) | 0 | @one_period |
-| settling, transistors against model | ≤ 20 % | @model_agreement |
-| final codes, transistors against model | ≤ 2 units | @settle_offset |
-| analog power, 400 MHz in lock, eight `dqe` | ≤ 1.5 mW | @power | | |
+| lock from reset, 200 MHz (model) | ≤ 8 µs | 1.57 | 1.51 | 40 |
+| relock 400 to 200 MHz (model) | ≤ 8 µs | 1.59 | 1.53 | 40 |
+| relock 200 to 400 MHz (model) | ≤ 8 µs | 0.787 | 0.557 | 40 |
+| inputs of 21 not locked at one period (model) | 0 | 0 | 0 | 2 |
+| settling, transistors against model | ≤ 20 % | 4 | 4.17 | no value |
+| final codes, transistors against model | ≤ 2 units | 1 | 0.5 | no value |
+| analog power, 400 MHz in lock, eight `dqe` | ≤ 1.5 mW | 1.78 | | |
 | random jitter at the slave output, estimate | ≤ 2 ps rms | | not measured yet | |
 
 At fast the 40 µs entries are the model's time-out: the fast line at N = 48 stays under 5 ns and 200 MHz
@@ -261,7 +261,12 @@ receiver, detector and buffer around each block stay schematic.
 
 | block | check or row | limit | tt | slow | fast |
 |---|---|---|---|---|---|
-@DRAWN
+| master | DRC, LVS | 0, match | pass, pass | | |
+| master | `search_start_drawn` (`mline`, extracted) | ≤ 2.5 ns | 1.6 | 2.26 | 1.16 |
+| master | area, wire capacitance | | 66134 µm², 5968 fF | | |
+| slave | DRC, LVS | 0, match | pass, pass | | |
+| slave | `duty_drawn` (`sduty`, extracted) | 46 to 54 % | 48.7 | 47.9 | 49.1 |
+| slave | area, wire capacitance | | 34430 µm², 2355 fF | | |
 
-The code register reaches the switch gates within @code_bit_skew of bit skew (`reg`, extracted; limit
+The code register reaches the switch gates within 21.7, 53.5 and 14.8 ps at tt, slow and fast of bit skew (`reg`, extracted; limit
 30 ps).
