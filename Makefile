@@ -141,15 +141,15 @@ logic-bench:
 smoke:
 	$(MAKE) -C rtl all
 
-# Every configuration runs at once, the drawn blocks' two decks at a time; the slots keep ngspice to one
-# run a core, the loop's first. Each log is printed whole once all have ended.
+# Every configuration runs at once, the drawn blocks' three corners at a time; the slots keep ngspice to
+# one run a core, the loop's first. Each log is printed whole once all have ended.
 signoff: netlists logic layout
 	mkdir -p build
 	names=(); pids=()
 	for c in signoff/*.toml; do
 	  case $$c in *.limits.toml) continue;; esac
 	  name=$$(basename $$c .toml)
-	  case $$name in master|slave) jobs="-j 2";; *) jobs="";; esac
+	  case $$name in master|slave) jobs="-j 3";; *) jobs="";; esac
 	  signoff run $$c $$jobs > build/signoff-$$name.log 2>&1 & pids+=($$!); names+=($$name)
 	done
 	status=0

@@ -80,10 +80,20 @@ def compose(deck, header, netlist):
             ("* wires of the analog top\n" + wires if wires else "") + "".join(lines[end:]))
 
 
+# A drawn block's one deck sets the end of its configuration, so it may take its slot ahead of the
+# short block decks: deck.py --priority line BENCH.sp
+PRIORITIES = {"line": slots.LINE, "block": slots.BLOCK}
+
+
 def main():
-    if len(sys.argv) != 2:
-        raise SystemExit("usage: deck.py BENCH.sp")
-    deck = os.path.abspath(sys.argv[1])
+    args = sys.argv[1:]
+    priority = slots.BLOCK
+    if len(args) == 3 and args[0] == "--priority" and args[1] in PRIORITIES:
+        priority = PRIORITIES[args[1]]
+        args = args[2:]
+    if len(args) != 1:
+        raise SystemExit("usage: deck.py [--priority line|block] BENCH.sp")
+    deck = os.path.abspath(args[0])
     run = os.environ["SIGNOFF_DIR"]
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
@@ -101,7 +111,7 @@ def main():
 
     start = time.time()
     env = dict(os.environ, PDK="ihp-sg13g2")
-    r = slots.run(["ngspice", "-b", path], slots.BLOCK, cwd=run, env=env, capture_output=True, text=True)
+    r = slots.run(["ngspice", "-b", path], priority, cwd=run, env=env, capture_output=True, text=True)
     out = r.stdout + r.stderr
     with open(os.path.join(run, name + ".log"), "w") as f:
         f.write(out + f"\nwall time {time.time() - start:.1f} s\n")

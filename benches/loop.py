@@ -380,17 +380,14 @@ def find_lock(pool):
 def fitted_master(fit, shape):
     """master with E, C1..C4 as timers: an edge leaves a timer a set delay after it enters, with the
     transistor taps' edges; a cell's delay is a quarter of the fitted D(coarse, fine) of the code in a ck4
-    register. The bias stays the transistor one."""
+    register. It has no bias: on the drawn master the only bias was the whole extracted master held
+    quiet, which took as long to simulate as the whole-top transistor run."""
     delay = ""
     for c in range(7, 0, -1):
         a, b = fit.coefficients(c)
         term = f"({a * 1e9:.6f} + {b * 1e9:.5f} / (48 * {c} + v(nf)))"
         delay = term if c == 7 else f"(v(nc) < {c + 0.5} ? {term} : {delay})"
     edge = shape["tap_edge"] / 0.6 * 1e9
-    if netlist_defines("bias"):
-        bias = "xbias vbp ibias vdd vss bias"
-    else:
-        bias = "xquiet vss qtap0 qtap4 ck4 ibias c0 c1 c2 c3 c4 c5 c6 c7 c8 vdd vss master"
     return f"""
 * timer: ramps for each sense, reset while the input is in the other state, set an output latch whose
 * edge lasts te ns; the delay is 0.5 / rt + te / 2
@@ -410,7 +407,8 @@ bo out vss v = v(vdd) * v(y)
 .ends fit_timer
 
 .subckt master_fit in tap0 tap4 ck4 ibias c0 c1 c2 c3 c4 c5 c6 c7 c8 vdd vss
-{bias}
+* no bias: the settling top holds no slave, so ibias leads nowhere
+ribias ibias vss 1g
 aadc [ck4 c0 c1 c2 c3 c4 c5 c6 c7 c8] [dck d0 d1 d2 d3 d4 d5 d6 d7 d8] fitm_adc
 .model fitm_adc adc_bridge(in_low={VDD / 2 - 0.01:.4f} in_high={VDD / 2 + 0.01:.4f} rise_delay=1p fall_delay=1p)
 {chr(10).join(f"aff{k} d{k} dck NULL NULL q{k} nq{k} fitm_dff" for k in range(9))}
@@ -838,6 +836,18 @@ def carry_master_run(n_lock):
 # ----------------------------------------------------------------------------------------------------
 # Model on the same preset
 # ----------------------------------------------------------------------------------------------------
+def local_slope(measured, n):
+    """b of D = a + b / N through the nearest measured codes below and above n, or the two nearest on
+    its one side at the ends. The drawn line is flatter at high N than one fit of every code says."""
+    below = sorted(k for k in measured if k < n)
+    above = sorted(k for k in measured if k > n)
+    pair = (below[-1:] + above[:1]) if below and above else (below[-2:] or above[:2])
+    if len(pair) < 2:
+        return 0.0
+    p, q = pair
+    return (measured[p] - measured[q]) / (1 / p - 1 / q)
+
+
 def model_table(points, search):
     """The common table format from this run's refine points, and its search points in bands the refine
     points do not hold twice. A band with fewer than two measured codes still gets two points of the
@@ -857,9 +867,11 @@ def model_table(points, search):
         for n in (48 * c + 20, 48 * c + 40, 48 * c + 30):
             n = min(n, 399)
             if len(have.get(c, ())) < 2 and n not in have.get(c, ()):
-                # the nearest measured code, moved along D = a + b / N fitted to all of them
+                # the nearest measured code, moved along D = a + b / N through the measured codes about n
                 q = min(measured, key=lambda k: abs(k - n))
-                pts.append({"n": n, "delay_ns": (measured[q] + slope * (1 / n - 1 / q)) * 1e9, "fitted": True})
+                b = local_slope(measured, n)
+                pts.append({"n": n, "delay_ns": (measured[q] + (b if b > 0 else slope) * (1 / n - 1 / q)) * 1e9,
+                            "fitted": True})
                 have.setdefault(c, set()).add(n)
     table = {"corner": CORNER, "netlist": "schematic",
              "freq_note": "loop bench: four-cell delays at 400 MHz, codes stepped in one run; points "

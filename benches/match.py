@@ -2,6 +2,7 @@
 # ----------------------------------------------------------------------------------------------------
 # match.py  Quarter shift of slave against master, one mismatch sample
 # ----------------------------------------------------------------------------------------------------
+import json
 import os
 import sys
 
@@ -12,9 +13,25 @@ import line as L  # noqa: E402
 from line import m  # noqa: E402
 from duty import T, strobe_run, path_delays  # noqa: E402
 
-# The typical corner's 400 MHz lock code as the line bench reports it (lock_code_400). Samples run at the
-# typical corner only; a sample whose line lies more than half a unit from one period moves one code.
-START_CODE = 179
+# The typical corner's 400 MHz lock code on the drawn line as the line bench reports it (lock_code_400,
+# tt, extracted). Samples run at the typical corner only; a sample whose line lies more than half a unit
+# from one period moves by its offset over the typical table's step there, and the nearer code is taken.
+START_CODE = 103
+TABLE = os.path.join(os.getcwd(), "model", "tables", "tt.json")
+
+
+def table_step(n):
+    """Four-cell delay lost per unit at n: the typical table's two points nearest n either side."""
+    with open(TABLE) as f:
+        points = {p["n"]: p["delay_ns"] * 1e-9 for p in json.load(f)["points"]}
+    lo = max((k for k in points if k <= n), default=None)
+    hi = min((k for k in points if k > n), default=None)
+    if lo is None or hi is None:
+        raise m.MeasureError(f"match: the typical table holds no points about N={n}")
+    step = (points[lo] - points[hi]) / (hi - lo)
+    if not step > 0:
+        raise m.MeasureError(f"match: the typical table does not fall with N about N={n}")
+    return step
 
 
 def sample(bench, n):
@@ -31,7 +48,7 @@ def main():
     bench = L.Bench("match")
     bench.log(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, seed {os.environ.get('SIGNOFF_SEED', '')}")
     runs = {START_CODE: sample(bench, START_CODE)}
-    moved = min(max(round(START_CODE * runs[START_CODE][0] / T), 48), 399)
+    moved = min(max(START_CODE + round((runs[START_CODE][0] - T) / table_step(START_CODE)), 48), 399)
     if moved != START_CODE:
         runs[moved] = sample(bench, moved)
     n = m.nearest_code({k: r[0] for k, r in runs.items()}, T)

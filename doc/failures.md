@@ -390,6 +390,13 @@ bench also takes its lock code from its own strobe decks now, in place of four o
 | slow | 48.992 / 48.992 | 623.04 / 622.98 | 41.46 / 41.54 | 232 / 232 | 157 / 98 |
 | fast | 49.497 / 49.497 | 621.60 / 621.34 | 24.89 / 24.65 | 156 / 156 | 143 / 111 |
 
+**2.3.7 The match bench measured its samples about 32 units short of one period.** Its first code stayed
+179, the schematic line's 400 MHz lock code, and a sample moved to N·D/T, a move that holds for D ∝ 1/N.
+The drawn line is flatter (2.9.9): at 179 the four cells took 1.85 ns, the move landed on 133 to 137, and
+every sample of the CI run of 2026-12-23 was judged at about 2.10 ns against 2.50 (`match`, tt, extracted,
+30 samples, codes in each sample's log). The first code is now the drawn line's lock code (103, `line`, tt,
+extracted), and a sample moves by its offset over the typical table's step there (`tests/test_match.py`).
+
 ### 2.4 Logic
 
 **2.4.1 Ordinary tracking in lock read as loss of lock (R15).** The first rule set lol after 8 same-sign
@@ -534,6 +541,17 @@ final codes one unit apart (`loop`, schematic, `signoff sim`, 2026-12-23).
 buffer the deck's operating point fell back to source stepping and left the logic's reset asserted. The
 fitted timers now get a node set at rest, and the run locks at the three corners.
 
+**2.6.16 The loop bench's own table rose with N in band 5 at fast on the drawn line.** A band with one
+measured code gets stand-in points, the nearest measured code moved along the slope of one fit of every
+code. The drawn line is flatter at high N than that fit (2.9.9), so the stand-in at 260 came out 1.2 ps
+faster than the measured 280 (search points of the loop bench, fast, extracted, run of 2026-12-23), the
+model refused the table, and every loop row had no value at fast. The stand-ins now move along the slope
+through the measured codes either side of them (`tests/test_loop_table.py`, with the fast points typed in).
+With the model running, the fast transistor run stops at lock (683 ns at the latest against 983) and every
+loop row has a value at fast: locked, right sign and count, quarter error −11.8 ps, model agreement 17.4 %,
+offset 0 units, carry glitch 1.9 ps met; the falling quarter error, −18.1 ps against ±15, is missed (open)
+(`loop`, fast, extracted, `signoff sim` of 2026-12-23, 1909 s).
+
 ### 2.7 Continuous integration
 
 **2.7.1 The line bench ran out of its 15 minutes in the first whole CI run.** It had finished 12 of its 14
@@ -594,6 +612,13 @@ clean clones, with the drawn master and slave beside the `strobe` configuration,
 model bench (unit tests, 2026-12-23; the cocotb error of a missing package had hidden it in the first run).
 `model/` is now a regular package, which the path's order decides, and the loop model's cocotb runner,
 which hands its path to the simulator's Python, puts the project root first.
+
+**2.7.10 The settling run simulated the whole drawn master to bias nothing.** On the schematic the fitted
+line kept the transistor bias block; the flat extraction has no bias subcircuit, so the deck took the whole
+extracted master, held quiet, in its place. No block of the settling run reads `ibias`. The run took 1231,
+783 and 2184 s at tt, slow and fast, as long as the whole-top transistor run, and at fast it set the end of
+the spec check (clean-clone CI of 2026-12-23, 3919 s in all). Without it the fast settling run took 567 s
+(`loop`, fast, extracted); `ibias` ends on a 1 GΩ resistor.
 
 ### 2.8 Code register
 

@@ -12,3 +12,5 @@
 - `carry_update.json`: strobe edges through a slave whose code steps across a carry every four ck4 cycles,
   with a late edge after the guard, one in flight and one early in the settling cycle, written by
   `carry_update.py`; the known answer of the carry figures.
+- `match_table.json`: a four-point table, 20 ps a unit below N = 103 and 10 ps above, rising past 105, for
+  the match bench's code move.
