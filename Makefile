@@ -141,15 +141,16 @@ logic-bench:
 smoke:
 	$(MAKE) -C rtl all
 
-# Every configuration runs at once, the drawn blocks' three corners at a time; the slots keep ngspice to
-# one run a core, the loop's first. Each log is printed whole once all have ended.
+# Every configuration runs at once, the drawn blocks' three corners at a time. strobe's faults share its
+# cores three ways, so it is given 12, and each fault runs its three corners at once; the slots keep
+# ngspice to one run a core, the loop's first. Each log is printed whole once all have ended.
 signoff: netlists logic layout
 	mkdir -p build
 	names=(); pids=()
 	for c in signoff/*.toml; do
 	  case $$c in *.limits.toml) continue;; esac
 	  name=$$(basename $$c .toml)
-	  case $$name in master|slave) jobs="-j 3";; *) jobs="";; esac
+	  case $$name in master|slave) jobs="-j 3";; *) jobs="-j 12";; esac
 	  signoff run $$c $$jobs > build/signoff-$$name.log 2>&1 & pids+=($$!); names+=($$name)
 	done
 	status=0
@@ -166,14 +167,15 @@ pending:
 	echo "---- signoff/pending: every row, cell and fault not yet met or built ----"
 	cat signoff/pending
 
-# The short checks run beside signoff run, whose benches start first; both must pass.
+# The short checks run beside signoff run, whose benches start first, and yield the cores to it (nice);
+# both must pass.
 .PHONY: checks
 checks: unit smoke behav blocks-plain
 
 test: deps netlists logic layout
 	mkdir -p build
 	start=$$(date +%s)
-	$(MAKE) --no-print-directory checks > build/checks.log 2>&1 & checks=$$!
+	nice -n 10 $(MAKE) --no-print-directory checks > build/checks.log 2>&1 & checks=$$!
 	status=0
 	$(MAKE) --no-print-directory signoff || status=1
 	if wait $$checks; then echo "checks passed"; else echo "checks FAILED"; status=1; fi

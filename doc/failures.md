@@ -549,8 +549,8 @@ model refused the table, and every loop row had no value at fast. The stand-ins 
 through the measured codes either side of them (`tests/test_loop_table.py`, with the fast points typed in).
 With the model running, the fast transistor run stops at lock (683 ns at the latest against 983) and every
 loop row has a value at fast: locked, right sign and count, quarter error −11.8 ps, model agreement 17.4 %,
-offset 0 units, carry glitch 1.9 ps met; the falling quarter error, −18.1 ps against ±15, is missed (open)
-(`loop`, fast, extracted, `signoff sim` of 2026-12-23, 1909 s).
+offset 0 units, carry glitch 1.9 ps met (`loop`, fast, extracted, `signoff sim` of 2026-12-23, 1909 s).
+The falling quarter error, a stretch row that gates nothing, is −18.1 ps there against ±15 (open).
 
 ### 2.7 Continuous integration
 
