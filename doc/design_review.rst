@@ -206,13 +206,13 @@ is recorded in the repository.
      - high
      - The transistor run stops 18 input cycles after ``lock`` rises; quarter errors, dither and power are taken over the last 16 cycles with ``lock`` high and ``fail`` low; a run that does not lock fails the bench.
      - ``loop`` ``ref_lock_cycle`` and the in-lock window; ``tests/test_loopfig.py``.
-     - Locked 36, 39 and 36 logic cycles after the preset at tt, slow, fast; quarter error −6.3, −3.5, −8.1 ps over the 16 cycles in lock (``loop``, schematic, CI run of 2026-12-23). Met.
+     - Locked 37, 36 and 40 ck4 cycles after the preset at tt, slow, fast; quarter error −11.5, −10.6, −11.8 ps over the 16 cycles in lock (``loop``, extracted, clean-clone CI run of 2026-12-23). Met.
    * - R32
      - ``settle_error_pct`` turned a one-code offset of the lock point into settling time on a 14-cycle base.
      - medium
      - Both runs and the model start from the 12-unit preset; each trajectory is measured against its own final code; the offset of the final codes is a project row (≤ 2 units); ``vbp`` is recorded.
      - ``loop`` ``settle_error_pct``, ``settle_offset_units``, ``vbp_drift_mv``.
-     - 4.2, 4.3 and 0.0 % at tt, slow, fast, final codes 1, 0.5 and 0 units apart, ``vbp`` drift 0.58, 0.85, 0.55 mV (``loop``, schematic, CI run of 2026-12-23). Met.
+     - 4.0, 4.17 and 17.4 % at tt, slow, fast, final codes 1, 0.5 and 0 units apart, ``vbp`` drift 0.83, 1.68, 0.47 mV (``loop``, extracted, clean-clone CI run of 2026-12-23; at fast the loop bench's table now keeps every band falling, design failures 2.6.16). Met.
    * - R33
      - One search rung without an output edge voided every loop row.
      - medium
@@ -272,7 +272,7 @@ is recorded in the repository.
      - high
      - Four unit sources an instance in the schematic (vectored instances); drawn as devices of at most four fingers, each unit extracted as its own device.
      - ``match``.
-     - ``quarter_mismatch`` −6.5 ± 26.1 ps over 30 samples (``match``, tt, extracted, whole ``signoff run`` of ``strobe.toml`` on this design before the register's last change, 2026-12-23); −5.6 ± 30.0 ps on the schematic. Open.
+     - ``quarter_mismatch`` −10.2 ± 29.3 ps at 3σ over 30 samples at the lock code, codes 100 to 108 (``match``, tt, extracted, clean-clone CI run of 2026-12-23); the earlier −6.5 ± 26.1 ps was taken about 32 units short of one period (design failures 2.3.7); −5.6 ± 30.0 ps on the schematic. Open.
    * - R43
      - Sensing stages called copies are unlike; rise against fall moves with skew.
      - medium
@@ -302,7 +302,7 @@ is recorded in the repository.
      - high
      - The slaves take the master's code only in a window the controller grants (``upd_req``, ``upd_ack``, ``scode``); the request falls two ``ck4`` edges after the load (datasheet, section 6.2).
      - ``loop`` carry run, row ``carry_glitch``.
-     - ``carry_glitch_ps`` 1.2 and 0.8 ps at tt and slow (``loop`` carry run, extracted, whole ``signoff run`` of ``strobe.toml`` on this design before the register's last change, 2026-12-23), 3.3 ps at fast on the schematic; no value at fast on the drawn lines, where the loop bench's model run stops. In flight: 66 ps at tt.
+     - ``carry_glitch_ps`` 1.18, 0.835 and 1.87 ps at tt, slow and fast (``loop`` carry run, extracted, clean-clone CI run of 2026-12-23). Met.
    * - Second reading, case 1
      - Ordinary tracking after a 10 mV supply move set lol (held; entered as R15).
      - high

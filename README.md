@@ -42,11 +42,11 @@ The first table gives the binding rows on the transistor netlists.
 | fine_monotonic | fine reversals over 7 x 64 codes (`line`) | 0 | 0 | 0 | 0 |
 | fine_step_400 | largest step near the 400 MHz lock code (`line`) | ≤ 12.5 ps | 5.36 | 1.14 | 13.9 |
 | fine_step_200 | largest step near the 200 MHz lock code (`line`) | ≤ 25 ps | 39.9 | 28.8 | 43.2 |
-| quarter_mismatch | S − (C1..C4)/4, mean ± 3σ, 30 samples at tt (`match`) | ±20 ps | -9.4 ± 22.6 | | |
+| quarter_mismatch | S − (C1..C4)/4 at the lock code, mean ± 3σ, 30 samples at tt (`match`) | ±20 ps | -10.2 ± 29.3 | | |
 | duty_cycle | `dqs_out` duty into 0.5 pF, 400 MHz (`duty`) | 46 to 54 % | 49.7 | 47.7 | 49.2 |
-| lock_typ, lock_all | settling run locked, 400 MHz (`loop`) | 1 | 1 | 1 | no value |
-| quarter_error | `sin` to `sout`, rising, mean of 16 cycles in lock, less T/4 (`loop`) | ±15 ps | -11.5 | -10.6 | no value |
-| model_agreement | settling on transistors against the model, same preset (`loop`) | ≤ 20 % | 4 | 4.17 | no value |
+| lock_typ, lock_all | settling run locked, 400 MHz (`loop`) | 1 | 1 | 1 | 1 |
+| quarter_error | `sin` to `sout`, rising, mean of 16 cycles in lock, less T/4 (`loop`) | ±15 ps | -11.5 | -10.6 | -11.8 |
+| model_agreement | settling on transistors against the model, same preset (`loop`) | ≤ 20 % | 4 | 4.17 | 17.4 |
 | power | whole IP at 400 MHz in lock with eight `dqe` (`loop`) | ≤ 1.5 mW | 1.78 | | |
 
 The model rows use the tables that the `model` bench fits at each corner from about 60 codes of the
@@ -61,14 +61,14 @@ measured on the master's taps (the same CI run).
 | lol_down, lol_up | loss of lock flagged after each switch | 1 | 1, 1 | 1, 1 | 1, 0 |
 | one_period | inputs of 21 from 200 to 400 MHz not locked at one period | 0 | 0 | 0 | 2 |
 
-The project's own rows follow (same CI run, extracted): `settle_offset` 1, 0.5, no value units against 2; `carry_glitch` 1.18, 0.835, no value ps against 15; `lane_supply` 12.1, 11.5, 10.5 ps against 7.5; `rise_fall` 10.7, 43.5, 17.1 ps against 15; `search_start_cold` 2.19 ns at slow and −40 °C against 2.5 ns; `slowest_hot` 3.65 ns at fast and 125 °C against 5.0 ns; `code_bit_skew` 21.7, 53.5 and 14.8 ps at tt, slow and fast against 30; `line_codes_lost` and `standin_points` 0 at every corner (tt, slow, fast).
+The project's own rows follow (same CI run, extracted): `settle_offset` 1, 0.5, 0 units against 2; `carry_glitch` 1.18, 0.835, 1.87 ps against 15; `lane_supply` 12.1, 11.5, 10.5 ps against 7.5; `rise_fall` 10.7, 43.5, 17.1 ps against 15; `search_start_cold` 2.19 ns at slow and −40 °C against 2.5 ns; `slowest_hot` 3.65 ns at fast and 125 °C against 5.0 ns; `code_bit_skew` 21.7, 53.5 and 14.8 ps at tt, slow and fast against 30; `line_codes_lost` and `standin_points` 0 at every corner (tt, slow, fast).
 
 The fast corner is the drawn design's open problem. On the extracted lines the tuning curve is short (one
 cell's D = a/N + b gives a = 46 ns·unit against about 151 on the schematic): the y node of each stage holds
 35 to 40 fF of drawn wire against the schematic's 2 fF estimate, and its charge, shared with the starved node
 when MP1 opens, does part of the swing. The fast line at N = 48 then stays under 5 ns, so 200 MHz does not
-lock at fast, the fitted fast table has a band whose delay rises with N, and the loop bench's model run
-stops there (design failures, section 2.9.9). A trial outside this design (narrower y trunks, node
+lock at fast (design failures, section 2.9.9). The loop bench's own model now runs at fast too, and every
+loop row has a value there (section 2.6.16). A trial outside this design (narrower y trunks, node
 capacitor 2.8/2.3 µm) raised the fast lock codes from 82 to 112 at 400 MHz and from 50 to 68 at 200 MHz but
 would likely cost `range_400` at slow; it is recorded there and not taken. The logic bench (`logic`) runs
 37 cases on the extracted tables with four failing, three of them the fast 200 MHz cases and one
@@ -84,7 +84,7 @@ the tuned cell, E, the code flop and register and the lane bias drawn in `layout
 kit's device generators. `make layout` draws both under `build/layout/`, extracts them (`signoff extract`)
 and writes the merged extractions that `signoff/strobe.toml` simulates. Their own configurations check DRC,
 LVS and one row each on the extracted block, with the receiver, detector and buffer around it on the
-schematic. The table gives the figures of the same CI run.
+schematic, each on `signoff`'s own flat extraction (the merged one of `strobe.toml` is written from it). The table gives the figures of the same CI run.
 
 | block | check or row | limit | tt | slow | fast |
 |---|---|---|---|---|---|

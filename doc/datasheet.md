@@ -199,11 +199,12 @@ The table gives the strobe figures of the `match`, `duty` and `loop` benches (ex
 
 | figure | limit | tt | slow | fast |
 |---|---|---|---|---|
-| quarter error, rising, 400 MHz, in lock | ±15 ps | -11.5 | -10.6 | no value |
-| quarter-shift mismatch, mean ± 3σ (30 samples) | ±20 ps | -9.4 ± 22.6 | | |
+| quarter error, rising, 400 MHz, in lock | ±15 ps | -11.5 | -10.6 | -11.8 |
+| quarter error, falling, 400 MHz, in lock (stretch row, gates nothing) | ±15 ps | -2.96 | -53.9 | -18.1 |
+| quarter-shift mismatch at the lock code, mean ± 3σ (30 samples) | ±20 ps | -10.2 ± 29.3 | | |
 | output duty cycle, 400 MHz | 46 to 54 % | 49.7 | 47.7 | 49.2 |
 | quarter shift moved by a lane supply 10 mV off the master's | ≤ 7.5 ps | 12.1 | 11.5 | 10.5 |
-| slave edge after an update window, across a carry | ≤ 15 ps | 1.18 | 0.835 | no value |
+| slave edge after an update window, across a carry | ≤ 15 ps | 1.18 | 0.835 | 1.87 |
 
 A lane's supply must stay within about 3 mV of the master's for its move to stay within 3.75 ps, a quarter
 of the quarter error (12.1 ps for 10 mV at tt, `duty`, extracted). Edges that pass the slave while its
@@ -233,8 +234,8 @@ The table gives the loop figures of the `model` bench (model on the corner's ext
 | relock 400 to 200 MHz (model) | ≤ 8 µs | 1.59 | 1.53 | 40 |
 | relock 200 to 400 MHz (model) | ≤ 8 µs | 0.787 | 0.557 | 40 |
 | inputs of 21 not locked at one period (model) | 0 | 0 | 0 | 2 |
-| settling, transistors against model | ≤ 20 % | 4 | 4.17 | no value |
-| final codes, transistors against model | ≤ 2 units | 1 | 0.5 | no value |
+| settling, transistors against model | ≤ 20 % | 4 | 4.17 | 17.4 |
+| final codes, transistors against model | ≤ 2 units | 1 | 0.5 | 0 |
 | analog power, 400 MHz in lock, eight `dqe` | ≤ 1.5 mW | 1.78 | | |
 | random jitter at the slave output, estimate | ≤ 2 ps rms | | not measured yet | |
 
