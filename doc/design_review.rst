@@ -254,7 +254,7 @@ is recorded in the repository.
      - high
      - Settling run without the strobe path; strobe decks of 6 cycles; ``duty`` lock code from its strobe decks; line decks only at the corners that read them; chirps beside the table; one ngspice run a core across the machine (``model/slots.py``); short checks beside ``signoff run``.
      - Clean-clone ``.ci/run`` time in the README.
-     - 2806 s (47 minutes) on 8 cores, a clean clone with an empty HOME, SIGNOFF OPEN for ``strobe`` and PASS for the drawn master and slave (2026-12-23; 3122 s for the commit before). Met against 55 minutes; the 30-minute aim is not reached.
+     - 3273 s (54.6 minutes) on 8 cores, a clean clone with an empty HOME, SIGNOFF OPEN for ``strobe`` and PASS for the drawn master and slave (2026-12-23, on the drawn lines; 3919 and 3379 s in ``make test`` for the two commits before, design failures 2.7.11). Met against 55 minutes by 27 s; the 30-minute aim is not reached.
    * - R40
      - E's 38 ps edge against a cell's 67 ps sets C1 and S apart from C2 to C4 (−4.6 ps mismatch mean).
      - medium

@@ -29,7 +29,7 @@ SystemVerilog under cocotb. The corners are tt (1.2 V, 25 °C), slow (ss, 1.14 V
 capacitors wcs) and fast (ff, 1.26 V, −40 °C, bcs).
 
 Every row of `signoff/strobe.toml` is judged on the extracted master and slave. The tables give the
-figures of the whole CI run of 2026-12-23 on a clean clone of this design (SIGNOFF OPEN for strobe with every failure on the pending list, SIGNOFF PASS for the drawn master and slave; make test exited 1 on the behavioural check, fixed after the run, whose figures it does not touch).
+figures of the whole CI run of 2026-12-23 on a clean clone of this design (SIGNOFF OPEN for strobe with every failure on the pending list, SIGNOFF PASS for the drawn master and slave; `.ci/run` exited 0 in 3273 s).
 
 The first table gives the binding rows on the transistor netlists.
 
@@ -158,17 +158,14 @@ configuration, limits copy, `pending` · `doc/` datasheet, `failures.md`, `desig
 ## 5. CI time
 
 The last whole `.ci/run` on a clean clone (2026-12-23, 8 cores, an empty HOME, the machine otherwise
-quiet) spent 3407 s (57 minutes) in `make test`, over the 55-minute bound and the 30-minute aim, and failed:
-the behavioural check still used the slave's old bias port (mended after it; `make checks` on a clean clone
-of the mended commit passed, and the whole CI was not run again). Its three configurations ran side by side
-and gave SIGNOFF PASS for the drawn master and slave and SIGNOFF OPEN for `strobe`. Every ngspice run takes
+quiet) took 3273 s (54.6 minutes), 3239 s of it in `make test`: inside the 55-minute bound by 27 s, with no
+margin, and far from the 30-minute aim. It exited 0 with SIGNOFF OPEN for `strobe` (every failure on the
+pending list) and SIGNOFF PASS for the drawn master and slave. The `strobe` spec check took 2648 s and its
+faults 591 s after it; the drawn master's configuration ended within 25 minutes. Every ngspice run takes
 one of the machine's slots, one a core (`model/slots.py`), and each bench writes its wall time to its log.
-The earlier run on the schematic master and slave took 2806 s. The strobe rows now simulate the drawn blocks'
-extraction, the code register has its own bench in the sign-off, and the planted c6 fault rebuilds the
-layout, which takes the run over the bound; cutting it back is open.
 
-The critical path is the `strobe` spec check followed by its faults, which `signoff run` judges after
-every other check. The spec check's last runs are the detector decks, which queue behind the loop, model,
-line and mismatch runs in the slots. Of the faults, the planted c6 fault reruns the `model` bench at the
-three corners on a share of the cores. The clean-clone run before these changes took about 148 minutes
-(design failures, section 2.7.8).
+The spec check is CPU-bound in the slots: the `loop` bench takes about 8,500 ngspice seconds of its
+roughly 21,000, the 30 `match` samples about 2,200, the `model` and `line` benches about 2,900 and
+2,200 at three corners, and the drawn master's `mline` decks, on `signoff`'s own flat extraction, about
+4,000 with its fault. The planted c6 fault then reruns the `model` bench at three corners. The two clean
+clones before took 3919 s and 3379 s in `make test` (design failures, section 2.7.11).

@@ -620,6 +620,19 @@ extracted master, held quiet, in its place. No block of the settling run reads `
 the spec check (clean-clone CI of 2026-12-23, 3919 s in all). Without it the fast settling run took 567 s
 (`loop`, fast, extracted); `ibias` ends on a 1 GΩ resistor.
 
+**2.7.11 The clean clone took 3919 s, then 3379 s in `make test` (R39).** In the first run of 2026-12-23 the
+settling run of 2.7.10 set the spec check's end (3179 s), and the faults came after it (714 s). With that
+mended, the spec check took 2648 s, CPU-bound in the slots, and the faults 730 s: `signoff run` shares a
+configuration's cores out among its faults, so each fault ran two of its three corners at a time and the
+planted c6 fault's three `model` benches took 12 minutes. `strobe` is now given 12 cores, so each fault
+runs its corners at once (the slots still hold ngspice to one run a core); the drawn blocks' decks run
+three at a time with the line benches' priority, and the short checks yield the cores (nice). A trial that
+signed the slave off on its merged extraction voided the run: `make layout` makes that file from
+`signoff extract` of the slave's own configuration, which then no longer extracts, so the file was never
+written and every strobe bench on the slave gave no value (clean clone of 2026-12-23, stopped); it was
+taken back. The next clean clone took 3273 s in all: spec check 2648 s, faults 591 s (CI run of
+2026-12-23), 27 s inside the bound.
+
 ### 2.8 Code register
 
 **2.8.1 The first static flop missed the bit skew at ff and 125 °C.** The kit's flops held 288 of the
