@@ -19,18 +19,24 @@ def line(a, b, codes):
     return {n: a + b / n for n in codes}
 
 
+def table(measured, search):
+    """The loop bench's table points, and (n, delay) of each band."""
+    with tempfile.TemporaryDirectory() as run:
+        loop.RUN, loop.CORNER, loop.OFFSET[0] = run, "test", -4.5e-12
+        with open(loop.model_table(measured, search)) as f:
+            pts = json.load(f)["points"]
+    by_band = {}
+    for p in pts:
+        by_band.setdefault(loop.split_code(p["n"])[0], []).append((p["n"], p["delay_ns"]))
+    return pts, by_band
+
+
 class Table(unittest.TestCase):
     def test_fitted_points_fall_in_each_band(self):
         # slow-corner shape: a large fixed part, so D * N held from a code 15 units off rose within band 5
         measured = line(1.14e-9, 298e-9, [213, 220, 227, 234])
         search = line(1.14e-9, 298e-9, [368, 320, 280, 245, 215, 190, 168, 150])
-        with tempfile.TemporaryDirectory() as run:
-            loop.RUN, loop.CORNER, loop.OFFSET[0] = run, "test", -4.5e-12
-            with open(loop.model_table(measured, search)) as f:
-                pts = json.load(f)["points"]
-        by_band = {}
-        for p in pts:
-            by_band.setdefault(loop.split_code(p["n"])[0], []).append((p["n"], p["delay_ns"]))
+        pts, by_band = table(measured, search)
         for c, rows in by_band.items():
             rows.sort()
             for (n0, d0), (n1, d1) in zip(rows, rows[1:]):
@@ -48,13 +54,7 @@ class Table(unittest.TestCase):
                   190: 1.3574e-9, 168: 1.4245e-9, 150: 1.4910e-9, 132: 1.5909e-9, 117: 1.7051e-9,
                   104: 1.8768e-9, 93: 2.0598e-9, 83: 2.3140e-9, 74: 2.6562e-9, 66: 3.0836e-9, 59: 3.6841e-9}
         measured = {70: 2.8560e-9, 77: 2.5252e-9, 84: 2.2838e-9, 91: 2.1028e-9}
-        with tempfile.TemporaryDirectory() as run:
-            loop.RUN, loop.CORNER, loop.OFFSET[0] = run, "test", -4.5e-12
-            with open(loop.model_table(measured, search)) as f:
-                pts = json.load(f)["points"]
-        by_band = {}
-        for p in pts:
-            by_band.setdefault(loop.split_code(p["n"])[0], []).append((p["n"], p["delay_ns"]))
+        pts, by_band = table(measured, search)
         for c in range(1, 8):
             rows = sorted(by_band[c])
             self.assertGreaterEqual(len(rows), 2, f"band {c}")
