@@ -380,8 +380,7 @@ def find_lock(pool):
 def fitted_master(fit, shape):
     """master with E, C1..C4 as timers: an edge leaves a timer a set delay after it enters, with the
     transistor taps' edges; a cell's delay is a quarter of the fitted D(coarse, fine) of the code in a ck4
-    register. It has no bias: on the drawn master the only bias was the whole extracted master held
-    quiet, which took as long to simulate as the whole-top transistor run."""
+    register. It has no bias: the settling top holds no slave (design failures 2.7.10)."""
     delay = ""
     for c in range(7, 0, -1):
         a, b = fit.coefficients(c)

@@ -721,6 +721,13 @@ and tried 182, 136, 96 and 104 against a lock at 103 on the extracted lines. It 
 tables are fitted on the extracted lines. The line bench's lock search also gave up with every code around
 its lock measured (slow, extracted): it now checks the codes of its last round before it fails.
 
+**2.9.13 The line bench cannot measure the planted c6 fault's line (open).** The c6 fault stays unjudged
+while `one_period` fails at fast without it, so `band_overlap` (14.4 steps at every corner, limit 8) was
+tried as its row. On the faulted copy the 400 MHz lock guess from codes 150, 173 and 199 fell to 48, where
+the clocked master passes no pulse, and the bench stopped ("lock400_48: paired_delays: no edges"; `line`,
+tt, faulted copy, 2026-12-23), which is no catch. The fault stays on `one_period` and pending; a lock search
+that counts a code without edges as slower than one period would let the line bench judge it.
+
 ### 2.10 Lane bias
 
 **2.10.1 A plain NMOS mirror for the lane's current.** The kit's long NMOS loses about 1 % of its current
