@@ -721,6 +721,24 @@ and tried 182, 136, 96 and 104 against a lock at 103 on the extracted lines. It 
 tables are fitted on the extracted lines. The line bench's lock search also gave up with every code around
 its lock measured (slow, extracted): it now checks the codes of its last round before it fails.
 
+**2.9.11 The register's setup at slow and g8's late fall.** With a 0.15 µm hold-delay NMOS the flop's da
+node fell far more slowly than it rose, and rising data set 0.3 ns before its edge left c8 near metastable
+(722 ps of skew, `reg`, slow, extracted). The NMOS is 0.3 µm, which leaves the flop's setup about 145 ps at
+slow, and g8's last NMOS is half as wide again, since g8 alone falls while its switches turn on: 21.7, 53.5 and
+14.8 ps at tt, slow and fast (`reg`, extracted). At slow a rising q still leaves the flop 35 to 47 ps after a
+falling one, through the slave latch's NMOS on ck.
+
+**2.9.12 Attempt on the short curve, not taken.** Narrower y trunks 1.2 µm apart on metal 3, with g8 moved
+1.6 µm from yB, took C1's yA from 35.0 to 33.4 fF and yB from 39.8 to 35.3 fF; the rest of y's charge is
+built in (about 8 fF to vdd and 5.6 fF to s8 from the switch's interleaved fingers). At fast `range_200` rose
+from 4.88 to 5.38 ns and `fine_step_400` fell to 12.0 ps, `slowest_hot` rose only to 4.06 ns, and
+`fine_step_200` grew to 46.8 ps; at slow `fine_step_200` came to 23.8 ps and `rise_fall` to 45.8 ps (`line`,
+extracted, trial branch). The node capacitor at 2.8/2.3 µm then raised the fast lock codes from 82 to 112
+at 400 MHz and 50 to 68 at 200 MHz and the slowest path from 5.38 to 8.05 ns, and the fastest code by 14.6 %,
+which would put `range_400` at slow near 2.57 ns (extrapolated, not run). Neither was judged at tt or taken;
+a capacitor near 2.0 µm, longer in stage A than in B (rise slower than fall by about 45 ps in every cell at
+slow), is the next trial.
+
 **2.9.13 The line bench cannot measure the planted c6 fault's line (open).** The c6 fault stays unjudged
 while `one_period` fails at fast without it, so `band_overlap` (14.4 steps at every corner, limit 8) was
 tried as its row. On the faulted copy the 400 MHz lock guess from codes 150, 173 and 199 fell to 48, where
@@ -760,21 +778,3 @@ delay (`loop` carry run, schematic).
 **2.11.2 The first carry figure gave in-flight edges to the wrong cycle.** An edge launched just before a
 step counted in the previous step's last cycle, which showed 81 ps three cycles after the load. An edge in
 flight now counts in cycle 0 of the step it straddles.
-
-**2.9.11 The register's setup at slow and g8's late fall.** With a 0.15 µm hold-delay NMOS the flop's da
-node fell far more slowly than it rose, and rising data set 0.3 ns before its edge left c8 near metastable
-(722 ps of skew, `reg`, slow, extracted). The NMOS is 0.3 µm, which leaves the flop's setup about 145 ps at
-slow, and g8's last NMOS is half as wide again, since g8 alone falls while its switches turn on: 21.7, 53.5 and
-14.8 ps at tt, slow and fast (`reg`, extracted). At slow a rising q still leaves the flop 35 to 47 ps after a
-falling one, through the slave latch's NMOS on ck.
-
-**2.9.12 Attempt on the short curve, not taken.** Narrower y trunks 1.2 µm apart on metal 3, with g8 moved
-1.6 µm from yB, took C1's yA from 35.0 to 33.4 fF and yB from 39.8 to 35.3 fF; the rest of y's charge is
-built in (about 8 fF to vdd and 5.6 fF to s8 from the switch's interleaved fingers). At fast `range_200` rose
-from 4.88 to 5.38 ns and `fine_step_400` fell to 12.0 ps, `slowest_hot` rose only to 4.06 ns, and
-`fine_step_200` grew to 46.8 ps; at slow `fine_step_200` came to 23.8 ps and `rise_fall` to 45.8 ps (`line`,
-extracted, trial branch). The node capacitor at 2.8/2.3 µm then raised the fast lock codes from 82 to 112
-at 400 MHz and 50 to 68 at 200 MHz and the slowest path from 5.38 to 8.05 ns, and the fastest code by 14.6 %,
-which would put `range_400` at slow near 2.57 ns (extrapolated, not run). Neither was judged at tt or taken;
-a capacitor near 2.0 µm, longer in stage A than in B (rise slower than fall by about 45 ps in every cell at
-slow), is the next trial.
