@@ -24,7 +24,8 @@ BLOCK_NETLISTS := $(patsubst %,build/netlist/%.sp,$(BLOCKS))
 .PHONY: all deps netlists logic loop test unit smoke signoff pending clean behav logic-bench tables
 include benches/behav/Makefile.inc
 include layout/Makefile.inc
-all: netlists logic
+# everything the benches simulate: leaf and block netlists, the logic, the drawn and extracted lines
+all: netlists logic layout
 
 # ---- packages the project imports ----
 COCOTB_VERSION := 2.1.0
@@ -54,13 +55,13 @@ logic:
 	$(MAKE) -C rtl cosim
 
 # The main job: the closed loop on transistors at the typical corner.
-loop: deps netlists logic
+loop: deps all
 	signoff sim signoff/strobe.toml loop --corner tt
 
 # The loop bench's carry runs alone, at the corner table's lock code. signoff sim reports the loop's
 # other rows unmeasured and exits 1, so the carry figures themselves are checked.
 .PHONY: carry
-carry: netlists
+carry: all
 	run=build/benches/carry-$(CORNER)
 	rm -rf $$run && mkdir -p build/benches
 	LOOP_ONLY=carry signoff sim signoff/strobe.toml loop --corner $(CORNER) --out $$run > $$run.log 2>&1 || true
@@ -71,7 +72,7 @@ carry: netlists
 	grep '^carry_' $$figures
 
 # model tables at tt, slow and fast from the model bench, committed under model/tables/
-tables: netlists
+tables: all
 	for c in tt slow fast; do
 	  signoff sim signoff/strobe.toml model --corner $$c --out build/tables/$$c -j 2
 	  cp build/tables/$$c/spec/model/$$c/table.json model/tables/$$c.json
@@ -79,12 +80,12 @@ tables: netlists
 
 # ---- line, duty and match benches at one corner (CORNER = tt, slow or fast) ----
 .PHONY: line duty match
-line duty match: netlists
+line duty match: all
 	signoff sim signoff/strobe.toml $@ --corner $(CORNER) --out build/benches/$@-$(CORNER)
 
 # the 200 MHz span ratio D(48) * 48 over D(368) * 368; no row reads it, so it stays out of CI
 .PHONY: dn-ratio
-dn-ratio: netlists
+dn-ratio: all
 	signoff sim benches/dn_ratio.toml dn_ratio --corner $(CORNER) --out build/benches/dn-ratio-$(CORNER)
 
 # ---- block benches (CORNER = tt, slow or fast) ----
@@ -105,10 +106,10 @@ blocks: pd-check pd-chain blocks-plain
 
 blocks-plain: rx-check obuf-check div4-check
 
-pd-check: netlists
+pd-check: all
 	signoff sim signoff/strobe.toml pd --corner $(CORNER) --out build/blocks/$@-$(CORNER)
 
-pd-chain: netlists
+pd-chain: all
 	signoff sim signoff/strobe.toml pd_chain --corner $(CORNER) --out build/blocks/$@-$(CORNER)
 
 rx-check obuf-check div4-check reg-check: netlists
@@ -144,7 +145,7 @@ smoke:
 # Every configuration runs at once, the drawn blocks' three corners at a time. strobe's faults share its
 # cores three ways, so it is given 12, and each fault runs its three corners at once; the slots keep
 # ngspice to one run a core, the loop's first. Each log is printed whole once all have ended.
-signoff: netlists logic layout
+signoff: all
 	mkdir -p build
 	names=(); pids=()
 	for c in signoff/*.toml; do
@@ -172,7 +173,7 @@ pending:
 .PHONY: checks
 checks: unit smoke behav blocks-plain
 
-test: deps netlists logic layout
+test: deps all
 	mkdir -p build
 	start=$$(date +%s)
 	nice -n 10 $(MAKE) --no-print-directory checks > build/checks.log 2>&1 & checks=$$!
