@@ -59,11 +59,11 @@ T_WRITE_GAP = 32e-9          # a write is taken by the third ck4 edge after its 
 REG_CONTROL, REG_PRESET_FINE, REG_PRESET_COARSE = 0, 4, 5
 CTRL_ENABLE, CTRL_PRESET_GO = 1, 4
 DIN = ["d_ck4", "d_rst_n", "d_w0", "d_w1", "d_w2", "d_w3", "d_wreq", "d_a0", "d_a1", "d_a2"] + \
-      [f"d_d{k}" for k in range(8)] + ["d_upd_ack"]
+      [f"d_d{k}" for k in range(8)] + ["d_upd_ack", "d_por_n"]
 DOUT = [f"d_c{k}" for k in range(9)] + ["d_lock", "d_lol", "d_fail", "d_wack", "d_s0", "d_s1", "d_s2"] + \
-       [f"d_sc{k}" for k in range(9)] + ["d_upd_req"]
+       [f"d_sc{k}" for k in range(9)] + ["d_upd_req", "d_lane_ready"]
 AOUT = [f"c{k}" for k in range(9)] + ["lock", "lol", "fail", "wack", "s0", "s1", "s2"] + \
-       [f"sc{k}" for k in range(9)] + ["upd_req"]
+       [f"sc{k}" for k in range(9)] + ["upd_req", "lane_ready"]
 CODE_BITS = [f"c{k}" for k in range(9)]
 SLAVE_BITS = [f"sc{k}" for k in range(9)]
 # The bench's controller grants every update request after this delay, strobe or not.
@@ -471,7 +471,8 @@ def writes_for(preset):
 
 
 def bus_file(tag, writes):
-    """d_source rows for rst_n, wreq, waddr, wdata: address and data 1 ns before each toggle."""
+    """d_source rows for rst_n, por_n, wreq, waddr, wdata: address and data 1 ns before each toggle. The
+    run starts from power-on, so por_n follows rst_n."""
     rows = [(0.0, 0, 0, 0, 0), (T_RESET, 1, 0, 0, 0)]
     req = 0
     for t, a, dat in writes:
@@ -480,7 +481,7 @@ def bus_file(tag, writes):
         rows.append((t, 1, req, a, dat))
     out = []
     for t, rst_n, rq, a, dat in rows:
-        b = [rst_n, rq] + [(a >> k) & 1 for k in range(3)] + [(dat >> k) & 1 for k in range(8)]
+        b = [rst_n, rst_n, rq] + [(a >> k) & 1 for k in range(3)] + [(dat >> k) & 1 for k in range(8)]
         out.append(f"{t:.6e} " + " ".join(f"{x}s" for x in b))
     path = os.path.join(RUN, tag + ".dsrc")
     with open(path, "w") as f:
@@ -495,7 +496,7 @@ def logic(tag, writes):
 * logic in d_cosim; bridges with set thresholds and delays
 aadc [ck4 w0 w1 w2 w3] [d_ck4 d_w0 d_w1 d_w2 d_w3] lg_adc
 .model lg_adc adc_bridge(in_low={mid - 0.01:.4f} in_high={mid + 0.01:.4f} rise_delay=1p fall_delay=1p)
-abus [d_rst_n d_wreq d_a0 d_a1 d_a2 {' '.join(f'd_d{k}' for k in range(8))}] lg_bus
+abus [d_rst_n d_por_n d_wreq d_a0 d_a1 d_a2 {' '.join(f'd_d{k}' for k in range(8))}] lg_bus
 .model lg_bus d_source(input_file="{bus_file(tag, writes)}")
 alogic [{' '.join(reversed(DIN))}] [{' '.join(reversed(DOUT))}] lg_cosim
 .model lg_cosim d_cosim(simulation="{lib}" delay=20p)

@@ -66,6 +66,7 @@ class Loop:
         self.wclk_ns = 2.5
         self.released_ns = 0.0
         dut.ck4.value = 0
+        dut.por_n.value = 0
         dut.rst_n.value = 0
         dut.pdw.value = 0
         dut.wreq.value = 0
@@ -108,6 +109,17 @@ class Loop:
     @property
     def state(self):
         return int(self.dut.state.value)
+
+    @property
+    def lane_ready(self):
+        return int(self.dut.lane_ready.value)
+
+    def scode(self):
+        v = int(self.dut.scode.value)
+        return v >> 6, v & 63
+
+    def slave_n(self):
+        return n_of(*self.scode())
 
     def at_one_period(self, units=3):
         return self.line.one_period(*self.code(), self.period_ns, units)
@@ -156,12 +168,16 @@ class Loop:
             await self.tick.wait()
 
     # ---- reset, released `phase` ps after a ck4 rising edge; writes may start 4 cycles later
-    async def reset(self, phase_ps=None, settle=6):
+    async def reset(self, phase_ps=None, settle=6, power_on=True):
+        """A power-on reset, or the logic reset alone (power_on False), which leaves scode where it is."""
+        if power_on:
+            self.dut.por_n.value = 0
         self.dut.rst_n.value = 0
         await self.cycles(4)
         if phase_ps is None:
             phase_ps = round(1e3 * self.period_ns)
         await Timer(phase_ps, unit="ps")
+        self.dut.por_n.value = 1
         self.dut.rst_n.value = 1
         self.released_ns = _now_ns()
         await self.cycles(settle)

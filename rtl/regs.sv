@@ -18,6 +18,7 @@ module regs (
     input  logic       lock,
     input  logic       lol,
     input  logic       fail,
+    input  logic       lane_ready,
     input  logic [2:0] state,
     output logic       enable,         // in force from the edge that writes it
     output logic       restart,        // in force from the edge that writes it
@@ -102,7 +103,7 @@ module regs (
   always_comb begin
     case (raddr)
       CONTROL:       rdata = {6'd0, restart_q, enable_q};
-      STATUS:        rdata = {2'd0, state, fail, lol, lock};
+      STATUS:        rdata = {1'b0, lane_ready, state, fail, lol, lock};
       CODE_FINE:     rdata = {2'd0, code[5:0]};
       CODE_COARSE:   rdata = {5'd0, code[8:6]};
       PRESET_FINE:   rdata = {2'd0, pf};

@@ -8,7 +8,8 @@ module strobe_ctrl #(
     parameter int GUARD = 2
 ) (
     input  logic       ck4,
-    input  logic       rst_n,   // asynchronous assert, synchronised release
+    input  logic       por_n,   // power-on reset, the only one that moves scode
+    input  logic       rst_n,   // logic reset; both assert asynchronously, release synchronised
     input  logic [3:0] pdw,     // 1 = late, pdw[0] oldest
     input  logic       wreq,
     input  logic [2:0] waddr,
@@ -23,16 +24,23 @@ module strobe_ctrl #(
     output logic       lock,
     output logic       lol,
     output logic       fail,
+    output logic       lane_ready,
     output logic [2:0] state    // 0 search, 1 slew, 2 track, 3 idle, 4 park, 5 fail
 );
-  logic rst_s_n;
+  logic por_s_n, rst_s_n;
   logic enable, restart, preset_go, lol_clr;
   logic [8:0] preset_code;
   logic trk, act_late, act_early, fresh;
 
+  reset_sync u_por (
+      .clk   (ck4),
+      .arst_n(por_n),
+      .rst_n (por_s_n)
+  );
+
   reset_sync u_rst (
       .clk   (ck4),
-      .arst_n(rst_n),
+      .arst_n(rst_n && por_n),
       .rst_n (rst_s_n)
   );
 
@@ -49,6 +57,7 @@ module strobe_ctrl #(
       .lock         (lock),
       .lol          (lol),
       .fail         (fail),
+      .lane_ready   (lane_ready),
       .state        (state),
       .enable       (enable),
       .restart      (restart),
@@ -93,11 +102,14 @@ module strobe_ctrl #(
   slave_update #(
       .GUARD(GUARD)
   ) u_upd (
-      .clk    (ck4),
-      .rst_n  (rst_s_n),
-      .code   (code),
-      .upd_ack(upd_ack),
-      .upd_req(upd_req),
-      .scode  (scode)
+      .clk       (ck4),
+      .por_n     (por_s_n),
+      .code      (code),
+      .trk       (trk),
+      .lock      (lock),
+      .upd_ack   (upd_ack),
+      .upd_req   (upd_req),
+      .scode     (scode),
+      .lane_ready(lane_ready)
   );
 endmodule

@@ -5,8 +5,9 @@
 * Expected: ladder 368 320 272 248 224 while early; the first late word after an early stops the search
 * at 224 (240 ns) and tracking climbs one unit a cycle through the carries to the 399 clamp (1.98 us);
 * fail after 16 cycles pushing into it (2.14 us, parked at 368); the restart write is acknowledged on
-* its third edge (2.33 us): park, lol 1, fail 0. The update grant stays low, so the slave code holds 368
-* and the request stays up from the first code that differs.
+* its third edge (2.33 us): park, lol 1, fail 0. The update grant stays low, so the slave code holds 368.
+* The request rises once tracking starts (250 ns) and is withdrawn at the fail; lane ready stays low.
+* The power-on reset and the logic reset are one source.
 
 .option method=trap
 
@@ -23,18 +24,18 @@ vzero zero_a  0 dc 0
 abrin [ck4_a rst_a pdw_a wreq_a one_a zero_a] [ck4 rst_n pdw wreq one zero] a2d
 
 * ---- the logic: din and dout listed most significant bit first
-*   din  = {upd_ack, wdata[7:0], waddr[2:0], wreq, pdw[3:0], rst_n, ck4}   (wdata 0x03, waddr 0)
-*   dout = {upd_req, scode[8:0], state[2:0], wack, fail, lol, lock, code[8:0]}
+*   din  = {por_n, upd_ack, wdata[7:0], waddr[2:0], wreq, pdw[3:0], rst_n, ck4}   (wdata 0x03, waddr 0)
+*   dout = {lane_ready, upd_req, scode[8:0], state[2:0], wack, fail, lol, lock, code[8:0]}
 .model ctrl d_cosim(simulation="./strobe_cosim.so" delay=20p)
-actrl [zero zero zero zero zero zero zero one one zero zero zero wreq pdw pdw pdw pdw rst_n ck4]
-+     [ureq s8 s7 s6 s5 s4 s3 s2 s1 s0 st2 st1 st0 wack fail lol lock c8 c7 c6 c5 c4 c3 c2 c1 c0] ctrl
+actrl [rst_n zero zero zero zero zero zero zero one one zero zero zero wreq pdw pdw pdw pdw rst_n ck4]
++     [ready ureq s8 s7 s6 s5 s4 s3 s2 s1 s0 st2 st1 st0 wack fail lol lock c8 c7 c6 c5 c4 c3 c2 c1 c0] ctrl
 
 * ---- back to voltages for the measurements
 .model d2a dac_bridge(out_low=0 out_high=1.2 out_undef=0.6 t_rise=20p t_fall=20p)
 abrout [st2 st1 st0 wack fail lol lock c8 c7 c6 c5 c4 c3 c2 c1 c0]
 +      [st2_a st1_a st0_a wack_a fail_a lol_a lock_a c8_a c7_a c6_a c5_a c4_a c3_a c2_a c1_a c0_a] d2a
-abrupd [ureq s8 s7 s6 s5 s4 s3 s2 s1 s0]
-+      [ureq_a s8_a s7_a s6_a s5_a s4_a s3_a s2_a s1_a s0_a] d2a
+abrupd [ready ureq s8 s7 s6 s5 s4 s3 s2 s1 s0]
++      [ready_a ureq_a s8_a s7_a s6_a s5_a s4_a s3_a s2_a s1_a s0_a] d2a
 
 .control
 set num_threads=1
@@ -62,7 +63,10 @@ let wack_end = -1
 let t_fail = -1
 let t_wack = -1
 let ns_end = -1
+let ureq_search = -1
 let ureq_end = -1
+let ureq_fail = -1
+let ready_max = -1
 * N after each ladder step (codes change 20 ps after the edges at 80, 120, ... ns)
 meas tran n_reset find n at=35n
 meas tran n_s1 find n at=85n
@@ -83,7 +87,10 @@ meas tran wack_end find v(wack_a) at=2490n
 meas tran t_fail when v(fail_a)=0.6 rise=1
 meas tran t_wack when v(wack_a)=0.6 rise=1
 meas tran ns_end find ns at=2490n
+meas tran ureq_search find v(ureq_a) at=205n
 meas tran ureq_end find v(ureq_a) at=1005n
+meas tran ureq_fail find v(ureq_a) at=2250n
+meas tran ready_max max v(ready_a) from=30n to=2490n
 let ok = 1
 if abs(n_reset - 368) > 0.01
   let ok = 0
@@ -142,11 +149,20 @@ end
 if abs(ns_end - 368) > 0.01
   let ok = 0
 end
-if ureq_end < 0.6
+if ureq_search > 0.3 | ureq_search < 0
+  let ok = 0
+end
+if ureq_end < 0.9
+  let ok = 0
+end
+if ureq_fail > 0.3 | ureq_fail < 0
+  let ok = 0
+end
+if ready_max > 0.3 | ready_max < 0
   let ok = 0
 end
 print n_reset n_s1 n_s2 n_s3 n_s4 n_turn n_slew n_carry n_clamp st_clamp n_fail st_fail st_end t_fail t_wack
-print ns_end ureq_end
+print ns_end ureq_search ureq_end ureq_fail ready_max
 if ok
   echo "cosim_smoke: PASS"
 else

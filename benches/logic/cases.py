@@ -73,7 +73,8 @@ async def hold_lock(loop, c, k, what, lol0=0):
 # ---- reset
 def unknown_bits(dut):
     bits = 0
-    for sig in (dut.code, dut.scode, dut.upd_req, dut.lock, dut.lol, dut.fail, dut.state, dut.wack, dut.rdata):
+    for sig in (dut.code, dut.scode, dut.upd_req, dut.lock, dut.lol, dut.fail, dut.lane_ready, dut.state, dut.wack,
+                dut.rdata):
         bits += sum(ch in "xXzZ" for ch in str(sig.value))
     return bits
 
@@ -740,6 +741,243 @@ async def slave_code_on_grant(dut):
     c(max(state["windows"]) <= guard + 3, f"window of {sorted(set(state['windows']))} ck4 cycles from the grant")
     c.note(f"{moves} loads, {state['falls']} request falls, guard {guard} edges, windows "
            f"{sorted(set(state['windows']))} ck4 cycles from the grant to the request falling")
+    ctrl.cancel()
+    loop.stop()
+    c.done()
+
+
+# ---- lane ready (R52)
+READY_BIT = 0x40
+
+
+class LaneWatch:
+    """Checks every ck4 edge: a request rises only in tracking and is not held outside it but for a window
+    under way; scode moves only on a synchronised grant, in tracking, to the code of the edge before; lane
+    ready is high only in lock with scode within two units of the code."""
+
+    def __init__(self, loop, c):
+        self.loop, self.c = loop, c
+        self.loads = 0
+        self.dut = loop.dut
+        self.prev = self.sample()
+        self.task = cocotb.start_soon(self.run())
+
+    def sample(self):
+        u = self.dut.u_upd
+        return {"trk": int(u.trk.value), "req": int(u.upd_req.value), "held": int(u.held.value),
+                "ack_s": int(u.ack_s.value), "code": int(u.code.value), "scode": int(u.scode.value)}
+
+    async def run(self):
+        c, lp = self.c, self.loop
+        while True:
+            await lp.cycles(1)
+            now, was = self.sample(), self.prev
+            k = lp.cycle
+            if now["req"] and not was["req"]:
+                c(was["trk"] == 1, f"cycle {k}: request raised in tracking")
+            if now["req"] and not was["trk"]:
+                c(now["held"] == 1, f"cycle {k}: request outside tracking only in a window under way")
+            if now["scode"] != was["scode"]:
+                self.loads += 1
+                c(was["ack_s"] == 1 and was["trk"] == 1, f"cycle {k}: scode moved on a grant, in tracking")
+                c(now["scode"] == was["code"], f"cycle {k}: scode took the code of the edge before")
+            if lp.lane_ready:
+                c(lp.lock == 1 and abs(lp.slave_n() - lp.n()) <= 2,
+                  f"cycle {k}: lane ready in lock with scode {lp.slave_n()} near the code {lp.n()}")
+            self.prev = now
+
+    def stop(self):
+        self.task.cancel()
+
+
+async def until_ready(loop, horizon):
+    start = loop.cycle
+    while loop.cycle - start < horizon:
+        if loop.lane_ready:
+            return loop.cycle - start
+        await loop.cycles(1)
+    return None
+
+
+async def ready_held(loop, c, k, what):
+    drops = 0
+    for _ in range(k):
+        await loop.cycles(1)
+        drops += not loop.lane_ready
+    c(drops == 0, f"{what}: lane ready held over {k} cycles ({drops} low)")
+
+
+async def lane_switch(dut, mhz_from, mhz_to, grants_in_relock):
+    """The clock switch of the datasheet, grants given at once or withheld until lock."""
+    c = Checks(dut)
+    loop = Loop(dut, line("tt"), mhz_from)
+    grant = {"on": True}
+    ctrl = cocotb.start_soon(controller(dut, grant, 3300))
+    await locked_at_one_period(loop, c, mhz_from, "first lock")
+    watch_lane = LaneWatch(loop, c)
+    took = await until_ready(loop, 200)
+    c(took is not None, "lane ready in the first lock, grants at once")
+    await loop.cycles(8)
+    old = loop.slave_n()
+    c(loop.line.one_period(*loop.scode(), loop.period_ns), f"scode {old} at one period of {mhz_from:.0f} MHz")
+    c(await loop.read(STATUS) & READY_BIT, "status bit 6 reads lane ready")
+
+    grant["on"] = grants_in_relock
+    before = watch_lane.loads
+    await loop.write(STATUS, LOL_BIT)
+    await loop.write(CONTROL, ENABLE | RESTART)
+    c(loop.lane_ready == 0 and not await loop.read(STATUS) & READY_BIT, "restart: lane ready 0 when acknowledged")
+    loop.set_mhz(mhz_to)
+    await loop.write(CONTROL, ENABLE)
+    await loop.write(STATUS, LOL_BIT)
+    relock = await loop.until_lock()
+    c(relock is not None and loop.at_one_period(), f"relock at one period of {mhz_to:.0f} MHz (N = {loop.n()})")
+    new = loop.n()
+    c(abs(new - old) > 2, f"the two modes' codes apart ({old}, {new})")
+    moved = watch_lane.loads
+
+    if not grants_in_relock:
+        c(moved == before and loop.slave_n() == old, f"no load without a grant (scode {loop.slave_n()})")
+        c(int(dut.upd_req.value) == 1, "request pending at lock")
+        c(loop.lane_ready == 0, "lane ready 0 at lock while scode holds the old mode's code")
+        lo, hi, _, _, _ = await watch(loop, 32, lambda lp: c(lp.lane_ready == 0 and lp.slave_n() == old,
+                                                              f"cycle {lp.cycle}: not ready while no grant"))
+        c(not await loop.read(STATUS) & READY_BIT, "status bit 6 reads 0 with the old code")
+        grant["on"] = True
+    took = await until_ready(loop, 64)
+    c(took is not None, "lane ready once a window is granted")
+    c(watch_lane.loads > moved, "a granted window loaded scode before lane ready")
+    c(loop.line.one_period(*loop.scode(), loop.period_ns) and loop.slave_n() != old,
+      f"scode {loop.slave_n()} at one period of {mhz_to:.0f} MHz when ready")
+    c.note(f"{mhz_from:.0f} -> {mhz_to:.0f} MHz, grants {'at once' if grants_in_relock else 'after lock'}: "
+           f"scode {old} -> {loop.slave_n()}, relock {relock} and lane ready {took} ck4 cycles after")
+    c(await loop.read(STATUS) & READY_BIT, "status bit 6 reads lane ready after the switch")
+    await ready_held(loop, c, 64, "grants at once")
+    grant["on"] = False
+    await ready_held(loop, c, 120, "no grant, code dithering")
+    watch_lane.stop()
+    ctrl.cancel()
+    loop.stop()
+    c.done()
+
+
+@cocotb.test()
+async def lane_switch_400_200_grants_after_lock(dut):
+    """R52: 400 to 200 MHz, grants withheld until lock."""
+    await lane_switch(dut, 400.0, 200.0, False)
+
+
+@cocotb.test()
+async def lane_switch_200_400_grants_after_lock(dut):
+    """R52: 200 to 400 MHz, grants withheld until lock."""
+    await lane_switch(dut, 200.0, 400.0, False)
+
+
+@cocotb.test()
+async def lane_switch_400_200_grants_at_once(dut):
+    """R52: 400 to 200 MHz, every request granted at once."""
+    await lane_switch(dut, 400.0, 200.0, True)
+
+
+@cocotb.test()
+async def lane_switch_200_400_grants_at_once(dut):
+    """R52: 200 to 400 MHz, every request granted at once."""
+    await lane_switch(dut, 200.0, 400.0, True)
+
+
+@cocotb.test()
+async def lane_reset_during_read(dut):
+    """R52: a logic reset while strobes pass (no grant) and one inside a window leave scode where it is."""
+    c = Checks(dut)
+    loop = Loop(dut, line("tt"), 400.0)
+    grant = {"on": True}
+    ctrl = cocotb.start_soon(controller(dut, grant, 3300))
+    await locked_at_one_period(loop, c, 400.0, "first lock")
+    watch_lane = LaneWatch(loop, c)
+    c(await until_ready(loop, 200) is not None, "lane ready before the reads")
+    quarter = round(1e3 * loop.period_ns)
+
+    # reads: no grant, a request pending from the dither
+    grant["on"] = False
+    await loop.cycles(8)
+    for _ in range(200):
+        if int(dut.upd_req.value):
+            break
+        await loop.cycles(1)
+    c(int(dut.upd_req.value) == 1, "a request pending when the reset comes")
+    held, before = loop.scode(), watch_lane.loads
+    await Timer(quarter, unit="ps")
+    dut.rst_n.value = 0
+    await Timer(1, unit="ps")
+    c(loop.lane_ready == 0 and loop.scode() == held, "reset asserted: lane ready 0 at once, scode kept")
+    await loop.cycles(1)
+    c(int(dut.upd_req.value) == 0, "request withdrawn on the first edge in reset")
+    await loop.reset(power_on=False, settle=1)
+    c(loop.scode() == held and loop.n() == 368, f"through the reset: scode {loop.slave_n()} kept, code parked")
+    took = await loop.until_lock()
+    c(took is not None and loop.at_one_period(), f"relock after the reset (N = {loop.n()})")
+    c(loop.scode() == held and watch_lane.loads == before, "scode not moved without a grant")
+    if int(dut.upd_req.value):
+        c(loop.lane_ready == 0, "lane ready 0 at lock while a request is pending")
+    grant["on"] = True
+    c(await until_ready(loop, 64) is not None, "lane ready once a window is granted after the reset")
+    c(loop.line.one_period(*loop.scode(), loop.period_ns), f"scode {loop.slave_n()} at one period")
+
+    # a reset inside a window: the window ends GUARD edges after its load with the tracking code
+    guard = guard_cycles()
+    for _ in range(400):
+        if int(dut.u_upd.held.value):
+            break
+        await loop.cycles(1)
+    c(int(dut.u_upd.held.value) == 1, "a window under way")
+    loaded = loop.scode()
+    load_cycle = loop.cycle
+    dut.rst_n.value = 0
+    while int(dut.upd_req.value) and loop.cycle - load_cycle < 8:
+        await loop.cycles(1)
+    c(loop.cycle - load_cycle == guard, f"window ended {loop.cycle - load_cycle} edges after the load in reset")
+    c(loop.scode() == loaded and loop.slave_n() != 368, f"scode {loop.slave_n()} kept, not the parked code")
+    await loop.reset(power_on=False, settle=1)
+    c(loop.scode() == loaded, "scode kept through the reset")
+    c(await loop.until_lock() is not None, "relock")
+    c(await until_ready(loop, 64) is not None and loop.at_one_period(), "lane ready again")
+
+    # power-on reset: the one reset that moves scode
+    watch_lane.stop()
+    await loop.reset(settle=1)
+    c(loop.slave_n() == 368 and loop.lane_ready == 0 and int(dut.upd_req.value) == 0,
+      "power-on reset: scode 368, no request, lane ready 0")
+    ctrl.cancel()
+    loop.stop()
+    c.done()
+
+
+@cocotb.test()
+async def lane_drift_without_grant(dut):
+    """R52: the master tracks a slow drift with no grant; lane ready falls once the code is more than two
+    units from scode, and a granted window brings it back."""
+    c = Checks(dut)
+    loop = Loop(dut, line("tt"), 400.0)
+    grant = {"on": True}
+    ctrl = cocotb.start_soon(controller(dut, grant, 3300))
+    await locked_at_one_period(loop, c, 400.0, "first lock")
+    watch_lane = LaneWatch(loop, c)
+    c(await until_ready(loop, 200) is not None, "lane ready before the drift")
+    grant["on"] = False
+    await loop.cycles(8)
+    held = loop.slave_n()
+    await drift(loop, 1.06, 400)
+    await loop.cycles(64)
+    c(loop.lock == 1 and loop.at_one_period(), f"lock held through the drift (N {held} -> {loop.n()})")
+    c(abs(loop.n() - held) > 2, f"the code moved more than two units from scode ({held} -> {loop.n()})")
+    c(loop.lane_ready == 0 and loop.slave_n() == held, "lane ready 0, scode held with no grant")
+    c.note(f"drift of 6 % in lock: N {held} -> {loop.n()}, lane ready {loop.lane_ready}")
+    grant["on"] = True
+    took = await until_ready(loop, 64)
+    c(took is not None and loop.line.one_period(*loop.scode(), loop.period_ns),
+      f"lane ready again after a window (scode {loop.slave_n()})")
+    loop.line.scale = 1.0
+    watch_lane.stop()
     ctrl.cancel()
     loop.stop()
     c.done()
