@@ -6,7 +6,7 @@ Design review
 =============
 
 The table below holds each finding of the reviews of the plan (R1 to R21, R28 to R30), of the landed
-code (R22 to R27), of the third reading of the landed revision 2 (R31 to R47) and the cases of the second reading of the plan that held. Severity is *high* where a
+code (R22 to R27), of the third reading of the landed revision 2 (R31 to R47), R52 of the fourth reading (of the drawn blocks) and the cases of the second reading of the plan that held. Severity is *high* where a
 binding row or the lock itself fails, *medium* where a budget, a check or a sequence is weakened, and
 *low* for the project's records. Results name their run; "not run yet" means no run of the covering test
 is recorded in the repository.
@@ -303,6 +303,12 @@ is recorded in the repository.
      - The slaves take the master's code only in a window the controller grants (``upd_req``, ``upd_ack``, ``scode``); the request falls two ``ck4`` edges after the load (datasheet, section 6.2).
      - ``loop`` carry run, row ``carry_glitch``.
      - ``carry_glitch_ps`` 1.18, 0.835 and 1.87 ps at tt, slow and fast (``loop`` carry run, extracted, clean-clone CI run of 2026-12-23). Met.
+   * - R52
+     - After a switch from 400 to 200 MHz lock rose while ``scode`` held the 400 MHz code, and nothing told the controller; ``upd_req`` rose in the search too, and a logic reset set ``scode`` to 368 with no request or grant.
+     - medium
+     - Updates requested only in tracking, a request not yet granted withdrawn when tracking ends, and ``scode`` loaded only in tracking; ``scode`` and the handshake reset by the power-on reset ``por_n`` alone; lane ready (status bit 6, port ``lane_ready``) rises in lock with no request pending and ``scode`` equal to ``code`` and holds while the code stays within two units; the clock-switch sequence waits for it (datasheet, sections 6.1 to 6.3).
+     - Logic cases ``lane_switch_400_200_grants_after_lock``, ``lane_switch_200_400_grants_after_lock``, ``lane_switch_400_200_grants_at_once``, ``lane_switch_200_400_grants_at_once``, ``lane_reset_during_read`` and ``lane_drift_without_grant``; the ``d_cosim`` smoke deck's request and lane-ready checks.
+     - All six cases pass (``signoff sim`` of ``logic``, model on the committed tt table, 2026-12-24: 43 cases, the four failing ones being the listed misses of the fast 200 MHz table and the drift case). On trial builds without one part of the fix each (not committed) the request ungated fails five of the six, ``scode`` on the logic reset fails ``lane_reset_during_read``, lane ready taken as lock fails all six, and lane ready held without the two-unit test fails ``lane_drift_without_grant``. ``make smoke`` and ``make behav`` pass. Fixed in the logic; the transistor ``loop`` run has not been repeated on it.
    * - Second reading, case 1
      - Ordinary tracking after a 10 mV supply move set lol (held; entered as R15).
      - high

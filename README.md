@@ -72,7 +72,8 @@ loop row has a value there (section 2.6.16). A trial outside this design (narrow
 capacitor 2.8/2.3 µm) raised the fast lock codes from 82 to 112 at 400 MHz and from 50 to 68 at 200 MHz but
 would likely cost `range_400` at slow; it is recorded there and not taken. The logic bench (`logic`) runs
 37 cases on the extracted tables with four failing, three of them the fast 200 MHz cases and one
-`drift_in_lock_keeps_lol_clear`; its reset test leaves no output bit unknown.
+`drift_in_lock_keeps_lol_clear`; its reset test leaves no output bit unknown. With the lane-ready cases of
+R52 it runs 43, with the same four failing (`signoff sim` of `logic`, 2026-12-24).
 
 Every row not met, with its figure and attempts, stands in `signoff/pending`, and the analysis in
 `doc/failures.md`. The OpenROAD flow, the noise bench and the repairs R36 to R38 and R45 are not built yet.

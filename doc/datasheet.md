@@ -71,11 +71,16 @@ register interface are listed below.
 
 | port | direction | function |
 |---|---|---|
+| `por_n` | in | power-on reset (low) of all the logic, `scode` and the update handshake included |
+| `rst_n` | in | logic reset (low) of the loop and the registers, `scode` and the update handshake excluded |
 | `code[8:0]` | out | master code, moved every `ck4` cycle by tracking |
-| `scode[8:0]` | out | slave code, follows `code` only in a granted window; 368 after reset |
-| `upd_req` | out | rises while `scode` differs from `code` and no grant is seen; falls `GUARD` `ck4` edges after the load |
+| `scode[8:0]` | out | slave code, follows `code` only in a granted window; 368 after power-on |
+| `upd_req` | out | rises in tracking while `scode` differs from `code` and no grant is seen; falls `GUARD` `ck4` edges after the load |
 | `upd_ack` | in | controller grant, any clock (two-flop synchroniser) |
+| `lane_ready` | out | lane ready (section 6.3), also status bit 6 |
 | `GUARD` | parameter | 2 |
+
+Both resets assert asynchronously and are released through two flops on `ck4`.
 
 ## 4. Timing
 
@@ -95,7 +100,7 @@ acknowledged and not written. Reads are a plain multiplexer on `raddr`. The tabl
 | address | name | write | read | reset |
 |---|---|---|---|---|
 | 0 | control | bit 0 enable, bit 1 restart (level), bit 2 preset-go (self-clearing) | `{6'b0, restart, enable}` | enable 1, restart 0 |
-| 1 | status | bit 1 = 1 clears lol (while restart is clear) | `{2'b0, state[2:0], fail, lol, lock}` | |
+| 1 | status | bit 1 = 1 clears lol (while restart is clear) | `{1'b0, lane_ready, state[2:0], fail, lol, lock}` | |
 | 2 | code fine | ignored | `{2'b0, code[5:0]}` | |
 | 3 | code coarse | ignored | `{5'b0, code[8:6]}` | |
 | 4 | preset fine | bits 5:0 | `{2'b0, preset fine}` | 32 |
@@ -139,22 +144,42 @@ A change between 400 and 200 MHz must follow this sequence:
 3. Write control with restart clear. The search starts.
 4. Clear lol by writing 1 to bit 1 of status, and read it back as 0.
 5. Wait for lock.
+6. Grant update windows (section 6.2) until lane ready (status bit 6) reads 1. Reads may start then.
 
-A write of 1 to the lol bit while restart is set has no effect.
+A write of 1 to the lol bit while restart is set has no effect. At lock the lanes still hold the old
+clock's code and delay by a quarter of the old period (0.625 ns after a switch from 400 to 200 MHz, against
+1.25 ns), and lane ready reads 0 until a window has loaded the new code.
 
 ### 6.2 Slave update
 
 The slave lanes take a new code only in a window that the controller grants, because a code step moves a
 strobe edge that is in the slave cell by up to 85 ps. The controller must keep this sequence:
 
-1. `upd_req` rises while the slave code differs from the master's.
+1. `upd_req` rises while the loop tracks (state 2, or state 1 once its first step has set the direction)
+   and the slave code differs from the master's. Out of tracking no request is raised, and one not yet
+   granted is withdrawn.
 2. The controller raises `upd_ack` once no read strobe will reach `dqs_in` until it sees `upd_req` low.
 3. The logic loads `scode` on the first `ck4` edge with the synchronised grant high, and the slave registers
    take it one edge later.
 4. `upd_req` falls `GUARD` = 2 edges after the load. Read strobes may arrive from then on, and the
    controller lowers `upd_ack`.
 
-The window is four to five `ck4` cycles from the grant. Refresh and other read-free intervals suit it.
+The window is four to five `ck4` cycles from the grant. Refresh and other read-free intervals suit it. A
+grant that the logic sees after tracking has ended gives a window with no load, and `upd_req` still falls
+`GUARD` edges later.
+
+### 6.3 Lane ready and resets
+
+Lane ready rises on a `ck4` edge in lock with no update request pending and the slave code equal to the
+master's. It then stays high while lock holds and the master's code stays within two units of the slave
+code, the span that lock itself allows, so the requests of the dither do not clear it. It falls with lock
+(restart, loss of lock, fail or a logic reset) and when tracking carries the master more than two units away
+with no window granted. A granted window then brings it back.
+
+The logic reset `rst_n` parks the master and restarts the search, but it leaves the slave code and the
+update handshake alone. A lane therefore keeps its delay through a reset that comes during a read, and a
+window under way still ends `GUARD` edges after its load. Only the power-on reset `por_n` sets the slave
+code to 368.
 
 ## 7. Strobe insertion
 

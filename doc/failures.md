@@ -778,3 +778,13 @@ delay (`loop` carry run, schematic).
 **2.11.2 The first carry figure gave in-flight edges to the wrong cycle.** An edge launched just before a
 step counted in the previous step's last cycle, which showed 81 ps three cycles after the load. An edge in
 flight now counts in cycle 0 of the step it straddles.
+
+**2.11.3 After a clock switch the lanes were stale, and a reset moved them (R52).** The request rose whenever
+the slave code differed from the master's, in the search too, lock rose while the lanes still held the old
+clock's code, and the logic reset set `scode` to 368, which the slave registers took on the next `ck4` edge
+with no window. Requests are now raised in tracking alone, `scode` and its handshake are reset only by the
+power-on reset, and a lane-ready status waits for a window after lock. A first lane ready taken as lock,
+no request pending and `scode` equal to `code`, on every edge, read low in 41 of 64 cycles in lock with every
+request granted and in all of 120 with none (logic bench, tt table, trial build), because each dither step
+raises a request. It now holds while the code stays within two units of the slave code, and the six cases
+of R52 pass.
