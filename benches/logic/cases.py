@@ -562,6 +562,8 @@ async def writes_case(dut, wclk_ns):
     await loop.write(CONTROL, PRESET_GO)
     await loop.cycles(1)
     c(loop.code() == (3, 42) and loop.state == IDLE, "manual code (3,42) held in idle")
+    await loop.cycles(4)
+    c(int(dut.upd_req.value) == 0, "no update request for a code set by hand in idle (R52)")
     c(await loop.read(CODE_FINE) == 42 and await loop.read(CODE_COARSE) == 3, "code read back")
     await loop.write(CONTROL, ENABLE)
     await loop.cycles(1)
@@ -840,8 +842,8 @@ async def lane_switch(dut, mhz_from, mhz_to, grants_in_relock):
         c(moved == before and loop.slave_n() == old, f"no load without a grant (scode {loop.slave_n()})")
         c(int(dut.upd_req.value) == 1, "request pending at lock")
         c(loop.lane_ready == 0, "lane ready 0 at lock while scode holds the old mode's code")
-        lo, hi, _, _, _ = await watch(loop, 32, lambda lp: c(lp.lane_ready == 0 and lp.slave_n() == old,
-                                                              f"cycle {lp.cycle}: not ready while no grant"))
+        await watch(loop, 32, lambda lp: c(lp.lane_ready == 0 and lp.slave_n() == old,
+                                           f"cycle {lp.cycle}: not ready while no grant"))
         c(not await loop.read(STATUS) & READY_BIT, "status bit 6 reads 0 with the old code")
         grant["on"] = True
     took = await until_ready(loop, 64)

@@ -166,7 +166,7 @@ strobe edge that is in the slave cell by up to 85 ps. The controller must keep t
 
 The window is four to five `ck4` cycles from the grant. Refresh and other read-free intervals suit it. A
 grant that the logic sees after tracking has ended gives a window with no load, and `upd_req` still falls
-`GUARD` edges later.
+`GUARD` edges later. A code set by hand in idle (preset-go with enable clear) does not reach the lanes.
 
 ### 6.3 Lane ready and resets
 
