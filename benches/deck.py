@@ -60,9 +60,9 @@ def top_wires(nets):
                    for tok in out if tok[1] in nets)
 
 
-def compose(deck, header, netlist):
-    """Title line, corner, cells, the master's tap fixture where the deck uses it, the deck's body and
-    the top's wires on its nets."""
+def compose(deck, header, netlist, extra=""):
+    """Title line, corner, cells, the master's tap fixture where the deck uses it, the lines given in
+    extra, the deck's body and the top's wires on its nets."""
     with open(deck) as f:
         lines = f.read().splitlines(keepends=True)
     nets = element_nets(lines[1:])
@@ -76,7 +76,7 @@ def compose(deck, header, netlist):
             parts += f".subckt pair {' '.join(ports)}\n" + "\n".join(body) + "\n.ends pair\n"
     wires = top_wires(nets)
     end = next((k for k, ln in enumerate(lines) if ln.strip().lower().startswith(".control")), len(lines))
-    return (lines[0] + f'.include "{header}"\n.include "{netlist}"\n' + parts + "".join(lines[1:end]) +
+    return (lines[0] + f'.include "{header}"\n.include "{netlist}"\n' + parts + extra + "".join(lines[1:end]) +
             ("* wires of the analog top\n" + wires if wires else "") + "".join(lines[end:]))
 
 
@@ -85,35 +85,29 @@ def compose(deck, header, netlist):
 PRIORITIES = {"line": slots.LINE, "block": slots.BLOCK}
 
 
-def main():
-    args = sys.argv[1:]
-    priority = slots.BLOCK
-    if len(args) == 3 and args[0] == "--priority" and args[1] in PRIORITIES:
-        priority = PRIORITIES[args[1]]
-        args = args[2:]
-    if len(args) != 1:
-        raise SystemExit("usage: deck.py [--priority line|block] BENCH.sp")
-    deck = os.path.abspath(args[0])
-    run = os.environ["SIGNOFF_DIR"]
+def run(deck, priority=slots.BLOCK, extra="", tag=None):
+    """The deck composed (extra before its body) and run in the run folder under tag (the deck's name);
+    returns its figure lines."""
+    run_dir = os.environ["SIGNOFF_DIR"]
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
-    name = os.path.splitext(os.path.basename(deck))[0]
+    name = tag or os.path.splitext(os.path.basename(deck))[0]
 
     # kit set-up for the PSP devices
     kit = os.path.join(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2/libs.tech/ngspice/.spiceinit")
     if not os.path.isfile(kit):
         raise SystemExit(f"{name}: the kit's .spiceinit is missing ({kit})")
-    shutil.copy(kit, os.path.join(run, ".spiceinit"))
+    shutil.copy(kit, os.path.join(run_dir, ".spiceinit"))
 
-    path = os.path.join(run, name + ".sp")
+    path = os.path.join(run_dir, name + ".sp")
     with open(path, "w") as f:
-        f.write(compose(deck, header, netlist))
+        f.write(compose(deck, header, netlist, extra))
 
     start = time.time()
     env = dict(os.environ, PDK="ihp-sg13g2")
-    r = slots.run(["ngspice", "-b", path], priority, cwd=run, env=env, capture_output=True, text=True)
+    r = slots.run(["ngspice", "-b", path], priority, cwd=run_dir, env=env, capture_output=True, text=True)
     out = r.stdout + r.stderr
-    with open(os.path.join(run, name + ".log"), "w") as f:
+    with open(os.path.join(run_dir, name + ".log"), "w") as f:
         f.write(out + f"\nwall time {time.time() - start:.1f} s\n")
     # A failed stepping method is no failure where a later one settled the operating point.
     settled = "stepping completed" in out or "Transient op finished successfully" in out
@@ -125,7 +119,18 @@ def main():
     figures = [l.strip() for l in out.splitlines() if FIGURE.match(l.strip())]
     if not figures:
         raise SystemExit(f"{name}: the deck printed no figure")
-    print("\n".join(figures))
+    return figures
+
+
+def main():
+    args = sys.argv[1:]
+    priority = slots.BLOCK
+    if len(args) == 3 and args[0] == "--priority" and args[1] in PRIORITIES:
+        priority = PRIORITIES[args[1]]
+        args = args[2:]
+    if len(args) != 1:
+        raise SystemExit("usage: deck.py [--priority line|block] BENCH.sp")
+    print("\n".join(run(os.path.abspath(args[0]), priority)))
 
 
 if __name__ == "__main__":

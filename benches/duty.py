@@ -2,7 +2,6 @@
 # ----------------------------------------------------------------------------------------------------
 # duty.py  Strobe path bench: duty cycle and strobe against data
 # ----------------------------------------------------------------------------------------------------
-import json
 import os
 import sys
 
@@ -16,7 +15,6 @@ T = L.T400
 DQS_OFFSET = T / 4      # the strobe source's phase against the clock; the slave does not use it
 CYCLES = 6              # after the code is loaded
 WINDOW = 3              # last cycles measured
-DECKS = 6               # strobe decks for the lock code at most
 LANE_OFFSET = 0.010     # the slave's supply against the master's, either way
 
 
@@ -109,35 +107,13 @@ def lane_shift(bench, n, edges, t_end):
     return fig
 
 
-def start_code(bench):
-    """A first code from the corner's model table (the typical one where the corner has none)."""
-    corner = os.environ.get("SIGNOFF_CORNER", "")
-    path = os.path.join(L.ROOT, "model", "tables", f"{corner}.json")
-    if not os.path.isfile(path):
-        path = os.path.join(L.ROOT, "model", "tables", "tt.json")
-    try:
-        with open(path) as f:
-            points = {p["n"]: p["delay_ns"] * 1e-9 for p in json.load(f)["points"]}
-        n = m.lock_guess(points, T)
-    except (OSError, ValueError, KeyError, TypeError, m.MeasureError) as e:
-        raise SystemExit(f"duty: no start code from {path} ({e})")
-    bench.log(f"start code {n} from {os.path.relpath(path, L.ROOT)}")
-    return n
-
-
 def lock_code(bench):
-    """The 400 MHz lock code from the master inside the strobe decks: codes are run until two adjacent
-    ones bracket one period. Returns the code and its deck's edges and end."""
-    runs, delays = {}, {}
-    n = start_code(bench)
-    for _ in range(DECKS):
-        runs[n] = strobe_run(bench, f"duty_{n}", n)
-        delays[n] = master_four_cell(*runs[n])
-        bench.log(f"N={n}: master four-cell {delays[n] * 1e12:.1f} ps")
-        lock, n = m.next_code(delays, T)
-        if lock is not None:
-            return lock, runs[lock]
-    raise m.MeasureError(f"duty: no lock code bracketed in {DECKS} strobe decks ({sorted(delays)})")
+    """The 400 MHz lock code from the master inside the strobe decks. Returns the code and its deck's edges
+    and end."""
+    def run(n):
+        edges, t_end = strobe_run(bench, f"duty_{n}", n)
+        return master_four_cell(edges, t_end), (edges, t_end)
+    return L.bracket_lock(bench, run)
 
 
 def main():

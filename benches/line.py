@@ -2,6 +2,7 @@
 # ----------------------------------------------------------------------------------------------------
 # line.py  Master line bench: range, bands and fine steps
 # ----------------------------------------------------------------------------------------------------
+import json
 import os
 import re
 import shutil
@@ -39,6 +40,10 @@ HOLD_PAD = 0.3e-9
 PROBE_HOLD = {48: 20e-9, 399: 5e-9}
 SWEEP_DECKS = 14
 BANDS = range(1, 8)
+
+# ---- lock search ----
+LOCK_DECKS = 6          # decks for one lock code at most
+TABLES = os.path.join(ROOT, "model", "tables")
 
 JOBS = int(os.environ.get("BENCH_JOBS", "3"))
 CODE_NETS = [f"c{k}" for k in range(9)]
@@ -665,6 +670,37 @@ def find_lock(bench, tag, period, guess, extra=(), span=2):
             break
         runs.update(clocked(bench, tag, period, want))
     raise m.MeasureError(f"{tag}: the codes around the lock code were not all measured")
+
+
+def start_code(bench, period=T400):
+    """A first code from the corner's model table (the typical one where the corner has none)."""
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    path = os.path.join(TABLES, f"{corner}.json")
+    if not os.path.isfile(path):
+        path = os.path.join(TABLES, "tt.json")
+    try:
+        with open(path) as f:
+            points = {p["n"]: p["delay_ns"] * 1e-9 for p in json.load(f)["points"]}
+        n = m.lock_guess(points, period)
+    except (OSError, ValueError, KeyError, TypeError, m.MeasureError) as e:
+        raise SystemExit(f"{bench.name}: no start code from {path} ({e})")
+    bench.log(f"start code {n} from {os.path.relpath(path, ROOT)}")
+    return n
+
+
+def bracket_lock(bench, run, decks=LOCK_DECKS, period=T400):
+    """The lock code at period: codes are run from the table's start code until two adjacent ones bracket
+    one period. run(n) gives the master's four-cell delay at n and the run itself. Returns the code and its
+    run."""
+    runs, delays = {}, {}
+    n = start_code(bench, period)
+    for _ in range(decks):
+        delays[n], runs[n] = run(n)
+        bench.log(f"N={n}: master four-cell {delays[n] * 1e12:.1f} ps")
+        lock, n = m.next_code(delays, period)
+        if lock is not None:
+            return lock, runs[lock]
+    raise m.MeasureError(f"{bench.name}: no lock code bracketed in {decks} decks ({sorted(delays)})")
 
 
 def slowest(bench, tag, est, temp=None):

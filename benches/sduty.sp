@@ -4,19 +4,12 @@ sduty: drawn slave with receiver and output buffer, 400 MHz
 * ----------------------------------------------------------------------------------------------------
 .param per=2.5n
 
-* supply, bias and the lane's bias current, code 182 (coarse 3, fine 38: the 400 MHz lock code at tt) on one ck4 edge
+* supply, bias and the lane's bias current
 vdd vdd 0 {vdd}
 xbias vbp ibias vdd 0 bias
-vc0 c0 0 0
-vc1 c1 0 {vdd}
-vc2 c2 0 {vdd}
-vc3 c3 0 0
-vc4 c4 0 0
-vc5 c5 0 {vdd}
-vc6 c6 0 {vdd}
-vc7 c7 0 {vdd}
-vc8 c8 0 0
-vck4 ck4 0 pwl(0 0 0.3n 0 0.35n {vdd} 1.3n {vdd} 1.35n 0)
+
+* The code c0..c8 and its ck4 edge are written in ahead of this body by sduty.py, at the drawn master's
+* lock code.
 
 * 50 % strobe through its receiver, the slave and the buffer into one lane's capture flops
 vdqs src 0 pulse(0 {vdd} 1.5n 150p 150p {per/2-150p} {per})

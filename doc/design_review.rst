@@ -6,7 +6,7 @@ Design review
 =============
 
 The table below holds each finding of the reviews of the plan (R1 to R21, R28 to R30), of the landed
-code (R22 to R27), of the third reading of the landed revision 2 (R31 to R47) and the cases of the second reading of the plan that held. Severity is *high* where a
+code (R22 to R27), of the third reading of the landed revision 2 (R31 to R47), R51 of the fourth reading and the cases of the second reading of the plan that held. Severity is *high* where a
 binding row or the lock itself fails, *medium* where a budget, a check or a sequence is weakened, and
 *low* for the project's records. Results name their run; "not run yet" means no run of the covering test
 is recorded in the repository.
@@ -303,6 +303,12 @@ is recorded in the repository.
      - The slaves take the master's code only in a window the controller grants (``upd_req``, ``upd_ack``, ``scode``); the request falls two ``ck4`` edges after the load (datasheet, section 6.2).
      - ``loop`` carry run, row ``carry_glitch``.
      - ``carry_glitch_ps`` 1.18, 0.835 and 1.87 ps at tt, slow and fast (``loop`` carry run, extracted, clean-clone CI run of 2026-12-23). Met.
+   * - R51
+     - ``sduty`` judged the drawn slave at N = 182, the schematic's tt lock code, at every corner; the drawn master locks at 103, 208 and 78 at tt, slow and fast.
+     - medium
+     - ``sduty`` finds each corner's 400 MHz lock code on the drawn master (merged extraction, receiver and detector around it) with the duty bench's search from the corner table's guess (``bracket_lock`` in ``benches/line.py``), and runs the slave deck there.
+     - ``sduty`` (``signoff/slave.toml``, row ``duty_drawn``) at tt, slow and fast; ``tests/test_lock_search.py``.
+     - ``duty_drawn`` 49.7, 47.7 and 49.2 % at codes 103, 208 and 78 (``sduty``, tt, slow, fast, slave extracted, ``signoff sim``, 2026-12-24), against 48.7, 47.9 and 49.1 % at N = 182 (CI run of 2026-12-23). Met.
    * - Second reading, case 1
      - Ordinary tracking after a 10 mV supply move set lol (held; entered as R15).
      - high

@@ -95,6 +95,10 @@ schematic, each on `signoff`'s own flat extraction (the merged one of `strobe.to
 | slave | `duty_drawn` (`sduty`, extracted) | 46 to 54 % | 48.7 | 47.9 | 49.1 |
 | slave | area, wire capacitance | | 34430 µm², 2355 fF | | |
 
+In that run `sduty` held the slave at N = 182, the schematic's tt lock code. It now runs at each corner's
+400 MHz lock code on the drawn master, found as the `duty` bench finds it (R51), where `signoff sim` gave
+49.7, 47.7 and 49.2 % at codes 103, 208 and 78 (tt, slow, fast, extracted, 2026-12-24).
+
 The units extract as the devices they are (4722 transistors in the master, merged to 496 devices for
 simulation). Each branch node carries 0.53 to 0.64 fF of wire a unit, the y nodes 33 to 40 fF, the code lines
 g0 to g8 77 to 145 fF in the master, and `vbp` 1643 fF (extraction of the final layout). The layout fault

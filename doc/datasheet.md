@@ -269,5 +269,9 @@ receiver, detector and buffer around each block stay schematic.
 | slave | `duty_drawn` (`sduty`, extracted) | 46 to 54 % | 48.7 | 47.9 | 49.1 |
 | slave | area, wire capacitance | | 34430 µm², 2355 fF | | |
 
+In that run `sduty` held the slave at N = 182, the schematic's tt lock code. It now runs at each corner's
+400 MHz lock code on the drawn master, found as the `duty` bench finds it, where `signoff sim` gave 49.7,
+47.7 and 49.2 % at codes 103, 208 and 78 (tt, slow, fast, extracted, 2026-12-24).
+
 The code register reaches the switch gates within 21.7, 53.5 and 14.8 ps at tt, slow and fast of bit skew (`reg`, extracted; limit
 30 ps).

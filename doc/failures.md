@@ -746,6 +746,16 @@ the clocked master passes no pulse, and the bench stopped ("lock400_48: paired_d
 tt, faulted copy, 2026-12-23), which is no catch. The fault stays on `one_period` and pending; a lock search
 that counts a code without edges as slower than one period would let the line bench judge it.
 
+**2.9.14 The drawn slave was judged at the schematic's lock code (R51).** `sduty` held N = 182, the
+schematic line's tt lock code, at every corner, while the drawn master locks at 103, 208 and 78 at tt,
+slow and fast. At 182 it gave 48.7, 47.9 and 49.1 % (CI run of 2026-12-23). The bench now brackets each
+corner's lock code on the drawn master (merged extraction, receiver and detector around it) from the
+corner table's guess, with the search of the duty bench, and runs the slave deck there: 49.7, 47.7 and
+49.2 % (`sduty`, slave extracted, `signoff sim`, 2026-12-24). The table's guess at slow (209) is one code
+above the bracketed lock. The duty bench read the same four-cell delays at 207 to 209 within 0.1 ps and
+took 208 too, with a duty of 47.68 % (`duty`, slow, extracted, `signoff sim`, 2026-12-24). The search adds two master decks at tt and fast and three at slow, 42, 38 and 58 s of
+ngspice.
+
 ### 2.10 Lane bias
 
 **2.10.1 A plain NMOS mirror for the lane's current.** The kit's long NMOS loses about 1 % of its current

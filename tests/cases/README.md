@@ -14,3 +14,6 @@
   `carry_update.py`; the known answer of the carry figures.
 - `match_table.json`: a four-point table, 20 ps a unit below N = 103 and 10 ps above, rising past 105, for
   the match bench's code move.
+- `lock_tables/tt.json`: a four-point table of 4 (30 ps + 75 ns / N), one period at N = 126, and
+  `lock_tables/garbled.json`, a table with a delay that is no number; the start code of the shared lock
+  search in `benches/line.py`.
