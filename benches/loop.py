@@ -18,6 +18,7 @@ ROOT = os.getcwd()
 sys.path = [p for p in sys.path if os.path.abspath(p or ".") != os.path.dirname(os.path.abspath(__file__))]
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "model"))
+import linefit  # noqa: E402
 import loopfig as lf  # noqa: E402
 import slots  # noqa: E402
 import measure as m  # noqa: E402
@@ -872,7 +873,11 @@ def model_table(points, search):
                 pts.append({"n": n, "delay_ns": (measured[q] + (b if b > 0 else slope) * (1 / n - 1 / q)) * 1e9,
                             "fitted": True})
                 have.setdefault(c, set()).add(n)
-    table = {"corner": CORNER, "netlist": "schematic",
+    try:
+        which = linefit.netlist_kind(NETLIST)
+    except linefit.FitError as e:
+        raise m.MeasureError(str(e)) from e
+    table = {"corner": CORNER, "netlist": which,
              "freq_note": "loop bench: four-cell delays at 400 MHz, codes stepped in one run; points "
                           "marked search have coarser time steps, points marked fitted are the fit of the "
                           "measured ones, in bands the loop does not reach",

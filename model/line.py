@@ -1,8 +1,10 @@
 # ----------------------------------------------------------------------------------------------------
 # line.py  Line delay and detector model from a corner table
 # ----------------------------------------------------------------------------------------------------
-"""D_line(coarse, fine) = a_c + b_c / N, fitted per coarse band c by least squares on the table's
-points; the detector reads late when (D_line - T) mod T lies in (offset, window)."""
+"""D_line(coarse, fine) follows the table's measured codes of band c: D*N linear in N between two
+neighbours. Beyond a band's outer measured codes it follows a_c + b_c / N, fitted to the band by least
+squares, from the outer code on. The detector reads late when (D_line - T) mod T lies in (offset,
+window)."""
 
 import json
 import math
@@ -55,6 +57,41 @@ def check_table(table, where="table"):
 
 
 # ---- line
+def band_delay(n, d, a, b, code):
+    """Delay at code from one band's measured codes n (ascending) and delays d: D*N linear in N between
+    the two that bracket it, else the band fit a + b/N moved onto the nearer outer code."""
+    if n[0] <= code <= n[-1]:
+        return float(np.interp(code, n, d * n)) / code
+    end = 0 if code < n[0] else -1
+    return float(d[end] + b / code - b / n[end])
+
+
+def held_out(n, d):
+    """Each inner measured code of a band against the table made without it: [(code, miss ps, miss in
+    fine steps)], the step being the measured mean step between its two neighbours."""
+    if len(n) < 3:
+        raise TableError(f"{len(n)} measured codes in a band, a held-out miss needs three")
+    out = []
+    for k in range(1, len(n) - 1):
+        left, right = n[k - 1], n[k + 1]
+        share = (n[k] - left) / (right - left)
+        guess = (d[k - 1] * left + (d[k + 1] * right - d[k - 1] * left) * share) / n[k]
+        step = abs(d[k + 1] - d[k - 1]) / (right - left)
+        if not step > 0:
+            raise TableError(f"N = {int(left)} and {int(right)}: equal delays, no step to judge a miss by")
+        miss = abs(guess - d[k])
+        out.append((int(n[k]), miss * 1e3, miss / step))
+    return out
+
+
+def table_residual(line):
+    """The worst held-out miss of every band: (ps, fine steps, code of each)."""
+    misses = [m for c in sorted(line.measured) for m in held_out(*line.measured[c])]
+    by_ps = max(misses, key=lambda m: (m[1], -m[0]))
+    by_steps = max(misses, key=lambda m: (m[2], -m[0]))
+    return {"ps": by_ps[1], "ps_code": by_ps[0], "steps": by_steps[2], "steps_code": by_steps[0]}
+
+
 class Line:
     def __init__(self, table, scale=1.0):
         check_table(table)
@@ -64,7 +101,8 @@ class Line:
         self.window_ps = float(table["pd"]["late_window_ps"])
         self.scale = scale  # supply or temperature drift of the whole line
         self.bands = {}
-        self.residual_ps = {}
+        self.measured = {}
+        self.curves = {}
         by_band = {}
         for p in table["points"]:
             n = int(p["n"])
@@ -72,20 +110,25 @@ class Line:
             by_band.setdefault(c, []).append((n, float(p["delay_ns"])))
         for c in range(1, 8):
             pts = sorted(set(by_band.get(c, [])))
-            if len({n for n, _ in pts}) < 2:
+            ns = [q[0] for q in pts]
+            if len(set(ns)) != len(ns):
+                raise TableError(f"band {c}: a code given twice with different delays")
+            if len(ns) < 2:
                 raise TableError(f"band {c}: {len(pts)} point(s), a fit needs two codes")
-            n = np.array([q[0] for q in pts], dtype=float)
+            n = np.array(ns, dtype=float)
             d = np.array([q[1] for q in pts])
             x = np.column_stack([np.ones_like(n), 1.0 / n])
             (a, b), *_ = np.linalg.lstsq(x, d, rcond=None)
             if not b > 0:
                 raise TableError(f"band {c}: delay does not fall with N (b = {b:.4g} ns)")
             self.bands[c] = (float(a), float(b))
-            self.residual_ps[c] = float(np.max(np.abs(x @ (a, b) - d))) * 1e3
+            self.measured[c] = (n, d)
+            self.curves[c] = [band_delay(n, d, a, b, 48 * c + f) for f in range(64)]
 
     def delay_ns(self, coarse, fine):
-        a, b = self.bands[coarse]
-        return self.scale * (a + b / (48 * coarse + fine))
+        if not 0 <= fine <= 63:
+            raise ValueError(f"fine code {fine} outside 0..63")
+        return self.scale * self.curves[coarse][fine]
 
     def delay_of_n(self, n):
         return self.delay_ns(*codes.split(n))

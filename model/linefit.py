@@ -4,6 +4,7 @@
 import json
 import math
 import os
+import re
 import subprocess
 import sys
 import threading
@@ -145,7 +146,7 @@ def check_table(table):
 
 def standin_points(table):
     """Table points the model takes from anything but the line at its own rate: points clocked more than
-    RATE_TOLERANCE off their own delay, and lost codes, whose delay the band fit supplies."""
+    RATE_TOLERANCE off their own delay, and lost codes, whose delay the table's neighbouring codes supply."""
     check_table(table)
     if "codes_lost" not in table:
         raise FitError("table: no 'codes_lost'")
@@ -173,6 +174,50 @@ def read_table(path):
         raise FitError(f"cannot read table {path}: {e}") from e
     check_table(table)
     return table
+
+
+# ---- netlist -----------------------------------------------------------------------------------------
+
+def spice_text(path, depth=0):
+    """A SPICE file with its .include files inlined."""
+    if depth > 8:
+        raise FitError(f"netlist: includes nest too deep at {path}")
+    try:
+        with open(path) as f:
+            lines = f.read().splitlines()
+    except OSError as e:
+        raise FitError(f"netlist: {e}") from e
+    out = []
+    for line in lines:
+        inc = re.match(r"\s*\.include\s+\"?([^\"\s]+)\"?", line, re.I)
+        if inc:
+            out.append(spice_text(os.path.join(os.path.dirname(path), inc.group(1)), depth + 1))
+        else:
+            out.append(line)
+    return "\n".join(out)
+
+
+def netlist_kind(path, cell="master"):
+    """"extracted" or "schematic", as the cell's subcircuit in the netlist that signoff hands a bench.
+
+    signoff names no kind: it writes the extraction of a drawn cell (the configuration's `extracted` file
+    where it names one), or with --schematic the schematic. An extraction is one flat subcircuit of
+    devices and wire capacitors; a schematic instantiates subcircuits of its own."""
+    text = re.sub(r"\n\+", " ", spice_text(path))
+    defined = {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.M | re.I)}
+    found = re.search(r"^\s*\.subckt\s+" + re.escape(cell) + r"\s[^\n]*\n(.*?)^\s*\.ends\b", text,
+                      re.M | re.I | re.S)
+    if not found:
+        raise FitError(f"netlist {path}: no subcircuit {cell}")
+    lines = [ln.split() for ln in found.group(1).splitlines() if ln.strip() and not ln.lstrip().startswith("*")]
+    used = {[t for t in tok[1:] if "=" not in t][-1].lower() for tok in lines
+            if tok[0][0] in "xX" and len(tok) > 2}
+    if used & defined:
+        return "schematic"
+    if any(tok[0][0] in "cC" for tok in lines):
+        return "extracted"
+    raise FitError(f"netlist {path}: {cell} is flat and holds no wire capacitor, so neither schematic nor "
+                   "extraction")
 
 
 # ---- codes -------------------------------------------------------------------------------------------
@@ -391,7 +436,7 @@ wrdata run.wrdata {' '.join(f'v({p})' for p in probes)}
                 return points
             todo = self.settle(todo, points, RATE_TOLERANCE)
         # A line that drops edges at a code's own rate cannot lock there: the code is left out of the
-        # table and counted, and the band fit stands for it.
+        # table and counted, and the table's neighbouring codes stand for it.
         lost = [n for n, _ in todo if n in self.fallback]
         if len(lost) < len(todo):
             raise FitError(f"no rate near one period after four decks for N = {[n for n, _ in todo]}")
@@ -557,6 +602,7 @@ def table_codes(points, count):
 def measure_table(header, netlist, vdd, run_dir, corner, jobs=2, count=60, generator="", log=None,
                   bench=None):
     """The model table of one corner: about count codes and the detector's offset and late window."""
+    which = netlist_kind(netlist)
     bench = bench or LineBench(header, netlist, vdd, run_dir, jobs, log)
     points = bench_line(bench, coarse_codes())
 
@@ -573,4 +619,4 @@ def measure_table(header, netlist, vdd, run_dir, corner, jobs=2, count=60, gener
     note = ("four-cell delay tap0 -> tap4 on rising edges, each code clocked at the period given beside it, "
             f"within {RATE_TOLERANCE * 100:.0f} % of its own delay unless counted as a stand-in; detector "
             f"offset and late window on the master's taps clocked near {pd['period_ps'] / 1e3:.2f} ns")
-    return make_table(corner, "schematic", points, pd, generator, note, bench.periods, bench.lost)
+    return make_table(corner, which, points, pd, generator, note, bench.periods, bench.lost)

@@ -21,7 +21,7 @@ from cocotb.utils import get_sim_time
 from cocotb_tools.runner import get_runner
 
 from model import codes
-from model.line import Line, load_table
+from model.line import Line, held_out, load_table
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 RTL = [ROOT / "rtl" / f"{m}.sv" for m in
@@ -295,7 +295,6 @@ async def figures(dut, line):
         if us is None or not one:
             misses.append(f"{mhz:.0f} MHz: N = {loop.n()}, lock {loop.lock}, fail {loop.fail}")
     fig["one_period_misses"] = len(misses)
-    fig["fit_residual_ps"] = max(line.residual_ps.values())
     loop.stop()
     return fig, misses
 
@@ -366,9 +365,12 @@ def main(argv=None):
     a = ap.parse_args(argv)
     start = time.time()
     line = Line(load_table(a.table))
-    for c, r in sorted(line.residual_ps.items()):
-        print(f"# band {c}: a = {line.bands[c][0]:.4f} ns, b = {line.bands[c][1]:.3f} ns, "
-              f"worst residual {r:.2f} ps", file=sys.stderr)
+    for c, (n, d) in sorted(line.measured.items()):
+        misses = held_out(n, d) if len(n) > 2 else []
+        worst = max(misses, key=lambda m: m[2], default=None)
+        print(f"# band {c}: {len(n)} codes, fit a = {line.bands[c][0]:.4f} ns, b = {line.bands[c][1]:.3f} ns"
+              + (f", worst held-out miss {worst[1]:.2f} ps ({worst[2]:.2f} steps) at N = {worst[0]}"
+                 if worst else ""), file=sys.stderr)
     fig, misses = model_figures(a.table, a.build)
     for m in misses:
         print(f"# one-period miss: {m}", file=sys.stderr)

@@ -15,6 +15,8 @@ import linefit as lf  # noqa: E402
 import measure  # noqa: E402
 
 T = 2.5e-9
+EXTRACTED = os.path.join(HERE, "cases", "master_flat.sp")
+SCHEMATIC = os.path.join(HERE, "cases", "master_cut.sp")
 
 
 def chain_edges(delay, period=T, cycles=12, cells=(0.26, 0.25, 0.24, 0.25), start=1e-9):
@@ -266,9 +268,22 @@ class Flow(unittest.TestCase):
     def tearDown(self):
         os.unlink(self.bench.log_file)
 
-    def table(self, **kw):
+    def table(self, netlist=EXTRACTED, **kw):
         self.bench = StubBench(**kw)
-        return lf.measure_table("h", "n", 1.2, tempfile.gettempdir(), "tt", bench=self.bench, count=60)
+        return lf.measure_table("h", netlist, 1.2, tempfile.gettempdir(), "tt", bench=self.bench, count=60)
+
+    def test_extracted_master_says_so(self):
+        self.assertEqual(self.table()["netlist"], "extracted")
+
+    def test_schematic_master_says_so(self):
+        self.assertEqual(self.table(SCHEMATIC)["netlist"], "schematic")
+
+    def test_unknown_netlist_fails_before_any_deck(self):
+        self.bench = StubBench()
+        with self.assertRaises(lf.FitError):
+            lf.measure_table("h", os.path.join(HERE, "cases", "no-such.sp"), 1.2, tempfile.gettempdir(), "tt",
+                             bench=self.bench)
+        self.assertEqual(self.bench.calls, [])
 
     def test_own_rate_table_has_no_standins(self):
         t = self.table()
@@ -318,7 +333,42 @@ class Flow(unittest.TestCase):
             raise lf.FitError("pdoff: no flip")
         self.bench.offset = broken
         with self.assertRaises(lf.FitError):
-            lf.measure_table("h", "n", 1.2, tempfile.gettempdir(), "tt", bench=self.bench)
+            lf.measure_table("h", EXTRACTED, 1.2, tempfile.gettempdir(), "tt", bench=self.bench)
+
+
+# ---- netlist kind ----------------------------------------------------------------------------------------
+
+class NetlistKind(unittest.TestCase):
+    def write(self, folder, name, text):
+        path = os.path.join(folder, name)
+        with open(path, "w") as f:
+            f.write(text)
+        return path
+
+    def test_flat_extraction(self):
+        self.assertEqual(lf.netlist_kind(EXTRACTED), "extracted")
+
+    def test_hierarchical_schematic(self):
+        self.assertEqual(lf.netlist_kind(SCHEMATIC), "schematic")
+
+    def test_through_includes(self):
+        # the cells a bench gets may stand behind an .include, beside other cells
+        with tempfile.TemporaryDirectory() as d:
+            for kind, case in (("extracted", EXTRACTED), ("schematic", SCHEMATIC)):
+                path = self.write(d, f"{kind}.sp", f"* cells\n.subckt rx a y vdd vss\n.ends rx\n"
+                                                   f'.include "{case}"\n')
+                self.assertEqual(lf.netlist_kind(path), kind)
+
+    def test_unclear_or_missing_fails(self):
+        with open(EXTRACTED) as f:
+            flat = f.read()
+        with tempfile.TemporaryDirectory() as d:
+            bare = "\n".join(ln for ln in flat.splitlines() if not ln[:1] in "cC")
+            for text in (bare, flat.replace(".subckt master", ".subckt slave"), ""):
+                with self.assertRaises(lf.FitError):
+                    lf.netlist_kind(self.write(d, "bad.sp", text))
+            with self.assertRaises(lf.FitError):
+                lf.netlist_kind(os.path.join(d, "no-such.sp"))
 
 
 class Nearest(unittest.TestCase):

@@ -4,9 +4,10 @@
   model (4 (a + b/N) per band), written by `standin_tables.py`; the logic bench reads them until the model
   bench's fitted tables stand in `model/tables/`.
 - `master_cut.sp`: a small master (cells, L, taps, wires, one register bit) for the fixture cuts of
-  `benches/line.py` and `benches/deck.py`.
+  `benches/line.py` and `benches/deck.py`, and a schematic master for the line table's netlist label.
 - `master_flat.sp`: the same in the flat form of Magic's extraction (nets named by instance path, n0 and n4
-  drawn as tap0 and tap4, coupling capacitors), for the flat cut.
+  drawn as tap0 and tap4, coupling capacitors), for the flat cut and an extracted master for the line
+  table's netlist label.
 - `units_flat.sp`: three parallel units (one with drain and source the other way) and a switch in a flat
   extraction, for the device merge of `layout/merge.py`.
 - `carry_update.json`: strobe edges through a slave whose code steps across a carry every four ck4 cycles,
