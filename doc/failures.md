@@ -459,6 +459,16 @@ codes are lost and five points stand in.
 steps a period was run on 2026-12-23, to halve the table decks' time. Rows moved with the coarser step, so
 the table decks stay at 100 steps a period. The A/B's figures were not kept in the repository.
 
+**2.5.7 One a + b/N a band missed the drawn line by up to 288 ps (R55).** On the extracted tables the fit
+of band 1 (N = 48 to 111) missed its measured codes by 265, 288 and 267 ps at tt, slow and fast, because
+the shared y charge bends the drawn curve (R48), and the model's 400 MHz lock code at tt was 100 to 101
+against 103 to 104 on transistors. The table now runs through every measured code (D·N linear in N between
+neighbours) and keeps each band's fit only beyond its outer measured codes. On the committed tables the
+model then locks 400 MHz at 103, 207 and 78 at tt, slow and fast (`python3 -m model.loopsim`, extracted
+tables of 2026-12-23). The row `table_residual` holds a measured code out and judges the table's miss there
+against one fine step. It reads 0.99, 0.70 and 1.04 steps on those tables' points, the worst in band 2,
+which holds only 5 to 8 measured codes.
+
 ### 2.6 Loop bench
 
 **2.6.1 `make behav` failed after the loop bench was rewritten.** The behavioural detector had no `late` or
