@@ -72,11 +72,15 @@ carry: all
 	grep '^carry_' $$figures
 
 # model tables at tt, slow and fast from the model bench, committed under model/tables/
+# A missed row stops signoff sim with exit 1 after the bench wrote its table: every corner's table is
+# copied, and the target fails at the end.
 tables: all
+	missed=0
 	for c in tt slow fast; do
-	  signoff sim signoff/strobe.toml model --corner $$c --out build/tables/$$c -j 2
+	  signoff sim signoff/strobe.toml model --corner $$c --out build/tables/$$c -j 2 || missed=1
 	  cp build/tables/$$c/spec/model/$$c/table.json model/tables/$$c.json
 	done
+	exit $$missed
 
 # ---- line, duty and match benches at one corner (CORNER = tt, slow or fast) ----
 .PHONY: line duty match

@@ -306,15 +306,15 @@ is recorded in the repository.
    * - R55
      - The line model's a + b/N band fit missed the measured extracted curve by up to 288 ps in band 1; the model locked 400 MHz at 100 to 101 at tt against 103 to 104 on transistors.
      - medium
-     - The table runs through every measured code of a band (D·N linear in N between neighbours) and keeps the band fit only beyond the band's outer measured codes, joined at the outer code. Project row ``table_residual``: the worst miss at a measured code held out, in fine steps of the line there, against one step.
+     - The table runs through every measured code of a band (D·N linear in N between neighbours) and keeps the band fit only beyond the band's outer measured codes, joined at the outer code. Project row ``table_residual``: the worst miss at an inner measured code held out, in fine steps of the line there, against one step. ``make tables`` copies every corner's table and fails at the end when a row misses.
      - ``model`` ``table_residual_steps`` at tt, slow and fast; unit tests ``tests/test_line_model.py`` (``Table``).
-     - Not run on transistors yet. On the committed tables' points (extracted, 2026-12-23) the held-out miss is 0.99, 0.70 and 1.04 steps at tt, slow and fast (19.3, 48.1 and 24.3 ps at most, in band 1), the worst in band 2, and the model around the logic locks 400 MHz at 103, 207 and 78 (``python3 -m model.loopsim`` on each table). ``make unit`` passes; ``make logic-bench`` 37 cases, the four listed misses.
+     - ``table_residual_steps`` 0.986, 0.701 and 1.035 at tt, slow and fast (19.9, 48.1 and 23.8 ps at most, in band 1); lock code at 400 MHz 103, 207 and 78, transistors 103, 209 and 78 (``model``, extracted, ``make tables`` of 2026-12-24). Missed at fast, in band 2 (5 to 8 measured codes). ``make unit`` passes; ``make logic-bench`` 37 cases, the four listed misses.
    * - R56
      - The fitted tables said "netlist": "schematic" though the ``model`` bench fits them on the extracted master.
      - low
      - ``linefit`` reads the master's kind from the netlist that ``signoff`` hands the bench (flat with wire capacitors: extracted; instantiating its own subcircuits: schematic) and writes it into the table and its ``generated`` text; the loop bench's own table takes the same label.
      - Unit tests ``tests/test_linefit.py`` (``NetlistKind``, ``Flow``): a table measured on an extraction says extracted, on a schematic says schematic; an unclear or missing netlist fails before any deck.
-     - Tests pass; ``netlist_kind`` reads extracted and schematic on the cells that ``signoff sim`` wrote for ``reg`` at tt with and without ``--schematic``. The committed tables keep their old label until ``make tables`` refits them.
+     - The refit tables say extracted at tt, slow and fast (``model``, ``make tables`` of 2026-12-24); ``netlist_kind`` reads schematic on the cells that ``signoff sim --schematic`` wrote for ``reg`` at tt. Tests pass.
    * - Second reading, case 1
      - Ordinary tracking after a 10 mV supply move set lol (held; entered as R15).
      - high

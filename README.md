@@ -51,7 +51,11 @@ The first table gives the binding rows on the transistor netlists.
 
 The model rows use the tables that the `model` bench fits at each corner from about 60 codes of the
 extracted line, each clocked near its own one-period rate, with the detector's offset and late window
-measured on the master's taps (the same CI run).
+measured on the master's taps (the same CI run). In that run the model's line was one a + b/N fit a band;
+it now runs through every measured code of a band and follows the fit only beyond the band's outer
+measured codes (design failures, section 2.5.7). The tables were refit after that change (`make tables`,
+2026-12-24), and the model then gives at tt, slow and fast: lock 1.60, 1.50 and 40 µs, relock down 1.61,
+1.51 and 40 µs, relock up 0.818, 0.558 and 40 µs, one input of 21 not locked at fast.
 
 | row | figure | limit | tt | slow | fast |
 |---|---|---|---|---|---|

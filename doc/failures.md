@@ -463,11 +463,12 @@ the table decks stay at 100 steps a period. The A/B's figures were not kept in t
 of band 1 (N = 48 to 111) missed its measured codes by 265, 288 and 267 ps at tt, slow and fast, because
 the shared y charge bends the drawn curve (R48), and the model's 400 MHz lock code at tt was 100 to 101
 against 103 to 104 on transistors. The table now runs through every measured code (D·N linear in N between
-neighbours) and keeps each band's fit only beyond its outer measured codes. On the committed tables the
-model then locks 400 MHz at 103, 207 and 78 at tt, slow and fast (`python3 -m model.loopsim`, extracted
-tables of 2026-12-23). The row `table_residual` holds a measured code out and judges the table's miss there
-against one fine step. It reads 0.99, 0.70 and 1.04 steps on those tables' points, the worst in band 2,
-which holds only 5 to 8 measured codes.
+neighbours) and keeps each band's fit only beyond its outer measured codes. The row `table_residual` holds
+each inner measured code out and judges the table's miss there against one fine step of the line. In the
+refit of the tables (`make tables`, extracted, 2026-12-24) it reads 0.99, 0.70 and 1.04 steps at tt, slow
+and fast, the worst in band 2, which holds only 5 to 8 measured codes, and the model locks 400 MHz at 103,
+207 and 78. `make tables` stopped at the first corner with a missed row and left its table uncopied; it now
+copies every corner's table and fails at the end.
 
 ### 2.6 Loop bench
 
