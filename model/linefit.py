@@ -209,7 +209,8 @@ def netlist_kind(path, cell="master"):
                       re.M | re.I | re.S)
     if not found:
         raise FitError(f"netlist {path}: no subcircuit {cell}")
-    lines = [ln.split() for ln in found.group(1).splitlines() if ln.strip() and not ln.lstrip().startswith("*")]
+    lines = [ln.split() for ln in found.group(1).splitlines()
+             if ln.strip() and not ln.lstrip().startswith("*")]
     used = {[t for t in tok[1:] if "=" not in t][-1].lower() for tok in lines
             if tok[0][0] in "xX" and len(tok) > 2}
     if used & defined:
