@@ -315,6 +315,18 @@ is recorded in the repository.
      - Updates requested only in tracking, a request not yet granted withdrawn when tracking ends, and ``scode`` loaded only in tracking; ``scode`` and the handshake reset by the power-on reset ``por_n`` alone; lane ready (status bit 6, port ``lane_ready``) rises in lock with no request pending and ``scode`` equal to ``code`` and holds while the code stays within two units; the clock-switch sequence waits for it (datasheet, sections 6.1 to 6.3).
      - Logic cases ``lane_switch_400_200_grants_after_lock``, ``lane_switch_200_400_grants_after_lock``, ``lane_switch_400_200_grants_at_once``, ``lane_switch_200_400_grants_at_once``, ``lane_reset_during_read`` and ``lane_drift_without_grant``; the ``d_cosim`` smoke deck's request and lane-ready checks.
      - All six cases pass (``signoff sim`` of ``logic``, model on the committed tt table, 2026-12-24: 43 cases, the four failing ones being the listed misses of the fast 200 MHz table and the drift case). On trial builds without one part of the fix each (not committed) the request ungated fails five of the six, ``scode`` on the logic reset fails ``lane_reset_during_read``, lane ready taken as lock fails all six, and lane ready held without the two-unit test fails ``lane_drift_without_grant``. ``make smoke`` and ``make behav`` pass. Fixed in the logic; the transistor ``loop`` run has not been repeated on it.
+   * - R55
+     - The line model's a + b/N band fit missed the measured extracted curve by up to 288 ps in band 1; the model locked 400 MHz at 100 to 101 at tt against 103 to 104 on transistors.
+     - medium
+     - The table runs through every measured code of a band (D·N linear in N between neighbours) and keeps the band fit only beyond the band's outer measured codes, joined at the outer code. Project row ``table_residual``: the worst miss at an inner measured code held out, in fine steps of the line there, against one step. ``make tables`` copies every corner's table and fails at the end when a row misses.
+     - ``model`` ``table_residual_steps`` at tt, slow and fast; unit tests ``tests/test_line_model.py`` (``Table``).
+     - ``table_residual_steps`` 0.986, 0.701 and 1.035 at tt, slow and fast (19.9, 48.1 and 23.8 ps at most, in band 1); lock code at 400 MHz 103, 207 and 78, transistors 103, 209 and 78 (``model``, extracted, ``make tables`` of 2026-12-24). Missed at fast, in band 2 (5 to 8 measured codes). ``make unit`` passes; ``make logic-bench`` 37 cases, the four listed misses.
+   * - R56
+     - The fitted tables said "netlist": "schematic" though the ``model`` bench fits them on the extracted master.
+     - low
+     - ``linefit`` reads the master's kind from the netlist that ``signoff`` hands the bench (flat with wire capacitors: extracted; instantiating its own subcircuits: schematic) and writes it into the table and its ``generated`` text; the loop bench's own table takes the same label.
+     - Unit tests ``tests/test_linefit.py`` (``NetlistKind``, ``Flow``): a table measured on an extraction says extracted, on a schematic says schematic; an unclear or missing netlist fails before any deck.
+     - The refit tables say extracted at tt, slow and fast (``model``, ``make tables`` of 2026-12-24); ``netlist_kind`` reads schematic on the cells that ``signoff sim --schematic`` wrote for ``reg`` at tt. Tests pass.
    * - Second reading, case 1
      - Ordinary tracking after a 10 mV supply move set lol (held; entered as R15).
      - high
