@@ -9,6 +9,10 @@
   drawn as tap0 and tap4, coupling capacitors), for the flat cut.
 - `units_flat.sp`: three parallel units (one with drain and source the other way) and a switch in a flat
   extraction, for the device merge of `layout/merge.py`.
+- `mismatch_card.lib`: two device cards in the form of the kit's mismatch cards, the PMOS with width,
+  length and threshold draws (the width sigma 6 nm, the length sigma 3 nm), the NMOS with a mobility draw
+  that does not scale with m and no value for its length sigma; for the units subcircuit of
+  `layout/merge.py`.
 - `carry_update.json`: strobe edges through a slave whose code steps across a carry every four ck4 cycles,
   with a late edge after the guard, one in flight and one early in the settling cycle, written by
   `carry_update.py`; the known answer of the carry figures.
