@@ -4,16 +4,8 @@
 # ----------------------------------------------------------------------------------------------------
 """usage: unit_draws.py [FOLDER]
 
-One operating point at tt with the kit's mismatch cards, a fixed seed, and COPIES copies of four
-groups of the master's current unit (sg13_lv_pmos, W = 0.15 um, L = 1.5 um) in saturation:
-
-    single     one unit
-    separate   UNITS units on one drain, each its own instance
-    kit        one instance of m = UNITS, as merged before
-    units      one instance of merge.py's units subcircuit, units = UNITS
-
-Prints each group's relative current spread (sigma over mean); separate and units should both lie near
-single / sqrt(UNITS).
+Copies of the master's current unit, alone, 48 on one drain, one kit instance of m = 48 and one units
+subcircuit of merge.py, at one operating point with the kit's mismatch cards (tt, fixed seed).
 """
 import os
 import re
@@ -55,7 +47,10 @@ def spreads(log):
     """{group: (mean current, sigma over mean)} from the printed branch currents."""
     found = {g: {} for g in GROUPS}
     for group, k, amps in re.findall(r"^v(" + "|".join(GROUPS) + r")(\d+)#branch\s*=\s*(\S+)", log, re.M):
-        found[group][int(k)] = float(amps)
+        try:
+            found[group][int(k)] = float(amps)
+        except ValueError:
+            raise SystemExit(f"unit_draws: unreadable current {amps} of {group}{k}")
     out = {}
     for group, values in found.items():
         if sorted(values) != list(range(COPIES)):

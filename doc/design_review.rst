@@ -272,7 +272,7 @@ is recorded in the repository.
      - high
      - Four unit sources an instance in the schematic (vectored instances); drawn as devices of at most four fingers, each unit extracted as its own device.
      - ``match``.
-     - ``quarter_mismatch`` −10.2 ± 29.3 ps at 3σ over 30 samples at the lock code, codes 100 to 108 (``match``, tt, extracted, clean-clone CI run of 2026-12-23); the earlier −6.5 ± 26.1 ps was taken about 32 units short of one period (design failures 2.3.7); −5.6 ± 30.0 ps on the schematic. Open.
+     - ``quarter_mismatch`` −10.2 ± 29.3 ps at 3σ over 30 samples at the lock code, codes 100 to 108 (``match``, tt, extracted, clean-clone CI run of 2026-12-23); the earlier −6.5 ± 26.1 ps was taken about 32 units short of one period (design failures 2.3.7); −5.6 ± 30.0 ps on the schematic. That run gave each merged set one size draw; with a draw a unit, −10.1 ± 26.6 ps (R50). Open.
    * - R43
      - Sensing stages called copies are unlike; rise against fall moves with skew.
      - medium
@@ -303,6 +303,12 @@ is recorded in the repository.
      - The slaves take the master's code only in a window the controller grants (``upd_req``, ``upd_ack``, ``scode``); the request falls two ``ck4`` edges after the load (datasheet, section 6.2).
      - ``loop`` carry run, row ``carry_glitch``.
      - ``carry_glitch_ps`` 1.18, 0.835 and 1.87 ps at tt, slow and fast (``loop`` carry run, extracted, clean-clone CI run of 2026-12-23). Met.
+   * - R50
+     - The mismatch bench gave a merged branch of 96 or 192 units one width and length draw, which undid R42.
+     - medium
+     - ``layout/merge.py`` writes each set of parallel units through a subcircuit that divides the kit's width and length sigmas by √units for the kit's card inside it (design failures, 2.3.8). The cell outputs, tap4 and sout are not drawn as one net class yet.
+     - ``benches/unit_draws.py`` (one m = 48 device against 48 devices, 200 copies); ``tests/test_merge.py``; ``match``.
+     - Current spread 0.655 % for the units subcircuit against 0.669 % for 48 separate units and 3.07 % for one m = 48 device (``unit_draws``, tt, seed 11). ``quarter_mismatch`` −10.1 ± 26.6 ps at 3σ over 30 samples, codes 100 to 106 (``match``, tt, extracted, ``signoff sim``, 2026-12-24), from −10.2 ± 29.3 ps on one draw a set; a deck's CPU time within 2 %. Open.
    * - Second reading, case 1
      - Ordinary tracking after a 10 mV supply move set lol (held; entered as R15).
      - high

@@ -47,7 +47,8 @@ def kit_draws(cards, model):
         raise SystemExit(f"merge: the kit's card of {model} draws no width or no length")
     if any(nominal != param or not re.fullmatch(r"\w+", sigma) for param, nominal, sigma in sizes):
         raise SystemExit(f"merge: the kit's card of {model} draws its size in an unexpected form")
-    odd = [param for param, _, sigma in draws if param not in ("w", "l") and not re.search(r"/\s*sqrt\(\s*m\s*\*", sigma)]
+    odd = [param for param, _, sigma in draws
+           if param not in ("w", "l") and not re.search(r"/\s*sqrt\(\s*m\s*\*", sigma)]
     if odd:
         raise SystemExit(f"merge: the kit's card of {model} draws {', '.join(sorted(set(odd)))} once an instance")
     sigmas = {sigma for _, _, sigma in sizes}

@@ -22,7 +22,8 @@ dq_in  ─[rx]─ dq_r  ─[E]─ ─────────[obuf']─ dq_out  
 ## 1. Results
 
 Every figure names its run. "Extracted" means the master and slave drawn in Magic (`layout/`) and
-simulated as Magic's extraction with parallel devices merged (`layout/merge.py`); "schematic" means the
+simulated as Magic's extraction with parallel devices merged (`layout/merge.py`, each merged set with the
+size spread of its separate units); "schematic" means the
 transistor netlists of `xschem/` and `netlist/` with estimated wire loads (`cw_*`); "model" means the line
 tables fitted from the `model` bench's transistor runs on the extracted master, closed around the real
 SystemVerilog under cocotb. The corners are tt (1.2 V, 25 °C), slow (ss, 1.14 V, 125 °C, resistors and

@@ -397,6 +397,32 @@ every sample of the CI run of 2026-12-23 was judged at about 2.10 ns against 2.5
 30 samples, codes in each sample's log). The first code is now the drawn line's lock code (103, `line`, tt,
 extracted), and a sample moves by its offset over the typical table's step there (`tests/test_match.py`).
 
+**2.3.8 The match bench gave a merged branch one width draw (R50).** The merged extraction (2.9.5) makes
+each weight's units one device of m = 48 to 192. The kit's mismatch card divides its threshold and mobility
+sigmas by √m but draws width and length once an instance (4 nm and 2 nm whatever m), so a branch of
+0.15 µm units moved as one unit. `layout/merge.py` now writes every set of two or more parallel
+transistors as an instance of a subcircuit of its own (`master_units_sg13_lv_pmos`, units = N). The kit's
+width and length sigma parameters are set inside it to their values over √units, read from the kit's
+cards, and the kit's card sees them in place of the global ones. The merge stops on a card that draws
+anything else once an instance. Singles stay kit devices. One operating point of 200 copies of each group
+(`benches/unit_draws.py`: W/L 0.15/1.5 µm, gate and drain at 0.6 V, tt, seed 11) gives the spreads below;
+√48 is 6.93.
+
+| group | current | σ / mean | single unit's σ over it |
+|---|---|---|---|
+| one unit | 0.346 µA | 4.26 % | 1.00 |
+| 48 units, each its own instance | 16.55 µA | 0.669 % | 6.36 |
+| one instance of m = 48 (merge before) | 16.51 µA | 3.07 % | 1.39 |
+| units subcircuit, units = 48 | 16.54 µA | 0.655 % | 6.50 |
+
+`quarter_mismatch` moved from −10.2 ± 29.3 to −10.1 ± 26.6 ps (`match`, tt, extracted, 30 samples,
+`signoff sim`). The two runs share every other draw (same seeds, correlation 0.93 sample by sample), and
+their difference, the shared size draw's part, is 10.6 ps at 3σ. The rest comes from draws that were
+already per device, and the row is still missed. A deck costs about the same: one sample's deck took 42.8
+against 41.9 s of CPU time with the same 5862 transient iterations, the two run side by side. Whole bench runs read 2046 s of
+ngspice (54 decks) before and 2689 s (52 decks) after, but the second shared the machine with other runs.
+The flat extraction, with a device for each unit, ran eight times slower (2.9.5).
+
 ### 2.4 Logic
 
 **2.4.1 Ordinary tracking in lock read as loss of lock (R15).** The first rule set lol after 8 same-sign
@@ -680,6 +706,7 @@ junction areas and keeps every capacitor: 4554 transistors became 449 devices, a
 1.7292 against 1.7388 ns (0.6 %) in 40 s. A first try, the drawn netlist with Magic's capacitance lumped on
 its hierarchy, read 6 to 10 % slow (1.848 and 1.912 ns): the schematic's devices carry the kit's pre-layout
 estimates (`pre_layout` = 1: longer charge length and overlap), which the extraction then adds again.
+A merged set keeps a size draw for each unit (2.3.8).
 
 **2.9.6 The fixtures could not cut a flat master.** The line and detector benches cut E, C1 and L from the
 master's cell instances, which a flat extraction does not have, and the drawn master names n0 and n4 by
