@@ -13,10 +13,9 @@ import line as L  # noqa: E402
 from line import m  # noqa: E402
 from duty import T, strobe_run, path_delays  # noqa: E402
 
-# The typical corner's 400 MHz lock code on the drawn line as the line bench reports it (lock_code_400,
-# tt, extracted). Samples run at the typical corner only; a sample whose line lies more than half a unit
-# from one period moves by its offset over the typical table's step there, and the nearer code is taken.
-START_CODE = 103
+# Samples run at the typical corner only, from the typical table's 400 MHz lock code; a sample whose line
+# lies more than half a unit from one period moves by its offset over the table's step there, and the
+# nearer code is taken.
 TABLE = os.path.join(os.getcwd(), "model", "tables", "tt.json")
 
 
@@ -47,9 +46,10 @@ def sample(bench, n):
 def main():
     bench = L.Bench("match")
     bench.log(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, seed {os.environ.get('SIGNOFF_SEED', '')}")
-    runs = {START_CODE: sample(bench, START_CODE)}
-    moved = min(max(START_CODE + round((runs[START_CODE][0] - T) / table_step(START_CODE)), 48), 399)
-    if moved != START_CODE:
+    start = L.start_code(bench)
+    runs = {start: sample(bench, start)}
+    moved = min(max(start + round((runs[start][0] - T) / table_step(start)), 48), 399)
+    if moved != start:
         runs[moved] = sample(bench, moved)
     n = m.nearest_code({k: r[0] for k, r in runs.items()}, T)
     four, cells, slave = runs[n]
