@@ -19,12 +19,17 @@ def line(a, b, codes):
     return {n: a + b / n for n in codes}
 
 
+FLAT = os.path.join(ROOT, "tests", "cases", "master_flat.sp")
+
+
 def table(measured, search):
     """The loop bench's table points, and (n, delay) of each band."""
     with tempfile.TemporaryDirectory() as run:
-        loop.RUN, loop.CORNER, loop.OFFSET[0] = run, "test", -4.5e-12
+        loop.RUN, loop.CORNER, loop.OFFSET[0], loop.NETLIST = run, "test", -4.5e-12, FLAT
         with open(loop.model_table(measured, search)) as f:
-            pts = json.load(f)["points"]
+            data = json.load(f)
+    assert data["netlist"] == "extracted", data["netlist"]
+    pts = data["points"]
     by_band = {}
     for p in pts:
         by_band.setdefault(loop.split_code(p["n"])[0], []).append((p["n"], p["delay_ns"]))
@@ -78,7 +83,7 @@ class Table(unittest.TestCase):
 
     def test_rising_line_fails(self):
         with tempfile.TemporaryDirectory() as run:
-            loop.RUN, loop.CORNER = run, "test"
+            loop.RUN, loop.CORNER, loop.NETLIST = run, "test", FLAT
             with self.assertRaises(loop.m.MeasureError):
                 loop.model_table(line(3e-9, -100e-9, [213, 220]), line(3e-9, -100e-9, [368, 150]))
 
