@@ -14,6 +14,9 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import slots  # noqa: E402
 import line as L  # noqa: E402
 
+sys.path.insert(0, os.path.join(ROOT, "layout"))
+import merge as M  # noqa: E402
+
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 STEPPING = re.compile(r"^Warning: (dynamic gmin|true gmin|source) stepping failed$", re.I)
 TAP_PORTS = ["in", "tap0", "tap4", "n4", "ibias"] + [f"g{b}" for b in range(9)] + ["vdd", "vss"]
@@ -85,13 +88,26 @@ def compose(deck, header, netlist, extra=""):
 PRIORITIES = {"line": slots.LINE, "block": slots.BLOCK}
 
 
-def run(deck, priority=slots.BLOCK, extra="", tag=None):
+def merged(netlist, block, run_dir, cards=None):
+    """The cells of netlist with block's parallel devices merged (layout/merge.py), written beside the run;
+    returns its path. Signoff's flat extraction of a drawn block then simulates as strobe's benches see it."""
+    with open(netlist) as f:
+        text, devices, groups = M.merge(block, f.read(), M.read_cards() if cards is None else cards)
+    path = os.path.join(run_dir, f"cells_{block}_merged.spice")
+    with open(path, "w") as f:
+        f.write(f"* {netlist} with {block}'s {devices} transistors as {groups} devices (layout/merge.py)\n" + text)
+    return path
+
+
+def run(deck, priority=slots.BLOCK, extra="", tag=None, merge=None):
     """The deck composed (extra before its body) and run in the run folder under tag (the deck's name);
-    returns its figure lines."""
+    returns its figure lines. With merge, that block's parallel devices are merged first."""
     run_dir = os.environ["SIGNOFF_DIR"]
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     name = tag or os.path.splitext(os.path.basename(deck))[0]
+    if merge:
+        netlist = merged(netlist, merge, run_dir)
 
     # kit set-up for the PSP devices
     kit = os.path.join(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2/libs.tech/ngspice/.spiceinit")
@@ -124,13 +140,16 @@ def run(deck, priority=slots.BLOCK, extra="", tag=None):
 
 def main():
     args = sys.argv[1:]
-    priority = slots.BLOCK
-    if len(args) == 3 and args[0] == "--priority" and args[1] in PRIORITIES:
+    priority, block = slots.BLOCK, None
+    if len(args) >= 3 and args[0] == "--priority" and args[1] in PRIORITIES:
         priority = PRIORITIES[args[1]]
         args = args[2:]
+    if len(args) >= 3 and args[0] == "--merge":
+        block = args[1]
+        args = args[2:]
     if len(args) != 1:
-        raise SystemExit("usage: deck.py [--priority line|block] BENCH.sp")
-    print("\n".join(run(os.path.abspath(args[0]), priority)))
+        raise SystemExit("usage: deck.py [--priority line|block] [--merge BLOCK] BENCH.sp")
+    print("\n".join(run(os.path.abspath(args[0]), priority, merge=block)))
 
 
 if __name__ == "__main__":

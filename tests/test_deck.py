@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------------------------------
 import os
 import sys
+import tempfile
 import unittest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -106,6 +107,31 @@ class Wires(unittest.TestCase):
         self.assertIn("ibias", lines["xm"])
         self.assertIn("ibias", lines["xs"])
         self.assertIn("cw_ibias", lines)
+
+
+class Merged(unittest.TestCase):
+    def setUp(self):
+        with open(os.path.join(ROOT, "tests", "cases", "mismatch_card.lib")) as f:
+            self.cards = f.read()
+        self.run_dir = tempfile.mkdtemp()
+
+    def test_flat_block_merged_beside_the_run(self):
+        flat = os.path.join(ROOT, "tests", "cases", "units_flat.sp")
+        path = deck.merged(flat, "blk", self.run_dir, self.cards)
+        self.assertEqual(os.path.dirname(path), self.run_dir)
+        with open(path) as f:
+            text = f.read()
+        with open(flat) as f:
+            before = f.read()
+        body = L.subckt(text, "blk")[1]
+        self.assertLess(len([ln for ln in body if ln.startswith("X")]),
+                        len([ln for ln in L.subckt(before, "blk")[1] if ln.startswith("X")]))
+        self.assertEqual(L.subckt(text, "blk")[0], L.subckt(before, "blk")[0])
+
+    def test_missing_block_fails(self):
+        flat = os.path.join(ROOT, "tests", "cases", "master_flat.sp")
+        with self.assertRaises(SystemExit):
+            deck.merged(flat, "slave", self.run_dir, self.cards)
 
 
 if __name__ == "__main__":
