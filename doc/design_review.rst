@@ -303,6 +303,12 @@ is recorded in the repository.
      - The slaves take the master's code only in a window the controller grants (``upd_req``, ``upd_ack``, ``scode``); the request falls two ``ck4`` edges after the load (datasheet, section 6.2).
      - ``loop`` carry run, row ``carry_glitch``.
      - ``carry_glitch_ps`` 1.18, 0.835 and 1.87 ps at tt, slow and fast (``loop`` carry run, extracted, clean-clone CI run of 2026-12-23). Met.
+   * - R48
+     - The drawn stage shares y's wire and the straps into the starved node when MP1 opens; one cell's a falls from 151 to 46 ns·unit and the fast line at N = 48 stays under 5 ns.
+     - high
+     - Open. A trial layout split the input PMOS per row, stacked with the row's switch (design failures, 2.9.15): the curve returned at every corner, but the fine code reversed at 49 to 303 codes in three arrangements of the smallest rows' input devices, because the straps' charge passes the input devices faster than the units deliver theirs. Not taken.
+     - ``line`` at tt, slow and fast on the trial layout.
+     - Trial, first arrangement: ``range_200`` 7.33 ns and ``slowest_hot`` 6.57 ns at fast, ``search_start`` 2.35 ns at slow, ``fine_monotonic`` 117, 119 and 111 (``line``, extracted, trial layout, ``signoff sim``, 2026-12-24). The design keeps 4.88 and 3.65 ns at fast (CI run of 2026-12-23).
    * - R50
      - The mismatch bench gave a merged branch of 96 or 192 units one width and length draw, which undid R42.
      - medium
@@ -321,6 +327,12 @@ is recorded in the repository.
      - Updates requested only in tracking, a request not yet granted withdrawn when tracking ends, and ``scode`` loaded only in tracking; ``scode`` and the handshake reset by the power-on reset ``por_n`` alone; lane ready (status bit 6, port ``lane_ready``) rises in lock with no request pending and ``scode`` equal to ``code`` and holds while the code stays within two units; the clock-switch sequence waits for it (datasheet, sections 6.1 to 6.3).
      - Logic cases ``lane_switch_400_200_grants_after_lock``, ``lane_switch_200_400_grants_after_lock``, ``lane_switch_400_200_grants_at_once``, ``lane_switch_200_400_grants_at_once``, ``lane_reset_during_read`` and ``lane_drift_without_grant``; the ``d_cosim`` smoke deck's request and lane-ready checks.
      - All six cases pass (``signoff sim`` of ``logic``, model on the committed tt table, 2026-12-24: 43 cases, the four failing ones being the listed misses of the fast 200 MHz table and the drift case). On trial builds without one part of the fix each (not committed) the request ungated fails five of the six, ``scode`` on the logic reset fails ``lane_reset_during_read``, lane ready taken as lock fails all six, and lane ready held without the two-unit test fails ``lane_drift_without_grant``. ``make smoke`` and ``make behav`` pass. Fixed in the logic; the transistor ``loop`` run has not been repeated on it.
+   * - R54
+     - ``make loop`` on a fresh clone stopped after 14 s: ``signoff sim`` needs the drawn master's extraction, which only ``make layout`` writes.
+     - medium
+     - ``make all`` builds the netlists, the logic and the drawn lines; ``loop``, ``test``, ``signoff``, ``tables``, ``carry`` and the bench targets depend on it, and ``.ci/run`` builds through it.
+     - ``make loop`` and ``.ci/run`` on a clean clone.
+     - ``make loop`` run on this tree after the change (README, section 3); the clean-clone CI builds through ``make all``.
    * - R55
      - The line model's a + b/N band fit missed the measured extracted curve by up to 288 ps in band 1; the model locked 400 MHz at 100 to 101 at tt against 103 to 104 on transistors.
      - medium

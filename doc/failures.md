@@ -794,6 +794,37 @@ above the bracketed lock. The duty bench read the same four-cell delays at 207 t
 took 208 too, with a duty of 47.68 % (`duty`, slow, extracted, `signoff sim`, 2026-12-24). The search adds two master decks at tt and fast and three at slow, 42, 38 and 58 s of
 ngspice.
 
+**2.9.15 The split input restores the curve but breaks the fine code (R48, three arrangements, not taken).**
+A trial layout split the stage's input PMOS per row of units and stacked it with the row's switch in one
+diffusion (out | in | m | switch fingers | m | in | out, the second input finger on rows of 16 units and
+more), with no node capacitor, the completion behind a device gated by the stage input, the trunks of both
+starved nodes the nodes themselves, the input fingers joined by metal 3 spines (one for the rows facing up,
+one for the rows facing down, in each stage), MN1 at 4 µm in both stages, the pair's and E's pull-downs at
+three fingers, a 10.4 µm gate dummy on b and a 24 µm gate dummy on L and on obuf's first stage (C4 and S
+then see C2's load). Master and slave passed DRC and LVS. The three arrangements differ in the input
+devices of the rows below 16 units. Figures are four-cell delays in ns and steps in ps (`line`, extracted,
+trial layout, `signoff sim` of 2026-12-24).
+
+| input devices below 16 units | `fine_monotonic` tt, slow, fast | `range_200` fast, `slowest_hot` | `search_start`, `range_400`, `search_start_cold` at slow | `fine_step_400` fast | `fine_step_200` tt, slow, fast | `rise_fall` tt, slow, fast |
+|---|---|---|---|---|---|---|
+| each row 0.15/0.13 µm (floor) | 117, 119, 111 | 7.33, 6.57 | 2.35, 2.27, 2.39 | 13.2 | 34.7, 25.2, 47.5 | 18.3, 56.6, 3.5 |
+| W/L 0.135 a unit on longer channels, the switch with it | 303, not run, 296 | 7.24, 6.49 | not measured | 11.8 | 38.8, not run, 70.2 | 36.9, not run, 28.1 |
+| rows of 1 to 8 units behind one 0.28 µm device (netlist edit of the first, not drawn) | 60, 68, 49 | 7.25, 6.48 | 2.34, 2.28, 2.38 | 10.7 | 29.7, 15.2, 38.5 | 15.8, 57.4, 7.1 |
+
+At tt the first arrangement gives D = 102 ns·unit / N + 139 ps for one cell (from N = 48 and 399). The fast
+corner locks at 200 MHz again (lock codes 74 at 200 MHz and 117 at 400 MHz). Cause of the reversals: on the
+split stage the strap charge of the branches that are on exceeds what the starved node needs near the lock
+codes (0.57 fF a unit of strap wire and about 0.37 fF of devices against about 110 fF on the node), so the
+delay is set by how fast that charge passes the input devices, and a branch is worth its input device's
+conductance rather than its units. Clocked at 200 MHz (tt, third arrangement) N = 79, 80 and 81 read 5.73,
+5.91 and 5.76 ns: the 32-unit row (0.56 µm in two 0.28 µm fingers) is slower than the 31 units below it
+(0.58 µm in 0.15 µm fingers). A longer channel matches the conductance but multiplies the channel charge a
+unit, and the lowest bit becomes worth several units. Fix, not yet drawn: input fingers of one width in every
+row, their count in proportion to the units, and straps that carry less charge a unit, so that the units
+set the ramp. The trial was not taken: it breaks `fine_monotonic`, met on the design, and moves `rise_fall`
+at tt out. Its drawing (stack, spines, input and gate lines under the facing row, out lines on metal 2 in
+the band two rows share) is the starting point for the next attempt.
+
 ### 2.10 Lane bias
 
 **2.10.1 A plain NMOS mirror for the lane's current.** The kit's long NMOS loses about 1 % of its current
