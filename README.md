@@ -138,13 +138,15 @@ set-up and work (each installs the Python packages the project imports, numpy an
 runs of other work on the machine). It exits non-zero while a row it prints is missed: `power` is (1.57 mW
 at tt in that run).
 
-`.ci/run` installs `make` where it is missing and runs `make deps`, `make netlists logic` and `make test`
-from a clean build.
+`.ci/run` installs `make` where it is missing and runs `make deps`, `make all` and `make test` from a clean
+build. `make all` builds the netlists, the logic and the drawn lines; `make loop`, `make test` and every
+target that simulates the drawn lines build through it.
 
 The table lists the other targets.
 
 | target | what it does |
 |---|---|
+| `make all` | netlists, logic and the drawn master and slave with their merged extractions |
 | `make netlists` | xschem leaf cells to `build/xschem/`, blocks put together in `build/netlist/` |
 | `make logic` | the logic as a Verilator library for ngspice's `d_cosim` (`build/logic/strobe_cosim.so`) |
 | `make unit` | tests of the project's measurements, fits and model |
@@ -177,5 +179,7 @@ one of the machine's slots, one a core (`model/slots.py`), and each bench writes
 The spec check is CPU-bound in the slots: the `loop` bench takes about 8,500 ngspice seconds of its
 roughly 21,000, the 30 `match` samples about 2,200, the `model` and `line` benches about 2,900 and
 2,200 at three corners, and the drawn master's `mline` decks, on `signoff`'s own flat extraction, about
-4,000 with its fault. The planted c6 fault then reruns the `model` bench at three corners. The two clean
+4,000 with its fault. The `mline` deck now merges the parallel devices of that extraction first (`benches/deck.py
+--merge master`, the merge of `layout/merge.py`): 42 s against 330 s at tt with the same 1.6036 ns (`signoff
+sim` of 2026-12-24), and the planted fault is still caught. The planted c6 fault then reruns the `model` bench at three corners. The two clean
 clones before took 3919 s and 3379 s in `make test` (design failures, section 2.7.11).
