@@ -48,6 +48,7 @@ PRESET_SETTLE = 12           # both closed runs, units above the lock code
 CYCLES_SETTLE = (40, 80)     # ck4 cycles after the preset takes: the model's lock cycle + 16, within these
 WINDOW = 16                  # input cycles in lock that the transistor run's figures read
 LOCK_SLACK = 16              # ck4 cycles past the model's lock that the transistor run waits for lock
+LANE_SLACK = 8               # ck4 cycles more for the lane's update after lock (handshake and guard)
 STROBE_LEAD = 6              # ck4 cycles before the model's lock that the strobe and data start
 CARRY_STEPS = 8              # slave code steps across the carry, each way in turn
 CARRY_SETTLE = 2             # ck4 cycles a code is held past the guard; the last gives its steady delay
@@ -576,21 +577,22 @@ wrdata {tag}.wrdata v(ck4) v(lock) v(fail) v(xdut.tap0) v(xdut.tap4) {' '.join(f
 # Step 3: transistor run (the whole top)
 # ----------------------------------------------------------------------------------------------------
 def transistor_run(n_lock, lock_model):
-    """The whole top from the settling preset; the run stops itself WINDOW + 2 input cycles after lock
-    rises, and LOCK_SLACK cycles past the model's lock cycle at the latest."""
+    """The whole top from the settling preset; the run stops itself WINDOW + 2 input cycles after the lane
+    is ready (lock, no update pending, the slave on the locked code), and LOCK_SLACK + LANE_SLACK cycles past
+    the model's lock cycle at the latest."""
     tag = "ref"
     preset = max(min(n_lock + PRESET_SETTLE, 399), 48)
     writes = writes_for(preset)
     t_take = writes[-1][0] + 3 * CK4
     after = (WINDOW + 2) * T
     t_strobe = t_take + max(lock_model - STROBE_LEAD, 1) * CK4
-    t_max = t_take + (lock_model + LOCK_SLACK) * CK4 + after
-    log(f"{tag}: preset {preset}; strobe from {t_strobe * 1e9:.0f} ns; stop {after * 1e9:.0f} ns after lock rises, "
+    t_max = t_take + (lock_model + LOCK_SLACK + LANE_SLACK) * CK4 + after
+    log(f"{tag}: preset {preset}; strobe from {t_strobe * 1e9:.0f} ns; stop {after * 1e9:.0f} ns after the lane is ready, "
         f"at {t_max * 1e9:.0f} ns at the latest")
     ports, _ = top_body()
     probes = ["v(clk_in)", "v(xdut.clk_r)", "v(ck4)", "v(w0)", "v(w1)", "v(w2)", "v(w3)", "v(xdut.xpd.r)",
               "v(lock)", "v(fail)", "v(dqs_in)", "v(xdut.sin)", "v(xdut.sout)", "v(xdut.xm.vbp)",
-              "v(xdut.ibias)"] + \
+              "v(xdut.ibias)", "v(lane_ready)"] + \
         [f"v({c})" for c in CODE_BITS] + [f"i(v_{g})" for g in SUPPLIES]
     deck = head("loop bench, transistor run: the whole top with the logic co-simulated", top=True) + \
         supplies(SUPPLIES, shared=False) + source("clk", "clk_in", clock_edges(1e-9, t_max)) + \
@@ -601,7 +603,7 @@ xload dqs_out 0 cap_cmim w=18.2u l=18.2u
 .control
 set num_threads=1
 save {' '.join(probes)}
-stop when v(lock) > {VDD / 2:.4f}
+stop when v(lane_ready) > {VDD / 2:.4f}
 tran {TSTEP:.4e} {t_max:.4e} 0 {TSTEP:.4e}
 let t_lock = time[length(time) - 1]
 if t_lock < {t_max - T:.4e}
@@ -619,7 +621,7 @@ wrdata {tag}.wrdata {' '.join(probes)}
 """
     run_ngspice(deck, tag, paused=True)
     names = ["clk_in", "clk_r", "ck4", "w0", "w1", "w2", "w3", "r", "lock", "fail", "dqs_in", "sin", "sout",
-             "vbp", "ibias"] + CODE_BITS + SUPPLIES
+             "vbp", "ibias", "lane_ready"] + CODE_BITS + SUPPLIES
     d = record(tag, names)
     log(f"{tag}: record ends at {d['time'][-1] * 1e9:.1f} ns")
     errors = []
@@ -679,7 +681,12 @@ def measure_transistor(d, preset, n_lock, writes, errors):
         k = lf.first_locked_cycle(lock_at, start["k0"], mid)
         # every figure below reads the last WINDOW input cycles, with the output edge of the first
         lf.in_lock(t, d["lock"], d["fail"], t_end - (WINDOW + 1) * T, t_end, mid)
-        log(f"ref: lock from ck4 cycle {k} after the preset, held with fail low over the last "
+        # The strobe is read once the lane is ready, so the figures wait for it too.
+        try:
+            lf.in_lock(t, d["lane_ready"], d["fail"], t_end - (WINDOW + 1) * T, t_end, mid)
+        except m.MeasureError as e:
+            raise m.MeasureError(f"the lane is not ready over the window ({e})") from e
+        log(f"ref: lock from ck4 cycle {k} after the preset, held with fail low and the lane ready over the last "
             f"{WINDOW + 1} input cycles")
         return {"ref_lock_cycle": k}
 
