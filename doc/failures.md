@@ -589,6 +589,16 @@ loop row has a value at fast: locked, right sign and count, quarter error −11.
 offset 0 units, carry glitch 1.9 ps met (`loop`, fast, extracted, `signoff sim` of 2026-12-23, 1909 s).
 The falling quarter error, a stretch row that gates nothing, is −18.1 ps there against ±15 (open).
 
+**2.6.17 The quarter error at fast moved out with the lane logic (open).** After the lane logic of R52 the
+loop's transistor run reads -21.5 ps at fast (-11.8 ps in the CI run of 2026-12-23), with the master on 78
+and 79 in turn; tt reads -14.2 ps (-11.5) and slow -10.6 ps (unchanged). The `duty` bench at the same lock
+code, with the slave on the master's code, gives S a rising delay of 613.9 ps at fast (-11.1 ps), with the
+merged extraction of this session and with the one before it alike, so the extraction is not the cause: in
+the loop's window the slave holds a code about one unit above the master's mean. The lane logic requests
+updates only in tracking and keeps lane ready while the codes are within two units. The run now waits for
+lane ready before its window (the figure is unchanged, so the lane was ready). The slave's code is not
+probed in the run yet; that is the next step, then the update rule in lock.
+
 ### 2.7 Continuous integration
 
 **2.7.1 The line bench ran out of its 15 minutes in the first whole CI run.** It had finished 12 of its 14
