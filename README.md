@@ -30,7 +30,7 @@ SystemVerilog under cocotb. The corners are tt (1.2 V, 25 °C), slow (ss, 1.14 V
 capacitors wcs) and fast (ff, 1.26 V, −40 °C, bcs).
 
 Every row of `signoff/strobe.toml` is judged on the extracted master and slave. The tables give the
-figures of the whole CI run of 2026-12-23 on a clean clone of this design (SIGNOFF OPEN for strobe with every failure on the pending list, SIGNOFF PASS for the drawn master and slave; `.ci/run` exited 0 in 3273 s).
+figures of the whole CI run of 2026-12-24 on a clean clone of this design (SIGNOFF OPEN for strobe with every failure on the pending list, SIGNOFF PASS for the drawn master and slave; `.ci/run` exited 0 in 2934 s).
 
 The first table gives the binding rows on the transistor netlists.
 
@@ -43,12 +43,13 @@ The first table gives the binding rows on the transistor netlists.
 | fine_monotonic | fine reversals over 7 x 64 codes (`line`) | 0 | 0 | 0 | 0 |
 | fine_step_400 | largest step near the 400 MHz lock code (`line`) | ≤ 12.5 ps | 5.36 | 1.14 | 13.9 |
 | fine_step_200 | largest step near the 200 MHz lock code (`line`) | ≤ 25 ps | 39.9 | 28.8 | 43.2 |
-| quarter_mismatch | S − (C1..C4)/4 at the lock code, mean ± 3σ, 30 samples at tt (`match`) | ±20 ps | -10.2 ± 29.3 | | |
+| quarter_mismatch | S − (C1..C4)/4 at the lock code, mean ± 3σ, 30 samples at tt (`match`) | ±20 ps | -10.1 ± 26.6 | | |
 | duty_cycle | `dqs_out` duty into 0.5 pF, 400 MHz (`duty`) | 46 to 54 % | 49.7 | 47.7 | 49.2 |
 | lock_typ, lock_all | settling run locked, 400 MHz (`loop`) | 1 | 1 | 1 | 1 |
-| quarter_error | `sin` to `sout`, rising, mean of 16 cycles in lock, less T/4 (`loop`) | ±15 ps | -11.5 | -10.6 | -11.8 |
-| model_agreement | settling on transistors against the model, same preset (`loop`) | ≤ 20 % | 4 | 4.17 | 17.4 |
-| power | whole IP at 400 MHz in lock with eight `dqe` (`loop`) | ≤ 1.5 mW | 1.78 | | |
+| quarter_error | `sin` to `sout`, rising, mean of 16 cycles in lock with the lane ready, less T/4 (`loop`) | ±15 ps | -14.2 | -10.6 | -21.5 |
+| quarter_error_fall | as quarter_error, falling edges (`loop`) | ±15 ps | -7.75 | -53.9 | -24.7 |
+| model_agreement | settling on transistors against the model, same preset (`loop`) | ≤ 20 % | 4 | 4.17 | 12.5 |
+| power | whole IP at 400 MHz in lock with eight `dqe` (`loop`) | ≤ 1.5 mW | 1.76 | 1.52 | 2.03 |
 
 The model rows use the tables that the `model` bench fits at each corner from about 60 codes of the
 extracted line, each clocked near its own one-period rate, with the detector's offset and late window
@@ -60,13 +61,13 @@ measured codes (design failures, section 2.5.7). The tables were refit after tha
 
 | row | figure | limit | tt | slow | fast |
 |---|---|---|---|---|---|
-| lock_time | lock from reset at 200 MHz | ≤ 8 µs | 1.57 | 1.51 | 40 |
-| relock_down | relock after a switch from 400 to 200 MHz | ≤ 8 µs | 1.59 | 1.53 | 40 |
-| relock_up | relock after a switch from 200 to 400 MHz | ≤ 8 µs | 0.787 | 0.557 | 40 |
+| lock_time | lock from reset at 200 MHz | ≤ 8 µs | 1.60 | 1.50 | 40 |
+| relock_down | relock after a switch from 400 to 200 MHz | ≤ 8 µs | 1.61 | 1.51 | 40 |
+| relock_up | relock after a switch from 200 to 400 MHz | ≤ 8 µs | 0.817 | 0.557 | 40 |
 | lol_down, lol_up | loss of lock flagged after each switch | 1 | 1, 1 | 1, 1 | 1, 0 |
-| one_period | inputs of 21 from 200 to 400 MHz not locked at one period | 0 | 0 | 0 | 2 |
+| one_period | inputs of 21 from 200 to 400 MHz not locked at one period | 0 | 0 | 0 | 1 |
 
-The project's own rows follow (same CI run, extracted): `settle_offset` 1, 0.5, 0 units against 2; `carry_glitch` 1.18, 0.835, 1.87 ps against 15; `lane_supply` 12.1, 11.5, 10.5 ps against 7.5; `rise_fall` 10.7, 43.5, 17.1 ps against 15; `search_start_cold` 2.19 ns at slow and −40 °C against 2.5 ns; `slowest_hot` 3.65 ns at fast and 125 °C against 5.0 ns; `code_bit_skew` 21.7, 53.5 and 14.8 ps at tt, slow and fast against 30; `line_codes_lost` and `standin_points` 0 at every corner (tt, slow, fast).
+The project's own rows follow (same CI run, extracted): `settle_offset` 1, 0.5, 1 units against 2; `carry_glitch` 1.18, 0.835, 1.87 ps against 15; `table_residual` 0.99, 0.70, 1.04 fine steps against 1; `lane_supply` 12.1, 11.5, 10.5 ps against 7.5; `rise_fall` 10.7, 43.5, 17.1 ps against 15; `search_start_cold` 2.19 ns at slow and −40 °C against 2.5 ns; `slowest_hot` 3.65 ns at fast and 125 °C against 5.0 ns; `code_bit_skew` 21.7, 53.5 and 14.8 ps at tt, slow and fast against 30; `line_codes_lost` and `standin_points` 0 at every corner (tt, slow, fast).
 
 The fast corner is the drawn design's open problem. On the extracted lines the tuning curve is short (one
 cell's D = a/N + b gives a = 46 ns·unit against about 151 on the schematic): the y node of each stage holds
@@ -75,7 +76,11 @@ when MP1 opens, does part of the swing. The fast line at N = 48 then stays under
 lock at fast (design failures, section 2.9.9). The loop bench's own model now runs at fast too, and every
 loop row has a value there (section 2.6.16). A trial outside this design (narrower y trunks, node
 capacitor 2.8/2.3 µm) raised the fast lock codes from 82 to 112 at 400 MHz and from 50 to 68 at 200 MHz but
-would likely cost `range_400` at slow; it is recorded there and not taken. The logic bench (`logic`) runs
+would likely cost `range_400` at slow; it is recorded there and not taken. A second trial split the stage's
+input PMOS per row of units (R48, design failures 2.9.15): the curve returned at every corner (`range_200`
+7.33 ns and `slowest_hot` 6.57 ns at fast, `search_start` 2.35 ns at slow, `line`, extracted, trial layout),
+but the fine code reversed at 49 to 303 codes in the three arrangements tried, so it is not taken either.
+The quarter error at fast moved from −11.8 to −21.5 ps with the lane logic of R52 (design failures 2.6.17). The logic bench (`logic`) runs
 37 cases on the extracted tables with four failing, three of them the fast 200 MHz cases and one
 `drift_in_lock_keeps_lol_clear`; its reset test leaves no output bit unknown. With the lane-ready cases of
 R52 it runs 43, with the same four failing (`signoff sim` of `logic`, 2026-12-24).
@@ -98,12 +103,11 @@ schematic, each on `signoff`'s own flat extraction (the merged one of `strobe.to
 | master | `search_start_drawn` (`mline`, extracted) | ≤ 2.5 ns | 1.6 | 2.26 | 1.16 |
 | master | area, wire capacitance | | 66134 µm², 5968 fF | | |
 | slave | DRC, LVS | 0, match | pass, pass | | |
-| slave | `duty_drawn` (`sduty`, extracted) | 46 to 54 % | 48.7 | 47.9 | 49.1 |
+| slave | `duty_drawn` (`sduty`, extracted, at each corner's lock code) | 46 to 54 % | 49.7 | 47.7 | 49.2 |
 | slave | area, wire capacitance | | 34430 µm², 2355 fF | | |
 
-In that run `sduty` held the slave at N = 182, the schematic's tt lock code. It now runs at each corner's
-400 MHz lock code on the drawn master, found as the `duty` bench finds it (R51), where `signoff sim` gave
-49.7, 47.7 and 49.2 % at codes 103, 208 and 78 (tt, slow, fast, extracted, 2026-12-24).
+`sduty` runs at each corner's 400 MHz lock code on the drawn master (103, 208 and 78), found as the `duty`
+bench finds it (R51); the run of 2026-12-23 held N = 182, the schematic's tt lock code, at every corner.
 
 The units extract as the devices they are (4722 transistors in the master, merged to 496 devices for
 simulation). Each branch node carries 0.53 to 0.64 fF of wire a unit, the y nodes 33 to 40 fF, the code lines
@@ -169,12 +173,13 @@ configuration, limits copy, `pending` · `doc/` datasheet, `failures.md`, `desig
 
 ## 5. CI time
 
-The last whole `.ci/run` on a clean clone (2026-12-23, 8 cores, an empty HOME, the machine otherwise
-quiet) took 3273 s (54.6 minutes), 3239 s of it in `make test`: inside the 55-minute bound by 27 s, with no
-margin, and far from the 30-minute aim. It exited 0 with SIGNOFF OPEN for `strobe` (every failure on the
-pending list) and SIGNOFF PASS for the drawn master and slave. The `strobe` spec check took 2648 s and its
-faults 591 s after it; the drawn master's configuration ended within 25 minutes. Every ngspice run takes
-one of the machine's slots, one a core (`model/slots.py`), and each bench writes its wall time to its log.
+The last whole `.ci/run` on a clean clone (2026-12-24, 8 cores, an empty HOME, the machine otherwise
+quiet) took 2934 s (48.9 minutes): inside the 55-minute bound by about 6 minutes, and far from the 30-minute
+aim. It exited 0 with SIGNOFF OPEN for `strobe` (every failure on the pending list) and SIGNOFF PASS for the
+drawn master and slave. The `strobe` spec check took 2375 s and its faults 533 s after it. The run before,
+of 2026-12-23, took 3273 s; the drawn master's `mline` decks now run on the merged extraction
+(`signoff/master.toml`). Every ngspice run takes one of the machine's
+slots, one a core (`model/slots.py`), and each bench writes its wall time to its log.
 
 The spec check is CPU-bound in the slots: the `loop` bench takes about 8,500 ngspice seconds of its
 roughly 21,000, the 30 `match` samples about 2,200, the `model` and `line` benches about 2,900 and

@@ -191,7 +191,7 @@ and the eight `dqe` of a lane count in the power figure.
 
 Every figure names its run: the bench, the corner and the netlist (model, schematic or extracted). The
 corners are tt (1.2 V, 25 °C), slow (ss, 1.14 V, 125 °C, resistors and capacitors wcs) and fast (ff,
-1.26 V, −40 °C, bcs). The figures of this section come from the whole CI run of 2026-12-23 on a clean clone
+1.26 V, −40 °C, bcs). The figures of this section come from the whole CI run of 2026-12-24 on a clean clone
 of this design, with the master and slave extracted (Magic's extraction, parallel devices merged) and the
 other blocks on their schematics.
 
@@ -224,9 +224,9 @@ The table gives the strobe figures of the `match`, `duty` and `loop` benches (ex
 
 | figure | limit | tt | slow | fast |
 |---|---|---|---|---|
-| quarter error, rising, 400 MHz, in lock | ±15 ps | -11.5 | -10.6 | -11.8 |
-| quarter error, falling, 400 MHz, in lock (stretch row, gates nothing) | ±15 ps | -2.96 | -53.9 | -18.1 |
-| quarter-shift mismatch at the lock code, mean ± 3σ (30 samples) | ±20 ps | -10.2 ± 29.3 | | |
+| quarter error, rising, 400 MHz, in lock with the lane ready | ±15 ps | -14.2 | -10.6 | -21.5 |
+| quarter error, falling, 400 MHz, in lock with the lane ready | ±15 ps | -7.75 | -53.9 | -24.7 |
+| quarter-shift mismatch at the lock code, mean ± 3σ (30 samples) | ±20 ps | -10.1 ± 26.6 | | |
 | output duty cycle, 400 MHz | 46 to 54 % | 49.7 | 47.7 | 49.2 |
 | quarter shift moved by a lane supply 10 mV off the master's | ≤ 7.5 ps | 12.1 | 11.5 | 10.5 |
 | slave edge after an update window, across a carry | ≤ 15 ps | 1.18 | 0.835 | 1.87 |
@@ -255,13 +255,13 @@ The table gives the loop figures of the `model` bench (model on the corner's ext
 
 | figure | limit | tt | slow | fast |
 |---|---|---|---|---|
-| lock from reset, 200 MHz (model) | ≤ 8 µs | 1.57 | 1.51 | 40 |
-| relock 400 to 200 MHz (model) | ≤ 8 µs | 1.59 | 1.53 | 40 |
-| relock 200 to 400 MHz (model) | ≤ 8 µs | 0.787 | 0.557 | 40 |
-| inputs of 21 not locked at one period (model) | 0 | 0 | 0 | 2 |
-| settling, transistors against model | ≤ 20 % | 4 | 4.17 | 17.4 |
-| final codes, transistors against model | ≤ 2 units | 1 | 0.5 | 0 |
-| analog power, 400 MHz in lock, eight `dqe` | ≤ 1.5 mW | 1.78 | | |
+| lock from reset, 200 MHz (model) | ≤ 8 µs | 1.60 | 1.50 | 40 |
+| relock 400 to 200 MHz (model) | ≤ 8 µs | 1.61 | 1.51 | 40 |
+| relock 200 to 400 MHz (model) | ≤ 8 µs | 0.817 | 0.557 | 40 |
+| inputs of 21 not locked at one period (model) | 0 | 0 | 0 | 1 |
+| settling, transistors against model | ≤ 20 % | 4 | 4.17 | 12.5 |
+| final codes, transistors against model | ≤ 2 units | 1 | 0.5 | 1 |
+| analog power, 400 MHz in lock, eight `dqe` | ≤ 1.5 mW | 1.76 | 1.52 | 2.03 |
 | random jitter at the slave output, estimate | ≤ 2 ps rms | | not measured yet | |
 
 At fast the 40 µs entries are the model's time-out: the fast line at N = 48 stays under 5 ns and 200 MHz
