@@ -138,8 +138,8 @@ set-up and work (each installs the Python packages the project imports, numpy an
                  # beside them unit tests, lint and co-simulation smoke, the behavioural loop and the
                  # plain block benches; then signoff/pending
 
-`make loop` on a fresh clone took 1308 s (22 minutes, build included; 2026-12-23, with up to six ngspice
-runs of other work on the machine). It exits non-zero while a row it prints is missed: `power` is (1.57 mW
+`make loop` on a fresh clone with an empty HOME took 1472 s (25 minutes, build and drawn lines included;
+2026-12-24, the machine otherwise quiet). It exits non-zero while a row it prints is missed: `power` is (1.76 mW
 at tt in that run).
 
 `.ci/run` installs `make` where it is missing and runs `make deps`, `make all` and `make test` from a clean
