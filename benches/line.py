@@ -16,6 +16,7 @@ import numpy as np
 
 ROOT = os.getcwd()
 sys.path.insert(0, os.path.join(ROOT, "model"))
+import linefit  # noqa: E402
 import measure as m  # noqa: E402
 import slots  # noqa: E402
 from codes import bits as code_bits  # noqa: E402
@@ -179,26 +180,12 @@ class Bench:
         return [f.result() for f in futures]
 
 
-def read_spice(path, depth=0):
-    """A SPICE file with its .include files inlined."""
-    if depth > 8:
-        raise SystemExit(f"read_spice: includes nest too deep at {path}")
+def read_spice(path):
+    """A SPICE file with its .include files inlined; a file that cannot be read ends the bench."""
     try:
-        with open(path) as f:
-            lines = f.read().splitlines()
-    except OSError as e:
+        return linefit.spice_text(path)
+    except linefit.FitError as e:
         raise SystemExit(f"read_spice: {e}")
-    out = []
-    for line in lines:
-        inc = re.match(r"\s*\.include\s+\"?([^\"\s]+)\"?", line, re.I)
-        if inc:
-            sub = inc.group(1)
-            if not os.path.isabs(sub):
-                sub = os.path.join(os.path.dirname(path), sub)
-            out.append(read_spice(sub, depth + 1))
-        else:
-            out.append(line)
-    return "\n".join(out)
 
 
 def subckt(text, name):
