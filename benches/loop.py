@@ -516,11 +516,11 @@ def strobe_sources(t_start, t_stop):
         source("dq", "dq_in", [(dqs[0][0] - T / 2, VDD)] + [(t, VDD - v) for t, v in dqs])
 
 
-def codes_per_cycle(d):
+def codes_per_cycle(d, bits=CODE_BITS):
     """Code at the middle of each ck4 cycle (its falling edge), with the cycle's time."""
     t = d["time"]
     fall = m.crossings(t, d["ck4"], VDD / 2, False)
-    n = m.code_at(t, [(w, d[c]) for w, c in zip(WEIGHTS, CODE_BITS)], fall, VDD / 2)
+    n = m.code_at(t, [(w, d[c]) for w, c in zip(WEIGHTS, bits)], fall, VDD / 2)
     return n, fall
 
 
@@ -593,7 +593,7 @@ def transistor_run(n_lock, lock_model):
     probes = ["v(clk_in)", "v(xdut.clk_r)", "v(ck4)", "v(w0)", "v(w1)", "v(w2)", "v(w3)", "v(xdut.xpd.r)",
               "v(lock)", "v(fail)", "v(dqs_in)", "v(xdut.sin)", "v(xdut.sout)", "v(xdut.xm.vbp)",
               "v(xdut.ibias)", "v(lane_ready)"] + \
-        [f"v({c})" for c in CODE_BITS] + [f"i(v_{g})" for g in SUPPLIES]
+        [f"v({c})" for c in CODE_BITS + SLAVE_BITS] + [f"i(v_{g})" for g in SUPPLIES]
     deck = head("loop bench, transistor run: the whole top with the logic co-simulated", top=True) + \
         supplies(SUPPLIES, shared=False) + source("clk", "clk_in", clock_edges(1e-9, t_max)) + \
         strobe_sources(t_strobe, t_max) + f"""
@@ -621,7 +621,7 @@ wrdata {tag}.wrdata {' '.join(probes)}
 """
     run_ngspice(deck, tag, paused=True)
     names = ["clk_in", "clk_r", "ck4", "w0", "w1", "w2", "w3", "r", "lock", "fail", "dqs_in", "sin", "sout",
-             "vbp", "ibias", "lane_ready"] + CODE_BITS + SUPPLIES
+             "vbp", "ibias", "lane_ready"] + CODE_BITS + SLAVE_BITS + SUPPLIES
     d = record(tag, names)
     log(f"{tag}: record ends at {d['time'][-1] * 1e9:.1f} ns")
     errors = []
@@ -649,6 +649,7 @@ def measure_transistor(d, preset, n_lock, writes, errors):
         k0 = lf.preset_index(codes, times, preset, writes[-1][0])
         start["k0"] = k0
         log(f"ref: codes from the preset {preset}: " + " ".join(str(c) for c in codes[k0:]))
+        log("ref: slave codes from the preset: " + " ".join(str(c) for c in codes_per_cycle(d, SLAVE_BITS)[0][k0:]))
         log("ref: lock from the preset: " + "".join(str(int(x > mid)) for x in lock_at[k0:]))
         flag, judged = lf.right_sign(codes, k0, n_lock)
         log("ref: steps of the first ten cycles (cycle, from, to, right): " + str(judged))
