@@ -591,19 +591,18 @@ The falling quarter error, a stretch row that gates nothing, is −18.1 ps there
 
 **2.6.17 The quarter error at fast moved out with the lane logic (open, analysed).** After the lane logic of
 R52 the loop's transistor run reads -21.5 ps at fast (-11.8 ps in the CI run of 2026-12-23), with the master
-on 78 and 79 in turn; tt reads -14.2 ps (-11.5) and slow -10.6 ps (unchanged). The run now records the
-slave's code: 368 from power-on, then 86, 78, 77 and, over the window, 79 (`loop`, fast, extracted, signoff
-sim of 2026-12-24). Updates take about eight `ck4` cycles from request to the fall of the request, and the
-master dithers with a half period of four, so a load takes whichever side of the dither the grant meets.
-The logic works as designed. What moved the figure is the step of one unit at this code. On the slave
-alone (a quick deck outside the benches: slave, receiver and obuf with the master's bias current, extracted,
-fast, strobe running), S rises
-in 637.6, 628.8, 617.4, 611.0, 601.2, 590.2, 580.5 and 573.5 ps at N = 75 to 82: 6 to 11 ps a unit. The
-window holds S on 79 (601.2 ps) where the CI run of 2026-12-23 held it on 78 (611.0 ps, as `duty` measures
-at the lock code). At the master's mean code (78.5) S would read about 606 ps, -19 ps, so most of the error
-is S against the mean master cell (design failures 2.3.8, the output net class of R50), and the choice of
-side adds about +-5 ps at fast. The strobe's start also moves the lane's bias by -1.2 mV (724.1 to 723.0 mV,
-recovering by about 0.1 mV every 40 ns), which is worth about 1.5 ps of S (same deck, code 78, 610.6 to
+on 78 and 79 in turn; tt reads -14.2 ps (-11.5) and slow -10.6 ps (unchanged). The run now records the slave's
+code: 368 from power-on, then 86, 78, 77 and, over the window, 79 (`loop`, fast, extracted, signoff sim of
+2026-12-24). Updates take about eight `ck4` cycles from request to the fall of the request, and the master
+dithers with a half period of four, so a load takes whichever side of the dither the grant meets. The logic
+works as designed. What moved the figure is the step of one unit at this code. On the slave alone (a quick
+deck outside the benches: slave, receiver and obuf with the master's bias current, extracted, fast, strobe
+running), S rises in 637.6, 628.8, 617.4, 611.0, 601.2, 590.2, 580.5 and 573.5 ps at N = 75 to 82: 6 to 11 ps
+a unit. The window holds S on 79 (601.2 ps) where the CI run of 2026-12-23 held it on 78 (611.0 ps, as `duty`
+measures at the lock code). At the master's mean code (78.5) S would read about 606 ps, -19 ps, so most of the
+error is S against the mean master cell (design failures 2.3.8, the output net class of R50), and the choice
+of side adds about +-5 ps at fast. The strobe's start also moves the lane's bias by -1.2 mV (724.1 to 723.0
+mV, recovering by about 0.1 mV every 40 ns), which is worth about 1.5 ps of S (same deck, code 78, 610.6 to
 612.0 ps over 530 ns).
 
 ### 2.7 Continuous integration
