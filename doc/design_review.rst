@@ -306,9 +306,9 @@ is recorded in the repository.
    * - R48
      - The drawn stage shares y's wire and the straps into the starved node when MP1 opens; one cell's a falls from 151 to 46 ns·unit and the fast line at N = 48 stays under 5 ns.
      - high
-     - Open. A trial layout split the input PMOS per row, stacked with the row's switch (design failures, 2.9.15): the curve returned at every corner, but the fine code reversed at 49 to 303 codes in three arrangements of the smallest rows' input devices, because the straps' charge passes the input devices faster than the units deliver theirs. Not taken.
+     - Open. A trial layout split the input PMOS per row, stacked with the row's switch (design failures, 2.9.15): the curve returned at every corner, but the fine code reversed at 49 to 303 codes in three arrangements of the smallest rows' input devices, because the straps' charge passes the input devices faster than the units deliver theirs. Not taken. Netlist studies of the same extraction (design failures, 2.9.16): straps at 0.3 and 0.15 of their charge keep the range but leave 43 to 46 reversals where the smallest rows' shared node floats; the switch on the output side of the input device cuts them to 16 to 22, at the floor-sized branches' carries, and slows the top end (``search_start`` 2.0 ns at tt). Next: every branch of identical drawn instances.
      - ``line`` at tt, slow and fast on the trial layout.
-     - Trial, first arrangement: ``range_200`` 7.33 ns and ``slowest_hot`` 6.57 ns at fast, ``search_start`` 2.35 ns at slow, ``fine_monotonic`` 117, 119 and 111 (``line``, extracted, trial layout, ``signoff sim``, 2026-12-24). The design keeps 4.88 and 3.65 ns at fast (CI run of 2026-12-23).
+     - Trial, first arrangement: ``range_200`` 7.33 ns and ``slowest_hot`` 6.57 ns at fast, ``search_start`` 2.35 ns at slow, ``fine_monotonic`` 117, 119 and 111 (``line``, extracted, trial layout, ``signoff sim``, 2026-12-24). Studies: the switch on the output side with straps at 0.3, ``fine_reversals`` 22 and 16 at tt and fast, ``search_start`` 2.00 ns at tt (``line``, edited extraction, ``signoff sim``, 2026-12-24). The design keeps 4.88 and 3.65 ns at fast (CI run of 2026-12-23).
    * - R50
      - The mismatch bench gave a merged branch of 96 or 192 units one width and length draw, which undid R42.
      - medium

@@ -841,6 +841,38 @@ set the ramp. The trial was not taken: it breaks `fine_monotonic`, met on the de
 at tt out. Its drawing (stack, spines, input and gate lines under the facing row, out lines on metal 2 in
 the band two rows share) is the starting point for the next attempt.
 
+**2.9.16 The split input with less strap charge and the switch on the output side (R48, netlist studies,
+not taken).** Four variants of the trial extraction of 2.9.15 were run through the line bench, each an edit
+of the merged extraction and of the schematic it is checked against (no drawing): the third arrangement
+(rows of 1 to 8 units behind one 0.28 µm input device) with every capacitor on the straps scaled to 0.3 and
+to 0.15, and the first arrangement with each row's switch moved to the output side of its input device
+(units, strap, input device, switch, starved node), with the straps as drawn and scaled to 0.3. Figures are
+four-cell delays in ns and one cell's steps in ps (`line`, tt and fast, edited extraction, `signoff sim` of
+2026-12-24).
+
+The table lists, for each variant, the reversals of the fine code and the rows that bound the range.
+
+| variant | `fine_reversals` tt, fast | `search_start` tt | `range_200` fast, `slowest_hot` | `fine_step_200` tt, fast | `fine_step_400` fast | `rise_fall` tt, fast | 400 MHz lock code tt, fast |
+|---|---|---|---|---|---|---|---|
+| group, straps × 0.3 | 46, 45 | 1.56 | 8.58, 7.87 | 20.7, 22.8 | 12.8 | 15.2, 51.0 | 183, 144 |
+| group, straps × 0.15 | 45, 43 | 1.56 | 8.86, 8.17 | 29.3, 19.4 | 7.7 | 24.8, 56.4 | 192, 153 |
+| switch on the output side | 48, 45 | 1.98 | 13.18, 11.70 | 34.8, 28.1 | 8.5 | 50.8, 48.9 | 236, 166 |
+| the same, straps × 0.3 | 22, 16 | 2.00 | 13.66, 12.39 | 13.1, 15.1 | 5.6 | 33.3, 20.5 | 274, 210 |
+
+Less strap charge keeps the range with margin but leaves the reversals: in the group variants they sit where
+the group turns on (fine 0 → 1, 16 → 17, 32 → 33, 48 → 49, rising edge), with up to +120 ps at 96 → 97. With
+the group off its shared node floats, and the line bench's stepped sweep holds each code for a slow edge, so
+the node's charge depends on the time since the last edge: at 96 the rising delay reads 1030 ps against 1138
+ps at 97. Clocked at 200 MHz the same netlist steps the right way (C1 rising 1544.9 → 1511.4 ps, falling 1385.7
+→ 1356.3 ps, quick decks outside the benches, tt). With the switch on the output side no branch node floats
+against the starved node, and the reversals fall to 16 to 22, all at carries into the floor-sized branches
+(23 → 24, 31 → 32, 55 → 56, 1 to 6 ps): the branches of 1 to 8 units still weigh by their devices' 0.15 µm
+floor. The top end slows, because the on branches' middle nodes start discharged and the off branches' switch
+junctions load the node: `search_start` 2.0 ns at tt, which leaves the slow corner's 2.5 ns out of reach
+without more unit current. Next: branches built from one drawn instance (four units, their switch and their
+input device), the smallest branches included, so that charge, conductance and current follow the units by
+construction; the unit current raised for the top end; then drawn.
+
 ### 2.10 Lane bias
 
 **2.10.1 A plain NMOS mirror for the lane's current.** The kit's long NMOS loses about 1 % of its current
