@@ -42,24 +42,22 @@ for {set k 1} {$k < 4} {incr k} {detector_share [expr {$k * $H + $::YT}]}
 entry_buffer n0
 pin tap0 m3 $::XIO -1.0
 
-# ---- load L over C4: obuf's first stage and its load ----
-set bl [buses [expr {$top + 3.6}] {n4 n5 vss vdd}]
-set xend [band 57.0 [expr {$top + 3.6}] $bl {
-    {sg13_lv_pmos 2.65 0.13 2 {n5 vdd n5}        n4}
-    {sg13_lv_pmos 1.0  0.13 1 {vdd vdd}          n5}
-} {
+# ---- load L over C4: obuf's first stage and its load, on a cell foot ----
+# The input pair sits where the next cell's does, and n5 takes the level of that cell's a node.
+set b [foot $top n4 8.6]
+dict set b n5 [dict get $b a]
+set yl [expr {$top + $::YT}]
+lassign [dict get $::FOOT gates] xn xp
+set ::SPAN {}
+ngroup [expr {$xn - 0.405}] $yl $b {
     {sg13_lv_nmos 1.65 0.13 1 {n5 vss}           n4}
     {sg13_lv_nmos 0.7  0.13 1 {vss vss}          n5}
-}]
-bus_wire $bl n4 [expr {$::XIO - 0.3}] $xend
-bus_wire $bl n5 57.0 $xend
-bus_wire $bl vss [expr {[left vss] - 0.2}] $xend
-bus_wire $bl vdd [expr {[left vddo] - 0.2}] $xend
-via2 [left vss] [dict get $bl vss]
-via2 [left vddo] [dict get $bl vdd]
-via2 [left vddi] [dict get $bl vdd]
-via2 $::XIO [dict get $bl n4]
-rect m3 [expr {$::XIO - 0.2}] $top [expr {$::XIO + 0.2}] [expr {[dict get $bl n4] + 0.2}]
+}
+pgroup [expr {$xp - 1.66}] $yl $b {
+    {sg13_lv_pmos 2.65 0.13 2 {n5 vdd n5}        n4}
+    {sg13_lv_pmos 1.0  0.13 1 {vdd vdd}          n5}
+} 2.65 $top
+bus_wire $b n5 [span_lo n5] [span_hi n5]
 pin tap4 m3 $::XIO [expr {$top + 1.0}]
 
 # ---- bias: diode array, rppd in four straight segments, decoupling ----

@@ -34,19 +34,10 @@ detector_share $::YT
 entry_buffer sin
 pin sin m3 $::XIO -1.0
 
-# ---- detector share on sout over S; obuf takes sout outside the block ----
-set bl [buses [expr {$H + 3.6}] {sout vss vdd}]
-set xend [band 57.0 [expr {$H + 3.6}] $bl \
-    {{sg13_lv_pmos 0.7 0.13 1 {vdd vdd} sout}} \
-    {{sg13_lv_nmos 0.5 0.13 1 {vss vss} sout}}]
-bus_wire $bl sout [expr {$::XIO - 0.3}] $xend
-bus_wire $bl vss [expr {[left vss] - 0.2}] $xend
-bus_wire $bl vdd [expr {[left vddo] - 0.2}] $xend
-via2 [left vss] [dict get $bl vss]
-via2 [left vddo] [dict get $bl vdd]
-via2 [left vddi] [dict get $bl vdd]
-via2 $::XIO [dict get $bl sout]
-rect m3 [expr {$::XIO - 0.2}] $H [expr {$::XIO + 0.2}] [expr {[dict get $bl sout] + 0.2}]
+# ---- sout on a cell foot with the detector share, as n1 .. n3 ----
+# obuf's first stage, the next cell's input, is outside the block.
+foot $H sout 16.3
+detector_share [expr {$H + $::YT}]
 pin sout m3 $::XIO [expr {$H + 1.0}]
 
 # ---- lane bias: decoupling MDEC, four 10/10 um gates, and the diode MDS beside it ----

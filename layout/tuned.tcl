@@ -393,6 +393,27 @@ proc tail {} {
     via2 [yline B] [dict get $b yB]
     via2 $::XIO [dict get $b in]
     via2 $::XIO [dict get $b out]
+    set ::FOOT [dict create in [span_hi in] gates [list [expr {[span_lo in] + 0.2}] [expr {[span_hi in] - 0.2}]] \
+        end $xend]
+}
+
+# ---- output net class ----
+# Every cell output runs into a cell foot: the next cell's, or above the last cell a copy of its input
+# bus at the next cell's heights, with its supply buses. The caller hangs the load on it. Returns the
+# foot's buses, the output on the in level.
+# The copy has none of the tail's crossings under its bus, so the bus runs on past the next cell's by
+# reach um to make up their charge (about 0.155 fF a um).
+proc foot {y0 net reach} {
+    set b [buses [expr {$y0 + $::YT}] [lreplace $::TAILNETS 0 0 $net]]
+    bus_wire $b $net [expr {$::XIO - 0.3}] [expr {[dict get $::FOOT in] + $reach}]
+    bus_wire $b vss [expr {[left vss] - 0.2}] [expr {[yline B] + 0.2}]
+    bus_wire $b vdd [expr {[left vddo] - 0.2}] [dict get $::FOOT end]
+    via2 [left vss] [dict get $b vss]
+    via2 [left vddo] [dict get $b vdd]
+    via2 [left vddi] [dict get $b vdd]
+    via2 $::XIO [dict get $b $net]
+    rect m3 [expr {$::XIO - 0.2}] $y0 [expr {$::XIO + 0.2}] [expr {[dict get $b $net] + 0.2}]
+    return $b
 }
 
 # ---- the cell ----
