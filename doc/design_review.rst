@@ -312,9 +312,9 @@ is recorded in the repository.
    * - R50
      - The mismatch bench gave a merged branch of 96 or 192 units one width and length draw, which undid R42.
      - medium
-     - ``layout/merge.py`` writes each set of parallel units through a subcircuit that divides the kit's width and length sigmas by √units for the kit's card inside it (design failures, 2.3.8). The cell outputs, tap4 and sout are not drawn as one net class yet.
-     - ``benches/unit_draws.py`` (one m = 48 device against 48 devices, 200 copies); ``tests/test_merge.py``; ``match``.
-     - Current spread 0.655 % for the units subcircuit against 0.669 % for 48 separate units and 3.07 % for one m = 48 device (``unit_draws``, tt, seed 11). ``quarter_mismatch`` −10.1 ± 26.6 ps at 3σ over 30 samples, codes 100 to 106 (``match``, tt, extracted, ``signoff sim``, 2026-12-24), from −10.2 ± 29.3 ps on one draw a set; a deck's CPU time within 2 %. Open.
+     - ``layout/merge.py`` writes each set of parallel units through a subcircuit that divides the kit's width and length sigmas by √units for the kit's card inside it (design failures, 2.3.8). The cell outputs n1 to n3, tap4 and sout are drawn as one net class: tap4 and sout run into a copy of the next cell's foot (``foot`` in ``layout/tuned.tcl``), L's input pair where the next cell's sits, sout with the detector share (design failures, 2.3.9).
+     - ``benches/unit_draws.py`` (one m = 48 device against 48 devices, 200 copies); ``tests/test_merge.py``; ``layout/wirecap.py`` on the flat extraction (``tests/test_wirecap.py``); ``match``.
+     - Current spread 0.655 % for the units subcircuit against 0.669 % for 48 separate units and 3.07 % for one m = 48 device (``unit_draws``, tt, seed 11). Wire on n1 to n3 23.8 to 24.0 fF, tap4 20.9 fF and 23.9 fF with the top's route to the detector, sout 23.8 fF, from 15.3 and 14.1 fF (flat extraction of ``make layout``, 2026-12-24). ``quarter_mismatch`` 2.9 ± 29.5 ps at 3σ over 30 samples, codes 101 to 107 (``match``, tt, extracted, ``signoff sim``, 2026-12-24), from −10.1 ± 26.6 ps (codes 100 to 106) before the net class and −10.2 ± 29.3 ps on one draw a set (a deck's CPU time within 2 %); the spread alone exceeds ±20 ps. DRC and LVS pass on both blocks. Open.
    * - R51
      - ``sduty`` judged the drawn slave at N = 182, the schematic's tt lock code, at every corner; the drawn master locks at 103, 208 and 78 at tt, slow and fast.
      - medium

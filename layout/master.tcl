@@ -43,17 +43,18 @@ entry_buffer n0
 pin tap0 m3 $::XIO -1.0
 
 # ---- load L over C4: obuf's first stage and its load, on a cell foot ----
-# The input pair sits where the next cell's does, and n5 takes the level of that cell's a node.
+# The input pair sits where the next cell's does, and n5 takes the level of that cell's a node. The
+# detector on tap4 is outside the block behind the top's 3 fF route, so the bus makes up n1's wire less 3 fF.
 set b [foot $top n4 8.6]
 dict set b n5 [dict get $b a]
 set yl [expr {$top + $::YT}]
 lassign [dict get $::FOOT gates] xn xp
 set ::SPAN {}
-ngroup [expr {$xn - 0.405}] $yl $b {
+ngroup [expr {$xn - 0.15 - [pitch 1.65 0.13] / 2.0}] $yl $b {
     {sg13_lv_nmos 1.65 0.13 1 {n5 vss}           n4}
     {sg13_lv_nmos 0.7  0.13 1 {vss vss}          n5}
 }
-pgroup [expr {$xp - 1.66}] $yl $b {
+pgroup [expr {$xp - 1.15 - [pitch 2.65 0.13]}] $yl $b {
     {sg13_lv_pmos 2.65 0.13 2 {n5 vdd n5}        n4}
     {sg13_lv_pmos 1.0  0.13 1 {vdd vdd}          n5}
 } 2.65 $top

@@ -393,8 +393,10 @@ proc tail {} {
     via2 [yline B] [dict get $b yB]
     via2 $::XIO [dict get $b in]
     via2 $::XIO [dict get $b out]
-    set ::FOOT [dict create in [span_hi in] gates [list [expr {[span_lo in] + 0.2}] [expr {[span_hi in] - 0.2}]] \
-        end $xend]
+
+    # foot record for the copies above the last cells
+    set ::FOOT [dict create in [span_hi in] end $xend \
+        gates [list [expr {[span_lo in] + 0.2}] [expr {[span_hi in] - 0.2}]]]
 }
 
 # ---- output net class ----

@@ -28,8 +28,8 @@ def value(word):
 def wire_caps(text, block, nets):
     """{net: farads} for each of nets in subcircuit block of an extraction's text."""
     lines = re.sub(r"\n\+", " ", text).splitlines()
-    start = next((k for k, ln in enumerate(lines) if re.match(r"\.subckt\s+" + re.escape(block) + r"\s", ln, re.I)),
-                 None)
+    head = re.compile(r"\.subckt\s+" + re.escape(block) + r"\s", re.I)
+    start = next((k for k, ln in enumerate(lines) if head.match(ln)), None)
     if start is None:
         raise WireError(f"wirecap: the extraction has no subcircuit {block}")
     end = next((k for k in range(start, len(lines)) if lines[k].lower().startswith(".ends")), None)

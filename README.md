@@ -51,6 +51,10 @@ The first table gives the binding rows on the transistor netlists.
 | model_agreement | settling on transistors against the model, same preset (`loop`) | ≤ 20 % | 4 | 4.17 | 12.5 |
 | power | whole IP at 400 MHz in lock with eight `dqe` (`loop`) | ≤ 1.5 mW | 1.76 | 1.52 | 2.03 |
 
+The cell outputs have been drawn as one net class since that run (section 1.1). At tt `signoff sim` then
+gave `quarter_mismatch` 2.9 ± 29.5 ps (`match`), `duty_cycle` 49.6 % (`duty`), `range_400` 1.594 ns,
+`fine_step_200` 33.6 ps and `rise_fall` 9.15 ps (`line`), all extracted (2026-12-24).
+
 The model rows use the tables that the `model` bench fits at each corner from about 60 codes of the
 extracted line, each clocked near its own one-period rate, with the detector's offset and late window
 measured on the master's taps (the same CI run). In that run the model's line was one a + b/N fit a band;
@@ -114,6 +118,11 @@ simulation). Each branch node carries 0.53 to 0.64 fF of wire a unit, the y node
 g0 to g8 77 to 145 fF in the master, and `vbp` 1643 fF (extraction of the final layout). The layout fault
 crosses register bits 4 and 8 on their way to the code lines, and the drawn master's search start at slow
 fails its row (`signoff run` of the master).
+
+The cell outputs n1 to n3, tap4 and `sout` are drawn as one net class: C4 and S drive a copy of the next
+cell's foot, with L's input pair where the next cell's sits (R50, design failures 2.3.9). n1 to n3 and `sout`
+carry 23.8 to 24.0 fF of wire, and tap4 20.9 fF in the block with the top's 3 fF route to the detector
+(`layout/wirecap.py` on the flat extraction of `make layout`, 2026-12-24).
 
 ## 2. Sign-off
 

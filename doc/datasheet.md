@@ -231,6 +231,10 @@ The table gives the strobe figures of the `match`, `duty` and `loop` benches (ex
 | quarter shift moved by a lane supply 10 mV off the master's | ≤ 7.5 ps | 12.1 | 11.5 | 10.5 |
 | slave edge after an update window, across a carry | ≤ 15 ps | 1.18 | 0.835 | 1.87 |
 
+The cell outputs n1 to n3, tap4 and `sout` have been drawn as one net class since that run (design failures,
+2.3.9). At tt `signoff sim` then gave a quarter-shift mismatch of 2.9 ± 29.5 ps and a duty cycle of 49.6 %
+(`match`, `duty`, extracted, 2026-12-24).
+
 A lane's supply must stay within about 3 mV of the master's for its move to stay within 3.75 ps, a quarter
 of the quarter error (12.1 ps for 10 mV at tt, `duty`, extracted). Edges that pass the slave while its
 code changes move by up to 66 ps (tt, `loop` carry run, extracted); the update window of section 6.2

@@ -423,6 +423,47 @@ against 41.9 s of CPU time with the same 5862 transient iterations, the two run 
 ngspice (54 decks) before and 2689 s (52 decks) after, but the second shared the machine with other runs.
 The flat extraction, with a device for each unit, ran eight times slower (2.9.5).
 
+**2.3.9 The cell outputs carried unequal wire (R50, `quarter_mismatch` attempt 4).** Each of n1 to n3 ran
+into the next cell's foot, its input bus of 41.4 µm on metal 2 over the tail band, and into the detector
+share's bus, while tap4 and sout ended on short buses over small bands. Magic's flat extraction gave n1 to
+n3 23.8 to 24.0 fF of wire, tap4 15.3 fF and sout 14.1 fF (`layout/wirecap.py`), and C4 was the fastest cell
+and S the fastest path on average. Above C4 and S the output now runs into a copy of the next cell's foot
+(`foot` in `layout/tuned.tcl`), its input bus at the tail's heights and length with the vss and vdd buses
+beside it. L's input pair sits where the next cell's does, with n5 on the level of that cell's a node. sout
+carries the detector share as n1 to n3 do, and obuf's first stage outside the block. The copy has none of
+the tail's crossings under its bus, so its bus runs on by 8.6 µm on tap4 and 16.3 µm on sout (about 0.155 fF
+a µm) to make up their charge. tap4 takes no share, because its detector lies outside the block behind the
+top's 3 fF route (`cw_tap4`), about the share's 3.5 fF of drawn wire, as tap0 and sin already stood. The
+tuned cell and its devices are unchanged, and the master and slave pass DRC and LVS (`signoff run` of each
+block, `--only drc,lvs`).
+
+The table gives each output's wire in the flat extraction of `make layout` (fF) and the means of the 30
+samples at the code nearest one period (`match`, tt, extracted, `signoff sim`, both runs 2026-12-24).
+
+| figure | before | after |
+|---|---|---|
+| wire on n1, n2, n3 | 23.82, 23.82, 23.95 | 23.82, 23.82, 23.95 |
+| wire on tap4, with the top's route | 15.28, 18.28 | 20.88, 23.88 |
+| wire on sout | 14.13 | 23.75 |
+| wire on n5 | 6.75 | 12.17 |
+| C1, C2, C3, C4 | 623.5, 628.8, 627.3, 617.8 ps | 622.2, 625.4, 624.2, 625.1 ps |
+| S | 614.3 ps | 627.1 ps |
+| samples with C4 the fastest cell | 18 of 30 | 7 of 30 |
+| `quarter_mismatch`, mean ± 3σ | −10.1 ± 26.6 ps | 2.9 ± 29.5 ps |
+
+The mean moved by 12.9 ps. The row is still missed on its spread alone (3σ of 29.5 ps). Unlike the runs of
+2.3.8 these two do not share their draws sample by sample. Only 116 of the slave's 326 merged devices keep
+their place in its netlist (318 of 500 in the master), so most of its draws fall on other devices, and its
+delay correlates 0.24 between the runs (the cells 0.55 to 0.90). The 3σ moved within the error of a
+30-sample estimate (about 13 % a sigma). Without mismatch the quarter shift at the lock code moved from −9.6
+to +3.1 ps rising and from −9.8 to +2.4 ps falling (`duty`, tt, extracted). At tt the other rows moved
+little (`lane_supply` and `fine_step_200` still missed): `duty_cycle` 49.72 to 49.63 %, `lane_supply` 12.13
+to 12.17 ps, `range_400` 1.587 to 1.594 ns, `search_start` 1.604 to 1.611 ns, `range_200` 5.957 to 5.970 ns,
+`fine_step_400` 5.36 ps, `band_overlap` 14.5 steps, no fine reversals, `fine_step_200` 39.9 to 33.6 ps and
+`rise_fall` 10.7 to 9.2 ps, with the 400 MHz lock code 103 to 104 (`duty` and `line`, tt, extracted,
+`signoff sim` before and after, 2026-12-24). The strobe now reaches the capture flops 60.5 ps after its data
+less T/4, against 45.7 ps (`dqs_dq_ps`, `duty`, no row).
+
 ### 2.4 Logic
 
 **2.4.1 Ordinary tracking in lock read as loss of lock (R15).** The first rule set lol after 8 same-sign

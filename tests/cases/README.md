@@ -10,6 +10,9 @@
   table's netlist label.
 - `units_flat.sp`: three parallel units (one with drain and source the other way) and a switch in a flat
   extraction, for the device merge of `layout/merge.py`.
+- `wire_flat.sp`: a small block in the flat form of Magic's extraction with wire capacitors in plain, `f`,
+  `p` and `a` values, an inline comment, a continued line and a zero capacitor, each net's wire given at
+  its end; for `layout/wirecap.py`.
 - `mismatch_card.lib`: two device cards in the form of the kit's mismatch cards, the PMOS with width,
   length and threshold draws (the width sigma 6 nm, the length sigma 3 nm), the NMOS with a mobility draw
   that does not scale with m and no value for its length sigma; for the units subcircuit of
