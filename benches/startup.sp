@@ -6,6 +6,9 @@
 * while the master's bias (vbp) and the lane's bias (ibias) settle. Each settles when it stays within
 * 1 mV of its value at 12 us, about 0.3 % of the unit current.
 
+* Gear integration: trap stalled on the receiver while the supply ramped from 0 (fast corner).
+.option method=gear
+
 * supply and inputs
 vdd vdd 0 pwl(0 0 100n {vdd})
 vck  ck4 0 0
@@ -56,10 +59,6 @@ if b2 > t_lane
 end
 let vbp_settle_us = t_vbp * 1e6
 let lane_settle_us = t_lane * 1e6
-let bias_settle_us = vbp_settle_us
-if lane_settle_us > bias_settle_us
-  let bias_settle_us = lane_settle_us
-end
 let vbp_1us_mv = (vbp_1us - vbp_end) * 1e3
 let vbp_2us_mv = (vbp_2us - vbp_end) * 1e3
 let vbp_3us_mv = (vbp_3us - vbp_end) * 1e3
@@ -67,7 +66,6 @@ let lane_2us_mv = (lane_2us - lane_end) * 1e3
 let lane_3us_mv = (lane_3us - lane_end) * 1e3
 echo "vbp_settle_us = $&vbp_settle_us"
 echo "lane_settle_us = $&lane_settle_us"
-echo "bias_settle_us = $&bias_settle_us"
 echo "vbp_1us_mv = $&vbp_1us_mv"
 echo "vbp_2us_mv = $&vbp_2us_mv"
 echo "vbp_3us_mv = $&vbp_3us_mv"

@@ -135,6 +135,27 @@ Loss of lock sets the sticky `lol` and drops lock on a restart, on a clamp while
 same-sign majorities counted once a fresh word. `fail` is sticky and is set when a clamp is held 16 cycles
 with majorities pushing into it. A restart clears `fail`.
 
+### 6.0 Power-up
+
+The master's bias (`vbp`) and each lane's bias (`ibias`) start with the supply and settle on their own. The
+lane's bias comes through long-channel mirrors at a few microamperes and is the slower of the two. The
+following table gives the time from the start of a 100 ns supply ramp until each stays within 1 mV of its
+settled value (`startup` bench, extracted master and slave, 2026-12-24).
+
+| bias | limit | tt | slow | fast |
+|---|---|---|---|---|
+| master, `vbp` | ≤ 4 µs | 2.03 µs | 2.70 µs | 1.57 µs |
+| lane, `ibias` | ≤ 8 µs | 5.08 µs | 6.40 µs | 4.47 µs |
+
+At 2 µs the lane's bias is still 0.27, 0.43 and 0.17 V from its settled value at tt, slow and fast, so the
+slave's delay is meaningless before it settles. The controller keeps this sequence:
+
+1. Hold `por_n` and `rst_n` low while the supply ramps, and for 4 µs from the start of the ramp.
+2. Release both. The search starts from N = 368 on a settled master bias and locks within the lock time
+   of section 8.4 (1.60 and 1.50 µs at 200 MHz at tt and slow, model).
+3. Grant update windows (section 6.2) until lane ready reads 1, and start reads no earlier than 8 µs from
+   the start of the ramp.
+
 ### 6.1 Clock switch
 
 A change between 400 and 200 MHz must follow this sequence:
