@@ -288,9 +288,9 @@ is recorded in the repository.
    * - R45
      - The bias settles 2 to 3 µs after the supply.
      - medium
-     - Not made yet: the enable sequence states the wait, or the bias starts faster.
-     - A bias start-up transient at slow and fast.
-     - Not run yet (open).
+     - The datasheet's power-up sequence (section 6.0) holds the resets 4 µs from the start of the supply ramp and starts reads at 8 µs, since the lane's bias is the slower; project rows ``vbp_settle`` (≤ 4 µs) and ``lane_settle`` (≤ 8 µs).
+     - ``startup`` (supply ramp, extracted master and slave) at every corner; the model's lock time from the settled point.
+     - ``vbp`` within 1 mV at 2.03, 2.70 and 1.57 µs, the lane's ``ibias`` at 5.08, 6.40 and 4.47 µs at tt, slow and fast (``startup``, extracted, ``signoff sim``, 2026-12-24); lock 1.60 and 1.50 µs after the release at tt and slow at 200 MHz (model).
    * - R46
      - Drawn lines have less range margin than extraction takes; finger widths off grid; a snaked rppd.
      - medium
