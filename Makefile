@@ -82,6 +82,11 @@ tables: all
 	done
 	exit $$missed
 
+# ---- datasheet plots (matplotlib, outside CI) ----
+.PHONY: plots
+plots: logic
+	python3 -m model.relockfig doc/relock.png
+
 # ---- line, duty and match benches at one corner (CORNER = tt, slow or fast) ----
 .PHONY: line duty match
 line duty match: all

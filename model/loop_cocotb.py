@@ -24,6 +24,11 @@ async def job(dut):
             loop = loopsim.Loop(dut, line, args["mhz"])
             result = {"codes": await loopsim.settle(loop, args["mhz"], args["preset"], args["cycles"])}
             loop.stop()
+        elif name == "relock":
+            loop = loopsim.Loop(dut, line, args["first"])
+            rows, switches = await loopsim.relock_trace(loop, args["first"], args["then"])
+            result = {"rows": rows, "switches": switches}
+            loop.stop()
         else:
             raise ValueError(f"unknown job {name}")
     except Exception as e:

@@ -258,6 +258,38 @@ async def relock(loop, mhz_from, mhz_to):
     return (_now_ns() - t_switch) * 1e-3, int(flagged)
 
 
+async def relock_trace(loop, mhz_first, mhz_then, hold=60):
+    """Lock from reset at mhz_first, the datasheet's switch to mhz_then and back, each held hold ck4
+    cycles past its lock: one row a ck4 cycle (ns, N, delay over the period, lock, lol) and the
+    switch times in ns."""
+    rows, switches = [], []
+
+    async def record():
+        while True:
+            await loop.tick.wait()
+            n = loop.n()
+            rows.append([_now_ns(), n, loop.line.delay_of_n(n) * loop.mhz * 1e-3, loop.lock, loop.lol])
+
+    task = cocotb.start_soon(record())
+    loop.set_mhz(mhz_first)
+    await loop.reset(settle=1)
+    if await loop.until_lock() is None:
+        raise RuntimeError(f"no lock at {mhz_first} MHz from reset")
+    await loop.cycles(hold)
+    for mhz in (mhz_then, mhz_first):
+        await loop.write(STATUS, LOL_BIT)
+        await loop.write(CONTROL, ENABLE | RESTART)
+        switches.append(_now_ns())
+        loop.set_mhz(mhz)
+        await loop.write(CONTROL, ENABLE)
+        await loop.write(STATUS, LOL_BIT)
+        if await loop.until_lock() is None:
+            raise RuntimeError(f"no lock at {mhz} MHz after the switch")
+        await loop.cycles(hold)
+    task.cancel()
+    return rows, switches
+
+
 def _now_ns():
     return get_sim_time(unit="ns")
 
@@ -372,6 +404,14 @@ def settle_codes(table_path, preset_n, cycles=64, mhz=400.0, build_dir=None):
     r = run_job("settle", {"table": str(pathlib.Path(table_path).resolve()), "preset": int(preset_n),
                            "cycles": int(cycles), "mhz": float(mhz)}, build_dir)
     return r["codes"]
+
+
+def relock_rows(table_path, mhz_first=400.0, mhz_then=200.0, build_dir=None):
+    """Rows and switch times of relock_trace on one corner table."""
+    load_table(table_path)
+    r = run_job("relock", {"table": str(pathlib.Path(table_path).resolve()), "first": float(mhz_first),
+                           "then": float(mhz_then)}, build_dir)
+    return r["rows"], r["switches"]
 
 
 def main(argv=None):

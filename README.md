@@ -170,6 +170,7 @@ The table lists the other targets.
 | `make blocks` | the block benches (`pd`, `pd_chain`, `rx`, `obuf`, `div4`, `reg`) at `CORNER` (also `slow_cold` and `fast_hot` for the plain decks) |
 | `make dn-ratio` | the 200 MHz span ratio D(48)·48 / D(368)·368 at `CORNER` (no row reads it; 1.108 at tt, schematic, 2026-12-23) |
 | `make layout` | the master and slave drawn in Magic under `build/layout/` |
+| `make plots` | the datasheet's lock transient (`doc/relock.png`, model, needs matplotlib; generated, committed) |
 | `make tables` | the `model` bench at tt, slow and fast, copied to `model/tables/` (generated, committed) |
 
 ## 4. Repository

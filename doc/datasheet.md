@@ -292,6 +292,15 @@ The table gives the loop figures of the `model` bench (model on the corner's ext
 At fast the 40 µs entries are the model's time-out: the fast line at N = 48 stays under 5 ns and 200 MHz
 does not lock.
 
+Figure 8.1 shows the model loop (the tt and slow tables closed around the logic) locking from reset at
+400 MHz, taking the clock switch of section 6.1 to 200 MHz and back. Dotted lines mark the restarts. `lol`
+rises with each restart and is cleared by the write of step 4. Made by `make plots` (model, tables of
+2026-12-24).
+
+![Lock transient](relock.png)
+
+*Figure 8.1. Code, line delay over the period, lock and lol (model, tt and slow).*
+
 ### 8.5 Receiver, output buffer and divider
 
 The table gives the figures of the plain block benches (`make rx-check`, `obuf-check` and `div4-check`,
