@@ -135,6 +135,12 @@ Loss of lock sets the sticky `lol` and drops lock on a restart, on a clamp while
 same-sign majorities counted once a fresh word. `fail` is sticky and is set when a clamp is held 16 cycles
 with majorities pushing into it. A restart clears `fail`.
 
+One bang-bang detector cannot tell a line delay under half a period from one just over a period. The
+search therefore relies on the line being shorter than one period at its first rung (N = 368): a line
+already past one period there would lock at two periods with lock set. The four-cell delay at N = 368 at
+−40 °C on the slow corner (section 8.1) is that guard, and it must stay under 2.5 ns with margin in every
+integration; no harmonic check on an intermediate tap backs it up.
+
 ### 6.0 Power-up
 
 The master's bias (`vbp`) and each lane's bias (`ibias`) start with the supply and settle on their own. The
