@@ -106,6 +106,12 @@ CORNER_slow := mos_ss res_wcs cap_wcs 125 1.14
 CORNER_fast := mos_ff res_bcs cap_bcs -40 1.26
 CORNER_slow_cold := mos_ss res_wcs cap_wcs -40 1.14
 CORNER_fast_hot  := mos_ff res_bcs cap_bcs 125 1.26
+# crossings, run once outside CI
+CORNER_ff_low_hot := mos_ff res_bcs cap_bcs 125 1.14
+CORNER_ss_bcs     := mos_ss res_bcs cap_bcs 125 1.14
+CORNER_ff_wcs     := mos_ff res_wcs cap_wcs -40 1.26
+CORNER_sf         := mos_sf res_typ cap_typ 25 1.2
+CORNER_fs         := mos_fs res_typ cap_typ 25 1.2
 CELLS_rx    := rx div4
 CELLS_obuf  := rx obuf
 CELLS_div4  := rx div4
@@ -121,9 +127,9 @@ pd-check: all
 pd-chain: all
 	signoff sim signoff/strobe.toml pd_chain --corner $(CORNER) --out build/blocks/$@-$(CORNER)
 
-rx-check obuf-check div4-check reg-check: netlists
 # the code register on the drawn master's extracted lines
 reg-check: build/netlist/master_pex.sp
+rx-check obuf-check div4-check reg-check: netlists
 	run=build/blocks/$@-$(CORNER)
 	mkdir -p $$run
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $$run/
