@@ -24,6 +24,7 @@ BLOCK_NETLISTS := $(patsubst %,build/netlist/%.sp,$(BLOCKS))
 .PHONY: all deps netlists logic loop test unit smoke signoff pending clean behav logic-bench tables
 include benches/behav/Makefile.inc
 include layout/Makefile.inc
+include flow/Makefile.inc
 # everything the benches simulate: leaf and block netlists, the logic, the drawn and extracted lines
 all: netlists logic layout
 
