@@ -86,7 +86,7 @@ The quarter error at fast moved from −11.8 to −21.5 ps with the lane logic o
 R52 it runs 43, with the same four failing (`signoff sim` of `logic`, 2026-12-24).
 
 Every row not met, with its figure and attempts, stands in `signoff/pending`, and the analysis in
-`doc/failures.md`. The OpenROAD flow, the noise bench and the repairs R36 to R38 and R45 are not built yet.
+`doc/failures.md`. The noise bench and the repairs R36 to R38 and R45 are not built yet.
 
 ### 1.1 Drawn blocks
 
@@ -115,6 +115,34 @@ g0 to g8 77 to 145 fF in the master, and `vbp` 1643 fF (extraction of the final 
 crosses register bits 4 and 8 on their way to the code lines, and the drawn master's search start at slow
 fails its row (`signoff run` of the master).
 
+### 1.2 Logic through the OpenROAD flow
+
+The logic (top `strobe_ctrl`) goes through the kit's stock OpenROAD flow by `make flow` (`flow/config.mk`,
+`flow/strobe.sdc`) into `build/flow/`. The SDC times `ck4` at 100 MHz, the 400 MHz case, with a 5 % early
+and late derate on cells and nets. The detector word arrives up to 2.0 ns after `ck4` at the port, and the
+codes reach the line registers 2.0 ns ahead of the next edge. The resets, `wreq`, `upd_ack`, the held
+`waddr` and `wdata`, the read mux and the status outputs cross to the controller through synchronisers or
+the handshake, and each is bound to 5 ns without a hold check. The `flow` bench reads the flow's own
+reports: the violations left by detailed routing, and the worst setup and hold slack at the kit's slow
+(1.08 V, 125 °C) and fast (1.32 V, −40 °C) Liberty corners on the flow's final OpenRCX parasitics, one set
+for both corners.
+
+The table gives the figures of `signoff sim signoff/strobe.toml flow` of 2026-12-24 after `make flow` from
+an empty `build/flow/` (162 s wall on two cores).
+
+| row | figure (`flow`) | limit | value |
+|---|---|---|---|
+| route_clean | violations after detailed routing | 0 | 0 |
+| setup_slow, hold_slow | worst setup and hold slack, slow corner | ≥ 0 ns | 1.475, 0.190 |
+| setup_fast, hold_fast | worst setup and hold slack, fast corner | ≥ 0 ns | 3.591, 0.067 |
+| flow_derate | early and late derate in force where slack is reported | ≥ 5 % | 5 |
+
+The routed block holds 1277 cells (118 flops, 51 clock buffers and inverters) on a 230 µm square die, at
+50 % of its core. The worst setup path at slow is `waddr` into the search state under the 5 ns bound, and
+the worst hold path at fast is the register write synchroniser. LVS of the logic is not checked: on
+ihp-sg13g2 the flow's `make lvs` writes "LVS not supported on this platform" and compares nothing, and the
+`flow` bench prints that note.
+
 ## 2. Sign-off
 
 The project's sign-off is the command `signoff` (a tool this project needs; `signoff help`). Its last line
@@ -128,8 +156,8 @@ Every row not met and every part not built stands in `signoff/pending` with its 
 ## 3. Set-up and commands
 
 The machine's tools are needed (ngspice 45, xschem, Verilator, Icarus Verilog, Magic, Netgen, KLayout,
-Python 3, `signoff`), with
-`PDK_ROOT` pointing at the folder that holds the `ihp-sg13g2` kit. On a fresh machine two commands do all
+Python 3, `signoff`, and the OpenROAD flow with Yosys and OpenROAD), with `PDK_ROOT` pointing at the
+folder that holds the `ihp-sg13g2` kit and `FLOW_HOME` at the flow. On a fresh machine two commands do all
 set-up and work (each installs the Python packages the project imports, numpy and cocotb 2.1.0, through
 `make deps`):
 
@@ -161,13 +189,15 @@ The table lists the other targets.
 | `make blocks` | the block benches (`pd`, `pd_chain`, `rx`, `obuf`, `div4`, `reg`) at `CORNER` (also `slow_cold` and `fast_hot` for the plain decks) |
 | `make dn-ratio` | the 200 MHz span ratio D(48)·48 / D(368)·368 at `CORNER` (no row reads it; 1.108 at tt, schematic, 2026-12-23) |
 | `make layout` | the master and slave drawn in Magic under `build/layout/` |
+| `make flow` | the logic through the kit's stock OpenROAD flow under `build/flow/` on two cores (`FLOW_CORES`), read by the `flow` bench; LVS of the logic is not checked |
 | `make tables` | the `model` bench at tt, slow and fast, copied to `model/tables/` (generated, committed) |
 
 ## 4. Repository
 
 `xschem/` leaf cells, edited by hand in xschem ·
 `layout/` one Magic script a drawn block ·
-`netlist/` SPICE blocks and the analog top · `rtl/` logic · `benches/` ngspice decks and bench scripts ·
+`netlist/` SPICE blocks and the analog top · `rtl/` logic · `flow/` the logic's OpenROAD configuration and
+SDC · `benches/` ngspice decks and bench scripts ·
 `model/` the line model, fits and measurements · `tests/` (`cases/`, `fixtures/`, `faults/`) · `signoff/`
 configuration, limits copy, `pending` · `doc/` datasheet, `failures.md`, `design_review.rst`.
 

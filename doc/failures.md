@@ -915,3 +915,20 @@ no request pending and `scode` equal to `code`, on every edge, read low in 41 of
 request granted and in all of 120 with none (logic bench, tt table, trial build), because each dither step
 raises a request. It now holds while the code stays within two units of the slave code, and the six cases
 of R52 pass.
+
+### 2.12 OpenROAD flow of the logic
+
+**2.12.1 The first floorplan was too small for the logic.** A 160 µm die with a 120 µm core, sized from a
+20-line counter, stopped global placement at 133 % utilisation (GPL-0301): the logic maps to 1217 cells and
+16,432 µm² in synthesis (118 flops, 35 % of the area) and 18,700 µm² once placement buffers are added. The
+die is now 230 µm square with a 190 µm core, and the routed block fills 50 % of it (`make flow`).
+
+**2.12.2 A second flow emptied the work folder under the first.** The flow bench was started while a
+`make flow` was still running, and its own `make flow` removed `build/flow/`, so the first run failed and
+left a mix of both runs' files. The target now takes a lock (`build/flow.lock`) before it empties the folder
+and stops a second flow with a message. A report left by a failed stage is removed, so a later `make flow`
+reruns rather than taking it as done.
+
+**2.12.3 The flow bench's first output held make's recipe.** The bench passed make's echo of the recipe
+through to its output, and `signoff sim` read lines such as `start=$(date +%s)` as figures with no value.
+Make now runs silent, and its output is shown only when it fails.
