@@ -91,6 +91,17 @@ latch holds the decision through precharge, and the retiming flop takes it on th
 `ck4`. A decision reaches the code within two `ck4` cycles. The divider and the logic never pass a tuned
 cell, so no code can stop the logic's clock.
 
+The logic is timed with the budgets in the table below, counted from `ck4` at its port, with a 5 %
+early and late derate. The crossings to the controller have no hold check, since each passes a two-flop
+synchroniser or is held by the handshake.
+
+| ports | budget |
+|---|---|
+| `pdw[3:0]` | valid 0.1 to 2.0 ns after `ck4` |
+| `code[8:0]`, `scode[8:0]` | valid 2.0 ns before the next `ck4` edge, held 0.1 ns after it |
+| `por_n`, `rst_n`, `wreq`, `upd_ack`, `waddr`, `wdata`, `raddr` | 5 ns to the first register or to `rdata` |
+| `wack`, `rdata`, `upd_req`, `lock`, `lol`, `fail`, `lane_ready`, `state` | 5 ns from the register |
+
 ## 5. Registers
 
 Writes use a two-phase handshake. The writer holds `waddr` and `wdata`, toggles `wreq` and waits until
@@ -300,3 +311,16 @@ In that run `sduty` held the slave at N = 182, the schematic's tt lock code. It 
 
 The code register reaches the switch gates within 21.7, 53.5 and 14.8 ps at tt, slow and fast of bit skew (`reg`, extracted; limit
 30 ps).
+
+### 8.7 Logic
+
+The logic goes through the kit's stock OpenROAD flow (`make flow`, 1277 cells on a 230 µm square die). The
+table gives the figures of the `flow` bench (`signoff sim`, 2026-12-24, a fresh flow run) at the kit's slow
+(1.08 V, 125 °C) and fast (1.32 V, −40 °C) Liberty corners on the flow's final parasitics, with the 5 %
+derate in force. LVS of the logic is not checked, as the flow has no LVS deck for this platform.
+
+| figure | limit | slow | fast |
+|---|---|---|---|
+| violations after detailed routing | 0 | 0 | |
+| worst setup slack | ≥ 0 ns | 1.475 | 3.591 |
+| worst hold slack | ≥ 0 ns | 0.190 | 0.067 |
