@@ -15,13 +15,16 @@ export VERILOG_FILES = $(addprefix $(RTL_DIR)/,reset_sync.sv sync2.sv code_step.
 export SDC_FILE      = $(FLOW_DIR)/strobe.sdc
 
 # ---- corners
+# The flow's own Liberty copies are an older revision than the kit's, so the kit's are timed.
+KIT_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
 export CORNERS        = slow fast
-export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
-export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+export SLOW_LIB_FILES = $(KIT_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES = $(KIT_LIB)/sg13g2_stdcell_fast_1p32V_m40C.lib
+export TYP_LIB_FILES  = $(KIT_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib
 export HOLD_SLACK_MARGIN = 0.05
 
 # ---- floorplan
-# about 1200 cells and 18,700 um2 after placement; TopMetal2 stripes need a core over 54 um wide
+# About 1300 cells fill half of this core.
 export DIE_AREA  = 0 0 230 230
 export CORE_AREA = 20 20 210 210
 export PLACE_DENSITY = 0.60

@@ -125,21 +125,22 @@ codes reach the line registers 2.0 ns ahead of the next edge. The resets, `wreq`
 the handshake, and each is bound to 5 ns without a hold check. The `flow` bench reads the flow's own
 reports: the violations left by detailed routing, and the worst setup and hold slack at the kit's slow
 (1.08 V, 125 °C) and fast (1.32 V, −40 °C) Liberty corners on the flow's final OpenRCX parasitics, one set
-for both corners.
+for both corners. The Liberty is the kit's own (revision 0.1.4), not the flow's older copies (0.1.3), which
+gave 1.475, 0.190, 3.591 and 0.067 ns in the order of the table.
 
 The table gives the figures of `signoff sim signoff/strobe.toml flow` of 2026-12-24 after `make flow` from
-an empty `build/flow/` (162 s wall on two cores).
+the flow rerun from an empty `build/flow/` (165 s wall on two cores).
 
 | row | figure (`flow`) | limit | value |
 |---|---|---|---|
 | route_clean | violations after detailed routing | 0 | 0 |
-| setup_slow, hold_slow | worst setup and hold slack, slow corner | ≥ 0 ns | 1.475, 0.190 |
-| setup_fast, hold_fast | worst setup and hold slack, fast corner | ≥ 0 ns | 3.591, 0.067 |
+| setup_slow, hold_slow | worst setup and hold slack, slow corner | ≥ 0 ns | 1.324, 0.156 |
+| setup_fast, hold_fast | worst setup and hold slack, fast corner | ≥ 0 ns | 3.527, 0.057 |
 | flow_derate | early and late derate in force where slack is reported | ≥ 5 % | 5 |
 
-The routed block holds 1277 cells (118 flops, 51 clock buffers and inverters) on a 230 µm square die, at
-50 % of its core. The worst setup path at slow is `waddr` into the search state under the 5 ns bound, and
-the worst hold path at fast is the register write synchroniser. LVS of the logic is not checked: on
+The routed block holds 1278 cells (118 flops, 51 clock buffers and inverters) on a 230 µm square die, at
+50 % of its core. The worst setup path at slow is `waddr` into the lock detector under the 5 ns bound, and
+the worst hold path at fast is the update grant's synchroniser. LVS of the logic is not checked: on
 ihp-sg13g2 the flow's `make lvs` writes "LVS not supported on this platform" and compares nothing, and the
 `flow` bench prints that note.
 

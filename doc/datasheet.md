@@ -314,13 +314,13 @@ The code register reaches the switch gates within 21.7, 53.5 and 14.8 ps at tt, 
 
 ### 8.7 Logic
 
-The logic goes through the kit's stock OpenROAD flow (`make flow`, 1277 cells on a 230 µm square die). The
+The logic goes through the kit's stock OpenROAD flow (`make flow`, 1278 cells on a 230 µm square die). The
 table gives the figures of the `flow` bench (`signoff sim`, 2026-12-24, a fresh flow run) at the kit's slow
-(1.08 V, 125 °C) and fast (1.32 V, −40 °C) Liberty corners on the flow's final parasitics, with the 5 %
+(1.08 V, 125 °C) and fast (1.32 V, −40 °C) Liberty corners (revision 0.1.4) on the flow's final parasitics, with the 5 %
 derate in force. LVS of the logic is not checked, as the flow has no LVS deck for this platform.
 
 | figure | limit | slow | fast |
 |---|---|---|---|
 | violations after detailed routing | 0 | 0 | |
-| worst setup slack | ≥ 0 ns | 1.475 | 3.591 |
-| worst hold slack | ≥ 0 ns | 0.190 | 0.067 |
+| worst setup slack | ≥ 0 ns | 1.324 | 3.527 |
+| worst hold slack | ≥ 0 ns | 0.156 | 0.057 |
