@@ -128,8 +128,8 @@ reports: the violations left by detailed routing, and the worst setup and hold s
 for both corners. The Liberty is the kit's own (revision 0.1.4), not the flow's older copies (0.1.3), which
 gave 1.475, 0.190, 3.591 and 0.067 ns in the order of the table.
 
-The table gives the figures of `signoff sim signoff/strobe.toml flow` of 2026-12-24 after `make flow` from
-the flow rerun from an empty `build/flow/` (165 s wall on two cores).
+The table gives the figures of `signoff sim signoff/strobe.toml flow` of 2026-12-24, which ran the flow from
+an empty `build/flow/` (165 s of flow wall time on two cores, 166 s for the bench).
 
 | row | figure (`flow`) | limit | value |
 |---|---|---|---|
