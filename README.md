@@ -119,12 +119,11 @@ g0 to g8 77 to 145 fF in the master, and `vbp` 1643 fF (extraction of the final 
 crosses register bits 4 and 8 on their way to the code lines, and the drawn master's search start at slow
 fails its row (`signoff run` of the master).
 
-<<<<<<< HEAD
 The cell outputs n1 to n3, tap4 and `sout` are drawn as one net class: C4 and S drive a copy of the next
 cell's foot, with L's input pair where the next cell's sits (R50, design failures 2.3.9). n1 to n3 and `sout`
 carry 23.8 to 24.0 fF of wire, and tap4 20.9 fF in the block with the top's 3 fF route to the detector
 (`layout/wirecap.py` on the flat extraction of `make layout`, 2026-12-24).
-=======
+
 ### 1.2 Logic through the OpenROAD flow
 
 The logic (top `strobe_ctrl`) goes through the kit's stock OpenROAD flow by `make flow` (`flow/config.mk`,
@@ -153,7 +152,6 @@ The routed block holds 1278 cells (118 flops, 51 clock buffers and inverters) on
 the worst hold path at fast is the update grant's synchroniser. LVS of the logic is not checked: on
 ihp-sg13g2 the flow's `make lvs` writes "LVS not supported on this platform" and compares nothing, and the
 `flow` bench prints that note.
->>>>>>> flow
 
 ## 2. Sign-off
 
@@ -201,11 +199,8 @@ The table lists the other targets.
 | `make blocks` | the block benches (`pd`, `pd_chain`, `rx`, `obuf`, `div4`, `reg`) at `CORNER` (also `slow_cold` and `fast_hot` for the plain decks) |
 | `make dn-ratio` | the 200 MHz span ratio D(48)·48 / D(368)·368 at `CORNER` (no row reads it; 1.108 at tt, schematic, 2026-12-23) |
 | `make layout` | the master and slave drawn in Magic under `build/layout/` |
-<<<<<<< HEAD
 | `make plots` | the datasheet's lock transient (`doc/relock.png`, model, needs matplotlib; generated, committed) |
-=======
 | `make flow` | the logic through the kit's stock OpenROAD flow under `build/flow/` on two cores (`FLOW_CORES`), read by the `flow` bench; LVS of the logic is not checked |
->>>>>>> flow
 | `make tables` | the `model` bench at tt, slow and fast, copied to `model/tables/` (generated, committed) |
 
 ## 4. Repository
