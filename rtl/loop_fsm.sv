@@ -26,6 +26,7 @@ module loop_fsm #(
   localparam logic [8:0] PARK_CODE = {3'd7, 6'd32};
   localparam int AW = $clog2(WAIT + 1);
   localparam logic [AW-1:0] AGE_CLEAN = AW'(WAIT);
+  localparam logic [4:0] PUSHES = 5'd16;
 
   // The hold register presents a word wholly under a new code on the third ck4 edge after the
   // code leaves this register (line register one edge, detector pipeline two), so a word is
@@ -76,13 +77,15 @@ module loop_fsm #(
   // ---- one step in N
   logic       step_up, step_dn;
   logic [8:0] up_code, dn_code, stepped;
-  logic       at_lo, at_hi;
+  logic       near_lo, near_hi, zone_lo, zone_hi;
   code_step u_step (
       .code   (code_q),
       .up_code(up_code),
       .dn_code(dn_code),
-      .at_lo  (at_lo),
-      .at_hi  (at_hi)
+      .near_lo(near_lo),
+      .near_hi(near_hi),
+      .zone_lo(zone_lo),
+      .zone_hi(zone_hi)
   );
 
   logic go_search;
@@ -201,17 +204,20 @@ module loop_fsm #(
         if (stepped != code_q) age_n = '0;
       end
 
-      // ---- clamp held while pushing into it
+      // ---- pushes at a clamp
+      // A majority toward a clamp, taken at the clamp or the unit beside it, counts a push. The count
+      // holds while the code stays within two units of the clamp, so one period within a unit of it,
+      // where the code dithers against the clamp and lock is never set, also ends in fail.
       if (st == SLEW || st == TRACK) begin
-        if ((at_hi && act_late) || (at_lo && act_early)) begin
-          if (clamp_cnt == 5'd15) begin
+        if ((near_hi && act_late) || (near_lo && act_early)) begin
+          if (clamp_cnt == PUSHES - 5'd1) begin
             st_n    = FAIL;
             code_n  = PARK_CODE;
             clamp_n = '0;
           end else begin
             clamp_n = clamp_cnt + 5'd1;
           end
-        end else if (!(at_hi || at_lo) || act_late || act_early) begin
+        end else if (!(zone_hi || zone_lo)) begin
           clamp_n = '0;
         end
       end else begin

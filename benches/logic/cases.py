@@ -361,22 +361,74 @@ async def clamp_399(dut):
     await clamp_case(dut, "slow", 399, 380)
 
 
-@cocotb.test()
-async def no_lock_at_clamp(dut):
-    """R6: one period at N = 48.5, the dither touches 48: no lock, no false fail."""
+# One period half a unit inside a clamp: the code dithers against it, and each dither period of about eight
+# cycles brings one majority toward the clamp from the unit beside it. Sixteen such pushes end in fail.
+VERDICT_CYCLES = 200
+
+
+def between(ln, clamp, units):
+    """Input period whose one period lies `units` inside the clamp, halfway between two codes."""
+    slower = int(clamp + units if clamp == 48 else clamp - units)
+    d = 0.5 * (ln.delay_of_n(slower) + ln.delay_of_n(slower + 1))
+    return slower, d - ln.offset_ps * 1e-3
+
+
+async def clamp_verdict_case(dut, corner, clamp, preset, cycles=VERDICT_CYCLES):
     c = Checks(dut)
-    ln = line("fast")
-    d = 0.5 * (ln.delay_ns(1, 0) + ln.delay_ns(1, 1))
-    mhz = 1e3 / (d - ln.offset_ps * 1e-3)
-    loop = Loop(dut, ln, mhz)
+    ln = line(corner)
+    slower, period = between(ln, clamp, 0.5)
+    c(ln.late(ln.delay_of_n(slower), period) and not ln.late(ln.delay_of_n(slower + 1), period),
+      f"one period between N = {slower} and {slower + 1}")
+    loop = Loop(dut, ln, 1e3 / period)
     await loop.reset()
-    await loop.preset(56)
-    lo, hi, locked, failed, _ = await watch(loop, 300)
-    c.note(f"{mhz:.1f} MHz: N {lo}..{hi} over 300 cycles")
-    c(not failed, "no fail while the dither touches 48")
+    await loop.preset(preset)
+    start, verdict, seen, locked, lol = loop.cycle, None, set(), False, False
+    for _ in range(cycles):
+        await loop.cycles(1)
+        locked |= bool(loop.lock)
+        lol |= bool(loop.lol)
+        if loop.fail:
+            verdict = loop.cycle - start
+            break
+        seen.add(loop.n())
+    c.note(f"{corner}, {loop.mhz:.2f} MHz from N = {preset}: N {min(seen)}..{max(seen)}, fail after {verdict} "
+           f"cycles, lock {int(locked)}, lol {int(lol)}")
+    c(clamp in seen, f"the dither touched the clamp {clamp}")
+    c(verdict is not None, f"fail within {cycles} ck4 cycles of the preset")
+    c(loop.state == FAIL and loop.n() == 368, "code parked at (7,32)")
     c(not locked, "no lock at a clamp")
-    c(loop.n() <= 49, "code at 48 or 49")
     loop.stop()
+    c.done()
+
+
+@cocotb.test()
+async def verdict_at_clamp_48(dut):
+    """R36: one period at N = 48.5 (fast table): fail within the stated count."""
+    await clamp_verdict_case(dut, "fast", 48, 56)
+
+
+@cocotb.test()
+async def verdict_at_clamp_399(dut):
+    """R36: one period at N = 398.5 (slow table): fail within the stated count."""
+    await clamp_verdict_case(dut, "slow", 399, 390)
+
+
+@cocotb.test()
+async def lock_beside_clamps(dut):
+    """R36: one period at N = 49.5 (fast) and 397.5 (slow), two codes clear of the clamp: lock, no fail."""
+    c = Checks(dut)
+    for corner, clamp, preset in (("fast", 48, 56), ("slow", 399, 390)):
+        ln = line(corner)
+        slower, period = between(ln, clamp, 1.5)
+        loop = Loop(dut, ln, 1e3 / period)
+        await loop.reset()
+        await loop.preset(preset)
+        _, _, _, failed, _ = await watch(loop, 400)
+        c.note(f"{corner}, {loop.mhz:.2f} MHz: N = {loop.n()} after 400 cycles, lock {loop.lock}")
+        c(not failed, f"{corner}: no fail two codes from the clamp {clamp}")
+        c(loop.n() in (slower, slower + 1), f"{corner}: code at N = {slower} or {slower + 1}")
+        await hold_lock(loop, c, 64, f"{corner}")
+        loop.stop()
     c.done()
 
 
