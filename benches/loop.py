@@ -893,7 +893,8 @@ def model_table(points, search):
              "points": pts,
              # Near lock the decision depends on the offset alone; the late window is set to half a
              # period, because the loop compared here never leaves a few units of one period.
-             "pd": {"offset_ps": OFFSET[0] * 1e12, "late_window_ps": T * 1e12 / 2}}
+             "pd": {"offset_ps": OFFSET[0] * 1e12,
+                    "windows": [{"period_ps": k * T * 1e12, "late_window_ps": k * T * 1e12 / 2} for k in (1, 2)]}}
     path = os.path.join(RUN, "loop_table.json")
     with open(path, "w") as f:
         json.dump(table, f, indent=1)

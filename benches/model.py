@@ -42,7 +42,11 @@ def main(run, log, start):
     out["lock_code_400_line"] = min(points, key=lambda n: abs(points[n] - PERIOD_400 * 1e9))
     out["lock_code_400_table"] = fig["lock_code_400"]
     out["pd_offset_ps"] = table["pd"]["offset_ps"]
-    out["pd_late_window_ps"] = table["pd"]["late_window_ps"]
+    fast, slow = sorted(table["pd"]["windows"], key=lambda w: w["period_ps"])
+    out["pd_late_window_400_ps"] = fast["late_window_ps"]
+    out["pd_window_period_400_ps"] = fast["period_ps"]
+    out["pd_late_window_200_ps"] = slow["late_window_ps"]
+    out["pd_window_period_200_ps"] = slow["period_ps"]
     out["line_codes_lost"] = len(table["codes_lost"])
     out["standin_points"] = linefit.standin_points(table)
     residual = line.table_residual(line.Line(table))

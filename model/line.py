@@ -4,7 +4,7 @@
 """D_line(coarse, fine) follows the table's measured codes of band c: D*N linear in N between two
 neighbours. Beyond a band's outer measured codes it follows a_c + b_c / N, fitted to the band by least
 squares, from the outer code on. The detector reads late when (D_line - T) mod T lies in (offset,
-window)."""
+window(T)), the window linear in T through the table's windows measured at two clock periods."""
 
 import json
 import math
@@ -48,11 +48,18 @@ def check_table(table, where="table"):
             raise TableError(f"{where}: bad coarse {p!r}")
     pd = table["pd"]
     try:
-        offset, window = float(pd["offset_ps"]), float(pd["late_window_ps"])
+        offset = float(pd["offset_ps"])
+        windows = [(float(w["period_ps"]), float(w["late_window_ps"])) for w in pd["windows"]]
     except (KeyError, TypeError, ValueError) as e:
         raise TableError(f"{where}: bad pd {pd!r}") from e
-    if not (math.isfinite(offset) and math.isfinite(window)) or window <= max(offset, 0.0):
-        raise TableError(f"{where}: pd window {window} ps not above offset {offset} ps")
+    if not math.isfinite(offset):
+        raise TableError(f"{where}: pd offset {offset} ps")
+    for period, window in windows:
+        if not (math.isfinite(period) and math.isfinite(window)) or not max(offset, 0.0) < window < period:
+            raise TableError(f"{where}: pd window {window} ps not between the offset {offset} ps and the "
+                             f"period {period} ps")
+    if len({round(period) for period, _ in windows}) < 2:
+        raise TableError(f"{where}: pd windows at {len(windows)} clock period(s), two needed")
     return table
 
 
@@ -98,7 +105,8 @@ class Line:
         self.corner = table["corner"]
         self.netlist = table["netlist"]
         self.offset_ps = float(table["pd"]["offset_ps"])
-        self.window_ps = float(table["pd"]["late_window_ps"])
+        self.windows = sorted((float(w["period_ps"]) * 1e-3, float(w["late_window_ps"]))
+                              for w in table["pd"]["windows"])
         self.scale = scale  # supply or temperature drift of the whole line
         self.bands = {}
         self.measured = {}
@@ -133,10 +141,22 @@ class Line:
     def delay_of_n(self, n):
         return self.delay_ns(*codes.split(n))
 
+    def window_ps(self, period_ns):
+        """Late window at period_ns, linear in the period between the two measured windows nearest it and
+        beyond the outer ones."""
+        (p0, w0), (p1, w1) = self.windows[:2] if period_ns <= self.windows[0][0] else (
+            self.windows[-2:] if period_ns >= self.windows[-1][0] else
+            next((a, b) for a, b in zip(self.windows, self.windows[1:]) if a[0] <= period_ns <= b[0]))
+        window = w0 + (w1 - w0) * (period_ns - p0) / (p1 - p0)
+        if not max(self.offset_ps, 0.0) < window < period_ns * 1e3:
+            raise ValueError(f"late window {window:.0f} ps at period {period_ns:.3f} ns lies outside the offset "
+                             "and the period")
+        return window
+
     def late(self, delay_ns, period_ns, window_ps=None):
         """(D - T) mod T in (offset, window), the modulus taken from the offset up."""
         offset = self.offset_ps * 1e-3
-        window = (self.window_ps if window_ps is None else window_ps) * 1e-3
+        window = (self.window_ps(period_ns) if window_ps is None else window_ps) * 1e-3
         x = math.fmod(delay_ns - period_ns - offset, period_ns)
         if x < 0:
             x += period_ns

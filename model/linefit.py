@@ -71,17 +71,34 @@ def steady_delay(edges, period, t_from, t_to):
     return mean
 
 
-def bracket_flip(runs):
-    """Skew where a decision flips, from (skew, decision) runs that hold both readings.
-
-    The flip lies between the closest pair of skews that read differently; the midpoint is returned with
-    the half-width of the bracket."""
-    late = sorted(s for s, d in runs if d == 1)
-    early = sorted(s for s, d in runs if d == 0)
+def flip_pair(runs):
+    """The late and the early run nearest each other, from runs (x, decision, ...) that hold both readings."""
+    late = sorted((r for r in runs if r[1] == 1), key=lambda r: r[0])
+    early = sorted((r for r in runs if r[1] == 0), key=lambda r: r[0])
     if not late or not early:
         raise FitError("bracket_flip: the runs did not read both late and early")
-    best = min(((abs(a - b), a, b) for a in late for b in early), key=lambda x: x[0])
-    return (best[1] + best[2]) / 2, best[0] / 2
+    return min(((a, b) for a in late for b in early), key=lambda ab: abs(ab[0][0] - ab[1][0]))
+
+
+def bracket_flip(runs):
+    """x where a decision flips, from (x, decision, ...) runs that hold both readings.
+
+    The flip lies between the closest pair of runs that read differently; the midpoint is returned with
+    the half-width of the bracket."""
+    a, b = flip_pair(runs)
+    return (a[0] + b[0]) / 2, abs(a[0] - b[0]) / 2
+
+
+def short_line_window(runs):
+    """Late window of a line shorter than half a period, from chirp runs (skew, decision, delay, period).
+
+    Such a line reads late while its delay lies under the window, so the window equals the delay where the
+    reading turns early as the clock speeds up: (window, period at the turn, half-width of the period)."""
+    late, early = flip_pair([(r[3], r[1], r[2]) for r in runs])
+    if not late[0] > early[0]:
+        raise FitError(f"short-line window: late at {late[0] * 1e12:.0f} ps and early at {early[0] * 1e12:.0f} "
+                       "ps, but a short line reads late at the longer period")
+    return (late[2] + early[2]) / 2, (late[0] + early[0]) / 2, (late[0] - early[0]) / 2
 
 
 # ---- table -------------------------------------------------------------------------------------------
@@ -97,10 +114,18 @@ def make_table(corner, netlist, points, pd, generator, note, periods=None, lost=
             row["period_ns"] = round(float(periods[n]) * 1e9, 5)
         rows.append(row)
     table = {"corner": corner, "netlist": netlist, "generated": generator, "freq_note": note, "points": rows,
-             "pd": {k: v if isinstance(v, (int, str)) else round(float(v), 3) for k, v in pd.items()},
+             "pd": rounded(pd),
              "codes_lost": sorted(int(n) for n in lost)}
     check_table(table)
     return table
+
+
+def rounded(value):
+    if isinstance(value, dict):
+        return {k: rounded(v) for k, v in value.items()}
+    if isinstance(value, list):
+        return [rounded(v) for v in value]
+    return value if isinstance(value, (int, str)) else round(float(value), 3)
 
 
 def check_table(table):
@@ -137,11 +162,21 @@ def check_table(table):
     if bands != set(range(1, 8)):
         raise FitError(f"table: coarse bands {sorted(bands)} measured, all of 1..7 needed")
     pd = table["pd"]
-    for key in ("offset_ps", "late_window_ps"):
-        if not isinstance(pd, dict) or not isinstance(pd.get(key), (int, float)) or not math.isfinite(pd[key]):
-            raise FitError(f"table: pd has no finite '{key}'")
-    if not (pd["offset_ps"] < pd["late_window_ps"]):
-        raise FitError("table: the late window closes before the offset")
+    if not isinstance(pd, dict) or not isinstance(pd.get("offset_ps"), (int, float)) \
+            or not math.isfinite(pd["offset_ps"]):
+        raise FitError("table: pd has no finite 'offset_ps'")
+    windows = pd.get("windows")
+    if not isinstance(windows, list) or len(windows) < 2:
+        raise FitError("table: pd needs late windows at two clock periods")
+    for w in windows:
+        if not isinstance(w, dict) or not all(isinstance(w.get(k), (int, float)) and math.isfinite(w[k])
+                                              for k in ("period_ps", "late_window_ps")):
+            raise FitError(f"table: pd window {w!r} without a finite period and window")
+        if not max(pd["offset_ps"], 0.0) < w["late_window_ps"] < w["period_ps"]:
+            raise FitError(f"table: late window {w['late_window_ps']} ps not between the offset and the period "
+                           f"{w['period_ps']} ps")
+    if len({round(w["period_ps"]) for w in windows}) < 2:
+        raise FitError("table: pd windows at one clock period only")
 
 
 def standin_points(table):
@@ -202,7 +237,8 @@ def netlist_kind(path, cell="master"):
 
     signoff names no kind: it writes the extraction of a drawn cell (the configuration's `extracted` file
     where it names one), or with --schematic the schematic. An extraction is one flat subcircuit of
-    devices and wire capacitors; a schematic instantiates subcircuits of its own."""
+    devices, merged units (CELL_units_MODEL) and wire capacitors; a schematic instantiates subcircuits of
+    its own."""
     text = re.sub(r"\n\+", " ", spice_text(path))
     defined = {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.M | re.I)}
     found = re.search(r"^\s*\.subckt\s+" + re.escape(cell) + r"\s[^\n]*\n(.*?)^\s*\.ends\b", text,
@@ -213,6 +249,8 @@ def netlist_kind(path, cell="master"):
              if ln.strip() and not ln.lstrip().startswith("*")]
     used = {[t for t in tok[1:] if "=" not in t][-1].lower() for tok in lines
             if tok[0][0] in "xX" and len(tok) > 2}
+    # the merged extraction's parallel devices stand behind subcircuits of their own (layout/merge.py)
+    used = {u for u in used if not u.startswith(f"{cell.lower()}_units_")}
     if used & defined:
         return "schematic"
     if any(tok[0][0] in "cC" for tok in lines):
@@ -279,6 +317,8 @@ FALLBACK_TOLERANCE = 0.25
 SLOWER = 1.25
 CHIRP_STEPS = 100
 CHIRP_CYCLES = 32
+SHORT_SHARE = 0.48
+SHORT_FROM, SHORT_TO = 0.38, 0.62
 RUNT = 0.1
 CODE_NAMES = [f"c{k}" for k in range(9)]
 
@@ -474,7 +514,7 @@ wrdata run.wrdata {' '.join(f'v({p})' for p in probes)}
     def chirp(self, n, p_from, p_to, cycles, name, least=None):
         """Code n clocked with a period moving from p_from to p_to over `cycles` cycles; for each tap0 edge
         the skew tap4 - next tap0 at the detector's inputs and the decision that edge's firing leaves in
-        the SR latch. Returns [(skew_s, late)]."""
+        the SR latch. Returns [(skew_s, late, delay_s, period_s)], the period from that edge to the next."""
         tag = self.tag(name)
         periods = np.linspace(p_from, p_to, cycles)
         clock, t = [], 1e-9
@@ -507,11 +547,12 @@ wrdata run.wrdata {' '.join(f'v({p})' for p in probes)}
             fire = t0[k + 1]
             skew = t4 - fire
             late = int(np.interp(t0[k + 2] - 0.05 * max(periods), d["time"], d["xpd.late"]) > mid)
-            runs.append((skew, late))
+            runs.append((skew, late, t4 - t0[k], fire - t0[k]))
         if len(runs) < (least or cycles // 2):
             raise FitError(f"{tag}: {len(runs)} detector firings measured of {cycles}")
-        for s, l in runs:
-            self.log(f"{tag}: skew {s * 1e12:+8.2f} ps  {'late' if l else 'early'}")
+        for s, l, dl, p in runs:
+            self.log(f"{tag}: skew {s * 1e12:+8.2f} ps  delay {dl * 1e12:7.1f} ps  period {p * 1e12:7.1f} ps  "
+                     f"{'late' if l else 'early'}")
         return runs
 
     def offset(self, n, delay):
@@ -526,37 +567,57 @@ wrdata run.wrdata {' '.join(f'v({p})' for p in probes)}
         raise FitError(f"pdoff: the detector did not flip at N={n}")
 
     def window(self, n, delay):
-        """Largest skew still read late, from a chirp that speeds the clock until the reading turns early.
+        """Largest skew still read late, from a chirp that speeds the clock until the reading turns early:
+        (window, half-width, kind, period at the turn).
 
         A line clocked that fast may stop carrying edges before the reading turns: the largest skew read
         late is then returned as a lower bound, with its half-width zero."""
         runs = self.chirp(n, delay / 1.2, delay / 1.9, CHIRP_CYCLES, "pdwin", least=6)
         try:
-            return bracket_flip(runs) + ("flip",)
+            late, early = flip_pair(runs)
+            return (late[0] + early[0]) / 2, abs(late[0] - early[0]) / 2, "flip", (late[3] + early[3]) / 2
         except FitError:
-            late = [s for s, d in runs if d == 1]
+            late = [r for r in runs if r[1] == 1]
             if not late or len(late) != len(runs):
                 raise
-            self.log(f"pdwin: read late up to the last edge the line carried, {max(late) * 1e12:.1f} ps")
-            return max(late), 0.0, "lower bound"
+            last = max(late, key=lambda r: r[0])
+            self.log(f"pdwin: read late up to the last edge the line carried, {last[0] * 1e12:.1f} ps")
+            return last[0], 0.0, "lower bound", last[3]
 
-    def detector(self, points, period=2.5e-9):
-        """Offset and late window of the transistor detector on the master's taps near period.
+    def short_window(self, n, delay):
+        """Late window near the slow clock's period, on a line shorter than half a period: (window, period
+        at the turn, half-width of the period). The clock speeds up over the turn, from the line's delay at
+        SHORT_FROM of a period to SHORT_TO."""
+        runs = self.chirp(n, delay / SHORT_FROM, delay / SHORT_TO, CHIRP_CYCLES, "pdwshort")
+        return short_line_window(runs)
+
+    def detector(self, points, period=2.5e-9, slow_period=5e-9):
+        """Offset of the transistor detector on the master's taps near period, and its late window near
+        period and near slow_period.
 
         Offset: the code whose predicted line is nearest one period, its clock swept slowly across that
-        delay. Window: the code predicted nearest 1.55 periods, clocked from about 1.3 periods down, where
-        the reading turns back to early once tap4 rises a whole low time of tap4 after tap0. The codes are
-        predicted from the first pass, so that the chirps run beside the second."""
+        delay. Window near period: the code predicted nearest 1.55 periods, clocked from about 1.3 periods
+        down, where the reading turns back to early once tap4 rises a whole low time of tap4 after tap0.
+        Window near slow_period: the code predicted nearest SHORT_SHARE of it, whose one edge reads late until
+        it passes the next tap0 edge a high time of tap4 early. The codes are predicted from the first pass,
+        so that the chirps run beside the second."""
         n_off = nearest_code(points, period)
         n_win = nearest_code(points, 1.55 * period)
-        with ThreadPoolExecutor(max_workers=2) as pool:
+        n_short = nearest_code(points, SHORT_SHARE * slow_period)
+        with ThreadPoolExecutor(max_workers=3) as pool:
             f_off = pool.submit(self.offset, n_off, predict(points, n_off))
             f_win = pool.submit(self.window, n_win, predict(points, n_win))
-            (offset, half), (window, half_w, kind) = f_off.result(), f_win.result()
+            f_short = pool.submit(self.short_window, n_short, predict(points, n_short))
+            (offset, half), (window, half_w, kind, p_win) = f_off.result(), f_win.result()
+            short, p_short, half_p = f_short.result()
         self.log(f"detector: offset {offset * 1e12:+.2f} ps (+-{half * 1e12:.2f}) at N={n_off}, late window "
-                 f"{window * 1e12:.1f} ps (+-{half_w * 1e12:.1f}, {kind}) at N={n_win}")
-        return {"offset_ps": offset * 1e12, "late_window_ps": window * 1e12, "window_is": kind,
-                "period_ps": period * 1e12, "offset_code": n_off, "window_code": n_win}
+                 f"{window * 1e12:.1f} ps (+-{half_w * 1e12:.1f}, {kind}) at period {p_win * 1e12:.1f} ps, N={n_win}, "
+                 f"and {short * 1e12:.1f} ps at period {p_short * 1e12:.1f} ps (+-{half_p * 1e12:.1f}), N={n_short}")
+        return {"offset_ps": offset * 1e12, "offset_code": n_off,
+                "windows": [{"period_ps": p_win * 1e12, "late_window_ps": window * 1e12, "is": kind,
+                             "code": n_win},
+                            {"period_ps": p_short * 1e12, "late_window_ps": short * 1e12, "is": "flip",
+                             "code": n_short}]}
 
 
 def split_groups(todo, jobs, per_deck=8):
@@ -619,5 +680,5 @@ def measure_table(header, netlist, vdd, run_dir, corner, jobs=2, count=60, gener
         bench.log(f"{kind} decks: {decks}, ngspice {seconds:.0f} s")
     note = ("four-cell delay tap0 -> tap4 on rising edges, each code clocked at the period given beside it, "
             f"within {RATE_TOLERANCE * 100:.0f} % of its own delay unless counted as a stand-in; detector "
-            f"offset and late window on the master's taps clocked near {pd['period_ps'] / 1e3:.2f} ns")
+            "offset on the master's taps near 2.5 ns, late windows at the clock periods given with them")
     return make_table(corner, which, points, pd, generator, note, bench.periods, bench.lost)

@@ -17,14 +17,16 @@ from model.line import Line, TableError, check_table, held_out, load_table, tabl
 KNOWN = {c: (0.20 + 0.01 * c, 400.0 + 7.0 * c) for c in range(1, 8)}
 
 
-def known_table(offset=0.8, window=1150.0):
+def known_table(offset=0.8, window=1150.0, window_200=2600.0):
     points = []
     for n in range(48, 400, 5):
         c, _ = codes.split(n)
         a, b = KNOWN[c]
         points.append({"n": n, "delay_ns": a + b / n})
     return {"corner": "tt", "netlist": "schematic", "freq_note": "known a + b/N",
-            "points": points, "pd": {"offset_ps": offset, "late_window_ps": window}}
+            "points": points, "pd": {"offset_ps": offset,
+                                     "windows": [{"period_ps": 2500.0, "late_window_ps": window},
+                                                 {"period_ps": 5000.0, "late_window_ps": window_200}]}}
 
 
 class Fit(unittest.TestCase):
@@ -164,6 +166,36 @@ class Detector(unittest.TestCase):
         self.assertTrue(late(0.5, 5.0))             # under the window from zero
         self.assertFalse(late(3.0, 5.0))
 
+    def test_window_by_period(self):
+        w = self.line.window_ps
+        self.assertAlmostEqual(w(2.5), 1150.0, places=6)
+        self.assertAlmostEqual(w(5.0), 2600.0, places=6)
+        self.assertAlmostEqual(w(3.75), 1875.0, places=6)
+        self.assertAlmostEqual(w(10.0), 5500.0, places=6)    # beyond the slow window, on the same line
+        self.assertAlmostEqual(w(2.0), 860.0, places=6)
+
+    def test_half_period_at_200(self):
+        # a line of 2.5 ns at 200 MHz: inside the 200 MHz window (late), past a window held at 400 MHz's
+        late = self.line.late
+        self.assertTrue(late(2.5, 5.0))
+        self.assertFalse(late(2.5, 5.0, window_ps=1150.0))
+        self.assertFalse(late(2.7, 5.0))
+        self.assertTrue(late(2.5 + 1.1, 2.5))
+        self.assertFalse(late(2.5 + 1.2, 2.5))
+
+    def test_windows_either_order(self):
+        t = known_table()
+        t["pd"]["windows"].reverse()
+        line = Line(t)
+        for period in (2.0, 2.5, 3.75, 5.0, 10.0):
+            self.assertAlmostEqual(line.window_ps(period), self.line.window_ps(period), places=9)
+
+    def test_window_outside_period_fails(self):
+        # a window that the two measured ones carry past the period itself
+        line = Line(known_table(window=1150.0, window_200=4900.0))
+        with self.assertRaises(ValueError):
+            line.window_ps(10.0)
+
     def test_negative_offset(self):
         line = Line(known_table(offset=-0.4))
         self.assertTrue(line.late(2.5 - 0.0002, 2.5))
@@ -198,7 +230,13 @@ class Garbled(unittest.TestCase):
                        lambda t: t["points"].append({"n": 30, "delay_ns": 9.0}),
                        lambda t: t["points"].append({"n": 100, "delay_ns": "x"}),
                        lambda t: t["points"].append({"n": 100, "delay_ns": float("nan")}),
-                       lambda t: t["pd"].update(late_window_ps=0.5),
+                       lambda t: t["pd"]["windows"][0].update(late_window_ps=0.5),
+                       lambda t: t["pd"]["windows"][1].update(late_window_ps=5200.0),
+                       lambda t: t["pd"]["windows"][1].update(late_window_ps=float("nan")),
+                       lambda t: t["pd"]["windows"][1].pop("period_ps"),
+                       lambda t: t["pd"]["windows"].pop(),
+                       lambda t: t["pd"]["windows"][1].update(period_ps=2500.0),
+                       lambda t: t["pd"].update(late_window_ps=1150.0, windows=None),
                        lambda t: t["pd"].pop("offset_ps")):
             t = copy.deepcopy(base)
             mutate(t)

@@ -17,6 +17,8 @@ import measure  # noqa: E402
 T = 2.5e-9
 EXTRACTED = os.path.join(HERE, "cases", "master_flat.sp")
 SCHEMATIC = os.path.join(HERE, "cases", "master_cut.sp")
+PD = {"offset_ps": 0.8, "windows": [{"period_ps": 2575.0, "late_window_ps": 1150.0, "is": "flip"},
+                                    {"period_ps": 4727.123, "late_window_ps": 2600.0, "is": "flip"}]}
 
 
 def chain_edges(delay, period=T, cycles=12, cells=(0.26, 0.25, 0.24, 0.25), start=1e-9):
@@ -105,12 +107,83 @@ class Flip(unittest.TestCase):
             lf.bracket_flip([(s, 1) for s in np.linspace(-1e-11, 1e-11, 9)])
 
 
+def short_runs(delay, share, count=32, spread=0.0):
+    """Chirp runs (skew, late, delay, period) of a short line: late while the delay lies under share of the
+    period, the clock speeding up from delay / 0.35 to delay / 0.75."""
+    runs = []
+    for k, p in enumerate(np.linspace(delay / 0.35, delay / 0.75, count)):
+        d = delay + spread * (k - count / 2) / count
+        runs.append((d - p, int(d < share * p), d, p))
+    return runs
+
+
+class ShortWindow(unittest.TestCase):
+    def test_known_window(self):
+        # 2.6 ns of line turns early where it passes 0.55 of the period: 4.727 ns
+        for runs in (short_runs(2.6e-9, 0.55), short_runs(2.6e-9, 0.55)[::-1]):
+            window, period, half = lf.short_line_window(runs)
+            self.assertAlmostEqual(window, 2.6e-9, delta=1e-15)
+            self.assertAlmostEqual(period, 2.6e-9 / 0.55, delta=half + 1e-15)
+            self.assertLess(half, 0.07e-9)
+
+    def test_share_moves_period(self):
+        _, p50, _ = lf.short_line_window(short_runs(2.6e-9, 0.50))
+        _, p60, _ = lf.short_line_window(short_runs(2.6e-9, 0.60))
+        self.assertGreater(p50, 5.0e-9)
+        self.assertLess(p60, 4.5e-9)
+
+    def test_window_is_the_delay_at_the_turn(self):
+        # the line's delay drifts 40 ps over the chirp: the window is the delay at the turn
+        window, period, _ = lf.short_line_window(short_runs(2.6e-9, 0.55, spread=40e-12))
+        k = int(np.argmin(abs(np.linspace(2.6e-9 / 0.35, 2.6e-9 / 0.75, 32) - period)))
+        self.assertAlmostEqual(window, 2.6e-9 + 40e-12 * (k - 16) / 32, delta=2e-12)
+
+    def test_early_at_the_longer_period_fails(self):
+        runs = [(s, 1 - late, d, p) for s, late, d, p in short_runs(2.6e-9, 0.55)]
+        with self.assertRaises(lf.FitError):
+            lf.short_line_window(runs)
+
+    def test_one_reading_fails(self):
+        with self.assertRaises(lf.FitError):
+            lf.short_line_window(short_runs(2.6e-9, 0.9))
+
+
+class ChirpStub(lf.LineBench):
+    """LineBench whose chirp returns the runs given."""
+
+    def __init__(self, runs):
+        super().__init__("h", "n", 1.2, tempfile.gettempdir(), log=os.devnull)
+        self.runs = runs
+
+    def chirp(self, n, p_from, p_to, cycles, name, least=None):
+        return self.runs
+
+
+class LongWindow(unittest.TestCase):
+    def test_flip_and_its_period(self):
+        # 3.875 ns of line reads late while it passes one period by less than 1.3 ns
+        d = 3.875e-9
+        runs = [(d - p, int(d - p < 1.3e-9), d, p) for p in np.linspace(d / 1.2, d / 1.9, 32)]
+        window, half, kind, period = ChirpStub(runs).window(163, d)
+        self.assertEqual(kind, "flip")
+        self.assertAlmostEqual(window, 1.3e-9, delta=half + 1e-15)
+        self.assertAlmostEqual(period, d - window, delta=half + 1e-15)
+
+    def test_lower_bound_at_the_last_late_edge(self):
+        d = 3.875e-9
+        runs = [(d - p, 1, d, p) for p in np.linspace(d / 1.2, d / 1.6, 20)]
+        window, half, kind, period = ChirpStub(runs).window(163, d)
+        self.assertEqual(kind, "lower bound")
+        self.assertAlmostEqual(window, d - d / 1.6, delta=1e-15)
+        self.assertAlmostEqual(period, d / 1.6, delta=1e-15)
+
+
 # ---- table -------------------------------------------------------------------------------------------
 
 class Table(unittest.TestCase):
     def table(self, points=None, pd=None):
         return lf.make_table("tt", "schematic", points or synthetic_points(),
-                             pd or {"offset_ps": 0.8, "late_window_ps": 1150.0}, "test", "synthetic")
+                             pd or PD, "test", "synthetic")
 
     def test_round_trip(self):
         t = self.table()
@@ -122,7 +195,8 @@ class Table(unittest.TestCase):
         self.assertEqual([p["n"] for p in back["points"]], sorted(synthetic_points()))
         p100 = [p for p in back["points"] if p["n"] == 100][0]
         self.assertAlmostEqual(p100["delay_ns"], 6.2, places=4)
-        self.assertEqual(back["pd"]["late_window_ps"], 1150.0)
+        self.assertEqual(back["pd"]["windows"][0]["late_window_ps"], 1150.0)
+        self.assertEqual(back["pd"]["windows"][1]["period_ps"], 4727.123)
 
     def test_units_are_ns(self):
         # delays given in seconds and written as ns; a table in ps or s must not pass
@@ -138,7 +212,16 @@ class Table(unittest.TestCase):
 
     def test_window_below_offset_fails(self):
         with self.assertRaises(lf.FitError):
-            self.table(pd={"offset_ps": 5.0, "late_window_ps": -3.0})
+            self.table(pd={"offset_ps": 5.0, "windows": [dict(PD["windows"][0], late_window_ps=-3.0),
+                                                          PD["windows"][1]]})
+
+    def test_one_window_fails(self):
+        for pd in ({"offset_ps": 0.8, "late_window_ps": 1150.0},
+                   {"offset_ps": 0.8, "windows": PD["windows"][:1]},
+                   {"offset_ps": 0.8, "windows": [PD["windows"][0], dict(PD["windows"][0], late_window_ps=1200.0)]},
+                   {"offset_ps": 0.8, "windows": [PD["windows"][0], dict(PD["windows"][1], late_window_ps=5000.0)]}):
+            with self.assertRaises(lf.FitError):
+                self.table(pd=pd)
 
     def test_garbled_file_fails(self):
         with tempfile.TemporaryDirectory() as d:
@@ -169,7 +252,7 @@ def clocked_table(off=None, lost=()):
     """Synthetic table, every code clocked at its own delay, codes in off clocked at the share given."""
     pts = synthetic_points()
     periods = {n: d / (1 + (off or {}).get(n, 0.0)) for n, d in pts.items()}
-    return lf.make_table("tt", "schematic", pts, {"offset_ps": 0.8, "late_window_ps": 1150.0}, "test",
+    return lf.make_table("tt", "schematic", pts, PD, "test",
                          "synthetic", periods, lost)
 
 
@@ -203,7 +286,7 @@ class Standin(unittest.TestCase):
         with self.assertRaises(lf.FitError):
             lf.standin_points(t)
         with self.assertRaises(lf.FitError):
-            lf.make_table("tt", "schematic", synthetic_points(), {"offset_ps": 0.8, "late_window_ps": 1150.0},
+            lf.make_table("tt", "schematic", synthetic_points(), PD,
                           "test", "synthetic", {48: 10e-9})
 
     def test_garbled_fields_fail(self):
@@ -257,11 +340,15 @@ class StubBench(lf.LineBench):
 
     def window(self, n, delay):
         self.win_args = (n, delay)
-        return 1.3e-9, 10e-12, "flip"
+        return 1.3e-9, 10e-12, "flip", 2.6e-9
 
-    def detector(self, points, period=2.5e-9):
+    def short_window(self, n, delay):
+        self.short_args = (n, delay)
+        return 2.7e-9, 5.1e-9, 50e-12
+
+    def detector(self, points, period=2.5e-9, slow_period=5e-9):
         self.seen_by_detector = sorted(points)
-        return super().detector(points, period)
+        return super().detector(points, period, slow_period)
 
 
 class Flow(unittest.TestCase):
@@ -325,6 +412,10 @@ class Flow(unittest.TestCase):
         self.assertAlmostEqual(self.bench.off_args[1], line_delay(261), delta=5e-12)
         self.assertEqual(t["pd"]["offset_code"], 261)
         self.assertAlmostEqual(t["pd"]["offset_ps"], -9.0, places=3)
+        # the short line nearest 0.48 of 5 ns: N = 273
+        self.assertEqual(self.bench.short_args[0], 273)
+        self.assertEqual([(w["period_ps"], w["late_window_ps"], w["code"]) for w in t["pd"]["windows"]],
+                         [(2600.0, 1300.0, 163), (5100.0, 2700.0, 273)])
 
     def test_failed_detector_fails_the_table(self):
         self.bench = StubBench()
@@ -358,6 +449,22 @@ class NetlistKind(unittest.TestCase):
                 path = self.write(d, f"{kind}.sp", f"* cells\n.subckt rx a y vdd vss\n.ends rx\n"
                                                    f'.include "{case}"\n')
                 self.assertEqual(lf.netlist_kind(path), kind)
+
+    def test_merged_extraction(self):
+        # merged parallel units stand behind master_units_MODEL cells defined beside the master
+        with open(EXTRACTED) as f:
+            flat = f.read()
+        units = (".subckt master_units_sg13_lv_pmos d g s b units=1 w=0.35u l=0.28u\n"
+                 "xd d g s b sg13_lv_pmos w=w l=l m=units\n.ends\n")
+        merged = flat.replace("X3 xc1_xa_s0 vbp vdd vdd sg13_lv_pmos ad=1f as=1f pd=1u ps=1u w=0.15u l=1.5u",
+                              "X3 xc1_xa_s0 vbp vdd vdd master_units_sg13_lv_pmos units=4 w=0.15u l=1.5u")
+        self.assertNotEqual(merged, flat)
+        with tempfile.TemporaryDirectory() as d:
+            self.assertEqual(lf.netlist_kind(self.write(d, "merged.sp", units + merged)), "extracted")
+            # a units cell of another block is a subcircuit like any other
+            other = merged.replace("master_units_sg13_lv_pmos", "slave_units_sg13_lv_pmos")
+            self.assertEqual(lf.netlist_kind(self.write(d, "other.sp", units.replace("master_", "slave_") + other)),
+                             "schematic")
 
     def test_unclear_or_missing_fails(self):
         with open(EXTRACTED) as f:

@@ -42,7 +42,8 @@ class Figures(unittest.TestCase):
 class Misses(unittest.TestCase):
     def test_narrow_window_misses(self):
         table = load_table(TT)
-        table["pd"]["late_window_ps"] = 30.0
+        for w in table["pd"]["windows"]:
+            w["late_window_ps"] = 30.0
         with tempfile.NamedTemporaryFile("w", suffix=".json", delete=False) as f:
             json.dump(table, f)
         try:

@@ -2,7 +2,8 @@
 # standin_tables.py  Writes hand-set stand-in corner tables for the model
 # ----------------------------------------------------------------------------------------------------
 """Writes standin_{tt,slow,fast}.json beside this file: D_line = 4 (a + b/N) per corner, each band
-0.4 % apart, with the detector figures of the first transistor detector (tt 0.8 ps, 1150 ps).
+0.4 % apart, with the detector figures of the first transistor detector (tt 0.8 ps, 1150 ps at 400 MHz)
+and a late window of 0.46 of the period at 200 MHz as well.
 Chosen so that 400 MHz locks near N = 200 (tt), 335 (slow) and 130 (fast). Stand-ins only, until
 the model bench's tables exist."""
 
@@ -28,7 +29,9 @@ def main():
                   for c in range(1, 8) for n in band_codes(c)]
         table = {"corner": corner, "netlist": "stand-in",
                  "freq_note": "hand-set stand-in, 4 (a + b/N) per band",
-                 "points": points, "pd": {"offset_ps": offset, "late_window_ps": 1150.0}}
+                 "points": points, "pd": {"offset_ps": offset,
+                                             "windows": [{"period_ps": 2500.0, "late_window_ps": 1150.0},
+                                                         {"period_ps": 5000.0, "late_window_ps": 2300.0}]}}
         (here / f"standin_{corner}.json").write_text(json.dumps(table, indent=1) + "\n")
 
 
