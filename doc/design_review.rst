@@ -234,9 +234,9 @@ is recorded in the repository.
    * - R36
      - One period within a unit of a clamp: the code dithers and lock, fail and lol stay 0 for 5,000 cycles.
      - high
-     - Not made yet: the clamp count held near the clamp and a verdict after a set number of pushes.
-     - Logic cases at both clamps with a stated count.
-     - Not run yet (open).
+     - A push is a majority toward a clamp taken at the clamp or one unit from it; the count holds while the code stays within two units of the clamp, and the 16th push sets fail (``rtl/loop_fsm.sv``, ``rtl/code_step.sv``).
+     - Logic cases ``verdict_at_clamp_48``, ``verdict_at_clamp_399`` (fail within 200 ``ck4`` cycles) and ``lock_beside_clamps``.
+     - Fail after 115 cycles (fast table, 207.00 MHz, one period at N = 48.5) and 116 cycles (slow table, 447.12 MHz, N = 398.5); one period at N = 49.5 and 397.5 locks (``logic``, extracted tables, ``signoff sim`` of 2026-12-24). Before the repair no verdict in 5,000 cycles. Met.
    * - R37
      - A line already past one period at the first rung locks at two periods.
      - high
@@ -246,9 +246,9 @@ is recorded in the repository.
    * - R38
      - The model's late window was a fixed time where the detector gives about half a period.
      - medium
-     - Not made yet: windows measured at 200 and 400 MHz.
-     - ``model`` printing both windows; a logic case of a switch without the request.
-     - Not run yet (open).
+     - The model bench also chirps a line shorter than half a period across its turn near 5 ns; the tables carry both windows with their periods, and the model takes the window linear in the period.
+     - ``model`` printing both windows; ``tests/test_linefit.py``, ``tests/test_line_model.py``; logic case ``switch_400_200_without_request``.
+     - Windows ≥ 1522 ps at 2.364 ns and 2416 ps at 5.086 ns (tt), 1297 ps at 2.525 ns and 2408 ps at 4.620 ns (slow), ≥ 1234 ps at 2.718 ns and 2352 ps at 4.916 ns (fast); model rows unchanged (``model``, extracted, ``make tables`` of 2026-12-24). Without the restart the slow table runs to the 399 clamp with lol after 512 and fail after 786 cycles, the tt table walks down to one period of 200 MHz holding lock (``logic``). Met.
    * - R39
      - The CI's critical path was one serial loop bench on an oversubscribed machine: 84 to 148 minutes.
      - high

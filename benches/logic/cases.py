@@ -483,6 +483,65 @@ async def relock_200_400_switch_first(dut):
     await relock_case(dut, 200.0, 400.0, False)
 
 
+# A switch with no restart leaves the 400 MHz lock code, whose line lies near half the new period, where the
+# detector's late window at 200 MHz decides the way. Read late, the code runs up: 128 steps of one sign set
+# lol and the 399 clamp ends in fail. Read early, it walks down to one period of 200 MHz, holding lock.
+SWITCH_CYCLES = 2000
+
+
+@cocotb.test()
+async def switch_400_200_without_request(dut):
+    """R38: 400 to 200 MHz in lock without the restart: the verdict the window at 200 MHz gives, then a
+    restart relocks at one period."""
+    c = Checks(dut)
+    for corner in ("tt", "slow"):
+        loop = Loop(dut, line(corner), 400.0)
+        await locked_at_one_period(loop, c, 400.0, corner)
+        await loop.cycles(20)
+        await loop.write(STATUS, LOL_BIT)
+        n0, ln = loop.n(), loop.line
+        readings = {ln.late(ln.delay_of_n(n), 5.0) for n in (n0 - 1, n0, n0 + 1)}
+        c(len(readings) == 1, f"{corner}: one reading at 200 MHz over N = {n0 - 1}..{n0 + 1}")
+        up = readings == {True}
+
+        loop.set_mhz(200.0)
+        start, lol_at, fail_at, top = loop.cycle, None, None, n0
+        for _ in range(SWITCH_CYCLES):
+            await loop.cycles(1)
+            if loop.lol and lol_at is None:
+                lol_at = loop.cycle - start
+            if loop.fail:
+                fail_at = loop.cycle - start
+                break
+            top = max(top, loop.n())
+            if not up and loop.lock and loop.at_one_period():
+                break
+        held = ln.late(ln.delay_of_n(n0), 5.0, window_ps=ln.windows[0][1])
+        c.note(f"{corner}: window {ln.window_ps(5.0):.0f} ps at 200 MHz against D = "
+               f"{ln.delay_of_n(n0) * 1e3:.0f} ps at N = {n0}, read {'late' if up else 'early'} "
+               f"({'late' if held else 'early'} with the 400 MHz window held): highest N {top}, lol after "
+               f"{lol_at} and fail after {fail_at} cycles, lock {loop.lock} at N = {loop.n()} after "
+               f"{loop.cycle - start} cycles")
+        if up:
+            c(top == 399, f"{corner}: code ran up to the clamp (highest N {top})")
+            c(lol_at is not None and fail_at is not None and lol_at < fail_at,
+              f"{corner}: lol, then fail within {SWITCH_CYCLES} cycles")
+            c(loop.state == FAIL and loop.lock == 0, f"{corner}: failed, lock 0")
+        else:
+            c(fail_at is None and loop.lock == 1 and loop.at_one_period(),
+              f"{corner}: lock at one period of 200 MHz within {SWITCH_CYCLES} cycles (N = {loop.n()})")
+            await loop.cycles(32)
+            await hold_lock(loop, c, 64, f"{corner} at 200 MHz", lol0=int(lol_at is not None))
+
+        await loop.write(CONTROL, ENABLE | RESTART)
+        await loop.write(CONTROL, ENABLE)
+        took = await loop.until_lock()
+        c(took is not None and loop.at_one_period() and not loop.fail,
+          f"{corner}: restart relocks at one period of 200 MHz (N = {loop.n()})")
+        loop.stop()
+    c.done()
+
+
 async def switch_in_search(dut, mhz_from, mhz_to):
     c = Checks(dut)
     loop = Loop(dut, line("tt"), mhz_from)

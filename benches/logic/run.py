@@ -20,6 +20,9 @@ from model.line import Line, load_table  # noqa: E402
 LISTED_MISSES = {
     "fail_100MHz_fast": "the fast table's line at N = 48 is over one 100 MHz period (the case notes its delay), so the "
                         "loop locks at 100 MHz instead of failing",
+    "switch_during_search_400_200": "with the late window near half the 200 MHz period, an early word read at 400 MHz "
+                                    "before the switch and a late one under half a 200 MHz period after it make a "
+                                    "turn at N = 224 (tt), and the code slews to the 399 clamp and fails",
 }
 
 

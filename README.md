@@ -86,7 +86,7 @@ The quarter error at fast moved from −11.8 to −21.5 ps with the lane logic o
 R52 it runs 43, with the same four failing (`signoff sim` of `logic`, 2026-12-24).
 
 Every row not met, with its figure and attempts, stands in `signoff/pending`, and the analysis in
-`doc/failures.md`. The OpenROAD flow, the noise bench and the repairs R36 to R38 and R45 are not built yet.
+`doc/failures.md`. The OpenROAD flow, the noise bench and the repairs R37 and R45 are not built yet.
 
 ### 1.1 Drawn blocks
 

@@ -132,8 +132,16 @@ asserted while tracking, away from both clamps, with `fail` clear and the code's
 most two units.
 
 Loss of lock sets the sticky `lol` and drops lock on a restart, on a clamp while locked, or on a run of 128
-same-sign majorities counted once a fresh word. `fail` is sticky and is set when a clamp is held 16 cycles
-with majorities pushing into it. A restart clears `fail`.
+same-sign majorities counted once a fresh word. A restart clears `fail`.
+
+`fail` is sticky and is set by the 16th push toward a clamp. A push is a majority toward the clamp taken with
+the code at it or one unit from it (N = 48 or 49, N = 398 or 399). The count holds while the code stays
+within two units of the clamp (N ≤ 50 or N ≥ 397) and clears once the code moves further away. A clamp held
+against the majority fails after 16 cycles. One period within a unit of a clamp, where the code dithers
+against the clamp and lock is not set, gives one push a dither period of about 8 cycles and fails within
+200 `ck4` cycles of a preset 8 units away (`logic` cases `verdict_at_clamp_48` and `verdict_at_clamp_399`,
+fast table at 207.00 MHz and slow table at 447.12 MHz). One period two units from a clamp locks
+(`lock_beside_clamps`).
 
 ### 6.1 Clock switch
 
@@ -149,6 +157,14 @@ A change between 400 and 200 MHz must follow this sequence:
 A write of 1 to the lol bit while restart is set has no effect. At lock the lanes still hold the old
 clock's code and delay by a quarter of the old period (0.625 ns after a switch from 400 to 200 MHz, against
 1.25 ns), and lane ready reads 0 until a window has loaded the new code.
+
+A switch from 400 to 200 MHz without the restart leaves the 400 MHz lock code, whose line lies near half
+the new period, where the detector's late window at 200 MHz decides the way. Where it reads late, the code
+runs up, lol is set after 128 steps of one sign and fail at the 399 clamp. Where it reads early, the code
+walks down to one period of 200 MHz with lock held and lol clear, and the lanes hold the old code until a
+window is granted. The model gives the first at slow (lol after 512 and fail after 786 `ck4` cycles) and the
+second at tt (lock at N = 56 after 188 cycles, `logic` case `switch_400_200_without_request`). A restart
+then relocks at one period in both.
 
 ### 6.2 Slave update
 
@@ -247,6 +263,16 @@ master's E, C1 and L with their wires, reference high 45 % of the period).
 | late window (turn back to early) | ≥ 750 ps | 1172 | 1118 | 1172 |
 | decisions invalid at the retiming edge, ±0.01 to ±0.1 ps | 0 | 0 | 0 | 0 |
 | wrong decisions in a 40-decision pattern | 0 | 0 | 0 | 0 |
+
+The `model` bench measures the late window on the extracted master's taps at two periods, near 400 MHz on
+a line of about 1.55 periods and near 200 MHz on a line under half a period, and the model takes it linear
+in the period between them (`make tables` of 2026-12-24). At tt and fast the 400 MHz figure is a lower
+bound, because the line stops carrying edges before the reading turns.
+
+| late window | tt | slow | fast |
+|---|---|---|---|
+| near 400 MHz | ≥ 1522 ps at 2.364 ns | 1297 ps at 2.525 ns | ≥ 1234 ps at 2.718 ns |
+| near 200 MHz | 2416 ps at 5.086 ns | 2408 ps at 4.620 ns | 2352 ps at 4.916 ns |
 
 ### 8.4 Loop and power
 

@@ -453,6 +453,25 @@ ladder, so `lock_all` and the other loop rows had no value at fast. With no time
 run, the units were taken back and the case stays a listed miss; the search's first-code case is the repair
 to make before they return.
 
+**2.4.4 One period within a unit of a clamp gave no verdict (R36).** The clamp count grew only while the
+code sat at a clamp with the majority pushing into it, and any other majority cleared it. Lock is not set
+while the code touches a clamp. With one period at N = 398.5 the code dithers between 398 and 399 and reads
+early at the clamp, so neither grew. On the slow table at 447.12 MHz (one period at N = 398.5) and the fast
+table at 207.00 MHz (N = 48.5), lock, fail and lol stayed 0 for 5,000 `ck4` cycles from a preset (`logic`
+cases `verdict_at_clamp_399` and `verdict_at_clamp_48` run on the logic before the repair, extracted tables
+of 2026-12-24). A push is now a majority toward a clamp taken with the code at it or one unit from it. The
+count holds while the code stays within two units of the clamp, and the 16th push sets fail. Both cases now
+fail after 116 and 115 cycles, and one period at N = 397.5 and 49.5 still locks (`lock_beside_clamps`). The
+earlier case `no_lock_at_clamp` required no fail at N = 48.5. It gives way to `verdict_at_clamp_48`.
+
+**2.4.5 A clock switched during the search turns at half a period (open).** With the window measured at
+200 MHz in the model (section 2.5.8), the case `switch_during_search_400_200` fails. The rungs read at 400
+MHz before the switch give an early word, and the first rung read at 200 MHz (N = 224, 1.76 ns) lies under
+the window of about half a period and reads late. The search takes that pair for the turn, tracking slews
+up to the 399 clamp and fail is set (`logic`, tt table, extracted, 2026-12-24). With the 400 MHz window held
+the rung read early and the case passed. The repair is not made. A likely one checks each turn by reading
+the rung above again and searches on with `seen` cleared when that reads late. The case stays a listed miss.
+
 ### 2.5 Model and model bench
 
 **2.5.1 The model's detector decisions came one input cycle late.** An edge launched at input edge 4n runs
@@ -495,6 +514,31 @@ refit of the tables (`make tables`, extracted, 2026-12-24) it reads 0.99, 0.70 a
 and fast, the worst in band 2, which holds only 5 to 8 measured codes, and the model locks 400 MHz at 103,
 207 and 78. `make tables` stopped at the first corner with a missed row and left its table uncopied; it now
 copies every corner's table and fails at the end.
+
+**2.5.8 The model held one late window at every rate (R38).** The table carried the window measured near
+400 MHz (1.2 to 1.5 ns), where the detector reads late until `tap4` falls before the next `tap0` edge, which
+is about half of any period. The model bench now also chirps a line shorter than half a period (the code
+nearest 0.48 of 5 ns) across the turn to early, and the table carries both windows with the period of each
+turn. The model takes the window linear in the period through them. At tt and fast the 400 MHz chirp loses
+the line's edges before the reading turns, so that window is a lower bound and the model's window between
+the two leans on it. The table gives the windows (`model`, extracted, `make tables` of 2026-12-24).
+
+| corner | window, period near 400 MHz | window, period near 200 MHz | window at 5 ns in the model |
+|---|---|---|---|
+| tt | ≥ 1522 ps at 2.364 ns (lower bound) | 2416 ps at 5.086 ns | 2388 ps |
+| slow | 1297 ps at 2.525 ns | 2408 ps at 4.620 ns | 2610 ps |
+| fast | ≥ 1234 ps at 2.718 ns (lower bound) | 2352 ps at 4.916 ns | 2395 ps |
+
+The lock, relock and one-period rows did not move at any corner. A switch from 400 to 200 MHz without the
+restart leaves a line of about 2.5 ns at the 5 ns period. On the slow table that reads late, so the code
+runs up, lol follows after 512 cycles and fail at the 399 clamp after 786. On the tt table it reads early
+and the code walks down to one period at N = 56 in 188 cycles with lock held and lol clear. With the 400
+MHz window held, both read early (`logic` case `switch_400_200_without_request`). The new chirp costs 66,
+70 and 74 s of ngspice at tt, slow and fast.
+
+A `make tables` run labelled the tables `schematic`. The merged extraction puts its parallel devices behind
+`master_units_*` subcircuits, and `netlist_kind` took those for a schematic's cells. It now counts them as
+devices. The table points were unchanged.
 
 ### 2.6 Loop bench
 
