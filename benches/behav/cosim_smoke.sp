@@ -4,8 +4,8 @@
 * Run beside strobe_cosim.so. Inputs change mid-cycle, away from the ck4 edges at 10 ns * k.
 * Expected: ladder 368 320 272 248 224 while early; the first late word after an early stops the search
 * at 224 (240 ns) and tracking climbs one unit a cycle through the carries to the 399 clamp (1.98 us);
-* fail after 16 cycles pushing into it (2.14 us, parked at 368); the restart write is acknowledged on
-* its third edge (2.33 us): park, lol 1, fail 0. The update grant stays low, so the slave code holds 368.
+* fail at the 16th push, the first taken at 398 (2.13 us, parked at 368); the restart write is acknowledged
+* on its third edge (2.33 us): park, lol 1, fail 0. The update grant stays low, so the slave code holds 368.
 * The request rises once tracking starts (250 ns) and is withdrawn at the fail; lane ready stays low.
 * The power-on reset and the logic reset are one source.
 
@@ -140,7 +140,7 @@ end
 if wack_end < 0.6
   let ok = 0
 end
-if abs(t_fail - 2.14e-6) > 1e-9
+if abs(t_fail - 2.13e-6) > 1e-9
   let ok = 0
 end
 if abs(t_wack - 2.33e-6) > 1e-9

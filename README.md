@@ -83,7 +83,9 @@ but the fine code reversed at 49 to 303 codes in the three arrangements tried, s
 The quarter error at fast moved from −11.8 to −21.5 ps with the lane logic of R52 (design failures 2.6.17). The logic bench (`logic`) runs
 37 cases on the extracted tables with four failing, three of them the fast 200 MHz cases and one
 `drift_in_lock_keeps_lol_clear`; its reset test leaves no output bit unknown. With the lane-ready cases of
-R52 it runs 43, with the same four failing (`signoff sim` of `logic`, 2026-12-24).
+R52 it runs 43, with the same four failing (`signoff sim` of `logic`, 2026-12-24). With the repairs R36 and R38 it runs 46. In `signoff sim` of `logic` on that revision 11 fail: the four above,
+`switch_during_search_400_200` (design failures 2.4.5) and the six lane-ready cases, which fail on the
+revision before the repairs as well.
 
 Every row not met, with its figure and attempts, stands in `signoff/pending`, and the analysis in
 `doc/failures.md`. The OpenROAD flow, the noise bench and the repairs R37 and R45 are not built yet.

@@ -139,7 +139,7 @@ the code at it or one unit from it (N = 48 or 49, N = 398 or 399). The count hol
 within two units of the clamp (N ≤ 50 or N ≥ 397) and clears once the code moves further away. A clamp held
 against the majority fails after 16 cycles. One period within a unit of a clamp, where the code dithers
 against the clamp and lock is not set, gives one push a dither period of about 8 cycles and fails within
-200 `ck4` cycles of a preset 8 units away (`logic` cases `verdict_at_clamp_48` and `verdict_at_clamp_399`,
+200 `ck4` cycles of a preset 8 or 9 units away (`logic` cases `verdict_at_clamp_48` and `verdict_at_clamp_399`,
 fast table at 207.00 MHz and slow table at 447.12 MHz). One period two units from a clamp locks
 (`lock_beside_clamps`).
 
