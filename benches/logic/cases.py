@@ -361,22 +361,74 @@ async def clamp_399(dut):
     await clamp_case(dut, "slow", 399, 380)
 
 
-@cocotb.test()
-async def no_lock_at_clamp(dut):
-    """R6: one period at N = 48.5, the dither touches 48: no lock, no false fail."""
+# One period half a unit inside a clamp: the code dithers against it, and each dither period of about eight
+# cycles brings one majority toward the clamp from the unit beside it. Sixteen such pushes end in fail.
+VERDICT_CYCLES = 200
+
+
+def between(ln, clamp, units):
+    """Input period whose one period lies `units` inside the clamp, halfway between two codes."""
+    slower = int(clamp + units if clamp == 48 else clamp - units)
+    d = 0.5 * (ln.delay_of_n(slower) + ln.delay_of_n(slower + 1))
+    return slower, d - ln.offset_ps * 1e-3
+
+
+async def clamp_verdict_case(dut, corner, clamp, preset, cycles=VERDICT_CYCLES):
     c = Checks(dut)
-    ln = line("fast")
-    d = 0.5 * (ln.delay_ns(1, 0) + ln.delay_ns(1, 1))
-    mhz = 1e3 / (d - ln.offset_ps * 1e-3)
-    loop = Loop(dut, ln, mhz)
+    ln = line(corner)
+    slower, period = between(ln, clamp, 0.5)
+    c(ln.late(ln.delay_of_n(slower), period) and not ln.late(ln.delay_of_n(slower + 1), period),
+      f"one period between N = {slower} and {slower + 1}")
+    loop = Loop(dut, ln, 1e3 / period)
     await loop.reset()
-    await loop.preset(56)
-    lo, hi, locked, failed, _ = await watch(loop, 300)
-    c.note(f"{mhz:.1f} MHz: N {lo}..{hi} over 300 cycles")
-    c(not failed, "no fail while the dither touches 48")
+    await loop.preset(preset)
+    start, verdict, seen, locked, lol = loop.cycle, None, set(), False, False
+    for _ in range(cycles):
+        await loop.cycles(1)
+        locked |= bool(loop.lock)
+        lol |= bool(loop.lol)
+        if loop.fail:
+            verdict = loop.cycle - start
+            break
+        seen.add(loop.n())
+    c.note(f"{corner}, {loop.mhz:.2f} MHz from N = {preset}: N {min(seen)}..{max(seen)}, fail after {verdict} "
+           f"cycles, lock {int(locked)}, lol {int(lol)}")
+    c(clamp in seen, f"the dither touched the clamp {clamp}")
+    c(verdict is not None, f"fail within {cycles} ck4 cycles of the preset")
+    c(loop.state == FAIL and loop.n() == 368, "code parked at (7,32)")
     c(not locked, "no lock at a clamp")
-    c(loop.n() <= 49, "code at 48 or 49")
     loop.stop()
+    c.done()
+
+
+@cocotb.test()
+async def verdict_at_clamp_48(dut):
+    """R36: one period at N = 48.5 (fast table): fail within the stated count."""
+    await clamp_verdict_case(dut, "fast", 48, 56)
+
+
+@cocotb.test()
+async def verdict_at_clamp_399(dut):
+    """R36: one period at N = 398.5 (slow table): fail within the stated count."""
+    await clamp_verdict_case(dut, "slow", 399, 390)
+
+
+@cocotb.test()
+async def lock_beside_clamps(dut):
+    """R36: one period at N = 49.5 (fast) and 397.5 (slow), two codes clear of the clamp: lock, no fail."""
+    c = Checks(dut)
+    for corner, clamp, preset in (("fast", 48, 56), ("slow", 399, 390)):
+        ln = line(corner)
+        slower, period = between(ln, clamp, 1.5)
+        loop = Loop(dut, ln, 1e3 / period)
+        await loop.reset()
+        await loop.preset(preset)
+        _, _, _, failed, _ = await watch(loop, 400)
+        c.note(f"{corner}, {loop.mhz:.2f} MHz: N = {loop.n()} after 400 cycles, lock {loop.lock}")
+        c(not failed, f"{corner}: no fail two codes from the clamp {clamp}")
+        c(loop.n() in (slower, slower + 1), f"{corner}: code at N = {slower} or {slower + 1}")
+        await hold_lock(loop, c, 64, f"{corner}")
+        loop.stop()
     c.done()
 
 
@@ -429,6 +481,65 @@ async def relock_200_400_restart_first(dut):
 @cocotb.test()
 async def relock_200_400_switch_first(dut):
     await relock_case(dut, 200.0, 400.0, False)
+
+
+# A switch with no restart leaves the 400 MHz lock code, whose line lies near half the new period, where the
+# detector's late window at 200 MHz decides the way. Read late, the code runs up: 128 steps of one sign set
+# lol and the 399 clamp ends in fail. Read early, it walks down to one period of 200 MHz, holding lock.
+SWITCH_CYCLES = 2000
+
+
+@cocotb.test()
+async def switch_400_200_without_request(dut):
+    """R38: 400 to 200 MHz in lock without the restart: the verdict the window at 200 MHz gives, then a
+    restart relocks at one period."""
+    c = Checks(dut)
+    for corner in ("tt", "slow"):
+        loop = Loop(dut, line(corner), 400.0)
+        await locked_at_one_period(loop, c, 400.0, corner)
+        await loop.cycles(20)
+        await loop.write(STATUS, LOL_BIT)
+        n0, ln = loop.n(), loop.line
+        readings = {ln.late(ln.delay_of_n(n), 5.0) for n in (n0 - 1, n0, n0 + 1)}
+        c(len(readings) == 1, f"{corner}: one reading at 200 MHz over N = {n0 - 1}..{n0 + 1}")
+        up = readings == {True}
+
+        loop.set_mhz(200.0)
+        start, lol_at, fail_at, top = loop.cycle, None, None, n0
+        for _ in range(SWITCH_CYCLES):
+            await loop.cycles(1)
+            if loop.lol and lol_at is None:
+                lol_at = loop.cycle - start
+            if loop.fail:
+                fail_at = loop.cycle - start
+                break
+            top = max(top, loop.n())
+            if not up and loop.lock and loop.at_one_period():
+                break
+        held = ln.late(ln.delay_of_n(n0), 5.0, window_ps=ln.windows[0][1])
+        c.note(f"{corner}: window {ln.window_ps(5.0):.0f} ps at 200 MHz against D = "
+               f"{ln.delay_of_n(n0) * 1e3:.0f} ps at N = {n0}, read {'late' if up else 'early'} "
+               f"({'late' if held else 'early'} with the 400 MHz window held): highest N {top}, lol after "
+               f"{lol_at} and fail after {fail_at} cycles, lock {loop.lock} at N = {loop.n()} after "
+               f"{loop.cycle - start} cycles")
+        if up:
+            c(top == 399, f"{corner}: code ran up to the clamp (highest N {top})")
+            c(lol_at is not None and fail_at is not None and lol_at < fail_at,
+              f"{corner}: lol, then fail within {SWITCH_CYCLES} cycles")
+            c(loop.state == FAIL and loop.lock == 0, f"{corner}: failed, lock 0")
+        else:
+            c(fail_at is None and loop.lock == 1 and loop.at_one_period(),
+              f"{corner}: lock at one period of 200 MHz within {SWITCH_CYCLES} cycles (N = {loop.n()})")
+            await loop.cycles(32)
+            await hold_lock(loop, c, 64, f"{corner} at 200 MHz", lol0=int(lol_at is not None))
+
+        await loop.write(CONTROL, ENABLE | RESTART)
+        await loop.write(CONTROL, ENABLE)
+        took = await loop.until_lock()
+        c(took is not None and loop.at_one_period() and not loop.fail,
+          f"{corner}: restart relocks at one period of 200 MHz (N = {loop.n()})")
+        loop.stop()
+    c.done()
 
 
 async def switch_in_search(dut, mhz_from, mhz_to):
