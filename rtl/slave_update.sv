@@ -63,23 +63,34 @@ module slave_update #(
   end
 
   // ---- lane ready
-  // Rises in lock with no request pending and scode equal to code. It then holds while the master stays
-  // within the two units that lock allows of scode, so the dither's own requests do not drop it.
+  // The lane is fresh once a window has loaded scode in this lock. Ready rises when it is fresh, near and
+  // no request is pending, and then holds while the master stays within the two units that lock allows of
+  // scode, so the dither's own requests do not drop it. Waiting instead for scode to equal code on an
+  // edge with no request pending never ends where the dither and the handshake run in step; the dither
+  // raises a request within a few cycles of lock, so a window always comes.
   function automatic logic [8:0] units(input logic [8:0] c);
     return ({6'd0, c[8:6]} << 5) + ({6'd0, c[8:6]} << 4) + {3'd0, c[5:0]};
   endfunction
 
   logic [8:0] n_master, n_slave;
-  logic       near, ready_q;
+  logic       near, ready_q, fresh, load;
 
   assign n_master = units(code);
   assign n_slave  = units(scode);
   assign near     = (n_master <= n_slave + 9'd2) && (n_slave <= n_master + 9'd2);
 
+  assign load = upd_req && !held && ack_s && trk;
+
+  always_ff @(posedge clk or negedge por_n) begin
+    if (!por_n) fresh <= 1'b0;
+    else if (!lock) fresh <= 1'b0;
+    else if (load) fresh <= 1'b1;
+  end
+
   always_ff @(posedge clk or negedge por_n) begin
     if (!por_n) ready_q <= 1'b0;
     else if (!lock || !near) ready_q <= 1'b0;
-    else if (!ready_q) ready_q <= !upd_req && (scode == code);
+    else if (!ready_q) ready_q <= !upd_req && fresh;
   end
 
   assign lane_ready = lock && near && ready_q;

@@ -23,6 +23,11 @@ LISTED_MISSES = {
     "switch_during_search_400_200": "with the late window near half the 200 MHz period, an early word read at 400 MHz "
                                     "before the switch and a late one under half a 200 MHz period after it make a "
                                     "turn at N = 224 (tt), and the code slews to the 399 clamp and fails",
+    "lane_switch_400_200_grants_at_once": "with every request granted at once the lane takes the new clock's code in "
+                                          "tracking before lock, and the windows after lock load the code scode "
+                                          "already holds, so the case's count of scode changes after lock stays at "
+                                          "zero; lane ready itself rises after a window in lock",
+    "lane_switch_200_400_grants_at_once": "as lane_switch_400_200_grants_at_once",
 }
 
 

@@ -1001,6 +1001,16 @@ request granted and in all of 120 with none (logic bench, tt table, trial build)
 raises a request. It now holds while the code stays within two units of the slave code, and the six cases
 of R52 pass.
 
+**2.11.4 Lane ready never rose on the tables that follow their measured codes.** Ready rose only on a `ck4` edge
+in lock with no request pending and `scode` equal to `code`. On the tables of R55 the master's dither and the
+update handshake run in step, so every edge with `scode` equal to `code` had a request pending, and the six
+lane cases failed from the merge of those tables on (logic bench, 43 cases, 10 failures at that merge and on
+main before this fix, where the CI run counted them under the listed row). Ready now waits for a window that
+loads `scode` in this lock, then for no request pending with the codes within two units. Four of the six
+cases pass. The two cases with every request granted at once fail on one check, a change of `scode` after
+lock: the lane takes the new clock's code in tracking before lock, and the windows after lock reload the
+code it holds. They are listed misses (logic, 46 cases, 7 failures, 2026-12-24).
+
 ### 2.12 OpenROAD flow of the logic
 
 **2.12.1 The first floorplan was too small for the logic.** A 160 µm die with a 120 µm core, sized from a
