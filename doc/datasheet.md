@@ -224,8 +224,8 @@ grant that the logic sees after tracking has ended gives a window with no load, 
 
 ### 6.3 Lane ready and resets
 
-Lane ready rises on a `ck4` edge in lock with no update request pending and the slave code equal to the
-master's. It then stays high while lock holds and the master's code stays within two units of the slave
+Lane ready rises on a `ck4` edge in lock once a window has loaded the slave code in this lock, with no
+update request pending and the slave code within two units of the master's. It then stays high while lock holds and the master's code stays within two units of the slave
 code, the span that lock itself allows, so the requests of the dither do not clear it. It falls with lock
 (restart, loss of lock, fail or a logic reset) and when tracking carries the master more than two units away
 with no window granted. A granted window then brings it back.
