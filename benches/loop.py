@@ -804,9 +804,13 @@ def carry_run(n_lock):
     mid = VDD / 2
     free = takes + (guard - 1) * CK4
     steady = takes + (hold - 2) * CK4
+    # The slave's register holds its power-up state until the first ck4 edge, which may leave every branch
+    # off, so strobes launched before that edge are not paired.
+    loaded = m.crossings(t, d["ck4"], mid, True)[0]
     worst = {"after_guard": 0.0, "in_flight": 0.0}
     for rising in (True, False):
         tin = m.crossings(t, d["sin"], mid, rising)
+        tin = tin[tin >= loaded]
         tout = m.crossings(t, d["sout"], mid, rising)
         r = lf.update_errors(tin, tout, takes, codes, free, steady, T / 2, CK4)
         sense = "rising" if rising else "falling"

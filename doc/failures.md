@@ -341,6 +341,53 @@ and lock codes 178, 217 and 155 at tt, slow and fast (`line`, schematic, `signof
 the row is still missed. One cell's σ is 6.5 to 8.8 ps and the slave's 11.0 ps. The sensing is the lever
 left (R44: less stored and Miller charge on the starved node); it was not tried in this attempt.
 
+### 2.2c Rise against fall on the drawn cell, attempt 3
+
+On the drawn cell rise trailed fall by 39 to 43 ps at slow (N = 208), while tt read −8 to −11 ps (N = 103)
+and fast +8 to +17 ps (N = 78). A probe deck of the line bench's clocked master (C1 to C4 at each corner's
+lock code, times of in, a, b, p and out at vdd/2, hand runs on the merged extraction, 2026-12-24) puts the
+slow excess in the rising edge's first step: stage A's MN1 (1.65 µm) pulls a down in 157 ps at slow
+against 113 ps at tt and 89 ps at fast. At slow the lock code is twice the typical one, and the starved
+ramps there rise at 2.4 to 2.7 V/ns against 0.6 to 0.9 V/ns at tt and fast, so the sharp edges take a
+larger share of a cell and the two sensing thresholds matter less.
+
+About 30 single-device what-ifs and 25 combinations on the same probe (widths, lengths, dummies and added loads on a, b, p and
+the y nodes) moved the three corners along one line: a change that lowers slow against tt raises fast
+against tt, and the typical corner, lowest of the three, stays outside the others. Fitted linearly, no
+combination that holds the four-cell delay at the lock codes within 3 % reaches ±15 ps (about ±17 to 19 ps
+at best). Removing the a-node dummies with a 1.5 times wider pair MN1 and B completion device gave a spread
+of 29 ps (probe), within ±15 ps once centred, but the line then ran 7 to 13 % faster at the lock codes,
+which moves the range and step rows, so it was not taken.
+
+Attempt 3 sized stage A's MN1 at 1.9 µm and its completion device at 3.9 µm (two fingers), whose gate on b
+slows stage B's ramp, more at tt and fast than at slow. The table gives the figures (`line` at each corner
+and `loop` at slow, extracted, `signoff sim`, 2026-12-24) against the design's (CI run of 2026-12-24).
+
+| row | design, tt / slow / fast | attempt 3, tt / slow / fast |
+|---|---|---|
+| `rise_fall` | 10.7 / 43.5 / 17.1 ps | 17.0 / 15.3 / 21.7 ps |
+| rise − fall, C1 to C4 | −9 to −11 / +39 to +43 / +8 to +17 ps | −13.7 to −17.0 / +12.1 to +15.3 / +12.0 to +21.7 ps |
+| 400 MHz lock code | 103 / 208 / 78 | 102 / 185 / 78 |
+| `range_400` | 1.59 / 2.24 / 1.15 ns | 1.53 / 2.15 / 1.10 ns |
+| `range_200` | 5.96 / 6.94 / 4.88 ns | 6.10 / 7.05 / 5.01 ns |
+| `fine_step_400` | 5.36 / 1.14 / 13.9 ps | 6.16 / 1.45 / 13.6 ps |
+| `fine_step_200` | 39.9 / 28.8 / 43.2 ps | 35.1 / 30.3 / 43.9 ps |
+| `quarter_error`, `quarter_error_fall` at slow | −10.6, −53.9 ps | −10.0, −27.6 ps |
+| `power` at slow | 1.52 mW | 1.52 mW |
+
+`rise_fall` and `quarter_error_fall` are still missed. The fast corner's spread over C1 to C4 (about 10
+ps, C1 lowest) is part of the fast figure. DRC and LVS of the drawn master and slave pass. Attempt 3 is kept on a branch and not
+taken: it halves the slow corner's miss but moves tt out of its limit and fast further out, and it moves the
+slow lock code from 208 to 185, which the tables, the loop and match would have to follow before the next CI run.
+
+**2.2c.1 The carry run lost the slave's first two strobes.** On attempt 3 the loop bench at slow stopped
+in its carry run: the slave passed no edge before the first `ck4` edge (6.7 ns), so the first input edges
+paired with outputs 3 to 6 ns later. The slave's code register holds its power-up state until that edge,
+and in this extraction that state left the branches off (b reached 0.34 V in half a period). The carry run
+now pairs only strobes launched after the first `ck4` edge (`benches/loop.py`, taken into the design): `carry_glitch_ps` 0.81 ps
+and `carry_in_flight_ps` 24.9 ps at slow (`make carry`, extracted, 2026-12-24). The other `loop` figures
+above come from the run that stopped, whose transistor runs had ended before the carry run.
+
 ### 2.3 Line, duty and match benches
 
 **2.3.1 The operating point failed at -40 °C.** A deck with the master and the detector (typical process
