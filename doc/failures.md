@@ -1005,6 +1005,19 @@ without more unit current. Next: branches built from one drawn instance (four un
 input device), the smallest branches included, so that charge, conductance and current follow the units by
 construction; the unit current raised for the top end; then drawn.
 
+**2.9.17 Wire loads from the drawing on the schematic (R49, on a branch, not taken).** A trial set every `cw_*` of
+the schematic from the flat extraction (y 35.0 and 39.8 fF, a and b 18.2 and 16.9 fF, the straps 0.6 to
+106 fF, n1 to n3 about 24 fF, g0 to g8 95 to 163 fF in the master), and the undrawn blocks' and the top's
+wires by analogy with drawn nets (the top's `cw_tap0` and `cw_tap4` 3 → 24 fF, `cw_clk_r` and `cw_ck4`
+33 fF). On the schematic one cell's a read 64.0, 68.1 and 54.4 ns·unit against 58.4, 63.2 and 48.6 on the
+extraction at tt, slow and fast (`line`, probe fit, `signoff sim` of 2026-12-24): 9.6, 7.8 and 11.9 % high,
+the rest most likely the kit's pre-layout device estimates that the schematic keeps. The rows met differ at
+tt (`fine_monotonic` and `rise_fall` missed on the schematic alone) and at fast, and both slow runs stopped
+(the schematic's lock search between 364 and 365, an extracted sweep window with no output edge). The top's
+tap wires by analogy count the taps' drawn wire twice against the net class of 2.3.9, which already
+carries the block's part. Not taken; next: the top's route estimates from the pins' placement alone, and the
+slow runs mended.
+
 ### 2.10 Lane bias
 
 **2.10.1 A plain NMOS mirror for the lane's current.** The kit's long NMOS loses about 1 % of its current
