@@ -1087,3 +1087,27 @@ reruns rather than taking it as done.
 **2.12.3 The flow bench's first output held make's recipe.** The bench passed make's echo of the recipe
 through to its output, and `signoff sim` read lines such as `start=$(date +%s)` as figures with no value.
 Make now runs silent, and its output is shown only when it fails.
+
+### 2.13 Crossings
+
+The crossings were run once outside CI on 2026-12-24: the signoff benches through `signoff sim` with the slow
+corner at −40 °C and the fast corner at 1.14 V and 125 °C (`--at`), and the plain block decks through the
+Makefile's crossing corners, which also swap the passives (ss with bcs, ff with wcs). The sf and fs corners
+at the lock code for `rise_fall` and duty were not run: `signoff sim` takes no process other than the
+corner's, and no deck of the line or duty bench was rerun by hand.
+
+The table gives what each crossing showed (extracted master and slave).
+
+| bench | ss, 1.14 V, −40 °C | ff, 1.14 V, 125 °C | ss with bcs, ff with wcs |
+|---|---|---|---|
+| `rx_check`, `obuf_check`, `div4_check` | all run, no start-up failure, duty 48.6 to 50.3 % | the same | the same |
+| `pd` | transient failed (ngspice, not yet investigated) | offset 2.97 ps, window 1171 ps, no retime or sign error | not run |
+| `duty` | duty 48.4 %, quarter shift −8.6 ps (rise), −12.1 ps (fall), lock code 228 | duty 47.1 %, −8.5 and −5.5 ps, lock code 82 | not run |
+| `line` | `search_start` 2.19 ns, no reversal, `rise_fall` 25.3 ps | `range_200` 4.39 ns, `fine_step_200` 36.9 ps, `rise_fall` 65.7 ps | not run |
+
+**2.13.1 The plain block decks had done nothing since the code register's deck joined them.** The Makefile's
+rule for `rx-check`, `obuf-check` and `div4-check` lost its recipe to `reg-check`'s, so `make blocks-plain`
+and CI's checks printed nothing for them and passed. The four targets now share one recipe.
+
+The detector's transient at ss and −40 °C, the fast crossing's range and rise against fall (the rows that the
+fast corner misses too) and the passive swaps of the signoff benches stay listed.
