@@ -1100,7 +1100,7 @@ The table gives what each crossing showed (extracted master and slave).
 
 | bench | ss, 1.14 V, −40 °C | ff, 1.14 V, 125 °C | ss with bcs, ff with wcs |
 |---|---|---|---|
-| `rx_check`, `obuf_check`, `div4_check` | all run, no start-up failure, duty 48.6 to 50.3 % | the same | the same |
+| `rx_check`, `obuf_check`, `div4_check` | all run, no start-up failure, duty 48.5 to 50.3 % | the same | the same |
 | `pd` | transient failed (ngspice, not yet investigated) | offset 2.97 ps, window 1171 ps, no retime or sign error | not run |
 | `duty` | duty 48.4 %, quarter shift −8.6 ps (rise), −12.1 ps (fall), lock code 228 | duty 47.1 %, −8.5 and −5.5 ps, lock code 82 | not run |
 | `line` | `search_start` 2.19 ns, no reversal, `rise_fall` 25.3 ps | `range_200` 4.39 ns, `fine_step_200` 36.9 ps, `rise_fall` 65.7 ps | not run |
