@@ -84,12 +84,15 @@ would likely cost `range_400` at slow; it is recorded there and not taken. A sec
 input PMOS per row of units (R48, design failures 2.9.15): the curve returned at every corner (`range_200`
 7.33 ns and `slowest_hot` 6.57 ns at fast, `search_start` 2.35 ns at slow, `line`, extracted, trial layout),
 but the fine code reversed at 49 to 303 codes in the three arrangements tried, so it is not taken either.
-The quarter error at fast moved from −11.8 to −21.5 ps with the lane logic of R52 (design failures 2.6.17). The logic bench (`logic`) runs
-37 cases on the extracted tables with four failing, three of them the fast 200 MHz cases and one
-`drift_in_lock_keeps_lol_clear`; its reset test leaves no output bit unknown. With the lane-ready cases of
-R52 it runs 43, with the same four failing (`signoff sim` of `logic`, 2026-12-24). With the repairs R36 and R38 it runs 46. In `signoff sim` of `logic` on that revision 11 fail: the four above,
-`switch_during_search_400_200` (design failures 2.4.5) and the six lane-ready cases, which fail on the
-revision before the repairs as well.
+Netlist studies of the same extraction with less strap charge and with the switch on the output side of
+the input device left 16 to 46 reversals (design failures 2.9.16). The quarter error at fast moved from
+−11.8 to −21.5 ps with the lane logic of R52: the slave holds one side of the master's dither, where a unit
+moves S by 6 to 11 ps (design failures 2.6.17). The logic bench (`logic`) runs 46 cases with the repairs R36
+(a verdict at both clamps) and R38 (the late window at both rates), and 7 fail (`signoff sim` of `logic`,
+2026-12-24): the four fast 200 MHz and drift cases of the extracted tables, `switch_during_search_400_200`
+(design failures 2.4.5) and the two lane-switch cases with every request granted at once (2.11.4). Its reset
+test leaves no output bit unknown. The power-up sequence rests on the `startup` bench (R45, datasheet
+section 6.0), and the plain block decks run again (design failures 2.13.1).
 
 Every row not met, with its figure and attempts, stands in `signoff/pending`, and the analysis in
 `doc/failures.md`. The noise bench is not built yet.
