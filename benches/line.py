@@ -655,6 +655,12 @@ def find_lock(bench, tag, period, guess, extra=(), span=2):
             return runs, lock, {n: table[n] for n in near}
         if attempt == 3:
             break
+        # A guess more than a few codes off would take a round for every two codes: each round also runs
+        # the codes around the D = a + b/N guess through the two codes nearest one period.
+        if len(delays) >= 2:
+            guess = min(max(m.lock_guess(delays, period), 48), 399)
+            want += [n for n in range(guess - span, guess + span + 1)
+                     if 48 <= n <= 399 and n not in runs and n not in want]
         runs.update(clocked(bench, tag, period, want))
     raise m.MeasureError(f"{tag}: the codes around the lock code were not all measured")
 

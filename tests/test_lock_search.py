@@ -88,5 +88,50 @@ class LockSearch(unittest.TestCase):
             L.start_code(Bench())
 
 
+class FindLock(unittest.TestCase):
+    """find_lock from a guess far from the lock code, on a stub of the clocked master."""
+
+    def setUp(self):
+        self.saved = L.clocked
+        self.rounds = []
+
+    def tearDown(self):
+        L.clocked = self.saved
+
+    def stub(self, delay):
+        def clocked(bench, tag, period, codes, *args):
+            self.rounds.append(sorted(codes))
+            return {n: {"rise": [[delay(n) / 4]] * 4, "fall": [[delay(n) / 4]] * 4} for n in codes}
+        L.clocked = clocked
+
+    def test_far_guess_reaches_the_lock(self):
+        # 4 (30 ps + 150 ns / N): one period at N = 252; the guess 290 lies 38 codes fast
+        self.stub(line(150e-9))
+        runs, lock, near = L.find_lock(Bench(), "lock400", T, 290, (399, 368))
+        self.assertEqual(lock, 252)
+        self.assertEqual(sorted(near), [250, 251, 252, 253, 254])
+        self.assertLessEqual(len(self.rounds), 3)
+
+    def test_far_guess_from_the_slow_side(self):
+        # the same line, the guess 215 lying 37 codes slow
+        self.stub(line(150e-9))
+        _, lock, _ = L.find_lock(Bench(), "lock400", T, 215, (399, 368))
+        self.assertEqual(lock, 252)
+
+    def test_bent_line_far_guess(self):
+        # a curve that a + b/N fits only near its lock code
+        def bent(n):
+            return 4 * (30e-12 + 150e-9 / n + 40e-12 * (n / 250) ** 2)
+        self.stub(bent)
+        _, lock, _ = L.find_lock(Bench(), "lock400", T, 300, (399, 368))
+        self.assertEqual(lock, min(range(48, 400), key=lambda n: abs(bent(n) - T)))
+
+    def test_near_guess_unchanged(self):
+        self.stub(line(150e-9))
+        _, lock, _ = L.find_lock(Bench(), "lock400", T, 253, (399, 368))
+        self.assertEqual(lock, 252)
+        self.assertEqual(len(self.rounds), 1)
+
+
 if __name__ == "__main__":
     unittest.main()
