@@ -18,7 +18,7 @@ sys.path.insert(0, os.path.join(ROOT, "layout"))
 import merge as M  # noqa: E402
 
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
-STEPPING = re.compile(r"^Warning: (dynamic gmin|true gmin|source) stepping failed$", re.I)
+STEPPING = re.compile(r"^Warning: (dynamic gmin|true gmin|spice3 gmin|source) stepping failed$", re.I)
 TAP_PORTS = ["in", "tap0", "tap4", "n4", "ibias"] + [f"g{b}" for b in range(9)] + ["vdd", "vss"]
 
 
@@ -125,12 +125,17 @@ def run(deck, priority=slots.BLOCK, extra="", tag=None, merge=None):
     out = r.stdout + r.stderr
     with open(os.path.join(run_dir, name + ".log"), "w") as f:
         f.write(out + f"\nwall time {time.time() - start:.1f} s\n")
+    return figures_of(name, r.returncode, out)
+
+
+def figures_of(name, returncode, out):
+    """The deck's figure lines; an error, a failed line or no figure fails the run."""
     # A failed stepping method is no failure where a later one settled the operating point.
     settled = "stepping completed" in out or "Transient op finished successfully" in out
     bad = [l for l in out.splitlines()
            if (l.lower().startswith("error") or "failed" in l.lower()) and not (settled and STEPPING.match(l))]
-    if r.returncode != 0 or bad:
-        raise SystemExit(f"{name}: ngspice failed (exit {r.returncode}): {bad[:3]}")
+    if returncode != 0 or bad:
+        raise SystemExit(f"{name}: ngspice failed (exit {returncode}): {bad[:3]}")
 
     figures = [l.strip() for l in out.splitlines() if FIGURE.match(l.strip())]
     if not figures:

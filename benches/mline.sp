@@ -26,7 +26,9 @@ xpd tap0 tap4 clk_r ck4 w0 w1 w2 w3 vdd 0 pd
 
 * Without the nodeset, gmin stepping leaves vbp tens of mV off, and it drifts for hundreds of ns.
 .nodeset v(xm.vbp)={vdd-0.6}
-.option method=trap rshunt=1e12
+* Register bits crossed on the trunks leave ngspice's dynamic gmin and source stepping without an operating
+* point at tt; spice3 gmin stepping then source stepping reach it, and the drawn master's figure is unchanged.
+.option method=trap rshunt=1e12 gminsteps=200
 
 .control
 set num_threads=1

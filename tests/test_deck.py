@@ -134,5 +134,31 @@ class Merged(unittest.TestCase):
             deck.merged(flat, "slave", self.run_dir, self.cards)
 
 
+class Output(unittest.TestCase):
+    SPICE3 = "Note: Starting spice3 gmin stepping\nWarning: spice3 gmin stepping failed\n"
+
+    def test_settled_stepping_passes(self):
+        out = self.SPICE3 + "Note: Starting source stepping\nNote: Source stepping completed\nsearch_start_ns = 1.61091\n"
+        self.assertEqual(deck.figures_of("mline", 0, out), ["search_start_ns = 1.61091"])
+
+    def test_unsettled_stepping_fails(self):
+        out = self.SPICE3 + "Warning: source stepping failed\nsearch_start_ns = 0\n"
+        with self.assertRaises(SystemExit):
+            deck.figures_of("mline", 0, out)
+
+    def test_failed_measure_fails(self):
+        out = "Note: Source stepping completed\n meas tran a0 when v(tap0)=0.6 rise=4 failed!\nx_ns = 1\n"
+        with self.assertRaises(SystemExit):
+            deck.figures_of("mline", 0, out)
+
+    def test_no_figure_fails(self):
+        with self.assertRaises(SystemExit):
+            deck.figures_of("mline", 0, "Note: Source stepping completed\n")
+
+    def test_exit_code_fails(self):
+        with self.assertRaises(SystemExit):
+            deck.figures_of("mline", 1, "x_ns = 1\n")
+
+
 if __name__ == "__main__":
     unittest.main()
