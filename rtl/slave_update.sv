@@ -63,11 +63,11 @@ module slave_update #(
   end
 
   // ---- lane ready
-  // The lane is fresh once a window has loaded scode in this lock. Ready rises when it is fresh, near and
-  // no request is pending, and then holds while the master stays within the two units that lock allows of
-  // scode, so the dither's own requests do not drop it. Waiting instead for scode to equal code on an
-  // edge with no request pending never ends where the dither and the handshake run in step; the dither
-  // raises a request within a few cycles of lock, so a window always comes.
+  // The lane is fresh once, in this lock, a window has loaded scode or scode has equalled code with no
+  // request pending. Ready rises when it is fresh, near and no request is pending, and then holds while the
+  // master stays within the two units that lock allows of scode, so the dither's own requests do not drop
+  // it. Waiting for scode to equal code on an edge with no request pending alone never ends where the
+  // dither and the handshake run in step, and waiting for a load alone never ends where the code stands.
   function automatic logic [8:0] units(input logic [8:0] c);
     return ({6'd0, c[8:6]} << 5) + ({6'd0, c[8:6]} << 4) + {3'd0, c[5:0]};
   endfunction
@@ -84,7 +84,7 @@ module slave_update #(
   always_ff @(posedge clk or negedge por_n) begin
     if (!por_n) fresh <= 1'b0;
     else if (!lock) fresh <= 1'b0;
-    else if (load) fresh <= 1'b1;
+    else if (load || (!upd_req && scode == code)) fresh <= 1'b1;
   end
 
   always_ff @(posedge clk or negedge por_n) begin

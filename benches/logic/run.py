@@ -26,7 +26,7 @@ LISTED_MISSES = {
     "lane_switch_400_200_grants_at_once": "with every request granted at once the lane takes the new clock's code in "
                                           "tracking before lock, and the windows after lock load the code scode "
                                           "already holds, so the case's count of scode changes after lock stays at "
-                                          "zero; lane ready itself rises after a window in lock",
+                                          "zero; lane ready rises on that code with no request pending",
     "lane_switch_200_400_grants_at_once": "as lane_switch_400_200_grants_at_once",
 }
 
