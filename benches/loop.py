@@ -43,6 +43,7 @@ REST = 8e-9                  # quiet line before its timed edge
 # four-cell delays beyond about 1.6 T lose pulses at 400 MHz; a deck ends at its first such code
 SEARCH = [[368, 320, 280, 245], [215, 190, 168, 150], [132, 117, 104, 93], [83, 74, 66, 59]]
 REFINE = (-8, -1, 6, 13)     # refine codes about the estimate: the presets lie above lock, the overshoot below
+TABLE_RUNG = (1.25, 1.12, 0.96, 0.84)  # first rung about the corner table's lock code; the ladder if it misses
 
 PRESET_SETTLE = 12           # both closed runs, units above the lock code
 CYCLES_SETTLE = (40, 80)     # ck4 cycles after the preset takes: the model's lock cycle + 16, within these
@@ -313,10 +314,34 @@ def rung_points(k, codes):
     return pts
 
 
+def table_lock_code():
+    """The corner table's 400 MHz lock code, or None where the corner has no table."""
+    path = os.path.join(ROOT, "model", "tables", f"{CORNER}.json")
+    if not os.path.isfile(path):
+        return None
+    from model.line import Line, load_table
+    return Line(load_table(path)).lock_code(T * 1e9)
+
+
+def table_rung(n):
+    """Codes of the first rung about a table's lock code n, fastest first."""
+    return sorted({min(max(round(n * s), 48), 399) for s in TABLE_RUNG}, reverse=True)
+
+
 def search_ladder(pool):
-    """Rungs of the ladder two at a time until their points bracket one period; returns the points and
-    the estimated lock code."""
+    """A rung about the corner table's lock code, then the ladder's rungs two at a time where that rung
+    brackets no period, until their points bracket one; returns the points and the estimated lock code."""
     points = {}
+    n_table = table_lock_code()
+    if n_table is not None:
+        points.update(rung_points("t", table_rung(n_table)))
+        try:
+            n_est = lf.lock_estimate(points, T)
+            log(f"search: the rung about the table's lock code N={n_table} brackets one period")
+            return points, n_est
+        except m.MeasureError as e:
+            log(f"search: the rung about the table's lock code N={n_table} brackets no period ({e}); "
+                "the ladder follows")
     problem = "no rung gave a point"
     for k in range(0, len(SEARCH), 2):
         for pts in pool.map(lambda a: rung_points(*a), [(k + j, c) for j, c in enumerate(SEARCH[k:k + 2])]):

@@ -15,7 +15,7 @@ loop = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(loop)
 
 
-class Ladder(unittest.TestCase):
+class Base(unittest.TestCase):
     # D = 1 ns + 280 ns / N reaches one 400 MHz period at N = 186.7
     def stub(self, lost=(), a=1e-9, b=280e-9):
         calls = []
@@ -36,10 +36,16 @@ class Ladder(unittest.TestCase):
         self.run_dir = tempfile.TemporaryDirectory()
         loop.RUN = self.run_dir.name
         self.saved = loop.line_points
+        # a corner with no table: the ladder alone
+        loop.CORNER = "nocorner"
 
     def tearDown(self):
         loop.line_points = self.saved
         self.run_dir.cleanup()
+
+
+class Ladder(Base):
+    """The ladder alone."""
 
     def test_first_pair_brackets(self):
         calls = self.stub()
@@ -74,6 +80,51 @@ class Ladder(unittest.TestCase):
         self.stub(a=0.2e-9, b=100e-9)
         with self.assertRaises(SystemExit):
             self.ladder()
+
+
+class TableRung(Base):
+    """The rung about the corner table's lock code, before the ladder."""
+
+    def setUp(self):
+        super().setUp()
+        self.saved_table = loop.table_lock_code
+
+    def tearDown(self):
+        loop.table_lock_code = self.saved_table
+        super().tearDown()
+
+    def test_rung_codes(self):
+        self.assertEqual(loop.table_rung(100), [125, 112, 96, 84])
+        self.assertEqual(loop.table_rung(380)[0], 399)
+        self.assertEqual(min(loop.table_rung(50)), 48)
+
+    def test_table_rung_brackets(self):
+        calls = self.stub()
+        loop.table_lock_code = lambda: 190
+        points, n = self.ladder()
+        self.assertEqual(n, 187)
+        self.assertEqual(calls, ["searcht"])
+        self.assertEqual(sorted(points), sorted(loop.table_rung(190)))
+
+    def test_table_far_off_falls_to_the_ladder(self):
+        calls = self.stub()
+        # the table says 360 where the line reaches one period at 186.7: its rung lies all fast
+        loop.table_lock_code = lambda: 360
+        points, n = self.ladder()
+        self.assertEqual(n, 187)
+        self.assertEqual(sorted(calls), ["search0", "search1", "searcht"])
+
+    def test_table_rung_without_edge_falls_to_the_ladder(self):
+        calls = self.stub(lost=("searcht",))
+        loop.table_lock_code = lambda: 190
+        self.assertEqual(self.ladder()[1], 187)
+        self.assertIn("search0", calls)
+
+    def test_typical_table_lock_code(self):
+        loop.CORNER = "tt"
+        self.assertTrue(95 <= loop.table_lock_code() <= 110)
+        loop.CORNER = "nocorner"
+        self.assertIsNone(loop.table_lock_code())
 
 
 if __name__ == "__main__":
