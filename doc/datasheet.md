@@ -194,7 +194,7 @@ A change between 400 and 200 MHz must follow this sequence:
 
 A write of 1 to the lol bit while restart is set has no effect. At lock the lanes still hold the old
 clock's code and delay by a quarter of the old period (0.625 ns after a switch from 400 to 200 MHz, against
-1.25 ns), and lane ready reads 0 until a window has loaded the new code.
+1.25 ns), and lane ready reads 0 until a window has loaded the new code (or the master's code comes to equal the lanes').
 
 A switch from 400 to 200 MHz without the restart leaves the 400 MHz lock code, whose line lies near half
 the new period, where the detector's late window at 200 MHz decides the way. Where it reads late, the code
@@ -224,8 +224,9 @@ grant that the logic sees after tracking has ended gives a window with no load, 
 
 ### 6.3 Lane ready and resets
 
-Lane ready rises on a `ck4` edge in lock once a window has loaded the slave code in this lock, with no
-update request pending and the slave code within two units of the master's. It then stays high while lock holds and the master's code stays within two units of the slave
+Lane ready rises on a `ck4` edge in lock once, in this lock, a window has loaded the slave code or the
+slave code has equalled the master's with no request pending, and then with no update request pending and
+the slave code within two units of the master's. It then stays high while lock holds and the master's code stays within two units of the slave
 code, the span that lock itself allows, so the requests of the dither do not clear it. It falls with lock
 (restart, loss of lock, fail or a logic reset) and when tracking carries the master more than two units away
 with no window granted. A granted window then brings it back.

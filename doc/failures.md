@@ -818,6 +818,24 @@ written and every strobe bench on the slave gave no value (clean clone of 2026-1
 taken back. The next clean clone took 3273 s in all: spec check 2648 s, faults 591 s (CI run of
 2026-12-23), 27 s inside the bound.
 
+**2.7.12 The landed CI of 2026-12-24 failed, and took 3935 s.** A clean clone of the same commit failed here
+too (3128 s, 8 cores) on three items. (1) `line` at slow: after the outputs became one net class the slow
+400 MHz lock code moved from 208 to 211, the table's guess lay eight codes fast, and the lock search, which
+added two codes a round, ran out of its four rounds ("the codes around the lock code were not all
+measured"). Each round now also runs the codes around the a + b/N guess of the codes already measured
+(`tests/test_lock_search.py`, far guesses from both sides); the slow bench then found 211 in its second
+round (`line`, slow, extracted, 2026-12-24). (2) `loop` at slow: the loop locked on 212 with no dither,
+raised no update request, so no window came, and lane ready, which waited for a window loaded in lock,
+never rose (2.11.4). (3) The planted `code_bits_crossed` fault voided `mline` at tt: with the crossed bits
+ngspice's dynamic gmin and source stepping found no operating point ("timestep too small"), and a crash is
+no catch, so the fault was not caught although slow read 2.563 ns. The deck now asks for spice3 gmin
+stepping, which with source stepping settles it (1.846 ns at tt under the fault); the clean figures are
+unchanged to the last digit (1.16746, 2.2691, 1.61091 ns at fast, slow, tt; `mline`, extracted,
+2026-12-24), and `benches/deck.py` counts a failed spice3 stepping as no failure where a later method
+settles (`tests/test_deck.py`). The loop's search now starts with one rung about the corner table's lock
+code and climbs the ladder only where that rung brackets no period, which drops three of its four search
+decks at tt and fast.
+
 ### 2.8 Code register
 
 **2.8.1 The first static flop missed the bit skew at ff and 125 °C.** The kit's flops held 288 of the
@@ -1067,9 +1085,15 @@ update handshake run in step, so every edge with `scode` equal to `code` had a r
 lane cases failed from the merge of those tables on (logic bench, 43 cases, 10 failures at that merge and on
 main before this fix, where the CI run counted them under the listed row). Ready now waits for a window that
 loads `scode` in this lock, then for no request pending with the codes within two units. Four of the six
-cases pass. The two cases with every request granted at once fail on one check, a change of `scode` after
-lock: the lane takes the new clock's code in tracking before lock, and the windows after lock reload the
-code it holds. They are listed misses (logic, 46 cases, 7 failures, 2026-12-24).
+cases pass. That rule alone failed the clean-clone CI's loop bench at slow: the loop locked on code 212 with
+no dither, raised no request, so no window came and ready never rose (loop, slow, extracted, 2026-12-24). The
+lane is now also fresh on an edge in lock with `scode` equal to `code` and no request pending. A rule that
+instead requested one window in each lock until a load also mended the loop, but left the two cases below
+failing as before, since they count changes of `scode` and such a window reloads the code the lane holds
+(logic, tt, trial build, 2026-12-24); it was not taken. The two cases with every request granted at once
+fail on one check, a change of `scode` after lock: the lane takes the new clock's code in tracking before
+lock, and the windows after lock reload the code it holds. They are listed misses (logic, 46 cases, 7
+failures, 2026-12-24).
 
 ### 2.12 OpenROAD flow of the logic
 
