@@ -721,7 +721,7 @@ loop row has a value at fast: locked, right sign and count, quarter error −11.
 offset 0 units, carry glitch 1.9 ps met (`loop`, fast, extracted, `signoff sim` of 2026-12-23, 1909 s).
 The falling quarter error, a stretch row that gates nothing, is −18.1 ps there against ±15 (open).
 
-**2.6.17 The quarter error at fast moved out with the lane logic (open, analysed).** After the lane logic of
+**2.6.17 The quarter error at fast moved out with the lane logic (mended by the output net class).** After the lane logic of
 R52 the loop's transistor run reads -21.5 ps at fast (-11.8 ps in the CI run of 2026-12-23), with the master
 on 78 and 79 in turn; tt reads -14.2 ps (-11.5) and slow -10.6 ps (unchanged). The run now records the slave's
 code: 368 from power-on, then 86, 78, 77 and, over the window, 79 (`loop`, fast, extracted, signoff sim of
@@ -735,7 +735,9 @@ measures at the lock code). At the master's mean code (78.5) S would read about 
 error is S against the mean master cell (design failures 2.3.8, the output net class of R50), and the choice
 of side adds about +-5 ps at fast. The strobe's start also moves the lane's bias by -1.2 mV (724.1 to 723.0
 mV, recovering by about 0.1 mV every 40 ns), which is worth about 1.5 ps of S (same deck, code 78, 610.6 to
-612.0 ps over 530 ns).
+612.0 ps over 530 ns). With the cell outputs drawn as one net class (2.3.9) the quarter error reads 0.8,
+4.3 and -8.0 ps at tt, slow and fast, and the falling edge's 6.4, -37.7 and -14.5 ps (`loop`, extracted,
+`signoff sim` of 2026-12-24), so the row is met at every corner; the falling edge at slow stays listed.
 
 ### 2.7 Continuous integration
 
