@@ -681,6 +681,22 @@ def start_code(bench, period=T400):
     return n
 
 
+def first_guess(bench, tag, period, est):
+    """The corner table's lock code at period where the corner has a table, else the clocked fixture's
+    guess about the probe's estimate."""
+    path = os.path.join(TABLES, f"{os.environ.get('SIGNOFF_CORNER', '')}.json")
+    if os.path.isfile(path):
+        try:
+            with open(path) as f:
+                points = {p["n"]: p["delay_ns"] * 1e-9 for p in json.load(f)["points"]}
+            n = m.lock_guess(points, period)
+            bench.log(f"{tag}: N={n} from {os.path.relpath(path, ROOT)}")
+            return n
+        except (OSError, ValueError, KeyError, TypeError, m.MeasureError) as e:
+            bench.log(f"{tag}: no guess from {os.path.relpath(path, ROOT)} ({e}); the clocked fixture's follows")
+    return lock_guess(bench, tag, period, est)
+
+
 def bracket_lock(bench, run, decks=LOCK_DECKS, period=T400):
     """The lock code at period: codes are run from the table's start code until two adjacent ones bracket
     one period. run(n) gives the master's four-cell delay at n and the run itself. Returns the code and its
@@ -721,8 +737,8 @@ def main():
     est = estimate(probe)
     bench.log("probe: " + ", ".join(f"N={n} rise {r * 1e12:.1f} fall {f * 1e12:.1f} ps"
                                     for n, (r, f) in probe.items()))
-    job400 = go(lambda: find_lock(bench, "lock400", T400, lock_guess(bench, "guess400", T400, est), (399, 368)))
-    job200 = go(lambda: find_lock(bench, "lock200", T200, lock_guess(bench, "guess200", T200, est)))
+    job400 = go(lambda: find_lock(bench, "lock400", T400, first_guess(bench, "guess400", T400, est), (399, 368)))
+    job200 = go(lambda: find_lock(bench, "lock200", T200, first_guess(bench, "guess200", T200, est)))
     job48 = go(slowest, bench, "range200_48", est)
     # The cold and hot decks run only at the corner whose row reads them.
     cold = go(clocked, bench, "cold", T400, [368], -40, (), RANGE) if corner == "slow" else None

@@ -1027,11 +1027,11 @@ def main():
         log(f"step 1 done at {time.time() - t_wall:.0f} s")
         cycles_settle, lock_model = plan(fine_points, search_points, n_lock)
 
+        # The master's own step on the slave (carry_master_ps) judges no row; `make carry` runs it.
         def settle_then_carry():
             out = {}
             attempt(out, errors, "locked", lambda: settling_run(fit, shape, n_lock, cycles_settle))
             attempt(out, errors, "carry_glitch_ps", lambda: carry_run(n_lock))
-            attempt(out, errors, "carry_master_ps", lambda: carry_master_run(n_lock))
             return out
 
         ref = pool.submit(transistor_run, n_lock, lock_model)

@@ -314,7 +314,7 @@ is recorded in the repository.
      - medium
      - ``layout/merge.py`` writes each set of parallel units through a subcircuit that divides the kit's width and length sigmas by √units for the kit's card inside it (design failures, 2.3.8). The cell outputs n1 to n3, tap4 and sout are drawn as one net class: tap4 and sout run into a copy of the next cell's foot (``foot`` in ``layout/tuned.tcl``), L's input pair where the next cell's sits, sout with the detector share (design failures, 2.3.9).
      - ``benches/unit_draws.py`` (one m = 48 device against 48 devices, 200 copies); ``tests/test_merge.py``; ``layout/wirecap.py`` on the flat extraction (``tests/test_wirecap.py``); ``match``.
-     - Current spread 0.655 % for the units subcircuit against 0.669 % for 48 separate units and 3.07 % for one m = 48 device (``unit_draws``, tt, seed 11). Wire on n1 to n3 23.8 to 24.0 fF, tap4 20.9 fF and 23.9 fF with the top's route to the detector, sout 23.8 fF, from 15.3 and 14.1 fF (flat extraction of ``make layout``, 2026-12-24). ``quarter_mismatch`` 2.9 ± 29.5 ps at 3σ over 30 samples, codes 101 to 107 (``match``, tt, extracted, ``signoff sim``, 2026-12-24), from −10.1 ± 26.6 ps (codes 100 to 106) before the net class and −10.2 ± 29.3 ps on one draw a set (a deck's CPU time within 2 %); the spread alone exceeds ±20 ps. DRC and LVS pass on both blocks. Open.
+     - Current spread 0.655 % for the units subcircuit against 0.669 % for 48 separate units and 3.07 % for one m = 48 device (``unit_draws``, tt, seed 11). Wire on n1 to n3 23.8 to 24.0 fF, tap4 20.9 fF and 23.9 fF with the top's route to the detector, sout 23.8 fF, from 15.3 and 14.1 fF (flat extraction of ``make layout``, 2026-12-24). ``quarter_mismatch`` 2.8 ± 29.6 ps at 3σ over 30 samples (``match``, tt, extracted, clean-clone CI of 2026-12-24; 2.9 ± 29.5 ps, codes 101 to 107, in ``signoff sim`` of the same day), from −10.1 ± 26.6 ps (codes 100 to 106) before the net class and −10.2 ± 29.3 ps on one draw a set (a deck's CPU time within 2 %); the spread alone exceeds ±20 ps. DRC and LVS pass on both blocks. Open.
    * - R51
      - ``sduty`` judged the drawn slave at N = 182, the schematic's tt lock code, at every corner; the drawn master locks at 103, 208 and 78 at tt, slow and fast.
      - medium
@@ -324,9 +324,9 @@ is recorded in the repository.
    * - R52
      - After a switch from 400 to 200 MHz lock rose while ``scode`` held the 400 MHz code, and nothing told the controller; ``upd_req`` rose in the search too, and a logic reset set ``scode`` to 368 with no request or grant.
      - medium
-     - Updates requested only in tracking, a request not yet granted withdrawn when tracking ends, and ``scode`` loaded only in tracking; ``scode`` and the handshake reset by the power-on reset ``por_n`` alone; lane ready (status bit 6, port ``lane_ready``) rises in lock with no request pending and ``scode`` equal to ``code`` and holds while the code stays within two units; the clock-switch sequence waits for it (datasheet, sections 6.1 to 6.3).
+     - Updates requested only in tracking, a request not yet granted withdrawn when tracking ends, and ``scode`` loaded only in tracking; ``scode`` and the handshake reset by the power-on reset ``por_n`` alone; lane ready (status bit 6, port ``lane_ready``) rises in lock, with no request pending and the codes within two units, once a window has loaded ``scode`` in this lock or ``scode`` has equalled ``code`` with no request pending, and holds while the code stays within two units; the clock-switch sequence waits for it (datasheet, sections 6.1 to 6.3; design failures 2.11.4).
      - Logic cases ``lane_switch_400_200_grants_after_lock``, ``lane_switch_200_400_grants_after_lock``, ``lane_switch_400_200_grants_at_once``, ``lane_switch_200_400_grants_at_once``, ``lane_reset_during_read`` and ``lane_drift_without_grant``; the ``d_cosim`` smoke deck's request and lane-ready checks.
-     - All six cases pass (``signoff sim`` of ``logic``, model on the committed tt table, 2026-12-24: 43 cases, the four failing ones being the listed misses of the fast 200 MHz table and the drift case). On trial builds without one part of the fix each (not committed) the request ungated fails five of the six, ``scode`` on the logic reset fails ``lane_reset_during_read``, lane ready taken as lock fails all six, and lane ready held without the two-unit test fails ``lane_drift_without_grant``. ``make smoke`` and ``make behav`` pass. Fixed in the logic; the transistor ``loop`` run has not been repeated on it.
+     - Four of the six cases pass; the two with every request granted at once are listed misses, since the lane takes the new code in tracking before lock and the case counts a change of ``scode`` after lock (logic bench, 46 cases, 7 failures, ``signoff sim`` of ``logic``, 2026-12-24; design failures 2.11.4). The transistor ``loop`` run gets lane ready at every corner (clean-clone CI of 2026-12-24: ``lock_all``, ``quarter_error`` 0.79, 4.30 and −8.04 ps at tt, slow and fast). On trial builds without one part of the fix each (not committed) the request ungated fails five of the six, ``scode`` on the logic reset fails ``lane_reset_during_read``, lane ready taken as lock fails all six, and lane ready held without the two-unit test fails ``lane_drift_without_grant``. Open for the two listed cases.
    * - R54
      - ``make loop`` on a fresh clone stopped after 14 s: ``signoff sim`` needs the drawn master's extraction, which only ``make layout`` writes.
      - medium

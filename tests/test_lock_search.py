@@ -133,5 +133,37 @@ class FindLock(unittest.TestCase):
         self.assertEqual(len(self.rounds), 1)
 
 
+class FirstGuess(unittest.TestCase):
+    """The lock search's first guess: the corner's own table, else the clocked fixture."""
+
+    def setUp(self):
+        self.saved = L.TABLES, os.environ.get("SIGNOFF_CORNER"), L.lock_guess
+        L.TABLES = os.path.join(CASES, "lock_tables")
+        L.lock_guess = lambda bench, tag, period, est: 999
+
+    def tearDown(self):
+        L.TABLES, corner, L.lock_guess = self.saved
+        if corner is None:
+            os.environ.pop("SIGNOFF_CORNER", None)
+        else:
+            os.environ["SIGNOFF_CORNER"] = corner
+
+    def test_corner_table(self):
+        os.environ["SIGNOFF_CORNER"] = "tt"
+        bench = Bench()
+        self.assertEqual(L.first_guess(bench, "guess400", T, None), 126)
+        self.assertIn("lock_tables/tt.json", bench.lines[0])
+
+    def test_no_table_takes_the_fixture(self):
+        os.environ["SIGNOFF_CORNER"] = "nocorner"
+        self.assertEqual(L.first_guess(Bench(), "guess400", T, None), 999)
+
+    def test_garbled_table_takes_the_fixture(self):
+        os.environ["SIGNOFF_CORNER"] = "garbled"
+        bench = Bench()
+        self.assertEqual(L.first_guess(bench, "guess400", T, None), 999)
+        self.assertIn("no guess", bench.lines[0])
+
+
 if __name__ == "__main__":
     unittest.main()

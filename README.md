@@ -30,48 +30,43 @@ SystemVerilog under cocotb. The corners are tt (1.2 V, 25 °C), slow (ss, 1.14 V
 capacitors wcs) and fast (ff, 1.26 V, −40 °C, bcs).
 
 Every row of `signoff/strobe.toml` is judged on the extracted master and slave. The tables give the
-figures of the whole CI run of 2026-12-24 on a clean clone of this design (SIGNOFF OPEN for strobe with every failure on the pending list, SIGNOFF PASS for the drawn master and slave; `.ci/run` exited 0 in 2934 s).
+figures of the whole CI run of 2026-12-24 on a clean clone of commit 5b59833 (SIGNOFF OPEN for strobe with every failure on the pending list, SIGNOFF PASS for the drawn master and slave; `.ci/run` exited 0 in 3216 s).
 
 The first table gives the binding rows on the transistor netlists.
 
 | row | figure (bench) | limit | tt | slow | fast |
 |---|---|---|---|---|---|
-| range_400 | four-cell delay at N = 399, 400 MHz (`line`) | ≤ 2.5 ns | 1.59 | 2.24 | 1.15 |
-| search_start | four-cell delay at N = 368, 400 MHz (`line`) | ≤ 2.5 ns | 1.6 | 2.26 | 1.16 |
-| range_200 | four-cell delay at N = 48, one edge through the quiet line (`line`) | ≥ 5.0 ns | 5.96 | 6.94 | 4.88 |
+| range_400 | four-cell delay at N = 399, 400 MHz (`line`) | ≤ 2.5 ns | 1.59 | 2.25 | 1.16 |
+| search_start | four-cell delay at N = 368, 400 MHz (`line`) | ≤ 2.5 ns | 1.61 | 2.27 | 1.17 |
+| range_200 | four-cell delay at N = 48, one edge through the quiet line (`line`) | ≥ 5.0 ns | 5.97 | 6.96 | 4.89 |
 | band_overlap | least overlap of adjacent bands (`line`) | ≥ 8 steps | 14.5 | 14.6 | 14.4 |
 | fine_monotonic | fine reversals over 7 x 64 codes (`line`) | 0 | 0 | 0 | 0 |
-| fine_step_400 | largest step near the 400 MHz lock code (`line`) | ≤ 12.5 ps | 5.36 | 1.14 | 13.9 |
-| fine_step_200 | largest step near the 200 MHz lock code (`line`) | ≤ 25 ps | 39.9 | 28.8 | 43.2 |
-| quarter_mismatch | S − (C1..C4)/4 at the lock code, mean ± 3σ, 30 samples at tt (`match`) | ±20 ps | -10.1 ± 26.6 | | |
-| duty_cycle | `dqs_out` duty into 0.5 pF, 400 MHz (`duty`) | 46 to 54 % | 49.7 | 47.7 | 49.2 |
+| fine_step_400 | largest step near the 400 MHz lock code (`line`) | ≤ 12.5 ps | 5.36 | 1.06 | 13.8 |
+| fine_step_200 | largest step near the 200 MHz lock code (`line`) | ≤ 25 ps | 33.6 | 29.6 | 43.2 |
+| quarter_mismatch | S − (C1..C4)/4 at the lock code, mean ± 3σ, 30 samples at tt (`match`) | ±20 ps | 2.8 ± 29.6 | | |
+| duty_cycle | `dqs_out` duty into 0.5 pF, 400 MHz (`duty`) | 46 to 54 % | 49.6 | 47.6 | 49.1 |
 | lock_typ, lock_all | settling run locked, 400 MHz (`loop`) | 1 | 1 | 1 | 1 |
-| quarter_error | `sin` to `sout`, rising, mean of 16 cycles in lock with the lane ready, less T/4 (`loop`) | ±15 ps | -14.2 | -10.6 | -21.5 |
-| quarter_error_fall | as quarter_error, falling edges (`loop`) | ±15 ps | -7.75 | -53.9 | -24.7 |
-| model_agreement | settling on transistors against the model, same preset (`loop`) | ≤ 20 % | 4 | 4.17 | 12.5 |
-| power | whole IP at 400 MHz in lock with eight `dqe` (`loop`) | ≤ 1.5 mW | 1.76 | 1.52 | 2.03 |
+| quarter_error | `sin` to `sout`, rising, mean of 16 cycles in lock with the lane ready, less T/4 (`loop`) | ±15 ps | 0.79 | 4.30 | -8.04 |
+| quarter_error_fall | as quarter_error, falling edges (`loop`) | ±15 ps | 6.37 | -37.7 | -14.5 |
+| model_agreement | settling on transistors against the model, same preset (`loop`) | ≤ 20 % | 0 | 0 | 17.4 |
+| power | whole IP at 400 MHz in lock with eight `dqe` (`loop`) | ≤ 1.5 mW | 1.77 | 1.53 | 2.05 |
 
-The cell outputs have been drawn as one net class since that run (section 1.1). At tt `signoff sim` then
-gave `quarter_mismatch` 2.9 ± 29.5 ps (`match`), `duty_cycle` 49.6 % (`duty`), `range_400` 1.594 ns,
-`fine_step_200` 33.6 ps and `rise_fall` 9.15 ps (`line`), all extracted (2026-12-24).
+The cell outputs are drawn as one net class (design failures, section 2.3.9).
 
-The model rows use the tables that the `model` bench fits at each corner from about 60 codes of the
-extracted line, each clocked near its own one-period rate, with the detector's offset and late window
-measured on the master's taps (the same CI run). In that run the model's line was one a + b/N fit a band;
-it now runs through every measured code of a band and follows the fit only beyond the band's outer
-measured codes (design failures, section 2.5.7). The tables were refit after that change (`make tables`,
-2026-12-24), and the model then gives at tt, slow and fast: lock 1.60, 1.50 and 40 µs, relock down 1.61,
-1.51 and 40 µs, relock up 0.818, 0.558 and 40 µs, one input of 21 not locked at fast.
+The model rows use the tables that the `model` bench fits at each corner in the same CI run from about 60
+codes of the extracted line, each clocked near its own one-period rate, with the detector's offset and late
+windows measured on the master's taps. The model's line runs through every measured code of a band and
+follows the band's fit only beyond its outer measured codes (design failures, section 2.5.7).
 
 | row | figure | limit | tt | slow | fast |
 |---|---|---|---|---|---|
 | lock_time | lock from reset at 200 MHz | ≤ 8 µs | 1.60 | 1.50 | 40 |
 | relock_down | relock after a switch from 400 to 200 MHz | ≤ 8 µs | 1.61 | 1.51 | 40 |
-| relock_up | relock after a switch from 200 to 400 MHz | ≤ 8 µs | 0.817 | 0.557 | 40 |
+| relock_up | relock after a switch from 200 to 400 MHz | ≤ 8 µs | 0.827 | 0.607 | 40 |
 | lol_down, lol_up | loss of lock flagged after each switch | 1 | 1, 1 | 1, 1 | 1, 0 |
 | one_period | inputs of 21 from 200 to 400 MHz not locked at one period | 0 | 0 | 0 | 1 |
 
-The project's own rows follow (same CI run, extracted): `settle_offset` 1, 0.5, 1 units against 2; `carry_glitch` 1.18, 0.835, 1.87 ps against 15; `table_residual` 0.99, 0.70, 1.04 fine steps against 1; `lane_supply` 12.1, 11.5, 10.5 ps against 7.5; `rise_fall` 10.7, 43.5, 17.1 ps against 15; `search_start_cold` 2.19 ns at slow and −40 °C against 2.5 ns; `slowest_hot` 3.65 ns at fast and 125 °C against 5.0 ns; `code_bit_skew` 21.7, 53.5 and 14.8 ps at tt, slow and fast against 30; `line_codes_lost` and `standin_points` 0 at every corner (tt, slow, fast).
+The project's own rows follow (same CI run, extracted): `settle_offset` 0, 0.5, 0 units against 2; `carry_glitch` 0.93, 0.81, 1.79 ps against 15; `table_residual` 0.98, 0.57, 1.02 fine steps against 1; `lane_supply` 12.2, 11.9, 10.5 ps against 7.5; `rise_fall` 9.15, 42.9, 17.2 ps against 15; `search_start_cold` 2.20 ns at slow and −40 °C against 2.5 ns; `slowest_hot` 3.66 ns at fast and 125 °C against 5.0 ns; `vbp_settle` 2.03, 2.70, 1.57 µs against 4 and `lane_settle` 5.08, 6.40, 4.47 µs against 8; `code_bit_skew` 21.7, 53.5 and 14.8 ps at tt, slow and fast against 30; `line_codes_lost` and `standin_points` 0 at every corner (tt, slow, fast).
 
 The fast corner is the drawn design's open problem. On the extracted lines the tuning curve is short (one
 cell's D = a/N + b gives a = 46 ns·unit against about 151 on the schematic): the y node of each stage holds
@@ -85,9 +80,9 @@ input PMOS per row of units (R48, design failures 2.9.15): the curve returned at
 7.33 ns and `slowest_hot` 6.57 ns at fast, `search_start` 2.35 ns at slow, `line`, extracted, trial layout),
 but the fine code reversed at 49 to 303 codes in the three arrangements tried, so it is not taken either.
 Netlist studies of the same extraction with less strap charge and with the switch on the output side of
-the input device left 16 to 46 reversals (design failures 2.9.16). The quarter error at fast moved from
-−11.8 to −21.5 ps with the lane logic of R52: the slave holds one side of the master's dither, where a unit
-moves S by 6 to 11 ps (design failures 2.6.17). The logic bench (`logic`) runs 46 cases with the repairs R36
+the input device left 16 to 46 reversals (design failures 2.9.16). With the cell outputs drawn as one net class the
+quarter error is met at every corner; the falling edge at slow (−37.7 ps) follows the cell's rise against
+fall and stays listed (design failures 2.6.17, 2.2c). The logic bench (`logic`) runs 46 cases with the repairs R36
 (a verdict at both clamps) and R38 (the late window at both rates), and 7 fail (`signoff sim` of `logic`,
 2026-12-24): the four fast 200 MHz and drift cases of the extracted tables, `switch_during_search_400_200`
 (design failures 2.4.5) and the two lane-switch cases with every request granted at once (2.11.4). Its reset
@@ -109,13 +104,13 @@ schematic, each on `signoff`'s own flat extraction (the merged one of `strobe.to
 | block | check or row | limit | tt | slow | fast |
 |---|---|---|---|---|---|
 | master | DRC, LVS | 0, match | pass, pass | | |
-| master | `search_start_drawn` (`mline`, extracted) | ≤ 2.5 ns | 1.6 | 2.26 | 1.16 |
+| master | `search_start_drawn` (`mline`, extracted) | ≤ 2.5 ns | 1.61 | 2.27 | 1.17 |
 | master | area, wire capacitance | | 66134 µm², 5968 fF | | |
 | slave | DRC, LVS | 0, match | pass, pass | | |
-| slave | `duty_drawn` (`sduty`, extracted, at each corner's lock code) | 46 to 54 % | 49.7 | 47.7 | 49.2 |
+| slave | `duty_drawn` (`sduty`, extracted, at each corner's lock code) | 46 to 54 % | 49.6 | 47.6 | 49.2 |
 | slave | area, wire capacitance | | 34430 µm², 2355 fF | | |
 
-`sduty` runs at each corner's 400 MHz lock code on the drawn master (103, 208 and 78), found as the `duty`
+`sduty` runs at each corner's 400 MHz lock code on the drawn master (104, 211 and 78), found as the `duty`
 bench finds it (R51); the run of 2026-12-23 held N = 182, the schematic's tt lock code, at every corner.
 
 The units extract as the devices they are (4722 transistors in the master, merged to 496 devices for
@@ -219,18 +214,14 @@ configuration, limits copy, `pending` · `doc/` datasheet, `failures.md`, `desig
 
 ## 5. CI time
 
-The last whole `.ci/run` on a clean clone (2026-12-24, 8 cores, an empty HOME, the machine otherwise
-quiet) took 2934 s (48.9 minutes): inside the 55-minute bound by about 6 minutes, and far from the 30-minute
-aim. It exited 0 with SIGNOFF OPEN for `strobe` (every failure on the pending list) and SIGNOFF PASS for the
-drawn master and slave. The `strobe` spec check took 2375 s and its faults 533 s after it. The run before,
-of 2026-12-23, took 3273 s; the drawn master's `mline` decks now run on the merged extraction
-(`signoff/master.toml`). Every ngspice run takes one of the machine's
-slots, one a core (`model/slots.py`), and each bench writes its wall time to its log.
+The landed CI of 2026-12-24 failed after 3935 s: the slow `line` and `loop` runs gave no value and the
+planted `code_bits_crossed` fault voided its own run (design failures, section 2.7.12). A clean clone of
+the fixes (commit 5b59833, 8 cores, an empty HOME, the machine otherwise quiet) passed in 3216 s (53.6
+minutes), with SIGNOFF OPEN for `strobe` (every failure on the pending list) and SIGNOFF PASS for the drawn
+master and slave. The `strobe` spec check took 2586 s and its faults 604 s after it. That is inside the
+55-minute bound by 84 s and far from the 30-minute aim. CI_SECOND_RUN
 
-The spec check is CPU-bound in the slots: the `loop` bench takes about 8,500 ngspice seconds of its
-roughly 21,000, the 30 `match` samples about 2,200, the `model` and `line` benches about 2,900 and
-2,200 at three corners, and the drawn master's `mline` decks, on `signoff`'s own flat extraction, about
-4,000 with its fault. The `mline` deck now merges the parallel devices of that extraction first (`benches/deck.py
---merge master`, the merge of `layout/merge.py`): 42 s against 330 s at tt with the same 1.6036 ns (`signoff
-sim` of 2026-12-24), and the planted fault is still caught. The planted c6 fault then reruns the `model` bench at three corners. The two clean
-clones before took 3919 s and 3379 s in `make test` (design failures, section 2.7.11).
+The run is CPU-bound in the slots (`model/slots.py`, one ngspice run a core; each bench writes its
+deck seconds and wall time to its log). Of about 25,500 ngspice seconds the `loop` bench takes 8,250 (its
+whole-top run 4,000), the planted c6 fault's three `model` benches 3,760, the `model` bench 2,990, the
+`line` bench 2,580 and the 30 `match` samples 2,150 (CI run of 5b59833).

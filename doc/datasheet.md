@@ -247,7 +247,7 @@ and the eight `dqe` of a lane count in the power figure.
 Every figure names its run: the bench, the corner and the netlist (model, schematic or extracted). The
 corners are tt (1.2 V, 25 °C), slow (ss, 1.14 V, 125 °C, resistors and capacitors wcs) and fast (ff,
 1.26 V, −40 °C, bcs). The figures of this section come from the whole CI run of 2026-12-24 on a clean clone
-of this design, with the master and slave extracted (Magic's extraction, parallel devices merged) and the
+of commit 5b59833, with the master and slave extracted (Magic's extraction, parallel devices merged) and the
 other blocks on their schematics.
 
 ### 8.1 Master line
@@ -258,19 +258,18 @@ edge through the quiet line. Steps and reversals come from one cell stepped thro
 
 | figure | limit | tt | slow | fast |
 |---|---|---|---|---|
-| four-cell delay at N = 399, 400 MHz | ≤ 2.5 ns | 1.59 | 2.24 | 1.15 |
-| four-cell delay at N = 368, 400 MHz | ≤ 2.5 ns | 1.6 | 2.26 | 1.16 |
-| four-cell delay at N = 368, 400 MHz, at −40 °C | ≤ 2.5 ns | | 2.19 | |
-| four-cell delay at N = 48 (quiet line) | ≥ 5.0 ns | 5.96 | 6.94 | 4.88 |
-| four-cell delay at N = 48 (quiet line), at 125 °C | ≥ 5.0 ns | | | 3.65 |
+| four-cell delay at N = 399, 400 MHz | ≤ 2.5 ns | 1.59 | 2.25 | 1.16 |
+| four-cell delay at N = 368, 400 MHz | ≤ 2.5 ns | 1.61 | 2.27 | 1.17 |
+| four-cell delay at N = 368, 400 MHz, at −40 °C | ≤ 2.5 ns | | 2.20 | |
+| four-cell delay at N = 48 (quiet line) | ≥ 5.0 ns | 5.97 | 6.96 | 4.89 |
+| four-cell delay at N = 48 (quiet line), at 125 °C | ≥ 5.0 ns | | | 3.66 |
 | band overlap | ≥ 8 steps | 14.5 | 14.6 | 14.4 |
 | fine reversals | 0 | 0 | 0 | 0 |
-| fine step at the 400 MHz lock code | ≤ 12.5 ps | 5.36 | 1.14 | 13.9 |
-| fine step at the 200 MHz lock code | ≤ 25 ps | 39.9 | 28.8 | 43.2 |
-| cell rise minus fall at the 400 MHz lock code (magnitude) | ≤ 15 ps | 10.7 | 43.5 | 17.1 |
+| fine step at the 400 MHz lock code | ≤ 12.5 ps | 5.36 | 1.06 | 13.8 |
+| fine step at the 200 MHz lock code | ≤ 25 ps | 33.6 | 29.6 | 43.2 |
+| cell rise minus fall at the 400 MHz lock code (magnitude) | ≤ 15 ps | 9.15 | 42.9 | 17.2 |
 
-The 400 MHz lock codes are 103, 209 and 78 at tt, slow and fast (`model` bench, extracted, the run of the
-tables), against 178, 217 and 155 on the schematic: the drawn y wire shortens the curve (design failures,
+The 400 MHz lock codes are 104, 211 and 78 at tt, slow and fast (`line` bench, extracted), against 178, 217 and 155 on the schematic: the drawn y wire shortens the curve (design failures,
 section 2.9.9).
 
 ### 8.2 Slave, strobe and DQ
@@ -279,20 +278,18 @@ The table gives the strobe figures of the `match`, `duty` and `loop` benches (ex
 
 | figure | limit | tt | slow | fast |
 |---|---|---|---|---|
-| quarter error, rising, 400 MHz, in lock with the lane ready | ±15 ps | -14.2 | -10.6 | -21.5 |
-| quarter error, falling, 400 MHz, in lock with the lane ready | ±15 ps | -7.75 | -53.9 | -24.7 |
-| quarter-shift mismatch at the lock code, mean ± 3σ (30 samples) | ±20 ps | -10.1 ± 26.6 | | |
-| output duty cycle, 400 MHz | 46 to 54 % | 49.7 | 47.7 | 49.2 |
-| quarter shift moved by a lane supply 10 mV off the master's | ≤ 7.5 ps | 12.1 | 11.5 | 10.5 |
-| slave edge after an update window, across a carry | ≤ 15 ps | 1.18 | 0.835 | 1.87 |
+| quarter error, rising, 400 MHz, in lock with the lane ready | ±15 ps | 0.79 | 4.30 | -8.04 |
+| quarter error, falling, 400 MHz, in lock with the lane ready | ±15 ps | 6.37 | -37.7 | -14.5 |
+| quarter-shift mismatch at the lock code, mean ± 3σ (30 samples) | ±20 ps | 2.8 ± 29.6 | | |
+| output duty cycle, 400 MHz | 46 to 54 % | 49.6 | 47.6 | 49.1 |
+| quarter shift moved by a lane supply 10 mV off the master's | ≤ 7.5 ps | 12.2 | 11.9 | 10.5 |
+| slave edge after an update window, across a carry | ≤ 15 ps | 0.93 | 0.81 | 1.79 |
 
-The cell outputs n1 to n3, tap4 and `sout` have been drawn as one net class since that run (design failures,
-2.3.9). At tt `signoff sim` then gave a quarter-shift mismatch of 2.9 ± 29.5 ps and a duty cycle of 49.6 %
-(`match`, `duty`, extracted, 2026-12-24).
+The cell outputs n1 to n3, tap4 and `sout` are drawn as one net class (design failures, 2.3.9).
 
 A lane's supply must stay within about 3 mV of the master's for its move to stay within 3.75 ps, a quarter
-of the quarter error (12.1 ps for 10 mV at tt, `duty`, extracted). Edges that pass the slave while its
-code changes move by up to 66 ps (tt, `loop` carry run, extracted); the update window of section 6.2
+of the quarter error (12.2 ps for 10 mV at tt, `duty`, extracted). Edges that pass the slave while its
+code changes move by up to 68 ps (`loop` carry run, extracted, worst of the three corners); the update window of section 6.2
 keeps strobes out of it.
 
 ### 8.3 Phase detector
@@ -302,8 +299,8 @@ master's E, C1 and L with their wires, reference high 45 % of the period).
 
 | figure | limit | tt | slow | fast |
 |---|---|---|---|---|
-| offset (tap4 − tap0 − T at the turn to late) | ±12 ps | 4.22 | 4.97 | 3.65 |
-| late window (turn back to early) | ≥ 750 ps | 1172 | 1118 | 1172 |
+| offset (tap4 − tap0 − T at the turn to late) | ±12 ps | 2.55 | 2.49 | 2.62 |
+| late window (turn back to early) | ≥ 750 ps | 1171 | 1116 | 1171 |
 | decisions invalid at the retiming edge, ±0.01 to ±0.1 ps | 0 | 0 | 0 | 0 |
 | wrong decisions in a 40-decision pattern | 0 | 0 | 0 | 0 |
 
@@ -326,11 +323,11 @@ The table gives the loop figures of the `model` bench (model on the corner's ext
 |---|---|---|---|---|
 | lock from reset, 200 MHz (model) | ≤ 8 µs | 1.60 | 1.50 | 40 |
 | relock 400 to 200 MHz (model) | ≤ 8 µs | 1.61 | 1.51 | 40 |
-| relock 200 to 400 MHz (model) | ≤ 8 µs | 0.817 | 0.557 | 40 |
+| relock 200 to 400 MHz (model) | ≤ 8 µs | 0.827 | 0.607 | 40 |
 | inputs of 21 not locked at one period (model) | 0 | 0 | 0 | 1 |
-| settling, transistors against model | ≤ 20 % | 4 | 4.17 | 12.5 |
-| final codes, transistors against model | ≤ 2 units | 1 | 0.5 | 1 |
-| analog power, 400 MHz in lock, eight `dqe` | ≤ 1.5 mW | 1.76 | 1.52 | 2.03 |
+| settling, transistors against model | ≤ 20 % | 0 | 0 | 17.4 |
+| final codes, transistors against model | ≤ 2 units | 0 | 0.5 | 0 |
+| analog power, 400 MHz in lock, eight `dqe` | ≤ 1.5 mW | 1.77 | 1.53 | 2.05 |
 | random jitter at the slave output, estimate | ≤ 2 ps rms | | not measured yet | |
 
 At fast the 40 µs entries are the model's time-out: the fast line at N = 48 stays under 5 ns and 200 MHz
@@ -366,15 +363,14 @@ receiver, detector and buffer around each block stay schematic.
 | block | check or row | limit | tt | slow | fast |
 |---|---|---|---|---|---|
 | master | DRC, LVS | 0, match | pass, pass | | |
-| master | `search_start_drawn` (`mline`, extracted) | ≤ 2.5 ns | 1.6 | 2.26 | 1.16 |
+| master | `search_start_drawn` (`mline`, extracted) | ≤ 2.5 ns | 1.61 | 2.27 | 1.17 |
 | master | area, wire capacitance | | 66134 µm², 5968 fF | | |
 | slave | DRC, LVS | 0, match | pass, pass | | |
-| slave | `duty_drawn` (`sduty`, extracted) | 46 to 54 % | 48.7 | 47.9 | 49.1 |
+| slave | `duty_drawn` (`sduty`, extracted, at each corner's lock code) | 46 to 54 % | 49.6 | 47.6 | 49.2 |
 | slave | area, wire capacitance | | 34430 µm², 2355 fF | | |
 
-In that run `sduty` held the slave at N = 182, the schematic's tt lock code. It now runs at each corner's
-400 MHz lock code on the drawn master, found as the `duty` bench finds it, where `signoff sim` gave 49.7,
-47.7 and 49.2 % at codes 103, 208 and 78 (tt, slow, fast, extracted, 2026-12-24).
+`sduty` runs at each corner's 400 MHz lock code on the drawn master (104, 211 and 78), found as the `duty`
+bench finds it.
 
 The code register reaches the switch gates within 21.7, 53.5 and 14.8 ps at tt, slow and fast of bit skew (`reg`, extracted; limit
 30 ps).

@@ -836,7 +836,19 @@ unchanged to the last digit (1.16746, 2.2691, 1.61091 ns at fast, slow, tt; `mli
 2026-12-24), and `benches/deck.py` counts a failed spice3 stepping as no failure where a later method
 settles (`tests/test_deck.py`). The loop's search now starts with one rung about the corner table's lock
 code and climbs the ladder only where that rung brackets no period, which drops three of its four search
-decks at tt and fast.
+decks at tt and fast. The clean clone of these fixes passed in 3216 s (53.6 minutes, commit 5b59833): the
+spec check took 2586 s and the faults 604 s, longer than before because the slow `line` and `loop` runs
+now finish, and the whole run is CPU-bound in the slots (about 25,500 ngspice seconds on 8 slots). Three
+cuts followed, each without a row's run: the master's own step on the slave (`carry_master_ps`, about
+1,150 ngspice seconds at three corners) judges no row and now runs in `make carry` alone; the line
+bench's lock searches start from the corner table's lock codes (the slow 400 MHz search took 15 decks
+from the clocked fixture's guess of 203 against 211; 14, 15 and 11 lock decks at tt, slow and fast now,
+against 16, 21 and 11, with every figure unchanged, `line`, extracted, `signoff sim` of 2026-12-24). The
+planted c6 fault, about 3,760 ngspice seconds on the `model` bench without a verdict, was tried again on
+`band_overlap` with those table guesses: the faulted line bench still stopped at every corner (tt "the
+codes around the lock code were not all measured", slow "lock200_61: an input edge has no output edge",
+fast the same at lock400_75; `signoff run --only faults`, stopped once the three had failed), so the fault
+stays on `one_period` (2.9.13).
 
 ### 2.8 Code register
 
