@@ -64,7 +64,9 @@ cw_w3 w3 0 2f
 
 * Without the nodeset, gmin stepping leaves vbp tens of mV off and it drifts through the run.
 .nodeset v(xt.vbp)={vdd-0.6}
-.option method=trap
+* The detector's dynamic nodes and the flops' inner nodes have no DC path: at ss and -40 C every stepping
+* method failed without rshunt.
+.option method=trap rshunt=1e12
 .control
 set num_threads=1
 tran 5p 20p
