@@ -64,8 +64,8 @@ cw_w3 w3 0 2f
 
 * Without the nodeset, gmin stepping leaves vbp tens of mV off and it drifts through the run.
 .nodeset v(xt.vbp)={vdd-0.6}
-* The detector's dynamic nodes and the flops' inner nodes have no DC path: at ss and -40 C every stepping
-* method failed without rshunt.
+* The detector's dynamic nodes and the flops' inner nodes have no DC path: at ss and -40 C gmin stepping
+* failed without rshunt, and only source stepping reached the operating point.
 .option method=trap rshunt=1e12
 .control
 set num_threads=1

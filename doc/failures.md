@@ -1118,22 +1118,56 @@ Make now runs silent, and its output is shown only when it fails.
 
 The crossings were run once outside CI on 2026-12-24: the signoff benches through `signoff sim` with the slow
 corner at −40 °C and the fast corner at 1.14 V and 125 °C (`--at`), and the plain block decks through the
-Makefile's crossing corners, which also swap the passives (ss with bcs, ff with wcs). The sf and fs corners
-at the lock code for `rise_fall` and duty were not run: `signoff sim` takes no process other than the
-corner's, and no deck of the line or duty bench was rerun by hand.
+Makefile's crossing corners, which also swap the passives (ss with bcs, ff with wcs). `signoff sim` takes no
+process or passives other than the corner's, so the passive swaps of the `pd` and `duty` benches ran by hand:
+the bench's own command (`benches/deck.py benches/pd_check.sp`, `benches/duty.py`) under a copy of the slow or
+fast header with the other resistor and capacitor sections. The sf and fs corners ran as hand decks (2.13.3).
 
-The table gives what each crossing showed (extracted master and slave).
+The table gives what each crossing showed (extracted master and slave). The `pd` figures at −40 °C and with
+the passives swapped, and the `pd_chain` figures, are those of the mended decks (2.13.2).
 
-| bench | ss, 1.14 V, −40 °C | ff, 1.14 V, 125 °C | ss with bcs, ff with wcs |
-|---|---|---|---|
-| `rx_check`, `obuf_check`, `div4_check` | all run, no start-up failure, duty 48.5 to 50.3 % | the same | the same |
-| `pd` | transient failed (ngspice, not yet investigated) | offset 2.97 ps, window 1171 ps, no retime or sign error | not run |
-| `duty` | duty 48.4 %, quarter shift −8.6 ps (rise), −12.1 ps (fall), lock code 228 | duty 47.1 %, −8.5 and −5.5 ps, lock code 82 | not run |
-| `line` | `search_start` 2.19 ns, no reversal, `rise_fall` 25.3 ps | `range_200` 4.39 ns, `fine_step_200` 36.9 ps, `rise_fall` 65.7 ps | not run |
+| bench | ss, 1.14 V, −40 °C | ff, 1.14 V, 125 °C | ss with bcs (125 °C) | ff with wcs (−40 °C) |
+|---|---|---|---|---|
+| `rx_check`, `obuf_check`, `div4_check` | all run, no start-up failure, duty 48.5 to 50.3 % | the same | the same | the same |
+| `pd` | offset 4.05 ps, window 1117 ps, no retime or sign error | offset 2.97 ps, window 1171 ps, no retime or sign error | offset 2.49 ps, window 1116 ps, no retime or sign error | offset 2.62 ps, window 1171 ps, no retime or sign error |
+| `pd_chain` | no wrong decision or word, latency 2 | no wrong decision or word, latency 2 | not run | not run |
+| `duty` | duty 48.4 %, quarter shift −8.6 ps (rise), −12.1 ps (fall), lock code 228 | duty 47.1 %, −8.5 and −5.5 ps, lock code 82 | duty 47.7 %, 4.1 and 3.2 ps, lock code 207 | duty 48.7 %, 1.2 and 4.4 ps, lock code 82 |
+| `line` | `search_start` 2.19 ns, no reversal, `rise_fall` 25.3 ps | `range_200` 4.39 ns, `fine_step_200` 36.9 ps, `rise_fall` 65.7 ps | not run | not run |
+
+The passive swaps move little against the corners themselves: at slow and fast `duty` reads 47.6 and 49.1 %
+at lock codes 211 and 78, and `pd` reads offsets of 2.49 and 2.62 ps (`signoff sim` of the same commit). The
+`duty` bench's `lane_supply` reads 11.9 ps with ss and bcs and 10.8 ps with ff and wcs, above its 7.5 ps as at
+every corner.
 
 **2.13.1 The plain block decks had done nothing since the code register's deck joined them.** The Makefile's
 rule for `rx-check`, `obuf-check` and `div4-check` lost its recipe to `reg-check`'s, so `make blocks-plain`
 and CI's checks printed nothing for them and passed. The four targets now share one recipe.
 
-The detector's transient at ss and −40 °C, the fast crossing's range and rise against fall (the rows that the
-fast corner misses too) and the passive swaps of the signoff benches stay listed.
+**2.13.2 The detector decks had no operating point at ss and −40 °C.** `pd_check.sp` and `pd_chain.sp` were
+the only bench decks without `rshunt` (2.3.1). The detector's dynamic nodes and the flops' inner nodes have no
+DC path, and at ss and −40 °C their leakage no longer holds them. For `pd_check.sp` dynamic gmin, true gmin
+and source stepping and the transient operating point all failed, and every node read NaN; `pd_chain.sp`
+failed gmin stepping and reached its operating point by source stepping alone (operating point of each
+composed deck, by hand). Both decks now set `rshunt=1e12`, as the register and drawn-line decks do; dynamic
+gmin stepping then settles the detector deck. What the decks measure is unchanged: at tt, slow and fast `pd`
+reads offsets of 2.545, 2.485 and 2.621 ps and late windows of 1170.55, 1115.82 and 1170.61 ps, as before the
+change (`pd`, `signoff sim`, extracted, both 2026-12-24), and `pd_chain` at tt has no wrong decision or word at
+a latency of 2 and 82.68 µW, as before (`pd_chain`, `signoff sim`, extracted).
+
+**2.13.3 sf and fs at the typical lock code.** The `line` bench's clocked-master deck and the `duty` bench's
+strobe deck at N = 104, the tt lock code at 400 MHz, were run by hand with the kit's `mos_sf` and `mos_fs`
+sections at 1.2 V and 25 °C with typical passives (extracted master and slave, 2026-12-24). Their figures come
+from the benches' own functions, and the deck at tt gives the bench's own `rise_fall` of 9.15 ps.
+
+| figure (N = 104) | tt | sf | fs |
+|---|---|---|---|
+| four-cell delay (ps) | 2498.7 | 2592.7 | 2444.6 |
+| rise − fall of C1..C4 (ps) | −8.3, −8.8, −6.5, −9.2 | −6.2, −4.5, −2.0, −5.1 | −8.4, −9.9, −7.7, −10.0 |
+| `rise_fall` (ps, limit 15) | 9.15 | 6.20 | 10.0 |
+| `dqs_out` duty (%, 46 to 54) | 49.6 | 50.2 | 49.1 |
+| quarter shift, rise and fall (ps) | 3.1, 2.4 | 2.0, 3.2 | 4.0, 2.0 |
+
+Both skews meet `rise_fall` and duty. They move the worst cell's rise against fall by 3.0 ps (sf) and 0.9 ps
+(fs), and any one cell by at most 4.5 ps, where the review's cell moved C2 by 10 and 6 ps at N = 181 (R43).
+At N = 104 the sf line is 3.7 % longer than a period and the fs line 2.2 % shorter, so the loop would lock a
+few codes away. Those lock codes were not run.
