@@ -1119,9 +1119,9 @@ Make now runs silent, and its output is shown only when it fails.
 The crossings were run once outside CI on 2026-12-24: the signoff benches through `signoff sim` with the slow
 corner at −40 °C and the fast corner at 1.14 V and 125 °C (`--at`), and the plain block decks through the
 Makefile's crossing corners, which also swap the passives (ss with bcs, ff with wcs). `signoff sim` takes no
-process or passives other than the corner's, so the passive swaps of the `pd` and `duty` benches ran by hand:
-the bench's own command (`benches/deck.py benches/pd_check.sp`, `benches/duty.py`) under a copy of the slow or
-fast header with the other resistor and capacitor sections. The sf and fs corners ran as hand decks (2.13.3).
+process or passives other than the corner's, so the passive swaps of the `pd`, `pd_chain` and `duty` benches
+ran by hand: the bench's own command (`benches/deck.py` with the deck, `benches/duty.py`) under a copy of the
+slow or fast header with the other resistor and capacitor sections. The sf and fs corners ran as hand decks (2.13.3).
 
 The table gives what each crossing showed (extracted master and slave). The `pd` figures at −40 °C and with
 the passives swapped, and the `pd_chain` figures, are those of the mended decks (2.13.2).
@@ -1130,7 +1130,7 @@ the passives swapped, and the `pd_chain` figures, are those of the mended decks 
 |---|---|---|---|---|
 | `rx_check`, `obuf_check`, `div4_check` | all run, no start-up failure, duty 48.5 to 50.3 % | the same | the same | the same |
 | `pd` | offset 4.05 ps, window 1117 ps, no retime or sign error | offset 2.97 ps, window 1171 ps, no retime or sign error | offset 2.49 ps, window 1116 ps, no retime or sign error | offset 2.62 ps, window 1171 ps, no retime or sign error |
-| `pd_chain` | no wrong decision or word, latency 2 | no wrong decision or word, latency 2 | not run | not run |
+| `pd_chain` | no wrong decision or word, latency 2 | no wrong decision or word, latency 2 | the same | the same |
 | `duty` | duty 48.4 %, quarter shift −8.6 ps (rise), −12.1 ps (fall), lock code 228 | duty 47.1 %, −8.5 and −5.5 ps, lock code 82 | duty 47.7 %, 4.1 and 3.2 ps, lock code 207 | duty 48.7 %, 1.2 and 4.4 ps, lock code 82 |
 | `line` | `search_start` 2.19 ns, no reversal, `rise_fall` 25.3 ps | `range_200` 4.39 ns, `fine_step_200` 36.9 ps, `rise_fall` 65.7 ps | not run | not run |
 
