@@ -1050,6 +1050,73 @@ tap wires by analogy count the taps' drawn wire twice against the net class of 2
 carries the block's part. Not taken; next: the top's route estimates from the pins' placement alone, and the
 slow runs mended.
 
+**2.9.18 Branches built from one four-unit instance (R48, netlist study, not taken).** The trial extraction of
+2.9.15 (first arrangement) and the schematic it is matched against were edited so that a branch of k units
+is k/4 copies of one instance: four units (0.15/1.5 µm), their strap, an input device at the 0.15/0.13 µm
+floor, a middle diffusion and a switch of 0.28/0.13 µm on the starved node (units, strap, input device,
+switch, starved node, the order of 2.9.16). The copies of a branch are joined in parallel and simulate as
+one instance of m = k/4. The 1- and 2-unit branches are a quarter and a half of an instance (one and two
+units, the input device and the switch at m = 0.25 and 0.5), which cannot be drawn at those widths. Every
+branch net carries the wire of the 192-unit branch in proportion to its units (0.573 and 0.569 fF a unit
+on the straps of stages A and B, 0.047 fF on the middle nets), and every unit that branch's drain junction.
+The nine switches, the code span 48 to 399, four units an instance and the lane bias are kept. The input
+width of a stage rises from 7.34 to 14.96 µm (0.0375 µm a unit against 0.0175 µm on the trial's rows of
+32 units and more), so the gate dummies on b and on L grow by 7.62 µm. The edit is `layout/unit_instance.py`
+on the study branch (its first version wrote the first netlist below).
+
+Three netlists were run. The first scaled each branch's extracted wire to the same total a unit, which left
+the nets within 4 % of each other once the couplings between branches were counted. The second copies the
+192-unit branch's wire onto every branch. The third is the second with the bias's reference resistors
+shortened from 39.5 to 29.04 µm, which gives 1.29 times the unit current (the bias's operating point at tt,
+611 and 578 mV across the resistors). The lane bias mirrors the master's and follows, but the line bench
+does not include it.
+
+The table gives the line bench's figures: four-cell delays in ns, one cell's steps and rise against fall
+in ps, and one cell's fit D = a/N + b from the probe's rising edges at N = 48 and 399 (`line`, edited trial
+extraction, `signoff sim` of 2026-12-24).
+
+| netlist | corner | `fine_reversals` | a (ns·unit), b (ps) | `range_200` | `search_start`, `range_400` | `slowest_hot` | `fine_step_400`, `fine_step_200` | `rise_fall` | lock codes 400, 200 MHz |
+|---|---|---|---|---|---|---|---|---|---|
+| wire scaled a net | tt | 7 | 232, −149 | 18.35 | 1.772, 1.733 | | 4.83, 15.6 | 117.7 | 210, 130 |
+| wire scaled a net | fast | 7 | 182, −158 | 14.34 | 1.231, 1.205 | 12.91 | 7.55, 18.0 | 77.5 | 168, 109 |
+| wire scaled a net | slow | stopped | 285, −82 | 22.93 | 2.587, 2.532 | | not measured | not measured | none, 160 |
+| 192-unit wire | tt | 1 | 225, −141 | 17.90 | 1.743, 1.703 | | 4.93, 16.3 | 108.0 | 204, 127 |
+| 192-unit wire | fast | 1 | 176, −151 | 13.98 | 1.211, 1.183 | 12.51 | 7.36, 19.3 | 80.3 | 162, 105 |
+| 192-unit wire, unit current × 1.29 | tt | 1 | 177, −27 | 14.43 | 1.719, 1.684 | | 4.35, 16.2 | 80.2 | 191, 113 |
+| 192-unit wire, unit current × 1.29 | slow | stopped | 221, +59 | 18.34 | 2.512, 2.462 | | not measured | not measured | none, 141 |
+| 192-unit wire, unit current × 1.29 | fast | 1 | 137, −57 | 11.14 | 1.193, 1.169 | 10.19 | 6.93, 20.1 | 70.9 | 147, 91 |
+
+At slow both runs stopped in the 400 MHz lock search ("the codes around the lock code were not all
+measured"): without more current the line does not reach 2.5 ns at N = 399, and with it the search walked up
+from 347 one code a round and ran out of rounds below the crossing, which lies near N = 376. The slow
+figures are the bench's own decks at N = 368 and 399 and its quiet edge at N = 48. The master's supply at
+400 MHz and tt, at the 400 MHz lock code, read 1036 µW on the second netlist (N = 204) and 1039 µW on the
+third (N = 191), against 879 µW for the unedited trial at N = 204 (the line bench's clocked deck with the
+master on its own supply, a plain deck outside the benches). A cell's own power was not separated, and the
+loop bench was not run.
+
+Cause of what failed. With the wire a unit equal on every branch net the carries are monotonic at tt and fast.
+With wire that differed by up to 4 % a unit, the carries into the 16-unit branch reversed (15 → 16 and 47 →
+48, rising, +0.05 to +0.28 ps), where a unit step of the top bands is 0.4 to 0.5 ps on the rising edge. The
+one reversal left (band 4, fine 0 → 1, rising, +1.0 to +1.5 ps in every run at tt and fast) is the first
+rising edge after the band step from (3, 63) to (4, 0), where 51.75 instances switch off and 48 on. A quick
+deck outside the benches held each code for two edge pairs (tt, second netlist): (4, 0) read 675.0 ps on its
+first rising edge and 681.9 ps on its second, (4, 1) 676.3 and 677.6 ps, (3, 63) 624.4 and 623.4 ps. The first
+edge after a large code step is about 5.6 ps fast, and the second edges fall with the code. The instances just
+switched start from the node voltages of their other state, which is likely the cause. Rise against fall is
+the second failure: rise is faster than fall at the 400 MHz lock code in every cell at tt and fast (−55 to
+−118 ps), while the stepped probe at N = 399 reads rise and fall within 3 ps at tt, and at slow rise is slower
+(+14 to +43 ps at N = 368). The top end at slow is set mostly by the fixed part of the delay: from the decks
+at N = 368 and 399 the four cells' b is about 1.87 ns at slow on the first and third netlists, and with 1.29
+times the unit current `search_start` read 2.512 ns against 2.587 ns on the first netlist.
+
+Next: the instance's middle node held at a defined level while its switch is open (or the stack reordered
+so that no node of a switched instance keeps the other state's charge), checked with the two-edge deck
+at the band steps; the input stack and the pull-down sized for the fixed part of the delay at slow rather
+than more unit current, which costs power; rise against fall at the 400 MHz lock codes; and the line
+bench's 400 MHz lock search made to bracket the crossing, so that the slow corner gives its fine-code
+figures. Then drawn.
+
 ### 2.10 Lane bias
 
 **2.10.1 A plain NMOS mirror for the lane's current.** The kit's long NMOS loses about 1 % of its current
