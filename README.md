@@ -219,7 +219,14 @@ planted `code_bits_crossed` fault voided its own run (design failures, section 2
 the fixes (commit 5b59833, 8 cores, an empty HOME, the machine otherwise quiet) passed in 3216 s (53.6
 minutes), with SIGNOFF OPEN for `strobe` (every failure on the pending list) and SIGNOFF PASS for the drawn
 master and slave. The `strobe` spec check took 2586 s and its faults 604 s after it. That is inside the
-55-minute bound by 84 s and far from the 30-minute aim. CI_SECOND_RUN
+55-minute bound by 84 s and far from the 30-minute aim. Three cuts followed (the loop's and the line bench's
+lock searches from the corner tables, and `carry_master_ps` moved to `make carry`, about 1,400 ngspice
+seconds in all). A clean clone of commit 4d2cd65 with them then passed in 3339 s (55.7 minutes, spec check
+2596 s, faults 712 s): 39 s over the bound. The two runs differ by more than the cuts saved, mostly in the
+closed loop's whole-top run at fast (1935 s against about 1650 s) and the planted c6 fault's `model`
+benches. After the last loop run ends, the deck benches (`pd`, `pd_chain`, `reg`, `startup`) start only
+when every `match` sample has started, and run for up to ten minutes more; starting them at once under
+the slots' priorities is the next cut, to be checked against each bench's time limit.
 
 The run is CPU-bound in the slots (`model/slots.py`, one ngspice run a core; each bench writes its
 deck seconds and wall time to its log). Of about 25,500 ngspice seconds the `loop` bench takes 8,250 (its

@@ -848,7 +848,11 @@ planted c6 fault, about 3,760 ngspice seconds on the `model` bench without a ver
 `band_overlap` with those table guesses: the faulted line bench still stopped at every corner (tt "the
 codes around the lock code were not all measured", slow "lock200_61: an input edge has no output edge",
 fast the same at lock400_75; `signoff run --only faults`, stopped once the three had failed), so the fault
-stays on `one_period` (2.9.13).
+stays on `one_period` (2.9.13). The next clean clone, with the other cuts (commit 4d2cd65), passed in
+3339 s, 39 s over the bound: spec check 2596 s, faults 712 s. The whole-top run at fast took 1935 s and
+the c6 fault's benches 108 s more than before, which is more than the cuts saved, and the spec check
+still ends with the deck benches, which start only once every `match` sample has started (open, listed
+under `ci-time`).
 
 ### 2.8 Code register
 
