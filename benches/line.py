@@ -665,6 +665,12 @@ def find_lock(bench, tag, period, guess, extra=(), span=2):
     raise m.MeasureError(f"{tag}: the codes around the lock code were not all measured")
 
 
+def table_points(path):
+    """A model table's four-cell delays by code: {n: s}."""
+    with open(path) as f:
+        return {p["n"]: p["delay_ns"] * 1e-9 for p in json.load(f)["points"]}
+
+
 def start_code(bench, period=T400):
     """A first code from the corner's model table (the typical one where the corner has none)."""
     corner = os.environ.get("SIGNOFF_CORNER", "")
@@ -672,9 +678,7 @@ def start_code(bench, period=T400):
     if not os.path.isfile(path):
         path = os.path.join(TABLES, "tt.json")
     try:
-        with open(path) as f:
-            points = {p["n"]: p["delay_ns"] * 1e-9 for p in json.load(f)["points"]}
-        n = m.lock_guess(points, period)
+        n = m.lock_guess(table_points(path), period)
     except (OSError, ValueError, KeyError, TypeError, m.MeasureError) as e:
         raise SystemExit(f"{bench.name}: no start code from {path} ({e})")
     bench.log(f"start code {n} from {os.path.relpath(path, ROOT)}")
@@ -687,9 +691,7 @@ def first_guess(bench, tag, period, est):
     path = os.path.join(TABLES, f"{os.environ.get('SIGNOFF_CORNER', '')}.json")
     if os.path.isfile(path):
         try:
-            with open(path) as f:
-                points = {p["n"]: p["delay_ns"] * 1e-9 for p in json.load(f)["points"]}
-            n = m.lock_guess(points, period)
+            n = m.lock_guess(table_points(path), period)
             bench.log(f"{tag}: N={n} from {os.path.relpath(path, ROOT)}")
             return n
         except (OSError, ValueError, KeyError, TypeError, m.MeasureError) as e:
