@@ -3,8 +3,9 @@
 Ennea-Strobe is the read-strobe delay-locked loop of a DDR memory controller on IHP SG13G2 (`sg13_lv`
 devices, 1.2 V ± 5 %, −40 to 125 °C). One master line of four digitally controlled tuned cells locks to one
 clock period from 200 to 400 MHz. A slave cell in each byte lane, on the master's code and bias, delays the
-incoming strobe by a quarter period, and each DQ bit of the lane passes a plain path (`dqe`) of the same
-insertion delay. The tuned cell pulls up through nine branches of unit current sources behind code
+incoming strobe by a quarter period, and each DQ bit of the lane passes a plain path (`dqe`). `dqe` is not
+matched to the strobe path: the strobe reaches the capture flops later than a quarter period after its data
+(datasheet, section 7). The tuned cell pulls up through nine branches of unit current sources behind code
 switches, six fine (1 to 32 units) and three coarse (48, 96, 192 units), after the technique of
 "Digitally Controlled Ring Oscillator for Multi-Standard GHz Applications" (Tomar, Lingala, Pokharel,
 Kanaya, Yoshida), section 2. The datasheet is `doc/datasheet.md`.
@@ -66,14 +67,15 @@ follows the band's fit only beyond its outer measured codes (design failures, se
 | lol_down, lol_up | loss of lock flagged after each switch | 1 | 1, 1 | 1, 1 | 1, 0 |
 | one_period | inputs of 21 from 200 to 400 MHz not locked at one period | 0 | 0 | 0 | 1 |
 
-The project's own rows follow (same CI run, extracted): `settle_offset` 0, 0.5, 0 units against 2; `carry_glitch` 0.93, 0.81, 1.79 ps against 15; `table_residual` 0.98, 0.57, 1.02 fine steps against 1; `lane_supply` 12.2, 11.9, 10.5 ps against 7.5; `rise_fall` 9.15, 42.9, 17.2 ps against 15; `search_start_cold` 2.20 ns at slow and −40 °C against 2.5 ns; `slowest_hot` 3.66 ns at fast and 125 °C against 5.0 ns; `vbp_settle` 2.03, 2.70, 1.57 µs against 4 and `lane_settle` 5.08, 6.40, 4.47 µs against 8; `code_bit_skew` 21.7, 53.5 and 14.8 ps at tt, slow and fast against 30; `line_codes_lost` and `standin_points` 0 at every corner (tt, slow, fast).
+The project's own rows follow (same CI run, extracted): `settle_offset` 0, 0.5, 0 units against 2; `carry_glitch` (slave edge after an update window across a carry, strobe running through the window) 0.93, 0.81, 1.79 ps against 15; `table_residual` 0.98, 0.57, 1.02 fine steps against 1; `lane_supply` 12.2, 11.9, 10.5 ps against 7.5; `rise_fall` 9.15, 42.9, 17.2 ps against 15; `search_start_cold` 2.20 ns at slow and −40 °C against 2.5 ns; `slowest_hot` 3.66 ns at fast and 125 °C against 5.0 ns; `vbp_settle` 2.03, 2.70, 1.57 µs against 4 and `lane_settle` 5.08, 6.40, 4.47 µs against 8; `code_bit_skew` 21.7, 53.5 and 14.8 ps at tt, slow and fast against 30; `line_codes_lost` and `standin_points` 0 at every corner (tt, slow, fast).
 
 The fast corner is the drawn design's open problem. On the extracted lines the tuning curve is short (one
 cell's D = a/N + b gives a = 46 ns·unit against about 151 on the schematic): the y node of each stage holds
 35 to 40 fF of drawn wire against the schematic's 2 fF estimate, and its charge, shared with the starved node
 when MP1 opens, does part of the swing. The fast line at N = 48 then stays under 5 ns, so 200 MHz does not
-lock at fast (design failures, section 2.9.9). The loop bench's own model now runs at fast too, and every
-loop row has a value there (section 2.6.16). A trial outside this design (narrower y trunks, node
+lock at fast (design failures, section 2.9.9). The same short curve also fails `range_200` on typical
+transistors at 1.26 V and 125 °C, and 200 MHz does not lock at one period there either. The loop bench's
+own model now runs at fast too, and every loop row has a value there (section 2.6.16). A trial outside this design (narrower y trunks, node
 capacitor 2.8/2.3 µm) raised the fast lock codes from 82 to 112 at 400 MHz and from 50 to 68 at 200 MHz but
 would likely cost `range_400` at slow; it is recorded there and not taken. A second trial split the stage's
 input PMOS per row of units (R48, design failures 2.9.15): the curve returned at every corner (`range_200`
@@ -82,7 +84,9 @@ but the fine code reversed at 49 to 303 codes in the three arrangements tried, s
 Netlist studies of the same extraction with less strap charge and with the switch on the output side of
 the input device left 16 to 46 reversals (design failures 2.9.16). With the cell outputs drawn as one net class the
 quarter error is met at every corner; the falling edge at slow (−37.7 ps) follows the cell's rise against
-fall and stays listed (design failures 2.6.17, 2.2c). The logic bench (`logic`) runs 46 cases with the repairs R36
+fall and stays listed (design failures 2.6.17, 2.2c). `quarter_error_fall` also fails at ff, 1.14 V, 125 °C
+and at ss, 1.14 V, −40 °C, where the cell's rise against fall is 65.7 and 25.3 ps (`line`, extracted, the
+crossing runs of 2026-12-24, design failures 2.13). The logic bench (`logic`) runs 46 cases with the repairs R36
 (a verdict at both clamps) and R38 (the late window at both rates), and 7 fail (`signoff sim` of `logic`,
 2026-12-24): the four fast 200 MHz and drift cases of the extracted tables, `switch_during_search_400_200`
 (design failures 2.4.5) and the two lane-switch cases with every request granted at once (2.11.4). Its reset

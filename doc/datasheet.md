@@ -6,8 +6,7 @@ Ennea-Strobe is the read-strobe delay-locked loop of a DDR controller on IHP SG1
 One master line of four digitally controlled tuned cells is locked to one clock period. A slave cell in
 each byte lane delays the incoming strobe by a quarter period. It takes the master's code in update windows
 that the controller grants, and the master's bias as a current mirrored onto the lane's own supply. Each DQ bit
-of the lane passes a plain path of the same receiver, entry pair and driver delay, so the strobe reaches
-the capture flops a quarter period after its data.
+of the lane passes a plain path (`dqe`) that is not matched to the strobe path (section 7).
 
 A tuned cell is two inverting current-starved stages and a restoring pair. Each stage pulls up through nine
 branches of unit current sources in saturation (sources at `vdd`, gates on the bias `vbp`), each behind its
@@ -238,9 +237,13 @@ code to 368.
 
 ## 7. Strobe insertion
 
-The strobe passes rx, E, S and obuf, and each DQ bit passes rx, E and a scaled obuf copy of the same delay.
-The strobe therefore reaches the capture flops T/4 after its data. Every DQ bit of a lane must use `dqe`,
-and the eight `dqe` of a lane count in the power figure.
+The strobe passes rx, E, S and obuf, and each DQ bit passes rx, E and a scaled obuf copy into one capture
+flop. `dqe` is not matched to the strobe path, so the strobe reaches the capture flops later than T/4 after
+its data, by the `duty` bench's `dqs_dq_ps` (the larger in magnitude of the rising and falling edges'
+means): 60.5 ps at tt (`duty`, tt, extracted, `signoff sim` of 2026-12-24, design failures 2.3.9). The
+project records no slow or fast figure of it. No row reads this skew, and an integration's capture timing
+must allow for it. Every DQ bit of a lane must use `dqe`, and the eight `dqe` of a lane count in the power
+figure.
 
 ## 8. Results
 
@@ -272,6 +275,9 @@ edge through the quiet line. Steps and reversals come from one cell stepped thro
 The 400 MHz lock codes are 104, 211 and 78 at tt, slow and fast (`line` bench, extracted), against 178, 217 and 155 on the schematic: the drawn y wire shortens the curve (design failures,
 section 2.9.9).
 
+The four-cell delay at N = 48 also fails its 5.0 ns on typical transistors at 1.26 V and 125 °C, so 200 MHz
+does not lock at one period there either; the cause is that of the fast corner's short curve.
+
 ### 8.2 Slave, strobe and DQ
 
 The table gives the strobe figures of the `match`, `duty` and `loop` benches (extracted).
@@ -283,9 +289,13 @@ The table gives the strobe figures of the `match`, `duty` and `loop` benches (ex
 | quarter-shift mismatch at the lock code, mean ± 3σ (30 samples) | ±20 ps | 2.8 ± 29.6 | | |
 | output duty cycle, 400 MHz | 46 to 54 % | 49.6 | 47.6 | 49.1 |
 | quarter shift moved by a lane supply 10 mV off the master's | ≤ 7.5 ps | 12.2 | 11.9 | 10.5 |
-| slave edge after an update window, across a carry | ≤ 15 ps | 0.93 | 0.81 | 1.79 |
+| slave edge after an update window across a carry, strobe running through the window | ≤ 15 ps | 0.93 | 0.81 | 1.79 |
 
 The cell outputs n1 to n3, tap4 and `sout` are drawn as one net class (design failures, 2.3.9).
+
+The falling quarter error also fails its ±15 ps at ff, 1.14 V, 125 °C and at ss, 1.14 V, −40 °C. It follows
+the cell's rise against fall, 65.7 and 25.3 ps there (`line`, extracted, the crossing runs of 2026-12-24,
+design failures 2.13).
 
 A lane's supply must stay within about 3 mV of the master's for its move to stay within 3.75 ps, a quarter
 of the quarter error (12.2 ps for 10 mV at tt, `duty`, extracted). Edges that pass the slave while its
