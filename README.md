@@ -230,7 +230,9 @@ seconds in all). A clean clone of commit 4d2cd65 with them then passed in 3339 s
 closed loop's whole-top run at fast (1935 s against about 1650 s) and the planted c6 fault's `model`
 benches. After the last loop run ends, the deck benches (`pd`, `pd_chain`, `reg`, `startup`) start only
 when every `match` sample has started, and run for up to ten minutes more; starting them at once under
-the slots' priorities is the next cut, to be checked against each bench's time limit.
+the slots' priorities is the next cut, to be checked against each bench's time limit. A later clean clone
+(commit 828b7b3, which changes documents alone, 2026-12-25) passed in 2998 s (spec check 2379 s, faults
+594 s), with the same verdicts.
 
 The run is CPU-bound in the slots (`model/slots.py`, one ngspice run a core; each bench writes its
 deck seconds and wall time to its log). Of about 25,500 ngspice seconds the `loop` bench takes 8,250 (its

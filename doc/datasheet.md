@@ -240,10 +240,10 @@ code to 368.
 The strobe passes rx, E, S and obuf, and each DQ bit passes rx, E and a scaled obuf copy into one capture
 flop. `dqe` is not matched to the strobe path, so the strobe reaches the capture flops later than T/4 after
 its data, by the `duty` bench's `dqs_dq_ps` (the larger in magnitude of the rising and falling edges'
-means): 60.5 ps at tt (`duty`, tt, extracted, `signoff sim` of 2026-12-24, design failures 2.3.9). The
-project records no slow or fast figure of it. No row reads this skew, and an integration's capture timing
-must allow for it. Every DQ bit of a lane must use `dqe`, and the eight `dqe` of a lane count in the power
-figure.
+means): 60.5, 66.6 and 52.8 ps at tt, slow and fast, all on rising edges; falling edges read +33.2, −15.2
+and +10.8 ps (`duty`, extracted, clean-clone CI of 2026-12-25 on commit 828b7b3; design failures 2.3.9).
+No row reads this skew, and an integration's capture timing must allow for it. Every DQ bit of a lane must
+use `dqe`, and the eight `dqe` of a lane count in the power figure.
 
 ## 8. Results
 
